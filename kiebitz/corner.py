@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------
+# corner.py   Corner settings and simulation run folders
+# ----------------------------------------------------------------------
+"""Corner of a run, taken from signoff's environment or from the limits.
+
+Under signoff a command bench gets SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR. Outside it the same three are made here from the locked
+corner table and the netlists that `make netlists` writes, so the lane
+runs the same way from a shell.
+"""
+
+import dataclasses
+import os
+import pathlib
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "kiebitz_rx.limits.toml"
+MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+CELLS = ("rx_term", "cal_short", "ctle_stage", "rx_bias", "strongarm", "thr_dac", "err_dac",
+         "sr_latch", "mux_latch", "clk_buf", "dff", "div2")
+LEVELS = ("params", "slicer", "err_slicer", "dfe_phase", "dfe", "deser", "frontend", "rx_lane")
+
+
+class CornerError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: pathlib.Path
+    netlist: pathlib.Path
+    folder: pathlib.Path
+    under_signoff: bool
+
+
+def corner_table(path=LIMITS):
+    try:
+        table = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CornerError(f"cannot read the corner table {path}: {error}") from error
+    corners = {entry["name"]: entry for entry in table.get("corner", [])}
+    if not corners:
+        raise CornerError(f"{path} names no corner")
+    return corners
+
+
+def header_text(entry):
+    lines = [f"* {entry['name']}",
+             f".include {MODELS.format(entry['process'].upper())}",
+             f".temp {entry['temp']}",
+             f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def from_environment(stage, corner_name=None, need_cells=True):
+    """The run's corner: signoff's when it set one, else the named corner."""
+    if "SIGNOFF_HEADER" in os.environ:
+        for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+            if not os.environ.get(key):
+                raise CornerError(f"signoff set SIGNOFF_HEADER but not {key}")
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        for path in (header, netlist):
+            if not path.is_file():
+                raise CornerError(f"{path} is missing")
+        return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                      float(os.environ["SIGNOFF_TEMP"]), header, netlist,
+                      pathlib.Path(os.environ["SIGNOFF_DIR"]), True)
+
+    corners = corner_table()
+    name = corner_name or "tt"
+    if name not in corners:
+        raise CornerError(f"unknown corner {name}; the corners are {', '.join(corners)}")
+    entry = corners[name]
+    folder = ROOT / "build" / "lane" / name / stage
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "corner_header.spice"
+    header.write_text(header_text(entry))
+    netlist = folder / "corner_cells.spice"
+    missing = [cell for cell in CELLS if not (ROOT / "build" / "xschem" / f"{cell}.spice").is_file()]
+    if missing and need_cells:
+        raise CornerError(f"no netlist for {', '.join(missing)}: run make netlists")
+    netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
+                               for cell in CELLS if cell not in missing))
+    return Corner(name, float(entry["vdd"]), float(entry["temp"]), header, netlist, folder, False)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def prepare_folder(folder, corner, levels_text):
+    """Writes the three includes that every bench deck names."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    (folder / "header.spice").write_text(f".include {corner.header}\n")
+    (folder / "cells.spice").write_text(f".include {corner.netlist}\n")
+    (folder / "levels.spice").write_text(levels_text)
+
+
+def transistor_levels():
+    lines = []
+    for level in LEVELS:
+        path = ROOT / "spice" / f"{level}.spice"
+        if not path.is_file():
+            raise CornerError(f"the SPICE level {path.name} is missing")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, name, deck, minutes=20, marker="run_end"):
+    """Runs one deck in batch mode, one thread, and checks that it ended."""
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=minutes * 60)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    # ngspice can abort with exit code 0, so the log is read as well
+    fatal = [line for line in log.splitlines()
+             if any(mark in line.lower() for mark in ("error", "aborted", "timestep too small", "fatal"))
+             and "error(s)" not in line.lower()]
+    if result.returncode != 0 or fatal:
+        detail = fatal[0] if fatal else f"exit code {result.returncode}"
+        raise SimulationError(f"{name}: {detail} (see {log_path})")
+    if marker and marker not in log:
+        raise SimulationError(f"{name}: the run never printed {marker} (see {log_path})")
+    return log
+
+
+def printed_figures(log):
+    """Lines of the form 'name = number' from a deck's log."""
+    figures = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        key, value = parts[0].strip(), parts[1].strip().split()
+        if not key or " " in key or not value:
+            continue
+        try:
+            figures[key.lower()] = float(value[0])
+        except ValueError:
+            continue
+    return figures
+
+
+def run_deck(folder, deck, overrides=None, tag=None):
+    """A committed bench deck with some .param lines replaced; its figures."""
+    text = pathlib.Path(deck).read_text()
+    for key, value in (overrides or {}).items():
+        lines = text.splitlines()
+        hits = [i for i, line in enumerate(lines) if line.lower().replace(" ", "").startswith(f".param{key.lower()}=")]
+        if len(hits) != 1:
+            raise SimulationError(f"{deck} has {len(hits)} lines '.param {key}=', not one")
+        lines[hits[0]] = f".param {key}={value}"
+        text = "\n".join(lines) + "\n"
+    name = pathlib.Path(deck).stem + (f"_{tag}" if tag else "")
+    return printed_figures(run_ngspice(folder, name, text, marker=None))
