@@ -261,13 +261,13 @@ xclock clk8p clk8n ck0 ck180 vdd 0 clk_buf
 .control
 run
 meas tran ck0_cross when v(ck0)={{vdd/2}} rise=1 td=50p
-echo "ck0_delay_ps = $&ck0_cross"
+echo "ck0_cross_s = $&ck0_cross"
 echo run_end
 .endc
 .end
 """
     figures = cornerlib.printed_figures(bench.simulate("clock_behavioural", deck))
-    delay = figure(figures, "ck0_delay_ps", "behavioural clock") - 100e-12
+    delay = figure(figures, "ck0_cross_s", "behavioural clock") - 100e-12
     return lanemodel.Blocks(clock_delay=delay, ck0_delay=delay, step_data=2.5e-3, step_err=2.5e-3)
 
 

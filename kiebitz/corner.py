@@ -12,6 +12,7 @@ runs the same way from a shell.
 import dataclasses
 import os
 import pathlib
+import re
 import subprocess
 import tomllib
 
@@ -44,7 +45,17 @@ def corner_table(path=LIMITS):
         table = tomllib.loads(pathlib.Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CornerError(f"cannot read the corner table {path}: {error}") from error
-    corners = {entry["name"]: entry for entry in table.get("corner", [])}
+    entries = table.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CornerError(f"{path}: corner must be an array of tables")
+    corners = {}
+    for number, entry in enumerate(entries, start=1):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise CornerError(f"{path}: corner {number} has no {', '.join(missing)}")
+        if entry["name"] in corners:
+            raise CornerError(f"{path}: corner {entry['name']} is given twice")
+        corners[entry["name"]] = entry
     if not corners:
         raise CornerError(f"{path} names no corner")
     return corners
@@ -131,8 +142,8 @@ def run_ngspice(folder, name, deck, minutes=20, marker="run_end"):
     log_path.write_text(log)
     # ngspice can abort with exit code 0, so the log is read as well
     fatal = [line for line in log.splitlines()
-             if any(mark in line.lower() for mark in ("error", "aborted", "timestep too small", "fatal"))
-             and "error(s)" not in line.lower()]
+             if re.search(r"\berror\b|aborted|timestep too small|fatal", line, re.IGNORECASE)
+             and "error(s)" not in line.lower() and not line.startswith("Circuit:")]
     if result.returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit code {result.returncode}"
         raise SimulationError(f"{name}: {detail} (see {log_path})")

@@ -108,7 +108,8 @@ def choose(time, response, blocks, ui, post=24, step=1e-12):
     """Sampling instant and codes that open the model's pattern eye most."""
     peak = time[int(np.argmax(response))]
     best = None
-    for instant in np.arange(peak - ui / 2, peak + ui / 2 + step / 2, step):
+    count = int(ui / 2 / step)
+    for instant in peak + step * np.arange(-count, count + 1):
         cursors = cursors_at(time, response, instant, ui, post)
         h0, h1 = cursors[PRE_CURSORS], cursors[PRE_CURSORS + 1]
         codes = codes_for(h0, h1, blocks.step_data, blocks.step_err)

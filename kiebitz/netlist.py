@@ -29,8 +29,7 @@ def device_nodes(line):
     letter = words[0][0].lower()
     count = {"n": 4, "r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "e": 4, "g": 4, "b": 2}.get(letter)
     if letter == "x":
-        nodes = [word for word in words[1:-1] if "=" not in word]
-        return nodes
+        return [word for word in words[1:] if "=" not in word][:-1]
     if count is None:
         raise NetlistError(f"unknown device letter in: {line}")
     return words[1:1 + count]
@@ -48,6 +47,8 @@ def add_wire_load(text, cell):
     for line in lines:
         if line.startswith("*.PININFO"):
             for item in line.split()[1:]:
+                if ":" not in item:
+                    raise NetlistError(f"{cell}: PININFO entry {item} has no direction")
                 name, direction = item.rsplit(":", 1)
                 directions[name] = direction
     if set(directions) != set(ports):

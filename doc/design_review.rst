@@ -1,0 +1,141 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst   Findings against the plan and their coverage
+.. ----------------------------------------------------------------------
+
+==========================
+kiebitz-rx design review
+==========================
+
+1 Findings of the first review
+==============================
+
+The plan was read by reviewers who had no part in it, with only the
+specification, the plan and the locked limits. Each finding below holds a
+failing case that they worked by hand. The table gives the fix that the
+plan took and the test or run that would fail if the fault came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At ss with h0 = 90 mV and h1 = 30 mV the error threshold needs 84
+       codes against a clamp of 63, so h1 runs away to its limit.
+     - Serious
+     - err_dac with a 7-bit magnitude and a reach of at least 260 mV, data
+       codes saturated at 63, LMS frozen with a flag on saturation.
+     - Own row err_reach on the model bench (error DAC reach measured at
+       code 127). The cocotb cases near and beyond the error reach come
+       with the logic.
+   * - R2
+     - The bench clock was set from the pulse at the CTLE output, blind to
+       the 20 to 40 ps of clock path, so the lane sampled off the eye.
+     - Serious
+     - The clock bench measures the path delay at each corner and the
+       model subtracts it. The lane prints its own sampling instant.
+     - Own row sampling_instant: the lane's instant within 3 ps of the
+       model's choice at every corner.
+   * - R3
+     - The operating point charged the board coupling caps to the first
+       bit, a 225 mV shift that outlived the run.
+     - Serious
+     - 10 nF a side, the driver at 0 V differential through the operating
+       point and a 4 UI preamble, the same coupling in the model's pulse.
+     - Own row pad_offset: the pads' mean differential offset over the
+       compared window within 5 mV at every corner.
+   * - R4
+     - The model cancelled h1 exactly while the lane used code thresholds,
+       so one code of error alone cost 20% of agreement.
+     - Serious
+     - The model reads its eyes at the lane's instant and against code
+       times measured step.
+     - tests/test_eye.py: a threshold one step off costs the margin to
+       within 0.1 mV, both conditions in both orders.
+   * - R5
+     - A NAND SR latch, a separate mux and a D latch summed to 62 to 70 ps
+       against a UI of 62.5 ps at ss.
+     - Serious
+     - SR latch switching in one gate on either edge, the mux merged into
+       the decision latch, SLVT devices in the loop.
+     - Loop bench (benches/loop.sp) and its slack row at every corner.
+   * - R6
+     - A unit current from a fixed reference left the ff reach at 70 to
+       90 mV, below h1 plus 3 sigma of offset.
+     - Minor
+     - Unit current from a replica of the slicer input pair, step 2.5 mV
+       at tt within 25%.
+     - The model bench prints the step of each DAC kind at each corner.
+       The dac and offset benches are not built yet.
+   * - R7
+     - An unforceable phase let a healthy slicer's search time out first,
+       so STATUS named the wrong slicer.
+     - Minor
+     - A forced phase whose stream does not stay constant sets its own
+       force flag.
+     - A cocotb case with the logic, not built yet.
+   * - R8
+     - After an adaptation time-out TRAIN_CLOCKS still held a count below
+       50,000, so the training row passed on unfinished codes.
+     - Minor
+     - The training figure is printed only for a bring-up that ends ready
+       with no flag; otherwise the lane stage stops with an error.
+     - A pytest of the bench script on a failed bring-up log, with the
+       logic, not built yet.
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan, again without simulation, gave the cases
+below. Each was checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A word read after a code change still holds bits that left the
+       deserialiser before the change, and the LMS uses them. No bench
+       holds that delay, so every row can pass.
+     - Serious
+     - After every code change, in calibration, force checks and LMS,
+       words are discarded for the whole DAC, deserialiser and gearbox
+       delay, and the cocotb model carries that delay from the lane.
+     - With the logic and its cocotb bench, not built yet.
+   * - S2
+     - Binary-weighted DACs with 4-fin unit cells step by 1 LSB with a
+       sigma of 1.6 LSB at the major carry, so about a quarter fall.
+     - Serious
+     - See section 3.
+     - The dac bench over the fixed mismatch seeds, not built yet.
+   * - S3
+     - The sequencer goes from calibration straight to adaptation while
+       the far end is still quiet, so the LMS settles dLev and h1 near
+       zero.
+     - Serious
+     - A wait state after calibration, left when software sets a
+       data-live bit in CTRL, with its own time-out, and convergence
+       rejected with dLev below a stated minimum.
+     - A cocotb case with a late far end, with the logic, not built yet.
+   * - S4
+     - A step 25% under 2.5 mV leaves the error DAC at 238 mV, short of
+       the 256 mV that dLev + h1 + trim needs at ff.
+     - Serious
+     - The DAC step is held at 2.05 mV or more at every corner, so 127
+       steps reach 260 mV.
+     - Own row err_reach on the model bench: at least 260 mV at every
+       corner.
+
+3 Open points
+=============
+
+Section 3 is filled in from the block results.

@@ -1,0 +1,305 @@
+# ----------------------------------------------------------------------
+# test_corner.py   Corner table, headers, run folders and ngspice runs
+# ----------------------------------------------------------------------
+
+import pathlib
+
+import pytest
+
+from kiebitz import corner as cornerlib
+from kiebitz.corner import (LIMITS, CornerError, SimulationError, corner_table, header_text, printed_figures,
+                            run_deck, run_ngspice)
+
+CASES    = pathlib.Path(__file__).parent / "cases"
+RC_DECK  = CASES / "corner_rc.sp"
+SIGNOFF  = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+
+
+@pytest.fixture
+def no_signoff(monkeypatch):
+    for key in SIGNOFF:
+        monkeypatch.delenv(key, raising=False)
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    return folder
+
+
+def fake_ngspice(folder, script):
+    """A directory holding an ngspice that runs the given shell lines."""
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script + "\n")
+    program.chmod(0o755)
+    return folder
+
+
+# ----------------------------------------------------------------------
+# Corner table
+# ----------------------------------------------------------------------
+
+def test_corner_table():
+    corners = corner_table()
+    assert list(corners) == ["tt", "ss", "ff"]
+    assert {name: (entry["process"], entry["vdd"], entry["temp"]) for name, entry in corners.items()} == {
+        "tt": ("tt", 0.700, 25),
+        "ss": ("ss", 0.665, 105),
+        "ff": ("ff", 0.735, -20),
+    }
+
+
+def test_corner_table_missing(tmp_path):
+    with pytest.raises(CornerError, match="cannot read the corner table .*nokit.limits.toml"):
+        corner_table(tmp_path / "nokit.limits.toml")
+
+
+def test_corner_table_syntax(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS.read_text().replace("vdd     = 0.665", "vdd     = 0.665 V"))
+    with pytest.raises(CornerError, match="cannot read the corner table"):
+        corner_table(path)
+
+
+def test_corner_table_truncated(tmp_path):
+    path = tmp_path / "limits.toml"
+    text = LIMITS.read_text()
+    path.write_text(text[:text.index('name    = "ss"') + 12])
+    with pytest.raises(CornerError, match="cannot read the corner table"):
+        corner_table(path)
+
+
+def test_corner_table_without_corners(tmp_path):
+    path = tmp_path / "limits.toml"
+    text = LIMITS.read_text()
+    path.write_text(text[:text.index("[[corner]]")] + text[text.index("[[spec]]"):])
+    with pytest.raises(CornerError, match="names no corner"):
+        corner_table(path)
+
+
+# Each of these tables parses as TOML, but a corner in it cannot be used.
+# corner_table hands back the entries unchecked, so the fault shows up
+# later as a bare KeyError or TypeError, or not at all for a repeated name.
+@pytest.mark.parametrize("text, message", [
+    ('[[corner]]\nprocess = "tt"\nvdd = 0.7\ntemp = 25\n', "name"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n', "vdd"),
+    ('[[corner]]\nname = "tt"\nvdd = 0.7\ntemp = 25\n', "process"),
+    ('corner = 5\n', "corner"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 0.7\ntemp = 25\n'
+     '[[corner]]\nname = "tt"\nprocess = "ss"\nvdd = 0.665\ntemp = 105\n', "tt"),
+], ids=["no_name", "no_vdd", "no_process", "not_a_table", "name_twice"])
+def test_corner_table_bad_entry(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(CornerError, match=message):
+        corner_table(path)
+
+
+# ----------------------------------------------------------------------
+# Corner header
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, lines", [
+    ("tt", ["* tt", ".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm", ".temp 25", ".param vdd=0.7",
+            ".param rscale=1.0", ".param cscale=1.0"]),
+    ("ss", ["* ss", ".include /opt/pdk/asap7/models/ngspice/7nm_SS.pm", ".temp 105", ".param vdd=0.665",
+            ".param rscale=1.2", ".param cscale=1.2"]),
+    ("ff", ["* ff", ".include /opt/pdk/asap7/models/ngspice/7nm_FF.pm", ".temp -20", ".param vdd=0.735",
+            ".param rscale=0.8", ".param cscale=0.8"]),
+])
+def test_header_text(name, lines):
+    assert header_text(corner_table()[name]).splitlines() == lines
+
+
+# ----------------------------------------------------------------------
+# Corner of a run
+# ----------------------------------------------------------------------
+
+def test_unknown_corner(no_signoff):
+    with pytest.raises(CornerError, match="unknown corner nokit; the corners are tt, ss, ff"):
+        cornerlib.from_environment("model", "nokit")
+
+
+def test_named_corner(no_signoff, monkeypatch, tmp_path):
+    monkeypatch.setattr(cornerlib, "ROOT", tmp_path)
+    corner = cornerlib.from_environment("model", "ss", need_cells=False)
+    assert (corner.name, corner.vdd, corner.temp, corner.under_signoff) == ("ss", 0.665, 105.0, False)
+    assert corner.folder == tmp_path / "build" / "lane" / "ss" / "model"
+    assert corner.header.read_text() == header_text(corner_table()["ss"])
+    assert corner.netlist.read_text() == ""
+
+
+def test_named_corner_default(no_signoff, monkeypatch, tmp_path):
+    monkeypatch.setattr(cornerlib, "ROOT", tmp_path)
+    corner = cornerlib.from_environment("lane", need_cells=False)
+    assert (corner.name, corner.vdd, corner.temp) == ("tt", 0.7, 25.0)
+
+
+def test_named_corner_without_netlists(no_signoff, monkeypatch, tmp_path):
+    monkeypatch.setattr(cornerlib, "ROOT", tmp_path)
+    with pytest.raises(CornerError, match="no netlist for rx_term, .*div2: run make netlists"):
+        cornerlib.from_environment("model", "tt")
+
+
+def signoff_environment(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* ss\n")
+    netlist.write_text("* cells\n")
+    values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": tmp_path / "signoff",
+              "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "105"}
+    for key, value in values.items():
+        monkeypatch.setenv(key, str(value))
+    return values
+
+
+def test_signoff_corner(monkeypatch, tmp_path):
+    values = signoff_environment(monkeypatch, tmp_path)
+    corner = cornerlib.from_environment("model", "tt")
+    assert (corner.name, corner.vdd, corner.temp, corner.under_signoff) == ("ss", 0.665, 105.0, True)
+    assert (corner.header, corner.netlist, corner.folder) == (
+        values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_DIR"])
+
+
+@pytest.mark.parametrize("key", SIGNOFF[1:])
+def test_signoff_variable_unset(monkeypatch, tmp_path, key):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.delenv(key)
+    with pytest.raises(CornerError, match=f"signoff set SIGNOFF_HEADER but not {key}"):
+        cornerlib.from_environment("model")
+
+
+@pytest.mark.parametrize("key", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_signoff_file_missing(monkeypatch, tmp_path, key):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv(key, str(tmp_path / "nokit.spice"))
+    with pytest.raises(CornerError, match="nokit.spice is missing"):
+        cornerlib.from_environment("model")
+
+
+def test_prepare_folder(tmp_path):
+    corner = cornerlib.Corner("tt", 0.7, 25.0, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "run", False)
+    cornerlib.prepare_folder(corner.folder, corner, "* levels\n")
+    init = (corner.folder / ".spiceinit").read_text().splitlines()
+    assert init[0] == "set num_threads=1"
+    assert init[1] == f"osdi {cornerlib.OSDI}"
+    assert (corner.folder / "header.spice").read_text() == f".include {tmp_path / 'h.spice'}\n"
+    assert (corner.folder / "cells.spice").read_text() == f".include {tmp_path / 'c.spice'}\n"
+    assert (corner.folder / "levels.spice").read_text() == "* levels\n"
+
+
+# ----------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------
+
+def test_printed_figures():
+    log = "\n".join([
+        "Circuit: corner rc",
+        "tau                 =  1.000501e-09",
+        "Tau_PS = 1000.5",
+        "step_mv = -2.5 mV",
+        "h1_code = 12",
+        "delay = 3e-12 targ= 4e-12 trig= 1e-12",
+        "two words = 4",
+        "note = pending",
+        "empty =",
+        " = 7",
+        "No. of Data Rows : 5012",
+    ])
+    assert printed_figures(log) == {"tau": pytest.approx(1.000501e-9), "tau_ps": 1000.5, "step_mv": -2.5,
+                                    "h1_code": 12.0}
+
+
+# ----------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------
+
+def test_run_ngspice_rc(run_folder):
+    log = run_ngspice(run_folder, "rc", RC_DECK.read_text())
+    assert "run_end" in log
+    assert printed_figures(log)["tau_ps"] == pytest.approx(1000, rel=0.01)
+    assert (run_folder / "rc.sp").read_text() == RC_DECK.read_text()
+    assert (run_folder / "rc.log").read_text() == log
+
+
+def test_run_ngspice_netlist_error(run_folder):
+    deck = RC_DECK.read_text().replace("c1  out 0   {cval}", "d1  out 0   nokit_diode")
+    with pytest.raises(SimulationError, match=r"rc: .*(?i:error).*\(see .*rc\.log\)"):
+        run_ngspice(run_folder, "rc", deck)
+
+
+# A failed command in the control block leaves the exit code at 0, so only
+# the log shows it.
+def test_run_ngspice_control_error(run_folder):
+    deck = RC_DECK.read_text().replace("let tau_ps = tau * 1e12", "let tau_ps = nokit * 1e12")
+    with pytest.raises(SimulationError, match=r"rc: Error: .*nokit"):
+        run_ngspice(run_folder, "rc", deck)
+
+
+# A clean run is taken for a failed one when its title or a printed
+# figure holds the word error.
+@pytest.mark.parametrize("old, new", [
+    ("RC step for the corner run tests", "RC step for the error slicer"),
+    ('echo "tau_ps = $&tau_ps"', 'echo "tau_error_ps = $&tau_ps"'),
+], ids=["title", "figure"])
+def test_run_ngspice_error_in_names(run_folder, old, new):
+    deck = RC_DECK.read_text()
+    assert old in deck
+    log = run_ngspice(run_folder, "rc", deck.replace(old, new))
+    assert "run_end" in log
+
+
+def test_run_ngspice_no_marker(run_folder):
+    deck = RC_DECK.read_text().replace("echo run_end\n", "")
+    with pytest.raises(SimulationError, match=r"rc: the run never printed run_end \(see .*rc\.log\)"):
+        run_ngspice(run_folder, "rc", deck)
+    assert "tau_ps = 1000" in (run_folder / "rc.log").read_text()
+    assert printed_figures(run_ngspice(run_folder, "rc", deck, marker=None))["tau_ps"] == pytest.approx(1000, rel=0.01)
+
+
+def test_run_ngspice_exit_code(run_folder, monkeypatch, tmp_path):
+    fake = fake_ngspice(tmp_path / "bin", "echo run_end\nexit 3")
+    monkeypatch.setenv("PATH", str(fake))
+    with pytest.raises(SimulationError, match=r"rc: exit code 3"):
+        run_ngspice(run_folder, "rc", RC_DECK.read_text())
+
+
+def test_run_ngspice_not_installed(run_folder, monkeypatch, tmp_path):
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SimulationError, match="ngspice is not installed"):
+        run_ngspice(run_folder, "rc", RC_DECK.read_text())
+
+
+def test_run_ngspice_timeout(run_folder, monkeypatch, tmp_path):
+    fake = fake_ngspice(tmp_path / "bin", "exec sleep 10")
+    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    with pytest.raises(SimulationError, match="rc: ngspice ran past 0.005 minutes"):
+        run_ngspice(run_folder, "rc", RC_DECK.read_text(), minutes=0.005)
+
+
+# ----------------------------------------------------------------------
+# Bench decks with replaced parameters
+# ----------------------------------------------------------------------
+
+def test_run_deck(run_folder):
+    assert run_deck(run_folder, RC_DECK)["tau_ps"] == pytest.approx(1000, rel=0.01)
+    assert run_deck(run_folder, RC_DECK, {"rval": "2k"}, "r2k")["tau_ps"] == pytest.approx(2000, rel=0.01)
+    figures = run_deck(run_folder, RC_DECK, {"rval": "500", "CVAL": "4p"}, "r500c4p")
+    assert figures["tau_ps"] == pytest.approx(2000, rel=0.01)
+    assert ".param rval=500" in (run_folder / "corner_rc_r500c4p.sp").read_text().splitlines()
+    assert ".param CVAL=4p" in (run_folder / "corner_rc_r500c4p.sp").read_text().splitlines()
+    assert (run_folder / "corner_rc_r2k.log").is_file()
+
+
+@pytest.mark.parametrize("extra, count", [("", 0), (".PARAM RVAL = 3k\n", 2)])
+def test_run_deck_param_line(run_folder, tmp_path, extra, count):
+    deck = tmp_path / "corner_rc.sp"
+    deck.write_text(RC_DECK.read_text().replace(".param cval = 1p\n", ".param cval = 1p\n" + extra))
+    key = "nokit" if count == 0 else "rval"
+    with pytest.raises(SimulationError, match=f"has {count} lines '.param {key}=', not one"):
+        run_deck(run_folder, deck, {key: "2k"})
+    assert not list(run_folder.glob("*.log"))
