@@ -50,7 +50,7 @@ model: setup netlists
 	$(PYTHON) benches/lane.py model --corner $(CORNER)
 
 behavioural: setup
-	$(PYTHON) benches/lane.py lane --corner $(CORNER) --view behavioural
+	$(PYTHON) benches/lane.py lane --corner $(CORNER) --behavioural all
 
 corners: setup netlists
 	for corner in tt ss ff; do $(PYTHON) benches/lane.py lane --corner $$corner || exit 1; done

@@ -8,12 +8,14 @@
     lane.py lane  [--corner tt]      the same, then the whole transistor lane
 
 Under signoff the corner, models and netlists come from SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_DIR. The behavioural view proves the bench
-itself and is refused under signoff.
+SIGNOFF_NETLIST and SIGNOFF_DIR. Behavioural views of some or all blocks
+(--behavioural dfe,deser or all) prove the bench itself and are refused
+under signoff.
 """
 
 import argparse
 import dataclasses
+import json
 import pathlib
 import sys
 
@@ -48,11 +50,7 @@ LOOP_SUBSET     = ("even_up", "even_lo", "odd_up", "odd_lo")
 IREF_UA         = 20.0
 ZERO_CODES      = {"even_up": 0, "even_lo": 0, "odd_up": 0, "odd_lo": 0, "err": 0}
 
-# word sample instant after clk2g rises
-VIEWS = {
-    "transistor":  {"word_sample": 250e-12},
-    "behavioural": {"word_sample": 250e-12},
-}
+WORD_SAMPLE     = 250e-12    # after clk2g rises
 
 
 class LaneError(Exception):
@@ -181,23 +179,15 @@ class Bench:
             raise LaneError(f"waveforms: {error}") from error
 
 
-def setup(stage, corner_name, view):
+def setup(stage, corner_name, behavioural):
     try:
-        corner = cornerlib.from_environment(stage, corner_name, need_cells=view != "behavioural")
-        if view == "behavioural":
-            if corner.under_signoff:
-                raise LaneError("the behavioural view is a bench check and never runs under signoff")
-            levels = (f".include {ROOT / 'spice' / 'params.spice'}\n"
-                      f".include {ROOT / 'benches' / 'behavioural' / 'lane_blocks.spice'}\n"
-                      f".include {ROOT / 'spice' / 'rx_lane.spice'}\n")
-        else:
-            levels = cornerlib.transistor_levels()
-        cornerlib.prepare_folder(corner.folder, corner, levels)
+        corner = cornerlib.from_environment(stage, corner_name, need_cells=cornerlib.cells_for(behavioural))
+        if behavioural and corner.under_signoff:
+            raise LaneError("behavioural views are bench checks and never run under signoff")
+        cornerlib.prepare_folder(corner.folder, corner, cornerlib.lane_levels(behavioural))
     except cornerlib.CornerError as error:
         raise LaneError(str(error)) from error
-    if view == "behavioural":
-        (corner.folder / "cells.spice").write_text("* behavioural view: no transistor cells\n")
-    return Bench(corner, view, corner.folder)
+    return Bench(corner, "behavioural" if behavioural else "transistor", corner.folder)
 
 
 # ----------------------------------------------------------------------
@@ -253,6 +243,7 @@ def behavioural_blocks(bench):
     """The behavioural samplers decide at the ck0 crossing itself."""
     deck = f"""kiebitz-rx behavioural clock path
 .include header.spice
+.include cells.spice
 .include levels.spice
 vdd vdd 0 {{vdd}}
 {clock_source(100e-12)}
@@ -305,7 +296,7 @@ def run_lane(bench, choice, blocks):
 
     # received words after settling
     word_edges = crossings(time, data["v(clk2g)"], vdd / 2)
-    word_times = word_edges[word_edges > first + SETTLE_BITS * UI] + VIEWS[bench.view]["word_sample"]
+    word_times = word_edges[word_edges > first + SETTLE_BITS * UI] + WORD_SAMPLE
     word_times = word_times[word_times < time[-1]]
     words = []
     for instant in word_times:
@@ -336,6 +327,12 @@ def run_lane(bench, choice, blocks):
     except eye.EyeError as error:
         raise LaneError(f"eye: {error}") from error
 
+    (bench.folder / "lane_eye.json").write_text(json.dumps({
+        "ui": UI, "first_bit": first, "sampled_instant": sampled, "bits": [int(bit) for bit in sent],
+        "settle_bits": SETTLE_BITS, "compare_bits": COMPARE_BITS,
+        "threshold_up": choice.threshold_up, "threshold_lo": choice.threshold_lo, "corner": bench.corner.name,
+        "view": bench.view}))
+
     start, end = first + SETTLE_BITS * UI, first + (SETTLE_BITS + COMPARE_BITS) * UI
     try:
         energy_pj = energy.energy_per_bit(time, -data["i(vdd)"], vdd, start, end, 1 / UI)
@@ -349,11 +346,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("stage", choices=("model", "lane"))
     parser.add_argument("--corner", help="corner when signoff does not set one (default tt)")
-    parser.add_argument("--view", choices=tuple(VIEWS), default="transistor")
+    parser.add_argument("--behavioural", default="", metavar="BLOCKS",
+                        help=f"comma-separated blocks to run as behavioural views ({', '.join(cornerlib.BLOCKS)}, or all)")
     args = parser.parse_args(argv)
+    behavioural = tuple(cornerlib.BLOCKS) if args.behavioural == "all" else \
+        tuple(block for block in args.behavioural.split(",") if block)
     try:
-        bench = setup(args.stage, args.corner, args.view)
-        blocks = behavioural_blocks(bench) if args.view == "behavioural" else transistor_blocks(bench)
+        bench = setup(args.stage, args.corner, behavioural)
+        blocks = behavioural_blocks(bench) if "dfe" in behavioural else transistor_blocks(bench)
         time, response = pulse_response(bench)
         try:
             choice = lanemodel.choose(time, response, blocks, UI)

@@ -22,7 +22,16 @@ MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 CELLS = ("rx_term", "cal_short", "ctle_stage", "rx_bias", "strongarm", "thr_dac", "err_dac",
          "sr_latch", "mux_latch", "clk_buf", "dff", "div2")
-LEVELS = ("params", "slicer", "err_slicer", "dfe_phase", "dfe", "deser", "frontend", "rx_lane")
+
+# The lane's blocks: leaf cells and the SPICE levels above them
+BLOCKS = {
+    "frontend": (("rx_term", "cal_short", "ctle_stage", "rx_bias"), ("frontend",)),
+    "clk_buf":  (("clk_buf",), ()),
+    "dfe":      (("strongarm", "thr_dac", "err_dac", "sr_latch", "mux_latch"),
+                 ("slicer", "err_slicer", "dfe_phase", "dfe")),
+    "deser":    (("mux_latch", "dff", "div2"), ("deser",)),
+}
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
 
 
 class CornerError(Exception):
@@ -70,7 +79,7 @@ def header_text(entry):
     return "\n".join(lines) + "\n"
 
 
-def from_environment(stage, corner_name=None, need_cells=True):
+def from_environment(stage, corner_name=None, need_cells=CELLS):
     """The run's corner: signoff's when it set one, else the named corner."""
     if "SIGNOFF_HEADER" in os.environ:
         for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
@@ -96,8 +105,8 @@ def from_environment(stage, corner_name=None, need_cells=True):
     header.write_text(header_text(entry))
     netlist = folder / "corner_cells.spice"
     missing = [cell for cell in CELLS if not (ROOT / "build" / "xschem" / f"{cell}.spice").is_file()]
-    if missing and need_cells:
-        raise CornerError(f"no netlist for {', '.join(missing)}: run make netlists")
+    if needed := [cell for cell in missing if cell in need_cells]:
+        raise CornerError(f"no netlist for {', '.join(needed)}: run make netlists")
     netlist.write_text("".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
                                for cell in CELLS if cell not in missing))
     return Corner(name, float(entry["vdd"]), float(entry["temp"]), header, netlist, folder, False)
@@ -116,14 +125,33 @@ def prepare_folder(folder, corner, levels_text):
     (folder / "levels.spice").write_text(levels_text)
 
 
-def transistor_levels():
-    lines = []
-    for level in LEVELS:
-        path = ROOT / "spice" / f"{level}.spice"
+def lane_levels(behavioural=()):
+    """Includes of the levels, each block transistor or behavioural."""
+    unknown = set(behavioural) - set(BLOCKS)
+    if unknown:
+        raise CornerError(f"no block named {', '.join(sorted(unknown))}; the blocks are {', '.join(BLOCKS)}")
+    paths = [ROOT / "spice" / "params.spice"]
+    if behavioural:
+        paths.append(BEHAVIOURAL / "common.spice")
+    for block, (_, levels) in BLOCKS.items():
+        if block in behavioural:
+            paths.append(BEHAVIOURAL / f"{block}.spice")
+        else:
+            paths += [ROOT / "spice" / f"{level}.spice" for level in levels]
+    paths.append(ROOT / "spice" / "rx_lane.spice")
+    for path in paths:
         if not path.is_file():
             raise CornerError(f"the SPICE level {path.name} is missing")
-        lines.append(f".include {path}")
-    return "\n".join(lines) + "\n"
+    return "".join(f".include {path}\n" for path in paths)
+
+
+def cells_for(behavioural=()):
+    """Leaf cells that the transistor blocks of a lane need."""
+    return {cell for block, (cells, _) in BLOCKS.items() if block not in behavioural for cell in cells}
+
+
+def transistor_levels():
+    return lane_levels()
 
 
 def run_ngspice(folder, name, deck, minutes=20, marker="run_end"):

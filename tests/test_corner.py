@@ -125,7 +125,7 @@ def test_unknown_corner(no_signoff):
 
 def test_named_corner(no_signoff, monkeypatch, tmp_path):
     monkeypatch.setattr(cornerlib, "ROOT", tmp_path)
-    corner = cornerlib.from_environment("model", "ss", need_cells=False)
+    corner = cornerlib.from_environment("model", "ss", need_cells=())
     assert (corner.name, corner.vdd, corner.temp, corner.under_signoff) == ("ss", 0.665, 105.0, False)
     assert corner.folder == tmp_path / "build" / "lane" / "ss" / "model"
     assert corner.header.read_text() == header_text(corner_table()["ss"])
@@ -134,7 +134,7 @@ def test_named_corner(no_signoff, monkeypatch, tmp_path):
 
 def test_named_corner_default(no_signoff, monkeypatch, tmp_path):
     monkeypatch.setattr(cornerlib, "ROOT", tmp_path)
-    corner = cornerlib.from_environment("lane", need_cells=False)
+    corner = cornerlib.from_environment("lane", need_cells=())
     assert (corner.name, corner.vdd, corner.temp) == ("tt", 0.7, 25.0)
 
 

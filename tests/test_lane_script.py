@@ -198,7 +198,7 @@ def test_crossings_interpolated(lane):
 # ----------------------------------------------------------------------
 
 def test_unknown_corner():
-    result = run_script("lane", "--view", "behavioural", "--corner", "nokit")
+    result = run_script("lane", "--behavioural", "all", "--corner", "nokit")
     assert result.returncode != 0
     assert "lane: unknown corner nokit; the corners are tt, ss, ff" in result.stderr
     assert "Traceback" not in result.stderr
@@ -235,7 +235,7 @@ def test_signoff_directory_unset(tmp_path):
 
 
 def test_signoff_refuses_behavioural(tmp_path):
-    result = run_script("lane", "--view", "behavioural", **signoff_files(tmp_path))
+    result = run_script("lane", "--behavioural", "all", **signoff_files(tmp_path))
     assert result.returncode != 0
-    assert "lane: the behavioural view is a bench check and never runs under signoff" in result.stderr
+    assert "lane: behavioural views are bench checks and never run under signoff" in result.stderr
     assert not (tmp_path / "signoff").exists()
