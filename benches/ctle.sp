@@ -8,7 +8,6 @@ CTLE block bench: peaking, gain, output common mode, power and noise
 .include levels.spice
 
 .param iref_bias  = 20u
-.param vsrc_slice = 0.2
 
 vdd  vdd  0 {vdd}
 vss  vss  0 0
@@ -29,24 +28,20 @@ vcal  cal  vss  0
 xfront padp padn outp outn cal calb iref vbn_dac vcm vdd vss frontend
 
 * ----------------------------------------------------------------------
-* Load: slicer wire and five StrongARM input pairs
+* Load: slicer wire and the five StrongARM slicers
 * ----------------------------------------------------------------------
-* Stand-in gates, nmos_slvt 16 fins each, sources near 0.2 V. Their
-* drains are on a separate supply so that vdd carries only the front end.
+* The slicers are held in reset (clk low). With clk held high their latches
+* sit at the metastable point in the operating point, which makes the AC
+* load meaningless. Their supply is separate so that vdd carries only the
+* front end.
 cwslp  outp vss {cw_slicer_in*wire_all*cscale}
 cwsln  outn vss {cw_slicer_in*wire_all*cscale}
-vslice slice  0 {vsrc_slice}
-vsupl  vsupl  0 {vdd}
-nsap1 vsupl outp slice vss nmos_slvt nfin=16
-nsan1 vsupl outn slice vss nmos_slvt nfin=16
-nsap2 vsupl outp slice vss nmos_slvt nfin=16
-nsan2 vsupl outn slice vss nmos_slvt nfin=16
-nsap3 vsupl outp slice vss nmos_slvt nfin=16
-nsan3 vsupl outn slice vss nmos_slvt nfin=16
-nsap4 vsupl outp slice vss nmos_slvt nfin=16
-nsan4 vsupl outn slice vss nmos_slvt nfin=16
-nsap5 vsupl outp slice vss nmos_slvt nfin=16
-nsan5 vsupl outn slice vss nmos_slvt nfin=16
+vslice vslice 0 {vdd}
+xsa1 outp outn vss sa1p sa1n sa1ip sa1in vslice vss strongarm
+xsa2 outp outn vss sa2p sa2n sa2ip sa2in vslice vss strongarm
+xsa3 outp outn vss sa3p sa3n sa3ip sa3in vslice vss strongarm
+xsa4 outp outn vss sa4p sa4n sa4ip sa4in vslice vss strongarm
+xsa5 outp outn vss sa5p sa5n sa5ip sa5in vslice vss strongarm
 
 .control
 set noaskquit
