@@ -43,6 +43,7 @@ SETTLE_BITS     = 60
 COMPARE_BITS    = 270        # at least two PRBS7 periods after settling
 TAIL_BITS       = 40         # deserialiser latency and word alignment
 PRBS_SEED       = 0x7F
+CODE_LOAD       = 20e-12     # codes step from zero after the operating point
 DATA_CODE_BITS  = 7
 ERR_CODE_BITS   = 8
 LOOP_SUBSET     = ("even_up", "even_lo", "odd_up", "odd_lo")
@@ -70,14 +71,24 @@ def code_bits(value, width):
     return [sign] + [(magnitude >> bit) & 1 for bit in range(width - 2, -1, -1)]
 
 
+def code_level(bit):
+    """A code bit, loaded after the operating point.
+
+    The operating point is found with every code at zero. With a phase's
+    StrongARMs evaluating at t = 0 and their DAC currents unequal, the
+    latches had to regenerate inside the operating point, which failed.
+    """
+    return f"pwl(0 0 {CODE_LOAD * 1e12:.0f}p 0 {(CODE_LOAD + 20e-12) * 1e12:.0f}p {{vdd}})" if bit else "0"
+
+
 def code_sources(codes):
     lines, ports = [], []
     for name in LOOP_SUBSET:
         for index, bit in zip(range(DATA_CODE_BITS - 1, -1, -1), code_bits(codes[name], DATA_CODE_BITS)):
-            lines.append(f"vcode_{name}{index} {name}{index} 0 {{{bit}*vdd}}")
+            lines.append(f"vcode_{name}{index} {name}{index} 0 {code_level(bit)}")
             ports.append(f"{name}{index}")
     for index, bit in zip(range(ERR_CODE_BITS - 1, -1, -1), code_bits(codes["err"], ERR_CODE_BITS)):
-        lines.append(f"vcode_err{index} err{index} 0 {{{bit}*vdd}}")
+        lines.append(f"vcode_err{index} err{index} 0 {code_level(bit)}")
         ports.append(f"err{index}")
     return lines, ports
 
@@ -101,10 +112,9 @@ def clock_source(phase):
     """Bench 8 GHz clock; ckp rises through the crossing at `phase`."""
     delay = (phase - CLOCK_EDGE / 2) % (2 * UI)
     high = UI - CLOCK_EDGE
-    return (f"vckp ckps 0 pulse(0 {{vdd}} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:.1f}p {CLOCK_EDGE * 1e12:.1f}p "
-            f"{high * 1e12:.3f}p {2 * UI * 1e12:.1f}p)\n"
-            f"vckn ckns 0 pulse({{vdd}} 0 {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:.1f}p {CLOCK_EDGE * 1e12:.1f}p "
-            f"{high * 1e12:.3f}p {2 * UI * 1e12:.1f}p)\n"
+    timing = f"{delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:.1f}p {CLOCK_EDGE * 1e12:.1f}p {high * 1e12:.3f}p {2 * UI * 1e12:.1f}p"
+    return (f"vckp ckps 0 pulse(0 {{vdd}} {timing})\n"
+            f"vckn ckns 0 pulse({{vdd}} 0 {timing})\n"
             "rckp ckps clk8p 50\n"
             "rckn ckns clk8n 50\n")
 

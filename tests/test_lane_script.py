@@ -65,9 +65,9 @@ def test_code_sources(lane):
     lines, ports = lane.code_sources(codes)
     levels = {}
     for line in lines:
-        name, node, ground, value = line.split()
+        name, node, ground, value = line.split(maxsplit=3)
         assert name == f"vcode_{node}" and ground == "0"
-        levels[node] = {"{0*vdd}": 0, "{1*vdd}": 1}[value]
+        levels[node] = {"0": 0, "pwl(0 0 20p 0 40p {vdd})": 1}[value]
     assert ports == list(levels)
     assert len(ports) == 4 * 7 + 8
     assert [levels[f"even_lo{index}"] for index in range(6, -1, -1)] == [1, 0, 0, 1, 1, 0, 0]
