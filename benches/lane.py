@@ -44,6 +44,7 @@ COMPARE_BITS    = 270        # at least two PRBS7 periods after settling
 TAIL_BITS       = 40         # deserialiser latency and word alignment
 PRBS_SEED       = 0x7F
 CODE_LOAD       = 20e-12     # codes step from zero after the operating point
+LANE_MINUTES    = 75         # about 4 CPU seconds a bit on transistors
 DATA_CODE_BITS  = 7
 ERR_CODE_BITS   = 8
 LOOP_SUBSET     = ("even_up", "even_lo", "odd_up", "odd_lo")
@@ -51,7 +52,7 @@ LOOP_SUBSET     = ("even_up", "even_lo", "odd_up", "odd_lo")
 IREF_UA         = 20.0
 ZERO_CODES      = {"even_up": 0, "even_lo": 0, "odd_up": 0, "odd_lo": 0, "err": 0}
 
-WORD_SAMPLE     = 250e-12    # after clk2g rises
+WORD_SAMPLE     = 25e-12     # after clk2g rises
 
 
 class LaneError(Exception):
@@ -71,25 +72,29 @@ def code_bits(value, width):
     return [sign] + [(magnitude >> bit) & 1 for bit in range(width - 2, -1, -1)]
 
 
-def code_level(bit):
-    """A code bit, loaded after the operating point.
+def code_level(bit, sign=False):
+    """A code bit; magnitude bits are loaded after the operating point.
 
-    The operating point is found with every code at zero. With a phase's
-    StrongARMs evaluating at t = 0 and their DAC currents unequal, the
-    latches had to regenerate inside the operating point, which failed.
+    The operating point is found with every magnitude at zero. With a
+    phase's StrongARMs evaluating at t = 0 and their DAC currents unequal,
+    the latches had to regenerate inside the operating point, which
+    failed. The sign bits stand at their value from the start, because a
+    sign change moves the DAC's steering bias, which settles in about
+    15 ns, and with no magnitude they draw no current.
     """
-    return f"pwl(0 0 {CODE_LOAD * 1e12:.0f}p 0 {(CODE_LOAD + 20e-12) * 1e12:.0f}p {{vdd}})" if bit else "0"
+    if not bit:
+        return "0"
+    if sign:
+        return "{vdd}"
+    return f"pwl(0 0 {CODE_LOAD * 1e12:.0f}p 0 {(CODE_LOAD + 20e-12) * 1e12:.0f}p {{vdd}})"
 
 
 def code_sources(codes):
     lines, ports = [], []
-    for name in LOOP_SUBSET:
-        for index, bit in zip(range(DATA_CODE_BITS - 1, -1, -1), code_bits(codes[name], DATA_CODE_BITS)):
-            lines.append(f"vcode_{name}{index} {name}{index} 0 {code_level(bit)}")
+    for name, width in [(name, DATA_CODE_BITS) for name in LOOP_SUBSET] + [("err", ERR_CODE_BITS)]:
+        for index, bit in zip(range(width - 1, -1, -1), code_bits(codes[name], width)):
+            lines.append(f"vcode_{name}{index} {name}{index} 0 {code_level(bit, sign=index == width - 1)}")
             ports.append(f"{name}{index}")
-    for index, bit in zip(range(ERR_CODE_BITS - 1, -1, -1), code_bits(codes["err"], ERR_CODE_BITS)):
-        lines.append(f"vcode_err{index} err{index} 0 {code_level(bit)}")
-        ports.append(f"err{index}")
     return lines, ports
 
 
@@ -109,21 +114,30 @@ def driver_pwl(symbols):
 
 
 def clock_source(phase):
-    """Bench 8 GHz clock; ckp rises through the crossing at `phase`."""
-    delay = (phase - CLOCK_EDGE / 2) % (2 * UI)
+    """Bench 8 GHz clock; ckp rises through the crossing at `phase`.
+
+    ckp starts high, so ck0 is high at the operating point. With ck180
+    high there instead, the deserialiser's operating point failed at tt
+    even with the dividers' state given.
+    """
+    delay = (phase - UI - CLOCK_EDGE / 2) % (2 * UI)
     high = UI - CLOCK_EDGE
     timing = f"{delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:.1f}p {CLOCK_EDGE * 1e12:.1f}p {high * 1e12:.3f}p {2 * UI * 1e12:.1f}p"
-    return (f"vckp ckps 0 pulse(0 {{vdd}} {timing})\n"
-            f"vckn ckns 0 pulse({{vdd}} 0 {timing})\n"
+    return (f"vckp ckps 0 pulse({{vdd}} 0 {timing})\n"
+            f"vckn ckns 0 pulse(0 {{vdd}} {timing})\n"
             "rckp ckps clk8p 50\n"
             "rckn ckns clk8n 50\n")
 
+
+# The dividers have no reset, and with both free the operating point
+# settles them at their metastable point and fails, so one state is set.
+DIVIDER_STATE = ".ic v(xlane.xdeser.xdiv4.s)=0 v(xlane.xdeser.xdiv2.s)=0"
 
 LANE_PORTS = ("padp padn clk8p clk8n iref cal {codes} "
               "dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout3 eout2 eout1 eout0 clk2g vdd 0")
 
 
-def lane_deck(title, symbols, codes, clock_phase, stop, vectors):
+def lane_deck(title, symbols, codes, clock_phase, stop, vectors, initial=""):
     code_lines, code_ports = code_sources(codes)
     pwl = driver_pwl(symbols)
     return f"""kiebitz-rx lane: {title}
@@ -153,6 +167,8 @@ xchannel txp txn padp padn channel
 {clock_source(clock_phase)}
 xlane {LANE_PORTS.format(codes=' '.join(code_ports))} rx_lane
 
+{initial}
+
 .save {' '.join(vectors)}
 .options method=gear maxord=2
 .tran 0.5p {stop * 1e12:.1f}p 0 1p
@@ -175,10 +191,11 @@ class Bench:
     corner: cornerlib.Corner
     view: str
     folder: pathlib.Path
+    initial: str
 
-    def simulate(self, name, deck, marker="run_end"):
+    def simulate(self, name, deck, marker="run_end", minutes=20):
         try:
-            return cornerlib.run_ngspice(self.folder, name, deck, marker=marker)
+            return cornerlib.run_ngspice(self.folder, name, deck, minutes=minutes, marker=marker)
         except cornerlib.SimulationError as error:
             raise LaneError(str(error)) from error
 
@@ -197,7 +214,8 @@ def setup(stage, corner_name, behavioural):
         cornerlib.prepare_folder(corner.folder, corner, cornerlib.lane_levels(behavioural))
     except cornerlib.CornerError as error:
         raise LaneError(str(error)) from error
-    return Bench(corner, "behavioural" if behavioural else "transistor", corner.folder)
+    initial = "" if "deser" in behavioural else DIVIDER_STATE
+    return Bench(corner, "behavioural" if behavioural else "transistor", corner.folder, initial)
 
 
 # ----------------------------------------------------------------------
@@ -211,7 +229,7 @@ def pulse_response(bench):
     responses = []
     for sign, name in ((1, "pulse_pos"), (-1, "pulse_neg")):
         symbols[index] = sign
-        deck = lane_deck(name, symbols, ZERO_CODES, 0.0, stop, ["v(xlane.ctlep)", "v(xlane.ctlen)"])
+        deck = lane_deck(name, symbols, ZERO_CODES, 0.0, stop, ["v(xlane.ctlep)", "v(xlane.ctlen)"], bench.initial)
         bench.simulate(name, deck)
         time, vectors = bench.read(["v(xlane.ctlep)", "v(xlane.ctlen)"])
         responses.append((time, vectors["v(xlane.ctlep)"] - vectors["v(xlane.ctlen)"]))
@@ -239,14 +257,17 @@ def figure(figures, name, deck):
 def transistor_blocks(bench):
     clock = bench_deck(bench, "clock")
     trips = {}
-    for kind, code in (("thr", 16), ("thr", -16), ("err", 64), ("err", -64)):
-        figures = bench_deck(bench, "dac_step", {f"{kind}_code": code})
-        trips[kind, code] = figure(figures, f"{kind}_trip_mv", "dac_step") * 1e-3
+    for data_code, err_code in ((16, 64), (-16, -64), (63, 127), (-63, -127)):
+        figures = bench_deck(bench, "dac_step", {"thr_code": data_code, "err_code": err_code})
+        trips["data", data_code] = figure(figures, "trip_mv", "dac_step") * 1e-3
+        trips["err", err_code] = figure(figures, "err_trip_mv", "dac_step") * 1e-3
     return lanemodel.Blocks(
         clock_delay=figure(clock, "clock_delay_ps", "clock") * 1e-12,
         ck0_delay=figure(clock, "ck0_delay_ps", "clock") * 1e-12,
-        step_data=(trips["thr", 16] - trips["thr", -16]) / 32,
-        step_err=(trips["err", 64] - trips["err", -64]) / 128)
+        step_data=(trips["data", 16] - trips["data", -16]) / 32,
+        step_err=(trips["err", 64] - trips["err", -64]) / 128,
+        data_reach=min(trips["data", 63], -trips["data", -63]),
+        err_reach=min(trips["err", 127], -trips["err", -127]))
 
 
 def behavioural_blocks(bench):
@@ -269,7 +290,8 @@ echo run_end
 """
     figures = cornerlib.printed_figures(bench.simulate("clock_behavioural", deck))
     delay = figure(figures, "ck0_cross_s", "behavioural clock") - 100e-12
-    return lanemodel.Blocks(clock_delay=delay, ck0_delay=delay, step_data=2.5e-3, step_err=2.5e-3)
+    return lanemodel.Blocks(clock_delay=delay, ck0_delay=delay, step_data=2.5e-3, step_err=2.5e-3,
+                            data_reach=63 * 2.5e-3, err_reach=127 * 2.5e-3)
 
 
 # ----------------------------------------------------------------------
@@ -299,8 +321,8 @@ def run_lane(bench, choice, blocks):
     stop = first + len(sent) * UI
     vectors = ["v(padp)", "v(padn)", "v(xlane.ctlep)", "v(xlane.ctlen)", "v(xlane.ck0)", "v(xlane.ck180)",
                "v(clk2g)", *[f"v(dout{bit})" for bit in range(8)], "i(vdd)"]
-    deck = lane_deck("PRBS7", symbols, choice.codes, first + choice.bench_clock_phase, stop, vectors)
-    bench.simulate("lane", deck)
+    deck = lane_deck("PRBS7", symbols, choice.codes, first + choice.bench_clock_phase, stop, vectors, bench.initial)
+    bench.simulate("lane", deck, minutes=LANE_MINUTES)
     time, data = bench.read(vectors)
     vdd = bench.corner.vdd
 
@@ -377,6 +399,7 @@ def main(argv=None):
         for name, value in (
                 ("bit_errors", result.comparison.errors),
                 ("bits_compared", result.comparison.compared),
+                ("latency_bits", result.comparison.latency),
                 ("inner_eye_mv", f"{result.inner.height * 1e3:.2f}"),
                 ("eye_width_ui", f"{result.width:.3f}"),
                 ("energy_pj_per_bit", f"{result.energy_pj:.4f}"),

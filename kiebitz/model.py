@@ -37,6 +37,8 @@ class Blocks:
     ck0_delay: float        # bench clock crossing to ck0 at the slicers
     step_data: float        # data DAC step, input-referred
     step_err: float         # error DAC step, input-referred
+    data_reach: float       # data DAC threshold at code 63, the smaller sign
+    err_reach: float        # error DAC threshold at code 127, the smaller sign
 
     @property
     def aperture(self):
@@ -132,6 +134,8 @@ def report(choice, blocks):
         ("aperture_ps", blocks.aperture * 1e12),
         ("step_data_mv", blocks.step_data * 1e3),
         ("step_err_mv", blocks.step_err * 1e3),
+        ("data_reach_mv", blocks.data_reach * 1e3),
+        ("err_reach_mv", blocks.err_reach * 1e3),
         ("model_instant_ps", choice.instant * 1e12),
         ("bench_clock_phase_ps", choice.bench_clock_phase * 1e12),
         ("h0_mv", choice.h0 * 1e3),

@@ -67,7 +67,8 @@ def test_code_sources(lane):
     for line in lines:
         name, node, ground, value = line.split(maxsplit=3)
         assert name == f"vcode_{node}" and ground == "0"
-        levels[node] = {"0": 0, "pwl(0 0 20p 0 40p {vdd})": 1}[value]
+        sign = node in ("even_up6", "even_lo6", "odd_up6", "odd_lo6", "err7")
+        levels[node] = {"0": 0, "{vdd}" if sign else "pwl(0 0 20p 0 40p {vdd})": 1}[value]
     assert ports == list(levels)
     assert len(ports) == 4 * 7 + 8
     assert [levels[f"even_lo{index}"] for index in range(6, -1, -1)] == [1, 0, 0, 1, 1, 0, 0]
@@ -136,7 +137,8 @@ def clock_crossings(lane, folder, phase):
 run
 let difference = v(ckps) - v(ckns)
 meas tran up when difference=0 rise=1
-meas tran down when difference=0 fall=1
+meas tran down when difference=0 fall=2
+meas tran start find v(ckps) at=0
 meas tran ckp_up when v(ckps)={VDD / 2} rise=1
 let up_ps = up * 1e12
 let down_ps = down * 1e12
@@ -144,6 +146,7 @@ let ckp_up_ps = ckp_up * 1e12
 echo "up_ps = $&up_ps"
 echo "down_ps = $&down_ps"
 echo "ckp_up_ps = $&ckp_up_ps"
+echo "start_v = $&start"
 echo run_end
 .endc
 .end
@@ -153,11 +156,13 @@ echo run_end
     return printed_figures(run_ngspice(folder, "clock", deck))
 
 
-# ckp rises through the crossing at the phase, modulo two UI, and ckn
-# falls through it. The falling crossing follows one UI later.
-@pytest.mark.parametrize("phase, first", [(30e-12, 30e-12), (3e-12, 128e-12), (200e-12, 75e-12)])
+# ckp starts high and rises through the crossing at the phase, modulo
+# two UI, while ckn falls through it. The next falling crossing follows
+# one UI later.
+@pytest.mark.parametrize("phase, first", [(30e-12, 155e-12), (3e-12, 128e-12), (200e-12, 75e-12)])
 def test_clock_source_crossing(lane, tmp_path, phase, first):
     figures = clock_crossings(lane, tmp_path / "clock", phase)
+    assert figures["start_v"] == pytest.approx(VDD)
     assert figures["up_ps"] * 1e-12 == pytest.approx(first, abs=0.1e-12)
     assert figures["ckp_up_ps"] == pytest.approx(figures["up_ps"], abs=0.1)
     assert (figures["down_ps"] - figures["up_ps"]) * 1e-12 == pytest.approx(UI, abs=0.1e-12)
@@ -165,8 +170,8 @@ def test_clock_source_crossing(lane, tmp_path, phase, first):
 
 def test_clock_source_lines(lane):
     lines = lane.clock_source(30e-12).splitlines()
-    assert lines[0] == "vckp ckps 0 pulse(0 {vdd} 22.500p 15.0p 15.0p 47.500p 125.0p)"
-    assert lines[1] == "vckn ckns 0 pulse({vdd} 0 22.500p 15.0p 15.0p 47.500p 125.0p)"
+    assert lines[0] == "vckp ckps 0 pulse({vdd} 0 85.000p 15.0p 15.0p 47.500p 125.0p)"
+    assert lines[1] == "vckn ckns 0 pulse(0 {vdd} 85.000p 15.0p 15.0p 47.500p 125.0p)"
     assert lines[2:] == ["rckp ckps clk8p 50", "rckn ckns clk8n 50"]
 
 

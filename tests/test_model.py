@@ -217,7 +217,8 @@ def synthetic_pulse(post_cursor):
 @pytest.mark.parametrize("post_cursor, h1_code, err_code", [(0.030, 12, 65), (-0.030, -12, 35)])
 def test_choose_synthetic_pulse(post_cursor, h1_code, err_code):
     time, response = synthetic_pulse(post_cursor)
-    blocks = Blocks(clock_delay=180e-12, ck0_delay=170e-12, step_data=2.5e-3, step_err=2.0e-3)
+    blocks = Blocks(clock_delay=180e-12, ck0_delay=170e-12, step_data=2.5e-3, step_err=2.0e-3,
+                    data_reach=0.157, err_reach=0.254)
     choice = choose(time, response, blocks, UI)
 
     assert abs(choice.instant - PEAK) <= 1e-12
@@ -240,7 +241,8 @@ def test_choose_synthetic_pulse(post_cursor, h1_code, err_code):
 ])
 def test_choose_bench_clock_phase(clock_delay, phase):
     time, response = synthetic_pulse(0.030)
-    blocks = Blocks(clock_delay=clock_delay, ck0_delay=0.0, step_data=2.5e-3, step_err=2.0e-3)
+    blocks = Blocks(clock_delay=clock_delay, ck0_delay=0.0, step_data=2.5e-3, step_err=2.0e-3,
+                    data_reach=0.157, err_reach=0.254)
     choice = choose(time, response, blocks, UI)
     assert choice.bench_clock_phase == pytest.approx((choice.instant - clock_delay) % (2 * UI), abs=1e-18)
     assert choice.bench_clock_phase == pytest.approx(phase, abs=1e-12)
@@ -250,7 +252,8 @@ def test_choose_bench_clock_phase(clock_delay, phase):
 def test_choose_short_response():
     time, response = synthetic_pulse(0.030)
     keep = time < PEAK + 10 * UI
-    blocks = Blocks(clock_delay=0.0, ck0_delay=0.0, step_data=2.5e-3, step_err=2.0e-3)
+    blocks = Blocks(clock_delay=0.0, ck0_delay=0.0, step_data=2.5e-3, step_err=2.0e-3,
+                    data_reach=0.157, err_reach=0.254)
     with pytest.raises(ModelError, match="does not span"):
         choose(time[keep], response[keep], blocks, UI)
 
@@ -260,7 +263,8 @@ def test_choose_short_response():
 # ----------------------------------------------------------------------
 
 def test_report_lines():
-    blocks = Blocks(clock_delay=180e-12, ck0_delay=172.5e-12, step_data=2.5e-3, step_err=2.0e-3)
+    blocks = Blocks(clock_delay=180e-12, ck0_delay=172.5e-12, step_data=2.5e-3, step_err=2.0e-3,
+                    data_reach=0.157, err_reach=0.254)
     codes = {"even_up": -12, "even_lo": 12, "odd_up": -12, "odd_lo": 12, "err": 35}
     cursors = with_pre_cursors(0.1, -0.0305)
     choice = Choice(np.float64(20.25e-12), np.float64(90.25e-12), cursors[2], cursors[3], codes, -0.030, 0.030,
@@ -268,13 +272,14 @@ def test_report_lines():
     text = report(choice, blocks)
 
     lines = text.splitlines()
-    assert len(lines) == 12
+    assert len(lines) == 14
     for line in lines:
         assert re.fullmatch(r"[a-z0-9_]+ = -?\d+(\.\d+)?", line), line
 
     figures = printed_figures(text)
     assert figures == pytest.approx({
         "clock_delay_ps": 180.0, "aperture_ps": 7.5, "step_data_mv": 2.5, "step_err_mv": 2.0,
+        "data_reach_mv": 157.0, "err_reach_mv": 254.0,
         "model_instant_ps": 20.25, "bench_clock_phase_ps": 90.25, "h0_mv": 100.0, "h1_mv": -30.5,
         "h1_code": -12, "err_code": 35, "model_inner_eye_mv": 199.0, "model_pd_eye_mv": 198.5}, abs=1e-3)
     assert "h1_code = -12" in lines and "err_code = 35" in lines
