@@ -115,7 +115,7 @@ below. Each was checked against the design as built.
      - Binary-weighted DACs with 4-fin unit cells step by 1 LSB with a
        sigma of 1.6 LSB at the major carry, so about a quarter fall.
      - Serious
-     - See section 3.
+     - Open. The case holds for the DACs as built (section 3).
      - The dac bench over the fixed mismatch seeds, not built yet.
    * - S3
      - The sequencer goes from calibration straight to adaptation while
@@ -135,7 +135,23 @@ below. Each was checked against the design as built.
      - Own row err_reach on the model bench: at least 260 mV at every
        corner.
 
-3 Open points
-=============
+3 Results against the second review
+====================================
 
-Section 3 is filled in from the block results.
+S2 was checked on the DACs as built, which use binary-weighted 1-fin unit
+sources. With a threshold offset of 30 mV/√fins on every unit device over
+20 fixed seeds, the worst step of thr_dac from magnitude 31 to 32 was −16.1
+codes at tt and −14.3 at ss, and the worst step of err_dac from 63 to 64
+was −19.3 codes at tt (schematic, mismatch check of the DAC alone, DC
+currents into integrating nodes held at 0.5 V). The units run at about
+0.9 µA, in weak inversion, where the mismatch of the current is largest.
+Larger binary units would need about 400 fins each, and segmenting only
+the top bits still leaves about five codes of spread. The fix is a unary
+array for the upper bits with a decoder, or degenerated unit sources, and
+it stays open with the dac and offset benches that must show it.
+
+S4 was fixed by holding the step at or above 2.05 mV. The smallest error
+DAC step measured is 2.236 mV at ss, and the error DAC reaches 301.7 mV at
+ss, 317.5 mV at tt and 320.7 mV at ff (model bench, DAC step bench at each
+corner, schematic). The own row err_reach fails the run if the reach falls
+below 260 mV at any corner.

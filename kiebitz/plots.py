@@ -54,10 +54,10 @@ def plot_eye(folder, output):
     ctle = vectors["v(xlane.ctlep)"] - vectors["v(xlane.ctlen)"]
     grid, traces = eye_traces(time, ctle, summary)
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     colours = {1: "tab:red", 0: "tab:blue"}
     for previous, trace in traces:
-        axes.plot(grid * 1e12, trace * 1e3, color=colours[previous], linewidth=0.4, alpha=0.35)
+        axes.plot(grid * 1e12, trace * 1e3, color=colours[previous], linewidth=0.4, alpha=0.35, rasterized=True)
     for level, previous in ((summary["threshold_up"], 1), (summary["threshold_lo"], 0)):
         axes.axhline(level * 1e3, color=colours[previous], linestyle="--", linewidth=1)
     axes.axvline(0, color="black", linewidth=0.8)
@@ -67,7 +67,7 @@ def plot_eye(folder, output):
                    f"({len(traces)} bits; red: previous bit 1)", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(output)
+    figure.savefig(output, pil_kwargs={"optimize": True})
     plt.close(figure)
 
 
