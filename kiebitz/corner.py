@@ -120,8 +120,12 @@ def prepare_folder(folder, corner, levels_text):
     """Writes the three includes that every bench deck names."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
-    (folder / "header.spice").write_text(f".include {corner.header}\n")
-    (folder / "cells.spice").write_text(f".include {corner.netlist}\n")
+    # Under signoff the header and cells may already lie in the run folder
+    # under these very names; an include of itself would recurse.
+    for name, target in (("header.spice", corner.header), ("cells.spice", corner.netlist)):
+        path = folder / name
+        if path.resolve() != pathlib.Path(target).resolve():
+            path.write_text(f".include {target}\n")
     (folder / "levels.spice").write_text(levels_text)
 
 

@@ -303,3 +303,26 @@ def test_run_deck_param_line(run_folder, tmp_path, extra, count):
     with pytest.raises(SimulationError, match=f"has {count} lines '.param {key}=', not one"):
         run_deck(run_folder, deck, {key: "2k"})
     assert not list(run_folder.glob("*.log"))
+
+
+# Under signoff the header and cells sit in the run folder under the names
+# the decks include, so they must be left as they are.
+def test_prepare_folder_keeps_signoff_files(tmp_path):
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text(".temp 25\n")
+    cells.write_text(".subckt x a\n.ends x\n")
+    corner = cornerlib.Corner("tt", 0.7, 25.0, header, cells, tmp_path, True)
+    cornerlib.prepare_folder(tmp_path, corner, "* levels\n")
+    assert header.read_text() == ".temp 25\n"
+    assert cells.read_text() == ".subckt x a\n.ends x\n"
+    assert (tmp_path / "levels.spice").read_text() == "* levels\n"
+
+
+def test_prepare_folder_includes_elsewhere(tmp_path):
+    source = tmp_path / "source"
+    source.mkdir()
+    corner = cornerlib.Corner("tt", 0.7, 25.0, source / "h.spice", source / "c.spice", tmp_path / "run", False)
+    cornerlib.prepare_folder(corner.folder, corner, "* levels\n")
+    assert (corner.folder / "header.spice").read_text() == f".include {source / 'h.spice'}\n"
+    assert (corner.folder / "cells.spice").read_text() == f".include {source / 'c.spice'}\n"
