@@ -9,7 +9,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 RAW      := $(CELLS:%=build/xschem/raw/%.spice)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lane model behavioural test signoff corners clean
+.PHONY: all setup netlists rtl lane model behavioural test signoff corners cases code-delay clean
 .SECONDARY: $(RAW)
 
 all: netlists
@@ -41,6 +41,37 @@ build/xschem/%.spice: build/xschem/raw/%.spice kiebitz/netlist.py | $(VENV)/.ins
 	$(PYTHON) -m kiebitz.netlist $< $@
 
 # ----------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------
+RTL := $(sort $(wildcard rtl/*.sv))
+
+rtl: build/rtl/synth.log build/rtl/rx_logic.vvp
+
+# A slang warning, a latch, a logic loop, a second driver or an undriven
+# net fails the target. slang ties a signal that nothing drives to x, so
+# the elaborated design is searched for named nets that carry x or z.
+RTL_SCRIPT := read_slang -Weverything $(RTL); hierarchy -top rx_logic; proc; flatten; opt_clean; \
+              write_json build/rtl/elaborated.json; synth -top rx_logic; check -assert; \
+              select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*; \
+              tee -o build/rtl/stat.txt stat
+UNDRIVEN   := import json, sys; nets = json.load(open(sys.argv[1]))["modules"]["rx_logic"]["netnames"]; \
+              bad = [name for name, net in nets.items() if not name.startswith("$$") and {"x", "z"} & set(net["bits"])]; \
+              bad and print("undriven:", *bad); sys.exit(bool(bad))
+
+build/rtl/synth.log: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l $@.part -e 'driver|undriven|latch|loop' -p '$(RTL_SCRIPT)'
+	grep -q 'Build succeeded: 0 errors, 0 warnings' $@.part
+	python3 -c '$(UNDRIVEN)' $(@D)/elaborated.json
+	mv $@.part $@
+	@grep -E '^ +[0-9]+ cells$$' $(@D)/stat.txt | sed 's/^ */rx_logic: /'
+
+build/rtl/rx_logic.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $(RTL) > $(@D)/iverilog.log 2>&1 || { cat $(@D)/iverilog.log; rm -f $@; exit 1; }
+	@if [ -s $(@D)/iverilog.log ]; then cat $(@D)/iverilog.log; rm -f $@; exit 1; fi
+
+# ----------------------------------------------------------------------
 # Lane
 # ----------------------------------------------------------------------
 lane: setup netlists
@@ -56,9 +87,39 @@ corners: setup netlists
 	for corner in tt ss ff; do $(PYTHON) benches/lane.py lane --corner $$corner || exit 1; done
 
 # ----------------------------------------------------------------------
+# Model cases and code delay
+# ----------------------------------------------------------------------
+CASE_CORNERS := tt ss ff
+CASE_RUNS    := $(CASE_CORNERS:%=case-%)
+
+.PHONY: $(CASE_RUNS)
+
+# The three corners run side by side, one ngspice thread each.
+cases: setup netlists
+	$(MAKE) -j3 --output-sync=target $(CASE_RUNS)
+
+$(CASE_RUNS): case-%:
+	$(PYTHON) benches/lane.py model --corner $* --write-case tests/cases/lane_$*.json
+
+code-delay: setup netlists
+	$(PYTHON) benches/lane.py code-delay --corner tt
+
+# ----------------------------------------------------------------------
+# Logic bench
+# ----------------------------------------------------------------------
+TRAINING_CASE := tests/cases/lane_tt.json
+
+.PHONY: training-plot
+
+# The training trace of the bring-up case, planted offsets included
+training-plot: setup
+	$(PYTHON) benches/logic.py train --case $(TRAINING_CASE) --planted --out build/logic/training_tt
+	$(PYTHON) benches/logic.py plot build/logic/training_tt/training.json doc/training_tt.png
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
-test: setup netlists
+test: setup netlists rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup netlists

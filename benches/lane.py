@@ -4,8 +4,9 @@
 # ----------------------------------------------------------------------
 """Model and lane benches of kiebitz-rx at one corner.
 
-    lane.py model [--corner tt]      block simulations, model figures
-    lane.py lane  [--corner tt]      the same, then the whole transistor lane
+    lane.py model [--corner tt] [--write-case PATH]   block simulations, model figures, logic's bring-up
+    lane.py lane  [--corner tt]                       the same, then the whole transistor lane on its codes
+    lane.py code-delay [--corner tt]                  whole lane, delay of a code change to the words
 
 Under signoff the corner, models and netlists come from SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_DIR. Behavioural views of some or all blocks
@@ -16,6 +17,8 @@ under signoff.
 import argparse
 import dataclasses
 import json
+import math
+import os
 import pathlib
 import sys
 
@@ -26,8 +29,12 @@ sys.path.insert(0, str(ROOT))
 
 from kiebitz import bits as bitcheck                    # noqa: E402
 from kiebitz import corner as cornerlib                 # noqa: E402
-from kiebitz import energy, eye, prbs, pulse, waves     # noqa: E402
+from kiebitz import energy, eye, prbs, waves            # noqa: E402
 from kiebitz import model as lanemodel                  # noqa: E402
+from kiebitz.lanemodel import Case, LaneModelError      # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import logic as logicbench                              # noqa: E402
 
 # ----------------------------------------------------------------------
 # Bench constants
@@ -43,7 +50,9 @@ SETTLE_BITS     = 60
 COMPARE_BITS    = 270        # at least two PRBS7 periods after settling
 TAIL_BITS       = 40         # deserialiser latency and word alignment
 PRBS_SEED       = 0x7F
+PRBS7_PERIOD    = 127
 CODE_LOAD       = 20e-12     # codes step from zero after the operating point
+CODE_EDGE       = 20e-12
 LANE_MINUTES    = 75         # about 4 CPU seconds a bit on transistors
 DATA_CODE_BITS  = 7
 ERR_CODE_BITS   = 8
@@ -53,6 +62,45 @@ IREF_UA         = 20.0
 ZERO_CODES      = {"even_up": 0, "even_lo": 0, "odd_up": 0, "odd_lo": 0, "err": 0}
 
 WORD_SAMPLE     = 25e-12     # after clk2g rises
+CLK2G_PERIOD    = 0.5e-9
+WORD_CLOCK      = 2e-9       # the logic's 500 MHz word clock
+
+# DAC step bench codes, data and error slicer in one run
+DAC_CODES       = ((16, 64), (-16, -64), (63, 127), (-63, -127))
+SLICER_NOISE    = 1.0e-3     # assumed, rms
+TRAIN_SEED      = 1
+
+# Behavioural views give no noise, settling or DAC curve. These stand in
+# for the bench check of the script and never reach a signed-off figure.
+BEHAVIOURAL_NOISE  = 1.5e-3
+BEHAVIOURAL_SETTLE = 6e-9
+BEHAVIOURAL_STEP   = 2.5e-3
+
+# Settle bench: decisions are read 100 ps after each 8 GHz clock edge,
+# before the next evaluation, and the all-zero tail that proves the
+# threshold settled must last at least 2 ns.
+SETTLE_SAMPLE   = 100e-12
+SETTLE_BEFORE   = 4
+SETTLE_TAIL     = 16
+
+# A word's last bit (dout7, odd) is sampled on a ck180 rising edge. Its
+# mux-latch retimes it to ck0 one UI later, c4b takes it in the middle of
+# its 2-UI window one UI after that, and the word is launched by the
+# falling clk2g edge that the dividers make from the ck180 edge 4 UI after
+# the sampling edge. The dividers' own delay comes on top and is read off
+# the lane's waveforms by the lane stage (deser_launch_ps).
+DESER_LATENCY   = 4          # UI
+
+# Code-delay run: the step follows the operating point and the first
+# words, and the run goes on long enough for a sign change several
+# times slower than the settle bench's slowest corner.
+CODE_STEP_AT    = 4e-9
+CODE_STEP_RUN   = 16e-9
+CODE_BEFORE     = {"even_up": -63, "even_lo": -63, "odd_up": -63, "odd_lo": -63, "err": -127}
+CODE_AFTER      = {"even_up": 63, "even_lo": 63, "odd_up": 63, "odd_lo": 63, "err": 127}
+WORDS_BEFORE    = 3          # words before the step, all ones
+WORDS_AFTER     = 8          # words at the end of the run, all zeros
+RESULTS         = ROOT / "results" / "code_delay.txt"
 
 
 class LaneError(Exception):
@@ -72,7 +120,7 @@ def code_bits(value, width):
     return [sign] + [(magnitude >> bit) & 1 for bit in range(width - 2, -1, -1)]
 
 
-def code_level(bit, sign=False):
+def code_level(bit, sign=False, after=None, at=None):
     """A code bit; magnitude bits are loaded after the operating point.
 
     The operating point is found with every magnitude at zero. With a
@@ -81,19 +129,33 @@ def code_level(bit, sign=False):
     failed. The sign bits stand at their value from the start, because a
     sign change moves the DAC's steering bias, which settles in about
     15 ns, and with no magnitude they draw no current.
+
+    With `after` given, the bit moves to that value at `at`.
     """
-    if not bit:
-        return "0"
-    if sign:
-        return "{vdd}"
-    return f"pwl(0 0 {CODE_LOAD * 1e12:.0f}p 0 {(CODE_LOAD + 20e-12) * 1e12:.0f}p {{vdd}})"
+    def level(value):
+        return "{vdd}" if value else "0"
+
+    if after is None or after == bit:
+        if not bit:
+            return "0"
+        if sign:
+            return "{vdd}"
+        return f"pwl(0 0 {CODE_LOAD * 1e12:.0f}p 0 {(CODE_LOAD + 20e-12) * 1e12:.0f}p {{vdd}})"
+    points = [(0.0, bit if sign else 0)]
+    if not sign:
+        points += [(CODE_LOAD, 0), (CODE_LOAD + 20e-12, bit)]
+    points += [(at - CODE_EDGE / 2, bit), (at + CODE_EDGE / 2, after)]
+    return "pwl(" + " ".join(f"{time * 1e12:.0f}p {level(value)}" for time, value in points) + ")"
 
 
-def code_sources(codes):
+def code_sources(codes, after=None, at=None):
+    """Sources of every code bit; with `after`, every code steps at `at`."""
     lines, ports = [], []
     for name, width in [(name, DATA_CODE_BITS) for name in LOOP_SUBSET] + [("err", ERR_CODE_BITS)]:
-        for index, bit in zip(range(width - 1, -1, -1), code_bits(codes[name], width)):
-            lines.append(f"vcode_{name}{index} {name}{index} 0 {code_level(bit, sign=index == width - 1)}")
+        new = code_bits(after[name], width) if after else [None] * width
+        for index, bit, later in zip(range(width - 1, -1, -1), code_bits(codes[name], width), new):
+            level = code_level(bit, sign=index == width - 1, after=later, at=at)
+            lines.append(f"vcode_{name}{index} {name}{index} 0 {level}")
             ports.append(f"{name}{index}")
     return lines, ports
 
@@ -137,19 +199,26 @@ LANE_PORTS = ("padp padn clk8p clk8n iref cal {codes} "
               "dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout3 eout2 eout1 eout0 clk2g vdd 0")
 
 
-def lane_deck(title, symbols, codes, clock_phase, stop, vectors, initial=""):
-    code_lines, code_ports = code_sources(codes)
+@dataclasses.dataclass
+class CodeStep:
+    after: dict
+    at: float
+
+
+def lane_deck(title, symbols, codes, clock_phase, stop, vectors, waves_file, initial="", levels="levels.spice",
+              cal=False, step=None):
+    code_lines, code_ports = code_sources(codes, step.after if step else None, step.at if step else None)
     pwl = driver_pwl(symbols)
     return f"""kiebitz-rx lane: {title}
 .include header.spice
 .include cells.spice
-.include levels.spice
+.include {levels}
 .include {ROOT / 'benches' / 'channel.spice'}
 
 * supply, reference and calibration
 vdd  vdd 0 {{vdd}}
 iref vdd iref {IREF_UA}u
-vcal cal 0 0
+vcal cal 0 {'{vdd}' if cal else 0}
 
 * codes
 {chr(10).join(code_lines)}
@@ -176,7 +245,7 @@ xlane {LANE_PORTS.format(codes=' '.join(code_ports))} rx_lane
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt {' '.join(vectors)}
+wrdata {waves_file} {' '.join(vectors)}
 echo run_end
 .endc
 .end
@@ -192,46 +261,62 @@ class Bench:
     view: str
     folder: pathlib.Path
     initial: str
+    behavioural: tuple = ()
 
-    def simulate(self, name, deck, marker="run_end", minutes=20):
+    def simulate(self, name, deck, marker="run_end", minutes=20, outputs=()):
         try:
-            return cornerlib.run_ngspice(self.folder, name, deck, minutes=minutes, marker=marker)
+            return cornerlib.run_ngspice(self.folder, name, deck, minutes=minutes, marker=marker, outputs=outputs)
         except cornerlib.SimulationError as error:
             raise LaneError(str(error)) from error
 
-    def read(self, names, file="waves.txt"):
+    def read(self, names, file):
         try:
             return waves.read_wrdata(self.folder / file, names)
         except waves.WaveError as error:
             raise LaneError(f"waveforms: {error}") from error
 
 
+PULSE_LEVELS = "pulse_levels.spice"
+DESER_LOAD   = ROOT / "benches" / "deser_load.spice"
+
+
 def setup(stage, corner_name, behavioural):
+    # Behavioural runs keep their own folder, so they never overwrite a
+    # transistor run of the same stage and corner.
+    folder_name = f"{stage}_behavioural" if behavioural else stage
     try:
-        corner = cornerlib.from_environment(stage, corner_name, need_cells=cornerlib.cells_for(behavioural))
+        corner = cornerlib.from_environment(folder_name, corner_name, need_cells=cornerlib.cells_for(behavioural))
         if behavioural and corner.under_signoff:
             raise LaneError("behavioural views are bench checks and never run under signoff")
         cornerlib.prepare_folder(corner.folder, corner, cornerlib.lane_levels(behavioural))
+        views = {} if "deser" in behavioural else {"deser": DESER_LOAD}
+        (corner.folder / PULSE_LEVELS).write_text(cornerlib.lane_levels(behavioural, views))
     except cornerlib.CornerError as error:
         raise LaneError(str(error)) from error
     initial = "" if "deser" in behavioural else DIVIDER_STATE
-    return Bench(corner, "behavioural" if behavioural else "transistor", corner.folder, initial)
+    return Bench(corner, "behavioural" if behavioural else "transistor", corner.folder, initial, tuple(behavioural))
 
 
 # ----------------------------------------------------------------------
-# Block measurements
+# Pulse response
 # ----------------------------------------------------------------------
 def pulse_response(bench):
-    """Differential CTLE output for a one-UI pulse, both signs differenced."""
+    """Differential CTLE output for a one-UI pulse, both signs differenced.
+
+    The runs stop at the DFE, whose outputs drive the deserialiser's input
+    latches alone (benches/deser_load.spice), to halve their cost.
+    """
     index = PREAMBLE_BITS
     symbols = [0] * (index + 1 + PULSE_BITS)
     stop = START + len(symbols) * UI
+    names = ["v(xlane.ctlep)", "v(xlane.ctlen)"]
     responses = []
     for sign, name in ((1, "pulse_pos"), (-1, "pulse_neg")):
         symbols[index] = sign
-        deck = lane_deck(name, symbols, ZERO_CODES, 0.0, stop, ["v(xlane.ctlep)", "v(xlane.ctlen)"], bench.initial)
-        bench.simulate(name, deck)
-        time, vectors = bench.read(["v(xlane.ctlep)", "v(xlane.ctlen)"])
+        waves_file = f"{name}_waves.txt"
+        deck = lane_deck(name, symbols, ZERO_CODES, 0.0, stop, names, waves_file, levels=PULSE_LEVELS)
+        bench.simulate(name, deck, outputs=[waves_file])
+        time, vectors = bench.read(names, waves_file)
         responses.append((time, vectors["v(xlane.ctlep)"] - vectors["v(xlane.ctlen)"]))
     grid = np.arange(0.0, stop, 0.25e-12)
     differential = 0.5 * (np.interp(grid, *responses[0]) - np.interp(grid, *responses[1]))
@@ -240,10 +325,14 @@ def pulse_response(bench):
     return grid[keep] - launch, differential[keep]
 
 
-def bench_deck(bench, name, overrides=None):
-    tag = "_".join(f"{key}{value}" for key, value in (overrides or {}).items())
+# ----------------------------------------------------------------------
+# Block measurements
+# ----------------------------------------------------------------------
+def bench_deck(bench, name, overrides=None, outputs=(), marker=None, tag=None):
+    if tag is None:
+        tag = "_".join(f"{key}{value}" for key, value in (overrides or {}).items())
     try:
-        return cornerlib.run_deck(bench.folder, ROOT / "benches" / f"{name}.sp", overrides, tag)
+        return cornerlib.run_deck(bench.folder, ROOT / "benches" / f"{name}.sp", overrides, tag, outputs, marker)
     except cornerlib.SimulationError as error:
         raise LaneError(str(error)) from error
 
@@ -251,16 +340,62 @@ def bench_deck(bench, name, overrides=None):
 def figure(figures, name, deck):
     if name not in figures:
         raise LaneError(f"benches/{deck}.sp printed no {name}")
-    return figures[name]
+    value = figures[name]
+    if not math.isfinite(value):
+        raise LaneError(f"benches/{deck}.sp printed {name} = {value}")
+    return value
 
 
-def transistor_blocks(bench):
-    clock = bench_deck(bench, "clock")
+@dataclasses.dataclass
+class BlockFigures:
+    """Block figures of the model stage; None where a block is behavioural."""
+
+    blocks: lanemodel.Blocks
+    trips: dict = None              # ("data" or "err", code): volts
+    common_mode: float = None       # CTLE output common mode, volts
+    ctle_noise: float = None        # CTLE output noise, volts rms
+    settle: float = None            # code sign change to a settled decision, seconds
+    deser_latency: float = None     # dout7's sampling to its word's launch, seconds
+
+    @property
+    def data_offset(self):
+        return (self.trips["data", 16] + self.trips["data", -16]) / 2
+
+    @property
+    def err_offset(self):
+        return (self.trips["err", 64] + self.trips["err", -64]) / 2
+
+    @property
+    def complete(self):
+        return None not in (self.trips, self.common_mode, self.ctle_noise, self.settle, self.deser_latency)
+
+
+def ctle_figures(bench):
+    """Output common mode and noise of the front end, from benches/ctle.sp."""
+    figures = bench_deck(bench, "ctle")
+    common_mode = figure(figures, "out_cm_v", "ctle")
+    noise = figure(figures, "noise_out_mv_rms", "ctle") * 1e-3
+    if not 0 < common_mode < bench.corner.vdd:
+        raise LaneError(f"benches/ctle.sp gave an output common mode of {common_mode:.4f} V")
+    if not noise > 0:
+        raise LaneError(f"benches/ctle.sp gave an output noise of {noise * 1e3:.4f} mV rms")
+    return common_mode, noise
+
+
+def dac_trips(bench, common_mode=None):
+    """Trips of both DACs at the codes of DAC_CODES, input-referred volts."""
     trips = {}
-    for data_code, err_code in ((16, 64), (-16, -64), (63, 127), (-63, -127)):
-        figures = bench_deck(bench, "dac_step", {"thr_code": data_code, "err_code": err_code})
+    for data_code, err_code in DAC_CODES:
+        overrides = {"thr_code": data_code, "err_code": err_code}
+        if common_mode is not None:
+            overrides["vcm_in"] = f"{common_mode:.6f}"
+        figures = bench_deck(bench, "dac_step", overrides, tag=f"thr_code{data_code}_err_code{err_code}")
         trips["data", data_code] = figure(figures, "trip_mv", "dac_step") * 1e-3
         trips["err", err_code] = figure(figures, "err_trip_mv", "dac_step") * 1e-3
+    return trips
+
+
+def blocks_from(clock, trips):
     return lanemodel.Blocks(
         clock_delay=figure(clock, "clock_delay_ps", "clock") * 1e-12,
         ck0_delay=figure(clock, "ck0_delay_ps", "clock") * 1e-12,
@@ -268,6 +403,87 @@ def transistor_blocks(bench):
         step_err=(trips["err", 64] - trips["err", -64]) / 128,
         data_reach=min(trips["data", 63], -trips["data", -63]),
         err_reach=min(trips["err", 127], -trips["err", -127]))
+
+
+def settled_from(times, values, change, old, new, before=1, tail=1):
+    """Index of the first value from which every later value is `new`.
+
+    Every value at or before `change` must be `old`, and at least `before`
+    of them must exist. The values from the index on must number at least
+    `tail`, so that a run that ends on its first new value proves nothing.
+    """
+    times = np.asarray(times, dtype=float)
+    values = list(values)
+    if times.ndim != 1 or times.size != len(values):
+        raise LaneError(f"{times.size} instants against {len(values)} values")
+    if times.size and np.any(np.diff(times) <= 0):
+        raise LaneError("the instants do not increase")
+    early = np.flatnonzero(times <= change)
+    if early.size < before:
+        raise LaneError(f"{early.size} values before the change at {change * 1e9:.3f} ns, at least {before} are needed")
+    if wrong := [index for index in early if values[index] != old]:
+        raise LaneError(f"value {values[wrong[0]]!r} at {times[wrong[0]] * 1e9:.3f} ns, before the change, "
+                        f"where {old!r} was expected")
+    later = np.flatnonzero(times > change)
+    if not later.size or values[later[-1]] != new:
+        raise LaneError(f"the values never settle to {new!r} after the change")
+    floor = early[-1] if early.size else -1
+    index = int(later[-1])
+    while index - 1 > floor and values[index - 1] == new:
+        index -= 1
+    if later[-1] - index + 1 < tail:
+        raise LaneError(f"the values settle to {new!r} only {later[-1] - index + 1} steps before the end, "
+                        f"at least {tail} are needed")
+    return index
+
+
+def slicer_decisions(time, clock, decision, vdd, delay):
+    """Clock edges and the decisions read `delay` after each of them."""
+    edges = crossings(time, clock, vdd / 2)
+    edges = edges[edges + delay <= time[-1]]
+    levels = np.interp(edges + delay, time, decision)
+    undecided = np.flatnonzero((levels > 0.25 * vdd) & (levels < 0.75 * vdd))
+    if undecided.size:
+        first = undecided[0]
+        raise LaneError(f"the decision after the clock edge at {edges[first] * 1e9:.4f} ns "
+                        f"is undecided ({levels[first]:.3f} V)")
+    return edges, [int(level > vdd / 2) for level in levels]
+
+
+def settle_time(time, clock, decision, vdd, change):
+    """Code change to the first clock edge from which every decision is 0."""
+    edges, decisions = slicer_decisions(time, clock, decision, vdd, SETTLE_SAMPLE)
+    index = settled_from(edges, decisions, change, 1, 0, before=SETTLE_BEFORE, tail=SETTLE_TAIL)
+    return float(edges[index] - change)
+
+
+def settle_figure(bench, common_mode, trips, step_data):
+    """Settling of a data slicer's threshold after a code sign change."""
+    waves_file = "settle_waves.txt"
+    overrides = {"vcm_in": f"{common_mode:.6f}", "trip_63": f"{trips['data', 63]:.6e}",
+                 "step_data": f"{step_data:.6e}"}
+    figures = bench_deck(bench, "settle", overrides, outputs=[waves_file], marker="run_end", tag="")
+    change = figure(figures, "code_change_ns", "settle") * 1e-9
+    time, vectors = bench.read(["v(clk)", "v(q)"], waves_file)
+    try:
+        return settle_time(time, vectors["v(clk)"], vectors["v(q)"], bench.corner.vdd, change)
+    except LaneError as error:
+        raise LaneError(f"benches/settle.sp: {error}") from error
+
+
+def transistor_blocks(bench):
+    behavioural = bench.behavioural
+    common_mode = noise = settle = latency = None
+    if "frontend" not in behavioural:
+        common_mode, noise = ctle_figures(bench)
+    clock = bench_deck(bench, "clock")
+    trips = dac_trips(bench, common_mode)
+    blocks = blocks_from(clock, trips)
+    if common_mode is not None:
+        settle = settle_figure(bench, common_mode, trips, blocks.step_data)
+    if "deser" not in behavioural:
+        latency = DESER_LATENCY * UI
+    return BlockFigures(blocks, trips, common_mode, noise, settle, latency)
 
 
 def behavioural_blocks(bench):
@@ -290,8 +506,202 @@ echo run_end
 """
     figures = cornerlib.printed_figures(bench.simulate("clock_behavioural", deck))
     delay = figure(figures, "ck0_cross_s", "behavioural clock") - 100e-12
-    return lanemodel.Blocks(clock_delay=delay, ck0_delay=delay, step_data=2.5e-3, step_err=2.5e-3,
-                            data_reach=63 * 2.5e-3, err_reach=127 * 2.5e-3)
+    trips = {(kind, sign * code): sign * code * BEHAVIOURAL_STEP
+             for (data_code, err_code) in DAC_CODES for kind, code in (("data", abs(data_code)), ("err", abs(err_code)))
+             for sign in (1, -1)}
+    return BlockFigures(blocks_from_stated(delay, trips), trips)
+
+
+def blocks_from_stated(delay, trips):
+    return lanemodel.Blocks(clock_delay=delay, ck0_delay=delay, step_data=BEHAVIOURAL_STEP,
+                            step_err=BEHAVIOURAL_STEP, data_reach=trips["data", 63], err_reach=trips["err", 127])
+
+
+# ----------------------------------------------------------------------
+# Model stage
+# ----------------------------------------------------------------------
+@dataclasses.dataclass
+class ModelStage:
+    figures: BlockFigures
+    choice: lanemodel.Choice
+
+
+def model_stage(bench):
+    if "dfe" in bench.behavioural:
+        figures = behavioural_blocks(bench)
+    else:
+        figures = transistor_blocks(bench)
+    time, response = pulse_response(bench)
+    try:
+        choice = lanemodel.choose(time, response, figures.blocks, UI)
+    except (lanemodel.ModelError, eye.EyeError) as error:
+        raise LaneError(f"model: {error}") from error
+    return ModelStage(figures, choice)
+
+
+def stage_report(stage):
+    """The model's figures and the block figures as 'name = number' lines."""
+    figures = stage.figures
+    lines = [lanemodel.report(stage.choice, figures.blocks)]
+    extra = []
+    if figures.trips is not None:
+        extra += [("data_dac_offset_mv", figures.data_offset * 1e3), ("err_dac_offset_mv", figures.err_offset * 1e3)]
+    if figures.ctle_noise is not None:
+        extra.append(("ctle_noise_mv", figures.ctle_noise * 1e3))
+    if figures.settle is not None:
+        extra.append(("settle_ns", figures.settle * 1e9))
+    if figures.deser_latency is not None:
+        extra.append(("deser_latency_ns", figures.deser_latency * 1e9))
+    lines += [f"{name} = {value:.3f}" for name, value in extra]
+    missing = [name for name, value in (("ctle_noise_mv", figures.ctle_noise), ("settle_ns", figures.settle),
+                                        ("deser_latency_ns", figures.deser_latency)) if value is None]
+    if missing:
+        lines.append(f"not measured on behavioural views: {', '.join(missing)}")
+    return "\n".join(lines)
+
+
+def case_dict(stage, corner_name, generated=None):
+    """The corner's case in the form that kiebitz.lanemodel.Case reads.
+
+    Without `generated` it is a committed case, which needs every block on
+    transistors; with it, the text says where the figures came from.
+    """
+    figures, choice = stage.figures, stage.choice
+    if generated is None and not figures.complete:
+        raise LaneError("a case needs every block on transistors")
+
+    # nine significant digits, far below any figure's accuracy
+    def number(value):
+        return float(f"{float(value):.9g}")
+
+    def trips(kind, codes):
+        if missing := [code for code in codes if (kind, code) not in figures.trips]:
+            raise LaneError(f"the {kind} DAC has no trip at code {missing[0]}")
+        return {str(code): number(figures.trips[kind, code]) for code in codes}
+
+    case = {
+        "generated": generated or f"Generated by benches/lane.py model --write-case (make cases) from the "
+                                  f"schematic netlists at corner {corner_name}; do not edit",
+        "corner": corner_name,
+        "ui_s": UI,
+        "instant_s": number(choice.instant),
+        "pre_cursors": lanemodel.PRE_CURSORS,
+        "cursors_v": [number(value) for value in choice.cursors],
+        "data_dac_trips_v": trips("data", (-63, -16, 16, 63)),
+        "err_dac_trips_v": trips("err", (-127, -64, 64, 127)),
+        "ctle_noise_v_rms": number(figures.ctle_noise),
+        "slicer_noise_v_rms": SLICER_NOISE,
+        "settle_s": number(figures.settle),
+        "deser_latency_s": number(figures.deser_latency),
+    }
+    numbers = [case["ui_s"], case["instant_s"], *case["cursors_v"], *case["data_dac_trips_v"].values(),
+               *case["err_dac_trips_v"].values(), case["ctle_noise_v_rms"], case["settle_s"], case["deser_latency_s"]]
+    if not all(math.isfinite(value) for value in numbers):
+        raise LaneError("the case holds a value that is not finite")
+    return case
+
+
+def write_case(path, case):
+    """Writes the case whole or not at all."""
+    path = pathlib.Path(path)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(json.dumps(case, indent=2) + "\n")
+        os.replace(partial, path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise LaneError(f"cannot write the case {path}: {error.strerror}") from error
+
+
+# ----------------------------------------------------------------------
+# Logic on the model
+# ----------------------------------------------------------------------
+def training_case(bench, stage):
+    """The stage's own case; behavioural blocks take the stated figures."""
+    figures = stage.figures
+    if bench.behavioural:
+        figures = dataclasses.replace(
+            figures,
+            ctle_noise=BEHAVIOURAL_NOISE if figures.ctle_noise is None else figures.ctle_noise,
+            settle=BEHAVIOURAL_SETTLE if figures.settle is None else figures.settle,
+            deser_latency=DESER_LATENCY * UI if figures.deser_latency is None else figures.deser_latency)
+        origin = (f"Written by benches/lane.py at corner {bench.corner.name} with behavioural views of "
+                  f"{', '.join(bench.behavioural)}, whose noise, settling and DAC figures are stated, not measured")
+    else:
+        origin = f"Written by benches/lane.py from the block simulations at corner {bench.corner.name}"
+    return case_dict(dataclasses.replace(stage, figures=figures), bench.corner.name, origin)
+
+
+def train(bench, stage):
+    """Bring-up of the RTL on the stage's model; the bench's training result."""
+    path = bench.folder / "logic_case.json"
+    write_case(path, training_case(bench, stage))
+    try:
+        return logicbench.train(path, bench.folder / "logic", seed=TRAIN_SEED)
+    except logicbench.LogicBenchError as error:
+        raise LaneError(f"logic: {error}") from error
+
+
+def raised_flags(training):
+    flags = training.get("flags")
+    if not isinstance(flags, dict) or not flags:
+        raise LaneError("the training result names no flags")
+    return [name for name, raised in flags.items() if raised]
+
+
+def trained(training):
+    return training.get("ready") is True and training.get("state") == "READY" and not raised_flags(training)
+
+
+def training_report(training):
+    """The bring-up's figures; the training time only for a clean bring-up."""
+    flags = raised_flags(training)
+    lines = [f"training_ready = {int(training.get('ready') is True)}", f"training_flags = {len(flags)}"]
+    lines += [f"flag_{name} = 1" for name in flags]
+    if trained(training):
+        codes = training["codes"]
+        lines.append(f"training_word_clocks = {training['train_clocks']}")
+        lines += [f"logic_{name}_code = {codes[name]}" for name in ("h1", "dlev")]
+        lines += [f"logic_trim_{name} = {codes[name]}" for name in ("even_up", "even_lo", "odd_up", "odd_lo", "err")]
+    else:
+        lines.append(f"training ended in {training.get('state')} with {', '.join(flags) or 'no flag'}; "
+                     "no training time is given")
+    return "\n".join(lines)
+
+
+def saturate(value, limit):
+    return max(-limit, min(limit, value))
+
+
+def logic_codes(training):
+    """Lane codes from a clean bring-up, formed as rx_codes forms them in the + epoch."""
+    if not trained(training):
+        raise LaneError(f"the logic's bring-up ended in {training.get('state')} with "
+                        f"{', '.join(raised_flags(training)) or 'no flag'}, so there are no codes for the lane")
+    codes = training["codes"]
+    h1, dlev = codes["h1"], codes["dlev"]
+    return {"even_up": saturate(codes["even_up"] + h1, lanemodel.DATA_CODE_LIMIT),
+            "even_lo": saturate(codes["even_lo"] - h1, lanemodel.DATA_CODE_LIMIT),
+            "odd_up":  saturate(codes["odd_up"] + h1, lanemodel.DATA_CODE_LIMIT),
+            "odd_lo":  saturate(codes["odd_lo"] - h1, lanemodel.DATA_CODE_LIMIT),
+            "err":     saturate(codes["err"] + dlev + h1, lanemodel.ERR_CODE_LIMIT)}
+
+
+def with_codes(choice, codes, case):
+    """The model's choice with the logic's codes, its eyes read against them.
+
+    Each slicer's threshold is its DAC's measured trip at its code, and the
+    two phases' thresholds are averaged, as the lane reads one eye.
+    """
+    try:
+        dac = Case.from_dict(case).data_dac
+        up = float(np.mean([dac.threshold(codes["even_up"]), dac.threshold(codes["odd_up"])]))
+        lo = float(np.mean([dac.threshold(codes["even_lo"]), dac.threshold(codes["odd_lo"])]))
+        height = lanemodel.pattern_eye(choice.cursors, (up, lo))
+    except (LaneModelError, eye.EyeError) as error:
+        raise LaneError(f"model at the logic's codes: {error}") from error
+    return dataclasses.replace(choice, codes=codes, threshold_up=up, threshold_lo=lo, model_eye=height,
+                               peak_distortion_eye=lanemodel.peak_distortion_eye(choice.cursors, (up, lo)))
 
 
 # ----------------------------------------------------------------------
@@ -304,6 +714,44 @@ def crossings(time, values, level):
     return time[edges] + (level - values[edges]) * (time[edges + 1] - time[edges]) / (values[edges + 1] - values[edges])
 
 
+def falling_crossings(time, values, level):
+    return crossings(time, -np.asarray(values), -level)
+
+
+def read_words(time, data, vdd, names, after):
+    """Words read at clk2g rising + WORD_SAMPLE after `after`, bit 0 first."""
+    edges = crossings(time, data["v(clk2g)"], vdd / 2)
+    instants = edges[edges > after] + WORD_SAMPLE
+    instants = instants[instants < time[-1]]
+    words = []
+    for instant in instants:
+        levels = [eye.sample(time, data[name], [instant])[0] for name in names]
+        words.append(sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2))
+    return instants, words
+
+
+def launch_delay(time, clock2g, vdd, word_instants, last_bit_instants):
+    """Mean time from each word's dout7 sampling to its launching clk2g fall."""
+    falls = falling_crossings(time, clock2g, vdd / 2)
+    delays = []
+    for instant, sampled in zip(word_instants, last_bit_instants):
+        before = falls[falls < instant]
+        if not before.size:
+            raise LaneError(f"no falling clk2g edge launches the word read at {instant * 1e9:.4f} ns")
+        delays.append(before[-1] - sampled)
+    if not delays:
+        raise LaneError("no word to time")
+    return float(np.mean(delays))
+
+
+def pad_offset(time, pads, start, end):
+    """Mean differential pad voltage over the whole PRBS7 periods of the window."""
+    try:
+        return waves.period_mean(time, pads, start, end, PRBS7_PERIOD * UI)
+    except waves.WaveError as error:
+        raise LaneError(f"pad offset: {error}") from error
+
+
 @dataclasses.dataclass
 class LaneResult:
     comparison: bitcheck.Comparison
@@ -312,6 +760,7 @@ class LaneResult:
     energy_pj: float
     pad_offset: float
     sampled_instant: float
+    deser_launch: float
 
 
 def run_lane(bench, choice, blocks):
@@ -321,19 +770,15 @@ def run_lane(bench, choice, blocks):
     stop = first + len(sent) * UI
     vectors = ["v(padp)", "v(padn)", "v(xlane.ctlep)", "v(xlane.ctlen)", "v(xlane.ck0)", "v(xlane.ck180)",
                "v(clk2g)", *[f"v(dout{bit})" for bit in range(8)], "i(vdd)"]
-    deck = lane_deck("PRBS7", symbols, choice.codes, first + choice.bench_clock_phase, stop, vectors, bench.initial)
-    bench.simulate("lane", deck, minutes=LANE_MINUTES)
-    time, data = bench.read(vectors)
+    waves_file = "lane_waves.txt"
+    deck = lane_deck("PRBS7", symbols, choice.codes, first + choice.bench_clock_phase, stop, vectors, waves_file,
+                     bench.initial)
+    bench.simulate("lane", deck, minutes=LANE_MINUTES, outputs=[waves_file])
+    time, data = bench.read(vectors, waves_file)
     vdd = bench.corner.vdd
 
     # received words after settling
-    word_edges = crossings(time, data["v(clk2g)"], vdd / 2)
-    word_times = word_edges[word_edges > first + SETTLE_BITS * UI] + WORD_SAMPLE
-    word_times = word_times[word_times < time[-1]]
-    words = []
-    for instant in word_times:
-        levels = [eye.sample(time, data[f"v(dout{bit})"], [instant])[0] for bit in range(8)]
-        words.append(sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2))
+    word_times, words = read_words(time, data, vdd, [f"v(dout{bit})" for bit in range(8)], first + SETTLE_BITS * UI)
     received = bitcheck.serialise_words(words, 8)
     try:
         comparison = bitcheck.compare(received, sent, max_latency=len(sent), min_compared=254)
@@ -359,6 +804,13 @@ def run_lane(bench, choice, blocks):
     except eye.EyeError as error:
         raise LaneError(f"eye: {error}") from error
 
+    # word launch against the sampling of its last bit (dout7), on the
+    # transistor deserialiser only, whose words leave on clk2g falling
+    deser_launch = None
+    if "deser" not in bench.behavioural:
+        last_bits = comparison.latency + 8 * np.arange(len(words)) + 7
+        deser_launch = launch_delay(time, data["v(clk2g)"], vdd, word_times, first + last_bits * UI + sampled)
+
     (bench.folder / "lane_eye.json").write_text(json.dumps({
         "ui": UI, "first_bit": first, "sampled_instant": sampled, "bits": [int(bit) for bit in sent],
         "settle_bits": SETTLE_BITS, "compare_bits": COMPARE_BITS,
@@ -370,45 +822,161 @@ def run_lane(bench, choice, blocks):
         energy_pj = energy.energy_per_bit(time, -data["i(vdd)"], vdd, start, end, 1 / UI)
     except energy.EnergyError as error:
         raise LaneError(f"energy: {error}") from error
-    pad_offset = eye.mean_over(time, data["v(padp)"] - data["v(padn)"], start + choice.instant, end + choice.instant)
-    return LaneResult(comparison, inner, width, energy_pj, pad_offset, sampled)
+    offset = pad_offset(time, data["v(padp)"] - data["v(padn)"], start + choice.instant, end + choice.instant)
+    return LaneResult(comparison, inner, width, energy_pj, offset, sampled, deser_launch)
+
+
+def lane_report(choice, result):
+    error_pct = 100 * abs(choice.model_eye - result.inner.height) / max(abs(result.inner.height), 1e-6)
+    lines = (
+        ("bit_errors", result.comparison.errors),
+        ("bits_compared", result.comparison.compared),
+        ("latency_bits", result.comparison.latency),
+        ("inner_eye_mv", f"{result.inner.height * 1e3:.2f}"),
+        ("eye_width_ui", f"{result.width:.3f}"),
+        ("energy_pj_per_bit", f"{result.energy_pj:.4f}"),
+        ("sampled_instant_ps", f"{result.sampled_instant * 1e12:.2f}"),
+        ("chosen_instant_ps", f"{choice.instant * 1e12:.2f}"),
+        ("sampling_error_ps", f"{abs(result.sampled_instant - choice.instant) * 1e12:.2f}"),
+        ("pad_offset_mv", f"{abs(result.pad_offset) * 1e3:.3f}"),
+        ("model_eye_error_pct", f"{error_pct:.2f}"))
+    if result.deser_launch is not None:
+        lines += (("deser_launch_ps", f"{result.deser_launch * 1e12:.2f}"),)
+    return "\n".join(f"{name} = {value}" for name, value in lines)
+
+
+# ----------------------------------------------------------------------
+# Code delay on the whole lane
+# ----------------------------------------------------------------------
+@dataclasses.dataclass
+class CodeDelay:
+    dout: float
+    eout: float
+    words_before: int
+    words_after: int
+
+
+def word_delay(instants, words, change, old, new):
+    """Code change to the first word from which every word shows the new code."""
+    index = settled_from(instants, words, change, old, new, before=WORDS_BEFORE, tail=WORDS_AFTER)
+    return float(instants[index] - change)
+
+
+def run_code_delay(bench):
+    """Every code steps from its negative limit to its positive one at CODE_STEP_AT.
+
+    The input is shorted (cal high) and the far end is quiet, so every
+    slicer decides 1 before the step and 0 once its threshold has moved.
+    """
+    stop = CODE_STEP_AT + CODE_STEP_RUN
+    symbols = [0] * int(math.ceil(stop / UI))
+    dout = [f"v(dout{bit})" for bit in range(8)]
+    eout = [f"v(eout{bit})" for bit in range(4)]
+    vectors = ["v(clk2g)", *dout, *eout]
+    waves_file = "code_delay_waves.txt"
+    deck = lane_deck("code delay", symbols, CODE_BEFORE, START, stop, vectors, waves_file, bench.initial, cal=True,
+                     step=CodeStep(CODE_AFTER, CODE_STEP_AT))
+    bench.simulate("code_delay", deck, minutes=LANE_MINUTES, outputs=[waves_file])
+    time, data = bench.read(vectors, waves_file)
+    vdd = bench.corner.vdd
+
+    # words from the first one after the deserialiser has filled
+    start = CODE_STEP_AT - (WORDS_BEFORE + 1) * CLK2G_PERIOD
+    instants, data_words = read_words(time, data, vdd, dout, start)
+    _, error_words = read_words(time, data, vdd, eout, start)
+    try:
+        dout_delay = word_delay(instants, data_words, CODE_STEP_AT, 0xFF, 0x00)
+    except LaneError as error:
+        raise LaneError(f"dout: {error}") from error
+    try:
+        eout_delay = word_delay(instants, error_words, CODE_STEP_AT, 0xF, 0x0)
+    except LaneError as error:
+        raise LaneError(f"eout: {error}") from error
+    before = int(np.count_nonzero(instants <= CODE_STEP_AT))
+    return CodeDelay(dout_delay, eout_delay, before, len(instants) - before)
+
+
+def code_delay_report(result):
+    lines = [
+        ("dout_delay_ns", result.dout * 1e9),
+        ("dout_delay_word_clocks", result.dout / WORD_CLOCK),
+        ("eout_delay_ns", result.eout * 1e9),
+        ("eout_delay_word_clocks", result.eout / WORD_CLOCK),
+    ]
+    return "\n".join(f"{name} = {value:.3f}" for name, value in lines)
+
+
+def code_delay_header(corner_name, source):
+    return "\n".join([
+        "# Written by make code-delay (benches/lane.py code-delay); do not edit.",
+        f"# Corner {corner_name}, whole transistor lane, from {source}.",
+        f"# cal high and the far end quiet. At {CODE_STEP_AT * 1e9:.1f} ns every data code steps from -63 to +63 "
+        "and the error code from -127 to +127.",
+        f"# Words are read at clk2g rising + {WORD_SAMPLE * 1e12:.0f} ps up to "
+        f"{(CODE_STEP_AT + CODE_STEP_RUN) * 1e9:.1f} ns. A delay runs from the step to the first word",
+        "# from which every word shows the new code, in ns and in word clocks of 2 ns.",
+    ])
+
+
+def record(path, header, body):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"{header}\n{body}\n")
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+def code_delay_main(corner_name):
+    """Runs the code-delay lane and records its result, a failure too."""
+    corner_name = corner_name or "tt"
+    source = "the schematic netlists in build/xschem (make netlists)"
+    if "SIGNOFF_HEADER" in os.environ:
+        corner_name = os.environ.get("SIGNOFF_CORNER", "unset")
+        source = f"the netlists that signoff gave ({os.environ.get('SIGNOFF_NETLIST', 'unset')})"
+    header = code_delay_header(corner_name, source)
+    try:
+        result = run_code_delay(setup("code-delay", corner_name, ()))
+    except LaneError as error:
+        record(RESULTS, header, f"result = failed\nreason: {error}")
+        raise
+    report = code_delay_report(result)
+    record(RESULTS, header, f"result = measured\n{report}\nwords_before_step = {result.words_before}\n"
+                            f"words_after_step = {result.words_after}")
+    print(report, flush=True)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("stage", choices=("model", "lane"))
+    parser.add_argument("stage", choices=("model", "lane", "code-delay"))
     parser.add_argument("--corner", help="corner when signoff does not set one (default tt)")
     parser.add_argument("--behavioural", default="", metavar="BLOCKS",
                         help=f"comma-separated blocks to run as behavioural views ({', '.join(cornerlib.BLOCKS)}, or all)")
+    parser.add_argument("--write-case", metavar="PATH", help="write the corner's model case (model stage only)")
     args = parser.parse_args(argv)
     behavioural = tuple(cornerlib.BLOCKS) if args.behavioural == "all" else \
         tuple(block for block in args.behavioural.split(",") if block)
     try:
+        if args.write_case and (args.stage != "model" or behavioural):
+            raise LaneError("--write-case needs the model stage with every block on transistors")
+        if args.stage == "code-delay" and behavioural:
+            raise LaneError("the code delay is measured on transistors only")
+        if args.stage == "code-delay":
+            code_delay_main(args.corner)
+            return
         bench = setup(args.stage, args.corner, behavioural)
-        blocks = behavioural_blocks(bench) if "dfe" in behavioural else transistor_blocks(bench)
-        time, response = pulse_response(bench)
-        try:
-            choice = lanemodel.choose(time, response, blocks, UI)
-        except (lanemodel.ModelError, eye.EyeError) as error:
-            raise LaneError(f"model: {error}") from error
-        print(lanemodel.report(choice, blocks), flush=True)
+        stage = model_stage(bench)
+        print(stage_report(stage), flush=True)
+        if args.write_case:
+            write_case(args.write_case, case_dict(stage, bench.corner.name))
+        training = train(bench, stage)
+        print(training_report(training), flush=True)
         if args.stage == "model":
             return
-        result = run_lane(bench, choice, blocks)
-        error_pct = 100 * abs(choice.model_eye - result.inner.height) / max(abs(result.inner.height), 1e-6)
-        for name, value in (
-                ("bit_errors", result.comparison.errors),
-                ("bits_compared", result.comparison.compared),
-                ("latency_bits", result.comparison.latency),
-                ("inner_eye_mv", f"{result.inner.height * 1e3:.2f}"),
-                ("eye_width_ui", f"{result.width:.3f}"),
-                ("energy_pj_per_bit", f"{result.energy_pj:.4f}"),
-                ("sampled_instant_ps", f"{result.sampled_instant * 1e12:.2f}"),
-                ("chosen_instant_ps", f"{choice.instant * 1e12:.2f}"),
-                ("sampling_error_ps", f"{abs(result.sampled_instant - choice.instant) * 1e12:.2f}"),
-                ("pad_offset_mv", f"{abs(result.pad_offset) * 1e3:.3f}"),
-                ("model_eye_error_pct", f"{error_pct:.2f}")):
-            print(f"{name} = {value}")
+        choice = with_codes(stage.choice, logic_codes(training), training_case(bench, stage))
+        print(f"logic_model_eye_mv = {choice.model_eye * 1e3:.3f}", flush=True)
+        result = run_lane(bench, choice, stage.figures.blocks)
+        print(lane_report(choice, result))
     except LaneError as error:
         sys.exit(f"lane: {error}")
 

@@ -18,8 +18,9 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kiebitz_rx.limits.toml"
-MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+KIT = "asap7"
+MODELS = "models/ngspice/7nm_{}.pm"
+OSDI = "models/osdi/bsimcmg.osdi"
 CELLS = ("rx_term", "cal_short", "ctle_stage", "rx_bias", "strongarm", "thr_dac", "err_dac",
          "sr_latch", "mux_latch", "clk_buf", "dff", "div2")
 
@@ -70,9 +71,38 @@ def corner_table(path=LIMITS):
     return corners
 
 
+# ----------------------------------------------------------------------
+# Kit
+# ----------------------------------------------------------------------
+def kit_folder():
+    """The kit's folder under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CornerError(f"PDK_ROOT is not set, so the {KIT} kit cannot be found")
+    folder = pathlib.Path(root) / KIT
+    if not folder.is_dir():
+        raise CornerError(f"there is no kit {KIT} under PDK_ROOT ({folder} is missing)")
+    return folder
+
+
+def kit_file(relative):
+    path = kit_folder() / relative
+    if not path.is_file():
+        raise CornerError(f"the {KIT} kit has no {relative} ({path} is missing)")
+    return path
+
+
+def models_path(process):
+    return kit_file(MODELS.format(process.upper()))
+
+
+def osdi_path():
+    return kit_file(OSDI)
+
+
 def header_text(entry):
     lines = [f"* {entry['name']}",
-             f".include {MODELS.format(entry['process'].upper())}",
+             f".include {models_path(entry['process'])}",
              f".temp {entry['temp']}",
              f".param vdd={entry['vdd']}"]
     lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
@@ -99,10 +129,11 @@ def from_environment(stage, corner_name=None, need_cells=CELLS):
     if name not in corners:
         raise CornerError(f"unknown corner {name}; the corners are {', '.join(corners)}")
     entry = corners[name]
+    text = header_text(entry)
     folder = ROOT / "build" / "lane" / name / stage
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "corner_header.spice"
-    header.write_text(header_text(entry))
+    header.write_text(text)
     netlist = folder / "corner_cells.spice"
     missing = [cell for cell in CELLS if not (ROOT / "build" / "xschem" / f"{cell}.spice").is_file()]
     if needed := [cell for cell in missing if cell in need_cells]:
@@ -118,8 +149,9 @@ class SimulationError(Exception):
 
 def prepare_folder(folder, corner, levels_text):
     """Writes the three includes that every bench deck names."""
+    osdi = osdi_path()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     # Under signoff the header and cells may already lie in the run folder
     # under these very names; an include of itself would recurse.
     for name, target in (("header.spice", corner.header), ("cells.spice", corner.netlist)):
@@ -129,9 +161,14 @@ def prepare_folder(folder, corner, levels_text):
     (folder / "levels.spice").write_text(levels_text)
 
 
-def lane_levels(behavioural=()):
-    """Includes of the levels, each block transistor or behavioural."""
-    unknown = set(behavioural) - set(BLOCKS)
+def lane_levels(behavioural=(), views=None):
+    """Includes of the levels, each block transistor or behavioural.
+
+    views maps a block to a file that replaces its levels, such as a
+    bench's stand-in that keeps only the block's input stage.
+    """
+    views = views or {}
+    unknown = (set(behavioural) | set(views)) - set(BLOCKS)
     if unknown:
         raise CornerError(f"no block named {', '.join(sorted(unknown))}; the blocks are {', '.join(BLOCKS)}")
     paths = [ROOT / "spice" / "params.spice"]
@@ -140,6 +177,8 @@ def lane_levels(behavioural=()):
     for block, (_, levels) in BLOCKS.items():
         if block in behavioural:
             paths.append(BEHAVIOURAL / f"{block}.spice")
+        elif block in views:
+            paths.append(pathlib.Path(views[block]))
         else:
             paths += [ROOT / "spice" / f"{level}.spice" for level in levels]
     paths.append(ROOT / "spice" / "rx_lane.spice")
@@ -158,10 +197,16 @@ def transistor_levels():
     return lane_levels()
 
 
-def run_ngspice(folder, name, deck, minutes=20, marker="run_end"):
-    """Runs one deck in batch mode, one thread, and checks that it ended."""
+def run_ngspice(folder, name, deck, minutes=20, marker="run_end", outputs=()):
+    """Runs one deck in batch mode, one thread, and checks that it ended.
+
+    outputs names the files that the deck writes. Each is deleted before
+    the run and must exist after it, so a stale file is never read.
+    """
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     deck_path.write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
@@ -181,6 +226,8 @@ def run_ngspice(folder, name, deck, minutes=20, marker="run_end"):
         raise SimulationError(f"{name}: {detail} (see {log_path})")
     if marker and marker not in log:
         raise SimulationError(f"{name}: the run never printed {marker} (see {log_path})")
+    if missing := [output for output in outputs if not (folder / output).is_file()]:
+        raise SimulationError(f"{name}: the run wrote no {', '.join(missing)} (see {log_path})")
     return log
 
 
@@ -201,7 +248,7 @@ def printed_figures(log):
     return figures
 
 
-def run_deck(folder, deck, overrides=None, tag=None):
+def run_deck(folder, deck, overrides=None, tag=None, outputs=(), marker=None):
     """A committed bench deck with some .param lines replaced; its figures."""
     text = pathlib.Path(deck).read_text()
     for key, value in (overrides or {}).items():
@@ -212,4 +259,4 @@ def run_deck(folder, deck, overrides=None, tag=None):
         lines[hits[0]] = f".param {key}={value}"
         text = "\n".join(lines) + "\n"
     name = pathlib.Path(deck).stem + (f"_{tag}" if tag else "")
-    return printed_figures(run_ngspice(folder, name, text, marker=None))
+    return printed_figures(run_ngspice(folder, name, text, marker=marker, outputs=outputs))

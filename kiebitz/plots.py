@@ -48,7 +48,7 @@ def plot_eye(folder, output):
     folder = pathlib.Path(folder)
     try:
         summary = json.loads((folder / "lane_eye.json").read_text())
-        time, vectors = waves.read_wrdata(folder / "waves.txt", ["v(xlane.ctlep)", "v(xlane.ctlen)"])
+        time, vectors = waves.read_wrdata(folder / "lane_waves.txt", ["v(xlane.ctlep)", "v(xlane.ctlen)"])
     except (OSError, ValueError, waves.WaveError) as error:
         raise PlotError(f"cannot read the lane run in {folder}: {error}") from error
     ctle = vectors["v(xlane.ctlep)"] - vectors["v(xlane.ctlen)"]

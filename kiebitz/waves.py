@@ -105,3 +105,18 @@ def window_mean(t, v, t0, t1):
     times = np.concatenate(([t0], t[inside], [t1]))
     values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
     return float(np.trapezoid(values, times) / (t1 - t0))
+
+
+def period_mean(t, v, t0, t1, period):
+    """Average of v over the whole periods that fit in [t0, t1], from t0.
+
+    Over whole periods a repeating pattern adds the same mean wherever the
+    window starts (one bit in 127 for PRBS7), while a window of any other
+    length adds a part of the pattern that depends on where it falls.
+    """
+    if not period > 0:
+        raise WaveError(f"the period must be positive, got {period:.6g}")
+    count = math.floor((t1 - t0) / period * (1 + 1e-9))
+    if count < 1:
+        raise WaveError(f"no whole period of {period:.6g} fits in [{t0:.6g}, {t1:.6g}]")
+    return window_mean(t, v, t0, t0 + count * period)

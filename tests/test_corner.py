@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import pathlib
+import re
 
 import pytest
 
@@ -44,11 +45,12 @@ def fake_ngspice(folder, script):
 
 def test_corner_table():
     corners = corner_table()
-    assert list(corners) == ["tt", "ss", "ff"]
+    assert list(corners) == ["tt", "ss", "ff", "ff_hot"]
     assert {name: (entry["process"], entry["vdd"], entry["temp"]) for name, entry in corners.items()} == {
         "tt": ("tt", 0.700, 25),
         "ss": ("ss", 0.665, 105),
         "ff": ("ff", 0.735, -20),
+        "ff_hot": ("ff", 0.735, 105),
     }
 
 
@@ -99,19 +101,74 @@ def test_corner_table_bad_entry(tmp_path, text, message):
 
 
 # ----------------------------------------------------------------------
+# Kit
+# ----------------------------------------------------------------------
+
+@pytest.fixture
+def fake_kit(monkeypatch, tmp_path):
+    """A PDK_ROOT whose asap7 folder holds empty model and OSDI files."""
+    root = tmp_path / "pdk"
+    for relative in ("models/ngspice/7nm_TT.pm", "models/ngspice/7nm_SS.pm", "models/ngspice/7nm_FF.pm",
+                     "models/osdi/bsimcmg.osdi"):
+        path = root / "asap7" / relative
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return root / "asap7"
+
+
+def test_kit_from_pdk_root(fake_kit):
+    assert cornerlib.kit_folder() == fake_kit
+    assert cornerlib.models_path("ss") == fake_kit / "models" / "ngspice" / "7nm_SS.pm"
+    assert cornerlib.osdi_path() == fake_kit / "models" / "osdi" / "bsimcmg.osdi"
+
+
+def test_kit_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(CornerError, match="PDK_ROOT is not set"):
+        cornerlib.kit_folder()
+
+
+def test_kit_missing_under_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CornerError, match=re.escape(f"no kit asap7 under PDK_ROOT ({tmp_path}/asap7 is missing)")):
+        cornerlib.osdi_path()
+
+
+def test_kit_wrong_name(fake_kit, monkeypatch):
+    monkeypatch.setattr(cornerlib, "KIT", "nokit")
+    with pytest.raises(CornerError, match="no kit nokit under PDK_ROOT"):
+        cornerlib.models_path("tt")
+
+
+def test_kit_without_models(fake_kit):
+    (fake_kit / "models" / "ngspice" / "7nm_FF.pm").unlink()
+    with pytest.raises(CornerError, match="the asap7 kit has no models/ngspice/7nm_FF.pm"):
+        header_text(corner_table()["ff"])
+
+
+def test_named_corner_without_kit(no_signoff, monkeypatch, tmp_path):
+    monkeypatch.setattr(cornerlib, "ROOT", tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(CornerError, match="no kit asap7 under PDK_ROOT"):
+        cornerlib.from_environment("model", "tt", need_cells=())
+    assert not (tmp_path / "build").exists()
+
+
+# ----------------------------------------------------------------------
 # Corner header
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, lines", [
-    ("tt", ["* tt", ".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm", ".temp 25", ".param vdd=0.7",
+    ("tt", ["* tt", ".include {kit}/models/ngspice/7nm_TT.pm", ".temp 25", ".param vdd=0.7",
             ".param rscale=1.0", ".param cscale=1.0"]),
-    ("ss", ["* ss", ".include /opt/pdk/asap7/models/ngspice/7nm_SS.pm", ".temp 105", ".param vdd=0.665",
+    ("ss", ["* ss", ".include {kit}/models/ngspice/7nm_SS.pm", ".temp 105", ".param vdd=0.665",
             ".param rscale=1.2", ".param cscale=1.2"]),
-    ("ff", ["* ff", ".include /opt/pdk/asap7/models/ngspice/7nm_FF.pm", ".temp -20", ".param vdd=0.735",
+    ("ff", ["* ff", ".include {kit}/models/ngspice/7nm_FF.pm", ".temp -20", ".param vdd=0.735",
             ".param rscale=0.8", ".param cscale=0.8"]),
 ])
-def test_header_text(name, lines):
-    assert header_text(corner_table()[name]).splitlines() == lines
+def test_header_text(fake_kit, name, lines):
+    assert header_text(corner_table()[name]).splitlines() == [line.format(kit=fake_kit) for line in lines]
 
 
 # ----------------------------------------------------------------------
@@ -180,12 +237,12 @@ def test_signoff_file_missing(monkeypatch, tmp_path, key):
         cornerlib.from_environment("model")
 
 
-def test_prepare_folder(tmp_path):
+def test_prepare_folder(fake_kit, tmp_path):
     corner = cornerlib.Corner("tt", 0.7, 25.0, tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "run", False)
     cornerlib.prepare_folder(corner.folder, corner, "* levels\n")
     init = (corner.folder / ".spiceinit").read_text().splitlines()
     assert init[0] == "set num_threads=1"
-    assert init[1] == f"osdi {cornerlib.OSDI}"
+    assert init[1] == f"osdi {fake_kit / 'models' / 'osdi' / 'bsimcmg.osdi'}"
     assert (corner.folder / "header.spice").read_text() == f".include {tmp_path / 'h.spice'}\n"
     assert (corner.folder / "cells.spice").read_text() == f".include {tmp_path / 'c.spice'}\n"
     assert (corner.folder / "levels.spice").read_text() == "* levels\n"
@@ -281,6 +338,34 @@ def test_run_ngspice_timeout(run_folder, monkeypatch, tmp_path):
         run_ngspice(run_folder, "rc", RC_DECK.read_text(), minutes=0.005)
 
 
+# An output file that the run leaves behind from an earlier run must
+# never pass for the output of this one.
+WRITING_DECK = RC_DECK.read_text().replace("echo run_end\n", "wrdata rc_waves.txt v(out)\necho run_end\n")
+
+
+def test_run_ngspice_output_written(run_folder):
+    assert "wrdata" in WRITING_DECK
+    run_ngspice(run_folder, "rc", WRITING_DECK, outputs=["rc_waves.txt"])
+    assert (run_folder / "rc_waves.txt").stat().st_size > 0
+
+
+def test_run_ngspice_stale_output(run_folder):
+    stale = run_folder / "rc_waves.txt"
+    stale.write_text("time v(out)\n0 1\n1e-9 1\n")
+    with pytest.raises(SimulationError, match=r"rc: the run wrote no rc_waves.txt \(see .*rc\.log\)"):
+        run_ngspice(run_folder, "rc", RC_DECK.read_text(), outputs=["rc_waves.txt"])
+    assert not stale.exists()
+
+
+def test_run_deck_stale_output(run_folder, tmp_path):
+    deck = tmp_path / "corner_rc.sp"
+    deck.write_text(WRITING_DECK.replace("wrdata rc_waves.txt", "wrdata other_waves.txt"))
+    (run_folder / "rc_waves.txt").write_text("time v(out)\n0 1\n1e-9 1\n")
+    with pytest.raises(SimulationError, match="wrote no rc_waves.txt"):
+        run_deck(run_folder, deck, outputs=["rc_waves.txt"])
+    assert not (run_folder / "rc_waves.txt").exists()
+
+
 # ----------------------------------------------------------------------
 # Bench decks with replaced parameters
 # ----------------------------------------------------------------------
@@ -326,3 +411,26 @@ def test_prepare_folder_includes_elsewhere(tmp_path):
     cornerlib.prepare_folder(corner.folder, corner, "* levels\n")
     assert (corner.folder / "header.spice").read_text() == f".include {source / 'h.spice'}\n"
     assert (corner.folder / "cells.spice").read_text() == f".include {source / 'c.spice'}\n"
+
+
+# ----------------------------------------------------------------------
+# Levels of the lane
+# ----------------------------------------------------------------------
+
+def test_lane_levels_view(tmp_path):
+    view = tmp_path / "deser_view.spice"
+    view.write_text("* view\n")
+    text = cornerlib.lane_levels(views={"deser": view})
+    assert f".include {view}\n" in text
+    assert "spice/deser.spice" not in text
+    assert "spice/dfe.spice" in text and "spice/rx_lane.spice" in text
+
+
+def test_lane_levels_unknown_view(tmp_path):
+    with pytest.raises(CornerError, match="no block named nokit"):
+        cornerlib.lane_levels(views={"nokit": tmp_path / "x.spice"})
+
+
+def test_lane_levels_missing_view(tmp_path):
+    with pytest.raises(CornerError, match="the SPICE level nokit.spice is missing"):
+        cornerlib.lane_levels(views={"deser": tmp_path / "nokit.spice"})

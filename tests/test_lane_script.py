@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import importlib.util
+import json
 import os
 import pathlib
 import re
@@ -244,3 +245,486 @@ def test_signoff_refuses_behavioural(tmp_path):
     assert result.returncode != 0
     assert "lane: behavioural views are bench checks and never run under signoff" in result.stderr
     assert not (tmp_path / "signoff").exists()
+
+
+# ----------------------------------------------------------------------
+# Code steps
+# ----------------------------------------------------------------------
+
+def test_code_sources_step(lane):
+    before = {"even_up": -63, "even_lo": -63, "odd_up": -63, "odd_lo": -63, "err": -127}
+    after = {"even_up": 63, "even_lo": 63, "odd_up": 63, "odd_lo": 62, "err": 127}
+    lines, ports = lane.code_sources(before, after, 4e-9)
+    levels = {line.split()[1]: line.split(maxsplit=3)[3] for line in lines}
+    assert ports == list(levels)
+
+    # only the signs step, and the bit that clears
+    assert levels["even_up6"] == "pwl(0p {vdd} 3990p {vdd} 4010p 0)"
+    assert levels["err7"] == "pwl(0p {vdd} 3990p {vdd} 4010p 0)"
+    assert levels["odd_lo0"] == "pwl(0p 0 20p 0 40p {vdd} 3990p {vdd} 4010p 0)"
+    assert levels["even_up0"] == levels["odd_lo1"] == "pwl(0 0 20p 0 40p {vdd})"
+
+
+def test_code_sources_step_rises(lane):
+    lines, _ = lane.code_sources(lane.ZERO_CODES, {**lane.ZERO_CODES, "err": 1}, 3e-9)
+    levels = {line.split()[1]: line.split(maxsplit=3)[3] for line in lines}
+    assert levels["err0"] == "pwl(0p 0 20p 0 40p 0 2990p 0 3010p {vdd})"
+    assert levels["err7"] == "0"
+
+
+def subckt_ports(path, name):
+    lines = path.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {name} "))
+    words = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def test_deser_load_ports(lane):
+    assert subckt_ports(lane.DESER_LOAD, "deser") == subckt_ports(ROOT / "spice" / "deser.spice", "deser")
+
+
+# ----------------------------------------------------------------------
+# Settling search
+# ----------------------------------------------------------------------
+
+TIMES = np.arange(12) * 1e-9
+
+
+@pytest.mark.parametrize("values, index", [
+    ([1, 1, 1, 1, 1, 0, 1, 0, 0, 0, 0, 0], 7),
+    ([1, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0, 0], 9),
+    ([1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0], 4),
+])
+def test_settled_from(lane, values, index):
+    assert lane.settled_from(TIMES, values, 3.5e-9, 1, 0, before=4, tail=3) == index
+
+
+@pytest.mark.parametrize("values, change, message", [
+    ([1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1], 3.5e-9, "never settle to 0"),
+    ([1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1], 3.5e-9, "never settle to 0"),
+    ([1, 1, 0, 1, 1, 0, 0, 0, 0, 0, 0, 0], 3.5e-9, "value 0 at 2.000 ns, before the change"),
+    ([1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0], 3.5e-9, "only 2 steps before the end, at least 3"),
+    ([1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0], 2.5e-9, "3 values before the change"),
+])
+def test_settled_from_fails(lane, values, change, message):
+    with pytest.raises(lane.LaneError, match=message):
+        lane.settled_from(TIMES, values, change, 1, 0, before=4, tail=3)
+
+
+def test_settled_from_garbled(lane):
+    with pytest.raises(lane.LaneError, match="11 instants against 12 values"):
+        lane.settled_from(TIMES[:-1], [1] * 12, 3.5e-9, 1, 0)
+    with pytest.raises(lane.LaneError, match="do not increase"):
+        lane.settled_from(TIMES[::-1], [1] * 12, 3.5e-9, 1, 0)
+
+
+def slicer_waves(levels, stop=12e-9, step=1e-12):
+    """8 GHz clock rising at 62.5 ps + k 125 ps, and q through (time, volts) breakpoints."""
+    time = np.arange(0.0, stop, step)
+    clock = np.where(np.mod(time - 62.5e-12, 125e-12) < 62.5e-12, VDD, 0.0)
+    points_t, points_v = zip(*levels)
+    return time, clock, np.interp(time, points_t, points_v)
+
+
+def test_settle_time_known(lane):
+    # q falls at 7.03 ns: the first edge whose decision (read 100 ps after
+    # it) is 0 is 6.9375 ns, 4.9375 ns after the change at 2 ns
+    time, clock, q = slicer_waves([(0, VDD), (7.03e-9, VDD), (7.031e-9, 0)])
+    assert lane.settle_time(time, clock, q, VDD, 2e-9) == pytest.approx(4.9375e-9, abs=1.5e-12)
+
+
+def test_settle_time_flicker(lane):
+    time, clock, q = slicer_waves([(0, VDD), (5e-9, VDD), (5.001e-9, 0), (5.3e-9, 0), (5.301e-9, VDD),
+                                   (7.03e-9, VDD), (7.031e-9, 0)])
+    assert lane.settle_time(time, clock, q, VDD, 2e-9) == pytest.approx(4.9375e-9, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("levels, message", [
+    ([(0, VDD), (12e-9, VDD)], "never settle to 0"),
+    ([(0, VDD), (7e-9, VDD), (7.001e-9, 0), (11.5e-9, 0), (11.501e-9, VDD)], "never settle to 0"),
+    ([(0, VDD), (11e-9, VDD), (11.001e-9, 0)], "steps before the end"),
+    ([(0, 0), (12e-9, 0)], "before the change"),
+    ([(0, VDD), (5e-9, VDD), (5.001e-9, VDD / 2), (6e-9, VDD / 2), (6.001e-9, 0)], "undecided"),
+])
+def test_settle_time_fails(lane, levels, message):
+    time, clock, q = slicer_waves(levels)
+    with pytest.raises(lane.LaneError, match=message):
+        lane.settle_time(time, clock, q, VDD, 2e-9)
+
+
+def test_word_delay(lane):
+    instants = 0.025e-9 + 0.5e-9 * np.arange(40)
+    words = [0xFF] * 12 + [0x7F, 0x00, 0x13] + [0x00] * 25
+    # change at 4 ns; the last word that is not zero is read at 7.025 ns
+    assert lane.word_delay(instants, words, 4e-9, 0xFF, 0x00) == pytest.approx(7.525e-9 - 4e-9, abs=1e-15)
+    with pytest.raises(lane.LaneError, match="never settle"):
+        lane.word_delay(instants, words[:-1] + [0x01], 4e-9, 0xFF, 0x00)
+
+
+# ----------------------------------------------------------------------
+# Word launch
+# ----------------------------------------------------------------------
+
+def test_launch_delay(lane):
+    # clk2g rises at k 0.5 ns and falls at 0.25 + k 0.5 ns
+    time = np.arange(0.0, 3e-9, 1e-12)
+    clock2g = np.where(np.mod(time, 0.5e-9) < 0.25e-9, VDD, 0.0)
+    clock2g[0] = 0.0
+    words = np.array([1.025e-9, 1.525e-9])
+    sampled = np.array([0.45e-9, 0.90e-9])
+    # launches at 0.75 and 1.25 ns: 300 and 350 ps after the samples
+    assert lane.launch_delay(time, clock2g, VDD, words, sampled) == pytest.approx(325e-12, abs=1.5e-12)
+    with pytest.raises(lane.LaneError, match="no falling clk2g edge"):
+        lane.launch_delay(time, clock2g, VDD, [0.2e-9], [0.1e-9])
+
+
+# ----------------------------------------------------------------------
+# Pad offset
+# ----------------------------------------------------------------------
+
+def nrz(bits, offset, amplitude, start, ui=UI, ramp=2e-12):
+    """NRZ of +-amplitude around offset, bit k from start + k ui, linear edges."""
+    symbols = 2.0 * np.asarray(bits) - 1.0
+    time, value = [start - ui], [offset + amplitude * symbols[0]]
+    for index in range(1, symbols.size):
+        edge = start + index * ui
+        time += [edge - ramp / 2, edge + ramp / 2]
+        value += [offset + amplitude * symbols[index - 1], offset + amplitude * symbols[index]]
+    time.append(start + symbols.size * ui)
+    value.append(offset + amplitude * symbols[-1])
+    return np.array(time), np.array(value)
+
+
+def test_pad_offset_whole_periods(lane):
+    from kiebitz import prbs
+    from kiebitz.waves import window_mean
+    bits = prbs.prbs7(400)
+    time, pads = nrz(bits, 3e-3, 0.1, 0.0)
+
+    # 270 bits from bit 60 hold two whole periods; PRBS7 carries one more one
+    # than zeros in each, so the mean is the offset plus 1/127 of the swing
+    start, end = 60.5 * UI, 330.5 * UI
+    assert lane.pad_offset(time, pads, start, end) == pytest.approx(3e-3 + 0.1 / 127, abs=1e-9)
+    assert abs(window_mean(time, pads, start, end) - (3e-3 + 0.1 / 127)) > 0.5e-3
+
+    # the same wherever the window starts, and with the sign of the offset
+    assert lane.pad_offset(time, pads, 100.5 * UI, 370.5 * UI) == pytest.approx(3e-3 + 0.1 / 127, abs=1e-9)
+    _, negative = nrz(bits, -3e-3, 0.1, 0.0)
+    assert lane.pad_offset(time, negative, start, end) == pytest.approx(-3e-3 + 0.1 / 127, abs=1e-9)
+
+
+def test_pad_offset_fails(lane):
+    time = np.arange(0, 400) * UI
+    pads = np.zeros(time.size)
+    with pytest.raises(lane.LaneError, match="no whole period"):
+        lane.pad_offset(time, pads, 10 * UI, 136 * UI)
+    with pytest.raises(lane.LaneError, match="outside the waveform"):
+        lane.pad_offset(time, pads, 300 * UI, 430 * UI)
+    pads[200] = np.nan
+    with pytest.raises(lane.LaneError, match="not all finite"):
+        lane.pad_offset(time, pads, 10 * UI, 300 * UI)
+
+
+# ----------------------------------------------------------------------
+# Model stage figures and the case
+# ----------------------------------------------------------------------
+
+TRIPS = {("data", -63): -0.1540, ("data", -16): -0.0389, ("data", 16): 0.0401, ("data", 63): 0.1552,
+         ("err", -127): -0.3120, ("err", -64): -0.1580, ("err", 64): 0.1596, ("err", 127): 0.3150}
+
+
+def model_stage(lane, **changes):
+    from kiebitz.model import Blocks, Choice
+    blocks = Blocks(clock_delay=23e-12, ck0_delay=20e-12, step_data=2.47e-3, step_err=2.48e-3,
+                    data_reach=0.154, err_reach=0.312)
+    values = dict(blocks=blocks, trips=dict(TRIPS), common_mode=0.464, ctle_noise=1.52e-3, settle=5.75e-9,
+                  deser_latency=4 * UI)
+    values.update(changes)
+    cursors = np.linspace(-0.01, 0.02, 27)
+    cursors[2], cursors[3] = 0.125, -0.0039
+    choice = Choice(instant=2.1e-10, bench_clock_phase=6.2e-11, h0=0.125, h1=-0.0039,
+                    codes={"even_up": -2, "even_lo": 2, "odd_up": -2, "odd_lo": 2, "err": 49},
+                    threshold_up=-4.94e-3, threshold_lo=4.94e-3, model_eye=0.19, peak_distortion_eye=0.15,
+                    cursors=cursors)
+    return lane.ModelStage(lane.BlockFigures(**values), choice)
+
+
+def test_stage_report(lane):
+    figures = printed_figures(lane.stage_report(model_stage(lane)))
+    assert figures["data_dac_offset_mv"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["err_dac_offset_mv"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["ctle_noise_mv"] == pytest.approx(1.52, abs=1e-3)
+    assert figures["settle_ns"] == pytest.approx(5.75, abs=1e-3)
+    assert figures["deser_latency_ns"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["h0_mv"] == pytest.approx(125.0, abs=1e-3)
+
+
+# The offsets are the mean of a code's trip and its negative's, so a
+# trip that moves changes the offset by half as much, with its sign.
+@pytest.mark.parametrize("key, name, shift", [(("data", 16), "data_dac_offset_mv", 1e-3),
+                                              (("data", -16), "data_dac_offset_mv", -1e-3),
+                                              (("err", -64), "err_dac_offset_mv", 2e-3)])
+def test_stage_report_offsets(lane, key, name, shift):
+    trips = dict(TRIPS)
+    trips[key] += shift
+    before = printed_figures(lane.stage_report(model_stage(lane)))[name]
+    after = printed_figures(lane.stage_report(model_stage(lane, trips=trips)))[name]
+    assert after - before == pytest.approx(shift / 2 * 1e3, abs=1e-3)
+
+
+def test_stage_report_behavioural(lane):
+    report = lane.stage_report(model_stage(lane, trips=None, ctle_noise=None, settle=None, deser_latency=None))
+    assert "not measured on behavioural views: ctle_noise_mv, settle_ns, deser_latency_ns" in report
+    assert "settle_ns" not in printed_figures(report)
+
+
+CASE_KEYS = ["generated", "corner", "ui_s", "instant_s", "pre_cursors", "cursors_v", "data_dac_trips_v",
+             "err_dac_trips_v", "ctle_noise_v_rms", "slicer_noise_v_rms", "settle_s", "deser_latency_s"]
+
+
+def test_case_dict(lane):
+    case = lane.case_dict(model_stage(lane), "ss")
+    assert list(case) == CASE_KEYS
+    assert case["generated"] == ("Generated by benches/lane.py model --write-case (make cases) from the schematic "
+                                 "netlists at corner ss; do not edit")
+    assert case["corner"] == "ss"
+    assert case["ui_s"] == UI and case["instant_s"] == 2.1e-10 and case["pre_cursors"] == 2
+    assert len(case["cursors_v"]) == 27 and case["cursors_v"][2:4] == [0.125, -0.0039]
+    assert case["data_dac_trips_v"] == {"-63": -0.1540, "-16": -0.0389, "16": 0.0401, "63": 0.1552}
+    assert case["err_dac_trips_v"] == {"-127": -0.3120, "-64": -0.1580, "64": 0.1596, "127": 0.3150}
+    assert (case["ctle_noise_v_rms"], case["slicer_noise_v_rms"]) == (1.52e-3, 1e-3)
+    assert (case["settle_s"], case["deser_latency_s"]) == (5.75e-9, 250e-12)
+    for key in CASE_KEYS[2:]:
+        assert type(case[key]) in ({"pre_cursors": int, "cursors_v": list}.get(key, float),
+                                   dict if key.endswith("trips_v") else float)
+    assert all(type(value) is float for value in case["cursors_v"])
+
+
+def test_case_read_by_lane_model(lane, tmp_path):
+    from kiebitz.lanemodel import Case
+    path = tmp_path / "lane_ss.json"
+    lane.write_case(path, lane.case_dict(model_stage(lane), "ss"))
+    case = Case.from_json(path)
+    assert (case.corner, case.h0, case.h1) == ("ss", 0.125, -0.0039)
+    assert case.settle_s == 5.75e-9 and case.deser_latency_s == 250e-12
+    assert case.data_dac.threshold(63) == pytest.approx(0.1552)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"settle": None}, "every block on transistors"),
+    ({"trips": None}, "every block on transistors"),
+    ({"ctle_noise": float("nan")}, "not finite"),
+])
+def test_case_dict_fails(lane, changes, message):
+    with pytest.raises(lane.LaneError, match=message):
+        lane.case_dict(model_stage(lane, **changes), "tt")
+
+
+def test_case_dict_missing_trip(lane):
+    trips = dict(TRIPS)
+    del trips["err", 64]
+    with pytest.raises(lane.LaneError, match="the err DAC has no trip at code 64"):
+        lane.case_dict(model_stage(lane, trips=trips), "tt")
+
+
+def test_write_case_fails_whole(lane, tmp_path):
+    path = tmp_path / "nokit" / "lane_tt.json"
+    with pytest.raises(lane.LaneError, match="cannot write the case"):
+        lane.write_case(path, {"corner": "tt"})
+    assert not list(tmp_path.rglob("*"))
+
+
+# ----------------------------------------------------------------------
+# Behavioural lane
+# ----------------------------------------------------------------------
+
+MODEL_FIGURES = ["clock_delay_ps", "aperture_ps", "step_data_mv", "step_err_mv", "data_reach_mv", "err_reach_mv",
+                 "model_instant_ps", "bench_clock_phase_ps", "h0_mv", "h1_mv", "h1_code", "err_code",
+                 "model_inner_eye_mv", "model_pd_eye_mv"]
+OFFSET_FIGURES = ["data_dac_offset_mv", "err_dac_offset_mv"]
+TRAINING_FIGURES = ["training_ready", "training_flags", "training_word_clocks", "logic_h1_code", "logic_dlev_code",
+                    "logic_trim_even_up", "logic_trim_even_lo", "logic_trim_odd_up", "logic_trim_odd_lo",
+                    "logic_trim_err"]
+LANE_FIGURES = ["bit_errors", "bits_compared", "latency_bits", "inner_eye_mv", "eye_width_ui",
+                "energy_pj_per_bit", "sampled_instant_ps", "chosen_instant_ps", "sampling_error_ps",
+                "pad_offset_mv", "model_eye_error_pct"]
+
+
+# The behavioural views run the script's whole path (pulse response,
+# blocks, model, lane run and figures) in about 20 s without transistors.
+def test_behavioural_lane():
+    result = subprocess.run([sys.executable, str(SCRIPT), "lane", "--behavioural", "all"], capture_output=True,
+                            text=True, timeout=600,
+                            env={key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")})
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.strip()]
+    assert lines.pop(len(MODEL_FIGURES) + len(OFFSET_FIGURES)) == \
+        "not measured on behavioural views: ctle_noise_mv, settle_ns, deser_latency_ns"
+    expected = MODEL_FIGURES + OFFSET_FIGURES + TRAINING_FIGURES + ["logic_model_eye_mv"] + LANE_FIGURES
+    assert [line.split(" = ")[0] for line in lines] == expected
+    figures = printed_figures("\n".join(lines))
+    assert len(figures) == len(expected)
+    assert figures["training_ready"] == 1 and figures["training_flags"] == 0
+    assert 0 < figures["training_word_clocks"] < 50000
+    assert figures["bit_errors"] == 0
+    assert figures["bits_compared"] >= 254
+    assert figures["sampling_error_ps"] < 3
+    assert 60 < figures["h0_mv"] < 120 and figures["inner_eye_mv"] > 60
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["model", "--behavioural", "all", "--write-case", "nokit.json"], "--write-case needs the model stage"),
+    (["lane", "--write-case", "nokit.json"], "--write-case needs the model stage"),
+    (["code-delay", "--behavioural", "dfe"], "the code delay is measured on transistors only"),
+])
+def test_refused_arguments(arguments, message):
+    result = run_script(*arguments)
+    assert result.returncode != 0
+    assert f"lane: {message}" in result.stderr
+    assert not (ROOT / "nokit.json").exists()
+
+
+# ----------------------------------------------------------------------
+# Stale waveforms and the kit
+# ----------------------------------------------------------------------
+
+# An ngspice that ends cleanly and prints the end marker without writing
+# its waveform, while the previous run's file is still in the folder.
+def test_pulse_run_without_waveform(lane, tmp_path, monkeypatch):
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text("#!/bin/sh\necho run_end\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}:/usr/bin:/bin")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    stale = folder / "pulse_pos_waves.txt"
+    stale.write_text("time v(xlane.ctlep) v(xlane.ctlen)\n0 0.5 0.5\n1e-9 0.6 0.4\n")
+    bench = lane.Bench(None, "transistor", folder, "")
+    with pytest.raises(lane.LaneError, match="pulse_pos: the run wrote no pulse_pos_waves.txt"):
+        lane.pulse_response(bench)
+    assert not stale.exists()
+
+
+def test_kit_missing(tmp_path):
+    result = run_script("model", "--corner", "tt", PDK_ROOT=tmp_path)
+    assert result.returncode != 0
+    assert f"lane: there is no kit asap7 under PDK_ROOT ({tmp_path}/asap7 is missing)" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert result.stdout == ""
+
+
+def test_code_delay_records_failure(lane, tmp_path, monkeypatch):
+    for key in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(lane, "RESULTS", tmp_path / "results" / "code_delay.txt")
+    with pytest.raises(SystemExit, match="lane: there is no kit asap7 under PDK_ROOT"):
+        lane.main(["code-delay"])
+    lines = (tmp_path / "results" / "code_delay.txt").read_text().splitlines()
+    assert lines[0] == "# Written by make code-delay (benches/lane.py code-delay); do not edit."
+    assert lines[1] == "# Corner tt, whole transistor lane, from the schematic netlists in build/xschem (make netlists)."
+    assert "result = failed" in lines
+    assert lines[-1].startswith("reason: there is no kit asap7 under PDK_ROOT")
+
+
+# ----------------------------------------------------------------------
+# Logic on the model
+# ----------------------------------------------------------------------
+
+def training_result(state="READY", ready=True, flags=(), codes=None):
+    names = ("cal_timeout_even_up", "cal_timeout_even_lo", "cal_timeout_odd_up", "cal_timeout_odd_lo",
+             "cal_timeout_err", "force_even", "force_odd", "live_timeout", "adapt_timeout", "saturation",
+             "check_timeout")
+    return {"ended": True, "state": state, "ready": ready, "train_clocks": 4321,
+            "flags": {name: name in flags for name in names},
+            "codes": codes or {"h1": -3, "dlev": 55, "even_up": 1, "even_lo": -2, "odd_up": 0, "odd_lo": 2, "err": 4}}
+
+
+def test_logic_codes(lane):
+    codes = lane.logic_codes(training_result())
+    assert codes == {"even_up": -2, "even_lo": 1, "odd_up": -3, "odd_lo": 5, "err": 56}
+
+
+def test_logic_codes_saturate(lane):
+    result = training_result(codes={"h1": 40, "dlev": 100, "even_up": 30, "even_lo": -30, "odd_up": -30,
+                                    "odd_lo": 30, "err": -5})
+    codes = lane.logic_codes(result)
+    assert codes == {"even_up": 63, "even_lo": -63, "odd_up": 10, "odd_lo": -10, "err": 127}
+
+
+def test_training_report(lane):
+    figures = printed_figures(lane.training_report(training_result()))
+    assert figures["training_ready"] == 1 and figures["training_flags"] == 0
+    assert figures["training_word_clocks"] == 4321
+    assert figures["logic_h1_code"] == -3 and figures["logic_dlev_code"] == 55
+    assert figures["logic_trim_odd_lo"] == 2
+
+
+def test_training_without_flags_fails(lane):
+    result = training_result()
+    del result["flags"]
+    with pytest.raises(lane.LaneError, match="names no flags"):
+        lane.training_report(result)
+
+
+def test_with_codes(lane):
+    from kiebitz.model import pattern_eye
+    case = json.loads((ROOT / "tests" / "cases" / "lane_synthetic.json").read_text())
+    stage = model_stage(lane)
+    codes = {"even_up": 4, "even_lo": -4, "odd_up": 6, "odd_lo": -6, "err": 50}
+    choice = lane.with_codes(stage.choice, codes, case)
+    step_16 = (case["data_dac_trips_v"]["16"] - case["data_dac_trips_v"]["-16"]) / 32
+    offset = (case["data_dac_trips_v"]["16"] + case["data_dac_trips_v"]["-16"]) / 2
+    assert choice.threshold_up == pytest.approx(offset + 5 * step_16, rel=1e-9)
+    assert choice.threshold_lo == pytest.approx(offset - 5 * step_16, rel=1e-9)
+    assert choice.codes == codes
+    assert choice.model_eye == pytest.approx(pattern_eye(stage.choice.cursors, (choice.threshold_up,
+                                                                                 choice.threshold_lo)))
+
+
+# A real bring-up that fails: the synthetic case with its DACs cut to a
+# tenth of their reach cannot trim the bench's planted offsets.
+@pytest.fixture(scope="module")
+def failed_training(lane, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("failed_training")
+    case = json.loads((ROOT / "tests" / "cases" / "lane_synthetic.json").read_text())
+    for key in ("data_dac_trips_v", "err_dac_trips_v"):
+        case[key] = {code: value / 10 for code, value in case[key].items()}
+    path = folder / "case.json"
+    path.write_text(json.dumps(case))
+    return lane.logicbench.train(path, folder / "logic", seed=1, planted=True)
+
+
+def test_failed_bring_up_report(lane, failed_training):
+    assert failed_training["state"] == "FAILED" and not failed_training["ready"]
+    report = lane.training_report(failed_training)
+    figures = printed_figures(report)
+    assert "training_word_clocks" not in figures
+    assert figures["training_ready"] == 0 and figures["training_flags"] >= 1
+    raised = [name for name, value in failed_training["flags"].items() if value]
+    assert raised and all(figures[f"flag_{name}"] == 1 for name in raised)
+    assert figures["training_flags"] == len(raised)
+    assert "no training time is given" in report
+    with pytest.raises(lane.LaneError, match="ended in FAILED"):
+        lane.logic_codes(failed_training)
+
+
+@pytest.mark.parametrize("stage, fails", [("model", False), ("lane", True)])
+def test_failed_bring_up_main(lane, failed_training, monkeypatch, capsys, stage, fails):
+    bench = lane.Bench(None, "transistor", None, "")
+    monkeypatch.setattr(lane, "setup", lambda *arguments: bench)
+    monkeypatch.setattr(lane, "model_stage", lambda bench: model_stage(lane))
+    monkeypatch.setattr(lane, "train", lambda bench, stage: failed_training)
+    monkeypatch.setattr(lane, "run_lane", lambda *arguments: pytest.fail("the lane ran without codes"))
+    if fails:
+        with pytest.raises(SystemExit, match="lane: the logic's bring-up ended in FAILED"):
+            lane.main([stage])
+    else:
+        lane.main([stage])
+    figures = printed_figures(capsys.readouterr().out)
+    assert "training_word_clocks" not in figures and figures["training_ready"] == 0

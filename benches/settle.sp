@@ -1,0 +1,88 @@
+kiebitz-rx settle bench: data slicer threshold after a code sign change
+* ----------------------------------------------------------------------
+* settle.sp   Data slicer settling after a code sign change
+* ----------------------------------------------------------------------
+
+* Input level and common mode. The model stage replaces these with the
+* CTLE output's common mode and the DAC step bench's trip at code 63 and
+* data step, all at the same corner. The input sits two steps below the
+* code-63 trip, so the decisions turn to 0 only once the threshold lies
+* within two codes of its final value.
+.param vcm_in    = 0.47
+.param trip_63   = 152.5m
+.param step_data = 2.465m
+
+* Code change and run length. A sign change is the slowest case, and the
+* run leaves room for about four times the slicer's own bias settling.
+.param t_change  = 2n
+.param t_stop    = 32n
+
+.include header.spice
+.include cells.spice
+.include levels.spice
+
+.param period    = 125p
+.param edge      = 15p
+.param code_edge = 20p
+.param vin       = {trip_63 - 2*step_data}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* ----------------------------------------------------------------------
+* Clock, reference and input
+* ----------------------------------------------------------------------
+
+* 8 GHz clock behind 50 ohm and the lane's clock wire
+vclock clk_src 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+rclock clk_src clk 50
+cclock clk 0 {cw_clock*wire_all*cscale}
+
+* The reference is the DAC step bench's, 10 uA into the lvt diode that the
+* DAC taps mirror, so that the trip handed in applies here.
+iref vdd vbn_dac 10u
+nref vbn_dac vbn_dac vss vss nmos_lvt nfin=4
+
+* input, 50 ohm a side from the common mode
+vinp inp_src 0 {vcm_in+vin/2}
+vinn inn_src 0 {vcm_in-vin/2}
+rinp inp_src inp 50
+rinn inn_src inn 50
+cinp inp 0 {cw_slicer_in*wire_all*cscale}
+cinn inn 0 {cw_slicer_in*wire_all*cscale}
+
+* ----------------------------------------------------------------------
+* Code, slicer and load
+* ----------------------------------------------------------------------
+
+* magnitude 63 throughout, sign from negative to positive at t_change
+vsign s 0 pwl(0 {vdd} {t_change-code_edge/2} {vdd} {t_change+code_edge/2} 0)
+vmag  mag 0 {vdd}
+
+xslicer inp inn clk s mag mag mag mag mag mag q qb vbn_dac vdd vss slicer
+
+* The slicer drives input a of its phase's mux-latch, which picks it
+* (sel high), and the mux-latch drives the lane's decision wire.
+xmux  q vss vdd vss clk mux_q mux_qb vdd vss mux_latch
+cmux  mux_q  0 {cw_decision*wire_loop*cscale}
+cmuxb mux_qb 0 {cw_decision*wire_loop*cscale}
+
+* ----------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------
+
+.save v(clk) v(q)
+.tran 0.5p {t_stop} 0 1p
+.csparam change = {t_change}
+
+.control
+run
+let change_ns = change*1e9
+echo "code_change_ns = $&change_ns"
+set wr_singlescale
+set wr_vecnames
+wrdata settle_waves.txt v(clk) v(q)
+echo run_end
+.endc
+
+.end

@@ -1,8 +1,125 @@
 # Lane integration
 
-The lane was closed first with behavioural views of every block and the
-generated channel, then each block was swapped for its transistor cells.
-Every figure below is from `benches/lane.py lane` at tt.
+## 1 Design
+
+The lane bench and the model bench are one script, benches/lane.py, run at one corner. Its stages are listed below.
+
+| Command | Runs | Prints |
+|---|---|---|
+| `lane.py model` | the block benches, the pulse response and the model | the model's figures and the block figures of section 2 |
+| `lane.py model --write-case PATH` | the same | the same, and writes the corner's model case (section 7) |
+| `lane.py lane` | the model stage, then the whole transistor lane with PRBS7 | the model's figures, then the lane's |
+| `lane.py code-delay` | the whole transistor lane with the input shorted and every code stepped | the delay from a code change to the words (section 6) |
+
+Each stage runs in its own folder, build/lane/CORNER/STAGE, or in SIGNOFF_DIR under signoff. A run with behavioural views (`--behavioural`) uses a folder of its own with the suffix _behavioural, and prints no block figure of a block that is behavioural. A case and the code delay are made on transistors only.
+
+Every deck that the script reads a file from names that file, and the file is deleted before the run. A run that ends without writing it fails.
+
+## 2 Model stage
+
+The model stage runs the block benches in the order below, each at the stage's corner, and then the two pulse runs.
+
+| Run | Deck | Figures taken |
+|---|---|---|
+| CTLE | benches/ctle.sp | output common mode (out_cm_v), output noise from 1 MHz to 16 GHz |
+| Clock | benches/clock.sp | clock-path delay and ck0 delay |
+| DAC step, four runs | benches/dac_step.sp at codes +-16 and +-63 (data) and +-64 and +-127 (error) | trips |
+| Settle | benches/settle.sp | settle_ns |
+| Pulse, two runs | lane deck up to the DFE | pulse response at the CTLE output |
+
+The DAC step bench and the settle bench both take the CTLE output's common mode from the CTLE run, so the slicers are driven at the common mode they see in the lane. The DAC step bench's own default is 0.47 V.
+
+The stage prints these figures beside the model's own (h0_mv, h1_mv, model_instant_ps and the rest).
+
+| Figure | Definition |
+|---|---|
+| data_dac_offset_mv | mean of the data slicer's trips at codes +16 and -16 |
+| err_dac_offset_mv | mean of the error slicer's trips at codes +64 and -64 |
+| ctle_noise_mv | CTLE output noise, rms, differential |
+| settle_ns | code sign change to the first clock edge from which the decisions are settled (section 4) |
+| deser_latency_ns | sampling of a word's last bit to the edge that launches the word (section 5) |
+
+The offsets resolve only to half the DAC step bench's ramp step, about 0.56 mV for the data slicer and 1.7 mV for the error slicer at tt, because each trip is read at a clock edge of a ramp of 32 cycles.
+
+The figures at the three corners are listed below (schematic, `make cases`, which runs `lane.py model` at each corner).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| CTLE output common mode (V) | 0.464 | 0.445 | 0.482 |
+| h0, h1 (mV) | 124.893, -3.855 | 144.965, -20.546 | 91.519, 17.567 |
+| Chosen instant (ps) | 331.0 | 335.0 | 330.0 |
+| Data DAC step, reach (mV) | 2.377, 145.9 | 1.990, 124.2 | 2.746, 167.5 |
+| Error DAC step, reach (mV) | 2.263, 308.0 | 1.920, 263.7 | 2.632, 342.8 |
+| Data DAC offset (mV) | 0.281 | 0.281 | 0.562 |
+| Error DAC offset (mV) | 0.000 | 0.000 | 0.000 |
+| CTLE output noise (mV rms) | 1.522 | 1.753 | 1.175 |
+| Settle time (ns) | 5.695 | 7.570 | 4.571 |
+| Deserialiser latency (ns) | 0.250 | 0.250 | 0.250 |
+
+## 3 Pulse runs
+
+The two pulse runs carry a one-UI pulse of each sign through the channel and the front end, and their difference is the pulse response at the CTLE output. They simulate the front end, the clock buffer and the DFE with every code at zero. The deserialiser is replaced by its input stage alone (benches/deser_load.spice), which keeps the three input mux-latches and the 2 fF deserialiser clock wire on ck0 and ck180. The DFE outputs therefore see the same mux-latch inputs as in the lane, while the 29 flip-flops and both dividers are left out. The lane stage runs the whole deserialiser.
+
+The effect was checked at tt with `lane.py model --corner tt` before and after the change (schematic).
+
+| Figure | Whole lane | Deserialiser input stage |
+|---|---|---|
+| h0 (mV) | 124.892 | 124.893 |
+| h1 (mV) | -3.857 | -3.855 |
+| Chosen instant (ps) | 331.0 | 331.0 |
+| Two pulse runs (CPU s) | 175 | 81 |
+
+## 4 Code settling
+
+The settle bench (benches/settle.sp) clocks one data slicer (strongarm, thr_dac and sr_latch) at 8 GHz from a 0-to-vdd pulse with 15 ps edges behind 50 ohm and the 4 fF clock wire. Its inputs are driven through 50 ohm a side from the CTLE output's common mode and carry the 3 fF slicer wire. The slicer's q drives input a of a mux-latch that selects it, as in its DFE phase, and the mux-latch drives the 1 fF decision wire. The DAC reference is the DAC step bench's, 10 uA into a 4-fin lvt diode, so the trips handed in apply.
+
+The code is held at -63 and its sign changes to +63 at 2 ns, with a 20 ps edge. The input is held at the trip of code 63 less two data steps, both from the DAC step runs of the same stage. The decisions therefore read 1 before the change and turn to 0 only once the threshold is within two codes of its final value.
+
+A decision is read 100 ps after each rising clock edge. settle_ns runs from the code change to the first clock edge from which every decision up to the end of the run is 0. The search takes every edge of the run. It fails, and prints no figure, when a decision before the change is 0, when the last decision is 1, when fewer than 16 edges (2 ns) of zeros end the run, or when a decision lies between a quarter and three quarters of vdd. The run lasts 30 ns after the change, against 8.2 ns for the slicer's own bias settling at ss.
+
+## 5 Deserialiser latency
+
+The latency is counted from the deserialiser's structure. A word's last bit (dout7) is odd and is sampled on a rising ck180 edge. Its mux-latch on ck0 retimes it one UI later, c4b takes it one UI after that in the middle of its 2-UI window, and the word is launched on the falling clk2g edge that the dividers make from the ck180 edge four UI after the sampling edge. The count is therefore 4 UI (0.25 ns) at every corner, and the dividers' own delay comes on top.
+
+The lane stage reads the same interval off its waveforms for every word it compares and prints the mean as deser_launch_ps. At tt it is 297.3 ps (schematic, `lane.py lane --corner tt`), which is 4 UI and 47.3 ps of divider delay. The model takes code_delay = settle_ns + deser_latency_ns.
+
+## 6 Code delay on the whole lane
+
+`make code-delay` runs the whole transistor lane at tt with cal asserted and the far end quiet. At 4 ns every data code steps from -63 to +63 and the error code from -127 to +127. The words are read at clk2g rising + 25 ps, and the delay runs from the step to the first word from which every word shows the new code (all ones before the step, all zeros after it). The run lasts 16 ns after the step. Its result, a failure included, is recorded in results/code_delay.txt.
+
+The result at tt is listed below (schematic, `make code-delay`).
+
+| Output | Delay (ns) | Word clocks of 2 ns |
+|---|---|---|
+| dout | 2.579 | 1.289 |
+| eout | 2.579 | 1.289 |
+
+With the input shorted, a decision turns as soon as the threshold passes zero, halfway through its swing. This delay is therefore shorter than the settling to within two codes that the settle bench measures (5.695 ns at tt), and it includes the word's latency from sampling to the read.
+
+## 7 Model cases
+
+`make cases` runs `lane.py model --write-case` at tt, ss and ff side by side, one ngspice thread each, and writes tests/cases/lane_tt.json, lane_ss.json and lane_ff.json. kiebitz.lanemodel reads them. A case holds the keys below, in volts and seconds.
+
+| Key | Content |
+|---|---|
+| generated | the command that wrote the file |
+| corner | the corner's name |
+| ui_s | 62.5 ps |
+| instant_s | the model's chosen sampling instant after the bit's launch |
+| pre_cursors | 2 |
+| cursors_v | cursors c-2 to c24 of the pulse response at that instant |
+| data_dac_trips_v | data slicer trips at codes -63, -16, 16 and 63 |
+| err_dac_trips_v | error slicer trips at codes -127, -64, 64 and 127 |
+| ctle_noise_v_rms | CTLE output noise |
+| slicer_noise_v_rms | 1 mV, the slicer noise that the voltage budget assumes |
+| settle_s | settle time of section 4 |
+| deser_latency_s | deserialiser latency of section 5 |
+
+A case is written whole or not at all, and a stage with a behavioural block writes none.
+
+## 8 Integration steps
+
+The lane was closed first with behavioural views of every block and the generated channel, then each block was swapped for its transistor cells. Every figure below is from `benches/lane.py lane` at tt.
 
 | Step | Transistor blocks | Errors / bits | Inner eye | Source |
 |---|---|---|---|---|
@@ -11,47 +128,51 @@ Every figure below is from `benches/lane.py lane` at tt.
 | 3 | front end, clock buffer, DFE | 0 / 312 | 188.5 mV | schematic, deserialiser behavioural, DAC step taken as 2.5 mV |
 | 4 | every block | 0 / 304 | 178.0 mV | schematic, every block transistors, measured DAC steps |
 
-## Behavioural sampler chattered on a quiet input
+With the model stage of sections 2 and 3, the lane at tt gave 0 errors in 304 bits, an inner eye of 177.57 mV, a sampling error of 0.10 ps and a pad offset of 1.646 mV (schematic, `lane.py lane --corner tt`).
 
-The first behavioural pulse run had not finished after 11 CPU minutes. The
-sampler's analog-to-digital bridge had a threshold band of 1 uV around zero,
-and the CTLE output sits at zero for most of a pulse run, so numerical
-noise toggled it at almost every time step. The band was widened to 0.5 mV,
-and the whole behavioural lane now runs in 20 s.
+The behavioural lane (`lane.py lane --behavioural all`, about 25 s) runs in `make test`, which requires no bit error in at least 254 bits compared and every figure printed.
 
-## Clock-path delay seen by the lane
+## 9 Run time
 
-With the transistor front end and a behavioural clock buffer, the lane
-sampled 2.3 ps after the model's choice. The behavioural clock bench loaded
-the buffer with its own 30 fF only, while the lane adds the 4 fF clock wire.
-A clock bench must load ck0 and ck180 as the lane does, which the
-transistor clock bench (benches/clock.sp) does with the slicers, the
-mux-latches, the deserialiser latches and both wires.
+The costs are listed below in CPU seconds, every ngspice run on one thread (schematic, this machine). The same run varied by about a third with the machine's load, so each row names its run.
 
-## Over-equalisation at tt
+| Run | CPU s |
+|---|---|
+| `lane.py model --corner tt`, whole deserialiser in the pulse runs, no CTLE or settle run | 420 |
+| `lane.py model --corner tt`, deserialiser input stage in the pulse runs, CTLE and settle runs added | 320 |
+| The two pulse runs of the two rows above | 175, 81 |
+| `make cases`, tt, ss and ff side by side | 643 |
+| `lane.py lane --corner tt`, model stage included, 374 bits | 898 |
+| `make code-delay`, 20 ns or 320 bits | 365 |
 
-The transistor front end gives h1 = -3.9 mV at tt, so the CTLE's peaking
-slightly overshoots the channel there and the up slicer's code is negative
-(-2). The loop-unrolled DFE handles either sign, and the inner eye is read
-against the code thresholds as they are.
+The lane run alone costs about 1.5 CPU seconds a bit. The deserialiser's 530 devices are about half of the lane's devices.
 
-## Operating point of the whole lane
+## 10 Design failures
 
-The first all-transistor lane run failed in its operating point, although
-the pulse runs with every code at zero had converged. Two causes were found
-by bisecting the deck. With the codes applied from t = 0, the StrongARMs of
-the phase whose clock is high at t = 0 had unequal DAC currents and had to
-regenerate inside the operating point. The magnitude bits are now loaded
-20 ps after the start, while the sign bits stand from t = 0 because a sign
-change moves the DAC's steering bias, which takes several ns to settle.
-With the final deserialiser the operating point also failed while ck180
-was high at t = 0, even with the dividers' state given by .ic. The bench
-clock now starts with ckp high, so ck0 is high at the operating point, and
-the lane converges at tt, ss and ff.
+### 10.1 Behavioural sampler chattered on a quiet input
 
-## Run time
+The first behavioural pulse run had not finished after 11 CPU minutes. The sampler's analog-to-digital bridge had a threshold band of 1 uV around zero, and the CTLE output sits at zero for most of a pulse run, so numerical noise toggled it at almost every time step. The band was widened to 0.5 mV, and the whole behavioural lane now runs in about 25 s.
 
-The all-transistor lane costs about 4 CPU seconds a bit, four times the
-plan's estimate, and half of it is the deserialiser's 530 devices. A lane
-run of 374 bits with its model stage takes about 33 minutes of one thread
-at each corner (benches/lane.py lane, tt, ss and ff run side by side).
+### 10.2 Clock-path delay seen by the lane
+
+With the transistor front end and a behavioural clock buffer, the lane sampled 2.3 ps after the model's choice. The behavioural clock bench loaded the buffer with its own 30 fF only, while the lane adds the 4 fF clock wire. A clock bench must load ck0 and ck180 as the lane does, which the transistor clock bench (benches/clock.sp) does with the slicers, the mux-latches, the deserialiser latches and both wires.
+
+### 10.3 Over-equalisation at tt
+
+The transistor front end gives h1 = -3.9 mV at tt, so the CTLE's peaking slightly overshoots the channel there and the up slicer's code is negative (-2). The loop-unrolled DFE handles either sign, and the inner eye is read against the code thresholds as they are.
+
+### 10.4 Operating point of the whole lane
+
+The first all-transistor lane run failed in its operating point, although the pulse runs with every code at zero had converged. Two causes were found by bisecting the deck. With the codes applied from t = 0, the StrongARMs of the phase whose clock is high at t = 0 had unequal DAC currents and had to regenerate inside the operating point. The magnitude bits are now loaded 20 ps after the start, while the sign bits stand from t = 0 because a sign change moves the DAC's steering bias, which takes several ns to settle. With the final deserialiser the operating point also failed while ck180 was high at t = 0, even with the dividers' state given by .ic. The bench clock now starts with ckp high, so ck0 is high at the operating point, and the lane converges at tt, ss and ff.
+
+### 10.5 A stale waveform could be read
+
+Every deck of the script wrote waves.txt into the stage's folder, and the script read that file after each run without removing it first. A run that stopped before wrdata while still printing its end marker would have been read as the previous run's waveform, as happened to the deserialiser's level bench. Each deck now writes a file named after its run (lane_waves.txt for the lane), the file is deleted before the run, and a run that does not write it fails.
+
+### 10.6 Pad offset over a window of arbitrary length
+
+The pad offset was averaged over the 270 compared bits, which hold two PRBS7 periods and 16 more bits. The pattern's own mean over those 16 bits moved the figure by about 2 mV, and its sign depended on where the window fell (-0.32 mV against 1.65 mV over whole periods, behavioural lane at tt). The average now runs over the whole periods inside the window (254 bits). Over whole periods PRBS7 carries one more one than zeros, so the figure includes 1/127 of the swing at the pads, 1.65 mV at tt (schematic, `lane.py lane --corner tt`).
+
+### 10.7 DAC trips at another common mode than the settle bench
+
+The settle bench must hold its input within two steps of the code-63 trip, and that trip follows the input common mode. The DAC step bench drives the slicers from 0.47 V, while the CTLE output sits at 0.464 V at tt. At that common mode the data trip at code 63 fell from 152.5 mV to 145.9 mV and the data step from 2.465 mV to 2.377 mV (schematic, DAC step bench, tt). The 6.6 mV shift is larger than the two-step margin of 4.8 mV, so the settle bench could have never seen its decisions turn. The model stage now runs the DAC step bench at the CTLE output's common mode from its own CTLE run, and every DAC figure it prints is taken there. At ss the CTLE output sits at 0.445 V, where the data step is 1.990 mV and the error reach 263.7 mV (schematic, `make cases`), against 2.359 mV and 301.7 mV at 0.47 V.
