@@ -10,7 +10,7 @@ kiebitz-rx 16 Gb/s receiver slice
 =============
 
 kiebitz-rx receives 16 Gb/s NRZ data from a lossy board-and-package channel
-and delivers it as 8 data bits and 4 error bits at 2 GHz. It is designed on
+and delivers it as 32-bit words on a 500 MHz word clock. It is designed on
 the ASAP7 predictive FinFET models at 0.7 V ±5% from −20 to 105 °C. Every
 block of the data path is a transistor-level xschem schematic. Resistors and
 capacitors are ideal and scale with the corner parameters rscale and cscale,
@@ -28,8 +28,19 @@ one mux-latch, with no summer. An error slicer on ck0 serves the
 adaptation. A CMOS deserialiser retimes the three 8 Gb/s streams and
 demultiplexes them to 2 GHz.
 
+The logic is synthesisable SystemVerilog. A gearbox widens the
+deserialiser's 12 bits at 2 GHz to 32 data and 16 error bits on the word
+clock, and a sequencer finds every code of the lane on its own: it trims
+each slicer's offset with the input shorted, then adapts h1 and the error
+slicer's data level dLev with a sign-sign LMS on live data, and checks the
+result with a PRBS checker. Software starts and observes the bring-up
+through an APB3 register block.
+
 2 Ports
 =======
+
+2.1 Lane
+--------
 
 The lane's ports are listed below.
 
@@ -71,8 +82,66 @@ The lane's ports are listed below.
      - supply
      - 0.7 V ±5%
 
-A slicer's input-referred threshold is its code times the DAC step. The
-up slicer of each phase (code +h1) is chosen when the previous bit was 1.
+A slicer's input-referred threshold is its DAC's trip at its code, close
+to the code times the DAC step. The up slicer of each phase (code trim +
+h1) is chosen when the previous bit was 1.
+
+2.2 Logic
+---------
+
+The ports of the logic's top, rx_logic, are listed below. The code outputs
+connect to the lane's code inputs and cal to its cal input, and dout, eout
+and clk2g come from the lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 8 52
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk2g
+     - in
+     - 1
+     - 2 GHz clock from the deserialiser
+   * - rst_n
+     - in
+     - 1
+     - reset, active low, asserted asynchronously and released
+       synchronously to each clock
+   * - dout, eout
+     - in
+     - 8, 4
+     - deserialiser words, launched on clk2g falling
+   * - clk_word
+     - out
+     - 1
+     - 500 MHz word clock, clk2g divided by four
+   * - rx_data
+     - out
+     - 32
+     - received word on clk_word, bit 0 earliest
+   * - prbs_data
+     - out
+     - 32
+     - generator word, PRBS7 or PRBS31
+   * - cal
+     - out
+     - 1
+     - shorts the CTLE input during calibration
+   * - code_even_up, code_even_lo, code_odd_up, code_odd_lo
+     - out
+     - 7 each
+     - data slicer codes, sign and magnitude
+   * - code_err
+     - out
+     - 8
+     - error slicer code, sign and magnitude
+   * - psel, penable, pwrite, paddr, pwdata, prdata, pready, pslverr
+     - APB3
+     - 1, 1, 1, 8, 32, 32, 1, 1
+     - register access on clk_word; pready is always 1 and pslverr 0
 
 3 Blocks
 ========
@@ -104,47 +173,68 @@ switches, one bank per sign, biased locally from vbn_dac; thr_dac has a
 its own devices on either edge and holds it with switched 1-fin keepers.
 The design note "Slicer" gives every size and its reason.
 
-The DAC figures below come from the DAC step bench (schematic), by a slow
-input ramp against the clocked slicer.
+The DAC figures below come from the DAC step bench (schematic), run by the
+model stage of the lane bench at each corner with the slicer's inputs at
+the CTLE output's common mode, which the CTLE bench of the same stage
+gives. The settling is the time from a sign change of a data code from
+−63 to +63 to the last wrong decision, with the input two steps short of
+the new trip (settle bench, same stage).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 15 15 15 15
 
    * - Figure
      - tt
      - ss
      - ff
+     - ff_hot
+   * - CTLE output common mode (V)
+     - 0.464
+     - 0.445
+     - 0.482
+     - 
    * - Data DAC step, codes ±16 (mV)
-     - 2.465
-     - 2.359
-     - 2.500
+     - 2.377
+     - 1.990
+     - 2.746
+     - no trip found
    * - Data DAC reach, codes ±63 (mV)
-     - 152.5
-     - 144.2
-     - 154.2
+     - 145.9
+     - 124.2
+     - 167.5
+     - 
    * - Error DAC step, codes ±64 (mV)
-     - 2.368
-     - 2.236
-     - 2.395
+     - 2.263
+     - 1.920
+     - 2.632
+     - 
    * - Error DAC reach, codes ±127 (mV)
-     - 317.5
-     - 301.7
-     - 320.7
-   * - StrongARM clock to output, 10 mV (ps)
-     - 9.8
-     - 13.0
-     - 8.1
-   * - SR latch, q rise / fall (ps)
-     - 5.8 / 6.4
-     - 8.2 / 8.5
-     - 3.9 / 4.7
+     - 308.0
+     - 263.7
+     - 342.8
+     - 
+   * - Settling after a sign change (ns)
+     - 5.70
+     - 7.57
+     - 4.57
+     - 
+
+At ss the data step is 1.990 mV, below the 2.05 mV that the design review
+holds every corner to, and the error reach of 263.7 mV lies only 3.7 mV
+above its 260 mV row. At ff_hot the model stage stops because the DAC step
+bench finds no error trip at code 127 inside its sweep. Both follow from
+the DAC bias, which is local to each DAC and does not track the slicer
+over temperature. The shared replica bias of the design review's findings
+L2 and L3 is not built yet, and every row that ff_hot fails stands on the
+pending list.
 
 The binary-weighted units carry about 0.9 µA and run in weak inversion, so
 with the stated mismatch of 30 mV/√fins the major-carry steps fall badly:
 over 20 fixed seeds the worst step from magnitude 31 to 32 was −16 codes at
-tt (schematic, mismatch check of the DAC alone). The dac bench over the
-mismatch seeds is not built yet, and the monotonicity row stays pending.
+tt (schematic, mismatch check of the DAC alone, a deck that is not
+committed). The dac bench over the mismatch seeds is not built yet, and the
+monotonicity row stays pending.
 
 3.3 Loop and mux-latch
 ----------------------
@@ -171,18 +261,229 @@ Each stream passes a mux-latch wired as a plain latch on the other phase,
 then the even and error streams a flip-flop on ck0, so that all three
 change together after ck0 rises. One divider on ck180 makes 4 GHz, a second
 one 2 GHz, and each row splits 1:2 twice. All twelve outputs are launched
-by the falling edge of clk2g. The dividers have no reset, so the word's
-alignment is arbitrary, but the bit order inside a word is fixed.
+by the falling edge of clk2g, 4 UI after the last bit of the word was
+sampled plus the dividers' delay (297.3 ps at tt, lane bench, schematic).
+The dividers have no reset, so the word's alignment is arbitrary, but the
+bit order inside a word is fixed.
+
+3.6 Logic
+---------
+
+The gearbox registers each deserialiser word on clk2g and collects four of
+them. clk_word is bit 1 of a two-bit counter on clk2g and clocks every
+other register of the logic. The collected words move into a holding
+register 1 ns before the clk_word edge that takes them into rx_data, so a
+deserialiser word reaches rx_data 3.5 to 6.5 clk2g cycles after its launch.
+Reset is asserted asynchronously and released through a two-flop
+synchroniser on each clock.
+
+The bring-up starts when software writes CTRL.start and runs through the
+states below. Each wait has a limit register in word clocks, and every
+time-out sets its own flag in STATUS and ends in FAILED.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 50 30
+
+   * - State
+     - Code
+     - Action
+     - Leaves for
+   * - IDLE
+     - 0
+     - codes at their trims and h1
+     - CAL on start
+   * - CAL
+     - 1
+     - cal asserted, the five slicers trimmed one at a time
+     - LIVE_WAIT, or FAILED on a cal time-out or a force flag
+   * - LIVE_WAIT
+     - 2
+     - cal released, waits for CTRL.data_live
+     - ADAPT, or FAILED after LIVE_LIMIT
+   * - ADAPT
+     - 3
+     - sign-sign LMS of h1 and dLev
+     - CHECK when converged, or FAILED on saturation or after ADAPT_LIMIT
+   * - CHECK
+     - 4
+     - the PRBS checker must lock
+     - READY, or FAILED after CHECK_LIMIT
+   * - READY
+     - 5
+     - the LMS tracks unless CTRL.freeze is set
+     - FAILED on saturation
+   * - FAILED
+     - 6
+     - codes held, cal released
+     - CAL on start
+
+Offset calibration trims the slicers in the order even_up, even_lo, odd_up,
+odd_lo and err. A data slicer is read at its own phase's mux-latch while
+the other phase is forced to all ones (both its codes at −63) or all zeros
+(+63), so that its select picks the slicer under trim. Each word whose
+observed bits are mostly ones steps the trim up by one code, and mostly
+zeros down. After the first reversal the search dithers for 16 more words
+and takes the rounded mean of the codes it visited. A search that reaches
+the end of its range sets that slicer's cal time-out flag. A forced phase
+whose own stream does not stay at the forced value sets that phase's force
+flag at once, so that a healthy slicer is never blamed for it.
+
+One error slicer serves both adaptations. Its code alternates after every
+update between trim_err + dLev + h1, used on samples with d_k = 1 and
+d_k−1 = 1, and trim_err + dLev − h1, used on samples with d_k = 1 and
+d_k−1 = 0. An update takes the sign of the error over a window of 8 words
+and steps dLev by it, and h1 by it in the + epoch and against it in the
+− epoch. The data slicers take trim + h1 (up) and trim − h1 (lo).
+Adaptation has converged when each epoch's threshold has reversed 8 times
+with dLev at or above DLEV_MIN, after which the mean of 64 more updates is
+taken. DLEV_MIN keeps a quiet input from passing for a trained one. When a
+code that the LMS drives saturates (data codes at ±63, the error code at
+±127), the LMS freezes and sets the saturation flag, because a saturated
+threshold makes every error one-signed.
+
+After every code change the words of the next DISCARD word clocks are
+dropped. DISCARD resets to 12 word clocks (24 ns). The delay it must cover
+is listed below, at ss where the DAC settles slowest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 34
+
+   * - Term
+     - ns
+     - Source
+   * - Sign change of a data code settled to within two codes, ss
+     - 7.57
+     - schematic, settle bench of the model stage
+   * - Sampling of a word's first bit to its launch, 11 UI
+     - 0.69
+     - deserialiser structure
+   * - Deserialiser word to rx_data, oldest word
+     - 3.25
+     - RTL, gearbox
+   * - Total at ss
+     - 11.5
+     - 
+   * - DISCARD at its reset value
+     - 24.0
+     - 
+
+On the whole lane at tt the words follow a step of every code from −63 to
++63 2.58 ns after it (make code-delay, schematic, recorded in
+results/code_delay.txt). With the input shorted a decision turns as soon as
+the threshold passes zero, so that run shows the lane's latency, and the
+settle bench's figure bounds the discard.
+
+The PRBS generator and checker run PRBS7 (x^7 + x^6 + 1) and PRBS31
+(x^31 + x^28 + 1), 32 bits a word with bit 0 earliest. The checker seeds
+itself from the received data, locks after 16 error-free words, loses lock
+after 8 words in a row with an error, and counts bit errors into a
+saturating counter. The logic synthesises to 4,477 generic cells (Yosys,
+make rtl).
+
+3.7 Registers
+-------------
+
+The registers are listed below. They are 32 bits wide at byte offsets on
+the APB3 port, and codes in them are two's complement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 12 10 50
+
+   * - Offset
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - CTRL
+     - RW
+     - 0
+     - 0 start (write 1, reads 0), 1 prbs31, 2 override, 3 freeze,
+       4 loopback, 5 data_live, 6 minus_first
+   * - 0x04
+     - STATUS
+     - RO
+     - 0
+     - 2:0 state, 4 ready, 9:5 cal time-out of even_up, even_lo, odd_up,
+       odd_lo and err, 10 force even, 11 force odd, 12 live time-out,
+       13 adaptation time-out, 14 saturation, 15 check time-out,
+       16 PRBS lock
+   * - 0x08
+     - CAL_LIMIT
+     - RW
+     - 4096
+     - 15:0 word clocks for one slicer's calibration
+   * - 0x0C
+     - ADAPT_LIMIT
+     - RW
+     - 32768
+     - 15:0 word clocks for adaptation
+   * - 0x10
+     - H1_DLEV
+     - RW under override
+     - 0
+     - 7:0 h1, 23:16 dLev
+   * - 0x14 to 0x24
+     - TRIM0 to TRIM4
+     - RW under override
+     - 0
+     - 7:0 trim of even_up, even_lo, odd_up, odd_lo and err
+   * - 0x28
+     - PRBS_ERRORS
+     - RO, write clears
+     - 0
+     - 15:0 bit errors, saturating at 65535
+   * - 0x2C
+     - TRAIN_CLOCKS
+     - RO
+     - 0
+     - 31:0 word clocks from start to ready; 0 unless ready is set and no
+       flag is
+   * - 0x30
+     - LIVE_LIMIT
+     - RW
+     - 16384
+     - 15:0 word clocks waiting for data_live
+   * - 0x34
+     - DISCARD
+     - RW
+     - 12
+     - 7:0 word clocks dropped after a code change
+   * - 0x38
+     - DLEV_MIN
+     - RW
+     - 16
+     - 7:0 smallest dLev accepted as converged
+   * - 0x3C
+     - CHECK_LIMIT
+     - RW
+     - 1024
+     - 15:0 word clocks for the PRBS checker to lock
+
+A flag is any of STATUS bits 5 to 15. With CTRL.override set the codes
+come from H1_DLEV and the TRIM registers, neither loop writes them, and a
+start is ignored. CTRL.loopback feeds the checker from the generator, and
+CTRL.minus_first starts adaptation with the − epoch. Software sets
+CTRL.data_live once the far end sends data, and CTRL.freeze with start
+keeps the codes on which adaptation converged.
 
 4 Results
 =========
 
-The results are listed below. Every figure is from the schematic
-netlists at the corner of its column, made by the bench in the last column
-(lane: benches/lane.py lane, whose first stage is the model bench; model:
-the model's pattern eye on the measured pulse response; clock, ctle and
-loop: the block benches run by benches/block.py). The lane compares 304
-bits of PRBS7 after 60 bits of settling, which proves no low error rate.
+4.1 Lane
+--------
+
+The lane's results are listed below. Every figure is from the schematic
+netlists at the corner of its column. The lane figures come from
+benches/lane.py lane at that corner, which runs the model stage first
+and then the whole transistor lane on the codes that the logic found on
+that corner's model. The lane compares 304 bits of PRBS7 after 60 bits of
+settling, which proves no low error rate, and no error rate is claimed.
+At ff_hot the model stage stops at the DAC step bench (section 3.2), so no
+lane runs there.
 
 .. list-table::
    :header-rows: 1
@@ -201,15 +502,15 @@ bits of PRBS7 after 60 bits of settling, which proves no low error rate.
      - 0, at least 254
      - lane
    * - Inner eye at the CTLE output (mV)
-     - 178.0
-     - 238.9
-     - 102.6
+     - 178.1
+     - 234.6
+     - 98.8
      - at least 30 at ss
      - lane
    * - Eye width (UI)
-     - 0.824
-     - 0.859
-     - 0.809
+     - 0.826
+     - 0.863
+     - 0.808
      - at least 0.45 at ss, stretch
      - lane
    * - Energy per bit (pJ)
@@ -218,16 +519,16 @@ bits of PRBS7 after 60 bits of settling, which proves no low error rate.
      - 0.247
      - at most 1.0 at tt
      - lane
-   * - Model inner eye (mV)
+   * - Model inner eye at the logic's codes (mV)
      - 194.3
-     - 243.0
-     - 119.8
+     - 246.0
+     - 114.6
      - 
      - model
    * - Model eye against the lane (%)
-     - 9.2
-     - 1.7
-     - 16.8
+     - 9.1
+     - 4.9
+     - 16.1
      - at most 20
      - lane, model
    * - Sampling instant error (ps)
@@ -236,18 +537,24 @@ bits of PRBS7 after 60 bits of settling, which proves no low error rate.
      - 0.15
      - at most 3
      - lane
-   * - Mean pad offset (mV)
-     - 0.11
-     - 0.13
-     - 0.08
+   * - Mean pad offset over whole PRBS7 periods (mV)
+     - 1.65
+     - 1.80
+     - 1.46
      - at most 5
      - lane
    * - h0, h1 at the CTLE output (mV)
      - 124.9, −3.9
-     - 144.9, −19.6
-     - 91.2, 18.0
+     - 145.0, −20.5
+     - 91.5, 17.6
      - 
      - model
+   * - CTLE output noise (mV rms)
+     - 1.52
+     - 1.75
+     - 1.17
+     - 
+     - ctle
    * - Clock path to sampling instant (ps)
      - 23.1
      - 29.1
@@ -273,32 +580,125 @@ bits of PRBS7 after 60 bits of settling, which proves no low error rate.
      - 
      - ctle
 
-At ff the odd −h1 slicer decides wrong at 10 mV of overdrive in the loop
-bench, because the even slicers' reset kicks its input back; with 12 mV it
-passes with 47 ps of slack (loop bench variant, ff, schematic). The lane
-itself is error-free at ff, where the eye is 103 mV.
+The PRBS7 pattern carries one more one than zeros in each period, so the
+pad offset over whole periods holds 1/127 of the swing at the pads. At ff
+the odd −h1 slicer decides wrong at 10 mV of overdrive in the loop bench,
+because the even slicers' reset kicks its input back. At ff_hot one of the
+loop bench's measurements finds no crossing. The lane itself is
+error-free at ff.
 
-The lane's power is about 2.9 mW at tt (0.182 pJ/bit at 16 Gb/s, lane
-bench), against a budget of 8 mW. The front end takes 2.16 mW of it (CTLE
-bench, tt), and the slicers, latches, clock buffer and deserialiser the
-rest.
+4.2 Logic and training
+----------------------
+
+The logic's bring-up at each corner is listed below. The figures come from
+the model with the RTL in Icarus, on the block figures that the model
+stage measured on the schematic at that corner, with no planted offset
+(the lane bench's model stage, benches/lane.py lane).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - TRAIN_CLOCKS, start to ready (word clocks)
+     - 4234
+     - 4738
+     - 3877
+     - below 50,000
+   * - h1, dLev found (codes)
+     - −2, 55
+     - −9, 74
+     - 7, 35
+     - 
+   * - h1, dLev at the loop's equilibrium (codes)
+     - −2.15, 55.21
+     - −8.98, 74.13
+     - 7.17, 34.66
+     - 
+   * - Trims found (codes)
+     - 0
+     - 0
+     - 0
+     - 
+
+The logic's self-checking bench (benches/logic.py cases) runs the RTL in
+Icarus under cocotb and closes both loops around the model of the lane,
+with fixed seeds and planted slicer offsets of +31, −24, −42, +13 and
++36 mV. It passed 20 of 20 cases in 31 CPU seconds. The cases are listed
+below, with the cases of the design review that each holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 42 28
+
+   * - Case
+     - Result
+     - Holds
+   * - bringup at tt, ss and ff
+     - ready with no flag in 5095, 5990 and 4615 word clocks, every code
+       within 0.61 codes of the equilibrium
+     - training time
+   * - cal_out_of_reach
+     - even_up at +200 mV ends in FAILED with its own time-out alone
+     - calibration beyond reach
+   * - force_out_of_reach
+     - odd_lo at +200 mV ends with the odd phase's force flag alone
+     - R7
+   * - err_reach_top, err_reach_beyond
+     - error code 121 trained; beyond the reach the saturation flag alone,
+       codes frozen for 1,000 word clocks
+     - R1
+   * - late_far_end, quiet_far_end, no_far_end
+     - trained with data 5,000 word clocks late, and with data_live set on
+       a quiet input; the live time-out when data never starts
+     - S3
+   * - code_delay at tt, ss and ff, both epoch orders
+     - h1 and dLev within one code with each corner's settling in the model
+     - S1, L9
+   * - prbs_loopback, prbs_count
+     - no error in loopback; 20 of 20 planted errors counted in PRBS7 and
+       PRBS31; a flood reads 65535
+     - PRBS
+   * - registers, code_override
+     - reset values, fields, read-only and unmapped addresses, override
+     - registers
+
+The reset bench (benches/reset.py) starts the top in Icarus from all-X
+state, holds rst_n low for 16 clk2g cycles with every input known, and
+counts the output and register bits that are X or Z after 64 word clocks:
+none are.
+
+The training trace below comes from make training-plot, a bring-up of the
+RTL on the tt model case with the planted offsets (model with the RTL).
+
+.. image:: training_tt.png
 
 5 Verification
 ==============
 
-The benches are plain ngspice decks and one Python script, run by the
-sign-off command at every corner of the locked corner table. The lane
-bench carries PRBS7 through the driver, the generated channel and the
-whole transistor lane, and compares the deserialised bits with those sent.
-Its codes and its clock phase come from the model bench at the same
-corner, which measures the pulse response at the CTLE output through pads
-and channel, the clock path's delay to the sampling instant and each DAC's
-step. A short run proves no low error rate, and ngspice's devices are
-silent in transient, so every bit count is printed and no error rate is
-claimed.
+The benches are plain ngspice decks, the Python scripts benches/lane.py,
+benches/block.py, benches/logic.py and benches/reset.py, and the cocotb
+cases of the logic, run by the sign-off command at every corner of the
+locked corner table or, for the logic, once. The lane bench carries PRBS7
+through the driver, the generated channel and the whole transistor lane,
+and compares the deserialised bits with those sent. Its codes are found by
+the RTL on the model of the same corner, and its clock phase comes from
+the model, which measures the pulse response at the CTLE output through
+pads and channel, the clock path's delay to the sampling instant, each
+DAC's trips, the CTLE's noise and the code settling. A short run proves no
+low error rate, and ngspice's devices are silent in transient, so every
+bit count is printed and no error rate is claimed.
+
+A planted logic fault, a patch that flips the sign of the h1 update, is
+applied to a copy by the sign-off. The logic bench then fails 13 of its 20
+cases (benches/logic.py cases on the patched copy).
 
 The project's own rows are listed below. They hold faults found in the
-design review (the design review document, sections 1 and 2).
+design review (the design review document, sections 1, 2 and 4).
 
 .. list-table::
    :header-rows: 1
@@ -312,36 +712,18 @@ design review (the design review document, sections 1 and 2).
      - the lane's sampling instant against the model's choice, at every corner
    * - pad_offset
      - ≤ 5 mV
-     - mean differential offset at the pads over the compared window
+     - mean differential offset at the pads over whole PRBS7 periods
    * - err_reach
      - ≥ 260 mV
      - error DAC threshold at code 127, the smaller sign, at every corner
 
-6 Rules for the logic
-=====================
-
-The logic is not built yet. It must keep the rules below, which the design
-review found (the design review document, sections 1 and 2).
-
-* After every code change, in calibration, force checks and adaptation,
-  words are discarded for the whole DAC, deserialiser and gearbox delay,
-  and the cocotb model carries that delay as measured on the lane.
-* After calibration the sequencer waits in its own state, with a
-  time-out, until software sets a data-live bit in CTRL. Adaptation that
-  ends with dLev below a stated minimum is not taken as converged.
-* The LMS freezes and sets its saturation flag when any code it drives
-  saturates (data codes at ±63, the error code at ±127).
-* A forced phase whose stream does not stay constant sets its own force
-  flag, and no other slicer is blamed.
-* The training figure is printed only when the bring-up ends ready with no
-  flag set.
-
-7 Open items
+6 Open items
 ============
 
 Every row of the specification that is not met yet, and every part that
 is not built yet, stands in signoff/pending with its reason, and the
-sign-off run prints it. The logic, its cocotb bench and flow, the offset
-and dac benches, the statistical eye and the planted faults are not built
-yet, so the lane's codes come from the pulse response and not from the
-logic.
+sign-off run prints it. Every row that needs the model stage fails at
+ff_hot, where the DAC step bench finds no error trip. The dac, offset and
+select benches, the shared DAC bias, the kickback repair, the logic's
+OpenROAD flow, the statistical eye and the circuit and layout faults are
+not built yet.

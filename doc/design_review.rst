@@ -30,8 +30,9 @@ plan took and the test or run that would fail if the fault came back.
      - err_dac with a 7-bit magnitude and a reach of at least 260 mV, data
        codes saturated at 63, LMS frozen with a flag on saturation.
      - Own row err_reach on the model bench (error DAC reach measured at
-       code 127). The cocotb cases near and beyond the error reach come
-       with the logic.
+       code 127). Logic bench cases err_reach_top (trained at an error
+       code of 121) and err_reach_beyond (saturation flag, codes frozen
+       for 1,000 word clocks).
    * - R2
      - The bench clock was set from the pulse at the CTLE output, blind to
        the 20 to 40 ps of clock path, so the lane sampled off the eye.
@@ -77,15 +78,18 @@ plan took and the test or run that would fail if the fault came back.
      - Minor
      - A forced phase whose stream does not stay constant sets its own
        force flag.
-     - A cocotb case with the logic, not built yet.
+     - Logic bench case force_out_of_reach: odd_lo at +200 mV while
+       even_up is trimmed ends with the odd phase's force flag alone.
    * - R8
      - After an adaptation time-out TRAIN_CLOCKS still held a count below
        50,000, so the training row passed on unfinished codes.
      - Minor
      - The training figure is printed only for a bring-up that ends ready
        with no flag; otherwise the lane stage stops with an error.
-     - A pytest of the bench script on a failed bring-up log, with the
-       logic, not built yet.
+     - tests/test_lane_script.py: a real failed bring-up prints its flags
+       and no training figure, the model stage exits 0 and the lane stage
+       stops with an error. TRAIN_CLOCKS reads 0 after every failure
+       (tests/rtl/bring_up_cases.py).
 
 2 Findings of the second review
 ===============================
@@ -110,7 +114,9 @@ below. Each was checked against the design as built.
      - After every code change, in calibration, force checks and LMS,
        words are discarded for the whole DAC, deserialiser and gearbox
        delay, and the cocotb model carries that delay from the lane.
-     - With the logic and its cocotb bench, not built yet.
+     - Logic bench cases code_delay at tt, ss and ff in both epoch orders,
+       with each corner's measured settling in the model, and the
+       discard's first used word in tests/rtl/codes_cases.py.
    * - S2
      - Binary-weighted DACs with 4-fin unit cells step by 1 LSB with a
        sigma of 1.6 LSB at the major carry, so about a quarter fall.
@@ -123,9 +129,10 @@ below. Each was checked against the design as built.
        zero.
      - Serious
      - A wait state after calibration, left when software sets a
-       data-live bit in CTRL, with its own time-out, and convergence
-       rejected with dLev below a stated minimum.
-     - A cocotb case with a late far end, with the logic, not built yet.
+       data-live bit in CTRL, with its own time-out (LIVE_LIMIT), and
+       convergence rejected with dLev below DLEV_MIN.
+     - Logic bench cases late_far_end, quiet_far_end (data_live set on a
+       quiet input) and no_far_end (live time-out).
    * - S4
      - A step 25% under 2.5 mV leaves the error DAC at 238 mV, short of
        the 256 mV that dLev + h1 + trim needs at ff.
@@ -155,3 +162,99 @@ DAC step measured is 2.236 mV at ss, and the error DAC reaches 301.7 mV at
 ss, 317.5 mV at tt and 320.7 mV at ff (model bench, DAC step bench at each
 corner, schematic). The own row err_reach fails the run if the reach falls
 below 260 mV at any corner.
+
+4 Findings of the review of the typical lane
+============================================
+
+The lane as first landed, every block on transistors and error-free at
+tt, ss and ff, was read by two reviewers, one on the circuits and one on
+the benches and measurement code. The table gives each finding, the part
+that carries its fix and the run that would fail if the fault came back.
+A finding whose part is not built yet names the run that will hold it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix and part
+     - Test or run
+   * - L1
+     - Binary-weighted 1-fin DAC units in weak inversion: over 20 seeds the
+       worst thr_dac step at the major carry was −16 codes at tt.
+     - Serious
+     - Unary upper bits with the decoder inside the DAC, units out of weak
+       inversion. Part: thr_dac and err_dac, not built yet.
+     - The dac bench over 20 seeds at ss, ff and ff_hot (dac_range,
+       dac_monotonic), and the offset bench's threshold at trim ± h1. Both
+       pending.
+   * - L2
+     - Each DAC mirrors its own bias, about 38% sigma of gain per instance
+       at tt.
+     - Serious
+     - One bias for all five DACs in rx_bias from devices of 16 fins or
+       more. Part: rx_bias and the DACs, not built yet.
+     - The dac bench's seeds with delvtrand on the bias devices. Pending.
+   * - L3
+     - The DAC step follows temperature: 1.83 mV at ff and 105 °C, and the
+       error DAC short of 260 mV there.
+     - Serious
+     - Bias from a replica of the StrongARM input device. Part: rx_bias,
+       not built yet.
+     - The fourth locked corner ff_hot, with err_reach, dac_range and
+       dac_monotonic held there. At ff_hot the DAC step bench finds no
+       error trip today, and the rows stand pending.
+   * - L4
+     - Kickback from the other phase's reset flips the odd −h1 slicer at
+       ff at 10 mV of overdrive.
+     - Serious
+     - Neutralised input pair and a dummy StrongARM on ck180. Part:
+       strongarm and dfe, not built yet.
+     - Loop bench at every corner from the real CTLE stage with the lane's
+       ±h1 codes (loop_slack). Pending.
+   * - L5
+     - The DFE's select is never observed, since both slicers agree at the
+       lane's small h1.
+     - Serious
+     - A select case of its own. Part: the select bench, not built yet.
+     - select_errors held at 0 at every corner, and a planted circuit
+       fault that swaps a select. Pending.
+   * - L6
+     - CTLE peaking at ss rests on the passive pairing (9.6 dB with other
+       passive directions).
+     - Minor
+     - Size for 10.5 dB or a boost trim. Part: ctle_stage, not built yet.
+     - An own stretch row of the ctle bench at ss over both passive
+       directions. Pending.
+   * - L7
+     - The DAC step bench held the slicer at 0.47 V while the CTLE output
+       sits at 0.445 V at ss.
+     - Minor
+     - The model stage runs the DAC step and settle benches at the CTLE
+       output's common mode, from the ctle bench at the same corner.
+       Part: benches/lane.py.
+     - Model bench at every corner (step_data_mv, err_reach_mv and the
+       own row err_reach). The coarse and fine trip search of every bench
+       comes with the dac bench.
+   * - L8
+     - Figures from decks that are not committed, and the lane script's
+       glue untested.
+     - Minor
+     - The behavioural lane, with the logic's bring-up on its model, runs
+       in make test. Figures of the logic and the model name their
+       committed bench.
+     - tests/test_lane_script.py (behavioural lane, about 25 s). The
+       datasheet's older StrongARM and SR latch timings still come from
+       decks that are not committed.
+   * - L9
+     - A DAC sign change settles in several ns, while one word was
+       dropped after a change.
+     - Serious
+     - DISCARD word clocks dropped after every code change, reset value
+       12. The model carries each corner's settling (settle bench) and
+       the deserialiser's latency. Part: rx_codes, rx_lms,
+       rx_offset_cal and the lane model.
+     - Logic bench cases code_delay at tt, ss and ff in both epoch orders,
+       and make code-delay on the whole lane at tt (results/code_delay.txt).

@@ -4,6 +4,8 @@
 
 `timescale 1ps/1ps
 
+// DISCARD's reset covers about twice the code delay measured on the lane:
+// 7.6 ns of DAC settling at ss, the deserialiser and 3.25 ns of gearbox.
 module rx_regs #(
   parameter logic [7:0] DISCARD_RESET = 8'd12
 ) (

@@ -8,11 +8,14 @@ loop-unrolled DFE. Each phase holds two StrongARM slicers at +h1 and −h1,
 whose own current DACs set the threshold and trim the offset, an SR latch
 that switches in one gate on either edge, and a clocked mux-latch that picks
 the slicer by the other phase's decision. No summer sits in the critical
-loop. A CMOS 1:4 deserialiser gives 8 data and 4 error bits at 2 GHz.
+loop. A CMOS 1:4 deserialiser gives 8 data and 4 error bits at 2 GHz, and
+the logic widens them to 32-bit words on a 500 MHz word clock and finds
+every code of the lane on its own: offset trims with the input shorted,
+then h1 and the error slicer's level by a sign-sign LMS on live data.
 
 The leaf cells are xschem schematics, the levels above them are SPICE, the
-benches are plain ngspice decks and one Python script, and the model is the
-Python package `kiebitz`.
+logic is SystemVerilog, the benches are plain ngspice decks, cocotb cases
+and Python scripts, and the model is the Python package `kiebitz`.
 
 ## Block diagram
 
@@ -23,7 +26,10 @@ Python package `kiebitz`.
                                                             │                                ▲ sel=d_even │
                                                             └─ ck0:   error slicer (dLev ± h1) ────────────┤ e_even
  clk8p/clk8n (bench, 8 GHz) ─ clk_buf ─ ck0, ck180 ─────────────────────────────────── deser 1:4 ×3 ─ dout[7:0], eout[3:0], clk2g
- iref (bench) ─ rx_bias ─ vcm, ctle and DAC bias
+ iref (bench) ─ rx_bias ─ vcm, ctle and DAC bias                                              │
+                                                                                              ▼
+ rx_logic: gearbox ─ rx_data[31:0] at 500 MHz, PRBS7/31 check, offset calibration, sign-sign LMS, sequencer, APB3 registers
+           codes (4 × 7 b, 8 b) and cal back to the lane
 ```
 
 ## Results
@@ -31,35 +37,78 @@ Python package `kiebitz`.
 Every figure below comes from the schematic netlists (no layout exists) and
 was made by the bench named beside it at the corner of its column. The lane
 figures are from `benches/lane.py lane --corner CORNER` (as `make lane`
-runs it), which first runs the model bench's block simulations. The lane
-compares 304 bits of PRBS7 after 60 bits of settling; a run of that length
-proves no low error rate, and no error rate is claimed.
+runs it), which first runs the model stage's block simulations and the
+logic's bring-up on that corner's model, and then runs the whole
+transistor lane on the codes that the logic found. The lane compares 304
+bits of PRBS7 after 60 bits of settling; a run of that length proves no
+low error rate, and no error rate is claimed. At ff_hot the model stage
+stops at the DAC step bench, which finds no error trip at code 127, so no
+lane runs there.
 
 | Figure | tt | ss | ff | Limit | Source, run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, bits compared | 0 of 304 | 0 of 304 | 0 of 304 | 0, at least 254 | schematic, lane bench |
-| Inner eye at the CTLE output (mV) | 178.0 | 238.9 | 102.6 | at least 30 at ss | schematic, lane bench |
-| Eye width (UI) | 0.824 | 0.859 | 0.809 | at least 0.45 at ss (stretch) | schematic, lane bench |
+| Inner eye at the CTLE output (mV) | 178.1 | 234.6 | 98.8 | at least 30 at ss | schematic, lane bench |
+| Eye width (UI) | 0.826 | 0.863 | 0.808 | at least 0.45 at ss (stretch) | schematic, lane bench |
 | Energy, clock buffers included (pJ/bit) | 0.182 | 0.142 | 0.247 | at most 1.0 at tt | schematic, lane bench |
-| Model inner eye (mV) | 194.3 | 243.0 | 119.8 | | model, model bench |
-| Model eye against the lane (%) | 9.2 | 1.7 | 16.8 | at most 20 | model and schematic, lane bench |
+| Training time, start to ready (word clocks) | 4234 | 4738 | 3877 | below 50,000 | model with the RTL, model stage |
+| h1, dLev found by the logic (codes) | −2, 55 | −9, 74 | 7, 35 | | model with the RTL, model stage |
+| Model inner eye at the logic's codes (mV) | 194.3 | 246.0 | 114.6 | | model, model stage |
+| Model eye against the lane (%) | 9.1 | 4.9 | 16.1 | at most 20 | model and schematic, lane bench |
 | Sampling instant against the model's choice (ps) | 0.10 | 0.05 | 0.15 | at most 3 (own row) | schematic, lane bench |
-| Mean pad offset over the window (mV) | 0.11 | 0.13 | 0.08 | at most 5 (own row) | schematic, lane bench |
-| Main cursor h0, first post-cursor h1 (mV) | 124.9, −3.9 | 144.9, −19.6 | 91.2, 18.0 | | schematic, model bench pulse response |
-| Data DAC step, error DAC reach (mV) | 2.465, 317.5 | 2.359, 301.7 | 2.500, 320.7 | reach at least 260 (own row) | schematic, DAC step bench |
+| Mean pad offset over whole PRBS7 periods (mV) | 1.65 | 1.80 | 1.46 | at most 5 (own row) | schematic, lane bench |
+| Main cursor h0, first post-cursor h1 (mV) | 124.9, −3.9 | 145.0, −20.5 | 91.5, 17.6 | | schematic, model stage pulse response |
+| Data DAC step, error DAC reach (mV) | 2.377, 308.0 | 1.990, 263.7 | 2.746, 342.8 | reach at least 260 (own row) | schematic, DAC step bench at the CTLE output's common mode |
 | Clock path, bench clock to sampling instant (ps) | 23.1 | 29.1 | 19.0 | | schematic, clock bench |
 | Two-stage CTLE peaking, 8 GHz over DC (dB) | 10.7 | 13.0 | 6.8 | at least 10 at ss | schematic, CTLE bench |
 | Critical-loop slack at 10 mV overdrive (ps) | 42.9 | 35.1 | fails | at least 0 | schematic, loop bench |
 
+The logic's self-checking bench (`benches/logic.py cases`, the RTL in
+Icarus under cocotb, closed around the model of each corner) passes 20 of
+20 cases, among them the bring-up at tt, ss and ff, an offset beyond the
+DAC's reach ending in that slicer's time-out flag, an unforceable phase
+ending in its force flag, the error DAC's reach, a late far end and the
+code-change delay. The reset bench finds no unknown output after reset.
+
 The loop bench fails at ff, where the odd −h1 slicer decides wrong at 10 mV
-of overdrive because the even slicers' reset kicks its input back. That row
-stands in `signoff/pending` with every other row and part not met or not
-built yet: the logic, its cocotb bench and flow, the offset and dac benches,
-the statistical eye and the planted faults. Until the logic exists, the
-lane's codes come from the pulse response (h1 and dLev rounded to each DAC's
-measured step, trims zero).
+of overdrive because the even slicers' reset kicks its input back, and at
+ff_hot. Those rows stand in `signoff/pending` with every other row and part
+not met or not built yet: every row at ff_hot, the dac, offset and select
+benches, the shared DAC bias, the logic's OpenROAD flow, the statistical
+eye and the circuit and layout faults.
 
 ![PRBS7 eye at the CTLE output, tt, transistor lane](doc/eye_tt.png)
+
+## Logic
+
+The logic's top, rx_logic, takes dout[7:0], eout[3:0] and clk2g from the
+lane and rst_n, and gives clk_word (clk2g / 4), rx_data[31:0] (bit 0
+earliest), prbs_data[31:0], cal and the five codes in sign and magnitude
+(code_even_up, code_even_lo, code_odd_up, code_odd_lo of 7 bits, code_err
+of 8 bits). Software reaches its registers over APB3 on clk_word (psel,
+penable, pwrite, paddr[7:0], pwdata[31:0], prdata[31:0], pready,
+pslverr). A bring-up is started by CTRL.start, waits after calibration for
+CTRL.data_live, and ends in READY or in FAILED with a flag in STATUS.
+
+| Offset | Register | Content |
+|---|---|---|
+| 0x00 | CTRL | start, prbs31, override, freeze, loopback, data_live, minus_first |
+| 0x04 | STATUS | state, ready, five calibration time-outs, two force flags, live, adaptation and check time-outs, saturation, PRBS lock |
+| 0x08 | CAL_LIMIT | word clocks for one slicer's calibration (4096) |
+| 0x0C | ADAPT_LIMIT | word clocks for adaptation (32768) |
+| 0x10 | H1_DLEV | h1 and dLev, writable under override |
+| 0x14 to 0x24 | TRIM0 to TRIM4 | trims of even_up, even_lo, odd_up, odd_lo and err, writable under override |
+| 0x28 | PRBS_ERRORS | saturating bit-error count, cleared by a write |
+| 0x2C | TRAIN_CLOCKS | word clocks from start to ready, 0 unless ready with no flag |
+| 0x30 | LIVE_LIMIT | word clocks waiting for data_live (16384) |
+| 0x34 | DISCARD | word clocks dropped after a code change (12) |
+| 0x38 | DLEV_MIN | smallest dLev taken as converged (16) |
+| 0x3C | CHECK_LIMIT | word clocks for the PRBS checker to lock (1024) |
+
+The datasheet gives every field, the bring-up's states and the training
+figures.
+
+![Training trace of the logic on the tt model](doc/training_tt.png)
 
 ## Set-up and use
 
@@ -73,16 +122,22 @@ make test
 ```
 
 `make lane CORNER=ss` runs another corner, `make behavioural` runs the lane
-with behavioural views of every block (a check of the bench itself), and
-`make signoff` runs the sign-off. `.ci/run` calls `make test` and then
-`make signoff`.
+with behavioural views of every block (a check of the bench itself), `make
+rtl` reads and synthesises the logic in Yosys and compiles it in Icarus,
+and `make signoff` runs the sign-off. `.ci/run` calls `make test` and then
+`make signoff`, and prints its wall time and CPU time. Longer runs are
+make targets whose results are committed: `make cases` writes the model
+cases of tt, ss and ff into tests/cases/, `make code-delay` records the
+whole lane's delay from a code change to its words in results/, and `make
+training-plot` draws doc/training_tt.png.
 
 The project needs these tools on the machine: ngspice 45 with OSDI, xschem,
-Python 3.11 with venv, GNU make, the ASAP7 kit under `$PDK_ROOT`, and
-`signoff`, the sign-off command, which judges every row of the
-specification. Only a run whose last line reads `SIGNOFF PASS` is signed
-off. The Python packages (numpy, scipy, matplotlib, scikit-rf, pytest) are
-installed by `make` into `build/venv`.
+Icarus Verilog 13, Yosys with read_slang built in, Python 3.11 with venv,
+GNU make, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+command, which judges every row of the specification. Only a run whose
+last line reads `SIGNOFF PASS` is signed off. The Python packages (numpy,
+scipy, matplotlib, scikit-rf, pytest, cocotb) are installed by `make` into
+`build/venv`.
 
 ## Repository
 
@@ -91,9 +146,11 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol each, and the ASAP7 device symbols |
+| rtl/ | the logic in SystemVerilog, one module a file |
 | spice/ | SPICE levels above the leaves and the wire-load parameters |
-| benches/ | ngspice decks, the generated channel, the lane script and behavioural views |
-| kiebitz/ | the model, channel generator and measurement code |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| benches/ | ngspice decks, the generated channel, the lane script, behavioural views, the logic's cocotb bench and its reset bench |
+| kiebitz/ | the model, the UI-rate lane model that drives the logic, channel generator and measurement code |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted logic fault in tests/faults/ |
+| results/ | recorded results of the longer make targets |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |

@@ -117,7 +117,22 @@ With the input shorted, a decision turns as soon as the threshold passes zero, h
 
 A case is written whole or not at all, and a stage with a behavioural block writes none.
 
-## 8 Integration steps
+## 8 Logic's bring-up on the model
+
+After the pulse runs every stage writes its own case into its folder (logic_case.json, the keys of section 7) and runs the RTL's bring-up on it through the logic bench's training runner (benches/logic.py, `train`, seed 1, no planted offset, because the transistor slicers carry only their systematic offsets, which the trips hold). A stage with behavioural views takes a CTLE noise of 1.5 mV, a settling of 6 ns and a DAC step of 2.5 mV in their place, and its case says so.
+
+The stage prints training_ready and training_flags, a line flag_NAME = 1 for every STATUS flag that is set, and training_word_clocks with the codes found only when the bring-up ended in READY with no flag. Otherwise it prints that no training time is given and still exits 0, so that a fault in the logic shows as a failing row. The lane stage then forms the lane's codes as rx_codes does in the + epoch (trim + h1 for the up slicers, trim - h1 for the lo slicers, trim_err + dLev + h1 for the error slicer, saturated at 63 and 127) and stops with an error when the bring-up did not end ready with no flag. The model's eye is read again against the thresholds of those codes, each slicer's DAC trip at its code with the two phases averaged, and printed as logic_model_eye_mv. The lane's model_eye_error_pct compares the lane's eye with it.
+
+The bring-ups of the lane runs are listed below (model with the RTL on the corner's schematic figures, `lane.py lane --corner CORNER`).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| TRAIN_CLOCKS (word clocks) | 4234 | 4738 | 3877 |
+| h1, dLev (codes) | -2, 55 | -9, 74 | 7, 35 |
+| Trims (codes) | 0 | 0 | 0 |
+| Model eye at the logic's codes (mV) | 194.3 | 246.0 | 114.6 |
+
+## 9 Integration steps
 
 The lane was closed first with behavioural views of every block and the generated channel, then each block was swapped for its transistor cells. Every figure below is from `benches/lane.py lane` at tt.
 
@@ -128,11 +143,19 @@ The lane was closed first with behavioural views of every block and the generate
 | 3 | front end, clock buffer, DFE | 0 / 312 | 188.5 mV | schematic, deserialiser behavioural, DAC step taken as 2.5 mV |
 | 4 | every block | 0 / 304 | 178.0 mV | schematic, every block transistors, measured DAC steps |
 
-With the model stage of sections 2 and 3, the lane at tt gave 0 errors in 304 bits, an inner eye of 177.57 mV, a sampling error of 0.10 ps and a pad offset of 1.646 mV (schematic, `lane.py lane --corner tt`).
+With the model stage of sections 2 and 3 and the pulse response's codes, the lane at tt gave 0 errors in 304 bits, an inner eye of 177.57 mV, a sampling error of 0.10 ps and a pad offset of 1.646 mV (schematic, `lane.py lane --corner tt`). On the codes that the logic found on each corner's model (section 8) the lanes gave the figures below (schematic, `lane.py lane --corner CORNER`).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Errors / bits | 0 / 304 | 0 / 304 | 0 / 304 |
+| Inner eye (mV) | 178.13 | 234.56 | 98.75 |
+| Model eye against the lane (%) | 9.09 | 4.89 | 16.06 |
+| Sampling error (ps) | 0.10 | 0.05 | 0.15 |
+| Pad offset (mV) | 1.646 | 1.803 | 1.455 |
 
 The behavioural lane (`lane.py lane --behavioural all`, about 25 s) runs in `make test`, which requires no bit error in at least 254 bits compared and every figure printed.
 
-## 9 Run time
+## 10 Run time
 
 The costs are listed below in CPU seconds, every ngspice run on one thread (schematic, this machine). The same run varied by about a third with the machine's load, so each row names its run.
 
@@ -147,32 +170,32 @@ The costs are listed below in CPU seconds, every ngspice run on one thread (sche
 
 The lane run alone costs about 1.5 CPU seconds a bit. The deserialiser's 530 devices are about half of the lane's devices.
 
-## 10 Design failures
+## 11 Design failures
 
-### 10.1 Behavioural sampler chattered on a quiet input
+### 11.1 Behavioural sampler chattered on a quiet input
 
 The first behavioural pulse run had not finished after 11 CPU minutes. The sampler's analog-to-digital bridge had a threshold band of 1 uV around zero, and the CTLE output sits at zero for most of a pulse run, so numerical noise toggled it at almost every time step. The band was widened to 0.5 mV, and the whole behavioural lane now runs in about 25 s.
 
-### 10.2 Clock-path delay seen by the lane
+### 11.2 Clock-path delay seen by the lane
 
 With the transistor front end and a behavioural clock buffer, the lane sampled 2.3 ps after the model's choice. The behavioural clock bench loaded the buffer with its own 30 fF only, while the lane adds the 4 fF clock wire. A clock bench must load ck0 and ck180 as the lane does, which the transistor clock bench (benches/clock.sp) does with the slicers, the mux-latches, the deserialiser latches and both wires.
 
-### 10.3 Over-equalisation at tt
+### 11.3 Over-equalisation at tt
 
 The transistor front end gives h1 = -3.9 mV at tt, so the CTLE's peaking slightly overshoots the channel there and the up slicer's code is negative (-2). The loop-unrolled DFE handles either sign, and the inner eye is read against the code thresholds as they are.
 
-### 10.4 Operating point of the whole lane
+### 11.4 Operating point of the whole lane
 
 The first all-transistor lane run failed in its operating point, although the pulse runs with every code at zero had converged. Two causes were found by bisecting the deck. With the codes applied from t = 0, the StrongARMs of the phase whose clock is high at t = 0 had unequal DAC currents and had to regenerate inside the operating point. The magnitude bits are now loaded 20 ps after the start, while the sign bits stand from t = 0 because a sign change moves the DAC's steering bias, which takes several ns to settle. With the final deserialiser the operating point also failed while ck180 was high at t = 0, even with the dividers' state given by .ic. The bench clock now starts with ckp high, so ck0 is high at the operating point, and the lane converges at tt, ss and ff.
 
-### 10.5 A stale waveform could be read
+### 11.5 A stale waveform could be read
 
 Every deck of the script wrote waves.txt into the stage's folder, and the script read that file after each run without removing it first. A run that stopped before wrdata while still printing its end marker would have been read as the previous run's waveform, as happened to the deserialiser's level bench. Each deck now writes a file named after its run (lane_waves.txt for the lane), the file is deleted before the run, and a run that does not write it fails.
 
-### 10.6 Pad offset over a window of arbitrary length
+### 11.6 Pad offset over a window of arbitrary length
 
 The pad offset was averaged over the 270 compared bits, which hold two PRBS7 periods and 16 more bits. The pattern's own mean over those 16 bits moved the figure by about 2 mV, and its sign depended on where the window fell (-0.32 mV against 1.65 mV over whole periods, behavioural lane at tt). The average now runs over the whole periods inside the window (254 bits). Over whole periods PRBS7 carries one more one than zeros, so the figure includes 1/127 of the swing at the pads, 1.65 mV at tt (schematic, `lane.py lane --corner tt`).
 
-### 10.7 DAC trips at another common mode than the settle bench
+### 11.7 DAC trips at another common mode than the settle bench
 
 The settle bench must hold its input within two steps of the code-63 trip, and that trip follows the input common mode. The DAC step bench drives the slicers from 0.47 V, while the CTLE output sits at 0.464 V at tt. At that common mode the data trip at code 63 fell from 152.5 mV to 145.9 mV and the data step from 2.465 mV to 2.377 mV (schematic, DAC step bench, tt). The 6.6 mV shift is larger than the two-step margin of 4.8 mV, so the settle bench could have never seen its decisions turn. The model stage now runs the DAC step bench at the CTLE output's common mode from its own CTLE run, and every DAC figure it prints is taken there. At ss the CTLE output sits at 0.445 V, where the data step is 1.990 mV and the error reach 263.7 mV (schematic, `make cases`), against 2.359 mV and 301.7 mV at 0.47 V.

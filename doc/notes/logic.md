@@ -81,7 +81,7 @@ The registers are listed below. Codes in registers are two's complement.
 | 0x38 | DLEV_MIN | RW | 16 | 7:0 smallest dLev accepted as converged |
 | 0x3C | CHECK_LIMIT | RW | 1024 | 15:0 word clocks for the PRBS checker to lock |
 
-A flag is any of STATUS bits 5 to 15. minus_first starts adaptation with the - epoch. DISCARD's reset value is the parameter DISCARD_RESET of rx_regs, to be set from the code delay measured on the whole lane. With override set, rx_codes takes h1, dLev and the trims from the registers and neither loop writes them. loopback feeds the checker from the generator.
+A flag is any of STATUS bits 5 to 15. minus_first starts adaptation with the - epoch. DISCARD's reset value is the parameter DISCARD_RESET of rx_regs, set from the code delay measured on the lane (section 5.2). With override set, rx_codes takes h1, dLev and the trims from the registers and neither loop writes them. loopback feeds the checker from the generator.
 
 ## 4 Model of the lane
 
