@@ -632,10 +632,10 @@ def training_case(bench, stage):
     return case_dict(dataclasses.replace(stage, figures=figures), bench.corner.name, origin)
 
 
-def train(bench, stage):
-    """Bring-up of the RTL on the stage's model; the bench's training result."""
+def train(bench, case):
+    """Bring-up of the RTL on the case's model; the bench's training result."""
     path = bench.folder / "logic_case.json"
-    write_case(path, training_case(bench, stage))
+    write_case(path, case)
     try:
         return logicbench.train(path, bench.folder / "logic", seed=TRAIN_SEED)
     except logicbench.LogicBenchError as error:
@@ -969,11 +969,12 @@ def main(argv=None):
         print(stage_report(stage), flush=True)
         if args.write_case:
             write_case(args.write_case, case_dict(stage, bench.corner.name))
-        training = train(bench, stage)
+        case = training_case(bench, stage)
+        training = train(bench, case)
         print(training_report(training), flush=True)
         if args.stage == "model":
             return
-        choice = with_codes(stage.choice, logic_codes(training), training_case(bench, stage))
+        choice = with_codes(stage.choice, logic_codes(training), case)
         print(f"logic_model_eye_mv = {choice.model_eye * 1e3:.3f}", flush=True)
         result = run_lane(bench, choice, stage.figures.blocks)
         print(lane_report(choice, result))

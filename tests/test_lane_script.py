@@ -719,7 +719,8 @@ def test_failed_bring_up_main(lane, failed_training, monkeypatch, capsys, stage,
     bench = lane.Bench(None, "transistor", None, "")
     monkeypatch.setattr(lane, "setup", lambda *arguments: bench)
     monkeypatch.setattr(lane, "model_stage", lambda bench: model_stage(lane))
-    monkeypatch.setattr(lane, "train", lambda bench, stage: failed_training)
+    monkeypatch.setattr(lane, "training_case", lambda bench, stage: {})
+    monkeypatch.setattr(lane, "train", lambda bench, case: failed_training)
     monkeypatch.setattr(lane, "run_lane", lambda *arguments: pytest.fail("the lane ran without codes"))
     if fails:
         with pytest.raises(SystemExit, match="lane: the logic's bring-up ended in FAILED"):
