@@ -89,17 +89,19 @@ corners: setup netlists
 # ----------------------------------------------------------------------
 # Model cases and code delay
 # ----------------------------------------------------------------------
-CASE_CORNERS := tt ss ff
+CASE_CORNERS := tt ss ff ff_hot
 CASE_RUNS    := $(CASE_CORNERS:%=case-%)
 
 .PHONY: $(CASE_RUNS)
 
-# The three corners run side by side, one ngspice thread each.
+# The corners run side by side, one ngspice thread each. Each also puts
+# its row into the code table that the block benches load.
 cases: setup netlists
-	$(MAKE) -j3 --output-sync=target $(CASE_RUNS)
+	$(MAKE) -j4 --output-sync=target $(CASE_RUNS)
 
 $(CASE_RUNS): case-%:
-	$(PYTHON) benches/lane.py model --corner $* --write-case tests/cases/lane_$*.json
+	$(PYTHON) benches/lane.py model --corner $* --write-case tests/cases/lane_$*.json \
+	    --write-codes tests/cases/lane_codes.json
 
 code-delay: setup netlists
 	$(PYTHON) benches/lane.py code-delay --corner tt
@@ -115,6 +117,51 @@ TRAINING_CASE := tests/cases/lane_tt.json
 training-plot: setup
 	$(PYTHON) benches/logic.py train --case $(TRAINING_CASE) --planted --out build/logic/training_tt
 	$(PYTHON) benches/logic.py plot build/logic/training_tt/training.json doc/training_tt.png
+
+# ----------------------------------------------------------------------
+# Crossed corners
+# ----------------------------------------------------------------------
+.PHONY: crossed
+
+# Block benches at slow and cold, fast and hot at the low supply, and
+# passives spread against the transistors; results/crossed_corners.txt.
+# BENCHES="ctle select loop" takes a subset.
+crossed: setup netlists
+	$(PYTHON) benches/crossed.py --jobs 4 $(if $(BENCHES),--bench $(BENCHES))
+
+# ----------------------------------------------------------------------
+# DAC sweep
+# ----------------------------------------------------------------------
+.PHONY: dac-sweep
+
+# A transient trip at every code of both DACs for the fixed mismatch
+# seeds, beside the bench's DC-derived ones; SEEDS=1,2 and
+# CODES=7,8,15,16 (magnitudes, both signs) take subsets
+dac-sweep: setup netlists
+	$(PYTHON) benches/dac.py sweep --corner $(CORNER) $(if $(SEEDS),--seeds $(SEEDS)) \
+	    $(if $(CODES),--codes $(CODES)) --out results/dac_sweep_$(CORNER).txt
+
+# ----------------------------------------------------------------------
+# Offset and DAC over every mismatch seed
+# ----------------------------------------------------------------------
+.PHONY: offset-full dac-full
+
+# The sign-off runs the offset bench on seeds 1 to 4; this runs all 20 at
+# CORNER and records what it prints, a failure too.
+offset-full: setup netlists
+	@mkdir -p results
+	{ echo "# Written by make offset-full (benches/offset.py, seeds 1 to 20) at corner $(CORNER), schematic; do not edit."; \
+	  $(PYTHON) benches/offset.py --corner $(CORNER) 2>&1 || echo "result = failed (exit $$?)"; } \
+	    > results/offset_$(CORNER).txt
+	cat results/offset_$(CORNER).txt
+
+# The same for the dac bench, whose sign-off run also takes seeds 1 to 4
+dac-full: setup netlists
+	@mkdir -p results
+	{ echo "# Written by make dac-full (benches/dac.py, seeds 1 to 20) at corner $(CORNER), schematic; do not edit."; \
+	  $(PYTHON) benches/dac.py --corner $(CORNER) 2>&1 || echo "result = failed (exit $$?)"; } \
+	    > results/dac_$(CORNER).txt
+	cat results/dac_$(CORNER).txt
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

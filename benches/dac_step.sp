@@ -1,46 +1,56 @@
-dac_step.sp   Trip point of the data and error slicers
+dac_step.sp   Trip points of the data and err_slicer DACs
 * ----------------------------------------------------------------------
-* dac_step.sp   Trip point of the data and error slicers
+* dac_step.sp   Trip points of the data and error slicer DACs
 * ----------------------------------------------------------------------
+* The title line avoids the word error, because reset echoes it into the
+* log and the run is then taken for a failed one.
 
-* Codes and ramp length. These defaults sit ahead of the includes, so a
-* .param line in header.spice or at the end of the deck overrides them.
+* Codes. These defaults sit ahead of the includes, so a .param line in
+* header.spice or at the end of the deck overrides them.
 .param thr_code  = 0
 .param err_code  = 0
-.param cycles    = 32
 
 .include header.spice
 .include cells.spice
 .include levels.spice
 
 * ----------------------------------------------------------------------
-* Ramp
+* Sweeps
 * ----------------------------------------------------------------------
 
-* Each input ramps up and back down through the nominal threshold
-* (code x 2.5 mV). The span leaves 30% of the threshold plus 6 mV spare,
-* so a step 25% off still trips inside the sweep.
-.param step_nom  = 2.5m
-.param vcm_in    = 0.47
-.param period    = 125p
-.param edge      = 15p
-.param t_start   = {4*period}
-.param t_ramp    = {cycles*period}
-.param t_stop    = {t_start+2*t_ramp}
+* A coarse ramp up finds each trip between code x 0.8 mV - 40 mV and
+* code x 5 mV + 40 mV (mirrored for a negative code). A fine ramp up and
+* back down then covers one coarse increment and 6 mV on either side of
+* it. The control block sets the fine windows and the sweep flag.
+.param iref_bias     = 20u
+.param period        = 125p
+.param edge          = 15p
+.param t_start       = {4*period}
+.param coarse_cycles = 24
+.param fine_cycles   = 20
+.param fine_margin   = 6m
+.param sweep         = 0
+.param thr_fine_lo   = 0
+.param thr_fine_hi   = 0
+.param err_fine_lo   = 0
+.param err_fine_hi   = 0
 
-.param thr_mid   = {thr_code*step_nom}
-.param err_mid   = {err_code*step_nom}
-.param thr_span  = {6m + 0.3*abs(thr_mid)}
-.param err_span  = {6m + 0.3*abs(err_mid)}
-.param thr_lo    = {thr_mid-thr_span}
-.param thr_hi    = {thr_mid+thr_span}
-.param err_lo    = {err_mid-err_span}
-.param err_hi    = {err_mid+err_span}
+.param thr_wide_lo   = {thr_code >= 0 ? 0.8m*thr_code - 40m : 5m*thr_code - 40m}
+.param thr_wide_hi   = {thr_code >= 0 ? 5m*thr_code + 40m : 0.8m*thr_code + 40m}
+.param err_wide_lo   = {err_code >= 0 ? 0.8m*err_code - 40m : 5m*err_code - 40m}
+.param err_wide_hi   = {err_code >= 0 ? 5m*err_code + 40m : 0.8m*err_code + 40m}
 
-.param thr_mag   = {abs(thr_code)}
-.param err_mag   = {abs(err_code)}
-.param thr_sign  = {thr_code < 0 ? 1 : 0}
-.param err_sign  = {err_code < 0 ? 1 : 0}
+.param t_ramp        = {(sweep ? fine_cycles : coarse_cycles)*period}
+.param t_stop        = {t_start + (sweep ? 2 : 1)*t_ramp}
+.param thr_lo        = {sweep ? thr_fine_lo : thr_wide_lo}
+.param thr_hi        = {sweep ? thr_fine_hi : thr_wide_hi}
+.param err_lo        = {sweep ? err_fine_lo : err_wide_lo}
+.param err_hi        = {sweep ? err_fine_hi : err_wide_hi}
+
+.param thr_mag       = {abs(thr_code)}
+.param err_mag       = {abs(err_code)}
+.param thr_sign      = {thr_code < 0 ? 1 : 0}
+.param err_sign      = {err_code < 0 ? 1 : 0}
 
 .func bit(mag, k) {floor(mag/2**k) - 2*floor(mag/2**(k+1))}
 
@@ -55,27 +65,28 @@ vclock clk_src 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period}
 rclock clk_src clk {50*rscale}
 cclock clk 0 {cw_clock*wire_all*cscale}
 
-* rx_bias stand-in, 10 uA into the lvt diode the DAC units mirror
-iref vdd vbn_dac 10u
-nref vbn_dac vbn_dac vss vss nmos_lvt nfin=4
+* The lane's own bias: vcm is the CTLE output's common mode, and vbn_dac
+* is the shared DAC bias.
+iref vdd iref {iref_bias}
+xbias iref vbn_ctle vbn_dac vcm vdd vss rx_bias
 
 * ----------------------------------------------------------------------
-* Inputs, 50 ohm a side from the common mode
+* Inputs, 50 ohm a side from vcm
 * ----------------------------------------------------------------------
 
-vthr_p thr_p_src 0 pwl(0 {vcm_in+thr_lo/2} {t_start} {vcm_in+thr_lo/2}
-+ {t_start+t_ramp} {vcm_in+thr_hi/2} {t_stop} {vcm_in+thr_lo/2})
-vthr_n thr_n_src 0 pwl(0 {vcm_in-thr_lo/2} {t_start} {vcm_in-thr_lo/2}
-+ {t_start+t_ramp} {vcm_in-thr_hi/2} {t_stop} {vcm_in-thr_lo/2})
+vthr_p thr_p_src vcm pwl(0 {thr_lo/2} {t_start} {thr_lo/2}
++ {t_start+t_ramp} {thr_hi/2} {t_start+2*t_ramp} {thr_lo/2})
+vthr_n thr_n_src vcm pwl(0 {-thr_lo/2} {t_start} {-thr_lo/2}
++ {t_start+t_ramp} {-thr_hi/2} {t_start+2*t_ramp} {-thr_lo/2})
 rthr_p thr_p_src thr_p {50*rscale}
 rthr_n thr_n_src thr_n {50*rscale}
 cthr_p thr_p 0 {cw_slicer_in*wire_all*cscale}
 cthr_n thr_n 0 {cw_slicer_in*wire_all*cscale}
 
-verr_p err_p_src 0 pwl(0 {vcm_in+err_lo/2} {t_start} {vcm_in+err_lo/2}
-+ {t_start+t_ramp} {vcm_in+err_hi/2} {t_stop} {vcm_in+err_lo/2})
-verr_n err_n_src 0 pwl(0 {vcm_in-err_lo/2} {t_start} {vcm_in-err_lo/2}
-+ {t_start+t_ramp} {vcm_in-err_hi/2} {t_stop} {vcm_in-err_lo/2})
+verr_p err_p_src vcm pwl(0 {err_lo/2} {t_start} {err_lo/2}
++ {t_start+t_ramp} {err_hi/2} {t_start+2*t_ramp} {err_lo/2})
+verr_n err_n_src vcm pwl(0 {-err_lo/2} {t_start} {-err_lo/2}
++ {t_start+t_ramp} {-err_hi/2} {t_start+2*t_ramp} {-err_lo/2})
 rerr_p err_p_src err_p {50*rscale}
 rerr_n err_n_src err_n {50*rscale}
 cerr_p err_p 0 {cw_slicer_in*wire_all*cscale}
@@ -127,60 +138,125 @@ cerr_q  err_q  0 {cw_decision*wire_all*cscale}
 cerr_qb err_qb 0 {cw_decision*wire_all*cscale}
 
 * ----------------------------------------------------------------------
-* Run and trip points
+* Runs and trip points
 * ----------------------------------------------------------------------
 
-.tran 0.5p {t_stop}
-.csparam t_clk   = {period}
-.csparam t_begin = {t_start}
-.csparam t_turn  = {t_start+t_ramp}
-.csparam thr_v0  = {thr_lo}
-.csparam thr_v1  = {thr_hi}
-.csparam err_v0  = {err_lo}
-.csparam err_v1  = {err_hi}
+.save v(clk) v(thr_q) v(err_q) v(vcm) v(vdd)
+* A 1 ps step moved no trip by more than 0.7 mV against 0.5 ps at tt.
+.tran 1p {t_stop}
+.csparam t_clk     = {period}
+.csparam t_begin   = {t_start}
+.csparam coarse_n  = {coarse_cycles}
+.csparam fine_n    = {fine_cycles}
+.csparam margin    = {fine_margin}
+.csparam thr_w0    = {thr_wide_lo}
+.csparam thr_w1    = {thr_wide_hi}
+.csparam err_w0    = {err_wide_lo}
+.csparam err_w1    = {err_wide_hi}
 
 .control
+set noaskquit
+
+* Coarse: each deciding input is read from the ramp at the last clock
+* edge before q rises. A q that rises within two cycles of either end
+* means no trip was seen.
 run
 let half = v(vdd)[0]/2
 let t_edge0 = -1
 meas tran t_edge0 when v(clk)=$&half rise=1
 if t_edge0 < 0
+  echo "dac_step: the clock never rose"
   quit 1
 end
-
-* The trip is the mean of the two deciding inputs, up and down the ramp,
-* which cancels the slicer's memory of its last decision. Each deciding
-* input is read from the ramp at the last clock edge before q switches.
-* A q that flips within two cycles of either end means no flip was seen.
 let t_guard = t_begin + 2*t_clk
-let t_late  = t_turn + 2*t_clk
-let ramp_rate = 1/(t_turn - t_begin)
+let t_end = t_begin + coarse_n*t_clk - 2*t_clk
+let vcm_mv = 1000*v(vcm)[length(v(vcm))-1]
+
+let t_up = -1
+meas tran t_up when v(thr_q)=$&half rise=1 td=$&t_guard
+if t_up < t_guard | t_up > t_end
+  echo "dac_step: the data slicer does not trip in the coarse sweep"
+  quit 1
+end
+let e_up = t_edge0 + floor((t_up - t_edge0)/t_clk)*t_clk
+let thr_coarse = thr_w0 + (thr_w1 - thr_w0)*(e_up - t_begin)/(coarse_n*t_clk)
+let thr_f0 = thr_coarse - (thr_w1 - thr_w0)/coarse_n - margin
+let thr_f1 = thr_coarse + margin
+
+let t_up = -1
+meas tran t_up when v(err_q)=$&half rise=1 td=$&t_guard
+if t_up < t_guard | t_up > t_end
+  echo "dac_step: the err slicer does not trip in the coarse sweep"
+  quit 1
+end
+let e_up = t_edge0 + floor((t_up - t_edge0)/t_clk)*t_clk
+let err_coarse = err_w0 + (err_w1 - err_w0)*(e_up - t_begin)/(coarse_n*t_clk)
+let err_f0 = err_coarse - (err_w1 - err_w0)/coarse_n - margin
+let err_f1 = err_coarse + margin
+
+let thr_coarse_mv = 1000*thr_coarse
+let err_coarse_mv = 1000*err_coarse
+echo "coarse_trip_mv = $&thr_coarse_mv"
+echo "coarse_err_trip_mv = $&err_coarse_mv"
+echo "vcm_mv = $&vcm_mv"
+
+* Fine: the trip is the mean of the two deciding inputs, up and down the
+* ramp, which cancels the slicer's memory of its last decision.
+set thr_from = "$&thr_f0"
+set thr_to = "$&thr_f1"
+set err_from = "$&err_f0"
+set err_to = "$&err_f1"
+alterparam thr_fine_lo = $&thr_f0
+alterparam thr_fine_hi = $&thr_f1
+alterparam err_fine_lo = $&err_f0
+alterparam err_fine_hi = $&err_f1
+alterparam sweep = 1
+reset
+run
+let half = v(vdd)[0]/2
+let t_edge0 = -1
+meas tran t_edge0 when v(clk)=$&half rise=1
+if t_edge0 < 0
+  echo "dac_step: the clock never rose in the fine sweep"
+  quit 1
+end
+let t_turn = t_begin + fine_n*t_clk
+let t_guard = t_begin + 2*t_clk
+let t_late = t_turn + 2*t_clk
+let t_last = t_turn + fine_n*t_clk - 2*t_clk
+let ramp_rate = 1/(fine_n*t_clk)
 
 let t_up = -1
 let t_down = -1
 meas tran t_up when v(thr_q)=$&half rise=1 td=$&t_guard
 meas tran t_down when v(thr_q)=$&half fall=1 td=$&t_late
-if t_up > t_guard & t_up < t_turn - 2*t_clk & t_down > t_late & t_down < t_turn + t_turn - t_begin - 2*t_clk
-  let e_up = t_edge0 + floor((t_up - t_edge0)/t_clk)*t_clk
-  let e_down = t_edge0 + floor((t_down - t_edge0)/t_clk)*t_clk
-  let v_up = thr_v0 + (thr_v1 - thr_v0)*(e_up - t_begin)*ramp_rate
-  let v_down = thr_v1 - (thr_v1 - thr_v0)*(e_down - t_turn)*ramp_rate
-  let trip_mv = 500*(v_up + v_down)
-  echo "trip_mv = $&trip_mv"
+if t_up < t_guard | t_up > t_turn - 2*t_clk | t_down < t_late | t_down > t_last
+  echo "dac_step: the data slicer does not trip both ways in the fine sweep"
+  quit 1
 end
+let e_up = t_edge0 + floor((t_up - t_edge0)/t_clk)*t_clk
+let e_down = t_edge0 + floor((t_down - t_edge0)/t_clk)*t_clk
+let v_up = $thr_from + ($thr_to - $thr_from)*(e_up - t_begin)*ramp_rate
+let v_down = $thr_to - ($thr_to - $thr_from)*(e_down - t_turn)*ramp_rate
+let trip_mv = 500*(v_up + v_down)
 
 let t_up = -1
 let t_down = -1
 meas tran t_up when v(err_q)=$&half rise=1 td=$&t_guard
 meas tran t_down when v(err_q)=$&half fall=1 td=$&t_late
-if t_up > t_guard & t_up < t_turn - 2*t_clk & t_down > t_late & t_down < t_turn + t_turn - t_begin - 2*t_clk
-  let e_up = t_edge0 + floor((t_up - t_edge0)/t_clk)*t_clk
-  let e_down = t_edge0 + floor((t_down - t_edge0)/t_clk)*t_clk
-  let v_up = err_v0 + (err_v1 - err_v0)*(e_up - t_begin)*ramp_rate
-  let v_down = err_v1 - (err_v1 - err_v0)*(e_down - t_turn)*ramp_rate
-  let err_trip_mv = 500*(v_up + v_down)
-  echo "err_trip_mv = $&err_trip_mv"
+if t_up < t_guard | t_up > t_turn - 2*t_clk | t_down < t_late | t_down > t_last
+  echo "dac_step: the err slicer does not trip both ways in the fine sweep"
+  quit 1
 end
+let e_up = t_edge0 + floor((t_up - t_edge0)/t_clk)*t_clk
+let e_down = t_edge0 + floor((t_down - t_edge0)/t_clk)*t_clk
+let v_up = $err_from + ($err_to - $err_from)*(e_up - t_begin)*ramp_rate
+let v_down = $err_to - ($err_to - $err_from)*(e_down - t_turn)*ramp_rate
+let err_trip_mv = 500*(v_up + v_down)
+
+echo "trip_mv = $&trip_mv"
+echo "err_trip_mv = $&err_trip_mv"
+quit 0
 .endc
 
 .end

@@ -4,7 +4,8 @@
 # ----------------------------------------------------------------------
 """Model and lane benches of kiebitz-rx at one corner.
 
-    lane.py model [--corner tt] [--write-case PATH]   block simulations, model figures, logic's bring-up
+    lane.py model [--corner tt] [--write-case PATH] [--write-codes PATH]
+                                                      block simulations, model figures, logic's bring-up
     lane.py lane  [--corner tt]                       the same, then the whole transistor lane on its codes
     lane.py code-delay [--corner tt]                  whole lane, delay of a code change to the words
 
@@ -16,10 +17,12 @@ under signoff.
 
 import argparse
 import dataclasses
+import fcntl
 import json
 import math
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -65,8 +68,11 @@ WORD_SAMPLE     = 25e-12     # after clk2g rises
 CLK2G_PERIOD    = 0.5e-9
 WORD_CLOCK      = 2e-9       # the logic's 500 MHz word clock
 
-# DAC step bench codes, data and error slicer in one run
+# DAC step bench codes, data and error slicer in one run. Both decks drive
+# the slicer from rx_bias's vcm, which must sit within 10 mV of the CTLE
+# output's common mode that the ctle bench reads.
 DAC_CODES       = ((16, 64), (-16, -64), (63, 127), (-63, -127))
+COMMON_MODE_TOLERANCE = 10e-3
 SLICER_NOISE    = 1.0e-3     # assumed, rms
 TRAIN_SEED      = 1
 
@@ -387,12 +393,19 @@ def dac_trips(bench, common_mode=None):
     trips = {}
     for data_code, err_code in DAC_CODES:
         overrides = {"thr_code": data_code, "err_code": err_code}
-        if common_mode is not None:
-            overrides["vcm_in"] = f"{common_mode:.6f}"
         figures = bench_deck(bench, "dac_step", overrides, tag=f"thr_code{data_code}_err_code{err_code}")
+        check_common_mode(figures, common_mode, "dac_step")
         trips["data", data_code] = figure(figures, "trip_mv", "dac_step") * 1e-3
         trips["err", err_code] = figure(figures, "err_trip_mv", "dac_step") * 1e-3
     return trips
+
+
+def check_common_mode(figures, common_mode, deck):
+    """The slicer input's common mode, which rx_bias sets, against the CTLE output's."""
+    vcm = figure(figures, "vcm_mv", deck) * 1e-3
+    if common_mode is not None and abs(vcm - common_mode) > COMMON_MODE_TOLERANCE:
+        raise LaneError(f"benches/{deck}.sp drives the slicer at {vcm * 1e3:.1f} mV, "
+                        f"the CTLE output sits at {common_mode * 1e3:.1f} mV")
 
 
 def blocks_from(clock, trips):
@@ -460,9 +473,9 @@ def settle_time(time, clock, decision, vdd, change):
 def settle_figure(bench, common_mode, trips, step_data):
     """Settling of a data slicer's threshold after a code sign change."""
     waves_file = "settle_waves.txt"
-    overrides = {"vcm_in": f"{common_mode:.6f}", "trip_63": f"{trips['data', 63]:.6e}",
-                 "step_data": f"{step_data:.6e}"}
+    overrides = {"trip_63": f"{trips['data', 63]:.6e}", "step_data": f"{step_data:.6e}"}
     figures = bench_deck(bench, "settle", overrides, outputs=[waves_file], marker="run_end", tag="")
+    check_common_mode(figures, common_mode, "settle")
     change = figure(figures, "code_change_ns", "settle") * 1e-9
     time, vectors = bench.read(["v(clk)", "v(q)"], waves_file)
     try:
@@ -653,8 +666,8 @@ def trained(training):
     return training.get("ready") is True and training.get("state") == "READY" and not raised_flags(training)
 
 
-def training_report(training):
-    """The bring-up's figures; the training time only for a clean bring-up."""
+def training_report(training, table=None, corner_name=None):
+    """The bring-up's figures; the training time and codes only for a clean bring-up."""
     flags = raised_flags(training)
     lines = [f"training_ready = {int(training.get('ready') is True)}", f"training_flags = {len(flags)}"]
     lines += [f"flag_{name} = 1" for name in flags]
@@ -663,6 +676,8 @@ def training_report(training):
         lines.append(f"training_word_clocks = {training['train_clocks']}")
         lines += [f"logic_{name}_code = {codes[name]}" for name in ("h1", "dlev")]
         lines += [f"logic_trim_{name} = {codes[name]}" for name in ("even_up", "even_lo", "odd_up", "odd_lo", "err")]
+        if table is not None:
+            lines.append(f"code_table_distance = {table_distance(table_entry(training), table, corner_name)}")
     else:
         lines.append(f"training ended in {training.get('state')} with {', '.join(flags) or 'no flag'}; "
                      "no training time is given")
@@ -671,6 +686,65 @@ def training_report(training):
 
 def saturate(value, limit):
     return max(-limit, min(limit, value))
+
+
+# ----------------------------------------------------------------------
+# Code table
+# ----------------------------------------------------------------------
+CODE_TABLE      = ROOT / "tests" / "cases" / "lane_codes.json"
+CODE_TABLE_NOTE = ("Written by benches/lane.py model --write-codes (make cases) from the logic's bring-up "
+                   "on each corner's model; do not edit")
+CODE_NAMES      = ("h1", "dlev", "err")
+CORNER_ORDER    = ("tt", "ss", "ff", "ff_hot")
+
+
+def table_entry(training):
+    """h1, dLev and the error code at zero trim, as the block benches load them."""
+    codes = training["codes"]
+    h1, dlev = int(codes["h1"]), int(codes["dlev"])
+    return {"h1": h1, "dlev": dlev, "err": saturate(dlev + h1, lanemodel.ERR_CODE_LIMIT)}
+
+
+def read_code_table(path=CODE_TABLE):
+    try:
+        table = json.loads(pathlib.Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise LaneError(f"cannot read the code table {path}: {error}") from error
+    corners = table.get("corners") if isinstance(table, dict) else None
+    if not isinstance(corners, dict):
+        raise LaneError(f"the code table {path} has no corners")
+    for name, entry in corners.items():
+        if not isinstance(entry, dict) or any(not isinstance(entry.get(key), int) for key in CODE_NAMES):
+            raise LaneError(f"the code table {path} gives no whole h1, dlev and err codes at {name}")
+    return corners
+
+
+def table_distance(entry, table, corner_name):
+    """Largest distance in codes of the live codes from the table's row."""
+    if corner_name not in table:
+        raise LaneError(f"the code table has no row for corner {corner_name}")
+    return max(abs(entry[key] - table[corner_name][key]) for key in CODE_NAMES)
+
+
+def write_code_table(path, corner_name, entry):
+    """Puts one corner's row into the table; corners run side by side."""
+    path = pathlib.Path(path)
+    lock_path = ROOT / "build" / "code_table.lock"
+    try:
+        lock_path.parent.mkdir(parents=True, exist_ok=True)
+        with open(lock_path, "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            corners = read_code_table(path) if path.exists() else {}
+            corners[corner_name] = entry
+            order = [name for name in CORNER_ORDER if name in corners]
+            order += sorted(name for name in corners if name not in CORNER_ORDER)
+            rows = ",\n".join(f'    "{name}": {json.dumps(corners[name])}' for name in order)
+            partial = path.with_name(path.name + ".partial")
+            partial.write_text(f'{{\n  "generated": "{CODE_TABLE_NOTE}",\n  "corners": {{\n{rows}\n  }}\n}}\n')
+            os.replace(partial, path)
+    except OSError as error:
+        raise LaneError(f"cannot write the code table {path}: {error.strerror}") from error
+
 
 
 def logic_codes(training):
@@ -761,6 +835,12 @@ class LaneResult:
     pad_offset: float
     sampled_instant: float
     deser_launch: float
+    cpu_s_per_bit: float = None
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_lane(bench, choice, blocks):
@@ -773,7 +853,9 @@ def run_lane(bench, choice, blocks):
     waves_file = "lane_waves.txt"
     deck = lane_deck("PRBS7", symbols, choice.codes, first + choice.bench_clock_phase, stop, vectors, waves_file,
                      bench.initial)
+    cpu_before = children_cpu_s()
     bench.simulate("lane", deck, minutes=LANE_MINUTES, outputs=[waves_file])
+    cpu_s_per_bit = (children_cpu_s() - cpu_before) / len(symbols)
     time, data = bench.read(vectors, waves_file)
     vdd = bench.corner.vdd
 
@@ -823,7 +905,7 @@ def run_lane(bench, choice, blocks):
     except energy.EnergyError as error:
         raise LaneError(f"energy: {error}") from error
     offset = pad_offset(time, data["v(padp)"] - data["v(padn)"], start + choice.instant, end + choice.instant)
-    return LaneResult(comparison, inner, width, energy_pj, offset, sampled, deser_launch)
+    return LaneResult(comparison, inner, width, energy_pj, offset, sampled, deser_launch, cpu_s_per_bit)
 
 
 def lane_report(choice, result):
@@ -842,6 +924,8 @@ def lane_report(choice, result):
         ("model_eye_error_pct", f"{error_pct:.2f}"))
     if result.deser_launch is not None:
         lines += (("deser_launch_ps", f"{result.deser_launch * 1e12:.2f}"),)
+    if result.cpu_s_per_bit is not None:
+        lines += (("lane_cpu_s_per_bit", f"{result.cpu_s_per_bit:.3f}"),)
     return "\n".join(f"{name} = {value}" for name, value in lines)
 
 
@@ -953,12 +1037,13 @@ def main(argv=None):
     parser.add_argument("--behavioural", default="", metavar="BLOCKS",
                         help=f"comma-separated blocks to run as behavioural views ({', '.join(cornerlib.BLOCKS)}, or all)")
     parser.add_argument("--write-case", metavar="PATH", help="write the corner's model case (model stage only)")
+    parser.add_argument("--write-codes", metavar="PATH", help="put the corner's codes into a code table (model stage only)")
     args = parser.parse_args(argv)
     behavioural = tuple(cornerlib.BLOCKS) if args.behavioural == "all" else \
         tuple(block for block in args.behavioural.split(",") if block)
     try:
-        if args.write_case and (args.stage != "model" or behavioural):
-            raise LaneError("--write-case needs the model stage with every block on transistors")
+        if (args.write_case or args.write_codes) and (args.stage != "model" or behavioural):
+            raise LaneError("--write-case and --write-codes need the model stage with every block on transistors")
         if args.stage == "code-delay" and behavioural:
             raise LaneError("the code delay is measured on transistors only")
         if args.stage == "code-delay":
@@ -971,7 +1056,12 @@ def main(argv=None):
             write_case(args.write_case, case_dict(stage, bench.corner.name))
         case = training_case(bench, stage)
         training = train(bench, case)
-        print(training_report(training), flush=True)
+        table = None if args.write_codes else read_code_table()
+        print(training_report(training, table, bench.corner.name), flush=True)
+        if args.write_codes:
+            if not trained(training):
+                raise LaneError("the logic's bring-up did not end ready, so no codes go into the table")
+            write_code_table(args.write_codes, bench.corner.name, table_entry(training))
         if args.stage == "model":
             return
         choice = with_codes(stage.choice, logic_codes(training), case)

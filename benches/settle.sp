@@ -3,19 +3,18 @@ kiebitz-rx settle bench: data slicer threshold after a code sign change
 * settle.sp   Data slicer settling after a code sign change
 * ----------------------------------------------------------------------
 
-* Input level and common mode. The model stage replaces these with the
-* CTLE output's common mode and the DAC step bench's trip at code 63 and
-* data step, all at the same corner. The input sits two steps below the
-* code-63 trip, so the decisions turn to 0 only once the threshold lies
-* within two codes of its final value.
-.param vcm_in    = 0.47
+* Input level. The model stage replaces these with the DAC step bench's
+* trip at code 63 and data step at the same corner. The input sits two
+* steps below the code-63 trip, so the decisions turn to 0 only once the
+* threshold lies within two codes of its final value.
 .param trip_63   = 152.5m
 .param step_data = 2.465m
 
-* Code change and run length. A sign change is the slowest case, and the
-* run leaves room for about four times the slicer's own bias settling.
+* Code change and run length. A sign change is the slowest case. The
+* units' currents are steered, not switched off, so the threshold settles
+* within a clock or two; the run leaves 10 ns for it and the tail.
 .param t_change  = 2n
-.param t_stop    = 32n
+.param t_stop    = 12n
 
 .include header.spice
 .include cells.spice
@@ -38,14 +37,15 @@ vclock clk_src 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period}
 rclock clk_src clk 50
 cclock clk 0 {cw_clock*wire_all*cscale}
 
-* The reference is the DAC step bench's, 10 uA into the lvt diode that the
-* DAC taps mirror, so that the trip handed in applies here.
-iref vdd vbn_dac 10u
-nref vbn_dac vbn_dac vss vss nmos_lvt nfin=4
+* The lane's own bias, as in the DAC step bench, so that the trip handed
+* in applies here: vcm is the CTLE output's common mode and vbn_dac the
+* shared DAC bias.
+iref vdd iref 20u
+xbias iref vbn_ctle vbn_dac vcm vdd vss rx_bias
 
-* input, 50 ohm a side from the common mode
-vinp inp_src 0 {vcm_in+vin/2}
-vinn inn_src 0 {vcm_in-vin/2}
+* input, 50 ohm a side from vcm
+vinp inp_src vcm {vin/2}
+vinn inn_src vcm {-vin/2}
 rinp inp_src inp 50
 rinn inn_src inn 50
 cinp inp 0 {cw_slicer_in*wire_all*cscale}
@@ -71,14 +71,16 @@ cmuxb mux_qb 0 {cw_decision*wire_loop*cscale}
 * Run
 * ----------------------------------------------------------------------
 
-.save v(clk) v(q)
+.save v(clk) v(q) v(vcm)
 .tran 0.5p {t_stop} 0 1p
 .csparam change = {t_change}
 
 .control
 run
 let change_ns = change*1e9
+let vcm_mv = 1000*v(vcm)[length(v(vcm))-1]
 echo "code_change_ns = $&change_ns"
+echo "vcm_mv = $&vcm_mv"
 set wr_singlescale
 set wr_vecnames
 wrdata settle_waves.txt v(clk) v(q)

@@ -153,11 +153,20 @@ The termination holds 2 × 50 Ω to vcm, 150 fF of pad and ESD a side and a
 10 Ω series resistor a side ahead of the CTLE gates. The calibration short
 is a transmission gate of 560 PMOS and 120 NMOS fins (23.6 Ω at ss) with its
 own inverter for calb. Each CTLE stage has 192-fin input devices near weak
-inversion, 330 Ω loads, split 128-fin tails and 600 Ω with 70 fF between the
-sources. The tail current is set by a resistor into a diode, so that the
-load drop is a ratio of two resistors and the common mode holds over rscale.
-The design note "Front end: termination, calibration short, CTLE and bias"
-gives every size and its reason.
+inversion, 330 Ω loads, split 128-fin tails, 500 Ω with 180 fF between the
+sources and 1.8 kΩ across its outputs. The shunt sets the gain without
+carrying DC current, so the output common mode stays where the loads and
+tails put it. The tail current is set by a resistor into a diode, so that
+the load drop is a ratio of two resistors and the common mode holds over
+rscale. The design note "Front end: termination, calibration short, CTLE
+and bias" gives every size and its reason.
+
+The two stages peak by 16.99, 16.72, 14.27 and 12.93 dB at tt, ss, ff and
+ff_hot (ctle bench, schematic). At ss the worst pairing of the passives is
+R and C both at −20 %, with 11.28 dB against the 10.5 dB that the own
+stretch row ctle_peaking_passives holds (ctle bench at ss over rscale and
+cscale of 0.8 and 1.2, schematic). Rs × Cs moves by a factor of 2.25 with
+the passives, so about 5 dB of spread is left across the four pairings.
 
 3.2 Slicers and DACs
 --------------------
@@ -165,20 +174,38 @@ gives every size and its reason.
 Each StrongARM has a 16-fin SLVT input pair with one 16-fin clocked tail
 per side, an 8-fin cross-coupled pair, reset devices on its outputs and
 integrating nodes, and an 8-fin equaliser across the integrating nodes in
-reset. The DAC draws its current from the integrating nodes (injp is the
-drain of the inp device), so a positive code raises the threshold. Both
-DAC kinds use binary-weighted banks of 1-fin SLVT unit sources behind bit
-switches, one bank per sign, biased locally from vbn_dac; thr_dac has a
-6-bit and err_dac a 7-bit magnitude. The SR latch drives each output with
-its own devices on either edge and holds it with switched 1-fin keepers.
-The design note "Slicer" gives every size and its reason.
+reset. Two 11-fin devices, each with its gate on one input and drain and
+source tied to the opposite integrating node, cancel the input pair's
+gate-drain capacitance, so that the integrating nodes' reset kicks the
+CTLE output by about 0.5 mV instead of 3 to 7 mV. The SR latch drives each
+output with its own devices on either edge and holds it with switched 1-fin
+keepers. The design note "Slicer" gives every size and its reason.
+
+The DAC draws its current from the integrating nodes (injp is the drain of
+the inp device), so a positive code raises the threshold. All five DACs
+take their unit bias from one line, vbn_dac, which rx_bias makes from a
+replica of the StrongARM input device: a 16-fin SLVT device with its gate at
+vcm, the CTLE output's common mode, over a 16-fin tail held on. Its current
+is mirrored into a reference of 32 units, so the unit current follows the
+slicer's integrating gain over process, supply and temperature. Each DAC
+holds two banks of units, one on each integrating node, with the same PMOS
+switches in both, so the integrating nodes carry the same load at every
+code. A unit is a 4-fin SLVT source over 250 kΩ × rscale, which holds it
+out of weak inversion and sets its current by the resistor. The sign
+grounds one bank's resistor rail and lifts the other to vdd, so the bias
+line never switches. thr_dac decodes its two upper magnitude bits into
+three unary segments of 16 units and keeps four binary bits; err_dac
+decodes three upper bits into seven segments. The decoders sit inside the
+cells. The design note "Threshold DACs and their bias" gives every size
+and its reason.
 
 The DAC figures below come from the DAC step bench (schematic), run by the
-model stage of the lane bench at each corner with the slicer's inputs at
-the CTLE output's common mode, which the CTLE bench of the same stage
-gives. The settling is the time from a sign change of a data code from
-−63 to +63 to the last wrong decision, with the input two steps short of
-the new trip (settle bench, same stage).
+model bench at each corner with the slicer driven from rx_bias's vcm. Each
+trip is found by a coarse ramp and then a fine ramp up and down. The
+settling is the time from a sign change of a data code from −63 to +63 to
+the last wrong decision, with the input two steps short of the new trip
+(settle bench, same run). The run is `make cases`, which runs the model
+bench at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -189,52 +216,47 @@ the new trip (settle bench, same stage).
      - ss
      - ff
      - ff_hot
-   * - CTLE output common mode (V)
-     - 0.464
-     - 0.445
-     - 0.482
-     - 
    * - Data DAC step, codes ±16 (mV)
-     - 2.377
-     - 1.990
-     - 2.746
-     - no trip found
-   * - Data DAC reach, codes ±63 (mV)
-     - 145.9
-     - 124.2
-     - 167.5
-     - 
+     - 2.297
+     - 2.424
+     - 2.403
+     - 2.638
+   * - Data DAC reach, codes ±63, smaller sign (mV)
+     - 134.6
+     - 164.7
+     - 135.9
+     - 160.8
    * - Error DAC step, codes ±64 (mV)
-     - 2.263
-     - 1.920
-     - 2.632
-     - 
-   * - Error DAC reach, codes ±127 (mV)
-     - 308.0
-     - 263.7
-     - 342.8
-     - 
+     - 2.208
+     - 2.699
+     - 2.214
+     - 2.606
+   * - Error DAC reach, codes ±127, smaller sign (mV)
+     - 334.1
+     - 423.4
+     - 296.5
+     - 397.8
    * - Settling after a sign change (ns)
-     - 5.70
-     - 7.57
-     - 4.57
-     - 
+     - 0.195
+     - 0.195
+     - 0.070
+     - 0.070
 
-At ss the data step is 1.990 mV, below the 2.05 mV that the design review
-holds every corner to, and the error reach of 263.7 mV lies only 3.7 mV
-above its 260 mV row. At ff_hot the model stage stops because the DAC step
-bench finds no error trip at code 127 inside its sweep. Both follow from
-the DAC bias, which is local to each DAC and does not track the slicer
-over temperature. The shared replica bias of the design review's findings
-L2 and L3 is not built yet, and every row that ff_hot fails stands on the
-pending list.
+Every step is at least 2.05 mV and within 25 % of its tt value, the error
+DAC's step at ss being the farthest at +22 %. The error DAC's trip grows
+faster than its code above code 64, because the DAC's current flows
+through the StrongARM's reset devices during reset and starts the
+integrating nodes apart. The model reads the measured trips, so the reach
+only gains from it.
 
-The binary-weighted units carry about 0.9 µA and run in weak inversion, so
-with the stated mismatch of 30 mV/√fins the major-carry steps fall badly:
-over 20 fixed seeds the worst step from magnitude 31 to 32 was −16 codes at
-tt (schematic, mismatch check of the DAC alone, a deck that is not
-committed). The dac bench over the mismatch seeds is not built yet, and the
-monotonicity row stays pending.
+The dac bench puts the stated mismatch (σ = 30 mV/√fins on every device)
+on one thr_dac and one err_dac with their StrongARMs and the shared bias,
+over 20 fixed seeds, and refers every code to the input through DC unit
+currents and StrongARM trip searches. Its transfer and INL over the seeds
+are plotted below; the figures it gives at each corner stand in section 4.
+
+.. image:: dac_transfer.png
+   :width: 600
 
 3.3 Loop and mux-latch
 ----------------------
@@ -243,7 +265,9 @@ The mux-latch merges the 2:1 mux with the decision latch. Each data input
 drives its own two-high branch, with enables formed ahead of the stack from
 clk and sel, so that a select that changes during the hold never reaches
 the storage node. A keeper of 1-fin devices holds the node while both
-branches are off. The design note "DFE loop" gives the sizes.
+branches are off. A dummy error slicer on ck180, its DAC at code zero with
+no bias, gives each clock phase three StrongARMs, so both phases load and
+kick the CTLE output alike. The design note "DFE loop" gives the sizes.
 
 3.4 Clock buffer
 ----------------
@@ -693,9 +717,28 @@ DAC's trips, the CTLE's noise and the code settling. A short run proves no
 low error rate, and ngspice's devices are silent in transient, so every
 bit count is printed and no error rate is claimed.
 
-A planted logic fault, a patch that flips the sign of the h1 update, is
-applied to a copy by the sign-off. The logic bench then fails 13 of its 20
-cases (benches/logic.py cases on the patched copy).
+Besides the lane, the model and the logic, the block benches are: ctle
+(peaking, common mode, noise), loop (benches/loop.py: each slicer's trip
+searched coarse and then fine, then every case 10 mV beyond it, driven
+from the real second CTLE stage with the lane's ±h1 codes), select
+(benches/select.sp: the decision in a 0 mV slot must follow the slicer
+that the other phase's decision picks), dac (benches/dac.py: 20 fixed
+mismatch seeds, every code referred to the input through DC unit currents
+and StrongARM trip searches) and offset (benches/offset.py: the input
+shorted ahead of the CTLE, raw offset and residual on transistors, the trim
+found by the RTL's own search under cocotb on the slicers' measured
+decisions). The block benches load the lane's h1 and error codes from a
+table in tests/cases/ that the model bench's generator writes at each
+corner, and the model bench prints how far its live codes lie from it.
+
+Three faults are planted, each a patch that the sign-off applies to a
+copy. The logic fault flips the sign of the h1 update, and the logic bench
+then fails 13 of its 20 cases (benches/logic.py cases on the patched copy).
+The first circuit fault draws every error DAC unit at half size, which
+takes the error reach below its 260 mV row at every corner while the model
+bench still ends. The second swaps the even phase's select and its
+complement in the dfe level, and the select bench then reads 2 of its 4
+checks wrong at every corner.
 
 The project's own rows are listed below. They hold faults found in the
 design review (the design review document, sections 1, 2 and 4).
@@ -716,14 +759,28 @@ design review (the design review document, sections 1, 2 and 4).
    * - err_reach
      - ≥ 260 mV
      - error DAC threshold at code 127, the smaller sign, at every corner
+   * - code_table
+     - ≤ 1 code
+     - the model bench's live h1, dLev and error codes against the table
+       the block benches load
+   * - loop_wrong_decisions
+     - 0
+     - loop cases that decide wrong or do not resolve, at every corner
+   * - dfe_select
+     - 0
+     - select checks that read wrong, of four, at every corner
+   * - trim_h1_error
+     - ≤ 8 mV
+     - worst threshold error at trim ± h1 over the mismatch seeds
+   * - ctle_peaking_passives
+     - ≥ 10.5 dB, stretch
+     - CTLE peaking at ss with rscale and cscale each at 0.8 and 1.2
 
 6 Open items
 ============
 
 Every row of the specification that is not met yet, and every part that
-is not built yet, stands in signoff/pending with its reason, and the
-sign-off run prints it. Every row that needs the model stage fails at
-ff_hot, where the DAC step bench finds no error trip. The dac, offset and
-select benches, the shared DAC bias, the kickback repair, the logic's
-OpenROAD flow, the statistical eye and the circuit and layout faults are
-not built yet.
+is not built yet, stands in signoff/pending with its reason and best
+figure, and the sign-off run and CI print it. The logic's OpenROAD flow,
+the statistical eye, the wire-load doubling and the layout fault are not
+built yet.

@@ -185,59 +185,71 @@ A finding whose part is not built yet names the run that will hold it.
      - Binary-weighted 1-fin DAC units in weak inversion: over 20 seeds the
        worst thr_dac step at the major carry was −16 codes at tt.
      - Serious
-     - Unary upper bits with the decoder inside the DAC, units out of weak
-       inversion. Part: thr_dac and err_dac, not built yet.
-     - The dac bench over 20 seeds at ss, ff and ff_hot (dac_range,
-       dac_monotonic), and the offset bench's threshold at trim ± h1. Both
-       pending.
+     - Unary upper segments of 16 units with the decoder inside each DAC,
+       units of 4 fins over 250 kΩ, out of weak inversion. Part: thr_dac
+       and err_dac.
+     - The dac bench over 20 fixed seeds at ss, ff and ff_hot (dac_range,
+       dac_monotonic), and the offset bench's threshold at trim ± h1 (own
+       row trim_h1_error) at every corner.
    * - L2
      - Each DAC mirrors its own bias, about 38% sigma of gain per instance
        at tt.
      - Serious
-     - One bias for all five DACs in rx_bias from devices of 16 fins or
-       more. Part: rx_bias and the DACs, not built yet.
-     - The dac bench's seeds with delvtrand on the bias devices. Pending.
+     - One bias line for all five DACs, made in rx_bias from devices of 16
+       fins or more; each DAC keeps its units, switches and decoupling.
+       Part: rx_bias, thr_dac and err_dac.
+     - The dac bench, whose seeds put delvtrand on the bias devices as
+       well.
    * - L3
      - The DAC step follows temperature: 1.83 mV at ff and 105 °C, and the
        error DAC short of 260 mV there.
      - Serious
-     - Bias from a replica of the StrongARM input device. Part: rx_bias,
-       not built yet.
-     - The fourth locked corner ff_hot, with err_reach, dac_range and
-       dac_monotonic held there. At ff_hot the DAC step bench finds no
-       error trip today, and the rows stand pending.
+     - Unit current from a replica of the StrongARM input device at the
+       CTLE output's common mode. Part: rx_bias. The steps lie within
+       −0 % to +22 % of tt at the four locked corners (model bench).
+     - The model bench at ff_hot with err_reach, and the dac bench at
+       ff_hot (dac_range, dac_monotonic). ss at −20 °C runs in make
+       crossed (results/crossed_corners.txt).
    * - L4
      - Kickback from the other phase's reset flips the odd −h1 slicer at
        ff at 10 mV of overdrive.
      - Serious
-     - Neutralised input pair and a dummy StrongARM on ck180. Part:
-       strongarm and dfe, not built yet.
-     - Loop bench at every corner from the real CTLE stage with the lane's
-       ±h1 codes (loop_slack). Pending.
+     - Neutralising devices on the StrongARM's input pair and a dummy error
+       slicer on ck180. Part: strongarm and the dfe level.
+     - The loop bench (benches/loop.py) at every corner, driven from the
+       real second CTLE stage with the lane's ±h1 codes from the committed
+       code table: loop_slack and the own row loop_wrong_decisions. It
+       also prints the kick at the CTLE output.
    * - L5
      - The DFE's select is never observed, since both slicers agree at the
        lane's small h1.
      - Serious
-     - A select case of its own. Part: the select bench, not built yet.
-     - select_errors held at 0 at every corner, and a planted circuit
-       fault that swaps a select. Pending.
+     - A select bench of its own (benches/select.sp): up slicers at +20
+       codes, lo slicers at −20, a 0 mV slot after a strong one and after
+       a strong zero on the other phase, each phase.
+     - The own row dfe_select (select_errors at 0) at every corner, and
+       the planted circuit fault tests/faults/select_swap.patch, which
+       swaps the even phase's select and is caught by it.
    * - L6
      - CTLE peaking at ss rests on the passive pairing (9.6 dB with other
        passive directions).
      - Minor
-     - Size for 10.5 dB or a boost trim. Part: ctle_stage, not built yet.
-     - An own stretch row of the ctle bench at ss over both passive
-       directions. Pending.
+     - Rs 500 Ω with Cs 180 fF and a 1.8 kΩ shunt across the outputs.
+       Part: ctle_stage.
+     - The own stretch row ctle_peaking_passives, the ctle bench at ss with
+       rscale and cscale at 0.8 and 1.2 (11.28 dB at worst).
    * - L7
      - The DAC step bench held the slicer at 0.47 V while the CTLE output
        sits at 0.445 V at ss.
      - Minor
-     - The model stage runs the DAC step and settle benches at the CTLE
-       output's common mode, from the ctle bench at the same corner.
-       Part: benches/lane.py.
-     - Model bench at every corner (step_data_mv, err_reach_mv and the
-       own row err_reach). The coarse and fine trip search of every bench
-       comes with the dac bench.
+     - The DAC step and settle benches drive the slicer from the real
+       rx_bias's vcm, and the model stage fails a run whose common mode
+       lies more than 10 mV from the CTLE bench's. Every trip is found by
+       a coarse sweep and then a fine one (DAC step, loop, dac and offset
+       benches). Part: benches/dac_step.sp, benches/settle.sp and the
+       block benches.
+     - The model bench at every corner (step_data_mv, err_reach_mv and the
+       own row err_reach), with ff_hot among them.
    * - L8
      - Figures from decks that are not committed, and the lane script's
        glue untested.

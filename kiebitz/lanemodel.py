@@ -525,3 +525,26 @@ class LaneModel:
         codes["dlev"] = (above + below) / 2 - codes["err"]
         codes["h1"] = (above - below) / 2
         return codes
+
+    def error_ranges(self):
+        """Error codes at which sign-sign LMS balances, as (low, high) ranges.
+
+        A threshold between the two middle levels of a condition has as
+        many levels above it as below, so every code in that range is an
+        equilibrium of the loop, not only the median at its middle. Where
+        a post-cursor beyond h1 splits a condition into clusters, the range
+        spans the gap between them. "above" is the range of trim_err +
+        dlev + h1, taken over (b[k], b[k-1]) = (1, 1), and "below" that of
+        trim_err + dlev - h1 over (1, 0).
+        """
+        bits = PRBS7_BITS
+        samples = pattern_samples(self.case.cursors_v, 2.0 * bits - 1.0)
+        previous = np.roll(bits, 1)
+        ranges = {}
+        for name, condition in (("above", previous == 1), ("below", previous == 0)):
+            levels = np.sort(samples[(bits == 1) & condition])
+            middle = len(levels) // 2
+            low, high = (levels[middle - 1], levels[middle]) if len(levels) % 2 == 0 else (levels[middle],) * 2
+            ranges[name] = (self.case.err_dac.code_at(low - self.offsets["err"]),
+                            self.case.err_dac.code_at(high - self.offsets["err"]))
+        return ranges

@@ -32,6 +32,13 @@ xodd inp inn ck180
 xerr inp inn ck0 err7 err6 err5 err4 err3 err2 err1 err0
 + e_even e_evenb vbn_dac vdd vss err_slicer
 
+* odd-phase dummy of the error slicer
+* It gives ck180 and the slicer inputs the same load and reset kick as
+* the error slicer gives ck0. Its DAC sits at code zero with the bias
+* grounded, so it draws no current and never loads vbn_dac.
+xdummy inp inn ck180 vss vss vss vss vss vss vss vss
++ dummy_q dummy_qb vss vdd vss err_slicer
+
 * decision wires to the other mux and the deserialiser
 cwde    d_even  vss {cw_decision*wire_loop*cscale}
 cwdeb   d_evenb vss {cw_decision*wire_loop*cscale}

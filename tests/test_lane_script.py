@@ -9,6 +9,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -548,10 +549,10 @@ MODEL_FIGURES = ["clock_delay_ps", "aperture_ps", "step_data_mv", "step_err_mv",
 OFFSET_FIGURES = ["data_dac_offset_mv", "err_dac_offset_mv"]
 TRAINING_FIGURES = ["training_ready", "training_flags", "training_word_clocks", "logic_h1_code", "logic_dlev_code",
                     "logic_trim_even_up", "logic_trim_even_lo", "logic_trim_odd_up", "logic_trim_odd_lo",
-                    "logic_trim_err"]
+                    "logic_trim_err", "code_table_distance"]
 LANE_FIGURES = ["bit_errors", "bits_compared", "latency_bits", "inner_eye_mv", "eye_width_ui",
                 "energy_pj_per_bit", "sampled_instant_ps", "chosen_instant_ps", "sampling_error_ps",
-                "pad_offset_mv", "model_eye_error_pct"]
+                "pad_offset_mv", "model_eye_error_pct", "lane_cpu_s_per_bit"]
 
 
 # The behavioural views run the script's whole path (pulse response,
@@ -577,8 +578,9 @@ def test_behavioural_lane():
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["model", "--behavioural", "all", "--write-case", "nokit.json"], "--write-case needs the model stage"),
-    (["lane", "--write-case", "nokit.json"], "--write-case needs the model stage"),
+    (["model", "--behavioural", "all", "--write-case", "nokit.json"], "--write-case and --write-codes need the model stage"),
+    (["lane", "--write-case", "nokit.json"], "--write-case and --write-codes need the model stage"),
+    (["lane", "--write-codes", "nokit.json"], "--write-case and --write-codes need the model stage"),
     (["code-delay", "--behavioural", "dfe"], "the code delay is measured on transistors only"),
 ])
 def test_refused_arguments(arguments, message):
@@ -665,6 +667,43 @@ def test_training_report(lane):
     assert figures["logic_trim_odd_lo"] == 2
 
 
+def test_training_report_code_table(lane):
+    table = {"tt": {"h1": -3, "dlev": 56, "err": 52}}
+    figures = printed_figures(lane.training_report(training_result(), table, "tt"))
+    assert figures["code_table_distance"] == 1
+    with pytest.raises(lane.LaneError, match="no row for corner ff"):
+        lane.training_report(training_result(), table, "ff")
+
+
+def test_table_entry_saturates(lane):
+    entry = lane.table_entry(training_result(codes={"h1": 40, "dlev": 100}))
+    assert entry == {"h1": 40, "dlev": 100, "err": 127}
+
+
+def test_code_table_round_trip(lane, tmp_path):
+    path = tmp_path / "codes.json"
+    lane.write_code_table(path, "ss", {"h1": -9, "dlev": 74, "err": 65})
+    lane.write_code_table(path, "tt", {"h1": -2, "dlev": 55, "err": 53})
+    lane.write_code_table(path, "ss", {"h1": -8, "dlev": 74, "err": 66})
+    table = lane.read_code_table(path)
+    assert list(table) == ["tt", "ss"]
+    assert table["ss"] == {"h1": -8, "dlev": 74, "err": 66}
+    assert json.loads(path.read_text())["generated"].startswith("Written by benches/lane.py")
+
+
+@pytest.mark.parametrize("text", ["", "[]", '{"corners": []}', '{"corners": {"tt": {"h1": 1, "dlev": 2}}}',
+                                  '{"corners": {"tt": {"h1": 1.5, "dlev": 2, "err": 3}}}'])
+def test_bad_code_table_fails(lane, tmp_path, text):
+    path = tmp_path / "codes.json"
+    path.write_text(text)
+    with pytest.raises(lane.LaneError, match="code table"):
+        lane.read_code_table(path)
+
+
+def test_committed_code_table_has_every_corner(lane):
+    assert set(lane.read_code_table()) == set(lane.CORNER_ORDER)
+
+
 def test_training_without_flags_fails(lane):
     result = training_result()
     del result["flags"]
@@ -716,7 +755,7 @@ def test_failed_bring_up_report(lane, failed_training):
 
 @pytest.mark.parametrize("stage, fails", [("model", False), ("lane", True)])
 def test_failed_bring_up_main(lane, failed_training, monkeypatch, capsys, stage, fails):
-    bench = lane.Bench(None, "transistor", None, "")
+    bench = lane.Bench(types.SimpleNamespace(name="tt"), "transistor", None, "")
     monkeypatch.setattr(lane, "setup", lambda *arguments: bench)
     monkeypatch.setattr(lane, "model_stage", lambda bench: model_stage(lane))
     monkeypatch.setattr(lane, "training_case", lambda bench, stage: {})

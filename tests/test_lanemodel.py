@@ -544,3 +544,25 @@ def test_word_cost(kind):
     read_words(model, count)
     cost = (time.perf_counter() - start) / count
     print(f"word() costs {cost * 1e6:.1f} us a call over {count} calls ({kind})")
+
+
+def test_error_ranges_span_the_gap_of_a_split_condition():
+    """With h2 splitting each condition into two clusters, any threshold between them balances."""
+    case = make_case(cursors_v=[0.0, 0.0, 0.110, 0.024, 0.010] + [0.0] * 8,
+                     err_dac_trips_v=linear_trips(0.002, 0.0, (-127, -64, 64, 127)))
+    model = LaneModel(case)
+    ranges = model.error_ranges()
+    best = model.best_codes()
+    for name, sign in (("above", 1), ("below", -1)):
+        low, high = ranges[name]
+        assert low < best["dlev"] + sign * best["h1"] < high
+    assert ranges["above"] == pytest.approx((62.0, 72.0), abs=1e-9)
+    assert ranges["below"] == pytest.approx((38.0, 48.0), abs=1e-9)
+
+
+def test_error_ranges_close_on_a_single_cluster():
+    case = make_case(cursors_v=[0.0, 0.0, 0.110, 0.024] + [0.0] * 9,
+                     err_dac_trips_v=linear_trips(0.002, 0.0, (-127, -64, 64, 127)))
+    ranges = LaneModel(case).error_ranges()
+    assert ranges["above"] == pytest.approx((67.0, 67.0), abs=1e-9)
+    assert ranges["below"] == pytest.approx((43.0, 43.0), abs=1e-9)

@@ -6,55 +6,85 @@ S {}
 E {}
 T {----------------------------------------------------------------------
 ctle_stage.sch   Source-degenerated CML equaliser stage
-----------------------------------------------------------------------} 0 -400 0 0 0.3 0.3 {}
-C {ipin.sym} -200 -250 0 0 {name=p1 lab=inp}
-C {ipin.sym} -200 -210 0 0 {name=p2 lab=inn}
-C {opin.sym} -200 -170 0 0 {name=p3 lab=outp}
-C {opin.sym} -200 -130 0 0 {name=p4 lab=outn}
-C {ipin.sym} -200 -90 0 0 {name=p5 lab=vbn}
-C {iopin.sym} -200 -50 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -200 -10 0 0 {name=p7 lab=vss}
-T {loads} 0 -120 0 0 0.25 0.25 {}
-C {res.sym} 0 0 0 0 {name=R1 value="\{330*rscale\}" m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=outn}
-T {330 ohm: 0.235 V drop at 714 uA, output near 0.465 V} 70 -10 0 0 0.15 0.15 {}
-C {res.sym} 500 0 0 0 {name=R2 value="\{330*rscale\}" m=1}
-C {lab_pin.sym} 500 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 30 0 0 {name=l4 sig_type=std_logic lab=outp}
-T {330 ohm: matches R1} 570 -10 0 0 0.15 0.15 {}
-T {input pair} 0 130 0 0 0.25 0.25 {}
-C {asap7/nfet.sym} 0 250 0 0 {name=M1 model=nmos_slvt nfin=192}
-C {lab_pin.sym} 20 220 0 0 {name=l5 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 20 280 0 0 {name=l6 sig_type=std_logic lab=sp}
-C {lab_pin.sym} -20 250 0 0 {name=l7 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 250 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {192 fins: near weak inversion for gm/Id of about 12} 70 240 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 500 250 0 0 {name=M2 model=nmos_slvt nfin=192}
-C {lab_pin.sym} 520 220 0 0 {name=l9 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 520 280 0 0 {name=l10 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 480 250 0 0 {name=l11 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 520 250 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {192 fins: matches M1} 570 240 0 0 0.15 0.15 {}
-T {degeneration} 0 380 0 0 0.25 0.25 {}
-C {res.sym} 0 500 0 0 {name=R3 value="\{600*rscale\}" m=1}
-C {lab_pin.sym} 0 470 0 0 {name=l13 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 0 530 0 0 {name=l14 sig_type=std_logic lab=sn}
-T {600 ohm: DC gain near -3.9 dB a stage} 70 490 0 0 0.15 0.15 {}
-C {capa.sym} 500 500 0 0 {name=C1 value="\{70f*cscale\}" m=1}
-C {lab_pin.sym} 500 470 0 0 {name=l15 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 500 530 0 0 {name=l16 sig_type=std_logic lab=sn}
-T {70 fF: zero near 3.8 GHz at tt, ss peaking 13 dB} 570 490 0 0 0.15 0.15 {}
-T {split tail} 0 630 0 0 0.25 0.25 {}
-C {asap7/nfet.sym} 0 750 0 0 {name=M3 model=nmos_slvt nfin=128}
-C {lab_pin.sym} 20 720 0 0 {name=l17 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 20 780 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 750 0 0 {name=l19 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 750 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {128 fins: 714 uA at 0.2 V of VDS} 70 740 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 500 750 0 0 {name=M4 model=nmos_slvt nfin=128}
-C {lab_pin.sym} 520 720 0 0 {name=l21 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 520 780 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 750 0 0 {name=l23 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 520 750 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {128 fins: matches M3} 570 740 0 0 0.15 0.15 {}
+----------------------------------------------------------------------} -160 -420 0 0 0.3 0.3 {}
+N 20 -240 200 -240 {lab=vdd}
+N 200 -240 380 -240 {lab=vdd}
+N 200 -280 200 -240 {lab=vdd}
+N 20 -240 20 -190 {lab=vdd}
+N 380 -240 380 -190 {lab=vdd}
+N 20 -130 20 -80 {lab=outn}
+N 20 -80 20 -30 {lab=outn}
+N 380 -130 380 -80 {lab=outp}
+N 380 -80 380 -30 {lab=outp}
+N -120 -80 20 -80 {lab=outn}
+N 20 -80 170 -80 {lab=outn}
+N 230 -80 380 -80 {lab=outp}
+N 380 -80 520 -80 {lab=outp}
+N -120 0 -20 0 {lab=inp}
+N 420 0 520 0 {lab=inn}
+N 20 30 20 100 {lab=sp}
+N 20 100 20 170 {lab=sp}
+N 20 170 20 240 {lab=sp}
+N 380 30 380 100 {lab=sn}
+N 380 100 380 170 {lab=sn}
+N 380 170 380 240 {lab=sn}
+N 20 100 100 100 {lab=sp}
+N 100 100 170 100 {lab=sp}
+N 230 100 300 100 {lab=sn}
+N 300 100 380 100 {lab=sn}
+N 20 170 170 170 {lab=sp}
+N 230 170 380 170 {lab=sn}
+N 20 300 20 340 {lab=vss}
+N 380 300 380 340 {lab=vss}
+N 20 340 200 340 {lab=vss}
+N 200 340 380 340 {lab=vss}
+N 200 340 200 380 {lab=vss}
+N -120 270 -70 270 {lab=vbn}
+N -70 270 -20 270 {lab=vbn}
+N -70 270 -70 420 {lab=vbn}
+N -70 420 470 420 {lab=vbn}
+N 470 270 470 420 {lab=vbn}
+N 420 270 470 270 {lab=vbn}
+C {iopin.sym} 200 -280 3 0 {name=p6 lab=vdd}
+C {iopin.sym} 200 380 1 0 {name=p7 lab=vss}
+C {ipin.sym} -120 0 0 0 {name=p1 lab=inp}
+C {ipin.sym} 520 0 2 0 {name=p2 lab=inn}
+C {opin.sym} 520 -80 0 0 {name=p3 lab=outp}
+C {opin.sym} -120 -80 2 0 {name=p4 lab=outn}
+C {ipin.sym} -120 270 0 0 {name=p5 lab=vbn}
+C {res.sym} 20 -160 0 0 {name=R1 value="\{330*rscale\}" m=1}
+T {330 ohm: 0.235 V drop at 714 uA
+sets the output common mode} -190 -175 0 0 0.15 0.15 {}
+C {res.sym} 380 -160 0 0 {name=R2 value="\{330*rscale\}" m=1}
+T {330 ohm: matches R1} 400 -175 0 0 0.15 0.15 {}
+C {res.sym} 200 -80 3 0 {name=R5 value="\{1.8k*rscale\}" m=1}
+T {1.8 kohm across the outputs: trims the
+differential gain (main cursor 155 mV at ss,
+107 mV at ff); no DC current, so the
+common mode stays set by R1 and R2} 110 -150 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 0 0 0 0 {name=M1 model=nmos_slvt nfin=192}
+T {192 fins: gm/Id near 16,
+leaves 0.2 V on the tail} -190 30 0 0 0.15 0.15 {}
+C {lab_pin.sym} 60 0 2 0 {name=l1 sig_type=std_logic lab=vss}
+N 20 0 60 0 {lab=vss}
+C {asap7/nfet.sym} 400 0 0 1 {name=M2 model=nmos_slvt nfin=192}
+T {192 fins: matches M1} 430 30 0 0 0.15 0.15 {}
+C {lab_pin.sym} 340 0 0 0 {name=l2 sig_type=std_logic lab=vss}
+N 340 0 380 0 {lab=vss}
+C {lab_wire.sym} 100 100 0 0 {name=l5 sig_type=std_logic lab=sp}
+C {lab_wire.sym} 300 100 0 0 {name=l6 sig_type=std_logic lab=sn}
+C {res.sym} 200 100 3 0 {name=R3 value="\{500*rscale\}" m=1}
+T {500 ohm: gm x Rs/2 near 3 at tt
+sets the high-frequency boost} 130 50 0 0 0.15 0.15 {}
+C {capa.sym} 200 170 3 0 {name=C1 value="\{180f*cscale\}" m=1}
+T {180 fF: zero near 1.8 GHz at tt, so 8 GHz
+stays past it with both passives at -20%
+(ss peaking 11.3 dB)} 110 190 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 0 270 0 0 {name=M3 model=nmos_slvt nfin=128}
+T {128 fins: 714 uA at 0.2 V of VDS} -210 200 0 0 0.15 0.15 {}
+C {lab_pin.sym} 60 270 2 0 {name=l3 sig_type=std_logic lab=vss}
+N 20 270 60 270 {lab=vss}
+C {asap7/nfet.sym} 400 270 0 1 {name=M4 model=nmos_slvt nfin=128}
+T {128 fins: matches M3} 490 290 0 0 0.15 0.15 {}
+C {lab_pin.sym} 340 270 0 0 {name=l4 sig_type=std_logic lab=vss}
+N 340 270 380 270 {lab=vss}

@@ -71,6 +71,18 @@ def check_codes(outcome, best, names, misses):
             misses.append(f"{name} {code} is more than one code from the best {best[name]:.2f}")
 
 
+def check_levels(outcome, ranges, misses):
+    """Both error thresholds within one code of their equilibrium ranges."""
+    codes = outcome["codes"]
+    thresholds = {"above": codes["err"] + codes["dlev"] + codes["h1"],
+                  "below": codes["err"] + codes["dlev"] - codes["h1"]}
+    for name, code in thresholds.items():
+        low, high = ranges[name]
+        if not low - 1 <= code <= high + 1:
+            misses.append(f"error threshold {name} at code {code} is more than one code outside "
+                          f"its equilibrium range {low:.2f} to {high:.2f}")
+
+
 def check_end(outcome, state, flags, misses):
     """The bring-up ended in `state` with exactly `flags` raised."""
     status = outcome["status"]
@@ -94,6 +106,8 @@ def trained_figures(outcome, best):
     return {**end_figures(outcome), "train_clocks": outcome["train_clocks"],
             "h1": versus(outcome["codes"]["h1"], best["h1"]),
             "dlev": versus(outcome["codes"]["dlev"], best["dlev"]),
+            "error ranges": ", ".join(f"{name} {low:.1f} to {high:.1f}"
+                                      for name, (low, high) in outcome["ranges"].items()),
             "worst trim error": f"{trims[worst]:.2f} ({worst})"}
 
 
@@ -110,7 +124,8 @@ async def trained_run(dut, case, seed, control=0, offsets=PLANTED, **timing):
     outcome["discard"] = await bench.apb.read(DISCARD)
     misses = []
     check_end(outcome, "READY", [], misses)
-    check_codes(outcome, best, ("h1", "dlev"), misses)
+    outcome["ranges"] = model.error_ranges()
+    check_levels(outcome, outcome["ranges"], misses)
     return outcome, best, misses
 
 

@@ -127,9 +127,15 @@ rtl` reads and synthesises the logic in Yosys and compiles it in Icarus,
 and `make signoff` runs the sign-off. `.ci/run` calls `make test` and then
 `make signoff`, and prints its wall time and CPU time. Longer runs are
 make targets whose results are committed: `make cases` writes the model
-cases of tt, ss and ff into tests/cases/, `make code-delay` records the
-whole lane's delay from a code change to its words in results/, and `make
-training-plot` draws doc/training_tt.png.
+cases of every corner and the table of the lane's h1, dLev and error codes
+that the block benches load into tests/cases/, `make code-delay` records
+the whole lane's delay from a code change to its words in results/, `make
+dac-sweep` and `make offset-full` run the dac bench's transient sweep of
+every code and the offset bench over all 20 mismatch seeds at CORNER,
+`make crossed` runs the block benches at the corners the locked table
+does not cross (slow and cold, fast and hot at the low supply, passives
+against transistors), and `make training-plot` draws
+doc/training_tt.png.
 
 The project needs these tools on the machine: ngspice 45 with OSDI, xschem,
 Icarus Verilog 13, Yosys with read_slang built in, Python 3.11 with venv,
@@ -150,7 +156,7 @@ The folders are listed below.
 | spice/ | SPICE levels above the leaves and the wire-load parameters |
 | benches/ | ngspice decks, the generated channel, the lane script, behavioural views, the logic's cocotb bench and its reset bench |
 | kiebitz/ | the model, the UI-rate lane model that drives the logic, channel generator and measurement code |
-| tests/ | pytest tests, with their inputs in tests/cases/ and the planted logic fault in tests/faults/ |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted logic and circuit faults in tests/faults/ |
 | results/ | recorded results of the longer make targets |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |

@@ -4,6 +4,8 @@
 
 The DFE is loop-unrolled with one tap and runs at half rate. Each phase (dfe_phase) has two slicers, one at +h1 and one at −h1, and a mux_latch that picks one of them with the other phase's decision and then holds the result while the other phase uses it. The level dfe places the even phase on ck0, the odd phase on ck180 and the error slicer on ck0. It also adds the long-net loads of the slicer inputs and of the four decision nets.
 
+A dummy error slicer (xdummy, an err_slicer) sits on ck180 with its inputs on the slicer input nets. Each clock then carries three StrongARMs with their DACs and SR latches, and the CTLE output sees the same load and the same reset kick on both edges, so the error slicer no longer adapts against a kick that the odd phase does not see. The dummy's DAC is held at code zero with its bias pin grounded, so it draws no current and puts no load on vbn_dac. Its q and qb are left open.
+
 mux_latch merges the 2:1 mux with the decision latch. Each data input drives its own branch of two devices in series on each side, with the data device next to the storage node x and the branch enable next to the rail. The enables are formed ahead of the stack. A NAND of clk and sel gives gab, and an inverter gives ga (likewise gbb and gb from selb). While clk is low all four enables are off, so a select that changes during the hold never reaches x. An inverter makes q from x, and a second inverter makes qb from q.
 
 A keeper of 1-fin devices, three in series on each side, holds x while both branches are off. It is gated by the same four enables, so it is off whenever a branch is on and never fights a branch.
@@ -51,7 +53,7 @@ The mux_latch devices are listed below. The cell has 30 devices.
 | qb inverter | q | 3 | 3 |
 | Keeper, three in series a side | q and the four enables | 1 | 1 |
 
-The level dfe adds 3 fF on each of inp and inn ({cw_slicer_in*wire_all*cscale}) and 1 fF on each of d_even, d_evenb, d_odd and d_oddb ({cw_decision*wire_loop*cscale}). The 4 fF on ck0 and ck180 belongs to the level above.
+The level dfe adds 3 fF on each of inp and inn ({cw_slicer_in*wire_all*cscale}) and 1 fF on each of d_even, d_evenb, d_odd and d_oddb ({cw_decision*wire_loop*cscale}). The 4 fF on ck0 and ck180 belongs to the level above. The dummy error slicer is the same cell set as the error slicer (strongarm, err_dac, sr_latch).
 
 ## 4 Use
 
@@ -63,38 +65,64 @@ When data arrive at the set-up limit, q crosses mid-rail up to 20 ps after clk f
 
 ## 5 Loop bench
 
-The loop bench (loop.sp) measures the critical loop at 10 mV of overdrive for both phases, both slicers of a phase and both decision edges, eight cases in all. The bench clock is the lane's (0 to vdd, 15 ps edges, 50 Ω a side) into clk_buf, with the 4 fF clock wire and the 2 fF deserialiser clock wire on each phase.
+The loop bench (benches/loop.py, with the set-up deck benches/loop.sp) measures the critical loop at 10 mV of overdrive beyond each slicer's own trip point, for both phases, both slicers of a phase and both decision edges, eight cases in all, at every corner. The bench clock is the lane's (0 to vdd, 15 ps edges, 50 Ω a side) into clk_buf, with the 4 fF clock wire and the 2 fF deserialiser clock wire on each phase. The deserialiser's retiming latches load the decisions and the clocks.
 
-The first part runs the whole dfe once on the unchanged clock. The input comes from PWL sources through 330 Ω and the 4.7 fF a side that the second CTLE stage has at its output. Every data code is zero and the error slicer is at +60. The deserialiser's retiming latches load the decisions and the clocks. This run gives each case's StrongARM delay (ck0 or ck180 at vdd/2 to the falling output at vdd/2) and SR latch delay (that output to the slicer's q at vdd/2), and it fails if any decision is wrong.
+The slicers are driven by a second ctle_stage, biased by rx_bias from 20 µA into iref. The stage's input comes from an ideal differential source at the output common mode of a first ctle_stage whose inputs sit at vcm. A lag network, (1 + sτ)/(1 + skτ), shapes the source so that the stage's own peaking is undone (section 7.6). τ and k are fitted at each corner to the stage's step response, as the values that leave it flattest from 20 ps to 250 ps after the step. The up slicers of both phases take the lane's h1 code, the lo slicers −h1 and the error slicer its err code, read at run time from the lane's code table (tests/cases/lane_codes.json) at the bench's corner. Every trim is zero.
 
-The second part searches the mux-latch set-up on a separate circuit built with circbyline. It has the same bench clock and clk_buf, five StrongARMs as the slicers' clock load, and for each phase and select one mux_latch with its real loads (the other phase's mux_latch, a deserialiser latch and both decision wires). Its input comes from an sr_latch whose inputs fall with the slowest StrongARM edge of the first part. An anchor run and four halvings move that edge against the falling clock. A case holds when q is past mid-rail 20 ps after the clock falls and within 10% of its rail at the next rising edge, and when q was still at its old value as the input crossed.
+Each case follows two strong slots (±100 mV at the source): one on its own phase with the opposite decision, so both slicers of the phase and its mux-latch start from the other value, and one on the other phase that sets the select. The phases take turns, three slots a case.
 
-The set-up is the time from the input's vdd/2 crossing to the clock's, at the last held point. A case's slack is 62.5 ps less the sum of its three delays, and the bench prints the worst case.
+The trip point of each slicer is searched on that pattern, so each is found with its own select history and kick. The slicer input is read 4 ps ahead of the sampling clock's mid-rail crossing, before that edge's own kick arrives. A first run places the two cases of a slicer at its code times 2.25 mV, ±3 mV or ±40%, whichever is wider. Coarse runs step out by 8 mV until every trip point is bracketed (at most four), and fine runs place the two cases at the thirds of the bracket until every bracket is 2 mV wide or less (at most three). The trip point is the middle of the bracket. The two cases of a slicer differ in their own previous decision, and the bracket pools both. Where the previous decision moves the trip, 0 decisions of one case lie above 1 decisions of the other. The bench prints the largest such overlap as trip_overlap_mv, and a single case's overdrive may lie up to that much off 10 mV. The timing run then places every case 10 mV beyond its slicer's trip point. Its source levels come from the stage's pulse response and what the last run added to that prediction, and the run is repeated once if any overdrive lands more than 0.4 mV off.
+
+In the timing run each case gives the StrongARM delay (the sampling clock at vdd/2 to the falling output at vdd/2) and the SR latch delay (that output to the slicer's q at vdd/2). A case decides wrong when an edge is missing within the phase, when the decision had its new value before the slicer's q, or when the decision or q fails to hold to the next clock. A wrong case is counted in wrong_decisions and left out of the slack, which is that of the worst case that resolved, or −62.5 ps when none did. The same run ends with two strong slots and five slots at zero input, and the kick is the peak-to-peak differential at the CTLE output over the last four of them, with every slicer at its code.
+
+The mux-latch set-up is searched on a separate circuit (loop.sp). It has the same bench clock and clk_buf, six StrongARMs as the slicers' clock load (three on each phase, as the dummy balances them), and for each phase and select one mux_latch with its real loads (the other phase's mux_latch, a deserialiser latch and both decision wires). Its input comes from an sr_latch whose inputs fall with the slowest StrongARM output of the timing run. An anchor run and four halvings move that edge against the falling clock. A case holds when q is past mid-rail 20 ps after the clock falls and within 10% of its rail at the next rising edge, and when q was still at its old value as the input crossed. The set-up is the time from the input's vdd/2 crossing to the clock's, at the last held point.
+
+A case's slack is 62.5 ps less the sum of its StrongARM delay, SR latch delay and mux-latch set-up, and the bench prints the worst case. Its figures are listed below.
 
 | Figure | Meaning |
 |---|---|
-| slack_ps | 62.5 ps less StrongARM, SR latch and mux-latch set-up, worst case |
+| slack_ps | 62.5 ps less StrongARM, SR latch and mux-latch set-up, worst case that resolved |
+| wrong_decisions | cases that decided wrong or did not resolve within the phase |
+| kick_mv | peak-to-peak differential at the CTLE output with no data, slicers at their codes |
 | strongarm_ps | StrongARM delay of the worst case |
 | sr_latch_ps | SR latch delay of the worst case |
 | mux_latch_ps | mux-latch set-up of the worst case |
 | mux_data_to_q_ps | mux-latch delay from a to q while transparent, worst case |
+| worst_case | number of the worst case, 1 to 4 on the even phase and 5 to 8 on the odd, each in the order up rising, up falling, lo rising, lo falling |
+| overdrive_min_mv, overdrive_max_mv | overdrive of the timing run, read as the trip point is |
+| trip_PHASE_SLICER_mv | trip point of each slicer, read 4 ps ahead of the sampling edge with its own history |
+| trip_overlap_mv | largest overlap of the two cases' decisions in a slicer's search |
+| lag_tau_ps, lag_ratio, lag_rms_mv | the fitted lag and the rms flatness it leaves on the stage's step response |
 
-A corner takes about 3 CPU minutes (loop.sp at tt and ss, schematic), which is over the 2 minutes that the architecture allows a block bench.
+With --kick the bench runs only the kick: two strong slots, then ten at zero input, and the peak-to-peak differential over the last eight. --alike CODE puts every data slicer at CODE, so that all four decide alike and their kicks add.
+
+Every loop run uses gear integration with a largest time step of 2 ps (section 7.8 gives the exception). Against 1 ps this moved the slack by 0.4 ps, the StrongARM delay by 0.3 ps and the trip points by up to 0.8 mV at tt (loop.py, tt, schematic, with the source unshaped), and it halves the run time.
 
 ## 6 Results
 
 ### 6.1 Loop
 
-The loop figures are listed below (loop.sp, schematic). The worst case at tt and ss is the odd phase, −h1 slicer, falling decision.
+The loop figures are listed below (loop.py, schematic). The CPU time is that of the whole bench at the corner, on a shared machine.
 
-| Corner | slack_ps | strongarm_ps | sr_latch_ps | mux_latch_ps | mux_data_to_q_ps |
-|---|---|---|---|---|---|
-| tt | 42.9 | 13.6 | 4.0 | 2.0 | 14.0 |
-| ss | 35.1 | 17.2 | 4.6 | 5.7 | 19.3 |
-| ff | fails at 10 mV | | | | |
-| ff, 12 mV overdrive | 47.3 | 11.8 | 2.7 | 0.7 | 11.2 |
+| Corner | slack_ps | wrong_decisions | kick_mv | strongarm_ps | sr_latch_ps | mux_latch_ps | mux_data_to_q_ps | Worst case | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 45.4 | 0 | 0.38 | 10.7 | 4.4 | 2.0 | 14.6 | 8, odd lo falling | 156 |
+| ss | 36.2 | 0 | 0.52 | 15.2 | 5.4 | 5.7 | 18.6 | 2, even up falling | 205 |
+| ff | 49.5 | 0 | 0.59 | 8.9 | 3.4 | 0.7 | 10.8 | 8, odd lo falling | 257 |
+| ff_hot | 46.4 | 0 | 0.41 | 11.4 | 2.8 | 2.0 | 12.7 | 8, odd lo falling | 209 |
 
-At ff the odd −h1 slicer decides wrong at 10 mV (section 7.4). With 12 mV instead, in a variant of loop.sp, every case passes. The largest mux-latch set-up over all cases is 2.0 ps at tt, 5.7 ps at ss and 0.7 ps at ff with 12 mV (loop.sp, schematic), against the 14 ps budget at ss. Rising decisions have negative set-ups down to −4.3 ps at tt, because the n branch closes after the NAND and the inverter.
+Every case decides right at every corner, and the slack at ss meets the 13 ps target of the timing budget. The bench takes 156 to 257 CPU seconds a corner (tt and ff run alone, ss and ff_hot beside a second run), over the 2 minutes that the architecture allows a block bench, and at ff over 4 minutes. Three or four search runs, the timing run and the set-up search take about equal shares, and ff runs at the shorter time step. The largest StrongARM delay, SR latch delay and mux-latch set-up over all eight cases at ss are 15.5, 5.5 and 5.8 ps, against budgets of 24, 11 and 14 ps. Rising decisions have negative set-ups, because the n branch closes after the NAND and the inverter.
+
+The trip points that the bench found are listed below, read 4 ps ahead of the sampling edge with each slicer's own history (loop.py, schematic). The lane's h1 is −2, −9 and 7 codes at tt, ss and ff (and ff_hot), so up and lo sit that many codes either side of zero.
+
+| Corner | even up | even lo | odd up | odd lo |
+|---|---|---|---|---|
+| tt | −4.1 | 2.7 | −4.8 | 4.1 |
+| ss | −15.1 | 15.1 | −18.9 | 15.1 |
+| ff | 20.0 | −20.0 | 20.0 | −20.0 |
+| ff_hot | 15.8 | −15.8 | 15.8 | −15.8 |
+
+Runs at one corner with other search paths found trip points up to 3 mV apart, more than their brackets, so a trip point depends somewhat on the levels of the other tests in the pattern (loop.py, tt, ss and ff_hot, schematic). The overdrive of the timing run is referred to the trip points of the same pattern, and no case decided wrong in any of those runs.
 
 ### 6.2 Power
 
@@ -132,8 +160,29 @@ The first loop bench moved the clock's falling edge against the real slicer outp
 
 ### 7.4 Kickback at 10 mV
 
-With the input behind 330 Ω and only the 3 fF slicer wire, the odd slicers decided wrong at 10 mV at tt when the even slicers had just decided the same way. The even slicers reset on the odd sampling edge and kicked the input by about 15 mV against the even decision (loop.sp without the CTLE capacitance, tt, schematic). The second CTLE stage has 4.7 fF of its own at each output (AC run of ctle_stage, tt, schematic), and with it every case passes at tt and ss. At ff the odd −h1 slicer still fails at 10 mV and passes at 12 mV (loop.sp, ff, schematic). Because the kick follows the previous decision, it acts like part of h1 and the adapted thresholds take it up in the lane, but the slicer's 10 mV decision at ff depends on it.
+Each phase's StrongARMs reset on the other phase's sampling edge, and their integrating nodes kicked the slicer input through the input pair's gate-drain capacitance. With the input behind 330 Ω and only the 3 fF slicer wire, the odd slicers decided wrong at 10 mV at tt when the even slicers had just decided the same way, with about 15 mV of kick against the even decision (first loop.sp without the CTLE capacitance, tt, schematic). With the 4.7 fF of the second CTLE stage added, the odd −h1 slicer still decided wrong at 10 mV at ff, and at ff_hot one of that bench's measures found no edge (loop.sp, ff and ff_hot, schematic). ck0 carried three StrongARMs and ck180 two, so the error slicer adapted against a kick that the odd phase did not see.
+
+The fix has two parts. Each StrongARM has neutralising devices on its input pair (slicer note, section 6.8), and the dfe level has a dummy error slicer on ck180 (section 1). The kick at the CTLE output with no data and the slicers at the lane's codes is listed below, for the cells and dfe level before the fix and after it (loop.py --kick, schematic).
+
+| Kick, peak to peak (mV) | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| Before | 6.65 | 3.17 | 6.82 | 5.08 |
+| After | 0.50 | 0.48 | 0.61 | 0.42 |
+
+With every data slicer at code 20, so that all four decide alike and their kicks add, the kick fell from 15.0, 10.4, 21.8 and 16.6 mV to 0.88, 0.78, 1.00 and 1.01 mV at tt, ss, ff and ff_hot (loop.py --kick --alike 20, schematic). The sampling edges of ck0 and ck180 lie within 0.5 ps of each other behind the bench clock at tt and ff (the timing run of loop.py, schematic).
 
 ### 7.5 Comparison in the ngspice control language
 
 The first functional run reported no errors even with every code at zero. The check used `!=`, which the control language does not know, so every comparison came out false. The decks use `<>`.
+
+### 7.6 Peaking of the loop bench's source
+
+With the second CTLE stage fed straight from an ideal source, its peaking overshot each strong slot by up to 70 mV, and at the sampling edge its output was still moving by about 1.7 mV/ps (loop.py without the lag, tt, schematic). The trip point then depended on the instant it was read at. Read 4 ps ahead of the edge, the up and lo slicers at codes −2 and +2 tripped at −19 and +21 mV. The source now passes through a lag network that undoes the stage's own zero and pole. A first fit, which extrapolated one exponential back to the step, overcorrected and left the stage's output creeping by about 10 mV of a 90 mV step over the next 70 ps (the stage alone, tt, schematic). The bench now fits τ and k for the flattest step response instead: τ = 11.0 ps and k = 3.27 at tt, τ = 6.5 ps and k = 3.54 at ff (loop.py, schematic), which leave the step within 0.04 mV and 0.02 mV rms of its final value from 20 ps to 250 ps (lag_rms_mv).
+
+### 7.7 Tests that shared their history
+
+A first version of the new bench ran the four tests of a phase back to back, each test being the next one's previous decision. At ff_hot, with h1 at 7 codes, the lo slicer had already decided 1 on the up slicer's falling test, so its lo rising test had no slicer edge to time and counted as wrong twice (loop.py, ff_hot, schematic), although every decision was right. Each test now follows a strong slot on its own phase with the opposite decision.
+
+### 7.8 Time step and integration
+
+At ff, gear integration with a largest time step of 2 ps stalled (time step too small) in the loop runs, and the set-up deck stalled at its first run (loop.py and loop.sp, ff, schematic). Trapezoidal integration ran through, but in the loop runs it flipped a decision 3 mV from the trip point against gear at 1 ps, so the loop runs keep gear and, after a stall, run again and for the rest of the corner with a largest step of 1.5 ps, then 1 ps. The set-up deck, whose figure is a set-up time only, uses the trapezoidal rule. It too stalled once at ff, on the cells before the fix (loop.py, ff, schematic), and a stall there is now run again at 1.5 ps, then 1 ps.

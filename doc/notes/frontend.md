@@ -4,7 +4,9 @@
 
 The pads are terminated by 50 Ω a side to vcm and loaded by 150 fF of pad and ESD each. A 10 Ω series resistor a side separates the pad node from the CTLE gates, so that the gates sit behind a secondary ESD resistor. With about 30 fF at the CTLE input its pole lies above 300 GHz. The calibration short is a transmission gate across the CTLE input and makes its own calb.
 
-The equaliser is two identical source-degenerated CML stages with a split tail. Each side has its own tail device, and Rs and Cs sit between the two sources, so the tails carry no signal current at DC. The input devices are large (192 fins) so that they run near weak inversion, at a gm/Id of about 12. This gives the high-frequency gain that sets the peaking, and it leaves about 0.2 V across the tails.
+The equaliser is two identical source-degenerated CML stages with a split tail. Each side has its own tail device, and Rs and Cs sit between the two sources, so the tails carry no signal current at DC. The input devices are large (192 fins) so that they run near weak inversion, at a gm/Id of about 16 (operating point of the CTLE bench, tt). This gives the high-frequency gain that sets the peaking, and it leaves about 0.2 V across the tails.
+
+Rs (500 Ω) and Cs (180 fF) put the zero near 1.8 GHz at tt. The passives move the zero from 1.2 GHz (both at +20%) to 2.8 GHz (both at −20%), and 8 GHz must stay well above it in the second case, because there the slow devices also give the least gm × Rs. A 1.8 kΩ resistor across the outputs sets the differential gain and so the main cursor. It carries no DC current, so the common mode is still set by the loads and the tail current alone, and both resistors follow rscale together.
 
 The tail current is set by a resistor, not by iref. The reference branch is a 4.4 kΩ resistor from vdd into a diode-connected 16-fin device, so the current is (vdd − VGS)/R. The load drop I × RL is then a ratio of two resistors of the same kind and does not move with rscale. vcm comes from a one-eighth replica of a stage-1 half circuit (2640 Ω load, 24-fin input device with its gate on its drain, 16-fin tail). Its tail sees the same VDS as the real tails, so vcm equals the CTLE's own output common mode and every stage of the cascade, the termination included, sits at one common mode.
 
@@ -40,7 +42,8 @@ The devices and passives are listed below. Every resistor scales with rscale and
 | ctle_stage | loads | 330 Ω a side |
 | ctle_stage | input pair | nmos_slvt, 192 fins each |
 | ctle_stage | tails | nmos_slvt, 128 fins each |
-| ctle_stage | degeneration | Rs 600 Ω, Cs 70 fF |
+| ctle_stage | degeneration | Rs 500 Ω, Cs 180 fF |
+| ctle_stage | output shunt | 1.8 kΩ, outp to outn |
 | rx_bias | tail reference | 4.4 kΩ into nmos_slvt 16-fin diode, 1 pF |
 | rx_bias | vcm replica | 2640 Ω, nmos_slvt 24 and 16 fins, 1 pF |
 | rx_bias | DAC reference | nmos_lvt 8-fin diode, nmos_lvt 4, pmos_rvt 4 + 4, nmos_lvt 4-fin diode, 500 fF |
@@ -49,35 +52,43 @@ The devices and passives are listed below. Every resistor scales with rscale and
 
 The figures below were made by the CTLE bench (ctle.sp) on the schematic netlists. The drive is a differential source of 50 Ω a side returned to vcm. The load is the 3 fF slicer wire and the five StrongARM cells, held in reset (clk low) on their own supply. DC gain is read at 1 MHz and the noise is integrated from 1 MHz to 16 GHz.
 
+| Figure | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| Peaking, 8 GHz over DC (dB) | 17.0 | 16.7 | 14.3 | 12.9 |
+| DC gain (dB) | −11.0 | −11.2 | −11.5 | −12.6 |
+| Gain at 8 GHz (dB) | 6.0 | 5.5 | 2.8 | 0.3 |
+| Output common mode (V) | 0.464 | 0.445 | 0.482 | 0.471 |
+| Tail VDS, stage 2 (V) | 0.206 | 0.199 | 0.215 | 0.226 |
+| vbn_dac diode current (µA) | 10.23 | 10.02 | 10.67 | 11.47 |
+| CTLE power, both stages (mW) | 2.00 | 1.48 | 2.82 | 2.94 |
+| Bias power (mW) | 0.156 | 0.121 | 0.210 | 0.218 |
+| Output noise (mV rms) | 1.31 | 1.39 | 1.08 | 1.08 |
+
+The peaking at the slow devices (0.665 V, 105 °C) with each direction of the passives is given below (CTLE bench at ss with rscale and cscale swept, schematic). The common mode follows rscale only, and is 0.466 V with R at −20% and 0.445 V with R at +20%.
+
+| rscale, cscale | 0.8, 0.8 | 0.8, 1.2 | 1.2, 0.8 | 1.2, 1.2 |
+|---|---|---|---|---|
+| Peaking, 8 GHz over DC (dB) | 11.3 | 13.4 | 15.2 | 16.7 |
+| DC gain (dB) | −14.4 | −14.4 | −11.2 | −11.2 |
+| Gain at 8 GHz (dB) | −3.1 | −1.0 | 4.0 | 5.5 |
+
+The cursors at the CTLE output come from the pulse response that the model stage of the lane bench simulates through the lane's driver and channel (14 dB at 8 GHz), read at the instant that the model chooses (schematic). The lane figures are from the same bench's transistor lane on the codes that the logic found. At ff_hot the model stage stops at the DAC step bench, so no cursor is given there.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Peaking, 8 GHz over DC (dB) | 10.7 | 13.0 | 6.8 |
-| DC gain (dB) | −7.7 | −7.8 | −8.3 |
-| Gain at 8 GHz (dB) | 3.0 | 5.2 | −1.5 |
-| Output common mode (V) | 0.464 | 0.445 | 0.482 |
-| Tail VDS, stage 2 (V) | 0.206 | 0.199 | 0.215 |
-| vbn_dac diode current (µA) | 10.23 | 10.02 | 10.67 |
-| CTLE power, both stages (mW) | 2.00 | 1.48 | 2.82 |
-| Bias power (mW) | 0.156 | 0.121 | 0.210 |
-| Output noise (mV rms) | 1.52 | 1.75 | 1.17 |
+| h0 (mV) | 147.0 | 154.4 | 106.5 |
+| h1 (mV) | −48.5 | −38.6 | −23.7 |
+| h1 code, dLev code found by the logic | −20, 63 | −20, 78 | −9, 40 |
+| PRBS7 bit errors, bits compared | 0 of 304 | 0 of 304 | 0 of 304 |
+| Inner eye (mV) | 243.1 | 226.5 | 174.3 |
+| Eye width (UI) | 0.813 | 0.767 | 0.825 |
+| Model eye against the lane (%) | 2.8 | 2.2 | 6.6 |
 
-With the slicers in evaluation instead the peaking changes by less than 0.12 dB, and the five stand-in input pairs (nmos_slvt, 16 fins, sources at 0.2 V) gave the same figures within 0.05 dB (ctle.sp variants, tt, ss and ff, schematic).
+The equaliser now overshoots the channel at tt, ss and ff (negative h1), which the loop-unrolled DFE takes on either sign. The largest h1 is −48.5 mV at tt, against the 60 mV that the DAC reach is planned for. Against the earlier sizes (Rs 600 Ω, Cs 70 fF, no shunt, same lane bench) the ff main cursor rose from 91.5 mV to 106.5 mV and its inner eye from 98.8 mV to 174.3 mV, and the tt inner eye rose from 178.1 mV to 243.1 mV. At ss the inner eye fell from 234.6 mV to 226.5 mV and the eye width from 0.863 UI to 0.767 UI, because the peaking there rose from 13.0 dB to 16.7 dB. The error slicer's largest code at ss is dLev + |h1| = 98 of 127.
 
-The pulse response was simulated with the lane's driver and channel (channel.spice, 14 dB at 8 GHz) ahead of the front end and the same load. The driver is a 50 Ω source a side, AC-coupled by 10 nF, which sends one 62.5 ps bit of ±0.225 V open circuit with 20 ps edges after 4 UI at 0 V. The cursors are differential at the CTLE output, and the peak time is counted from the start of the driver's rising edge, so it contains the channel delay of about 300 ps. The table below gives the result (schematic).
+On the earlier sizes, with the slicers clocked at 8 GHz (three on ck0, two on ck180), their kickback at the CTLE output was 7.0 mV, 5.1 mV and 8.8 mV peak to peak differential at tt, ss and ff with no data. The decisions added spikes of up to 15 mV, about 10 ps wide and 6 ps to 21 ps after each sampling edge. Outside 25 ps after each edge the pulse response was unchanged within 3 mV (tt, schematic). This was not repeated with the shunt, which lowers the output impedance the kickback works against.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| h−1 (mV) | 0.2 | 0.8 | 0.9 |
-| h0 (mV) | 128.3 | 149.5 | 93.2 |
-| h1 (mV) | −6.3 | −24.4 | 17.0 |
-| h2 (mV) | 8.9 | 2.9 | 10.9 |
-| Peak time (ps) | 338.8 | 344.5 | 342.6 |
-
-The Rs × Cs product moves by rscale × cscale, from 0.64 at ff to 1.44 at ss, so the slow corner is over-equalised (negative h1) and the fast corner under-equalised. The main cursor holds the 90 mV to 150 mV window at all three corners with only 3 mV and 0.5 mV to spare at ff and ss.
-
-With the slicers clocked at 8 GHz (three on ck0, two on ck180) their kickback at the CTLE output is 7.0 mV, 5.1 mV and 8.8 mV peak to peak differential at tt, ss and ff with no data. The decisions add spikes of up to 15 mV, about 10 ps wide and 6 ps to 21 ps after each sampling edge. Outside 25 ps after each edge the pulse response is unchanged within 3 mV (tt, schematic).
-
-With the temperatures swapped (ss at −20 °C, ff at 105 °C) the same benches give 14.5 dB and 6.2 dB of peaking, a common mode of 0.457 V and 0.471 V, and main cursors of 188 mV and 80 mV (schematic). Both main cursors leave the 90 mV to 150 mV window there, because gm and so the undegenerated gain rise in the cold and fall in the heat.
+With the temperatures swapped (ss at −20 °C, and ff at 105 °C, which is ff_hot) the CTLE bench gives 19.0 dB and 12.9 dB of peaking and a common mode of 0.457 V and 0.471 V (schematic). The gain at 8 GHz is 8.9 dB at ss and −20 °C against 5.5 dB at ss and 105 °C, because gm and so the undegenerated gain rise in the cold. The lane bench's model stage has no corner at ss and −20 °C, so its cursors there are not given here.
 
 The calibration short measures 23.6 Ω at ss with both inputs at 0.445 V, 15.7 Ω at tt and 11.1 Ω at ff near their own common modes (schematic, DC sweep of the cell alone).
 
@@ -92,5 +103,9 @@ The calibration short measures 23.6 Ω at ss with both inputs at 0.445 V, 15.7 �
 **Calibration short just over 25 Ω.** A 520-fin PMOS with a 120-fin NMOS measured 25.1 Ω at ss with the inputs at 0.45 V (DC sweep of the cell alone, ss, schematic). At that common mode the NMOS has under 0.22 V of VGS and adds little. The PMOS was raised to 560 fins, giving 23.6 Ω at the ss common mode of 0.445 V.
 
 **Over-equalised on the lane channel.** The first degeneration (Rs 450 Ω, Cs 120 fF) gave 13.4 dB of peaking at ss, but on the lane channel the main cursor was 214 mV at ss and 154 mV at ff, with h1 at −34 mV at ss (pulse-response deck, schematic). A stand-in RC ladder channel, used before the lane channel existed, had hidden this at ff (129 mV), because it loses more at 4 GHz (10.2 dB against 8.6 dB). Rs was raised to 600 Ω for about 1.5 dB less DC gain a stage and Cs lowered to 70 fF. This keeps 13.0 dB of peaking at ss and puts the main cursor at 149 mV at ss and 93 mV at ff.
+
+**Peaking at ss rested on the passive pairing.** With Rs 600 Ω and Cs 70 fF the two stages gave 13.0 dB at ss, but at the same slow devices only 5.7 dB with R and C both at −20%, 8.8 dB with R at −20% and C at +20%, and 9.6 dB with R at +20% and C at −20% (CTLE bench at ss with rscale and cscale swept, schematic). The zero sat near 3.8 GHz at tt, so 8 GHz lay on its rising slope and the peaking followed Rs × Cs. A lower rscale also raises the tail current, which lowers gm/Id, so gm × Rs shrinks with Rs. Cs alone moved the worst pairing to 9.3 dB at 110 fF and 10.7 dB at 130 fF (ctle.sp on draft netlists, ss, schematic), too close to 10.5 dB. A 384-fin input pair lowered the common mode by 5 mV and widened the spread across the pairings (10.7 dB to 18.0 dB at Rs 600 Ω and Cs 110 fF). Rs 500 Ω with Cs 180 fF gives 11.3 dB to 16.7 dB over the four pairings. Because the zero moves by a factor of 2.25 with the passives, a spread of about 5 dB remains.
+
+**Gain too high after the lower zero.** With the zero near 1.8 GHz the gain at 8 GHz at ss rose from 5.2 dB to 10.3 dB (ctle.sp on the draft netlist without the shunt, ss, schematic), which raises the main cursor and h1 at ss together, while dLev plus |h1| must stay inside the error DAC's reach (263.7 mV at ss). The gain was not lowered through the loads or the tails, because the common mode rests on the load drop. Instead a 1.8 kΩ resistor across each stage's outputs was added, which brings the gain at 8 GHz back to 5.5 dB at ss and leaves the common mode where it was (0.464 V at tt).
 
 **Bench figures lost between analyses.** In the first version of ctle.sp the DC gain, stored after the first AC analysis, was not found when the peaking was computed after the second, and the deck printed no figure. Each ngspice analysis opens a new plot. The deck now names every result by its plot (ac1, ac2, op1) and prints the figures only when every one exists, and it exits with code 1 otherwise.

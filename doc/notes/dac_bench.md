@@ -1,0 +1,75 @@
+# DAC mismatch bench
+
+## 1 Method
+
+The dac bench (benches/dac.py) gives the input-referred threshold of every code of one thr_dac and one err_dac, each with its own StrongARM, over 20 fixed mismatch seeds (1 to 20) at one corner. For each seed, kiebitz.mismatch makes copies of strongarm (one for each DAC), thr_dac, err_dac and rx_bias with a delvtrand on every transistor, drawn with σ = 30 mV/√fins, fins being nfin times m. One rx_bias copy biases both DACs of a seed, as the shared bias does, and takes 20 µA on iref. The slicer inputs sit at that rx_bias copy's vcm output, the CTLE output's common mode, and are driven through 50 Ω a side with the slicer-input wire load. The bench works only through the ports of strongarm, thr_dac, err_dac, rx_bias and sr_latch.
+
+A threshold is built in two parts:
+
+1. DC. Both DACs are solved at every code (−63 to 63 and −127 to 127), one operating point a code, with injp and injn held at 0.7 vdd, mid-way through the integration swing. The differential current, injn's sink less injp's, is read at every code. Every seed and the cells without mismatch are solved this way.
+2. Transient. On the cells without mismatch only, a StrongARM with its DAC at code 0 and at both ends, with an SR latch as its load, is clocked at 8 GHz through 50 Ω with 15 ps edges, and the input climbs a staircase, one level a cycle, changed mid-way through the precharge. The decision is read from q just before the next rising edge. A stage of 9 levels brackets the first 1, the next stage spans that bracket with half a step of margin either side, and the last stage climbs at 1.5 mV a step, the trip being the middle of its bracket.
+
+Every seed's currents are referred to the input through the three nominal trips of its DAC, linearly and separately on each side of code 0. A seed's step, carries included, therefore comes from its own DC currents, and its scale from the nominal slicer. The slicer's offset does not enter any figure, because every reach is taken from code 0. The slicer's own mismatch moves its integrating gain, and that is not in the figures (section 4).
+
+## 2 Figures
+
+The bench prints the figures below for its corner.
+
+| Figure | Meaning |
+|---|---|
+| range_mv | data DAC reach at ±63, the smaller sign, worst seed |
+| nonmonotonic_steps | steps from −63 to +63 of the data DAC that do not rise, worst seed |
+| err_range_mv | error DAC reach at ±63, the smaller sign, worst seed |
+| err_nonmonotonic_steps | steps from −127 to +127 of the error DAC that do not rise, worst seed |
+| err_reach_mv | error DAC reach at ±127, the smaller sign, worst seed |
+| err_need_mv | dLev + \|h1\| at the error DAC's mean step, plus the trim |
+| data_step_mv, err_step_mv | mean LSB over the seeds, end to end |
+| data_inl_codes, err_inl_codes | worst deviation from the line through the ends, in the seed's own LSB |
+| trim_mv | 46.6 mV, the trim used in err_need_mv |
+| cpu_s | CPU seconds of every ngspice run of the bench |
+
+dLev and h1 are the lane's codes at the corner, read from tests/cases/lane_codes.json at run time. The trim is 3σ of the slicer and CTLE offset as the architecture states them in its section on mismatch: the slicer's 3σ of about 40 mV and the CTLE's 8 mV σ, summed in power, give 46.6 mV.
+
+## 3 Results
+
+The figures below come from the schematic netlists of the redesigned cells (4-fin units over 250 kΩ, two banks, the shared replica bias), 20 seeds. The ss column was run by `signoff sim` on the dac bench with a copy of the sign-off configuration that points at those netlists. The ff and ff_hot columns were run by benches/dac.py with the same netlists, outside signoff, with one ngspice process each (`--jobs 1`), ff on seeds 1 to 4 only for lack of time. The ss and ff_hot runs were made before the trip deck took its convergence options (section 5), which leave its decisions unchanged.
+
+| Figure | ss | ff | ff_hot | Limit |
+|---|---|---|---|---|
+| range_mv | 142.19 | 123.27 | 137.54 | at least 60 |
+| nonmonotonic_steps | 14 | 8 | 14 | at most 0 |
+| err_range_mv | 184.25 | 136.34 | 170.85 | |
+| err_nonmonotonic_steps | 30 | 17 | 30 | |
+| err_reach_mv | 368.38 | 272.67 | 340.88 | |
+| err_need_mv | 256.21 | 182.21 | 165.09 | |
+| data_step_mv | 2.605 | 2.129 | 2.561 | |
+| err_step_mv | 3.274 | 2.298 | 3.117 | |
+| data_inl_codes | 3.27 | 1.87 | 2.31 | |
+| err_inl_codes | 59.3 | 4.28 | 3.72 | |
+| cpu_s | 1060 | 530 | 1387 | |
+
+The reach holds with a wide margin. At ss the data DAC's reach at ±63 runs from 142.2 to 174.4 mV over the seeds (median 164.0).
+
+The steps that do not rise are systematic. At ss every seed but seed 19 has them, and they fall at the carries into the 8-unit bit and into each 16-unit segment, from code 7 to 8, 15 to 16 and so on, and at the same carries of negative codes. The cells without mismatch show the cause: in DC at ss the 8-unit source carries 6.6 units (code 7 gives 7.78 µA, code 8 gives 7.42 µA, one unit 1.13 µA), and the segment at code 16 falls short in the same way. The 8-unit source and the segments have one PMOS switch fin per 8 units, like the smaller bits have one fin each, so their switches drop more and their units leave saturation at 0.7 vdd. The INL of thr_dac is a sawtooth of period 8 codes, ±3 LSB at ss (doc/dac_transfer.png). Whether the carries fall in transient as well is not settled (section 4).
+
+The error DAC's worst INL at ss, 59.3 LSB, is a false operating point, not the cell: seed 1 gave −27.5 µA at error code +31, where its neighbours give +27.3 and +28.1 µA. Without that seed the worst is 6.6 LSB (seed 4). The bench now solves such a code again (section 5), but the ss run above was made before that check.
+
+## 4 Referral and the transient check
+
+The referral through nominal anchors rests on two things that the bench does not measure on every seed: that the slicer's mismatch changes its integrating gain little, and that the DC currents at 0.7 vdd order the codes as the integrating nodes do in transient. A transient trip at a few carries on a few seeds measures both:
+
+    make dac-sweep CORNER=ss SEEDS=1,2,3 CODES=7,8,15,16,31,32,63
+
+This searches each seed's own code 0 trip first, then the listed codes around their DC-derived thresholds moved by that trip, and writes both to results/dac_sweep_ss.txt. It has not been run on the redesigned cells. The DAC step deck of the model bench reads a transient trip at code 15 that lies about two steps below code 16 at tt (Threshold DACs and their bias, section 4), where the DC currents at ss order these codes the other way, so the count of non-rising steps above must be taken as unconfirmed until the sweep has run. results/dac_sweep_tt.txt is from the previous cells.
+
+## 5 Failures met
+
+**A DC sweep of the code does not converge.** On the redesigned cells the `.dc` sweep of a code source stalled at ss: from one code's solution Newton failed at the next, gmin and source stepping failed in turn, and the transient operating point stopped on a time step too small (the nominal cells at ss, error code −65, and with gmin 1e-10 at −92). Finer code steps with the bits ramped between codes failed the same way. An operating point started from scratch converged at every code. The bench therefore solves each code as its own operating point, starting with gmin stepping (`noopiter`), which took 0.07 CPU s a code against 0.16 s with Newton tried first (err_dac alone, cells without mismatch, ss). The nodes between an open switch and an idle unit float on leakage at 105 °C, and `rshunt=1e9` stays in the deck. It moves the current at error code −127 by 17 nA in 115 µA at ss (0.015% of the reach, or 0.015 LSB), and, because it scales every code alike, the referral through anchors takes out most of even that. KLU made the operating points slower (0.27 s a code with both DACs).
+
+**The transient operating point fails at ff.** The first trip deck of the cells without mismatch at ff (−20 °C, codes 0, ±63 and ±127) stopped on a time step too small in its operating point, as the DAC step deck of the model bench did at ss and −20 °C. Gmin raised to 1e-10 S alone did not help here. The trip deck now starts its operating point as the DC deck does, from gmin stepping with 1 GΩ at every node, and with gmin at 1e-10 S. The third stage of the nominal searches at ss, rerun with gmin 1e-10 S, and again with 1 GΩ at every node and gmin stepping as well, gave the same 66 decisions as without them, so no trip moved by its 1.5 mV bracket.
+
+**Gmin stepping can land on a false solution.** Seed 1 at ss gave error code +31 a sink on the wrong side (section 3). The bench now solves every nonzero code whose current does not sink on the side of its sign again with Newton tried first, and fails if one stays wrong.
+
+**The trip depends on the input's history.** The StrongARM's split tail nodes float during precharge and carry part of the last input step into the next decision, and the slicer holds a 1 once decided. The searches climb at one step throughout from an operating point two steps below their staircase, ignore the first decision after the operating point, and read only the rising trip.
+
+**The CPU budget of 8 minutes a corner is not met.** With the bits of 255 operating points per seed, each DC run of both DACs took about 45 CPU s at ss, and the 21 runs (20 seeds and the nominal cells) with the nominal searches took 1060 CPU s at ss (17.7 minutes) and 1387 CPU s at ff_hot. The nominal searches take about 100 CPU s. Eight minutes hold about 8 seeds at ss. The old bench's transient anchors on every seed (six searches, about 60 CPU s a seed) are no longer run. A faster route would be one operating point a source per bank, the current of a code being their sum, but the shared rail resistance makes that inexact, and it was not tried.

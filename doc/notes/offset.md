@@ -1,0 +1,95 @@
+# Offset bench
+
+## 1 Design
+
+The offset bench (benches/offset.py) measures how far each slicer's threshold lies from zero before and after the logic trims it. It holds the whole calibration path on transistors: rx_term with a quiet far end (50 Ω a side returned to vcm), cal_short with cal high, the two ctle_stage cells, rx_bias fed with 20 µA, and the five slicers (StrongARM, DAC and SR latch each) on the CTLE output with its 3 fF wire. The front end is wired as in the frontend level. Each decision is loaded by a 4-fin gate pair and its decision wire. Because cal_short sits ahead of the CTLE, the CTLE's own offset reaches the slicers and is trimmed with theirs.
+
+An ideal differential source in series between the CTLE output and each slicer's inputs moves that slicer's input without touching the others. A trip is the source voltage at which the decision turns, so it is the threshold input-referred at the CTLE output. Raw offset is the trip at code 0, and the residual is the trip at the trim.
+
+Every transistor carries a threshold offset drawn by kiebitz/mismatch.py with σ = 30 mV/√fins. Each seed makes its own copies of ctle_stage (one per stage), rx_bias and cal_short, and a strongarm, a DAC and an sr_latch for each of the five slicers. rx_term holds no transistor. The seeds are 1 to 20, as in the dac bench.
+
+## 2 Method
+
+The five slicers are searched together in one deck per seed, one probe per clock cycle. The decision is read 45 ps after the clock's rising crossing and the next probe is applied at the same moment, so the DAC and the series sources have 80 ps before the next sampling instant. The deck runs with a 1 ps time step, and ngspice is stopped after each cycle to read the decisions and alter the sources. Only the decisions are saved.
+
+The runs of one seed are listed below. Each starts from its own operating point, so a code whose sign differs from the last run's never waits for the DAC's bias to settle.
+
+| Run | Codes | What is found | Where |
+|---|---|---|---|
+| raw | 0 | trip at code 0; its first probe, at zero input, gives the decision at code 0 | transistors |
+| table | search in code, one code every second cycle | the two neighbouring codes between which the decision at zero input turns | transistors |
+| logic | | trim of each slicer | rx_offset_cal RTL in Icarus under cocotb |
+| trim | trims | residual | transistors |
+| plus, minus | trim + h1, trim − h1, saturated as the code logic does | threshold error at the lane's h1 | transistors |
+
+A trip search starts at its guess, steps away from its first decision with a step that doubles until the decision turns, and then halves the bracket until it is 0.5 mV wide. The trip is the middle of the last bracket, so it is known to ±0.25 mV, which is below the slicer's own memory (section 4). The starting steps and guesses are listed below. The local step of a slicer is its raw trip divided by the magnitude of the last code before its turn plus one half, or 2.5 mV when that code is 0 or 1.
+
+| Search | Guess | First step |
+|---|---|---|
+| raw | 0 | 16 mV |
+| trim | raw trip + trim × local step | 1 mV |
+| plus, minus | residual + (code − trim) × local step | 2 mV |
+
+A trip beyond ±400 mV or a search that does not finish in 40 probes fails the bench.
+
+The table run holds every slicer on the sign of the codes that move its threshold towards zero (ones raise the code) and never probes code 0. It starts at the magnitude nearest the raw trip divided by 2.5 mV, at least 1. From there the code steps outward while the decision matches code 0's, or inward while it does not, by 1, 2, 4 and so on, and the bracket is then halved until the two codes of the turn are neighbours. A code is held for one cycle before its decision is read, because a code change can turn the very next decision (section 4). A code search ends after 24 probes, or at the range end when the decision never turns.
+
+The logic's table of a slicer holds the decisions of every code probed, the decision at code 0 from the raw run, and an extension over the rest of the search's side. The extension takes the decision at zero input as monotonic in the code outside the probed codes: a code nearer zero than the turn decides as code 0 does, and a code beyond it decides otherwise. Every probed code is checked against this rule, and a probe that breaks it fails the bench. Codes of the other sign are not in the table, and a request for one stops the bench. With no noise, the logic asks for the codes from 0 to the turn and then dithers on the two codes of the turn, which are always measured. The bench prints how many of the codes the logic visited were extended.
+
+rx_offset_cal runs once per seed over all five slicers, with cal_limit at 4096 and settled held high. In every word the slicer under trim returns its table's decision at the code it holds on all 16 bits, and the forced phase returns force_ones. After a time-out the search stops, as it does in the lane, so the slicers after it keep code 0.
+
+The figures are the worst magnitudes over slicers and seeds, as listed below. Comment lines after them name the seed and slicer of each worst case, the logic's flags, the mean cycles of each run, the extended codes and the CPU time.
+
+| Figure | Content |
+|---|---|
+| raw_mv | trip at code 0 |
+| residual_mv | trip at the trim |
+| trim_h1_error_mv | trip at trim ± h1 less (code − trim) × the mean step of its DAC kind |
+| thr_step_mv, err_step_mv | mean step of thr_dac and err_dac, from the trips at trim + h1 and trim − h1 of every slicer and seed |
+
+h1 is read from tests/cases/lane_codes.json at run time. With h1 at 0 the plus and minus runs are skipped and the error equals the residual.
+
+## 3 Results
+
+The figures below come from the schematic netlists of the cells as they stood at 09:48 on the day of the runs (copied from the xschem netlists, while thr_dac, err_dac, rx_bias, strongarm and ctle_stage were still being redesigned) over seeds 1 to 20. Each was made by `signoff sim` of the offset bench (`python3 benches/offset.py`) at its corner. h1, read from the lane's code file at the time of each run, was −18 codes at tt and −9 at ss. No calibration timed out at either corner. An earlier tt run of the same bench and cells with h1 at −2 gave the same raw and residual figures and 8.19 mV of trim ± h1 error.
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| raw_mv | 35.75 (seed 1, even_lo) | 33.75 (seed 19, odd_lo) | printed |
+| residual_mv | 7.77 (seed 2, odd_up, trim −15) | 7.31 (seed 14, err, trim 16) | at most 8 |
+| trim_h1_error_mv | 15.80 (seed 3, odd_up, code 15) | 9.26 (seed 2, odd_up, code −24) | at most 8 (own row) |
+| trim ± h1 errors over 8 mV | 22 of 200 | 4 of 200 | |
+| thr_step_mv, err_step_mv | 1.77, 1.78 | 2.03, 2.06 | |
+| cycles a seed (raw, table, trim, plus, minus) | 42.1 (8.8, 10.6, 5.1, 8.7, 8.9) | 37.6 (8.8, 9.0, 5.9, 6.7, 7.2) | |
+| codes the logic visited, extended from the turn | 462 of 892 | 435 of 828 | |
+| CPU time (s) | 2251 | 1930 | 300, at most 480 |
+
+## 4 Design notes
+
+**Two clock phases made the searches interfere.** With ck0 and ck180 from clk_buf, as in the lane, each phase's decisions kick the CTLE output shortly before the other phase samples. Decisions a few millivolts from a trip then followed the other phase's recent decisions rather than their own input, the even and odd slicers in opposite directions, so a trip depended on the path of the other searches. This was seen at tt on seed 1 in a variant of this deck with clk_buf, which is not committed, so no figure is given for it. All five slicers now share one ideal 8 GHz clock with 10 ps edges behind 20 Ω, carrying the wire load of both clock nets. Every probe then sees the same kick from the other slicers. The lane's calibration forces the other phase to ones for an up slicer and to zeros for a lo slicer, which matches the previous bit under which that slicer is chosen. This bench does not reproduce that kick, which belongs to the loop bench and the lane.
+
+**A 2 ps time step changed decisions.** In the same uncommitted variant, decisions near a trip differed between 1 ps and 2 ps steps, and at 4 ps the run stopped with a time step too small at a clock edge. The deck runs at 1 ps.
+
+**The same code measured twice differs by up to 0.9 mV.** Where the logic trimmed a slicer to code 0, the raw and trim searches measure the same code along different paths. They agree within 0.875 mV at tt over 11 such slicers and within 0.625 mV at ss over 9. The slicer keeps some memory of its previous probes, so a trip is known to about ±0.5 mV.
+
+**A noiseless dither always rounds to the upper code.** With no noise the decisions alternate exactly between the two codes around the turn, so rx_offset_cal's rounded mean lands at a half code and rounds up. The residual can then reach a whole step rather than half of one, and more where a step is large.
+
+**The first DAC cells fail both rows.** At tt the walk of even_up reached code +63 at seed 6 (raw −50.25 mV) and code −63 at seed 9 (raw 34.25 mV) without its decision turning, so the DAC's reach on those instances falls short of their offsets. Outside the time-outs the largest residual at tt is 10.88 mV at seed 8's odd_lo, whose step from code 11 to 12 exceeds 10.9 mV. Nine codes from the trim at ss, a third of the thresholds miss ±h1 times the mean step by more than 8 mV. These are the effects of findings L1 and L2 of the design review (binary units in weak inversion, one bias mirror per DAC).
+
+**A code change can turn the next decision.** The first version of this bench walked each code one step a cycle and read every decision in the first cycle after the change. At tt on seed 1 (the cells of section 3, schematic, scratch decks built from the bench's own functions and not committed), that walk of even_up turned at code −8. Held at −8 or at −9 from its own operating point, the same slicer decides 0 on each of 12 cycles, and its turn lies between −9 and −10. Switched from −7 to −8, a carry over four bits, it decided 1 in the first cycle and 0 in every later one. A schedule of jumps of 1 to 6 codes onto and off the turn codes of all five slicers of that seed gave the settled decision from the first cycle on, so the glitch belongs to the carry and to a threshold within about a millivolt of zero. The table run holds each code for one cycle before reading it. On seeds 1 and 2 at tt its tables equal those read without the extra cycle.
+
+**An input change settles within the slicer's memory.** The raw search of seeds 1 and 2 at tt was repeated with one extra cycle after every probe. Nine of the ten trips were within 0.5 mV of those read every cycle, and the tenth (seed 1, odd_lo) moved by 1.0 mV. The trip searches therefore read every cycle.
+
+**KLU stalled a run.** With `option klu` the raw search of seed 1 at tt gave the same trips as Sparse and took about a tenth less CPU time, but the table run of seed 2 at tt advanced by steps of femtoseconds from its start and had reached 13 ps after 12 minutes. The same deck with Sparse ran to its end in under a minute. The bench keeps Sparse.
+
+**A 2 ps step would save about 30 %.** The raw search of seed 1 at tt took 15.3 CPU seconds with a 2 ps step against 21.4 s with 1 ps (both with KLU), and its trips moved by up to 0.5 mV (even_lo). With the earlier note on 2 ps steps the deck stays at 1 ps.
+
+**CPU time is still over the budget.** Twenty seeds took 37.5 CPU minutes at tt and 32.2 at ss, against 5 minutes and a ceiling of 8. A seed now runs 38 to 42 cycles and five operating points, against about 55 cycles with the walk, which took as many cycles as the largest trim among the five slicers. With today's cells and a machine shared with other runs, a seed costs about 96 CPU seconds at ss, or 2.6 s a cycle with its share of the operating points, against 1.5 s a cycle measured with the first cells. Each probe gives one decision a slicer, and the five runs need about 33 probes a seed at 0.5 mV, while the ceiling allows about 9 cycles a seed at this cost. Running trim, plus and minus at once on three instances of each seed's slicers was weighed from the counts and not taken: the deck holds 486 transistors with one set of slicers and 1416 with three, so about 7 cycles at 2.9 times the cost would replace 16 cycles and two operating points. Reading the StrongARM outputs (outp, outn) before regeneration as an analog value, so that two probes place a search near its trip, is the remaining way to fewer probes. `--seeds 1-4` runs seeds 1 to 4, and the full 20 seeds stay the default of the script. The runs with seeds 1 to 4 below used the walk and the first cells (`signoff sim` of the offset bench with `python3 benches/offset.py --seeds 1-4`, schematic). The mean step, and so the trim ± h1 error, is taken over the run's own seeds.
+
+| Figure | tt | ss |
+|---|---|---|
+| raw_mv | 47.25 (seed 1, odd_up) | 46.25 (seed 1, odd_up) |
+| residual_mv | 9.13 (seed 4, even_up) | 5.38 (seed 1, odd_up) |
+| trim_h1_error_mv | 11.09 (seed 2, even_up) | 14.72 (seed 3, odd_lo) |
+| thr_step_mv, err_step_mv | 2.95, 2.73 | 2.14, 1.67 |
+| CPU time (s) | 385.5 | 375.9 |
