@@ -501,115 +501,168 @@ keeps the codes on which adaptation converged.
 --------
 
 The lane's results are listed below. Every figure is from the schematic
-netlists at the corner of its column. The lane figures come from
-benches/lane.py lane at that corner, which runs the model stage first
+netlists at the corner of its column, from the sign-off run of the CI
+check of the commit that added the shared DAC bias. The lane figures come
+from benches/lane.py lane at that corner, which runs the model stage first
 and then the whole transistor lane on the codes that the logic found on
 that corner's model. The lane compares 304 bits of PRBS7 after 60 bits of
 settling, which proves no low error rate, and no error rate is claimed.
-At ff_hot the model stage stops at the DAC step bench (section 3.2), so no
-lane runs there.
+The dac and offset benches run mismatch seeds 1 to 4 in the sign-off; over
+all 20 seeds (make offset-full) the residual offset is 7.77 mV at tt and
+7.31 mV at ss. At ff the loop, select and offset benches stop in the
+operating point with the new DAC cells at −20 °C ("stops" below).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 12 12 20 14
+   :widths: 30 10 10 10 10 16 14
 
    * - Figure
      - tt
      - ss
      - ff
+     - ff_hot
      - Limit
      - Bench
    * - PRBS7 bit errors, bits compared
      - 0 of 304
      - 0 of 304
      - 0 of 304
+     - 0 of 304
      - 0, at least 254
      - lane
    * - Inner eye at the CTLE output (mV)
-     - 178.1
-     - 234.6
-     - 98.8
+     - 256.8
+     - 232.0
+     - 198.5
+     - 153.5
      - at least 30 at ss
      - lane
    * - Eye width (UI)
-     - 0.826
-     - 0.863
-     - 0.808
+     - 0.837
+     - 0.766
+     - 0.823
+     - 0.852
      - at least 0.45 at ss, stretch
      - lane
    * - Energy per bit (pJ)
-     - 0.182
-     - 0.142
-     - 0.247
+     - 0.202
+     - 0.154
+     - 0.273
+     - 0.284
      - at most 1.0 at tt
      - lane
    * - Model inner eye at the logic's codes (mV)
-     - 194.3
-     - 246.0
-     - 114.6
+     - 237.9
+     - 207.2
+     - 181.4
+     - 147.1
      - 
-     - model
+     - lane, model
    * - Model eye against the lane (%)
-     - 9.1
-     - 4.9
-     - 16.1
+     - 7.3
+     - 10.7
+     - 8.6
+     - 4.1
      - at most 20
      - lane, model
    * - Sampling instant error (ps)
-     - 0.10
-     - 0.05
-     - 0.15
+     - 0.40
+     - 0.43
+     - 0.43
+     - 0.42
      - at most 3
      - lane
    * - Mean pad offset over whole PRBS7 periods (mV)
      - 1.65
      - 1.80
      - 1.46
+     - 1.46
      - at most 5
      - lane
    * - h0, h1 at the CTLE output (mV)
-     - 124.9, −3.9
-     - 145.0, −20.5
-     - 91.5, 17.6
+     - 146.7, −47.0
+     - 154.0, −32.8
+     - 106.5, −23.2
+     - 84.7, −12.0
      - 
      - model
    * - CTLE output noise (mV rms)
-     - 1.52
-     - 1.75
-     - 1.17
+     - 1.31
+     - 1.39
+     - 1.08
+     - 1.07
      - 
-     - ctle
+     - model (ctle deck)
    * - Clock path to sampling instant (ps)
-     - 23.1
-     - 29.1
-     - 19.0
+     - 24.5
+     - 31.0
+     - 20.4
+     - 22.6
      - 
-     - clock
-   * - CTLE peaking, 8 GHz over DC (dB)
-     - 10.7
-     - 13.0
-     - 6.8
-     - at least 10 at ss
-     - ctle
+     - model (clock deck)
    * - Loop slack, 10 mV overdrive (ps)
-     - 42.9
-     - 35.1
-     - fails
+     - 44.9
+     - 35.8
+     - stops
+     - 46.4
      - at least 0
      - loop
-   * - Front end power (mW)
-     - 2.16
-     - 1.60
-     - 3.03
+   * - Kick at the CTLE output, no data (mV)
+     - 0.57
+     - 0.64
+     - stops
+     - 0.59
      - 
-     - ctle
-
-The PRBS7 pattern carries one more one than zeros in each period, so the
-pad offset over whole periods holds 1/127 of the swing at the pads. At ff
-the odd −h1 slicer decides wrong at 10 mV of overdrive in the loop bench,
-because the even slicers' reset kicks its input back. At ff_hot one of the
-loop bench's measurements finds no crossing. The lane itself is
-error-free at ff.
+     - loop
+   * - Select errors, of four
+     - 0
+     - 0
+     - stops
+     - 0
+     - 0
+     - select
+   * - Data DAC reach, seeds 1 to 4 (mV)
+     - 
+     - 149.7
+     - 123.3
+     - 146.7
+     - at least 60
+     - dac
+   * - Data DAC steps that do not rise, seeds 1 to 4
+     - 
+     - 14
+     - 8
+     - 14
+     - 0
+     - dac
+   * - Raw offset, seeds 1 to 4 (mV)
+     - 35.8
+     - 32.8
+     - stops
+     - 36.8
+     - printed
+     - offset
+   * - Residual offset, seeds 1 to 4 (mV)
+     - 7.77
+     - 4.90
+     - stops
+     - 5.05
+     - at most 8
+     - offset
+   * - Threshold error at trim ± h1, seeds 1 to 4 (mV)
+     - 12.7
+     - 8.99
+     - stops
+     - 7.56
+     - at most 8
+     - offset
+   * - Lane CPU time (s a simulated bit)
+     - 3.70
+     - 3.51
+     - 3.70
+     - 3.56
+     - 
+     - lane
 
 4.2 Logic and training
 ----------------------
@@ -617,33 +670,47 @@ error-free at ff.
 The logic's bring-up at each corner is listed below. The figures come from
 the model with the RTL in Icarus, on the block figures that the model
 stage measured on the schematic at that corner, with no planted offset
-(the lane bench's model stage, benches/lane.py lane).
+(the model bench, benches/lane.py model, in the same sign-off run as
+section 4.1). At ss a post-cursor beyond h1 splits each condition of the
+error slicer into two clusters, so every error code between them is an
+equilibrium of the sign-sign loop, and the logic's dLev of 52 lies inside
+that range, 4 codes from its middle.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 32 17 17 17 17
 
    * - Figure
      - tt
      - ss
      - ff
-     - Limit
+     - ff_hot
    * - TRAIN_CLOCKS, start to ready (word clocks)
+     - 4696
+     - 6216
      - 4234
-     - 4738
-     - 3877
+     - 3759
      - below 50,000
    * - h1, dLev found (codes)
-     - −2, 55
-     - −9, 74
-     - 7, 35
+     - −18, 63
+     - −12, 52
+     - −11, 48
+     - −5, 33
      - 
-   * - h1, dLev at the loop's equilibrium (codes)
-     - −2.15, 55.21
-     - −8.98, 74.13
-     - 7.17, 34.66
+   * - h1, dLev at the middle of the loop's equilibrium (codes)
+     - −18.17, 62.88
+     - −11.34, 55.99
+     - −10.91, 48.28
+     - −4.93, 32.68
+     - 
+   * - Error codes at which the loop balances, + and − epoch
+     - 44.8 to 45.0, 80.9 to 81.5
+     - 36.9 to 52.4, 60.7 to 72.9
+     - 37.3 to 37.4, 59.1 to 59.3
+     - 27.7 to 27.8, 37.6 to 37.7
      - 
    * - Trims found (codes)
+     - 0
      - 0
      - 0
      - 0
@@ -652,7 +719,7 @@ stage measured on the schematic at that corner, with no planted offset
 The logic's self-checking bench (benches/logic.py cases) runs the RTL in
 Icarus under cocotb and closes both loops around the model of the lane,
 with fixed seeds and planted slicer offsets of +31, −24, −42, +13 and
-+36 mV. It passed 20 of 20 cases in 31 CPU seconds. The cases are listed
++36 mV. It passed 20 of 20 cases. The cases are listed
 below, with the cases of the design review that each holds.
 
 .. list-table::
@@ -663,8 +730,9 @@ below, with the cases of the design review that each holds.
      - Result
      - Holds
    * - bringup at tt, ss and ff
-     - ready with no flag in 5095, 5990 and 4615 word clocks, every code
-       within 0.61 codes of the equilibrium
+     - ready with no flag in 5623, 6793 and 5090 word clocks, every trim
+       within 0.69 codes of the equilibrium and both error codes within
+       their ranges
      - training time
    * - cal_out_of_reach
      - even_up at +200 mV ends in FAILED with its own time-out alone
@@ -700,6 +768,48 @@ The training trace below comes from make training-plot, a bring-up of the
 RTL on the tt model case with the planted offsets (model with the RTL).
 
 .. image:: training_tt.png
+
+4.3 Crossed corners
+-------------------
+
+The locked corners pair slow devices with heat and fast devices with cold
+or heat at the high supply. make crossed runs the block benches where the
+specification's ranges cross otherwise, and results/crossed_corners.txt
+records every row and figure, failures too (ctle, select and loop benches,
+schematic). Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 48
+
+   * - Crossing
+     - Settings
+     - Result
+   * - ss_cold
+     - ss, 0.665 V, −20 °C, passives +20 %
+     - peaking 19.0 dB (12.7 dB with both passives at −20 %); the select and
+       loop benches stop in the operating point (time step too small)
+   * - ff_hot_low
+     - ff, 0.665 V, 105 °C, passives −20 %
+     - peaking 12.5 dB; no select error; loop slack 45.4 ps, no wrong
+       decision
+   * - ss_low_passives
+     - ss, 0.665 V, 105 °C, passives −20 %
+     - peaking 11.3 dB; no select error; loop slack 37.8 ps, no wrong
+       decision
+   * - ff_high_passives
+     - ff, 0.735 V, −20 °C, passives +20 %
+     - peaking 21.7 dB; loop slack 48.6 ps, no wrong decision; the select
+       bench stops in the operating point (time step too small)
+
+At ss and −20 °C the DAC step deck gives a data step of 2.325 mV and an
+error step of 2.141 mV at codes ±16 and ±64, within 11 % of tt, but its
+operating point fails at codes ±63 and ±127 with the error DAC at large
+codes; it converges with gmin raised to 1e-10 (DAC step deck, schematic,
+the design note "Threshold DACs and their bias", section 6.6). The
+operating points that fail at the crossings share that cause, which is not
+found yet, and each stands in signoff/pending. The dac and offset benches
+are not run at the crossings.
 
 5 Verification
 ==============

@@ -206,7 +206,7 @@ A finding whose part is not built yet names the run that will hold it.
      - Serious
      - Unit current from a replica of the StrongARM input device at the
        CTLE output's common mode. Part: rx_bias. The steps lie within
-       −0 % to +22 % of tt at the four locked corners (model bench).
+       0 to +22 % of tt at the four locked corners (model bench).
      - The model bench at ff_hot with err_reach, and the dac bench at
        ff_hot (dac_range, dac_monotonic). ss at −20 °C runs in make
        crossed (results/crossed_corners.txt).
@@ -219,7 +219,9 @@ A finding whose part is not built yet names the run that will hold it.
      - The loop bench (benches/loop.py) at every corner, driven from the
        real second CTLE stage with the lane's ±h1 codes from the committed
        code table: loop_slack and the own row loop_wrong_decisions. It
-       also prints the kick at the CTLE output.
+       also prints the kick at the CTLE output (0.57 to 0.64 mV). At ff
+       the bench stops in the operating point with the new DAC cells,
+       which stands pending.
    * - L5
      - The DFE's select is never observed, since both slicers agree at the
        lane's small h1.

@@ -35,33 +35,43 @@ and Python scripts, and the model is the Python package `kiebitz`.
 ## Results
 
 Every figure below comes from the schematic netlists (no layout exists) and
-was made by the bench named beside it at the corner of its column. The lane
-figures are from `benches/lane.py lane --corner CORNER` (as `make lane`
-runs it), which first runs the model stage's block simulations and the
-logic's bring-up on that corner's model, and then runs the whole
-transistor lane on the codes that the logic found. The lane compares 304
-bits of PRBS7 after 60 bits of settling; a run of that length proves no
-low error rate, and no error rate is claimed. At ff_hot the model stage
-stops at the DAC step bench, which finds no error trip at code 127, so no
-lane runs there.
+was made in the sign-off run of the CI check of the commit that added the
+shared DAC bias, by the bench named beside it at the corner of its column.
+The lane bench (`benches/lane.py lane`, as `make lane` runs it) first runs
+the model stage's block simulations and the logic's bring-up on that
+corner's model, and then runs the whole transistor lane on the codes that
+the logic found. It compares 304 bits of PRBS7 after 60 bits of settling;
+a run of that length proves no low error rate, and no error rate is
+claimed.
 
-| Figure | tt | ss | ff | Limit | Source, run |
-|---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | 0 of 304 | 0 of 304 | 0 of 304 | 0, at least 254 | schematic, lane bench |
-| Inner eye at the CTLE output (mV) | 178.1 | 234.6 | 98.8 | at least 30 at ss | schematic, lane bench |
-| Eye width (UI) | 0.826 | 0.863 | 0.808 | at least 0.45 at ss (stretch) | schematic, lane bench |
-| Energy, clock buffers included (pJ/bit) | 0.182 | 0.142 | 0.247 | at most 1.0 at tt | schematic, lane bench |
-| Training time, start to ready (word clocks) | 4234 | 4738 | 3877 | below 50,000 | model with the RTL, model stage |
-| h1, dLev found by the logic (codes) | −2, 55 | −9, 74 | 7, 35 | | model with the RTL, model stage |
-| Model inner eye at the logic's codes (mV) | 194.3 | 246.0 | 114.6 | | model, model stage |
-| Model eye against the lane (%) | 9.1 | 4.9 | 16.1 | at most 20 | model and schematic, lane bench |
-| Sampling instant against the model's choice (ps) | 0.10 | 0.05 | 0.15 | at most 3 (own row) | schematic, lane bench |
-| Mean pad offset over whole PRBS7 periods (mV) | 1.65 | 1.80 | 1.46 | at most 5 (own row) | schematic, lane bench |
-| Main cursor h0, first post-cursor h1 (mV) | 124.9, −3.9 | 145.0, −20.5 | 91.5, 17.6 | | schematic, model stage pulse response |
-| Data DAC step, error DAC reach (mV) | 2.377, 308.0 | 1.990, 263.7 | 2.746, 342.8 | reach at least 260 (own row) | schematic, DAC step bench at the CTLE output's common mode |
-| Clock path, bench clock to sampling instant (ps) | 23.1 | 29.1 | 19.0 | | schematic, clock bench |
-| Two-stage CTLE peaking, 8 GHz over DC (dB) | 10.7 | 13.0 | 6.8 | at least 10 at ss | schematic, CTLE bench |
-| Critical-loop slack at 10 mV overdrive (ps) | 42.9 | 35.1 | fails | at least 0 | schematic, loop bench |
+| Figure | tt | ss | ff | ff_hot | Limit | Source, run |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors, bits compared | 0 of 304 | 0 of 304 | 0 of 304 | 0 of 304 | 0, at least 254 | schematic, lane bench |
+| Inner eye at the CTLE output (mV) | 256.8 | 232.0 | 198.5 | 153.5 | at least 30 at ss | schematic, lane bench |
+| Eye width (UI) | 0.837 | 0.766 | 0.823 | 0.852 | at least 0.45 at ss (stretch) | schematic, lane bench |
+| Energy, clock buffers included (pJ/bit) | 0.202 | 0.154 | 0.273 | 0.284 | at most 1.0 at tt | schematic, lane bench |
+| Training time, start to ready (word clocks) | 4696 | 6216 | 4234 | 3759 | below 50,000 | model with the RTL, model bench |
+| h1, dLev found by the logic (codes) | −18, 63 | −12, 52 | −11, 48 | −5, 33 | | model with the RTL, model bench |
+| Model inner eye at the logic's codes (mV) | 237.9 | 207.2 | 181.4 | 147.1 | | model, lane bench |
+| Model eye against the lane (%) | 7.3 | 10.7 | 8.6 | 4.1 | at most 20 | model and schematic, lane bench |
+| Sampling instant against the model's choice (ps) | 0.40 | 0.43 | 0.43 | 0.42 | at most 3 (own row) | schematic, lane bench |
+| Mean pad offset over whole PRBS7 periods (mV) | 1.65 | 1.80 | 1.46 | 1.46 | at most 5 (own row) | schematic, lane bench |
+| Main cursor h0, first post-cursor h1 (mV) | 146.7, −47.0 | 154.0, −32.8 | 106.5, −23.2 | 84.7, −12.0 | | schematic, model bench pulse response |
+| Data DAC step, error DAC reach (mV) | 2.297, 334.1 | 2.424, 423.4 | 2.403, 296.5 | 2.638, 397.8 | reach at least 260 (own row) | schematic, model bench (DAC step deck) |
+| Clock path, bench clock to sampling instant (ps) | 24.5 | 31.0 | 20.4 | 22.6 | | schematic, model bench (clock deck) |
+| Critical-loop slack at 10 mV overdrive (ps) | 44.9 | 35.8 | stops | 46.4 | at least 0 | schematic, loop bench |
+| Kick at the CTLE output, no data (mV) | 0.57 | 0.64 | stops | 0.59 | | schematic, loop bench |
+| Select errors, of four checks | 0 | 0 | stops | 0 | 0 (own row) | schematic, select bench |
+| Lane CPU time (s a simulated bit) | 3.70 | 3.51 | 3.70 | 3.56 | | lane bench |
+
+The CTLE peaks by 16.7 dB at ss, and by 11.27 dB at ss with both passives
+at −20 %, the worst of the four pairings (ctle bench). Over mismatch seeds
+1 to 4 the dac bench gives a data DAC reach of 149.7, 123.3 and 146.7 mV at
+ss, ff and ff_hot (at least 60), and the offset bench a raw offset of 35.8,
+32.8 and 36.8 mV and a residual of 7.77, 4.90 and 5.05 mV at tt, ss and
+ff_hot (at most 8). At ff the loop, select and offset benches stop in the
+operating point with the new DAC cells at −20 °C; the lane and the model
+bench run there.
 
 The logic's self-checking bench (`benches/logic.py cases`, the RTL in
 Icarus under cocotb, closed around the model of each corner) passes 20 of
@@ -70,12 +80,12 @@ DAC's reach ending in that slicer's time-out flag, an unforceable phase
 ending in its force flag, the error DAC's reach, a late far end and the
 code-change delay. The reset bench finds no unknown output after reset.
 
-The loop bench fails at ff, where the odd −h1 slicer decides wrong at 10 mV
-of overdrive because the even slicers' reset kicks its input back, and at
-ff_hot. Those rows stand in `signoff/pending` with every other row and part
-not met or not built yet: every row at ff_hot, the dac, offset and select
-benches, the shared DAC bias, the logic's OpenROAD flow, the statistical
-eye and the circuit and layout faults.
+Every row or part not met or not built yet stands in `signoff/pending`
+with its reason and best figure: the DAC's steps that do not rise at its
+carries (dac bench, from DC currents), the threshold error at trim ± h1,
+the operating point of the block benches at −20 °C, the mismatch benches
+running 4 of their 20 seeds in the sign-off, the logic's OpenROAD flow,
+the statistical eye and the layout fault.
 
 ![PRBS7 eye at the CTLE output, tt, transistor lane](doc/eye_tt.png)
 

@@ -60,7 +60,7 @@ The referral through nominal anchors rests on two things that the bench does not
 
     make dac-sweep CORNER=ss SEEDS=1,2,3 CODES=7,8,15,16,31,32,63
 
-This searches each seed's own code 0 trip first, then the listed codes around their DC-derived thresholds moved by that trip, and writes both to results/dac_sweep_ss.txt. It has not been run on the redesigned cells. The DAC step deck of the model bench reads a transient trip at code 15 that lies about two steps below code 16 at tt (Threshold DACs and their bias, section 4), where the DC currents at ss order these codes the other way, so the count of non-rising steps above must be taken as unconfirmed until the sweep has run. results/dac_sweep_tt.txt is from the previous cells.
+This searches each seed's own code 0 trip first, then the listed codes around their DC-derived thresholds moved by that trip, and writes both to results/dac_sweep_ss.txt. It has not been run on the redesigned cells. The DAC step deck of the model bench reads a transient trip at code 15 that lies about two steps below code 16 at tt (Threshold DACs and their bias, section 4), where the DC currents at ss order these codes the other way, so the count of non-rising steps above must be taken as unconfirmed until the sweep has run. A sweep at tt on seeds 1 to 4 of the previous cells was not kept, since those cells are gone.
 
 ## 5 Failures met
 
