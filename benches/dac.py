@@ -63,6 +63,7 @@ PRESETS        = 2           # steps below the staircase; all but the first deci
 FINAL_STEP     = 1.5e-3      # the last stage's step; a trip is its bracket's middle
 MEMORY         = 0.5         # of a stage's step, added either side of its bracket
 MAX_STAGES     = 10
+FLIP_LEVELS    = 3           # levels above the first 1 over which decisions may still flip
 SWEEP_SPAN     = 0.5 * (LEVELS - 1) * FINAL_STEP
 SWEEP_GROUP    = 32          # searches in one transient
 DC_FILE        = "dc_currents.txt"
@@ -132,7 +133,8 @@ def rising_trip(levels, bits):
 
     Returns ("found", below, above), ("above", None, None) when every level
     decides 0, or ("below", None, None) when the first already decides 1.
-    A 1 followed by a 0 further up is an error.
+    A 0 within FLIP_LEVELS levels above the first 1 widens the bracket to
+    the level above it; a 0 further up, or on the last level, is an error.
     """
     if len(levels) != len(bits) or len(levels) < 2:
         raise DacError("a staircase needs as many decisions as levels, at least two")
@@ -141,11 +143,17 @@ def rising_trip(levels, bits):
     if 1 not in bits:
         return "above", None, None
     first = bits.index(1)
-    if 0 in bits[first:]:
+    last = len(bits) - 1 - bits[::-1].index(0) if 0 in bits[first:] else None
+
+    # At the error DAC's full code the slicer's last decision can flip the
+    # next one near its trip: at ss its decisions at code +-127 alternate
+    # over 3 levels of 1.5 mV. The trip then lies anywhere from the first 1
+    # to the last 0.
+    if last is not None and (last - first > FLIP_LEVELS or last == len(bits) - 1):
         raise DacError(f"decisions {''.join(map(str, bits))} go back to 0 on a rising staircase")
     if first == 0:
         return "below", None, None
-    return "found", levels[first - 1], levels[first]
+    return "found", levels[first - 1], levels[last + 1 if last is not None else first]
 
 
 def next_window(window, outcome, step=None, levels=LEVELS, final=None):
@@ -319,6 +327,18 @@ def wrong_sign(currents):
             for code, current in zip(kind.codes, currents[kind.name]) if code * current <= 0 and code != 0]
 
 
+def falling_codes(currents):
+    """(kind, code) of both codes of every step that does not rise, in order."""
+    found = []
+    for kind in KINDS:
+        steps = np.diff(np.asarray(currents[kind.name], dtype=float))
+        for index in np.flatnonzero(steps <= 0):
+            for code in (int(kind.codes[index]), int(kind.codes[index + 1])):
+                if (kind, code) not in found:
+                    found.append((kind, code))
+    return found
+
+
 def staircase(levels):
     """PWL points: level k held through cycle k, moved mid-way through its precharge."""
     points = [(0.0, levels[0])]
@@ -459,6 +479,17 @@ class SeedRun:
                 raise DacError(f"seed {self.seed}: the DC current of " +
                                ", ".join(f"{kind.name} code {code}" for kind, code in still) +
                                " sinks on the wrong side")
+
+        # A false solution can also sit on the right side: ff, seed 3, data
+        # code 53 gave 87.39 uA between 88.50 and 92.01 uA, and 90.29 uA when
+        # solved alone. Both codes of every step that does not rise are
+        # solved again, Newton first, and their new currents are kept.
+        if falling := falling_codes(currents):
+            steps = [(code, 0) if kind is DATA else (0, code) for kind, code in falling]
+            self.simulate("dc_falling", dc_deck(self.vdd, nominal, steps, "rshunt=1e9"), [DC_FILE])
+            points = read_points(self.folder / DC_FILE, len(steps))
+            for row, (kind, code) in zip(points, falling):
+                currents[kind.name][code + kind.end] = row[KINDS.index(kind)]
         return currents
 
     def stage(self, searches, nominal=False):

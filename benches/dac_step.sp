@@ -141,6 +141,13 @@ cerr_qb err_qb 0 {cw_decision*wire_all*cscale}
 * Runs and trip points
 * ----------------------------------------------------------------------
 
+* An open DAC switch leaves the node between it and its unit source held
+* by leakage alone; at -20 C that leakage is too small for the operating
+* point to converge (time step too small). 10 Gohm from every node to
+* ground holds those nodes: 0.07 nA at the supply, under 0.01% of one
+* unit's 0.8 uA.
+.options rshunt=1e10
+
 .save v(clk) v(thr_q) v(err_q) v(vcm) v(vdd)
 * A 1 ps step moved no trip by more than 0.7 mV against 0.5 ps at tt.
 .tran 1p {t_stop}
@@ -153,13 +160,24 @@ cerr_qb err_qb 0 {cw_decision*wire_all*cscale}
 .csparam thr_w1    = {thr_wide_hi}
 .csparam err_w0    = {err_wide_lo}
 .csparam err_w1    = {err_wide_hi}
+.csparam vhalf     = {vdd/2}
+.csparam t_trip    = {t_start + 2*period}
+.csparam t_return  = {t_start + (fine_cycles + 2)*period}
 
 .control
 set noaskquit
 
+* Each run stops as soon as nothing later is read: the coarse run once
+* both q have risen after the guard, the fine run once both have fallen
+* again on the way down. The time points up to the stop are those of a
+* whole run, and whole runs at tt and ff gave the same trips. ngspice
+* logs each stop as "Too many iterations without convergence" followed
+* by "simulation interrupted", which is no failure.
+
 * Coarse: each deciding input is read from the ramp at the last clock
 * edge before q rises. A q that rises within two cycles of either end
 * means no trip was seen.
+stop when time > $&t_trip when v(thr_q) > $&vhalf when v(err_q) > $&vhalf
 run
 let half = v(vdd)[0]/2
 let t_edge0 = -1
@@ -201,61 +219,144 @@ echo "coarse_err_trip_mv = $&err_coarse_mv"
 echo "vcm_mv = $&vcm_mv"
 
 * Fine: the trip is the mean of the two deciding inputs, up and down the
-* ramp, which cancels the slicer's memory of its last decision.
-set thr_from = "$&thr_f0"
-set thr_to = "$&thr_f1"
-set err_from = "$&err_f0"
-set err_to = "$&err_f1"
-alterparam thr_fine_lo = $&thr_f0
-alterparam thr_fine_hi = $&thr_f1
-alterparam err_fine_lo = $&err_f0
-alterparam err_fine_hi = $&err_f1
-alterparam sweep = 1
-reset
-run
-let half = v(vdd)[0]/2
-let t_edge0 = -1
-meas tran t_edge0 when v(clk)=$&half rise=1
-if t_edge0 < 0
-  echo "dac_step: the clock never rose in the fine sweep"
+* ramp, which cancels the slicer's memory of its last decision. A slicer
+* whose trip falls outside its window (the coarse reading can be a whole
+* increment off when the decision lags the ramp) has its window moved by
+* half its width towards the trip and the sweep run again, at most three
+* sweeps in all. Each run makes a new plot, so what one sweep hands to the
+* next is kept in shell variables.
+set thr_lo = "$&thr_f0"
+set thr_hi = "$&thr_f1"
+set err_lo = "$&err_f0"
+set err_hi = "$&err_f1"
+set thr_done = 0
+set err_done = 0
+set sweeps = 0
+repeat 3
+  if $thr_done = 0 | $err_done = 0
+    let sweeps = $sweeps + 1
+    set sweeps = "$&sweeps"
+    alterparam thr_fine_lo = $thr_lo
+    alterparam thr_fine_hi = $thr_hi
+    alterparam err_fine_lo = $err_lo
+    alterparam err_fine_hi = $err_hi
+    alterparam sweep = 1
+    reset
+    delete all
+    stop when time > $&t_return when v(thr_q) < $&vhalf when v(err_q) < $&vhalf
+    run
+    let half = v(vdd)[0]/2
+    let t_edge0 = -1
+    meas tran t_edge0 when v(clk)=$&half rise=1
+    if t_edge0 < 0
+      echo "dac_step: the clock never rose in the fine sweep"
+      quit 1
+    end
+    let t_turn = t_begin + fine_n*t_clk
+    let t_guard = t_begin + 2*t_clk
+    let t_late = t_turn + 2*t_clk
+    let t_last = t_turn + fine_n*t_clk - 2*t_clk
+    let ramp_rate = 1/(fine_n*t_clk)
+
+    * data slicer
+    if $thr_done = 0
+      let q_guard = -1
+      let t_up = -1
+      let t_down = -1
+      meas tran q_guard find v(thr_q) at=$&t_guard
+      meas tran t_up when v(thr_q)=$&half rise=1 td=$&t_guard
+      meas tran t_down when v(thr_q)=$&half fall=1 td=$&t_late
+      let move = 0
+      if q_guard > half
+        let move = -1
+      else
+        if t_up < t_guard | t_up > t_turn - 2*t_clk
+          let move = 1
+        else
+          if t_down < 0 | t_down > t_last
+            let move = -1
+          else
+            if t_down < t_late
+              let move = 1
+            end
+          end
+        end
+      end
+      let lo = $thr_lo
+      let hi = $thr_hi
+      if move = 0
+        let e_up = t_edge0 + floor((t_up - t_edge0)/t_clk)*t_clk
+        let e_down = t_edge0 + floor((t_down - t_edge0)/t_clk)*t_clk
+        let v_up = lo + (hi - lo)*(e_up - t_begin)*ramp_rate
+        let v_down = hi - (hi - lo)*(e_down - t_turn)*ramp_rate
+        let trip = 500*(v_up + v_down)
+        set thr_trip = "$&trip"
+        set thr_done = 1
+      else
+        let shift = move*(hi - lo)/2
+        let lo = lo + shift
+        let hi = hi + shift
+        set thr_lo = "$&lo"
+        set thr_hi = "$&hi"
+      end
+    end
+
+    * err slicer
+    if $err_done = 0
+      let q_guard = -1
+      let t_up = -1
+      let t_down = -1
+      meas tran q_guard find v(err_q) at=$&t_guard
+      meas tran t_up when v(err_q)=$&half rise=1 td=$&t_guard
+      meas tran t_down when v(err_q)=$&half fall=1 td=$&t_late
+      let move = 0
+      if q_guard > half
+        let move = -1
+      else
+        if t_up < t_guard | t_up > t_turn - 2*t_clk
+          let move = 1
+        else
+          if t_down < 0 | t_down > t_last
+            let move = -1
+          else
+            if t_down < t_late
+              let move = 1
+            end
+          end
+        end
+      end
+      let lo = $err_lo
+      let hi = $err_hi
+      if move = 0
+        let e_up = t_edge0 + floor((t_up - t_edge0)/t_clk)*t_clk
+        let e_down = t_edge0 + floor((t_down - t_edge0)/t_clk)*t_clk
+        let v_up = lo + (hi - lo)*(e_up - t_begin)*ramp_rate
+        let v_down = hi - (hi - lo)*(e_down - t_turn)*ramp_rate
+        let trip = 500*(v_up + v_down)
+        set err_trip = "$&trip"
+        set err_done = 1
+      else
+        let shift = move*(hi - lo)/2
+        let lo = lo + shift
+        let hi = hi + shift
+        set err_lo = "$&lo"
+        set err_hi = "$&hi"
+      end
+    end
+  end
+end
+
+if $thr_done = 0
+  echo "dac_step: the data slicer does not trip both ways in three fine sweeps"
   quit 1
 end
-let t_turn = t_begin + fine_n*t_clk
-let t_guard = t_begin + 2*t_clk
-let t_late = t_turn + 2*t_clk
-let t_last = t_turn + fine_n*t_clk - 2*t_clk
-let ramp_rate = 1/(fine_n*t_clk)
-
-let t_up = -1
-let t_down = -1
-meas tran t_up when v(thr_q)=$&half rise=1 td=$&t_guard
-meas tran t_down when v(thr_q)=$&half fall=1 td=$&t_late
-if t_up < t_guard | t_up > t_turn - 2*t_clk | t_down < t_late | t_down > t_last
-  echo "dac_step: the data slicer does not trip both ways in the fine sweep"
+if $err_done = 0
+  echo "dac_step: the err slicer does not trip both ways in three fine sweeps"
   quit 1
 end
-let e_up = t_edge0 + floor((t_up - t_edge0)/t_clk)*t_clk
-let e_down = t_edge0 + floor((t_down - t_edge0)/t_clk)*t_clk
-let v_up = $thr_from + ($thr_to - $thr_from)*(e_up - t_begin)*ramp_rate
-let v_down = $thr_to - ($thr_to - $thr_from)*(e_down - t_turn)*ramp_rate
-let trip_mv = 500*(v_up + v_down)
-
-let t_up = -1
-let t_down = -1
-meas tran t_up when v(err_q)=$&half rise=1 td=$&t_guard
-meas tran t_down when v(err_q)=$&half fall=1 td=$&t_late
-if t_up < t_guard | t_up > t_turn - 2*t_clk | t_down < t_late | t_down > t_last
-  echo "dac_step: the err slicer does not trip both ways in the fine sweep"
-  quit 1
-end
-let e_up = t_edge0 + floor((t_up - t_edge0)/t_clk)*t_clk
-let e_down = t_edge0 + floor((t_down - t_edge0)/t_clk)*t_clk
-let v_up = $err_from + ($err_to - $err_from)*(e_up - t_begin)*ramp_rate
-let v_down = $err_to - ($err_to - $err_from)*(e_down - t_turn)*ramp_rate
-let err_trip_mv = 500*(v_up + v_down)
-
-echo "trip_mv = $&trip_mv"
-echo "err_trip_mv = $&err_trip_mv"
+echo "fine_sweeps = $sweeps"
+echo "trip_mv = $thr_trip"
+echo "err_trip_mv = $err_trip"
 quit 0
 .endc
 

@@ -8,6 +8,7 @@
                                                       block simulations, model figures, logic's bring-up
     lane.py lane  [--corner tt]                       the same, then the whole transistor lane on its codes
     lane.py code-delay [--corner tt]                  whole lane, delay of a code change to the words
+    lane.py reach [--corner tt]                       DAC reaches alone, as the model stage measures them
 
 Under signoff the corner, models and netlists come from SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_DIR. Behavioural views of some or all blocks
@@ -48,10 +49,10 @@ DRIVE_EDGE      = 20e-12     # 20 to 80 percent
 CLOCK_EDGE      = 15e-12
 PREAMBLE_BITS   = 4
 START           = 50e-12     # first bit edge after the operating point
-PULSE_BITS      = 40         # pulse response window after the pulse
+PULSE_BITS      = 32         # pulse response window after the pulse
 SETTLE_BITS     = 60
 COMPARE_BITS    = 270        # at least two PRBS7 periods after settling
-TAIL_BITS       = 40         # deserialiser latency and word alignment
+TAIL_BITS       = 8          # the last compared bit's sampling and eye sweep
 PRBS_SEED       = 0x7F
 PRBS7_PERIOD    = 127
 CODE_LOAD       = 20e-12     # codes step from zero after the operating point
@@ -72,6 +73,7 @@ WORD_CLOCK      = 2e-9       # the logic's 500 MHz word clock
 # the slicer from rx_bias's vcm, which must sit within 10 mV of the CTLE
 # output's common mode that the ctle bench reads.
 DAC_CODES       = ((16, 64), (-16, -64), (63, 127), (-63, -127))
+REACH_CODES     = ((63, 127), (-63, -127))
 COMMON_MODE_TOLERANCE = 10e-3
 SLICER_NOISE    = 1.0e-3     # assumed, rms
 TRAIN_SEED      = 1
@@ -310,7 +312,10 @@ def pulse_response(bench):
     """Differential CTLE output for a one-UI pulse, both signs differenced.
 
     The runs stop at the DFE, whose outputs drive the deserialiser's input
-    latches alone (benches/deser_load.spice), to halve their cost.
+    latches alone (benches/deser_load.spice), to halve their cost. The
+    model reads cursors up to 24 UI after an instant within half a UI of
+    the peak, which lies 5 to 6 UI after the launch, so the window ends
+    32 UI after the pulse.
     """
     index = PREAMBLE_BITS
     symbols = [0] * (index + 1 + PULSE_BITS)
@@ -388,10 +393,10 @@ def ctle_figures(bench):
     return common_mode, noise
 
 
-def dac_trips(bench, common_mode=None):
-    """Trips of both DACs at the codes of DAC_CODES, input-referred volts."""
+def dac_trips(bench, common_mode=None, codes=DAC_CODES):
+    """Trips of both DACs at the code pairs given, input-referred volts."""
     trips = {}
-    for data_code, err_code in DAC_CODES:
+    for data_code, err_code in codes:
         overrides = {"thr_code": data_code, "err_code": err_code}
         figures = bench_deck(bench, "dac_step", overrides, tag=f"thr_code{data_code}_err_code{err_code}")
         check_common_mode(figures, common_mode, "dac_step")
@@ -408,14 +413,32 @@ def check_common_mode(figures, common_mode, deck):
                         f"the CTLE output sits at {common_mode * 1e3:.1f} mV")
 
 
+def reaches(trips):
+    """Data and error DAC reach, the smaller sign of each."""
+    return min(trips["data", 63], -trips["data", -63]), min(trips["err", 127], -trips["err", -127])
+
+
+def reach_report(bench):
+    """The DAC reaches from the CTLE run and the DAC step runs at the full codes only.
+
+    The figures are the model stage's data_reach_mv and err_reach_mv, from
+    the same decks at the same common mode, so a fault in a DAC is caught
+    without the rest of the model stage.
+    """
+    common_mode, _ = ctle_figures(bench)
+    data_reach, err_reach = reaches(dac_trips(bench, common_mode, REACH_CODES))
+    return f"data_reach_mv = {data_reach * 1e3:.3f}\nerr_reach_mv = {err_reach * 1e3:.3f}"
+
+
 def blocks_from(clock, trips):
+    data_reach, err_reach = reaches(trips)
     return lanemodel.Blocks(
         clock_delay=figure(clock, "clock_delay_ps", "clock") * 1e-12,
         ck0_delay=figure(clock, "ck0_delay_ps", "clock") * 1e-12,
         step_data=(trips["data", 16] - trips["data", -16]) / 32,
         step_err=(trips["err", 64] - trips["err", -64]) / 128,
-        data_reach=min(trips["data", 63], -trips["data", -63]),
-        err_reach=min(trips["err", 127], -trips["err", -127]))
+        data_reach=data_reach,
+        err_reach=err_reach)
 
 
 def settled_from(times, values, change, old, new, before=1, tail=1):
@@ -649,10 +672,13 @@ def train(bench, case):
     """Bring-up of the RTL on the case's model; the bench's training result."""
     path = bench.folder / "logic_case.json"
     write_case(path, case)
+    cpu_before = cornerlib.children_cpu_s()
     try:
         return logicbench.train(path, bench.folder / "logic", seed=TRAIN_SEED)
     except logicbench.LogicBenchError as error:
         raise LaneError(f"logic: {error}") from error
+    finally:
+        cornerlib.log_cpu(bench.folder, "logic training", cornerlib.children_cpu_s() - cpu_before)
 
 
 def raised_flags(training):
@@ -838,11 +864,6 @@ class LaneResult:
     cpu_s_per_bit: float = None
 
 
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_lane(bench, choice, blocks):
     sent = prbs.prbs7(SETTLE_BITS + COMPARE_BITS + TAIL_BITS, seed=PRBS_SEED)
     symbols = [0] * PREAMBLE_BITS + [1 if bit else -1 for bit in sent]
@@ -853,9 +874,9 @@ def run_lane(bench, choice, blocks):
     waves_file = "lane_waves.txt"
     deck = lane_deck("PRBS7", symbols, choice.codes, first + choice.bench_clock_phase, stop, vectors, waves_file,
                      bench.initial)
-    cpu_before = children_cpu_s()
+    cpu_before = cornerlib.children_cpu_s()
     bench.simulate("lane", deck, minutes=LANE_MINUTES, outputs=[waves_file])
-    cpu_s_per_bit = (children_cpu_s() - cpu_before) / len(symbols)
+    cpu_s_per_bit = (cornerlib.children_cpu_s() - cpu_before) / len(symbols)
     time, data = bench.read(vectors, waves_file)
     vdd = bench.corner.vdd
 
@@ -1032,7 +1053,7 @@ def code_delay_main(corner_name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("stage", choices=("model", "lane", "code-delay"))
+    parser.add_argument("stage", choices=("model", "lane", "code-delay", "reach"))
     parser.add_argument("--corner", help="corner when signoff does not set one (default tt)")
     parser.add_argument("--behavioural", default="", metavar="BLOCKS",
                         help=f"comma-separated blocks to run as behavioural views ({', '.join(cornerlib.BLOCKS)}, or all)")
@@ -1041,15 +1062,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
     behavioural = tuple(cornerlib.BLOCKS) if args.behavioural == "all" else \
         tuple(block for block in args.behavioural.split(",") if block)
+    bench = None
     try:
         if (args.write_case or args.write_codes) and (args.stage != "model" or behavioural):
             raise LaneError("--write-case and --write-codes need the model stage with every block on transistors")
         if args.stage == "code-delay" and behavioural:
             raise LaneError("the code delay is measured on transistors only")
+        if args.stage == "reach" and behavioural:
+            raise LaneError("the reaches are measured on transistors only")
         if args.stage == "code-delay":
             code_delay_main(args.corner)
             return
         bench = setup(args.stage, args.corner, behavioural)
+        if args.stage == "reach":
+            print(reach_report(bench), flush=True)
+            return
         stage = model_stage(bench)
         print(stage_report(stage), flush=True)
         if args.write_case:
@@ -1070,6 +1097,10 @@ def main(argv=None):
         print(lane_report(choice, result))
     except LaneError as error:
         sys.exit(f"lane: {error}")
+    finally:
+        if bench is not None and bench.folder is not None:
+            usage = resource.getrusage(resource.RUSAGE_SELF)
+            cornerlib.log_cpu(bench.folder, "python", usage.ru_utime + usage.ru_stime)
 
 
 if __name__ == "__main__":

@@ -34,6 +34,7 @@ ROOT    = pathlib.Path(__file__).resolve().parent.parent
 HERE    = ROOT / "benches" / "logic"
 RTL     = ROOT / "rtl"
 CASES   = ROOT / "tests" / "cases"
+LISTED_MISSES = CASES / "logic_listed_misses.txt"
 TOP     = "rx_logic"
 CORNERS = ("tt", "ss", "ff")
 
@@ -41,7 +42,7 @@ for path in (ROOT, HERE):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
-from logic_results import ResultError, collect, summary, verdict_line    # noqa: E402
+from logic_results import ResultError, collect, read_listed_misses, summary, verdict_line    # noqa: E402
 
 FIXED_CASES = ("cal_out_of_reach", "force_out_of_reach", "err_reach_top", "err_reach_beyond", "late_far_end",
                "quiet_far_end", "no_far_end", "prbs_loopback", "prbs_count", "registers", "code_override")
@@ -97,13 +98,17 @@ def simulate(runner, folder, module, environment):
 # Cases
 # ----------------------------------------------------------------------
 
-def report(folder, names):
+def report(folder, names, listed_path=LISTED_MISSES):
     """Printed lines and whether every case left a result."""
     results, errors = collect(folder, names)
     lines = [verdict_line(result) for result in results]
     if errors:
         return lines + errors, False
-    return lines + summary(results), True
+    try:
+        listed = read_listed_misses(listed_path)
+    except (OSError, ResultError) as error:
+        return lines + [f"listed misses: {error}"], False
+    return lines + summary(results, listed), True
 
 
 def run_cases():

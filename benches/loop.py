@@ -236,7 +236,10 @@ xdrl2    drl1   drl1   vdd vss ck0   drl2 drl2b vdd vss mux_latch
 xddiv    vss    vss    vdd vss ck180 ddiv ddivb vdd vss mux_latch
 
 .save {vectors}
-.options method=gear maxord=2
+* 10 Gohm on every node holds the nodes between open DAC switches and
+* their unit sources, whose leakage at -20 C is too small for the
+* operating point (see loop.sp).
+.options method=gear maxord=2 rshunt=1e10
 .control
 option klu
 tran 0.5p {stop * 1e12:.1f}p 0 {time_limit * 1e12:.1f}p

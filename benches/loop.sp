@@ -86,11 +86,13 @@ cwqo0 qo0 vss {cw_decision*wire_loop*cscale}
 cwqbo0 qbo0 vss {cw_decision*wire_loop*cscale}
 
 * The neutralising devices of every StrongARM have drain and source on one
-* node, and with all inputs on one source the operating point needs gmin
-* stepping. 1 Tohm on every node halves the time it takes. Gear
+* node, and an open DAC switch leaves the node between it and its unit
+* source held by leakage alone, which at -20 C is too small for the
+* operating point to converge. 10 Gohm on every node holds those nodes
+* (0.07 nA at the supply, under 0.01% of one unit's 0.8 uA). Gear
 * integration stalled at ff (time step too small before the first clock
 * edge), so this deck keeps the default trapezoidal rule.
-.options rshunt=1e12
+.options rshunt=1e10
 .control
 set noaskquit
 option klu

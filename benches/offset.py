@@ -202,7 +202,11 @@ def figures(raw, logic, trims, h1):
             worst_raw.add(raw[seed]["raw"][slicer]["trip_mv"], seed, slicer)
             trim = logic[seed]["trims"][slicer]
             residual = trims[seed]["residual"][slicer]["trip_mv"]
-            worst_residual.add(residual, seed, slicer, f"trim {trim}")
+            # When the trim is a code of the turn, the other code decides the other
+            # way at zero input, so the DAC's step between them is at least the residual.
+            edges = search.turn(raw[seed]["decisions"][slicer])
+            where = f"trim {trim}" + (f", turn {edges[0]} to {edges[1]}" if edges else "")
+            worst_residual.add(residual, seed, slicer, where)
             entry = {"trim": trim, "residual_mv": residual}
             for side in ("plus", "minus"):
                 if trims[seed][side] is None:
@@ -221,8 +225,7 @@ def figures(raw, logic, trims, h1):
     for seed, record in records:
         for slicer in SLICERS:
             for side, error in search.h1_errors(record[slicer], slicer, steps).items():
-                code = record[slicer][f"{side}_code"]
-                worst_h1.add(error, seed, slicer, f"code {code} against {code - record[slicer]['trim']} steps")
+                worst_h1.add(error, seed, slicer, search.h1_note(record[slicer], side, error))
 
     values = {"raw_mv": worst_raw.value, "residual_mv": worst_residual.value, "trim_h1_error_mv": worst_h1.value}
     if h1:

@@ -163,6 +163,12 @@ xdlr  e_even e_even vdd vss ck180 dlr dlrb vdd vss mux_latch
 * edge, while its mux-latch holds. A read that is not a full-swing q and
 * qb pair is no decision, and the run fails. A wrong decision only counts.
 
+* An open DAC switch leaves the node between it and its unit source held
+* by leakage alone; at -20 C that leakage is too small for the operating
+* point to converge (time step too small). 10 Gohm from every node to
+* ground holds those nodes: 0.07 nA at the supply, under 0.01% of one
+* unit's 0.8 uA.
+.options rshunt=1e10
 .control
 set noaskquit
 option klu

@@ -12,9 +12,11 @@ kiebitz-rx settle bench: data slicer threshold after a code sign change
 
 * Code change and run length. A sign change is the slowest case. The
 * units' currents are steered, not switched off, so the threshold settles
-* within a clock or two; the run leaves 10 ns for it and the tail.
-.param t_change  = 2n
-.param t_stop    = 12n
+* within a clock or two; the run leaves 10 ns for it and the tail. The
+* operating point holds the first code, so the eight clocks before the
+* change need no settling of their own.
+.param t_change  = 1n
+.param t_stop    = 11n
 
 .include header.spice
 .include cells.spice
@@ -70,6 +72,13 @@ cmuxb mux_qb 0 {cw_decision*wire_loop*cscale}
 * ----------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------
+
+* An open DAC switch leaves the node between it and its unit source held
+* by leakage alone; at -20 C that leakage is too small for the operating
+* point to converge (time step too small). 10 Gohm from every node to
+* ground holds those nodes: 0.07 nA at the supply, under 0.01% of one
+* unit's 0.8 uA.
+.options rshunt=1e10
 
 .save v(clk) v(q) v(vcm)
 .tran 0.5p {t_stop} 0 1p

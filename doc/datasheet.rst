@@ -191,7 +191,10 @@ slicer's integrating gain over process, supply and temperature. Each DAC
 holds two banks of units, one on each integrating node, with the same PMOS
 switches in both, so the integrating nodes carry the same load at every
 code. A unit is a 4-fin SLVT source over 250 kΩ × rscale, which holds it
-out of weak inversion and sets its current by the resistor. The sign
+out of weak inversion and sets its current by the resistor. Each unit
+always conducts: a pair of PMOS switches, 1 fin for every 4 units, steers
+its current into the integrating node or into vdd, so a unit's drain never
+collapses and a code change settles within a few clocks. The sign
 grounds one bank's resistor rail and lifts the other to vdd, so the bias
 line never switches. thr_dac decodes its two upper magnitude bits into
 three unary segments of 16 units and keeps four binary bits; err_dac
@@ -509,8 +512,10 @@ that corner's model. The lane compares 304 bits of PRBS7 after 60 bits of
 settling, which proves no low error rate, and no error rate is claimed.
 The dac and offset benches run mismatch seeds 1 to 4 in the sign-off; over
 all 20 seeds (make offset-full) the residual offset is 7.77 mV at tt and
-7.31 mV at ss. At ff the loop, select and offset benches stop in the
-operating point with the new DAC cells at −20 °C ("stops" below).
+7.31 mV at ss. At ff the loop, select and offset benches stopped in the
+operating point with those DAC cells at −20 °C ("stops" below). The table
+comes from the two-bank DAC cells, which the steering cells have since
+replaced; section 4.4 lists the runs made with the steering cells.
 
 .. list-table::
    :header-rows: 1
@@ -775,41 +780,140 @@ RTL on the tt model case with the planted offsets (model with the RTL).
 The locked corners pair slow devices with heat and fast devices with cold
 or heat at the high supply. make crossed runs the block benches where the
 specification's ranges cross otherwise, and results/crossed_corners.txt
-records every row and figure, failures too (ctle, select and loop benches,
-schematic). Its findings are listed below.
+records every row and figure, failures too. The findings of its last run
+(ctle, select, loop, dac and offset benches, seeds 1 to 4, steering DAC
+cells, schematic) are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 48
+   :widths: 22 22 56
 
    * - Crossing
      - Settings
      - Result
    * - ss_cold
      - ss, 0.665 V, −20 °C, passives +20 %
-     - peaking 19.0 dB (12.7 dB with both passives at −20 %); the select and
-       loop benches stop in the operating point (time step too small)
+     - peaking 19.0 dB (12.7 dB with both passives at −20 %); no select
+       error; loop slack 40.1 ps; DAC range 95.0 mV, no falling step, data
+       step 1.75 mV; residual offset 3.74 mV; trim ± h1 error 10.09 mV
+       (missed)
    * - ff_hot_low
      - ff, 0.665 V, 105 °C, passives −20 %
-     - peaking 12.5 dB; no select error; loop slack 45.4 ps, no wrong
-       decision
+     - peaking 12.5 dB; no select error; loop slack 45.3 ps; DAC range
+       130.5 mV, no falling step; residual offset 3.00 mV; trim ± h1 error
+       5.15 mV
    * - ss_low_passives
      - ss, 0.665 V, 105 °C, passives −20 %
-     - peaking 11.3 dB; no select error; loop slack 37.8 ps, no wrong
-       decision
+     - peaking 11.3 dB; no select error; loop slack 37.1 ps; DAC range
+       154.2 mV, no falling step; residual offset 3.08 mV; trim ± h1 error
+       10.67 mV (missed)
    * - ff_high_passives
      - ff, 0.735 V, −20 °C, passives +20 %
-     - peaking 21.7 dB; loop slack 48.6 ps, no wrong decision; the select
-       bench stops in the operating point (time step too small)
+     - peaking 21.7 dB; no select error; loop slack 48.1 ps; DAC range
+       86.6 mV, no falling step, data step 1.55 mV; residual offset
+       8.33 mV (missed); trim ± h1 error 7.77 mV
 
-At ss and −20 °C the DAC step deck gives a data step of 2.325 mV and an
-error step of 2.141 mV at codes ±16 and ±64, within 11 % of tt, but its
-operating point fails at codes ±63 and ±127 with the error DAC at large
-codes; it converges with gmin raised to 1e-10 (DAC step deck, schematic,
-the design note "Threshold DACs and their bias", section 6.6). The
-operating points that fail at the crossings share that cause, which is not
-found yet, and each stands in signoff/pending. The dac and offset benches
-are not run at the crossings.
+No loop bench gives a wrong decision at any crossing. The operating points
+at −20 °C that stopped earlier runs converge with 10 GΩ from every node to
+ground in the block benches (design note "Operating point at −20 °C"). The
+unit current is set by the unit's resistor, so passives at +20 % lower the
+data step to 1.55 mV at ff and the step of the offset bench's slicers to
+1.38 mV, and the residual offset there misses its 8 mV by 0.33 mV. These
+misses stand in signoff/pending.
+
+4.4 Steering DAC cells
+----------------------
+
+The DAC cells now steer every unit into its integrating node or into vdd,
+with switches of 1 fin per 4 units, and the block benches carry 10 GΩ
+from every node to ground. The figures below come from bench runs made
+with these cells before the commit that brought them in (schematic,
+`signoff sim` at each corner; the model bench as make cases runs it, the
+lane at ss and ff_hot, and the dac and offset benches on seeds 1 to 4).
+The CI check of that commit prints the lane at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ff_hot
+     - Limit
+   * - Data DAC step, error DAC step (mV), model bench
+     - 2.162, 2.110
+     - 2.212, 2.255
+     - 2.311, 2.198
+     - 2.623, 2.631
+     - at least 2.05, within ±25 % of tt
+   * - Error DAC reach (mV), model bench
+     - 311.8
+     - 411.7
+     - 311.8
+     - 413.6
+     - at least 260
+   * - Sign change to a settled decision (ns), model bench
+     - 0.070
+     - 0.195
+     - 0.070
+     - 0.070
+     - 
+   * - Training time (word clocks); h1, dLev (codes)
+     - 4767; −19, 66
+     - 6174; −13, 61
+     - 4234; −11, 49
+     - 3772; −5, 32
+     - below 50,000
+   * - PRBS7 errors, bits compared; inner eye (mV), lane
+     - 
+     - 0 of 272; 223.7
+     - 
+     - 0 of 272; 153.5
+     - 0, at least 254; at least 30 at ss
+   * - Energy per bit (pJ), lane
+     - 
+     - 0.169
+     - 
+     - 0.315
+     - at most 1.0 at tt
+   * - Model eye against the lane (%)
+     - 
+     - 12.6
+     - 
+     - 4.1
+     - at most 20
+   * - Data DAC reach; steps that do not rise, dac bench
+     - 
+     - 124.6 mV; 0
+     - 118.7 mV; 0
+     - 144.9 mV; 0
+     - at least 60; 0
+   * - Raw, residual offset (mV), offset bench
+     - 35.75, 4.20
+     - 
+     - 38.25, 4.34
+     - 
+     - printed, at most 8
+   * - Threshold error at trim ± h1 (mV), offset bench
+     - 9.69
+     - 
+     - 8.98
+     - 
+     - at most 8 (own row)
+   * - Loop slack (ps); select errors, of four
+     - 
+     - 
+     - 48.9; 0
+     - 
+     - at least 0; 0
+
+The error DAC's step at ff_hot lies 24.7 % above its tt value, inside the
+±25 % it may move. The residual offset fell from 7.77 mV to 4.20 mV at tt
+because the step at a trim's turn no longer depends on a 1-fin switch's
+mismatch (design note "Offset bench"). The threshold at trim ± h1 still
+misses its own row at tt and ff.
 
 5 Verification
 ==============
@@ -845,8 +949,13 @@ Three faults are planted, each a patch that the sign-off applies to a
 copy. The logic fault flips the sign of the h1 update, and the logic bench
 then fails 13 of its 20 cases (benches/logic.py cases on the patched copy).
 The first circuit fault draws every error DAC unit at half size, which
-takes the error reach below its 260 mV row at every corner while the model
-bench still ends. The second swaps the even phase's select and its
+takes the error reach below its 260 mV row at every corner: 138.1, 146.5,
+145.6 and 177.4 mV at tt, ss, ff and ff_hot (reach bench on the patched
+copy, steering DAC cells, schematic). The sign-off reads the row from the
+reach bench, which runs only the model stage's CTLE deck and its DAC step
+decks at the full codes, so the fault does not rerun the whole model
+stage; with the two-bank cells the model bench ended normally under the
+fault at tt and ss. The second swaps the even phase's select and its
 complement in the dfe level, and the select bench then reads 2 of its 4
 checks wrong at every corner.
 

@@ -13,11 +13,13 @@ import dataclasses
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kiebitz_rx.limits.toml"
+CPU_LOG = "cpu_seconds.txt"
 KIT = "asap7"
 MODELS = "models/ngspice/7nm_{}.pm"
 OSDI = "models/osdi/bsimcmg.osdi"
@@ -197,17 +199,30 @@ def transistor_levels():
     return lane_levels()
 
 
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def log_cpu(folder, name, seconds):
+    """Appends one part's CPU seconds to the folder's CPU log."""
+    with open(pathlib.Path(folder) / CPU_LOG, "a") as log:
+        log.write(f"{name:<40} {seconds:10.2f}\n")
+
+
 def run_ngspice(folder, name, deck, minutes=20, marker="run_end", outputs=()):
     """Runs one deck in batch mode, one thread, and checks that it ended.
 
     outputs names the files that the deck writes. Each is deleted before
-    the run and must exist after it, so a stale file is never read.
+    the run and must exist after it, so a stale file is never read. The
+    run's CPU seconds go into the folder's CPU log.
     """
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     deck_path.write_text(deck)
+    cpu_before = children_cpu_s()
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
                                 text=True, timeout=minutes * 60)
@@ -215,6 +230,8 @@ def run_ngspice(folder, name, deck, minutes=20, marker="run_end", outputs=()):
         raise SimulationError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
+    finally:
+        log_cpu(folder, f"ngspice {name}", children_cpu_s() - cpu_before)
     log = result.stdout + result.stderr
     log_path.write_text(log)
     # ngspice can abort with exit code 0, so the log is read as well

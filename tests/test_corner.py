@@ -434,3 +434,18 @@ def test_lane_levels_unknown_view(tmp_path):
 def test_lane_levels_missing_view(tmp_path):
     with pytest.raises(CornerError, match="the SPICE level nokit.spice is missing"):
         cornerlib.lane_levels(views={"deser": tmp_path / "nokit.spice"})
+
+
+def test_run_ngspice_cpu_log(run_folder):
+    run_ngspice(run_folder, "rc", RC_DECK.read_text())
+    run_ngspice(run_folder, "rc_again", RC_DECK.read_text())
+    lines = (run_folder / cornerlib.CPU_LOG).read_text().splitlines()
+    assert [line.split()[:2] for line in lines] == [["ngspice", "rc"], ["ngspice", "rc_again"]]
+    assert all(float(line.split()[2]) >= 0 for line in lines)
+
+
+def test_run_ngspice_cpu_log_failed_run(run_folder):
+    deck = RC_DECK.read_text().replace("c1  out 0   {cval}", "d1  out 0   nokit_diode")
+    with pytest.raises(SimulationError):
+        run_ngspice(run_folder, "rc", deck)
+    assert (run_folder / cornerlib.CPU_LOG).read_text().split()[:2] == ["ngspice", "rc"]

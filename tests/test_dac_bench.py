@@ -60,7 +60,15 @@ def test_rising_trip_reports_a_window_that_missed(dac):
 
 def test_rising_trip_refuses_a_one_that_falls_back(dac):
     with pytest.raises(dac.DacError, match="back to 0"):
-        dac.rising_trip([1.0, 2.0, 3.0, 4.0], [0, 1, 0, 1])
+        dac.rising_trip([1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0], [0, 1, 1, 1, 1, 0, 1])
+    with pytest.raises(dac.DacError, match="back to 0"):
+        dac.rising_trip([1.0, 2.0, 3.0], [0, 1, 0])
+
+
+def test_rising_trip_widens_over_flipped_decisions(dac):
+    assert dac.rising_trip([1.0, 2.0, 3.0, 4.0, 5.0], [0, 1, 0, 1, 1]) == ("found", 1.0, 4.0)
+    assert dac.rising_trip([1.0, 2.0, 3.0, 4.0, 5.0, 6.0], [0, 1, 0, 1, 0, 1]) == ("found", 1.0, 6.0)
+    assert dac.rising_trip([1.0, 2.0, 3.0, 4.0], [1, 0, 1, 1]) == ("below", None, None)
 
 
 def test_rising_trip_refuses_a_staircase_that_does_not_rise(dac):
@@ -343,3 +351,12 @@ def test_trip_deck_raises_gmin_for_the_operating_point(dac):
     deck = dac.trip_deck([dac.Search("data_p63", dac.DATA, 63, 0.15, 0.17)])
     assert ".options gmin=1e-10 rshunt=1e9 noopiter" in deck
     assert "vm5_data_p63 m5_data_p63 0 {1*vdd}" in deck and "tran 1.5p" in deck
+
+
+def test_falling_codes_names_both_codes_of_each_step(dac):
+    data = np.arange(-63, 64, dtype=float)
+    err = np.arange(-127, 128, dtype=float)
+    assert dac.falling_codes({"data": data, "err": err}) == []
+    data[63 + 53] = data[63 + 51]
+    found = dac.falling_codes({"data": data, "err": err})
+    assert [(kind.name, code) for kind, code in found] == [("data", 52), ("data", 53)]

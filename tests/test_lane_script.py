@@ -582,6 +582,7 @@ def test_behavioural_lane():
     (["lane", "--write-case", "nokit.json"], "--write-case and --write-codes need the model stage"),
     (["lane", "--write-codes", "nokit.json"], "--write-case and --write-codes need the model stage"),
     (["code-delay", "--behavioural", "dfe"], "the code delay is measured on transistors only"),
+    (["reach", "--behavioural", "all"], "the reaches are measured on transistors only"),
 ])
 def test_refused_arguments(arguments, message):
     result = run_script(*arguments)
@@ -768,3 +769,56 @@ def test_failed_bring_up_main(lane, failed_training, monkeypatch, capsys, stage,
         lane.main([stage])
     figures = printed_figures(capsys.readouterr().out)
     assert "training_word_clocks" not in figures and figures["training_ready"] == 0
+
+
+# ----------------------------------------------------------------------
+# Run lengths
+# ----------------------------------------------------------------------
+
+# The model's instant lies 5 to 6 UI after a bit's launch at every corner.
+LATEST_INSTANT_UI = 6
+
+
+def test_pulse_window_spans_the_cursors(lane):
+    from kiebitz import model
+    post = model.choose.__defaults__[0]
+    assert lane.PULSE_BITS + 1 >= LATEST_INSTANT_UI + 0.5 + post
+
+
+def test_lane_run_covers_the_eye_sweep(lane):
+    last_instant = lane.SETTLE_BITS + lane.COMPARE_BITS + LATEST_INSTANT_UI
+    assert lane.SETTLE_BITS + lane.COMPARE_BITS + lane.TAIL_BITS >= last_instant + 0.5 + 1
+
+
+def test_lane_run_reads_enough_words(lane):
+    # one word fewer than the window holds, for the word clock's phase
+    words = (lane.COMPARE_BITS + lane.TAIL_BITS) // 8 - 1
+    assert 8 * words >= 254 + 8
+
+
+# ----------------------------------------------------------------------
+# Reach stage
+# ----------------------------------------------------------------------
+
+def test_reach_report(lane, monkeypatch):
+    trips = {(63, 127): (146.0, 330.0), (-63, -127): (-144.5, -334.0)}
+    runs = []
+
+    def bench_deck(bench, name, overrides=None, outputs=(), marker=None, tag=None):
+        runs.append((name, overrides["thr_code"], overrides["err_code"]))
+        data, error = trips[overrides["thr_code"], overrides["err_code"]]
+        return {"trip_mv": data, "err_trip_mv": error, "vcm_mv": 464.0}
+
+    monkeypatch.setattr(lane, "ctle_figures", lambda bench: (0.4644, 1.3e-3))
+    monkeypatch.setattr(lane, "bench_deck", bench_deck)
+    figures = printed_figures(lane.reach_report(None))
+    assert runs == [("dac_step", 63, 127), ("dac_step", -63, -127)]
+    assert figures == {"data_reach_mv": 144.5, "err_reach_mv": 330.0}
+
+
+def test_reach_equals_the_model_stage(lane):
+    trips = {("data", 16): 0.037, ("data", -16): -0.036, ("data", 63): 0.146, ("data", -63): -0.1445,
+             ("err", 64): 0.141, ("err", -64): -0.142, ("err", 127): 0.330, ("err", -127): -0.334}
+    clock = {"clock_delay_ps": 24.5, "ck0_delay_ps": 21.2}
+    blocks = lane.blocks_from(clock, trips)
+    assert (blocks.data_reach, blocks.err_reach) == lane.reaches(trips) == (0.1445, 0.330)

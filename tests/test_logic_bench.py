@@ -113,10 +113,48 @@ def test_report_counts_failures(bench, results, tmp_path):
     write(tmp_path, results.verdict("one", {"figure": 1}, []))
     write(tmp_path, results.verdict("two", {}, ["a miss"]))
     write(tmp_path, results.verdict("three", {}, ["a miss", "another"]))
-    lines, complete = bench.report(tmp_path, ["one", "two", "three"])
+    listed = tmp_path / "listed.txt"
+    listed.write_text("# none\n")
+    lines, complete = bench.report(tmp_path, ["one", "two", "three"], listed)
     assert complete
-    assert lines[-2:] == ["failures = 2", "cases = 3"]
+    assert lines[-3:] == ["failures = 2", "listed_misses = 0", "cases = 3"]
     assert lines[0] == "case one: pass, figure 1"
+
+
+def test_listed_miss_is_printed_not_counted(bench, results, tmp_path):
+    write(tmp_path, results.verdict("one", {}, []))
+    write(tmp_path, results.verdict("two", {}, ["a miss"]))
+    listed = tmp_path / "listed.txt"
+    listed.write_text("two  a known reason\n")
+    lines, complete = bench.report(tmp_path, ["one", "two"], listed)
+    assert complete
+    assert "case two is a listed miss: a known reason" in lines
+    assert lines[-3:] == ["failures = 0", "listed_misses = 1", "cases = 2"]
+
+
+def test_stale_or_unknown_listed_miss_fails(bench, results, tmp_path):
+    write(tmp_path, results.verdict("one", {}, []))
+    listed = tmp_path / "listed.txt"
+    listed.write_text("one  fixed since\nzero  no such case\n")
+    lines, complete = bench.report(tmp_path, ["one"], listed)
+    assert complete
+    assert "case one passes but is listed as a miss (fixed since)" in lines
+    assert "listed miss zero is no case of the bench" in lines
+    assert lines[-3:] == ["failures = 2", "listed_misses = 0", "cases = 1"]
+
+
+def test_listed_miss_without_reason_is_a_crash(bench, results, tmp_path):
+    write(tmp_path, results.verdict("one", {}, []))
+    listed = tmp_path / "listed.txt"
+    listed.write_text("one\n")
+    lines, complete = bench.report(tmp_path, ["one"], listed)
+    assert not complete
+    assert "needs its reason" in lines[-1]
+
+
+def test_committed_listed_misses_name_cases(bench):
+    listed = bench.read_listed_misses(bench.LISTED_MISSES)
+    assert set(listed) <= set(bench.case_names())
 
 
 def test_missing_result_is_a_crash(bench, results, tmp_path):

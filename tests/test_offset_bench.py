@@ -169,6 +169,13 @@ def test_predicted_start(raw, slicer, expected):
     assert search.predicted_start(raw, slicer) == expected
 
 
+def test_turn_of_a_table():
+    decisions = {0: (1, True), 1: (1, False), 7: (1, True), 8: (0, True), 9: (0, False), 12: (0, True)}
+    assert search.turn(decisions) == (7, 8)
+    assert search.turn({0: (0, True), -1: (1, True), -2: (1, False)}) == (0, -1)
+    assert search.turn({0: (0, True), -3: (0, True), -4: (1, False)}) is None
+
+
 def test_local_step_from_the_turn():
     decisions = {0: (1, True), 1: (1, False), 7: (1, True), 8: (0, True), 9: (0, False)}
     assert bench.local_step(-15.0, decisions) == pytest.approx(0.015 / 7.5)
@@ -226,10 +233,21 @@ def test_mean_step_and_h1_errors():
     assert errors["minus"] == pytest.approx(-1.0)
 
 
+def test_h1_note_splits_the_error():
+    record = entry(-4, 0.5, 3.0, -1.0)
+    assert search.h1_note(record, "plus", 3.0) == ("code -2 against 2 steps, residual 0.50 mV "
+                                                    "and step error 2.50 mV")
+    record = entry(-1, 0.5, 3.0, -1.0)
+    assert search.h1_note(record, "plus", 3.0).endswith("step error 2.50 mV across the sign change")
+    assert "across" not in search.h1_note(entry(-2, 0.5, 3.0, -1.0), "plus", 3.0)
+
+
 def synthetic(residuals, raws, h1=2):
     raw, logic, trims = {}, {}, {}
     for seed, (residual, rawvalue) in enumerate(zip(residuals, raws), start=1):
-        raw[seed] = {"raw": {slicer: {"trip_mv": rawvalue if slicer == "odd_up" else 1.0} for slicer in SLICERS}}
+        raw[seed] = {"raw": {slicer: {"trip_mv": rawvalue if slicer == "odd_up" else 1.0} for slicer in SLICERS},
+                     "decisions": dict.fromkeys(SLICERS, {0: (0, True), -2: (0, True), -3: (0, True),
+                                                          -4: (1, True), -5: (1, False)})}
         logic[seed] = {"trims": dict.fromkeys(SLICERS, -3), "timeout": 0, "force_fail_even": 0,
                        "force_fail_odd": 0, "done": 1}
         residual_trips = {slicer: {"trip_mv": residual if slicer == "err" else 0.25} for slicer in SLICERS}
@@ -252,8 +270,9 @@ def test_figures_pick_worst_seed_and_slicer():
     assert values["err_step_mv"] == pytest.approx(2.5)
     assert values["trim_h1_error_mv"] == pytest.approx(5.5 - 2 * step)
     assert "# raw_mv: worst 45.500 mV at seed 2, odd_up" in lines
-    assert any(line.startswith("# residual_mv: worst 6.000 mV at seed 2, err") for line in lines)
-    assert any(line.startswith("# trim_h1_error_mv: worst") and "seed 2, even_lo" in line for line in lines)
+    assert "# residual_mv: worst 6.000 mV at seed 2, err, trim -3, turn -3 to -4" in lines
+    assert any(line.startswith("# trim_h1_error_mv: worst") and "seed 2, even_lo, code -1 against 2 steps, "
+               "residual 0.25 mV and step error" in line for line in lines)
 
 
 def test_figures_without_h1_use_the_residual():

@@ -134,6 +134,41 @@ def collect(folder, names):
     return results, errors
 
 
-def summary(results):
-    failures = sum(not result["passed"] for result in results)
-    return [f"failures = {failures}", f"cases = {len(results)}"]
+def read_listed_misses(path):
+    """Failing cases kept in the bench, as {name: reason}, from a 'name  reason' file."""
+    listed = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        name, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise ResultError(f"{path}:{number}: a listed miss needs its reason")
+        listed[name] = reason.strip()
+    return listed
+
+
+def summary(results, listed=None):
+    """Failures, listed misses and cases; a listed case that passes counts as a failure.
+
+    A listed miss is a failing case kept in the bench with its reason, so
+    it is printed but does not count. Once it passes, its entry is stale
+    and the bench fails until the entry is removed.
+    """
+    listed = listed or {}
+    lines, failures, misses = [], 0, 0
+    for result in results:
+        name = result["case"]
+        if name not in listed:
+            failures += not result["passed"]
+        elif result["passed"]:
+            failures += 1
+            lines.append(f"case {name} passes but is listed as a miss ({listed[name]})")
+        else:
+            misses += 1
+            lines.append(f"case {name} is a listed miss: {listed[name]}")
+    unknown = sorted(set(listed) - {result["case"] for result in results})
+    for name in unknown:
+        failures += 1
+        lines.append(f"listed miss {name} is no case of the bench")
+    return lines + [f"failures = {failures}", f"listed_misses = {misses}", f"cases = {len(results)}"]

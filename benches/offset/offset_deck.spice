@@ -9,6 +9,13 @@
 vdd  vdd  0 {vdd}
 vss  vss  0 0
 
+* An open DAC switch leaves the node between it and its unit source held
+* by leakage alone; at -20 C that leakage is too small for the operating
+* point to converge (time step too small). 10 Gohm from every node to
+* ground holds those nodes: 0.07 nA at the supply, under 0.01% of one
+* unit's 0.8 uA.
+.options rshunt=1e10
+
 * ----------------------------------------------------------------------
 * Clock
 * ----------------------------------------------------------------------

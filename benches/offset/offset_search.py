@@ -504,3 +504,26 @@ def h1_errors(entry, slicer, steps):
     """Threshold errors (mV) at trim + h1 and trim - h1 against (code - trim) x the mean step."""
     step = steps[DAC[slicer]]
     return {side: entry[f"{side}_mv"] - (entry[f"{side}_code"] - entry["trim"]) * step for side in ("plus", "minus")}
+
+
+def h1_note(entry, side, error):
+    """Where a threshold error at trim +- h1 comes from: the residual at the trim and the DAC's own steps."""
+    code, trim = entry[f"{side}_code"], entry["trim"]
+    note = (f"code {code} against {code - trim} steps, residual {entry['residual_mv']:.2f} mV "
+            f"and step error {error - entry['residual_mv']:.2f} mV")
+    if code * trim < 0:
+        note += " across the sign change"
+    return note
+
+
+def turn(decisions):
+    """The measured codes on either side of a table's turn, nearest to it; None when none turned.
+
+    decisions maps code to (decision, measured).
+    """
+    first = decisions[0][0]
+    alike = [code for code, (decision, measured) in decisions.items() if measured and decision == first]
+    turned = [code for code, (decision, measured) in decisions.items() if measured and decision != first]
+    if not turned:
+        return None
+    return max(alike, key=abs), min(turned, key=abs)

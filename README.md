@@ -69,9 +69,13 @@ at −20 %, the worst of the four pairings (ctle bench). Over mismatch seeds
 1 to 4 the dac bench gives a data DAC reach of 149.7, 123.3 and 146.7 mV at
 ss, ff and ff_hot (at least 60), and the offset bench a raw offset of 35.8,
 32.8 and 36.8 mV and a residual of 7.77, 4.90 and 5.05 mV at tt, ss and
-ff_hot (at most 8). At ff the loop, select and offset benches stop in the
-operating point with the new DAC cells at −20 °C; the lane and the model
-bench run there.
+ff_hot (at most 8). These figures come from the two-bank DAC cells. The
+steering DAC cells that replaced them keep the lane error-free at ss and
+ff_hot (inner eye 223.7 and 153.5 mV, lane bench) and bring the residual
+offset to 4.20 mV at tt and 4.34 mV at ff, with no falling DAC step at ss,
+ff and ff_hot (offset and dac benches, seeds 1 to 4, schematic); the
+datasheet's section 4.4 lists those runs, and the CI check prints the lane
+at every corner.
 
 The logic's self-checking bench (`benches/logic.py cases`, the RTL in
 Icarus under cocotb, closed around the model of each corner) passes 20 of

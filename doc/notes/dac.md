@@ -12,11 +12,13 @@ Two replica schemes were measured before the choice (section 6.1). A unit curren
 
 ### 1.2 DAC cell
 
-Each DAC has two identical banks of sources, one on injp and one on injn. Each source sits behind a PMOS switch whose gate is the complement of its enable, and the same enable drives the switch in both banks. The integrating nodes therefore carry the same switches and the same drain capacitance at every code, and code 0 has no systematic offset. The PMOS switch runs in triode, so each unit's drain follows its integrating node while the slicer integrates and both banks load injp and injn alike.
+Each DAC has two identical banks of sources, one on injp and one on injn. Every source steers its current through one of two PMOS switches: the output switch to its integrating node when its bit is set, or the dump switch to vdd when it is clear. The same enable drives the switches of both banks, so the integrating nodes carry the same switches and the same drain capacitance at every code, and code 0 has no systematic offset. Because a source conducts at every code, its drain never collapses to its rail and never floats, and a code change moves only which switch carries the current.
 
-The unit gates of both banks sit on vbn_dac at all times. The sign picks a bank through its rail: the resistors of each bank return to a rail that an inverter drives, a 64-fin (thr_dac) or 128-fin (err_dac) nmos_lvt to vss for the active bank and a 4-fin pmos_lvt to vdd for the idle one. On the idle rail the sources sit at vdd and the units are off. A positive code (s = 0) grounds railn and draws current from injn, which raises the threshold. The bias line never switches, and the sources of the two banks swing in opposite directions on a sign change, so vbn_dac sees little charge from it.
+The switches are sized with the source, at 1 fin per 4 units (a 16-unit segment has 4 fins, the 8-unit source 2 fins and the 4-unit source 1 fin). Every source from 4 units up then sees the same switch drop and sits at the same drain voltage, so the weights hold their ratio even where the units leave saturation (section 6.8). The 2-unit and 1-unit sources keep one fin each and weigh about 1.5% more per unit. Series stacks of 1-fin devices would match them, but the inner node of an open stack floats, and the lane's operating point failed with them.
 
-The upper magnitude bits are thermometer-coded. thr_dac has two unary bits (m5, m4: three segments of 16 units) and four binary bits (8, 4, 2 and 1 unit). err_dac has three unary bits (m6 to m4: seven segments of 16 units) and the same four binary bits. Each DAC decodes its own unary bits with static CMOS gates of 1-fin lvt devices and inverts its binary bits, since the switches need the complements.
+The unit gates of both banks sit on vbn_dac at all times. The sign picks a bank through its rail: the resistors of each bank return to a rail that an inverter drives, a 64-fin (thr_dac) or 128-fin (err_dac) nmos_lvt to vss for the active bank and a 4-fin pmos_lvt to vdd for the idle one. On the idle rail the sources sit at vdd and the units are off. A positive code (s = 0) grounds railn and draws current from injn, which raises the threshold. The bias line never switches, and the sources of the two banks swing in opposite directions on a sign change, so vbn_dac sees little charge from it. The active rail carries the full-scale current at every code, so its drop no longer moves with the code.
+
+The upper magnitude bits are thermometer-coded. thr_dac has two unary bits (m5, m4: three segments of 16 units) and four binary bits (8, 4, 2 and 1 unit). err_dac has three unary bits (m6 to m4: seven segments of 16 units) and the same four binary bits. Each DAC decodes its own unary bits with static CMOS gates of 1-fin lvt devices and inverts its binary bits, since the output switches need the complements. One more inverter per segment gives the true level for the segment's dump switches, and the dump switches of the binary sources take the code bits directly.
 
 A source of weight w is one device of 4w fins over 250 kΩ/w. The unit carries 1.47 µA at tt (1.1 µA at ss, 2.0 µA at ff_hot), so 0.33 to 0.40 V lies across its resistor. Against a threshold spread of 15 mV on a 4-fin device this gives each unit a current spread near 4%. The worst carry, one 16-unit segment against 15 binary units, then has a spread of √31 × 4% ≈ 0.22 units, which keeps its step rising by about 4.5 σ over the 20 seeds of the mismatch run. Resistors are ideal and carry no mismatch.
 
@@ -44,37 +46,52 @@ The devices of the bias and of one source are listed below.
 | rx_bias | vbn_dac reference M8, nmos_slvt diode, and R3 | 128 fins, 7.8125 kΩ × rscale |
 | rx_bias | vbn_dac decoupling C3 | 1 pF × cscale |
 | thr_dac, err_dac | unit source, nmos_slvt, and its resistor | 4 fins, 250 kΩ × rscale per unit |
-| thr_dac, err_dac | bank switch, pmos_lvt | 1 fin per 8 units, at least 1 |
+| thr_dac, err_dac | output and dump switch, pmos_lvt | 1 fin per 4 units, at least 1 |
 | thr_dac, err_dac | rail pull-down (nmos_lvt) and pull-up (pmos_lvt) | 64 (thr) or 128 (err), 4 fins |
 | thr_dac, err_dac | decoder and inverters | 1 fin each |
 | thr_dac, err_dac | vbn_dac decoupling | 1 pF × cscale |
 
-thr_dac has 52 transistors, 14 resistors and 1 capacitor, and err_dac 92, 22 and 1. The CTLE tail reference and the vcm replica of rx_bias are unchanged.
+thr_dac has 88 transistors, 14 resistors and 1 capacitor, and err_dac 144, 22 and 1. The CTLE tail reference and the vcm replica of rx_bias are unchanged.
 
 ## 4 Results
 
 The figures below are from the schematic. Each trip is the DAC step deck (benches/dac_step.sp) at the corner: the slicer is driven from rx_bias's vcm through 50 Ω a side, a coarse ramp finds the trip and a fine ramp up and down reads it. The data step is (trip(+16) − trip(−16))/32 and the error step (trip(+64) − trip(−64))/128, as the model stage reads them.
 
-The figures at the four locked corners are listed below. They come from the model bench (benches/lane.py model, bench model) at each corner, schematic, which runs the DAC step deck at codes ±16 and ±63 (data) and ±64 and ±127 (error) and the settle deck.
+The figures of the steering cells are listed below. They come from the model bench (benches/lane.py model, bench model) at each corner, schematic, which runs the DAC step deck at codes ±16 and ±63 (data) and ±64 and ±127 (error) and the settle deck.
 
 | Figure | tt | ss | ff | ff_hot |
 |---|---|---|---|---|
-| Data trip, code +16 / −16 (mV) | 42.03 / −41.92 | 43.85 / −43.27 | 44.99 / −45.09 | 48.61 / −47.60 |
-| Data step (mV) | 2.623 | 2.723 | 2.815 | 3.007 |
-| Data step against tt | | +3.8% | +7.3% | +14.6% |
-| Data reach, code ±63, smaller sign (mV) | 143.9 | 173.8 | 145.8 | 170.6 |
-| Error trip, code +64 / −64 (mV) | 151.52 / −151.60 | 183.25 / −183.97 | 152.84 / −152.93 | 177.98 / −178.02 |
-| Error step (mV) | 2.368 | 2.869 | 2.389 | 2.781 |
-| Error step against tt | | +21.2% | +0.9% | +17.4% |
-| Error reach, code ±127, smaller sign (mV) | 341.6 | 435.4 | 305.2 | 406.5 |
-| Sign-change settling (ns) | 0.195 | 0.195 | 0.070 | 0.070 |
-| Logic's training time (word clocks) | 4150 | 4276 | 4087 | 3835 |
+| Data trip, code +16 / −16 (mV) | 34.54 / −34.64 | 35.45 / −35.33 | 36.80 / −37.15 | 42.03 / −41.92 |
+| Data step (mV) | 2.162 | 2.212 | 2.311 | 2.623 |
+| Data step against tt | | +2.3% | +6.9% | +21.3% |
+| Data reach, code ±63, smaller sign (mV) | 130.8 | 140.7 | 135.9 | 164.0 |
+| Error trip, code +64 / −64 (mV) | 135.06 / −135.07 | 144.29 / −144.35 | 140.29 / −141.05 | 168.69 / −168.13 |
+| Error step (mV) | 2.110 | 2.255 | 2.198 | 2.631 |
+| Error step against tt | | +6.9% | +4.2% | +24.7% |
+| Error reach, code ±127, smaller sign (mV) | 311.8 | 411.7 | 311.8 | 413.6 |
+| Sign-change settling (ns) | 0.070 | 0.195 | 0.070 | 0.070 |
+| Logic's training time (word clocks) | 4767 | 6174 | 4234 | 3772 |
 
-Every step is at least 2.05 mV and within 25% of tt, and the error reach is at least 260 mV at every corner.
+Every step is at least 2.05 mV and within 25% of tt, and the error reach is at least 260 mV at every corner. The error step at ff_hot, 24.7% above tt, has the least margin.
 
-At ss with −20 °C (ss devices, 0.665 V, passives × 1.2), which is not a locked corner, the DAC step deck was run on its own (schematic). The data slicer tripped at +37.26 and −37.14 mV at codes ±16, a step of 2.325 mV (−11.4% against tt), and the error slicer at +137.00 and −137.05 mV at codes ±64, a step of 2.141 mV (−9.6%). The trips at codes ±63 and ±127 are not measured there, because the operating point fails (section 6.6).
+The same bench on the two-bank cells, run in the same session at tt and ss, is compared below.
 
-At tt the data slicer trips at 36.59 mV at code 15 and the error slicer at 145.18 mV at code 63 (DAC step deck, schematic), so both major carries rise by about two steps.
+| Figure | tt, two-bank | tt, steering | ss, two-bank | ss, steering |
+|---|---|---|---|---|
+| Data step (mV) | 2.297 | 2.162 | 2.424 | 2.212 |
+| Error step (mV) | 2.208 | 2.110 | 2.699 | 2.255 |
+| Error step against tt | | | +22.2% | +6.9% |
+| Data reach, code ±63 (mV) | 134.6 | 130.8 | 164.7 | 140.7 |
+| Error reach, code ±127 (mV) | 334.1 | 311.8 | 423.4 | 411.7 |
+| Sign-change settling (ns) | 0.195 | 0.070 | 0.195 | 0.195 |
+
+The steps fell by 4 to 17%, because the two-bank cells' heavy sources weighed more per unit in transient than the light ones (section 6.8), and the steering cells' step now follows the DC currents. The lane's codes move with the steps, so the code table that the block benches load must be written again by `make cases` with the new cells. Against the committed table the logic trained h1 to −19 and dLev to 66 at tt (table −18 and 63) and h1 to −13 and dLev to 61 at ss (table −12 and 52), a code table distance of 3 and 9.
+
+Steering draws each active bank's full-scale current at every code, 63 units in thr_dac and 127 in err_dac. At tt with the integrating nodes held at 0.7 vdd (scratch DC deck, schematic) thr_dac draws 91.6 µA at code 0, all of it into vdd through the dump switches, and 89.5 µA at code 63, and err_dac 184.6 and 180.3 µA. The lane's four thr_dac and one err_dac thus draw 551 µA whatever their codes, where the two-bank cells drew only their codes' share. At most this adds 0.39 mW, or 0.024 pJ a bit at 16 Gb/s, to the lane's 0.202 pJ a bit at tt (lane bench, tt, schematic, two-bank cells, as the datasheet gives it). At the codes the logic trains at tt (h1 −19, error code 47) the dumped share is 0.25 mW, or 0.016 pJ a bit.
+
+On the two-bank cells, at ss with −20 °C (ss devices, 0.665 V, passives × 1.2), which is not a locked corner, the DAC step deck was run on its own (schematic). The data slicer tripped at +37.26 and −37.14 mV at codes ±16, a step of 2.325 mV (−11.4% against tt), and the error slicer at +137.00 and −137.05 mV at codes ±64, a step of 2.141 mV (−9.6%). The trips at codes ±63 and ±127 are not measured there, because the operating point fails (section 6.6).
+
+On the two-bank cells at tt the data slicer tripped at 36.59 mV at code 15 and the error slicer at 145.18 mV at code 63 (DAC step deck, schematic), so both major carries rose by about two steps (section 6.8).
 
 The trip grows faster than the code at large error codes (at ss the trip at code 127 is 1.19 times 127 error steps). The DAC current is drawn through the StrongARM's reset PMOS during reset, and in a scratch deck at ss with the larger units of section 6.5 and the error DAC at full code injn started evaluation 74 mV below injp. The reach only gains from it, and the model stage reads the trips themselves.
 
@@ -110,7 +127,7 @@ With the sign switching each bank's gate line through a 4-fin pass device from v
 
 ### 6.4 NMOS switches made the binary bits heavier
 
-With NMOS switches, each a cascode at its own current density, the binary bits weighed more per unit than the segments. thr_dac tripped at 41.1 mV at code 15 and 29.8 mV at code 16 (DAC step deck, tt, schematic), a falling step. A PMOS switch in triode holds every unit's drain at the integrating node whatever its weight, and the same codes now trip in order (section 4).
+With NMOS switches, each a cascode at its own current density, the binary bits weighed more per unit than the segments. thr_dac tripped at 41.1 mV at code 15 and 29.8 mV at code 16 (DAC step deck, tt, schematic), a falling step. A PMOS switch in triode was meant to hold every unit's drain at the integrating node whatever its weight. At one fin per 8 units it did not (section 6.8).
 
 ### 6.5 Large units recharged the integrating nodes
 
@@ -123,3 +140,38 @@ At ss with −20 °C the operating point of the DAC step deck fails at codes (63
 ### 6.7 A shorter DAC step deck
 
 To cut the model bench's time, the DAC step deck was tried with 16 coarse and 12 fine cycles at a 1 ps step. At tt every trip lay within 1.6 mV of the 24 and 20 cycle deck at 0.5 ps, but at ss the error slicer at code −64 tripped inside the fine sweep's two-cycle guard at the window's end, and the deck stopped (model bench, ss, schematic). The guard is a larger share of a shorter ramp. The deck keeps 24 coarse and 20 fine cycles and runs at a 1 ps step, which moved no trip by more than 0.7 mV against 0.5 ps at tt (DAC step deck, tt, schematic) and takes about a quarter less time.
+
+### 6.8 Switch drop starved the 8-unit source and the segments
+
+In the two-bank cells each source had one PMOS switch fin per 8 units, at least one, so the 8-unit source and the 16-unit segments ran their switches at 8 units a fin while the smaller sources ran at 1 to 4. In DC at ss with injp and injn held at 0.7 vdd (scratch deck of thr_dac and rx_bias, schematic), the switch of the 8-unit source dropped 183 mV. Its drain sat at 0.283 V over a source at 0.272 V, and the source carried 7.24 µA, 6.55 units. The 1-unit source, whose switch dropped 20 mV, carried 1.105 µA with 115 mV across it. The segments lost the same share, so the DC current fell at every carry into the 8-unit source and into a segment (code 7 to 8: 7.61 to 7.24 µA, code 15 to 16: 14.82 to 14.46 µA). These are the 14 falling steps of the dac bench at ss (DAC mismatch bench, section 3).
+
+The transient trips did not follow the DC currents. The DAC sweep at ss on seeds 1 and 2 (benches/dac.py sweep, codes 7, 8, 15, 16, 31 and 32, schematic) found every data carry rising, by 1 to 5 steps (seed 2: 17.3 to 27.0 mV from code 7 to 8, 40.9 to 50.9 mV from 15 to 16), and the swept trips differed from the DC-derived ones by up to 12.8 mV (data) and 39.8 mV (error). The integrating nodes start every evaluation at vdd, where the switches drop little, so in transient the heavy sources weighed more per unit than the light ones instead of less. Both errors come from a switch drop that depends on the source's weight.
+
+Steering fixes the cause. The switches now carry 4 units a fin from the 4-unit source up, and every enabled drain of thr_dac sits at 0.382 V over a source at 0.325 V in the same DC deck. The 2- and 1-unit sources keep one fin, with a drain at 0.447 V, and weigh 1.5% more per unit. The DC current now rises at every carry (code 7 to 8: 7.45 to 8.45 µA, 15 to 16: 15.91 to 16.90 µA), and the nominal cells of the dac bench at ss have no falling step in either DAC (their data steps lie between 1.015 and 1.158 µA).
+
+The attempts on the falling steps (row dac_monotonic) are listed below.
+
+1. Two-bank cells, one switch fin per 8 units: 14 falling data steps and 29 falling error steps, reach 149.67 mV (dac bench, ss, seeds 1 to 4, schematic). The DAC sweep at ss confirmed none of them in transient, where the carries rose by 1 to 5 steps.
+2. Steering cells, 1 fin per 4 units, with 2 and 4 one-fin devices in series for the 2- and 1-unit sources: no falling step in DC at ss (nominal cells of the dac bench). The lane's pulse deck at tt then failed its operating point (timestep too small, model bench, tt). The inner node of an open series stack floats, which is the likely cause. The stacks were dropped, and the same bench then ran at tt.
+3. Steering cells, 1 fin per 4 units, at least one fin: no falling step in either DAC at ss, reach 124.64 mV, worst INL 0.53 LSB (data) and 0.98 LSB (error) (dac bench, ss, seeds 1 to 4, schematic). At ff_hot: no falling step, reach 144.93 mV, worst INL 0.91 and 0.73 LSB (dac bench, ff_hot, seeds 1 to 4, schematic). At ff the first run counted one falling step, a false operating point of seed 3 at data code 53 (DAC mismatch bench, section 5). With such codes solved again: no falling step, reach 118.67 mV, worst INL 0.47 and 0.57 LSB (dac bench, ff, seeds 1 to 4, schematic). In transient the DAC sweep at ss (seeds 1 and 2) put the data trips within 3.75 mV of the DC-derived ones, but still found data carries rising by up to 3 steps, two negative data carries falling by less than the search's resolution and two negative error carries falling by 3.0 and 3.9 mV, so the transient carries remain open (DAC mismatch bench, section 4).
+4. pmos_slvt switches in place of pmos_lvt (scratch DC deck, ss): the switch drop fell from 83 to 65 mV and the full-scale current rose by 0.7%, but code 0 leaked 0.2 µA through the idle bank's open switches. Not adopted.
+
+### 6.9 Settling of a code change
+
+The DAC settling bench (benches/dac_settle.py) holds one data slicer for each fixed input, each with its own thr_dac, rx_bias and SR latch, near the trip of a new code, changes the code in the middle of a precharge and counts the decisions until every one follows the new code. The inputs lie 0.25, 0.5 and 0.75 of a step from the new trip on the side of the old code, with one more on the far side as a check. The steady trips are found first by the same slicers at fixed inputs. The changes are 15 to 16 and 16 to 15 (a segment carry) and 6 to 16 and 16 to 6 (ten codes through the carry).
+
+On the two-bank cells at ss (bench dac_settle, signoff sim, schematic) the steady trips were 13.52 mV at code 6, 33.94 mV at code 15 and 37.80 mV at code 16. After the change from 15 to 16 the inputs on the old side decided 0 from the first decision, but the input 0.25 step above the new trip (38.76 mV) still decided 0 after 100 cycles (12.5 ns), and in a shorter run the input 0.5 step above it (39.72 mV) after 30 cycles. The trip reached after the change thus lay more than a quarter of a step above the steady trip of code 16 for longer than 12.5 ns. That run stopped at this change, so the other three were not measured on these cells. The cause was not separated by a run. In the two-bank cells a code change moves a unit between saturation and a collapsed drain, which changes the charge on its gate, and vbn_dac recovers through rx_bias's diode of about 8 kΩ with 2 pF in this bench (a time constant near 16 ns). Nodes behind open switches of the idle bank float as well.
+
+On the steering cells at ss (same bench, schematic) the steady trips were 13.23 mV at code 6, 31.97 mV at code 15 and 35.28 mV at code 16. The decisions after each change are counted below, 1 being the first decision after the change. A dash marks an input that still decided the old way after 30 cycles.
+
+| Change | 0.75 step, old side | 0.5 step, old side | 0.25 step, old side | 0.25 and 0.5 step, new side |
+|---|---|---|---|---|
+| 15 to 16 | 1 | 1 | 3 | 1 |
+| 16 to 15 | 1 | 2 | – | 1 |
+| 6 to 16 | 1 | 2 | – | 1 |
+| 16 to 6 | 2 | 3 | – | 1 |
+
+Every change settles to half a step within 3 cycles, and no input beyond the new trip decides wrong at any time, so the overshoot of the two-bank cells is gone. Within a quarter of a step three changes still decided the old way after 30 cycles. The cause was not separated by a run. A slow tail of the DAC current of less than half a step would do it, and so would a decision hysteresis of the slicer of 0.55 to 0.83 mV (a quarter step of these changes), which a fixed input near its trip does not cross. The transient step from code 15 to 16 was 3.31 mV against a mean of 2.21 mV from 6 to 16 (1.5 mean steps), where the DC currents of the same cells give 0.94 of a mean step (scratch DC deck, ss). The carry is monotonic in both, and the excess in transient was not traced.
+
+### 6.10 Error reach under the halved-unit fault at ss
+With the error DAC's unit sources halved (the planted fault) the DAC step deck stopped at ss at codes −63 and −127: the error slicer's trip lay above its fine window, its rising decision came 0.86 ns before the ramp's turn against a guard of two cycles, and the deck printed no trip. A deck that stops catches nothing, and the fault then read as a crash. The coarse reading had put the trip a whole increment low. The fine sweep now moves a window that misses by half its width towards the trip and runs again, at most three sweeps in all, and prints fine_sweeps. Under the fault the error reach at ss is then 146.5 mV after two sweeps. Without the fault the reaches are unchanged at 130.82 / 311.75 mV at tt and 140.65 / 411.72 mV at ss, each in one sweep (reach bench, `signoff sim`, schematic).

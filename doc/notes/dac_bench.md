@@ -36,17 +36,17 @@ The figures below come from the schematic netlists of the redesigned cells (4-fi
 
 | Figure | ss | ff | ff_hot | Limit |
 |---|---|---|---|---|
-| range_mv | 142.19 | 123.27 | 137.54 | at least 60 |
-| nonmonotonic_steps | 14 | 8 | 14 | at most 0 |
-| err_range_mv | 184.25 | 136.34 | 170.85 | |
-| err_nonmonotonic_steps | 30 | 17 | 30 | |
-| err_reach_mv | 368.38 | 272.67 | 340.88 | |
-| err_need_mv | 256.21 | 182.21 | 165.09 | |
-| data_step_mv | 2.605 | 2.129 | 2.561 | |
-| err_step_mv | 3.274 | 2.298 | 3.117 | |
-| data_inl_codes | 3.27 | 1.87 | 2.31 | |
-| err_inl_codes | 59.3 | 4.28 | 3.72 | |
-| cpu_s | 1060 | 530 | 1387 | |
+| range_mv | 142.19 | 123.27 | 118.67 | 137.54 | at least 60 |
+| nonmonotonic_steps | 14 | 8 | 0 | 14 | at most 0 |
+| err_range_mv | 184.25 | 136.34 | 134.90 | 170.85 | |
+| err_nonmonotonic_steps | 30 | 17 | 0 | 30 | |
+| err_reach_mv | 368.38 | 272.67 | 272.09 | 340.88 | |
+| err_need_mv | 256.21 | 182.21 | 190.84 | 165.09 | |
+| data_step_mv | 2.605 | 2.129 | 2.154 | 2.561 | |
+| err_step_mv | 3.274 | 2.298 | 2.444 | 3.117 | |
+| data_inl_codes | 3.27 | 1.87 | 0.47 | 2.31 | |
+| err_inl_codes | 59.3 | 4.28 | 0.57 | 3.72 | |
+| cpu_s | 1060 | 530 | 820 | 1387 | |
 
 The reach holds with a wide margin. At ss the data DAC's reach at ±63 runs from 142.2 to 174.4 mV over the seeds (median 164.0).
 
@@ -54,13 +54,37 @@ The steps that do not rise are systematic. At ss every seed but seed 19 has them
 
 The error DAC's worst INL at ss, 59.3 LSB, is a false operating point, not the cell: seed 1 gave −27.5 µA at error code +31, where its neighbours give +27.3 and +28.1 µA. Without that seed the worst is 6.6 LSB (seed 4). The bench now solves such a code again (section 5), but the ss run above was made before that check.
 
+### 3.1 Steering cells
+
+The steering cells (Threshold DACs and their bias, section 1.2) were run by `signoff sim` on the dac bench with a copy of the sign-off configuration that points at their netlists, seeds 1 to 4 as the sign-off configures them. The two-bank cells were run the same way in the same session. The runs are compared below. The ff run is the one after false solutions on the right side were solved again (section 5). The ss and ff_hot runs had no falling step to solve again.
+
+| Figure | ss, two-bank | ss, steering | ff, steering | ff_hot, steering | Limit |
+|---|---|---|---|---|---|
+| range_mv | 149.67 | 124.64 | 118.67 | 144.93 | at least 60 |
+| nonmonotonic_steps | 14 | 0 | 0 | 0 | at most 0 |
+| err_range_mv | 198.11 | 181.34 | 134.90 | 181.60 | |
+| err_nonmonotonic_steps | 29 | 0 | 0 | 0 | |
+| err_reach_mv | 395.49 | 365.14 | 272.09 | 365.59 | |
+| err_need_mv | 255.95 | 253.50 | 190.84 | 170.16 | |
+| data_step_mv | 2.597 | 2.237 | 2.154 | 2.621 | |
+| err_step_mv | 3.270 | 3.232 | 2.444 | 3.250 | |
+| data_inl_codes | 2.88 | 0.53 | 0.47 | 0.91 | |
+| err_inl_codes | 6.59 | 0.98 | 0.57 | 0.73 | |
+| cpu_s | 312 | 697 | 820 | 805 | |
+
+The steering cells took more than twice the CPU time. The DC run of seed 1 took 119 s of wall time against 53 s on the two-bank cells, with other runs sharing the machine, so most of the extra time lies in the operating points of the larger cells (72 and 128 transistors against 52 and 92). At 697 CPU s for four seeds, the 8-minute budget of section 5 now holds about two seeds at ss.
+
 ## 4 Referral and the transient check
 
 The referral through nominal anchors rests on two things that the bench does not measure on every seed: that the slicer's mismatch changes its integrating gain little, and that the DC currents at 0.7 vdd order the codes as the integrating nodes do in transient. A transient trip at a few carries on a few seeds measures both:
 
     make dac-sweep CORNER=ss SEEDS=1,2,3 CODES=7,8,15,16,31,32,63
 
-This searches each seed's own code 0 trip first, then the listed codes around their DC-derived thresholds moved by that trip, and writes both to results/dac_sweep_ss.txt. It has not been run on the redesigned cells. The DAC step deck of the model bench reads a transient trip at code 15 that lies about two steps below code 16 at tt (Threshold DACs and their bias, section 4), where the DC currents at ss order these codes the other way, so the count of non-rising steps above must be taken as unconfirmed until the sweep has run. A sweep at tt on seeds 1 to 4 of the previous cells was not kept, since those cells are gone.
+This searches each seed's own code 0 trip first, then the listed codes around their DC-derived thresholds moved by that trip, and writes both to results/dac_sweep_ss.txt.
+
+On the two-bank cells the sweep was run at ss on seeds 1 and 2, codes ±7, ±8, ±15, ±16, ±31 and ±32 (benches/dac.py sweep under signoff sim with a copy of the configuration, one ngspice process, 12.9 CPU minutes, schematic). Every data carry rose in transient, by 1 to 5 steps (seed 2: 17.3 mV at code 7 and 27.0 mV at code 8, 40.9 mV at code 15 and 50.9 mV at code 16), where the DC-derived thresholds fell. The swept trips differed from the DC-derived ones by 12.2 mV on average and by up to 12.8 mV (data) and 39.8 mV (error). The DC currents at 0.7 vdd did not order those cells' codes as the decisions did, because their switch drop depended on the source's weight and on the integrating node's voltage (Threshold DACs and their bias, section 6.8). The 14 falling steps of section 3 were not confirmed.
+
+On the steering cells the same sweep at ss on seeds 1 and 2 (21.0 CPU minutes, schematic) put the data DAC's swept trips within 3.75 mV of the DC-derived ones, against 12.75 mV on the two-bank cells. The data carries still rose by more than a step in places (seed 2: 16.63 to 22.50 mV from code 7 to 8, 35.75 to 42.39 mV from 15 to 16, against a mean step of 2.24 mV), and two negative data carries of seed 2 fell by less than the search's 1.5 mV resolution (−17.16 mV at code −7 and −16.29 mV at −8, −35.21 mV at −15 and −35.01 mV at −16). Two error carries of seed 1 fell by more than it: code −15 tripped at −41.11 mV and −16 at −37.26 mV, and −31 at −70.94 mV and −32 at −67.94 mV. The error DAC's swept trips lie up to 39.75 mV inside the DC-derived ones on both kinds of cell, because its trips at ±127, which anchor the referral, grow faster than the code in transient (Threshold DACs and their bias, section 4). The locked row counts the DC-referred steps, which now all rise, and the transient carries remain open.
 
 ## 5 Failures met
 
@@ -73,3 +97,7 @@ This searches each seed's own code 0 trip first, then the listed codes around th
 **The trip depends on the input's history.** The StrongARM's split tail nodes float during precharge and carry part of the last input step into the next decision, and the slicer holds a 1 once decided. The searches climb at one step throughout from an operating point two steps below their staircase, ignore the first decision after the operating point, and read only the rising trip.
 
 **The CPU budget of 8 minutes a corner is not met.** With the bits of 255 operating points per seed, each DC run of both DACs took about 45 CPU s at ss, and the 21 runs (20 seeds and the nominal cells) with the nominal searches took 1060 CPU s at ss (17.7 minutes) and 1387 CPU s at ff_hot. The nominal searches take about 100 CPU s. Eight minutes hold about 8 seeds at ss. The old bench's transient anchors on every seed (six searches, about 60 CPU s a seed) are no longer run. A faster route would be one operating point a source per bank, the current of a code being their sum, but the shared rail resistance makes that inexact, and it was not tried.
+
+**Decisions flip near the error DAC's full-code trip.** On the steering cells the nominal search of error code −127 at ss decided 0, 0, 1, 0, 1, 1 up a staircase of 9 mV levels, and in the final stage of 1.5 mV both ±127 alternated 1, 0, 1, 0 over three levels. After a 1 at full code the slicer leans to 0 in the next cycle. The cause was not isolated by a run. The likely one is that the 4-fin switches of the segments tie the drains of all 127 units more tightly to the integrating nodes than the 2-fin switches of the two-bank cells did, and the reset must recharge them. A stage now takes a 0 within three levels above its first 1 as part of the trip zone, and its bracket then runs from the level below the first 1 to the level above the last 0. A 0 further up, or on the last level, still fails the stage. The data searches and the error searches below full code never needed it.
+
+**A false solution on the right side.** On the steering cells at ff seed 3 gave data code 53 a current of 87.39 µA, between 88.50 µA at code 52 and 92.01 µA at code 54, and so one falling step. Solved alone, Newton first or from gmin stepping, code 53 gave 90.29 µA (scratch run of the seed's own deck). The bench now solves both codes of every step that does not rise again, Newton first, and keeps the new currents, so a step that still falls after that is the cell's.

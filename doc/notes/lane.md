@@ -10,10 +10,13 @@ The lane bench and the model bench are one script, benches/lane.py, run at one c
 | `lane.py model --write-case PATH` | the same | the same, and writes the corner's model case (section 7) |
 | `lane.py lane` | the model stage, then the whole transistor lane with PRBS7 | the model's figures, then the lane's |
 | `lane.py code-delay` | the whole transistor lane with the input shorted and every code stepped | the delay from a code change to the words (section 6) |
+| `lane.py reach` | the CTLE run and the DAC step runs at codes +-63 and +-127 | data_reach_mv and err_reach_mv, from the same runs as in the model stage |
 
 Each stage runs in its own folder, build/lane/CORNER/STAGE, or in SIGNOFF_DIR under signoff. A run with behavioural views (`--behavioural`) uses a folder of its own with the suffix _behavioural, and prints no block figure of a block that is behavioural. A case and the code delay are made on transistors only.
 
 Every deck that the script reads a file from names that file, and the file is deleted before the run. A run that ends without writing it fails.
+
+Every stage appends the CPU seconds of each ngspice run, of the logic's training and of the script itself to cpu_seconds.txt in its folder.
 
 ## 2 Model stage
 
@@ -28,6 +31,8 @@ The model stage runs the block benches in the order below, each at the stage's c
 | Pulse, two runs | lane deck up to the DFE | pulse response at the CTLE output |
 
 The DAC step bench and the settle bench both take the CTLE output's common mode from the CTLE run, so the slicers are driven at the common mode they see in the lane. The DAC step bench's own default is 0.47 V.
+
+Each DAC step run ends its coarse ramp once both slicers have tripped and its fine ramp once both have tripped back, through ngspice stop conditions. The time points up to the stop are those of a whole run, so every trip is the same as with the whole ramps. Whole runs gave the same trips to the last printed digit at tt (all four runs) and at ff (codes +63 and +127), schematic. ngspice logs each stop as "Too many iterations without convergence" followed by "simulation interrupted", which is no failure.
 
 The stage prints these figures beside the model's own (h0_mv, h1_mv, model_instant_ps and the rest).
 
@@ -58,7 +63,7 @@ The figures at the three corners are listed below (schematic, `make cases`, whic
 
 ## 3 Pulse runs
 
-The two pulse runs carry a one-UI pulse of each sign through the channel and the front end, and their difference is the pulse response at the CTLE output. They simulate the front end, the clock buffer and the DFE with every code at zero. The deserialiser is replaced by its input stage alone (benches/deser_load.spice), which keeps the three input mux-latches and the 2 fF deserialiser clock wire on ck0 and ck180. The DFE outputs therefore see the same mux-latch inputs as in the lane, while the 29 flip-flops and both dividers are left out. The lane stage runs the whole deserialiser.
+The two pulse runs carry a one-UI pulse of each sign through the channel and the front end, and their difference is the pulse response at the CTLE output. The runs end 32 UI after the pulse, because the model reads the cursors up to 24 UI after an instant within half a UI of the peak, and the peak lies 5 to 6 UI after the launch. They simulate the front end, the clock buffer and the DFE with every code at zero. The deserialiser is replaced by its input stage alone (benches/deser_load.spice), which keeps the three input mux-latches and the 2 fF deserialiser clock wire on ck0 and ck180. The DFE outputs therefore see the same mux-latch inputs as in the lane, while the 29 flip-flops and both dividers are left out. The lane stage runs the whole deserialiser.
 
 The effect was checked at tt with `lane.py model --corner tt` before and after the change (schematic).
 
@@ -73,9 +78,9 @@ The effect was checked at tt with `lane.py model --corner tt` before and after t
 
 The settle bench (benches/settle.sp) clocks one data slicer (strongarm, thr_dac and sr_latch) at 8 GHz from a 0-to-vdd pulse with 15 ps edges behind 50 ohm and the 4 fF clock wire. Its inputs are driven through 50 ohm a side from the CTLE output's common mode and carry the 3 fF slicer wire. The slicer's q drives input a of a mux-latch that selects it, as in its DFE phase, and the mux-latch drives the 1 fF decision wire. The DAC reference is the DAC step bench's, 10 uA into a 4-fin lvt diode, so the trips handed in apply.
 
-The code is held at -63 and its sign changes to +63 at 2 ns, with a 20 ps edge. The input is held at the trip of code 63 less two data steps, both from the DAC step runs of the same stage. The decisions therefore read 1 before the change and turn to 0 only once the threshold is within two codes of its final value.
+The code is held at -63 and its sign changes to +63 at 1 ns, with a 20 ps edge. The input is held at the trip of code 63 less two data steps, both from the DAC step runs of the same stage. The decisions therefore read 1 before the change and turn to 0 only once the threshold is within two codes of its final value.
 
-A decision is read 100 ps after each rising clock edge. settle_ns runs from the code change to the first clock edge from which every decision up to the end of the run is 0. The search takes every edge of the run. It fails, and prints no figure, when a decision before the change is 0, when the last decision is 1, when fewer than 16 edges (2 ns) of zeros end the run, or when a decision lies between a quarter and three quarters of vdd. The run lasts 30 ns after the change, against 8.2 ns for the slicer's own bias settling at ss.
+A decision is read 100 ps after each rising clock edge. settle_ns runs from the code change to the first clock edge from which every decision up to the end of the run is 0. The search takes every edge of the run. It fails, and prints no figure, when a decision before the change is 0, when the last decision is 1, when fewer than 16 edges (2 ns) of zeros end the run, or when a decision lies between a quarter and three quarters of vdd. The run lasts 10 ns after the change.
 
 ## 5 Deserialiser latency
 
@@ -168,7 +173,29 @@ The costs are listed below in CPU seconds, every ngspice run on one thread (sche
 | `lane.py lane --corner tt`, model stage included, 374 bits | 898 |
 | `make code-delay`, 20 ns or 320 bits | 365 |
 
-The lane run alone costs about 1.5 CPU seconds a bit. The deserialiser's 530 devices are about half of the lane's devices.
+The lane run alone cost about 1.5 CPU seconds a bit in those runs, and 3.65 to 3.93 in the runs below, with the present DAC cells. The deserialiser's 530 devices are about half of the lane's devices. Nearly all of a run's time goes into the device evaluation at its time points, whose step is held at 1 ps or less, so the cost follows the simulated time and not the operating point (5 s of a pulse run).
+
+Four cuts leave every trip, cursor and lane figure as it was. Each DAC step run stops after its last trip (section 2), the pulse runs end 32 UI after the pulse (section 3), and the settle run starts its code change at 1 ns. The lane run sends 338 bits after the 4 quiet ones instead of 370. They are 60 to settle, the 270 over which the eye, the energy and the pad offset are read, and 8 that cover the last compared bit's sampling instant and the eye-width sweep. Every word read after the 60 settling bits is still compared, 34 or 35 words depending on the word clock's phase, and 254 bits are required. The runs before and after are compared below (schematic, `signoff sim` of benches model and lane at tt). The runs before the cuts are timed from their log files, one thread each, and those after from cpu_seconds.txt. The machine's load moved the CPU seconds of unchanged runs by up to a quarter, so the table also gives the simulated time and, where both versions of a deck ran side by side, their CPU seconds.
+
+| Run | CPU s before | CPU s after | Side by side, before / after | Work, before / after |
+|---|---|---|---|---|
+| Clock, unchanged | 72.0 | 82.1 | | 10 runs of 207.5 ps |
+| DAC step, codes +16 and +64 | 71.6 | 60.5 | 71.6 / 57.6 | 9.00 / 6.31 ns |
+| DAC step, codes -16 and -64 | 67.7 | 51.2 | 65.3 / 49.9 | 9.00 / 6.81 ns |
+| DAC step, codes +63 and +127 | 54.6 | 50.5 | 70.5 / 53.3 | 9.00 / 7.07 ns |
+| DAC step, codes -63 and -127 | 48.3 | 53.4 | 67.2 / 51.3 | 9.00 / 6.45 ns |
+| Settle | 41.9 | 40.5 | 50.2 / 39.9 | 12 / 11 ns |
+| Pulse runs, both | 194.0 | 178.0 | 87.2 / 81.0 for one | 11227 / 9349 Newton iterations for one |
+| CTLE, training, script and signoff | 9.1 | 13.2 | | |
+| Model bench, whole | 559.2 | 529.4 | | |
+| Lane run | 1367.6 | 1342.3 | | 26699 / 24400 time points |
+| Lane bench, whole | 1905.6 | 1817.0 | | |
+
+Scaled by the side-by-side ratios, the iteration count and the time points, the model bench takes about 470 CPU s and the lane bench about 1700 CPU s at equal load, 16 % and 11 % less. Every figure of both benches was the same before and after, except bits_compared (304 against 272), deser_launch_ps (296.56 against 296.54 ps, the mean over fewer words) and lane_cpu_s_per_bit.
+
+The 60 settling bits are kept. The pulse response at tt still carries 0.11 mV 32 UI after the sampling instant and falls by only about 6 % a UI, so a shorter warm-up would move the eye figures.
+
+`lane.py reach` runs only the CTLE run and the two DAC step runs at codes +-63 and +-127, and prints the same data_reach_mv and err_reach_mv as the model stage. At tt it took 102 CPU s and gave 134.64 mV and 334.09 mV (schematic). With the error DAC's unit sources halved (the planted fault of the error DAC) it gave an error reach of 138.08 mV (schematic, tt).
 
 ## 11 Design failures
 

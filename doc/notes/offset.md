@@ -38,7 +38,7 @@ The logic's table of a slicer holds the decisions of every code probed, the deci
 
 rx_offset_cal runs once per seed over all five slicers, with cal_limit at 4096 and settled held high. In every word the slicer under trim returns its table's decision at the code it holds on all 16 bits, and the forced phase returns force_ones. After a time-out the search stops, as it does in the lane, so the slicers after it keep code 0.
 
-The figures are the worst magnitudes over slicers and seeds, as listed below. Comment lines after them name the seed and slicer of each worst case, the logic's flags, the mean cycles of each run, the extended codes and the CPU time.
+The figures are the worst magnitudes over slicers and seeds, as listed below. Comment lines after them name the seed and slicer of each worst case, the logic's flags, the mean cycles of each run, the extended codes and the CPU time. The line of the worst residual also names the two codes of the table's turn. Where the trim is one of them, the other decides the other way at zero input, so the DAC's step between them is at least the residual. The line of the worst trim ± h1 error splits it into the residual at the trim and the step error, which is the rest, and notes when the trim and the code have opposite signs and so use different banks of the DAC.
 
 | Figure | Content |
 |---|---|
@@ -64,6 +64,27 @@ The figures below come from the schematic netlists of the cells as they stood at
 | codes the logic visited, extended from the turn | 462 of 892 | 435 of 828 | |
 | CPU time (s) | 2251 | 1930 | 300, at most 480 |
 
+The figures of seeds 1 to 4 with later cells are listed below. They come from `signoff sim` of the offset bench (`python3 benches/offset.py --seeds 1-4`) at ff and tt, schematic, with the two-bank DAC cells, whose unit switches were 1 fin for up to 32 fins of units. h1 was −11 codes at ff and −18 at tt.
+
+| Figure | ff | tt | Limit |
+|---|---|---|---|
+| raw_mv | 38.25 (seed 1, even_lo) | 35.75 (seed 1, even_lo) | printed |
+| residual_mv | 8.27 (seed 2, odd_up, trim −15, turn −15 to −16) | 7.77 (seed 2, odd_up, trim −15, turn −15 to −16) | at most 8 |
+| trim_h1_error_mv | 9.76 (seed 1, even_up, code −20) | 12.66 (seed 3, odd_up, code 15) | at most 8 (own row) |
+| thr_step_mv, err_step_mv | 1.88, 1.85 | 1.95, 1.92 | |
+| CPU time (s) | 463.1, and 517.9 in a rerun at a load average near 6 | 458.0 | at most 480 |
+
+With the steering DAC cells (every unit always conducting, switches of 1 fin per 4 units; see the DAC note) the same bench on seeds 1 to 4 gives the figures below (`signoff sim` of the offset bench at tt and ff, schematic, h1 of −19 codes at tt and −11 at ff from the code table that make cases wrote for those cells).
+
+| Figure | ff | tt | Limit |
+|---|---|---|---|
+| raw_mv | 38.25 | 35.75 | printed |
+| residual_mv | 4.34 | 4.20 | at most 8 |
+| trim_h1_error_mv | 8.98 | 9.69 | at most 8 (own row) |
+| thr_step_mv, err_step_mv | 1.86, 1.83 | 1.87, 1.85 | |
+
+The residual fell to about two steps, because the step at the trim's turn no longer depends on the mismatch of a 1-fin switch. The threshold at trim ± h1 still misses its row by up to 1.7 mV.
+
 ## 4 Design notes
 
 **Two clock phases made the searches interfere.** With ck0 and ck180 from clk_buf, as in the lane, each phase's decisions kick the CTLE output shortly before the other phase samples. Decisions a few millivolts from a trip then followed the other phase's recent decisions rather than their own input, the even and odd slicers in opposite directions, so a trip depended on the path of the other searches. This was seen at tt on seed 1 in a variant of this deck with clk_buf, which is not committed, so no figure is given for it. All five slicers now share one ideal 8 GHz clock with 10 ps edges behind 20 Ω, carrying the wire load of both clock nets. Every probe then sees the same kick from the other slicers. The lane's calibration forces the other phase to ones for an up slicer and to zeros for a lo slicer, which matches the previous bit under which that slicer is chosen. This bench does not reproduce that kick, which belongs to the loop bench and the lane.
@@ -73,6 +94,14 @@ The figures below come from the schematic netlists of the cells as they stood at
 **The same code measured twice differs by up to 0.9 mV.** Where the logic trimmed a slicer to code 0, the raw and trim searches measure the same code along different paths. They agree within 0.875 mV at tt over 11 such slicers and within 0.625 mV at ss over 9. The slicer keeps some memory of its previous probes, so a trip is known to about ±0.5 mV.
 
 **A noiseless dither always rounds to the upper code.** With no noise the decisions alternate exactly between the two codes around the turn, so rx_offset_cal's rounded mean lands at a half code and rounds up. The residual can then reach a whole step rather than half of one, and more where a step is large.
+
+**The residual is the DAC's step at the turn.** At ff the worst residual, 8.27 mV, belongs to seed 2's odd_up, trimmed to −15. Its table turns between −15 (decision 0 at zero input) and −16 (decision 1), and the logic dithered on exactly these two codes. Static trip searches of that seed, each from the operating point of its code (scratch scripts built from the bench's functions, ff, schematic), put the threshold at 9.75, 7.75 and −0.75 mV at codes −14, −15 and −16. The table is therefore right, and the step from −15 to −16 is 8.5 mV, 4.5 mean steps. The rounded mean of the dither picks −15, the worse code, where the bench's 8.27 mV and the static 7.75 mV agree within the slicer's memory. The suspects in the bench were checked on the same runs. A replay of that seed's table run, each slicer's codes in the same order with each last code then held for 12 more cycles, gave the decisions of the table on every cycle, and a jump from −14 to −16 held for 22 cycles decided 1 on each of them. On seeds 1 and 2 at ff, all 45 measured table entries within 11 codes of the trims agree with the sign of the static trip at their code. On seeds 3 and 4, 22 of the 23 entries within one code of the trims agree, and the other (seed 3, odd_lo, code −5) has a static trip of −0.25 mV, inside the slicer's memory. The settling cycle, the other slicers' searches and the extended table entries are not the cause. The same slicer sets the worst residual at tt (7.77 mV, trim −15, turn −15 to −16).
+
+**Unit switch mismatch sets the data DAC's steps.** Static trips at every code from trim − 11 to trim + 11 were read on the eight data slicers of seeds 1 and 2 at ff (same scripts, schematic). The 176 steps have a mean of 1.86 mV and a standard deviation of 1.77 mV. They range from −5.6 mV (seed 1, even_up, −15 to −16) to 9.9 mV (seed 2, odd_lo, −7 to −8), and 41 are at most 0.5 mV while 21 are at least twice the mean. In seed 1's even_up the least significant unit of the injp bank adds at most 0.9 mV, while every change from that unit to the two-unit bit (codes −1 to −2, −5 to −6 and so on) adds 3.9 to 4.9 mV. In the cells of these runs every unit of thr_dac sits behind a series PMOS switch of 1 fin (2 fins for a 16-unit segment) whose source is the StrongARM's integrating node. That node falls during evaluation, so the switch's own threshold sets how long its unit draws current. The draws of these instances follow the steps: the switch of seed 2's odd_up first segment (the injp bank, used by negative codes) carries −39.1 mV and its step into the segment is 9.4 mV, while the same switch of seed 1's even_up carries +29.9 mV and its step is −5.6 mV. With the threshold mismatch of every PMOS in the DAC copies set to zero and the rest of each seed unchanged, these two steps became 2.5 mV and 2.0 mV. Steps below zero also weaken the table's extension, which takes the decision at zero input as monotonic between the measured codes. Where a threshold crosses zero more than once on the way from code 0, the logic's walk in the lane stops at the first crossing while the bench's table may hold a later one. On seeds 1 and 2 at ff none of the 76 swept codes between code 0 and a turn has a static trip of the turned sign, and 14 such codes lay outside the sweep. The residual limit is therefore missed through the DAC's differential nonlinearity at the turn, with the dither's rounding choosing the worse code, and not through the bench. The cure belongs to the DAC cells: a switch that never limits its unit while the integrating node falls, for example one placed in the unit's source leg with a full gate drive, or switch fins in proportion to the unit's weight.
+
+**The trim ± h1 error has three parts.** It is the residual at the trim, plus the DAC's step error over the codes from the trim to trim ± h1, plus a change of bank when the two codes have opposite signs. The worst case at ff (seed 1, even_up, trim −9, code −20) is 9.76 mV, made of a residual of 2.84 mV and a step error of 6.93 mV without a change of sign. Its span includes the step from −15 to −16 of −5.6 mV, which stands for 7.5 mV of the error against the mean step. The worst case at tt (seed 3, odd_up, trim −3, code 15) is 12.66 mV, a residual of 3.00 mV and a step error of 9.66 mV across the sign change. Static trips of that slicer at tt (same scripts, schematic) are 3.75, 8.45, 11.35, 24.75, 33.15 and 47.95 mV at codes −3, 0, 1, 7, 8 and 15. The change of bank from 0 to 1 takes 2.9 mV, about 1 mV over the mean step of 1.95 mV, and the carry from 7 to 8 of the injn bank takes 8.4 mV, 6.5 mV over it. The largest part of both errors is the step at a carry, as in the residual.
+
+**The offset bench's step is smaller than the DAC step bench's because of the drive and the clock.** With the mismatch draws set to zero, the offset deck at ff gives (trip(16) − trip(−16))/32 = 1.86 mV against 2.40 mV from the DAC step deck of the model bench at ff. Both decks hold the slicer inputs at the same common mode (482 mV at the CTLE output, 480 mV at rx_bias's vcm). The DAC step deck's clock (15 ps edges behind 50 Ω) raised the offset deck's step to 2.04 mV. Driving the slicers from vcm through 50 Ω a side in place of the second CTLE stage raised it to 2.11 mV, and both changes together to 2.34 mV. The codes and the mismatch therefore play no part in the difference, and the two changes leave 0.06 mV of it unexplained. The lane drives its slicers from the CTLE, as the offset deck does. Which of the two clocks is nearer clk_buf's was not measured.
 
 **The first DAC cells fail both rows.** At tt the walk of even_up reached code +63 at seed 6 (raw −50.25 mV) and code −63 at seed 9 (raw 34.25 mV) without its decision turning, so the DAC's reach on those instances falls short of their offsets. Outside the time-outs the largest residual at tt is 10.88 mV at seed 8's odd_lo, whose step from code 11 to 12 exceeds 10.9 mV. Nine codes from the trim at ss, a third of the thresholds miss ±h1 times the mean step by more than 8 mV. These are the effects of findings L1 and L2 of the design review (binary units in weak inversion, one bias mirror per DAC).
 

@@ -51,6 +51,8 @@ The figures at each corner are listed below (`signoff sim` of the select bench a
 | ff | 0 | 4 | 37.1 |
 | ff_hot | 0 | 4 | 44.6 |
 
+The table above predates the unary DAC cells. With them the bench stopped in its operating point at ff, which `.options rshunt=1e10` mends (see the operating point note); the ff run then reads 0 errors of 4 checks in 60 CPU seconds, and 2 errors with the fault of section 4 (`signoff sim` of the select bench at ff, schematic).
+
 At tt the input sits at 464 mV, and the input at each 0 mV sampling edge lies within 0.4 mV of zero (select.sp with its waveforms written, tt, schematic).
 
 ## 4 Planted fault
