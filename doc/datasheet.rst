@@ -821,6 +821,14 @@ data step to 1.55 mV at ff and the step of the offset bench's slicers to
 1.38 mV, and the residual offset there misses its 8 mV by 0.33 mV. These
 misses stand in signoff/pending.
 
+At ss and −20 °C the model bench's DAC step decks give a data step of
+1.857 mV and an error step of 1.780 mV at codes ±16 and ±64, and an error
+reach of 258.4 mV at ±127 (schematic, steering DAC cells), below the
+2.05 mV and 260 mV that the steps and the reach must keep; the two-bank
+cells gave 2.325 and 2.141 mV there. The model bench then stops in the
+operating point of its pulse deck, whose lane deck carries no shunt
+resistors. Both stand in signoff/pending.
+
 4.4 Steering DAC cells
 ----------------------
 
@@ -830,7 +838,8 @@ from every node to ground. The figures below come from bench runs made
 with these cells before the commit that brought them in (schematic,
 `signoff sim` at each corner; the model bench as make cases runs it, the
 lane at ss and ff_hot, and the dac and offset benches on seeds 1 to 4).
-The CI check of that commit prints the lane at every corner.
+The lane's figures at tt and ff come from the CI check of that commit
+(clean clone, sign-off run), which gave the same figures at ss and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -867,21 +876,21 @@ The CI check of that commit prints the lane at every corner.
      - 3772; −5, 32
      - below 50,000
    * - PRBS7 errors, bits compared; inner eye (mV), lane
-     - 
+     - 0 of 272; 254.1
      - 0 of 272; 223.7
-     - 
+     - 0 of 272; 197.9
      - 0 of 272; 153.5
      - 0, at least 254; at least 30 at ss
    * - Energy per bit (pJ), lane
-     - 
+     - 0.221
      - 0.169
-     - 
+     - 0.302
      - 0.315
      - at most 1.0 at tt
    * - Model eye against the lane (%)
-     - 
+     - 7.4
      - 12.6
-     - 
+     - 7.8
      - 4.1
      - at most 20
    * - Data DAC reach; steps that do not rise, dac bench
