@@ -119,6 +119,16 @@ training-plot: setup
 	$(PYTHON) benches/logic.py plot build/logic/training_tt/training.json doc/training_tt.png
 
 # ----------------------------------------------------------------------
+# Time step
+# ----------------------------------------------------------------------
+.PHONY: timestep
+
+# The lane bench at every corner with its sign-off settings and with the
+# reference time steps and run lengths; results/timestep.txt, failures too.
+timestep: setup netlists
+	$(PYTHON) benches/timestep.py --jobs 4
+
+# ----------------------------------------------------------------------
 # Crossed corners
 # ----------------------------------------------------------------------
 .PHONY: crossed

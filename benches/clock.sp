@@ -17,6 +17,8 @@ kiebitz-rx clock bench: bench clock to the slicers' sampling instant
 .param vstep = 50m
 .param tramp = 20p
 .param tdata = 160p
+.param clock_step = 1e-12
+.csparam tmax = {clock_step}
 
 vdd vdd 0 {vdd}
 
@@ -107,7 +109,7 @@ while step < steps
   let tnext = tcross + offset
   alterparam tdata = $&tnext
   reset
-  tran 0.5p $&tstop
+  tran $&tmax $&tstop
 
   * decision and crossings of this run
   let vsup   = v(vdd)[0]

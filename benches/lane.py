@@ -35,9 +35,11 @@ from kiebitz import bits as bitcheck                    # noqa: E402
 from kiebitz import corner as cornerlib                 # noqa: E402
 from kiebitz import energy, eye, prbs, waves            # noqa: E402
 from kiebitz import model as lanemodel                  # noqa: E402
+from kiebitz import lanemodel as lanemodel_lane         # noqa: E402
 from kiebitz.lanemodel import Case, LaneModelError      # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
+import dac_trips as trip_deck                          # noqa: E402
 import logic as logicbench                              # noqa: E402
 
 # ----------------------------------------------------------------------
@@ -50,8 +52,6 @@ CLOCK_EDGE      = 15e-12
 PREAMBLE_BITS   = 4
 START           = 50e-12     # first bit edge after the operating point
 PULSE_BITS      = 32         # pulse response window after the pulse
-SETTLE_BITS     = 60
-COMPARE_BITS    = 270        # at least two PRBS7 periods after settling
 TAIL_BITS       = 8          # the last compared bit's sampling and eye sweep
 PRBS_SEED       = 0x7F
 PRBS7_PERIOD    = 127
@@ -69,11 +69,12 @@ WORD_SAMPLE     = 25e-12     # after clk2g rises
 CLK2G_PERIOD    = 0.5e-9
 WORD_CLOCK      = 2e-9       # the logic's 500 MHz word clock
 
-# DAC step bench codes, data and error slicer in one run. Both decks drive
-# the slicer from rx_bias's vcm, which must sit within 10 mV of the CTLE
-# output's common mode that the ctle bench reads.
-DAC_CODES       = ((16, 64), (-16, -64), (63, 127), (-63, -127))
-REACH_CODES     = ((63, 127), (-63, -127))
+# DAC trip codes, data and error slicer in one run, in the order searched
+# (one sign change each). The deck drives the slicers from rx_bias's vcm,
+# which must sit within 10 mV of the CTLE output's common mode that the
+# ctle bench reads.
+TRIP_PLAN       = {"data": (16, 63, -63, -16), "err": (64, 127, -127, -64)}
+REACH_PLAN      = {"data": (63, -63), "err": (127, -127)}
 COMMON_MODE_TOLERANCE = 10e-3
 SLICER_NOISE    = 1.0e-3     # assumed, rms
 TRAIN_SEED      = 1
@@ -113,6 +114,30 @@ RESULTS         = ROOT / "results" / "code_delay.txt"
 
 class LaneError(Exception):
     pass
+
+
+# ----------------------------------------------------------------------
+# Run settings
+# ----------------------------------------------------------------------
+@dataclasses.dataclass(frozen=True)
+class Settings:
+    """Time steps and run lengths of the lane and pulse decks and the clock deck.
+
+    The lane's first compared bit comes SETTLE_BITS after the preamble:
+    from bit 31 on, every sample's 24 post-cursors fall on sent bits, not
+    on the preamble. 264 compared bits fill the 33 words that two PRBS7
+    periods and the word clock's phase need. make timestep runs the lane
+    with these settings and with the reference ones (1 ps, 60 settling
+    bits, 270 compared, the clock deck at 0.5 ps) and records both.
+    """
+    max_step: float = 2e-12
+    clock_step: float = 1e-12
+    settle_bits: int = 32
+    compare_bits: int = 264
+
+
+SETTINGS  = Settings()
+REFERENCE = Settings(max_step=1e-12, clock_step=0.5e-12, settle_bits=60, compare_bits=270)
 
 
 # ----------------------------------------------------------------------
@@ -214,7 +239,7 @@ class CodeStep:
 
 
 def lane_deck(title, symbols, codes, clock_phase, stop, vectors, waves_file, initial="", levels="levels.spice",
-              cal=False, step=None):
+              cal=False, step=None, max_step=SETTINGS.max_step):
     code_lines, code_ports = code_sources(codes, step.after if step else None, step.at if step else None)
     pwl = driver_pwl(symbols)
     return f"""kiebitz-rx lane: {title}
@@ -248,7 +273,7 @@ xlane {LANE_PORTS.format(codes=' '.join(code_ports))} rx_lane
 
 .save {' '.join(vectors)}
 .options method=gear maxord=2
-.tran 0.5p {stop * 1e12:.1f}p 0 1p
+.tran 0.5p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p
 .control
 run
 set wr_singlescale
@@ -270,6 +295,7 @@ class Bench:
     folder: pathlib.Path
     initial: str
     behavioural: tuple = ()
+    settings: Settings = SETTINGS
 
     def simulate(self, name, deck, marker="run_end", minutes=20, outputs=()):
         try:
@@ -288,7 +314,7 @@ PULSE_LEVELS = "pulse_levels.spice"
 DESER_LOAD   = ROOT / "benches" / "deser_load.spice"
 
 
-def setup(stage, corner_name, behavioural):
+def setup(stage, corner_name, behavioural, settings=SETTINGS):
     # Behavioural runs keep their own folder, so they never overwrite a
     # transistor run of the same stage and corner.
     folder_name = f"{stage}_behavioural" if behavioural else stage
@@ -302,7 +328,8 @@ def setup(stage, corner_name, behavioural):
     except cornerlib.CornerError as error:
         raise LaneError(str(error)) from error
     initial = "" if "deser" in behavioural else DIVIDER_STATE
-    return Bench(corner, "behavioural" if behavioural else "transistor", corner.folder, initial, tuple(behavioural))
+    return Bench(corner, "behavioural" if behavioural else "transistor", corner.folder, initial, tuple(behavioural),
+                 settings)
 
 
 # ----------------------------------------------------------------------
@@ -325,7 +352,8 @@ def pulse_response(bench):
     for sign, name in ((1, "pulse_pos"), (-1, "pulse_neg")):
         symbols[index] = sign
         waves_file = f"{name}_waves.txt"
-        deck = lane_deck(name, symbols, ZERO_CODES, 0.0, stop, names, waves_file, levels=PULSE_LEVELS)
+        deck = lane_deck(name, symbols, ZERO_CODES, 0.0, stop, names, waves_file, levels=PULSE_LEVELS,
+                         max_step=bench.settings.max_step)
         bench.simulate(name, deck, outputs=[waves_file])
         time, vectors = bench.read(names, waves_file)
         responses.append((time, vectors["v(xlane.ctlep)"] - vectors["v(xlane.ctlen)"]))
@@ -393,16 +421,15 @@ def ctle_figures(bench):
     return common_mode, noise
 
 
-def dac_trips(bench, common_mode=None, codes=DAC_CODES):
-    """Trips of both DACs at the code pairs given, input-referred volts."""
-    trips = {}
-    for data_code, err_code in codes:
-        overrides = {"thr_code": data_code, "err_code": err_code}
-        figures = bench_deck(bench, "dac_step", overrides, tag=f"thr_code{data_code}_err_code{err_code}")
-        check_common_mode(figures, common_mode, "dac_step")
-        trips["data", data_code] = figure(figures, "trip_mv", "dac_step") * 1e-3
-        trips["err", err_code] = figure(figures, "err_trip_mv", "dac_step") * 1e-3
-    return trips
+def dac_trips(bench, common_mode=None, plan=TRIP_PLAN):
+    """Trips of both DACs at the planned codes, input-referred volts, from one deck."""
+    deck = trip_deck.deck("kiebitz-rx model stage: DAC trip points", bench.corner.vdd, plan)
+    log = bench.simulate("dac_trips", deck)
+    check_common_mode(cornerlib.printed_figures(log), common_mode, "dac_trips")
+    try:
+        return trip_deck.results(log, plan)
+    except trip_deck.TripError as error:
+        raise LaneError(f"DAC trips: {error}") from error
 
 
 def check_common_mode(figures, common_mode, deck):
@@ -426,7 +453,7 @@ def reach_report(bench):
     without the rest of the model stage.
     """
     common_mode, _ = ctle_figures(bench)
-    data_reach, err_reach = reaches(dac_trips(bench, common_mode, REACH_CODES))
+    data_reach, err_reach = reaches(dac_trips(bench, common_mode, REACH_PLAN))
     return f"data_reach_mv = {data_reach * 1e3:.3f}\nerr_reach_mv = {err_reach * 1e3:.3f}"
 
 
@@ -512,7 +539,7 @@ def transistor_blocks(bench):
     common_mode = noise = settle = latency = None
     if "frontend" not in behavioural:
         common_mode, noise = ctle_figures(bench)
-    clock = bench_deck(bench, "clock")
+    clock = bench_deck(bench, "clock", {"clock_step": f"{bench.settings.clock_step:.3e}"}, tag="")
     trips = dac_trips(bench, common_mode)
     blocks = blocks_from(clock, trips)
     if common_mode is not None:
@@ -542,9 +569,7 @@ echo run_end
 """
     figures = cornerlib.printed_figures(bench.simulate("clock_behavioural", deck))
     delay = figure(figures, "ck0_cross_s", "behavioural clock") - 100e-12
-    trips = {(kind, sign * code): sign * code * BEHAVIOURAL_STEP
-             for (data_code, err_code) in DAC_CODES for kind, code in (("data", abs(data_code)), ("err", abs(err_code)))
-             for sign in (1, -1)}
+    trips = {(kind, code): code * BEHAVIOURAL_STEP for kind, codes in TRIP_PLAN.items() for code in codes}
     return BlockFigures(blocks_from_stated(delay, trips), trips)
 
 
@@ -666,6 +691,17 @@ def training_case(bench, stage):
     else:
         origin = f"Written by benches/lane.py from the block simulations at corner {bench.corner.name}"
     return case_dict(dataclasses.replace(stage, figures=figures), bench.corner.name, origin)
+
+
+def lms_band(case):
+    """Width in error codes of the sign-sign loop's equilibrium, the wider of its two conditions."""
+    try:
+        ranges = lanemodel_lane.LaneModel(Case.from_dict(case)).error_ranges()
+    except LaneModelError as error:
+        raise LaneError(f"model: {error}") from error
+    widths = {name: high - low for name, (low, high) in ranges.items()}
+    return "\n".join([f"lms_band_above_codes = {widths['above']:.3f}", f"lms_band_below_codes = {widths['below']:.3f}",
+                      f"lms_band_codes = {max(widths.values()):.3f}"])
 
 
 def train(bench, case):
@@ -865,7 +901,8 @@ class LaneResult:
 
 
 def run_lane(bench, choice, blocks):
-    sent = prbs.prbs7(SETTLE_BITS + COMPARE_BITS + TAIL_BITS, seed=PRBS_SEED)
+    settle_bits, compare_bits = bench.settings.settle_bits, bench.settings.compare_bits
+    sent = prbs.prbs7(settle_bits + compare_bits + TAIL_BITS, seed=PRBS_SEED)
     symbols = [0] * PREAMBLE_BITS + [1 if bit else -1 for bit in sent]
     first = START + PREAMBLE_BITS * UI
     stop = first + len(sent) * UI
@@ -873,7 +910,7 @@ def run_lane(bench, choice, blocks):
                "v(clk2g)", *[f"v(dout{bit})" for bit in range(8)], "i(vdd)"]
     waves_file = "lane_waves.txt"
     deck = lane_deck("PRBS7", symbols, choice.codes, first + choice.bench_clock_phase, stop, vectors, waves_file,
-                     bench.initial)
+                     bench.initial, max_step=bench.settings.max_step)
     cpu_before = cornerlib.children_cpu_s()
     bench.simulate("lane", deck, minutes=LANE_MINUTES, outputs=[waves_file])
     cpu_s_per_bit = (cornerlib.children_cpu_s() - cpu_before) / len(symbols)
@@ -881,7 +918,7 @@ def run_lane(bench, choice, blocks):
     vdd = bench.corner.vdd
 
     # received words after settling
-    word_times, words = read_words(time, data, vdd, [f"v(dout{bit})" for bit in range(8)], first + SETTLE_BITS * UI)
+    word_times, words = read_words(time, data, vdd, [f"v(dout{bit})" for bit in range(8)], first + settle_bits * UI)
     received = bitcheck.serialise_words(words, 8)
     try:
         comparison = bitcheck.compare(received, sent, max_latency=len(sent), min_compared=254)
@@ -894,7 +931,7 @@ def run_lane(bench, choice, blocks):
                                     crossings(time, data["v(xlane.ck180)"], vdd / 2)]))
     instants = edges + blocks.aperture
     index = np.rint((instants - first - choice.instant) / UI).astype(int)
-    span = np.arange(SETTLE_BITS - 1, SETTLE_BITS + COMPARE_BITS)
+    span = np.arange(settle_bits - 1, settle_bits + compare_bits)
     keep = (index >= span[0]) & (index <= span[-1])
     instants, index = instants[keep], index[keep]
     if not np.array_equal(index, span):
@@ -916,11 +953,11 @@ def run_lane(bench, choice, blocks):
 
     (bench.folder / "lane_eye.json").write_text(json.dumps({
         "ui": UI, "first_bit": first, "sampled_instant": sampled, "bits": [int(bit) for bit in sent],
-        "settle_bits": SETTLE_BITS, "compare_bits": COMPARE_BITS,
+        "settle_bits": settle_bits, "compare_bits": compare_bits,
         "threshold_up": choice.threshold_up, "threshold_lo": choice.threshold_lo, "corner": bench.corner.name,
         "view": bench.view}))
 
-    start, end = first + SETTLE_BITS * UI, first + (SETTLE_BITS + COMPARE_BITS) * UI
+    start, end = first + settle_bits * UI, first + (settle_bits + compare_bits) * UI
     try:
         energy_pj = energy.energy_per_bit(time, -data["i(vdd)"], vdd, start, end, 1 / UI)
     except energy.EnergyError as error:
@@ -1059,6 +1096,8 @@ def main(argv=None):
                         help=f"comma-separated blocks to run as behavioural views ({', '.join(cornerlib.BLOCKS)}, or all)")
     parser.add_argument("--write-case", metavar="PATH", help="write the corner's model case (model stage only)")
     parser.add_argument("--write-codes", metavar="PATH", help="put the corner's codes into a code table (model stage only)")
+    parser.add_argument("--reference", action="store_true",
+                        help="the reference time steps and run lengths of make timestep, in a folder of their own")
     args = parser.parse_args(argv)
     behavioural = tuple(cornerlib.BLOCKS) if args.behavioural == "all" else \
         tuple(block for block in args.behavioural.split(",") if block)
@@ -1073,7 +1112,12 @@ def main(argv=None):
         if args.stage == "code-delay":
             code_delay_main(args.corner)
             return
-        bench = setup(args.stage, args.corner, behavioural)
+        if args.reference and (args.stage not in ("model", "lane") or behavioural or args.write_case or args.write_codes):
+            raise LaneError("--reference runs the model or lane stage on transistors and writes nothing")
+        if args.reference and "SIGNOFF_HEADER" in os.environ:
+            raise LaneError("--reference is a comparison run outside the sign-off")
+        stage_name = f"{args.stage}_reference" if args.reference else args.stage
+        bench = setup(stage_name, args.corner, behavioural, REFERENCE if args.reference else SETTINGS)
         if args.stage == "reach":
             print(reach_report(bench), flush=True)
             return
@@ -1082,6 +1126,7 @@ def main(argv=None):
         if args.write_case:
             write_case(args.write_case, case_dict(stage, bench.corner.name))
         case = training_case(bench, stage)
+        print(lms_band(case), flush=True)
         training = train(bench, case)
         table = None if args.write_codes else read_code_table()
         print(training_report(training, table, bench.corner.name), flush=True)
@@ -1101,6 +1146,7 @@ def main(argv=None):
         if bench is not None and bench.folder is not None:
             usage = resource.getrusage(resource.RUSAGE_SELF)
             cornerlib.log_cpu(bench.folder, "python", usage.ru_utime + usage.ru_stime)
+            cornerlib.log_total(bench.folder)
 
 
 if __name__ == "__main__":

@@ -42,6 +42,7 @@ for path in (ROOT, HERE):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
+from kiebitz import corner as cornerlib                                                     # noqa: E402
 from logic_results import ResultError, collect, read_listed_misses, summary, verdict_line    # noqa: E402
 
 FIXED_CASES = ("cal_out_of_reach", "force_out_of_reach", "err_reach_top", "err_reach_beyond", "late_far_end",
@@ -226,7 +227,11 @@ def main(argv=None):
 
     try:
         if args.command == "cases":
-            run_cases()
+            try:
+                run_cases()
+            finally:
+                work_folder().mkdir(parents=True, exist_ok=True)
+                cornerlib.log_total(work_folder())
         elif args.command == "train":
             result = train(args.case, args.out, seed=args.seed, planted=args.planted)
             flags = [name for name, value in result["flags"].items() if value]

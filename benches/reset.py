@@ -6,6 +6,7 @@
 all-unknown start through reset, and prints unknown_outputs, the count of
 output bits and register bits read over APB that are X or Z."""
 
+import os
 import pathlib
 import re
 import subprocess
@@ -18,6 +19,9 @@ GUARD_S    = 300         # wall-clock guard only; the bench ends on its own
 FINISHED   = "reset bench finished"
 TOTAL_LINE = re.compile(r"^unknown_outputs = (\d+)$")
 PART_LINE  = re.compile(r"^unknown bits: (\d+) in (.+)$")
+
+sys.path.insert(0, str(ROOT))
+from kiebitz import corner as cornerlib    # noqa: E402
 
 
 class ResetBenchError(Exception):
@@ -90,3 +94,7 @@ if __name__ == "__main__":
     except ResetBenchError as error:
         print(f"reset bench: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or BUILD)
+        folder.mkdir(parents=True, exist_ok=True)
+        cornerlib.log_total(folder)

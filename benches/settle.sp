@@ -3,7 +3,7 @@ kiebitz-rx settle bench: data slicer threshold after a code sign change
 * settle.sp   Data slicer settling after a code sign change
 * ----------------------------------------------------------------------
 
-* Input level. The model stage replaces these with the DAC step bench's
+* Input level. The model stage replaces these with the DAC trip deck's
 * trip at code 63 and data step at the same corner. The input sits two
 * steps below the code-63 trip, so the decisions turn to 0 only once the
 * threshold lies within two codes of its final value.
@@ -12,11 +12,12 @@ kiebitz-rx settle bench: data slicer threshold after a code sign change
 
 * Code change and run length. A sign change is the slowest case. The
 * units' currents are steered, not switched off, so the threshold settles
-* within a clock or two; the run leaves 10 ns for it and the tail. The
+* within a clock or two; the run leaves 4 ns for it and the 2 ns tail,
+* so a change slower than about 2 ns fails the run instead of passing. The
 * operating point holds the first code, so the eight clocks before the
 * change need no settling of their own.
 .param t_change  = 1n
-.param t_stop    = 11n
+.param t_stop    = 5n
 
 .include header.spice
 .include cells.spice

@@ -204,6 +204,20 @@ def children_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
+TOTAL = "bench total"
+
+
+def log_total(folder):
+    """Logs the whole process's CPU seconds, its own and every child's it has waited for.
+
+    Per-run lines can count another thread's run where a bench runs
+    workers in threads; this line cannot, so it is the bench's figure.
+    """
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_cpu(folder, TOTAL, own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+
+
 def log_cpu(folder, name, seconds):
     """Appends one part's CPU seconds to the folder's CPU log."""
     with open(pathlib.Path(folder) / CPU_LOG, "a") as log:

@@ -127,6 +127,14 @@ def choose(time, response, blocks, ui, post=24, step=1e-12):
                   thresholds[1], height, peak_distortion_eye(cursors, thresholds), cursors)
 
 
+def residual_isi(cursors):
+    """Sum of |c| over every cursor but h0 and h1, which the DFE leaves in the eye."""
+    cursors = np.asarray(cursors, dtype=float)
+    if cursors.size < PRE_CURSORS + 2:
+        raise ModelError(f"{cursors.size} cursors hold no h0 and h1")
+    return float(np.sum(np.abs(cursors)) - abs(cursors[PRE_CURSORS]) - abs(cursors[PRE_CURSORS + 1]))
+
+
 def report(choice, blocks):
     """Model figures as 'name = number' lines."""
     lines = [
@@ -140,6 +148,9 @@ def report(choice, blocks):
         ("bench_clock_phase_ps", choice.bench_clock_phase * 1e12),
         ("h0_mv", choice.h0 * 1e3),
         ("h1_mv", choice.h1 * 1e3),
+        ("h2_mv", choice.cursors[PRE_CURSORS + 2] * 1e3),
+        ("h1_ratio", choice.h1 / choice.h0),
+        ("residual_isi_mv", residual_isi(choice.cursors) * 1e3),
         ("h1_code", choice.codes["even_up"]),
         ("err_code", choice.codes["err"]),
         ("model_inner_eye_mv", choice.model_eye * 1e3),

@@ -20,8 +20,8 @@ def lane():
 
 
 def test_common_mode_within_tolerance(lane):
-    lane.check_common_mode({"vcm_mv": 463.5}, 0.4644, "dac_step")
-    lane.check_common_mode({"vcm_mv": 474.0}, 0.4644, "dac_step")
+    lane.check_common_mode({"vcm_mv": 463.5}, 0.4644, "dac_trips")
+    lane.check_common_mode({"vcm_mv": 474.0}, 0.4644, "dac_trips")
 
 
 @pytest.mark.parametrize("printed, expected", [(475.0, 0.4644), (453.8, 0.4644), (0.4644, 0.4644)])
@@ -33,16 +33,16 @@ def test_common_mode_off_fails(lane, printed, expected):
 
 def test_common_mode_missing_fails(lane):
     with pytest.raises(lane.LaneError, match="printed no vcm_mv"):
-        lane.check_common_mode({"trip_mv": 40.0}, 0.4644, "dac_step")
+        lane.check_common_mode({"trip_mv": 40.0}, 0.4644, "dac_trips")
 
 
 def test_common_mode_not_finite_fails(lane):
     with pytest.raises(lane.LaneError):
-        lane.check_common_mode({"vcm_mv": float("nan")}, 0.4644, "dac_step")
+        lane.check_common_mode({"vcm_mv": float("nan")}, 0.4644, "dac_trips")
 
 
 def test_common_mode_without_ctle_figure_reads_the_deck(lane):
     # behavioural front ends give no CTLE common mode, and the figure must still be printed
-    lane.check_common_mode({"vcm_mv": 463.5}, None, "dac_step")
+    lane.check_common_mode({"vcm_mv": 463.5}, None, "dac_trips")
     with pytest.raises(lane.LaneError):
-        lane.check_common_mode({}, None, "dac_step")
+        lane.check_common_mode({}, None, "dac_trips")

@@ -544,9 +544,10 @@ def test_write_case_fails_whole(lane, tmp_path):
 # ----------------------------------------------------------------------
 
 MODEL_FIGURES = ["clock_delay_ps", "aperture_ps", "step_data_mv", "step_err_mv", "data_reach_mv", "err_reach_mv",
-                 "model_instant_ps", "bench_clock_phase_ps", "h0_mv", "h1_mv", "h1_code", "err_code",
-                 "model_inner_eye_mv", "model_pd_eye_mv"]
+                 "model_instant_ps", "bench_clock_phase_ps", "h0_mv", "h1_mv", "h2_mv", "h1_ratio",
+                 "residual_isi_mv", "h1_code", "err_code", "model_inner_eye_mv", "model_pd_eye_mv"]
 OFFSET_FIGURES = ["data_dac_offset_mv", "err_dac_offset_mv"]
+LMS_FIGURES = ["lms_band_above_codes", "lms_band_below_codes", "lms_band_codes"]
 TRAINING_FIGURES = ["training_ready", "training_flags", "training_word_clocks", "logic_h1_code", "logic_dlev_code",
                     "logic_trim_even_up", "logic_trim_even_lo", "logic_trim_odd_up", "logic_trim_odd_lo",
                     "logic_trim_err", "code_table_distance"]
@@ -565,7 +566,7 @@ def test_behavioural_lane():
     lines = [line for line in result.stdout.splitlines() if line.strip()]
     assert lines.pop(len(MODEL_FIGURES) + len(OFFSET_FIGURES)) == \
         "not measured on behavioural views: ctle_noise_mv, settle_ns, deser_latency_ns"
-    expected = MODEL_FIGURES + OFFSET_FIGURES + TRAINING_FIGURES + ["logic_model_eye_mv"] + LANE_FIGURES
+    expected = MODEL_FIGURES + OFFSET_FIGURES + LMS_FIGURES + TRAINING_FIGURES + ["logic_model_eye_mv"] + LANE_FIGURES
     assert [line.split(" = ")[0] for line in lines] == expected
     figures = printed_figures("\n".join(lines))
     assert len(figures) == len(expected)
@@ -760,6 +761,7 @@ def test_failed_bring_up_main(lane, failed_training, monkeypatch, capsys, stage,
     monkeypatch.setattr(lane, "setup", lambda *arguments: bench)
     monkeypatch.setattr(lane, "model_stage", lambda bench: model_stage(lane))
     monkeypatch.setattr(lane, "training_case", lambda bench, stage: {})
+    monkeypatch.setattr(lane, "lms_band", lambda case: "lms_band_codes = 0.5")
     monkeypatch.setattr(lane, "train", lambda bench, case: failed_training)
     monkeypatch.setattr(lane, "run_lane", lambda *arguments: pytest.fail("the lane ran without codes"))
     if fails:
@@ -785,15 +787,46 @@ def test_pulse_window_spans_the_cursors(lane):
     assert lane.PULSE_BITS + 1 >= LATEST_INSTANT_UI + 0.5 + post
 
 
-def test_lane_run_covers_the_eye_sweep(lane):
-    last_instant = lane.SETTLE_BITS + lane.COMPARE_BITS + LATEST_INSTANT_UI
-    assert lane.SETTLE_BITS + lane.COMPARE_BITS + lane.TAIL_BITS >= last_instant + 0.5 + 1
+def test_lms_band_of_a_split_condition(lane):
+    # an h2 of 30 mV splits each condition of the synthetic case in two
+    case = json.loads((ROOT / "tests" / "cases" / "lane_synthetic.json").read_text())
+    narrow = printed_figures(lane.lms_band(case))
+    case["cursors_v"][4] = -0.030
+    wide = printed_figures(lane.lms_band(case))
+    assert narrow["lms_band_codes"] < 1.0
+    assert wide["lms_band_codes"] > 10.0
+    assert wide["lms_band_codes"] == max(wide["lms_band_above_codes"], wide["lms_band_below_codes"])
 
 
-def test_lane_run_reads_enough_words(lane):
+def test_lms_band_refuses_a_broken_case(lane):
+    case = json.loads((ROOT / "tests" / "cases" / "lane_synthetic.json").read_text())
+    del case["err_dac_trips_v"]["64"]
+    with pytest.raises(lane.LaneError, match="model"):
+        lane.lms_band(case)
+
+
+@pytest.mark.parametrize("name", ["SETTINGS", "REFERENCE"])
+def test_lane_run_covers_the_eye_sweep(lane, name):
+    settings = getattr(lane, name)
+    last_instant = settings.settle_bits + settings.compare_bits + LATEST_INSTANT_UI
+    assert settings.settle_bits + settings.compare_bits + lane.TAIL_BITS >= last_instant + 0.5 + 1
+
+
+@pytest.mark.parametrize("name", ["SETTINGS", "REFERENCE"])
+def test_lane_run_reads_enough_words(lane, name):
     # one word fewer than the window holds, for the word clock's phase
-    words = (lane.COMPARE_BITS + lane.TAIL_BITS) // 8 - 1
+    settings = getattr(lane, name)
+    words = (settings.compare_bits + lane.TAIL_BITS) // 8 - 1
     assert 8 * words >= 254 + 8
+
+
+@pytest.mark.parametrize("name", ["SETTINGS", "REFERENCE"])
+def test_first_compared_sample_sees_no_preamble(lane, name):
+    # the bit before the first compared one is read for the eye, and its
+    # sample reaches back over every post-cursor the model reads
+    from kiebitz import model
+    post = model.choose.__defaults__[0]
+    assert getattr(lane, name).settle_bits - 1 >= post + LATEST_INSTANT_UI
 
 
 # ----------------------------------------------------------------------
@@ -801,18 +834,17 @@ def test_lane_run_reads_enough_words(lane):
 # ----------------------------------------------------------------------
 
 def test_reach_report(lane, monkeypatch):
-    trips = {(63, 127): (146.0, 330.0), (-63, -127): (-144.5, -334.0)}
-    runs = []
+    trips = {("data", 63): 0.146, ("data", -63): -0.1445, ("err", 127): 0.330, ("err", -127): -0.334}
+    plans = []
 
-    def bench_deck(bench, name, overrides=None, outputs=(), marker=None, tag=None):
-        runs.append((name, overrides["thr_code"], overrides["err_code"]))
-        data, error = trips[overrides["thr_code"], overrides["err_code"]]
-        return {"trip_mv": data, "err_trip_mv": error, "vcm_mv": 464.0}
+    def dac_trips(bench, common_mode=None, plan=None):
+        plans.append((common_mode, plan))
+        return {key: trips[key] for key in trips}
 
     monkeypatch.setattr(lane, "ctle_figures", lambda bench: (0.4644, 1.3e-3))
-    monkeypatch.setattr(lane, "bench_deck", bench_deck)
+    monkeypatch.setattr(lane, "dac_trips", dac_trips)
     figures = printed_figures(lane.reach_report(None))
-    assert runs == [("dac_step", 63, 127), ("dac_step", -63, -127)]
+    assert plans == [(0.4644, {"data": (63, -63), "err": (127, -127)})]
     assert figures == {"data_reach_mv": 144.5, "err_reach_mv": 330.0}
 
 

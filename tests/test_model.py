@@ -10,7 +10,7 @@ import pytest
 
 from kiebitz.corner import printed_figures
 from kiebitz.model import (PRE_CURSORS, Blocks, Choice, ModelError, choose, codes_for, cursors_at, pattern_eye,
-                           pattern_samples, peak_distortion_eye, report)
+                           pattern_samples, peak_distortion_eye, report, residual_isi)
 
 UI   = 62.5e-12
 H0   = 0.100
@@ -262,17 +262,28 @@ def test_choose_short_response():
 # Report
 # ----------------------------------------------------------------------
 
+def test_residual_isi_by_hand():
+    cursors = [0.002, -0.004, 0.100, -0.030, 0.010, -0.003]
+    assert residual_isi(cursors) == pytest.approx(0.019)
+    assert residual_isi([-value for value in cursors]) == pytest.approx(0.019)
+
+
+def test_residual_isi_needs_h0_and_h1():
+    with pytest.raises(ModelError, match="no h0 and h1"):
+        residual_isi([0.001, 0.002, 0.1])
+
+
 def test_report_lines():
     blocks = Blocks(clock_delay=180e-12, ck0_delay=172.5e-12, step_data=2.5e-3, step_err=2.0e-3,
                     data_reach=0.157, err_reach=0.254)
     codes = {"even_up": -12, "even_lo": 12, "odd_up": -12, "odd_lo": 12, "err": 35}
-    cursors = with_pre_cursors(0.1, -0.0305)
+    cursors = with_pre_cursors(0.1, -0.0305, 0.004)
     choice = Choice(np.float64(20.25e-12), np.float64(90.25e-12), cursors[2], cursors[3], codes, -0.030, 0.030,
                     0.199, 0.1985, cursors)
     text = report(choice, blocks)
 
     lines = text.splitlines()
-    assert len(lines) == 14
+    assert len(lines) == 17
     for line in lines:
         assert re.fullmatch(r"[a-z0-9_]+ = -?\d+(\.\d+)?", line), line
 
@@ -281,5 +292,6 @@ def test_report_lines():
         "clock_delay_ps": 180.0, "aperture_ps": 7.5, "step_data_mv": 2.5, "step_err_mv": 2.0,
         "data_reach_mv": 157.0, "err_reach_mv": 254.0,
         "model_instant_ps": 20.25, "bench_clock_phase_ps": 90.25, "h0_mv": 100.0, "h1_mv": -30.5,
+        "h2_mv": cursors[4] * 1e3, "h1_ratio": -0.305, "residual_isi_mv": residual_isi(cursors) * 1e3,
         "h1_code": -12, "err_code": 35, "model_inner_eye_mv": 199.0, "model_pd_eye_mv": 198.5}, abs=1e-3)
     assert "h1_code = -12" in lines and "err_code = 35" in lines

@@ -1,0 +1,293 @@
+# ----------------------------------------------------------------------
+# dac_trips.py   DAC trip points of the model stage, a probe a clock
+# ----------------------------------------------------------------------
+"""Trip searches of the data and error slicers at a list of codes each.
+
+Both slicers run in one transient. Once a clock each takes the next probe
+of its own search: from a guess it steps away from its first decision,
+doubling the step, until the decision turns, and then halves the bracket
+down to RESOLUTION. A finished search prints its trip, and the slicer
+moves to its next code, whose decisions are passed over for SETTLE clocks
+(SIGN_SETTLE after a sign change) before its search starts.
+"""
+
+import dataclasses
+import pathlib
+import re
+
+HERE     = pathlib.Path(__file__).resolve().parent
+CIRCUIT  = HERE / "dac_trips.spice"
+
+# ----------------------------------------------------------------------
+# Timing and search
+# ----------------------------------------------------------------------
+# The clock's first rising crossing lies half a period plus half an edge
+# after the start. Decisions are read, and the next probe applied, 50 ps
+# after each crossing, when q has settled at every corner; the sources and
+# the DAC then get 75 ps before the next sampling instant.
+PERIOD        = 125e-12
+FIRST_CROSS   = 70e-12
+READ_AFTER    = 50e-12
+TIME_STEP     = 1e-12
+
+FIRST_STEP    = 2e-3         # first step away from the guess, volts
+RESOLUTION    = 0.25e-3      # bracket at which a search ends
+SEARCH_LIMIT  = 0.6          # volts; probes stop here, and a search that has not turned fails
+SETTLE        = 2            # clocks passed over after a code change
+SIGN_SETTLE   = 6            # the same after a sign change
+SEARCH_CYCLES = 28           # probes one search may take at most
+NOMINAL_STEP  = 2.3e-3       # volts a code, for the first guess only
+
+
+class TripError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Slicer:
+    name: str                # thr or err, the deck's prefix
+    bits: int                # magnitude bits
+
+    @property
+    def limit(self):
+        return 2 ** self.bits - 1
+
+
+SLICERS = {"data": Slicer("thr", 6), "err": Slicer("err", 7)}
+
+
+def code_name(code):
+    return f"m{-code}" if code < 0 else f"{code}"
+
+
+def check_plan(plan):
+    """plan maps data and err to their codes, in the order searched."""
+    if set(plan) != set(SLICERS):
+        raise TripError(f"a plan names the data and err slicers, not {', '.join(sorted(plan))}")
+    for kind, codes in plan.items():
+        limit = SLICERS[kind].limit
+        if not codes:
+            raise TripError(f"no code for the {kind} slicer")
+        if len(set(codes)) != len(codes):
+            raise TripError(f"the {kind} slicer's codes repeat: {codes}")
+        for code in codes:
+            if isinstance(code, bool) or not isinstance(code, int) or not 0 < abs(code) <= limit:
+                raise TripError(f"{kind} code {code!r} is not a whole code from 1 to {limit} of either sign")
+
+
+# ----------------------------------------------------------------------
+# Control
+# ----------------------------------------------------------------------
+def code_lines(slicer, code, vdd):
+    """alter lines that set a slicer's sign and magnitude bits."""
+    s = slicer.name
+    magnitude = abs(code)
+    lines = [f"alter v{s}_s dc = {vdd if code < 0 else 0:.6g}"]
+    lines += [f"alter v{s}_m{k} dc = {vdd if (magnitude >> k) & 1 else 0:.6g}" for k in range(slicer.bits)]
+    return lines
+
+
+def slicer_updates(slicer, codes, vdd):
+    """One clock's update of a slicer: its decision, its search and its next probe."""
+    s = slicer.name
+    lines = [f"if v({s}_q)[n-1] > half",
+             f"  let d_{s} = 1",
+             "else",
+             f"  let d_{s} = 0",
+             "end",
+             f"if wait_{s} > 0",
+             f"  let wait_{s} = wait_{s} - 1",
+             f"else",
+             f"  if ci_{s} < {len(codes)}",
+             f"    let probes_{s} = probes_{s} + 1",
+             # bisection
+             f"    if ph_{s} = 2",
+             f"      if d_{s} = 1",
+             f"        let hi_{s} = v_{s}",
+             "      else",
+             f"        let lo_{s} = v_{s}",
+             "      end",
+             "    end",
+             # expanding: stop once the decision turns
+             f"    if ph_{s} = 1",
+             f"      if d_{s} = 1",
+             f"        let hi_{s} = v_{s}",
+             f"        if dir_{s} > 0",
+             f"          let ph_{s} = 2",
+             "        end",
+             "      else",
+             f"        let lo_{s} = v_{s}",
+             f"        if dir_{s} < 0",
+             f"          let ph_{s} = 2",
+             "        end",
+             "      end",
+             "    end",
+             # first probe of a search
+             f"    if ph_{s} = 0",
+             f"      if d_{s} = 1",
+             f"        let hi_{s} = v_{s}",
+             f"        let dir_{s} = -1",
+             "      else",
+             f"        let lo_{s} = v_{s}",
+             f"        let dir_{s} = 1",
+             "      end",
+             f"      let ph_{s} = 1",
+             "    end",
+             f"    if ph_{s} = 2",
+             f"      if hi_{s} - lo_{s} < {1.001 * RESOLUTION:.9e}",
+             f"        let ph_{s} = 3",
+             "      end",
+             "    end",
+             f"    if probes_{s} > {SEARCH_CYCLES}",
+             f"      let ph_{s} = 5",
+             "    end",
+             # next probe
+             f"    if ph_{s} = 1",
+             f"      let v_{s} = v_{s} + dir_{s}*st_{s}",
+             f"      let st_{s} = 2*st_{s}",
+             "    end",
+             f"    if ph_{s} = 2",
+             f"      let v_{s} = (lo_{s} + hi_{s})/2",
+             "    end",
+             # a probe beyond the range is held at its end once; a search
+             # that has not turned there has no trip
+             f"    if abs(v_{s}) > {SEARCH_LIMIT:.6g}",
+             f"      if edge_{s} > 0",
+             f"        let ph_{s} = 4",
+             "      else",
+             f"        let v_{s} = {SEARCH_LIMIT:.6g}*dir_{s}",
+             f"        let edge_{s} = 1",
+             "      end",
+             "    end"]
+
+    # a finished search prints its trip and sets the next code
+    lines += [f"    if ph_{s} = 3",
+              f"      let trip_{s} = (lo_{s} + hi_{s})/2",
+              f"      let mv_{s} = 1000*trip_{s}"]
+    for index, code in enumerate(codes):
+        lines += [f"      if ci_{s} = {index}",
+                  f'        echo "trip_{s}_{code_name(code)} = $&mv_{s}"']
+        if index == 0:
+            lines += [f"        let first_{s} = trip_{s}", f"        let est_{s} = trip_{s}/{code}"]
+        else:
+            lines += [f"        let est_{s} = (trip_{s} - first_{s})/{code - codes[0]}"]
+        if index + 1 < len(codes):
+            following = codes[index + 1]
+            settle = SIGN_SETTLE if following * code < 0 else SETTLE
+            lines += ["        " + line for line in code_lines(slicer, following, vdd)]
+            lines += [f"        let v_{s} = trip_{s} + {following - code}*est_{s}",
+                      f"        if v_{s} > {SEARCH_LIMIT:.6g}",
+                      f"          let v_{s} = {SEARCH_LIMIT:.6g}",
+                      "        end",
+                      f"        if v_{s} < {-SEARCH_LIMIT:.6g}",
+                      f"          let v_{s} = {-SEARCH_LIMIT:.6g}",
+                      "        end",
+                      f"        let wait_{s} = {settle}"]
+        lines += ["      end"]
+    lines += [f"      let ci_{s} = ci_{s} + 1",
+              f"      let ph_{s} = 0",
+              f"      let st_{s} = {FIRST_STEP:.9e}",
+              f"      let probes_{s} = 0",
+              f"      let edge_{s} = 0",
+              "    end",
+              "  end",
+              "end",
+              f"let h_{s} = v_{s}/2",
+              f"alter v{s}_p dc = h_{s}",
+              f"alter v{s}_n dc = h_{s}"]
+    return lines
+
+
+def control(vdd, plan):
+    """The control block: the first codes set, then a stop and an update every clock."""
+    check_plan(plan)
+    kinds = [(SLICERS[kind], plan[kind]) for kind in ("data", "err")]
+    cycles = max(sum(SIGN_SETTLE + SEARCH_CYCLES + 2 for _ in codes) for _, codes in kinds)
+    end = FIRST_CROSS + READ_AFTER + (cycles + 1) * PERIOD
+    lines = ["set noaskquit",
+             "save time vcm " + " ".join(f"{slicer.name}_q" for slicer, _ in kinds),
+             f"let half = {vdd / 2:.6g}",
+             f"let per = {PERIOD:.6e}",
+             f"let tnext = {FIRST_CROSS + READ_AFTER:.6e}"]
+    for slicer, codes in kinds:
+        s = slicer.name
+        guess = codes[0] * NOMINAL_STEP
+        lines += [f"let ci_{s} = 0", f"let ph_{s} = 0", f"let wait_{s} = {SIGN_SETTLE}",
+                  f"let v_{s} = {guess:.9e}", f"let st_{s} = {FIRST_STEP:.9e}", f"let lo_{s} = 0",
+                  f"let hi_{s} = 0", f"let dir_{s} = 0", f"let probes_{s} = 0",
+                  f"let first_{s} = 0", f"let est_{s} = {NOMINAL_STEP:.9e}", f"let edge_{s} = 0",
+                  f"let h_{s} = v_{s}/2", f"alter v{s}_p dc = h_{s}", f"alter v{s}_n dc = h_{s}"]
+        lines += code_lines(slicer, codes[0], vdd)
+    lines += ["let cycles = 0",
+              "stop when time > $&tnext",
+              f"tran {TIME_STEP:.3e} {end:.6e} 0 {TIME_STEP:.3e}",
+              "let running = 1",
+              "while running > 0",
+              "  delete all",
+              "  let n = length(time)",
+              "  let cycles = cycles + 1"]
+    for slicer, codes in kinds:
+        lines += ["  " + line for line in slicer_updates(slicer, codes, vdd)]
+    done = " & ".join(f"(ci_{slicer.name} > {len(codes) - 1} | ph_{slicer.name} > 3)" for slicer, codes in kinds)
+    lines += [f"  if {done}",
+              "    let running = 0",
+              "  end",
+              f"  if cycles >= {cycles}",
+              "    let running = 0",
+              "  end",
+              "  if running > 0",
+              "    let tnext = tnext + per",
+              "    stop when time > $&tnext",
+              "    resume",
+              "  end",
+              "end"]
+    for slicer, _ in kinds:
+        s = slicer.name
+        lines += [f'echo "codes_done_{s} = $&ci_{s}"', f'echo "state_{s} = $&ph_{s}"']
+    lines += ["let vcm_mv = 1000*v(vcm)[length(time)-1]",
+              'echo "vcm_mv = $&vcm_mv"', 'echo "cycles = $&cycles"', "echo run_end", "quit 0"]
+    return lines
+
+
+def deck(title, vdd, plan):
+    """Whole deck: corner header, cells, levels, the circuit and the control block."""
+    return "\n".join([title, ".include header.spice", ".include cells.spice", ".include levels.spice",
+                      f".include {CIRCUIT}", ".control", *control(vdd, plan), ".endc", ".end", ""])
+
+
+# ----------------------------------------------------------------------
+# Log
+# ----------------------------------------------------------------------
+TRIP_LINE = re.compile(r"trip_(thr|err)_(m?\d+) = (\S+)")
+
+
+def results(log, plan):
+    """Trips in volts, keyed (kind, code); every planned code must have one."""
+    check_plan(plan)
+    kinds = {slicer.name: kind for kind, slicer in SLICERS.items()}
+    trips = {}
+    for line in log.splitlines():
+        if not line.startswith("trip_"):
+            continue
+        match = TRIP_LINE.fullmatch(line.strip())
+        if not match:
+            raise TripError(f"garbled trip line: {line.strip()}")
+        name, code_text, value = match.groups()
+        code = -int(code_text[1:]) if code_text.startswith("m") else int(code_text)
+        key = (kinds[name], code)
+        if key in trips:
+            raise TripError(f"the {key[0]} slicer's trip at code {code} is printed twice")
+        try:
+            trips[key] = float(value) * 1e-3
+        except ValueError as error:
+            raise TripError(f"garbled trip line: {line.strip()}") from error
+    for kind, codes in plan.items():
+        slicer = SLICERS[kind]
+        state = re.search(rf"^state_{slicer.name} = (\S+)", log, re.MULTILINE)
+        if missing := [code for code in codes if (kind, code) not in trips]:
+            detail = {"4": "a probe went beyond the search range", "5": "a search ran out of probes"}.get(
+                state.group(1) if state else "", "the run ended first")
+            raise TripError(f"the {kind} slicer has no trip at code {missing[0]}: {detail}")
+        if unplanned := [code for (name, code) in trips if name == kind and code not in codes]:
+            raise TripError(f"the {kind} slicer printed a trip at code {unplanned[0]}, which was not planned")
+    return trips
