@@ -134,8 +134,9 @@ timestep: setup netlists
 .PHONY: crossed
 
 # Block benches at slow and cold, fast and hot at the low supply, and
-# passives spread against the transistors; results/crossed_corners.txt.
-# BENCHES="ctle select loop" takes a subset.
+# passives spread against the transistors, and the lane bench at slow and
+# cold; results/crossed_corners.txt. BENCHES="ctle select loop" takes a
+# subset.
 crossed: setup netlists
 	$(PYTHON) benches/crossed.py --jobs 4 $(if $(BENCHES),--bench $(BENCHES))
 

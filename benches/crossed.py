@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------
 # crossed.py   Block benches at the crossed corners
 # ----------------------------------------------------------------------
-"""Runs the block benches at corners the locked table does not cross.
+"""Runs the block benches, and the lane at ss cold, at corners the locked table does not cross.
 
     crossed.py [--jobs 4] [--out results/crossed_corners.txt] [--bench ctle ...]
 
@@ -23,7 +23,11 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/kiebitz_rx.toml"
-BENCHES = ("ctle", "select", "loop", "dac", "offset")
+BENCHES = ("ctle", "select", "loop", "dac", "offset", "lane")
+
+# The lane bench, model stage included, runs at the crossings named here
+# only: it takes about 20 CPU minutes a run.
+LANE_CROSSINGS = ("ss_cold",)
 
 # name: (locked corner, moved settings)
 CROSSINGS = {
@@ -97,7 +101,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = ROOT / "build" / "crossed"
     folder.mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, crossing) for crossing in CROSSINGS for bench in args.bench]
+    jobs = [(bench, crossing) for crossing in CROSSINGS for bench in args.bench
+            if bench != "lane" or crossing in LANE_CROSSINGS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = {job: pool.submit(run, *job, folder) for job in jobs}
         results = {(crossing, bench): future.result() for (bench, crossing), future in futures.items()}

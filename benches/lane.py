@@ -273,6 +273,9 @@ xlane {LANE_PORTS.format(codes=' '.join(code_ports))} rx_lane
 
 .save {' '.join(vectors)}
 .options method=gear maxord=2
+* An open DAC switch leaves the node behind it held by leakage alone,
+* too little for the operating point at -20 C; 10 Gohm to ground holds it.
+.options rshunt=1e10
 .tran 0.5p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p
 .control
 run
@@ -840,6 +843,18 @@ def with_codes(choice, codes, case):
                                peak_distortion_eye=lanemodel.peak_distortion_eye(choice.cursors, (up, lo)))
 
 
+def h1_error_steps(pulse, chosen, blocks):
+    """The data slicers' h1 at the logic's codes against the pulse's h1, in data steps.
+
+    The logic's h1 is half the distance between the +h1 and -h1 slicers'
+    thresholds at their codes, each read on the model's data DAC curve.
+    """
+    logic_h1 = (chosen.threshold_up - chosen.threshold_lo) / 2
+    if not blocks.step_data > 0:
+        raise LaneError(f"the data DAC step is {blocks.step_data * 1e3:.4f} mV")
+    return abs(logic_h1 - pulse.h1) / blocks.step_data
+
+
 # ----------------------------------------------------------------------
 # Lane run
 # ----------------------------------------------------------------------
@@ -1134,10 +1149,13 @@ def main(argv=None):
             if not trained(training):
                 raise LaneError("the logic's bring-up did not end ready, so no codes go into the table")
             write_code_table(args.write_codes, bench.corner.name, table_entry(training))
-        if args.stage == "model":
+        if args.stage == "model" and not trained(training):
             return
         choice = with_codes(stage.choice, logic_codes(training), case)
         print(f"logic_model_eye_mv = {choice.model_eye * 1e3:.3f}", flush=True)
+        print(f"h1_error_steps = {h1_error_steps(stage.choice, choice, stage.figures.blocks):.3f}", flush=True)
+        if args.stage == "model":
+            return
         result = run_lane(bench, choice, stage.figures.blocks)
         print(lane_report(choice, result))
     except LaneError as error:

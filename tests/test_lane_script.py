@@ -566,7 +566,8 @@ def test_behavioural_lane():
     lines = [line for line in result.stdout.splitlines() if line.strip()]
     assert lines.pop(len(MODEL_FIGURES) + len(OFFSET_FIGURES)) == \
         "not measured on behavioural views: ctle_noise_mv, settle_ns, deser_latency_ns"
-    expected = MODEL_FIGURES + OFFSET_FIGURES + LMS_FIGURES + TRAINING_FIGURES + ["logic_model_eye_mv"] + LANE_FIGURES
+    expected = (MODEL_FIGURES + OFFSET_FIGURES + LMS_FIGURES + TRAINING_FIGURES + ["logic_model_eye_mv", "h1_error_steps"]
+                + LANE_FIGURES)
     assert [line.split(" = ")[0] for line in lines] == expected
     figures = printed_figures("\n".join(lines))
     assert len(figures) == len(expected)
@@ -785,6 +786,23 @@ def test_pulse_window_spans_the_cursors(lane):
     from kiebitz import model
     post = model.choose.__defaults__[0]
     assert lane.PULSE_BITS + 1 >= LATEST_INSTANT_UI + 0.5 + post
+
+
+def test_h1_error_steps_by_hand(lane):
+    blocks = types.SimpleNamespace(step_data=2.0e-3)
+    pulse = types.SimpleNamespace(h1=-0.030)
+    # +h1 slicer at -24 mV, -h1 slicer at +26 mV: h1 is -25 mV, 2.5 steps from -30
+    chosen = types.SimpleNamespace(threshold_up=-0.024, threshold_lo=0.026)
+    assert lane.h1_error_steps(pulse, chosen, blocks) == pytest.approx(2.5)
+    # the slicers swapped give h1 = +25 mV, 27.5 steps away
+    swapped = types.SimpleNamespace(threshold_up=0.026, threshold_lo=-0.024)
+    assert lane.h1_error_steps(pulse, swapped, blocks) == pytest.approx(27.5)
+
+
+def test_h1_error_steps_refuses_no_step(lane):
+    with pytest.raises(lane.LaneError, match="data DAC step"):
+        lane.h1_error_steps(types.SimpleNamespace(h1=0.01), types.SimpleNamespace(threshold_up=0.01, threshold_lo=-0.01),
+                            types.SimpleNamespace(step_data=0.0))
 
 
 def test_lms_band_of_a_split_condition(lane):
