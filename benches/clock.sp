@@ -72,7 +72,8 @@ xdiv1  ck180 div1_q div1_qb vdd 0 div2
 * ----------------------------------------------------------------------
 * Search
 * ----------------------------------------------------------------------
-* The step is moved against the second ck0 edge by bisection. Every
+* The step is moved against the second ck0 edge by bisection, six halvings
+* of 50 ps after the two ends, so the delay is read to 0.4 ps. Every
 * measure starts from a sentinel, so a failed one stops the search, and
 * its printout goes to a file so that only the figures reach the log.
 .control
@@ -80,7 +81,7 @@ xdiv1  ck180 div1_q div1_qb vdd 0 div2
 let tcross = 142.5e-12
 let early  = 0
 let late   = 50e-12
-let steps  = 10
+let steps  = 8
 let tread  = tcross + 60e-12
 let tprior = tcross - 5e-12
 let tstop  = tcross + 65e-12

@@ -8,7 +8,9 @@ of its own search: from a guess it steps away from its first decision,
 doubling the step, until the decision turns, and then halves the bracket
 down to RESOLUTION. A finished search prints its trip, and the slicer
 moves to its next code, whose decisions are passed over for SETTLE clocks
-(SIGN_SETTLE after a sign change) before its search starts.
+(SIGN_SETTLE after a sign change) before its search starts. Its guess is
+the opposite code's trip mirrored, where that was searched, and otherwise
+the last trip extrapolated along the slope found so far.
 """
 
 import dataclasses
@@ -30,11 +32,12 @@ FIRST_CROSS   = 70e-12
 READ_AFTER    = 50e-12
 TIME_STEP     = 1e-12
 
-FIRST_STEP    = 2e-3         # first step away from the guess, volts
+FIRST_STEP    = 2e-3         # first step away from an extrapolated guess, volts
+MIRROR_STEP   = 1e-3         # the same from a guess mirrored from the opposite code
 RESOLUTION    = 0.25e-3      # bracket at which a search ends
 SEARCH_LIMIT  = 0.6          # volts; probes stop here, and a search that has not turned fails
 SETTLE        = 2            # clocks passed over after a code change
-SIGN_SETTLE   = 6            # the same after a sign change
+SIGN_SETTLE   = 4            # the same after a sign change
 SEARCH_CYCLES = 28           # probes one search may take at most
 NOMINAL_STEP  = 2.3e-3       # volts a code, for the first guess only
 
@@ -166,7 +169,8 @@ def slicer_updates(slicer, codes, vdd):
               f"      let mv_{s} = 1000*trip_{s}"]
     for index, code in enumerate(codes):
         lines += [f"      if ci_{s} = {index}",
-                  f'        echo "trip_{s}_{code_name(code)} = $&mv_{s}"']
+                  f'        echo "trip_{s}_{code_name(code)} = $&mv_{s}"',
+                  f"        let t_{s}_{code_name(code)} = trip_{s}"]
         if index == 0:
             lines += [f"        let first_{s} = trip_{s}", f"        let est_{s} = trip_{s}/{code}"]
         else:
@@ -175,7 +179,14 @@ def slicer_updates(slicer, codes, vdd):
             following = codes[index + 1]
             settle = SIGN_SETTLE if following * code < 0 else SETTLE
             lines += ["        " + line for line in code_lines(slicer, following, vdd)]
-            lines += [f"        let v_{s} = trip_{s} + {following - code}*est_{s}",
+            if -following in codes[:index + 1]:
+                # mirrored from the opposite code, whose trip lies as far from the offset
+                lines += [f"        let v_{s} = -t_{s}_{code_name(-following)}",
+                          f"        let first_st_{s} = {MIRROR_STEP:.9e}"]
+            else:
+                lines += [f"        let v_{s} = trip_{s} + {following - code}*est_{s}",
+                          f"        let first_st_{s} = {FIRST_STEP:.9e}"]
+            lines += [
                       f"        if v_{s} > {SEARCH_LIMIT:.6g}",
                       f"          let v_{s} = {SEARCH_LIMIT:.6g}",
                       "        end",
@@ -186,7 +197,7 @@ def slicer_updates(slicer, codes, vdd):
         lines += ["      end"]
     lines += [f"      let ci_{s} = ci_{s} + 1",
               f"      let ph_{s} = 0",
-              f"      let st_{s} = {FIRST_STEP:.9e}",
+              f"      let st_{s} = first_st_{s}",
               f"      let probes_{s} = 0",
               f"      let edge_{s} = 0",
               "    end",
@@ -216,6 +227,7 @@ def control(vdd, plan):
                   f"let v_{s} = {guess:.9e}", f"let st_{s} = {FIRST_STEP:.9e}", f"let lo_{s} = 0",
                   f"let hi_{s} = 0", f"let dir_{s} = 0", f"let probes_{s} = 0",
                   f"let first_{s} = 0", f"let est_{s} = {NOMINAL_STEP:.9e}", f"let edge_{s} = 0",
+                  f"let first_st_{s} = {FIRST_STEP:.9e}",
                   f"let h_{s} = v_{s}/2", f"alter v{s}_p dc = h_{s}", f"alter v{s}_n dc = h_{s}"]
         lines += code_lines(slicer, codes[0], vdd)
     lines += ["let cycles = 0",
