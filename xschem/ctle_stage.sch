@@ -57,10 +57,10 @@ T {330 ohm: 0.235 V drop at 714 uA
 sets the output common mode} -190 -175 0 0 0.15 0.15 {}
 C {res.sym} 380 -160 0 0 {name=R2 value="\{330*rscale\}" m=1}
 T {330 ohm: matches R1} 400 -175 0 0 0.15 0.15 {}
-C {res.sym} 200 -80 3 0 {name=R5 value="\{1.8k*rscale\}" m=1}
-T {1.8 kohm across the outputs: trims the
-differential gain (main cursor 155 mV at ss,
-107 mV at ff); no DC current, so the
+C {res.sym} 200 -80 3 0 {name=R5 value="\{2.5k*rscale\}" m=1}
+T {2.5 kohm across the outputs: sets the
+differential gain (main cursor 151 mV
+at ss, 114 mV at ff); no DC current, so the
 common mode stays set by R1 and R2} 110 -150 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 0 0 0 0 {name=M1 model=nmos_slvt nfin=192}
 T {192 fins: gm/Id near 16,
@@ -73,13 +73,13 @@ C {lab_pin.sym} 340 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 N 340 0 380 0 {lab=vss}
 C {lab_wire.sym} 100 100 0 0 {name=l5 sig_type=std_logic lab=sp}
 C {lab_wire.sym} 300 100 0 0 {name=l6 sig_type=std_logic lab=sn}
-C {res.sym} 200 100 3 0 {name=R3 value="\{500*rscale\}" m=1}
-T {500 ohm: gm x Rs/2 near 3 at tt
-sets the high-frequency boost} 130 50 0 0 0.15 0.15 {}
-C {capa.sym} 200 170 3 0 {name=C1 value="\{180f*cscale\}" m=1}
-T {180 fF: zero near 1.8 GHz at tt, so 8 GHz
-stays past it with both passives at -20%
-(ss peaking 11.3 dB)} 110 190 0 0 0.15 0.15 {}
+C {res.sym} 200 100 3 0 {name=R3 value="\{350*rscale\}" m=1}
+T {350 ohm: 11 dB of peaking at ss, which
+leaves h1 to the DFE (h1 >= 0 at tt)} 130 50 0 0 0.15 0.15 {}
+C {capa.sym} 200 170 3 0 {name=C1 value="\{120f*cscale\}" m=1}
+T {120 fF: zero near 3.8 GHz at tt, so the
++20% passives at ss peak 1.2 dB more than
+tt and tt keeps h1 positive} 110 190 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 0 270 0 0 {name=M3 model=nmos_slvt nfin=128}
 T {128 fins: 714 uA at 0.2 V of VDS} -210 200 0 0 0.15 0.15 {}
 C {lab_pin.sym} 60 270 2 0 {name=l3 sig_type=std_logic lab=vss}

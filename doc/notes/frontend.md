@@ -6,7 +6,7 @@ The pads are terminated by 50 Ω a side to vcm and loaded by 150 fF of pad and E
 
 The equaliser is two identical source-degenerated CML stages with a split tail. Each side has its own tail device, and Rs and Cs sit between the two sources, so the tails carry no signal current at DC. The input devices are large (192 fins) so that they run near weak inversion, at a gm/Id of about 16 (operating point of the CTLE bench, tt). This gives the high-frequency gain that sets the peaking, and it leaves about 0.2 V across the tails.
 
-Rs (500 Ω) and Cs (180 fF) put the zero near 1.8 GHz at tt. The passives move the zero from 1.2 GHz (both at +20%) to 2.8 GHz (both at −20%), and 8 GHz must stay well above it in the second case, because there the slow devices also give the least gm × Rs. A 1.8 kΩ resistor across the outputs sets the differential gain and so the main cursor. It carries no DC current, so the common mode is still set by the loads and the tail current alone, and both resistors follow rscale together.
+Rs (350 Ω) and Cs (120 fF) put the zero near 3.8 GHz at tt. The passives move it to 2.6 GHz at ss (both at +20%) and to 5.9 GHz at ff (both at −20%). The two stages peak by 11.0 dB at ss and 9.8 dB at tt. The CTLE leaves the first post-cursor to the DFE, so h1 stays positive at tt, ff and ff_hot and only slightly negative at ss. Because the zero lies well inside the band, the +44% of Rs × Cs at ss raises the peaking there above tt's, which is what keeps the 10 dB at ss while tt stays under-equalised. A 2.5 kΩ resistor across the outputs sets the differential gain and so the main cursor. It carries no DC current, so the common mode is still set by the loads and the tail current alone, and both resistors follow rscale together.
 
 The tail current is set by a resistor, not by iref. The reference branch is a 4.4 kΩ resistor from vdd into a diode-connected 16-fin device, so the current is (vdd − VGS)/R. The load drop I × RL is then a ratio of two resistors of the same kind and does not move with rscale. vcm comes from a one-eighth replica of a stage-1 half circuit (2640 Ω load, 24-fin input device with its gate on its drain, 16-fin tail). Its tail sees the same VDS as the real tails, so vcm equals the CTLE's own output common mode and every stage of the cascade, the termination included, sits at one common mode.
 
@@ -42,8 +42,8 @@ The devices and passives are listed below. Every resistor scales with rscale and
 | ctle_stage | loads | 330 Ω a side |
 | ctle_stage | input pair | nmos_slvt, 192 fins each |
 | ctle_stage | tails | nmos_slvt, 128 fins each |
-| ctle_stage | degeneration | Rs 500 Ω, Cs 180 fF |
-| ctle_stage | output shunt | 1.8 kΩ, outp to outn |
+| ctle_stage | degeneration | Rs 350 Ω, Cs 120 fF |
+| ctle_stage | output shunt | 2.5 kΩ, outp to outn |
 | rx_bias | tail reference | 4.4 kΩ into nmos_slvt 16-fin diode, 1 pF |
 | rx_bias | vcm replica | 2640 Ω, nmos_slvt 24 and 16 fins, 1 pF |
 | rx_bias | DAC reference | nmos_lvt 8-fin diode, nmos_lvt 4, pmos_rvt 4 + 4, nmos_lvt 4-fin diode, 500 fF |
@@ -54,41 +54,42 @@ The figures below were made by the CTLE bench (ctle.sp) on the schematic netlist
 
 | Figure | tt | ss | ff | ff_hot |
 |---|---|---|---|---|
-| Peaking, 8 GHz over DC (dB) | 17.0 | 16.7 | 14.3 | 12.9 |
-| DC gain (dB) | −11.0 | −11.2 | −11.5 | −12.6 |
-| Gain at 8 GHz (dB) | 6.0 | 5.5 | 2.8 | 0.3 |
+| Peaking, 8 GHz over DC (dB) | 9.81 | 11.04 | 6.62 | 6.01 |
+| DC gain (dB) | −5.9 | −6.4 | −6.2 | −7.8 |
+| Gain at 8 GHz (dB) | 3.9 | 4.6 | 0.4 | −1.8 |
 | Output common mode (V) | 0.464 | 0.445 | 0.482 | 0.471 |
 | Tail VDS, stage 2 (V) | 0.206 | 0.199 | 0.215 | 0.226 |
-| vbn_dac diode current (µA) | 10.23 | 10.02 | 10.67 | 11.47 |
 | CTLE power, both stages (mW) | 2.00 | 1.48 | 2.82 | 2.94 |
-| Bias power (mW) | 0.156 | 0.121 | 0.210 | 0.218 |
-| Output noise (mV rms) | 1.31 | 1.39 | 1.08 | 1.08 |
+| Bias power (mW) | 0.339 | 0.242 | 0.482 | 0.467 |
+| Output noise (mV rms) | 1.29 | 1.42 | 1.03 | 1.06 |
 
 The peaking at the slow devices (0.665 V, 105 °C) with each direction of the passives is given below (CTLE bench at ss with rscale and cscale swept, schematic). The common mode follows rscale only, and is 0.466 V with R at −20% and 0.445 V with R at +20%.
 
 | rscale, cscale | 0.8, 0.8 | 0.8, 1.2 | 1.2, 0.8 | 1.2, 1.2 |
 |---|---|---|---|---|
-| Peaking, 8 GHz over DC (dB) | 11.3 | 13.4 | 15.2 | 16.7 |
-| DC gain (dB) | −14.4 | −14.4 | −11.2 | −11.2 |
-| Gain at 8 GHz (dB) | −3.1 | −1.0 | 4.0 | 5.5 |
+| Peaking, 8 GHz over DC (dB) | 5.3 | 7.7 | 8.7 | 11.0 |
+| DC gain (dB) | −9.9 | −9.9 | −6.4 | −6.4 |
+| Gain at 8 GHz (dB) | −4.6 | −2.3 | 2.3 | 4.6 |
 
-The cursors at the CTLE output come from the pulse response that the model stage of the lane bench simulates through the lane's driver and channel (14 dB at 8 GHz), read at the instant that the model chooses (schematic). The lane figures are from the same bench's transistor lane on the codes that the logic found. At ff_hot the model stage stops at the DAC step bench, so no cursor is given there.
+Only the locked pairing (both at +20%, the ss corner itself) reaches 10 dB. The own stretch row ctle_peaking_passives, which asks for 10.5 dB at all four pairings, misses at 5.3 dB. A fixed CTLE that met it would over-peak the ss pairing by about 5 dB again, as the earlier sizes did (11.3 dB to 16.7 dB over the pairings), so the passive spread is left to a boost trim.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| h0 (mV) | 147.0 | 154.4 | 106.5 |
-| h1 (mV) | −48.5 | −38.6 | −23.7 |
-| h1 code, dLev code found by the logic | −20, 63 | −20, 78 | −9, 40 |
-| PRBS7 bit errors, bits compared | 0 of 304 | 0 of 304 | 0 of 304 |
-| Inner eye (mV) | 243.1 | 226.5 | 174.3 |
-| Eye width (UI) | 0.813 | 0.767 | 0.825 |
-| Model eye against the lane (%) | 2.8 | 2.2 | 6.6 |
+The cursors at the CTLE output come from the pulse response that the model stage of the lane bench simulates through the lane's driver and channel (14 dB at 8 GHz), read at the instant that the model chooses (schematic, `benches/lane.py model` at each corner). The residual ISI is the sum of |c| over every cursor from −2 to +24 UI except h0 and h1. The logic's bring-up on these models ended ready with no flag at every corner. The transistor lane has not been run on these sizes.
 
-The equaliser now overshoots the channel at tt, ss and ff (negative h1), which the loop-unrolled DFE takes on either sign. The largest h1 is −48.5 mV at tt, against the 60 mV that the DAC reach is planned for. Against the earlier sizes (Rs 600 Ω, Cs 70 fF, no shunt, same lane bench) the ff main cursor rose from 91.5 mV to 106.5 mV and its inner eye from 98.8 mV to 174.3 mV, and the tt inner eye rose from 178.1 mV to 243.1 mV. At ss the inner eye fell from 234.6 mV to 226.5 mV and the eye width from 0.863 UI to 0.767 UI, because the peaking there rose from 13.0 dB to 16.7 dB. The error slicer's largest code at ss is dLev + |h1| = 98 of 127.
+| Figure | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| h0 (mV) | 144.3 | 151.0 | 114.1 | 91.1 |
+| h1 (mV) | 3.1 | −2.9 | 21.9 | 21.9 |
+| h2 (mV) | 9.4 | −1.0 | 13.8 | 12.0 |
+| h1/h0 | 0.022 | −0.019 | 0.192 | 0.240 |
+| Residual ISI beyond h1 (mV) | 51.7 | 38.0 | 57.8 | 48.7 |
+| Model inner eye, PRBS7 (mV) | 220.1 | 252.4 | 148.1 | 114.6 |
+| h1 code, dLev code found by the logic | 1, 67 | −1, 66 | 10, 52 | 9, 34 |
+
+The CTLE now leaves h1 to the DFE at tt, ff and ff_hot and overshoots only slightly at ss, and h2 at ss fell from −30.0 mV to −1.0 mV. The largest error code the logic found, dLev + |h1|, is 68 of 127 (tt). The under-equalised corners carry a longer tail instead. The residual ISI rose from 29.8 mV to 51.7 mV at tt and from 21.7 mV to 57.8 mV at ff, and the model inner eye fell from 247.5 mV to 220.1 mV at tt and from 186.4 mV to 148.1 mV at ff, while at ss it rose from 217.8 mV to 252.4 mV (earlier figures from the committed model cases, which were made on the earlier sizes). The lane bench's figures on the earlier sizes were an inner eye of 243.1, 226.5 and 174.3 mV at tt, ss and ff, with no bit error in 304. The committed model cases and code table still hold the earlier sizes' figures, so the live codes now lie 16 to 24 codes from the table (code_table_distance of the model bench at ff_hot and tt) until they are written again.
 
 On the earlier sizes, with the slicers clocked at 8 GHz (three on ck0, two on ck180), their kickback at the CTLE output was 7.0 mV, 5.1 mV and 8.8 mV peak to peak differential at tt, ss and ff with no data. The decisions added spikes of up to 15 mV, about 10 ps wide and 6 ps to 21 ps after each sampling edge. Outside 25 ps after each edge the pulse response was unchanged within 3 mV (tt, schematic). This was not repeated with the shunt, which lowers the output impedance the kickback works against.
 
-With the temperatures swapped (ss at −20 °C, and ff at 105 °C, which is ff_hot) the CTLE bench gives 19.0 dB and 12.9 dB of peaking and a common mode of 0.457 V and 0.471 V (schematic). The gain at 8 GHz is 8.9 dB at ss and −20 °C against 5.5 dB at ss and 105 °C, because gm and so the undegenerated gain rise in the cold. The lane bench's model stage has no corner at ss and −20 °C, so its cursors there are not given here.
+With the temperatures swapped (ss at −20 °C, and ff at 105 °C, which is ff_hot) the CTLE bench gives 12.6 dB and 6.0 dB of peaking and a common mode of 0.457 V and 0.471 V (schematic, ctle.sp with the ss header at −20 °C). The earlier sizes gave 19.0 dB at ss and −20 °C. The lane bench's model stage has no corner at ss and −20 °C. A front-end-only pulse deck (driver, channel, frontend and the five slicers held in reset, ss models at −20 °C, schematic) gives h0 196.5 mV, h1 −24.8 mV and h1/h0 −0.13 there, so the cold slow corner is the one that over-equalises most.
 
 The calibration short measures 23.6 Ω at ss with both inputs at 0.445 V, 15.7 Ω at tt and 11.1 Ω at ff near their own common modes (schematic, DC sweep of the cell alone).
 
@@ -107,5 +108,13 @@ The calibration short measures 23.6 Ω at ss with both inputs at 0.445 V, 15.7 �
 **Peaking at ss rested on the passive pairing.** With Rs 600 Ω and Cs 70 fF the two stages gave 13.0 dB at ss, but at the same slow devices only 5.7 dB with R and C both at −20%, 8.8 dB with R at −20% and C at +20%, and 9.6 dB with R at +20% and C at −20% (CTLE bench at ss with rscale and cscale swept, schematic). The zero sat near 3.8 GHz at tt, so 8 GHz lay on its rising slope and the peaking followed Rs × Cs. A lower rscale also raises the tail current, which lowers gm/Id, so gm × Rs shrinks with Rs. Cs alone moved the worst pairing to 9.3 dB at 110 fF and 10.7 dB at 130 fF (ctle.sp on draft netlists, ss, schematic), too close to 10.5 dB. A 384-fin input pair lowered the common mode by 5 mV and widened the spread across the pairings (10.7 dB to 18.0 dB at Rs 600 Ω and Cs 110 fF). Rs 500 Ω with Cs 180 fF gives 11.3 dB to 16.7 dB over the four pairings. Because the zero moves by a factor of 2.25 with the passives, a spread of about 5 dB remains.
 
 **Gain too high after the lower zero.** With the zero near 1.8 GHz the gain at 8 GHz at ss rose from 5.2 dB to 10.3 dB (ctle.sp on the draft netlist without the shunt, ss, schematic), which raises the main cursor and h1 at ss together, while dLev plus |h1| must stay inside the error DAC's reach (263.7 mV at ss). The gain was not lowered through the loads or the tails, because the common mode rests on the load drop. Instead a 1.8 kΩ resistor across each stage's outputs was added, which brings the gain at 8 GHz back to 5.5 dB at ss and leaves the common mode where it was (0.464 V at tt).
+
+**Over-equalised at every corner.** With Rs 500 Ω, Cs 180 fF and the 1.8 kΩ shunt the two stages peaked by 17.0 dB at tt and 16.7 dB at ss, and the model cases gave h1/h0 of −0.33, −0.25, −0.21 and −0.14 at tt, ss, ff and ff_hot. At ss h2 was −30.0 mV, which no tap cancels, and which split each of the error slicer's conditions in two, so the sign-sign loop had a dead band of 15 codes. The CTLE should stop short of the first post-cursor and leave it to the DFE, while the two stages still peak by at least 10 dB at ss.
+
+The sizes were explored on a front-end-only pulse deck: the lane's driver and channel, the frontend and the five slicers held in reset, with the model's choice of instant (schematic, one run about 17 CPU seconds against about 800 for the model stage). On the earlier sizes it gave h0 154.3 mV and h1 −39.9 mV at ss against the model stage's 154.0 mV and −38.7 mV. Rs was swept from 150 Ω to 580 Ω and Cs from 60 fF to 500 fF at tt and ss. Whatever the Cs, h1 crossed zero at about 10.1 dB to 10.9 dB of peaking at tt and 10.5 dB to 11.4 dB at ss, so with a margin over 10 dB at ss, tt must peak less than ss. With the zero low (Cs 180 fF or more) the boost is set by gm × Rs, the slow devices cancel the larger Rs, and tt peaked within 0.4 dB of ss (Rs 275 Ω, Cs 180 fF: 10.6 dB at ss, 10.2 dB at tt), or above it with 300 fF and more. With the zero near 8 GHz (Cs 90 fF or less) the peaking follows Rs × Cs, which is 44% larger at ss, and tt fell 1.6 dB to 2.6 dB below ss, but the gain fell with it (h0 of 63 mV at ff_hot with Rs 420 Ω, Cs 90 fF and the 1.8 kΩ shunt). Rs 350 Ω with Cs 120 fF lies between. Its gain was raised by the shunt, from 1.8 kΩ to 2.5 kΩ, which put the main cursor at 151 mV at ss and 114 mV at ff without moving the common mode. The loads, tails and input devices were left as they were, so the rx_bias replica still matches one eighth of a stage-1 half circuit.
+
+One size was taken to the model stage at every corner (Rs 350 Ω, Cs 120 fF, shunt 2.5 kΩ). It peaks by 11.04 dB at ss and gives h1/h0 of 0.022, −0.019, 0.192 and 0.240 at tt, ss, ff and ff_hot (section 4). The margins are small at both ends. tt keeps 3.1 mV of h1, and ss keeps 1.0 dB over its 10 dB.
+
+Two costs remain, and both come from the fixed CTLE spanning the corners. First, the peaking spreads from 11.0 dB at ss to 6.0 dB at ff_hot, because the passives move Rs × Cs by a factor of 2.25 between ss and ff, and the fast corners are left under-equalised. Their long positive tail (h2 12 mV to 14 mV, then decaying over 20 UI) raises the residual ISI to 49 mV to 58 mV and lowers their inner eye. On the exploration deck every size that kept h1 ≥ 0 at tt and 10 dB at ss left a residual of 0.30 h0 to 0.40 h0 at tt, against 0.20 h0 on the earlier, over-equalised sizes. The lowest (Rs 275 Ω with Cs 180 fF) kept only 0.56 dB over the 10 dB at ss, so the size with 1 dB of margin was taken. Second, the own stretch row ctle_peaking_passives drops to 5.3 dB at ss with both passives at −20%. Both are for the boost trim that the logic is to set, which can add peaking where the passives or the process leave too little.
 
 **Bench figures lost between analyses.** In the first version of ctle.sp the DC gain, stored after the first AC analysis, was not found when the peaking was computed after the second, and the deck printed no figure. Each ngspice analysis opens a new plot. The deck now names every result by its plot (ac1, ac2, op1) and prints the figures only when every one exists, and it exits with code 1 otherwise.
