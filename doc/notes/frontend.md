@@ -115,6 +115,6 @@ The sizes were explored on a front-end-only pulse deck: the lane's driver and ch
 
 One size was taken to the model stage at every corner (Rs 350 Ω, Cs 120 fF, shunt 2.5 kΩ). It peaks by 11.04 dB at ss and gives h1/h0 of 0.022, −0.019, 0.192 and 0.240 at tt, ss, ff and ff_hot (section 4). The margins are small at both ends. tt keeps 3.1 mV of h1, and ss keeps 1.0 dB over its 10 dB.
 
-Two costs remain, and both come from the fixed CTLE spanning the corners. First, the peaking spreads from 11.0 dB at ss to 6.0 dB at ff_hot, because the passives move Rs × Cs by a factor of 2.25 between ss and ff, and the fast corners are left under-equalised. Their long positive tail (h2 12 mV to 14 mV, then decaying over 20 UI) raises the residual ISI to 49 mV to 58 mV and lowers their inner eye. On the exploration deck every size that kept h1 ≥ 0 at tt and 10 dB at ss left a residual of 0.30 h0 to 0.40 h0 at tt, against 0.20 h0 on the earlier, over-equalised sizes. The lowest (Rs 275 Ω with Cs 180 fF) kept only 0.56 dB over the 10 dB at ss, so the size with 1 dB of margin was taken. Second, the own stretch row ctle_peaking_passives drops to 5.3 dB at ss with both passives at −20%. Both are for the boost trim that the logic is to set, which can add peaking where the passives or the process leave too little.
+Two costs remain, and both come from the fixed CTLE spanning the corners. First, the peaking spreads from 11.0 dB at ss to 6.0 dB at ff_hot, because the passives move Rs × Cs by a factor of 2.25 between ss and ff, and the fast corners are left under-equalised. Their long positive tail (h2 12 mV to 14 mV, then decaying over 20 UI) raises the residual ISI to 49 mV to 58 mV and lowers their inner eye. On the exploration deck every size that kept h1 ≥ 0 at tt and 10 dB at ss left a residual of 0.30 h0 to 0.40 h0 at tt, against 0.20 h0 on the earlier, over-equalised sizes. The lowest (Rs 275 Ω with Cs 180 fF) kept only 0.56 dB over the 10 dB at ss, so the size with 1 dB of margin was taken. A smaller Cs with a larger shunt buys more h1 at tt for the same peaking at ss (Rs 520 Ω, Cs 66 fF, shunt 6 kΩ: 11.0 dB at ss, h1/h0 0.089 at tt), but its residual at tt rises to 0.42 h0 and its main cursor at ff_hot falls to 69 mV (exploration deck). Second, the own stretch row ctle_peaking_passives drops to 5.3 dB at ss with both passives at −20%. Both are for the boost trim that the logic is to set, which can add peaking where the passives or the process leave too little.
 
 **Bench figures lost between analyses.** In the first version of ctle.sp the DC gain, stored after the first AC analysis, was not found when the peaking was computed after the second, and the deck printed no figure. Each ngspice analysis opens a new plot. The deck now names every result by its plot (ac1, ac2, op1) and prints the figures only when every one exists, and it exits with code 1 otherwise.
