@@ -12,7 +12,9 @@
 import argparse
 import dataclasses
 import json
+import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -40,17 +42,18 @@ STRONG      = 0.10           # source-referred, beyond every threshold
 NO_DATA     = 5              # slots at zero input behind the cases, for the kick
 SAMPLE_LEAD = 4e-12          # input read this far ahead of the sampling edge
 OVERDRIVE   = 10e-3
-STEP_GUESS  = 2.25e-3        # first guess of a trip point a code; found 1.4 to 2.9 mV
+STEP_GUESS  = 2.2e-3         # first guess of a trip point a code; found 1.9 to 2.3 mV
 CLOCK_GUESS = 25e-12         # bench clock edge to sampling instant, first guess
 IREF        = 20e-6
 SLICER_LOAD = 9e-15          # lumped slicer and wire load of the stage-alone runs
 TIME_LIMIT  = 2e-12          # largest time step
 FINER_LIMITS = (1.5e-12, 1e-12)   # taken in turn after a stall
+NODESET_FILE = "loop_nodeset.spice"
+SETUP_NODESET_FILE = "loop_setup_nodeset.spice"
 
 # Trip search, in slicer-input volts
-FIRST_SPAN   = 3e-3
-FIRST_SCALE  = 0.4
-COARSE_STEP  = 8e-3
+FIRST_SPAN   = 2.75e-3
+COARSE_STEP  = 4e-3
 COARSE_RUNS  = 4
 FINE_RUNS    = 3
 FINE_WIDTH   = 2e-3
@@ -198,17 +201,18 @@ def lag_network(lag):
             "elag     shaped 0 lagx 0 1")
 
 
-def bench_deck(pwl, lag, codes, stop, waves_file, time_limit=TIME_LIMIT):
+def bench_deck(pwl, lag, codes, stop, waves_file, time_limit=TIME_LIMIT, nodeset=None):
     ports = []
     for name in ("even_up", "even_lo", "odd_up", "odd_lo"):
         ports += code_nets(codes[name], 7)
     ports += code_nets(codes["err"], 8)
     vectors = " ".join(probes())
+    start = f".include {nodeset}\n" if nodeset else ""
     return f"""kiebitz-rx loop bench: DFE driven from the second CTLE stage
 .include header.spice
 .include cells.spice
 .include levels.spice
-
+{start}
 vdd  vdd 0 {{vdd}}
 vss  vss 0 0
 
@@ -238,8 +242,10 @@ xddiv    vss    vss    vdd vss ck180 ddiv ddivb vdd vss mux_latch
 .save {vectors}
 * 10 Gohm on every node holds the nodes between open DAC switches and
 * their unit sources, whose leakage at -20 C is too small for the
-* operating point (see loop.sp).
-.options method=gear maxord=2 rshunt=1e10
+* operating point (see loop.sp). At the default abstol of 1 pA the runs
+* at ff stalled late in a run (time step too small). 10 pA ran through,
+* and at tt it moved no probed voltage by more than 0.5 uV.
+.options method=gear maxord=2 rshunt=1e10 abstol=1e-11
 .control
 option klu
 tran 0.5p {stop * 1e12:.1f}p 0 {time_limit * 1e12:.1f}p
@@ -292,6 +298,51 @@ echo run_end
 .endc
 .end
 """
+
+
+# ----------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------
+def operating_point_deck(deck, nodes_file):
+    """The deck with its control block replaced by an operating point that wrnodev writes out."""
+    head, found, _ = deck.partition("\n.control\n")
+    if not found:
+        raise BenchError("the deck has no control block to replace")
+    return f"{head}\n.control\noption klu\nop\nwrnodev {nodes_file}\necho run_end\n.endc\n.end\n"
+
+
+def nodeset_lines(text):
+    """.nodeset lines from the .ic lines of wrnodev; any other line but a comment fails."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line)
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BenchError(f"unreadable operating point line: {line}")
+        lines.append(f".nodeset v({match.group(1)})={value:.9g}")
+    if not lines:
+        raise BenchError("the operating point holds no node")
+    return "\n".join(lines) + "\n"
+
+
+def write_nodeset(folder, name, deck, nodeset_file):
+    """Runs the deck's operating point once and writes it as .nodeset lines.
+
+    Every run of a deck starts from the same sources at time zero, but
+    the DFE and the set-up circuit each took 700 to 1,000 Newton
+    iterations of gmin stepping to reach it (7 to 9 CPU s a run at tt).
+    From these node voltages the same point is reached in about five.
+    They only start the search, so the point is still solved in full.
+    """
+    nodes_file = f"{name}.ic"
+    cornerlib.run_ngspice(folder, name, operating_point_deck(deck, nodes_file), outputs=(nodes_file,))
+    (folder / nodeset_file).write_text(nodeset_lines((folder / nodes_file).read_text()))
 
 
 # ----------------------------------------------------------------------
@@ -463,8 +514,7 @@ def overlap(points):
 def next_targets(points, guess, count=2):
     """Slicer-input targets of the next run for one slicer."""
     if not points:
-        span = max(FIRST_SPAN, FIRST_SCALE * abs(guess))
-        return list(np.linspace(guess - span, guess + span, count))
+        return list(np.linspace(guess - FIRST_SPAN, guess + FIRST_SPAN, count))
     low, high = bracket(points)
     if low is None:
         start = min(value for value, _ in points)
@@ -510,6 +560,7 @@ class Bench:
         self.lag = (0.0, 1.0)
         self.lag_error = 0.0
         self.overlap = 0.0
+        self.start_level = None
 
     def simulate(self, levels, tag):
         """One run; it ends once the last slot's decision has settled.
@@ -521,10 +572,15 @@ class Bench:
         waves_file = f"loop_{tag}.txt"
         stop = edge_time(len(levels)) + 45e-12
         pwl = source_pwl(levels, len(levels))
+        if self.start_level != levels[0]:
+            write_nodeset(self.corner.folder, "loop_op", bench_deck(pwl, self.lag, self.codes, stop, waves_file),
+                          NODESET_FILE)
+            self.start_level = levels[0]
         for attempt in range(len(FINER_LIMITS) + 1):
             try:
                 cornerlib.run_ngspice(self.corner.folder, f"loop_{tag}" + "_fine" * attempt,
-                                      bench_deck(pwl, self.lag, self.codes, stop, waves_file, self.time_limit),
+                                      bench_deck(pwl, self.lag, self.codes, stop, waves_file, self.time_limit,
+                                                 NODESET_FILE),
                                       outputs=(waves_file,))
                 break
             except cornerlib.SimulationError as error:
@@ -655,6 +711,11 @@ def setup_search(corner, ramp):
     step = f" 0 {TIME_LIMIT * 1e12:.0f}p"
     if text.count(step) != 1:
         raise BenchError(f"{deck.name} has no single tran line ending in{step}")
+    levels = ".include levels.spice\n"
+    if text.count(levels) != 1:
+        raise BenchError(f"{deck.name} has no single line {levels.strip()}")
+    write_nodeset(corner.folder, "loop_setup_op", text, SETUP_NODESET_FILE)
+    text = text.replace(levels, f"{levels}.include {SETUP_NODESET_FILE}\n")
     for limit in (TIME_LIMIT,) + FINER_LIMITS:
         variant = corner.folder / f"loop_setup_{limit * 1e12:.1f}ps.sp"
         variant.write_text(text.replace(step, f" 0 {limit * 1e12:.1f}p"))

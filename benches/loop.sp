@@ -91,8 +91,10 @@ cwqbo0 qbo0 vss {cw_decision*wire_loop*cscale}
 * operating point to converge. 10 Gohm on every node holds those nodes
 * (0.07 nA at the supply, under 0.01% of one unit's 0.8 uA). Gear
 * integration stalled at ff (time step too small before the first clock
-* edge), so this deck keeps the default trapezoidal rule.
-.options rshunt=1e10
+* edge), so this deck keeps the default trapezoidal rule. At 1 pA of abstol
+* it stalled at ff in its fifth run, and 10 pA ran through.
+.options rshunt=1e10 abstol=1e-11
+.save v(vdd) v(ck0) v(ck180) v(de1) v(qe1) v(de0) v(qe0) v(do1) v(qo1) v(do0) v(qo0)
 .control
 set noaskquit
 option klu

@@ -169,10 +169,14 @@ xdlr  e_even e_even vdd vss ck180 dlr dlrb vdd vss mux_latch
 * ground holds those nodes: 0.07 nA at the supply, under 0.01% of one
 * unit's 0.8 uA.
 .options rshunt=1e10
+.save v(vdd) v(ck0) v(ck180) v(d_even) v(d_evenb) v(d_odd) v(d_oddb)
+
+* A largest step of 2 ps read the same decisions as 1 ps at every corner,
+* in under two thirds of the time. At 4 ps the run stalled.
 .control
 set noaskquit
 option klu
-tran 1p 2.55n
+tran 1p 2.55n 0 2p
 
 let vhi  = v(vdd)[0]
 let vmid = vhi/2

@@ -169,6 +169,55 @@ def test_lag_network(loop):
 
 
 # ----------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------
+WRNODEV = """* Intermediate Transient Solution
+* Circuit: kiebitz-rx loop bench
+* Recorded at simulation time: 0
+.ic v(vdd) = 0.7
+.ic v(xdfe.xeven.xup.outp) = -1.25e-05
+.ic v(ck0) = 0
+"""
+
+
+def test_nodeset_lines(loop):
+    lines = loop.nodeset_lines(WRNODEV).splitlines()
+    assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(xdfe.xeven.xup.outp)=-1.25e-05", ".nodeset v(ck0)=0"]
+
+
+@pytest.mark.parametrize("line", [".ic v(vdd) = 0.7x", ".ic v(vdd) 0.7", ".ic i(vdd) = 0.7", ".ic v(vdd) = nan",
+                                  "v(vdd) = 0.7", ".ic v(vdd) = "])
+def test_nodeset_lines_garbled(loop, line):
+    with pytest.raises(loop.BenchError, match="unreadable"):
+        loop.nodeset_lines(WRNODEV + line + "\n")
+
+
+def test_nodeset_lines_empty(loop):
+    with pytest.raises(loop.BenchError, match="no node"):
+        loop.nodeset_lines("* Intermediate Transient Solution\n\n")
+
+
+def test_operating_point_deck(loop):
+    deck = "title\n.include levels.spice\nr1 a 0 1\n.control\ntran 1p 2p\nwrdata w.txt v(a)\n.endc\n.end\n"
+    op = loop.operating_point_deck(deck, "op.ic")
+    assert op.startswith("title\n.include levels.spice\nr1 a 0 1\n.control\n")
+    control = op[op.index(".control"):].splitlines()
+    assert control == [".control", "option klu", "op", "wrnodev op.ic", "echo run_end", ".endc", ".end"]
+    assert "tran" not in op and "wrdata" not in op
+    with pytest.raises(loop.BenchError, match="control"):
+        loop.operating_point_deck("title\nr1 a 0 1\n.end\n", "op.ic")
+
+
+def test_bench_deck_nodeset(loop):
+    codes = loop.lane_codes("tt")
+    plain = loop.bench_deck("0p 0m", (0.0, 1.0), codes, 1e-9, "w.txt")
+    seeded = loop.bench_deck("0p 0m", (0.0, 1.0), codes, 1e-9, "w.txt", nodeset="n.spice")
+    assert ".include n.spice" not in plain
+    assert ".options method=gear maxord=2 rshunt=1e10 abstol=1e-11\n" in plain
+    assert seeded == plain.replace(".include levels.spice\n", ".include levels.spice\n.include n.spice\n")
+
+
+# ----------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------
 def test_bracket(loop):
@@ -192,9 +241,13 @@ def test_overlap(loop):
 
 def test_next_targets(loop):
     first = loop.next_targets([], -20e-3)
-    span = loop.FIRST_SCALE * 20e-3
-    assert first == pytest.approx([-20e-3 - span, -20e-3 + span])
+    assert first == pytest.approx([-20e-3 - loop.FIRST_SPAN, -20e-3 + loop.FIRST_SPAN])
     assert loop.next_targets([], 0.0) == pytest.approx([-loop.FIRST_SPAN, loop.FIRST_SPAN])
+    # a bracket of the first run leaves the next one within the fine width
+    thirds = loop.next_targets([(-loop.FIRST_SPAN, 0), (loop.FIRST_SPAN, 1)], 0.0)
+    assert thirds[1] - thirds[0] < 0.95 * loop.FINE_WIDTH
+    # and so does a step out of a missed one
+    assert loop.COARSE_STEP / 3 < 0.95 * loop.FINE_WIDTH
     assert loop.next_targets([(-3e-3, 0), (3e-3, 1)], 0.0) == pytest.approx([-1e-3, 1e-3])
     below = loop.next_targets([(-3e-3, 1), (3e-3, 1)], 0.0)
     assert below == pytest.approx([-3e-3 - loop.COARSE_STEP, -3e-3 - 2 * loop.COARSE_STEP])
@@ -296,6 +349,10 @@ def fake_ngspice(loop, failures):
     calls = []
 
     def run(folder, name, deck, outputs=()):
+        if name.endswith("_op"):
+            assert "wrnodev" in deck and "tran" not in deck
+            (folder / outputs[0]).write_text(WRNODEV)
+            return ""
         calls.append((name, deck))
         if len(calls) <= len(failures):
             raise loop.cornerlib.SimulationError(f"{name}: {failures[len(calls) - 1]}")
@@ -316,12 +373,34 @@ def test_simulate_retries_a_stalled_run(loop, tmp_path, monkeypatch):
     assert [name for name, _ in calls] == ["loop_search1", "loop_search1_fine"]
     assert f"0 {loop.TIME_LIMIT * 1e12:.1f}p" in calls[0][1]
     assert f"0 {loop.FINER_LIMITS[0] * 1e12:.1f}p" in calls[1][1]
+    assert all(f".include {loop.NODESET_FILE}" in deck for _, deck in calls)
+    assert (tmp_path / loop.NODESET_FILE).read_text().startswith(".nodeset v(vdd)=0.7")
     assert result["t"][-1] == pytest.approx(1e-9)
 
     # the rest of the corner keeps the shorter step
     bench.simulate([0.0] * 4, "search2")
     assert calls[-1][0] == "loop_search2"
     assert f"0 {loop.FINER_LIMITS[0] * 1e12:.1f}p" in calls[-1][1]
+
+
+def test_simulate_solves_each_start_once(loop, tmp_path, monkeypatch):
+    operating_points = []
+    run, calls = fake_ngspice(loop, [])
+
+    def counting(folder, name, deck, outputs=()):
+        if name.endswith("_op"):
+            operating_points.append(deck)
+        return run(folder, name, deck, outputs)
+    monkeypatch.setattr(loop.cornerlib, "run_ngspice", counting)
+    bench = loop.Bench(types.SimpleNamespace(folder=tmp_path), loop.lane_codes("tt"))
+    bench.simulate([-0.1, 0.0, 0.1], "search1")
+    bench.simulate([-0.1, 0.1, 0.0], "search2")
+    assert len(operating_points) == 1
+    # a run that starts from another level solves its own point
+    bench.simulate([0.1, 0.0, 0.0], "search3")
+    assert len(operating_points) == 2
+    assert "pwl(0.000p 100.0000m" in operating_points[1]
+    assert len(calls) == 3
 
 
 def test_simulate_passes_other_failures(loop, tmp_path, monkeypatch):
@@ -344,7 +423,19 @@ def test_simulate_passes_other_failures(loop, tmp_path, monkeypatch):
     assert len(calls) == 2 + len(loop.FINER_LIMITS)
 
 
+def fake_operating_point(loop, monkeypatch):
+    decks = []
+
+    def run(folder, name, deck, outputs=()):
+        decks.append((name, deck))
+        (folder / outputs[0]).write_text(WRNODEV)
+        return ""
+    monkeypatch.setattr(loop.cornerlib, "run_ngspice", run)
+    return decks
+
+
 def test_setup_search_retries_a_stall(loop, tmp_path, monkeypatch):
+    operating_points = fake_operating_point(loop, monkeypatch)
     decks = []
 
     def run_deck(folder, deck, overrides=None, tag=None, outputs=(), marker=None):
@@ -359,9 +450,14 @@ def test_setup_search_retries_a_stall(loop, tmp_path, monkeypatch):
     setups = loop.setup_search(types.SimpleNamespace(folder=tmp_path), 8e-12)
     assert setups[3] == pytest.approx(3e-12)
     assert "357.5p 0 2.0p" in decks[0] and "357.5p 0 1.5p" in decks[1]
+    assert [name for name, _ in operating_points] == ["loop_setup_op"]
+    assert "alterparam" not in operating_points[0][1] and "wrnodev" in operating_points[0][1]
+    assert all(f".include levels.spice\n.include {loop.SETUP_NODESET_FILE}\n" in deck for deck in decks)
+    assert (tmp_path / loop.SETUP_NODESET_FILE).read_text().count(".nodeset") == 3
 
 
 def test_setup_search_bracket_left(loop, tmp_path, monkeypatch):
+    fake_operating_point(loop, monkeypatch)
     def run_deck(folder, deck, overrides=None, tag=None, outputs=(), marker=None):
         figures = {f"setup_ps_{number}": 1.0 for number in range(1, 9)}
         figures.update({f"found_{number}": 1.0 for number in range(1, 9)})
