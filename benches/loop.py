@@ -42,7 +42,7 @@ STRONG      = 0.10           # source-referred, beyond every threshold
 NO_DATA     = 5              # slots at zero input behind the cases, for the kick
 SAMPLE_LEAD = 4e-12          # input read this far ahead of the sampling edge
 OVERDRIVE   = 10e-3
-STEP_GUESS  = 2.2e-3         # first guess of a trip point a code; found 1.9 to 2.3 mV
+STEP_GUESS  = 2.2e-3         # first guess of a trip point a code; found 1.9 to 2.4 mV
 CLOCK_GUESS = 25e-12         # bench clock edge to sampling instant, first guess
 IREF        = 20e-6
 SLICER_LOAD = 9e-15          # lumped slicer and wire load of the stage-alone runs
@@ -336,7 +336,7 @@ def write_nodeset(folder, name, deck, nodeset_file):
 
     Every run of a deck starts from the same sources at time zero, but
     the DFE and the set-up circuit each took 700 to 1,000 Newton
-    iterations of gmin stepping to reach it (7 to 9 CPU s a run at tt).
+    iterations of gmin stepping to reach it (4 to 7 CPU s a run at tt).
     From these node voltages the same point is reached in about five.
     They only start the search, so the point is still solved in full.
     """

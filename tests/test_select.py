@@ -79,6 +79,30 @@ def test_slicer_codes_are_plus_and_minus_twenty():
     assert re.search(r"^\.param lo_code\s*=\s*-20$", text, re.MULTILINE)
 
 
+def saved_vectors(text):
+    lines = re.findall(r"^\.save (.+)$", text, re.MULTILINE)
+    assert len(lines) == 1
+    return set(lines[0].split())
+
+
+def test_every_read_net_is_saved():
+    text = DECK.read_text()
+    control = text[text.index(".control"):]
+    read = set(re.findall(r"v\(\w+\)", control))
+    assert read == saved_vectors(text)
+    assert {"v(ck0)", "v(ck180)", "v(d_even)", "v(d_evenb)", "v(d_odd)", "v(d_oddb)", "v(vdd)"} <= read
+
+
+def test_saved_vectors_missing_net():
+    with pytest.raises(AssertionError):
+        saved_vectors("* no save\n.control\n.endc\n")
+
+
+def test_largest_step():
+    tran = re.findall(r"^tran (\S+) (\S+) (\S+) (\S+)$", DECK.read_text(), re.MULTILINE)
+    assert tran == [("1p", "2.55n", "0", "2p")]
+
+
 # ----------------------------------------------------------------------
 # Planted fault
 # ----------------------------------------------------------------------

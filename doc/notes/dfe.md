@@ -71,7 +71,7 @@ The slicers are driven by a second ctle_stage, biased by rx_bias from 20 µA int
 
 Each case follows two strong slots (±100 mV at the source): one on its own phase with the opposite decision, so both slicers of the phase and its mux-latch start from the other value, and one on the other phase that sets the select. The phases take turns, three slots a case.
 
-The trip point of each slicer is searched on that pattern, so each is found with its own select history and kick. The slicer input is read 4 ps ahead of the sampling clock's mid-rail crossing, before that edge's own kick arrives. A first run places the two cases of a slicer at its code times 2.25 mV, ±3 mV or ±40%, whichever is wider. Coarse runs step out by 8 mV until every trip point is bracketed (at most four), and fine runs place the two cases at the thirds of the bracket until every bracket is 2 mV wide or less (at most three). The trip point is the middle of the bracket. The two cases of a slicer differ in their own previous decision, and the bracket pools both. Where the previous decision moves the trip, 0 decisions of one case lie above 1 decisions of the other. The bench prints the largest such overlap as trip_overlap_mv, and a single case's overdrive may lie up to that much off 10 mV. The timing run then places every case 10 mV beyond its slicer's trip point. Its source levels come from the stage's pulse response and what the last run added to that prediction, and the run is repeated once if any overdrive lands more than 0.4 mV off.
+The trip point of each slicer is searched on that pattern, so each is found with its own select history and kick. The slicer input is read 4 ps ahead of the sampling clock's mid-rail crossing, before that edge's own kick arrives. A first run places the two cases of a slicer 2.75 mV either side of its code times 2.2 mV. The trip points of the four corners lie at 1.9 to 2.4 mV a code (section 6.1). Coarse runs place the two cases 4 and 8 mV beyond the outermost one until every trip point is bracketed (at most four), and fine runs place them at the thirds of the bracket until every bracket is 2 mV wide or less (at most three). Two runs suffice where the first guess lies within 2.75 mV of the trip point, and three where it lies within 10.75 mV. The trip point is the middle of the bracket. The two cases of a slicer differ in their own previous decision, and the bracket pools both. Where the previous decision moves the trip, 0 decisions of one case lie above 1 decisions of the other. The bench prints the largest such overlap as trip_overlap_mv, and a single case's overdrive may lie up to that much off 10 mV. The timing run then places every case 10 mV beyond its slicer's trip point. Its source levels come from the stage's pulse response and what the last run added to that prediction, and the run is repeated once if any overdrive lands more than 0.4 mV off.
 
 In the timing run each case gives the StrongARM delay (the sampling clock at vdd/2 to the falling output at vdd/2) and the SR latch delay (that output to the slicer's q at vdd/2). A case decides wrong when an edge is missing within the phase, when the decision had its new value before the slicer's q, or when the decision or q fails to hold to the next clock. A wrong case is counted in wrong_decisions and left out of the slack, which is that of the worst case that resolved, or −62.5 ps when none did. The same run ends with two strong slots and five slots at zero input, and the kick is the peak-to-peak differential at the CTLE output over the last four of them, with every slicer at its code.
 
@@ -96,33 +96,37 @@ A case's slack is 62.5 ps less the sum of its StrongARM delay, SR latch delay an
 
 With --kick the bench runs only the kick: two strong slots, then ten at zero input, and the peak-to-peak differential over the last eight. --alike CODE puts every data slicer at CODE, so that all four decide alike and their kicks add.
 
-Every loop run uses gear integration with a largest time step of 2 ps (section 7.8 gives the exception). Against 1 ps this moved the slack by 0.4 ps, the StrongARM delay by 0.3 ps and the trip points by up to 0.8 mV at tt (loop.py, tt, schematic, with the source unshaped), and it halves the run time.
+Every loop run uses gear integration with a largest time step of 2 ps (section 7.8 gives the exception). Against 1 ps this moved the slack by 0.4 ps, the StrongARM delay by 0.3 ps and the trip points by up to 0.8 mV at tt (loop.py, tt, schematic, with the source unshaped), and it halves the run time. Larger steps stall: a search deck stopped 251 ps in at 3 ps and 21 ps in at 4 ps (loop.py's third search deck, tt, schematic).
+
+Every loop run starts from the same source levels and codes at time zero, and so does every run of the set-up deck. The bench therefore solves each deck's operating point once, in a run that writes the node voltages out (wrnodev), and the other runs of that deck take them as .nodeset. Without them the loop deck's operating point took 681 Newton iterations of gmin stepping (7.3 CPU s), and the set-up deck's 993 in each of its five runs. From the node set the loop deck's took 5 iterations (0.4 s) and reached the same node voltages within 6 µV (operating point deck, tt, schematic). The set-up deck saves only the nets that its measures read.
 
 ## 6 Results
 
 ### 6.1 Loop
 
-The loop figures are listed below (loop.py, schematic). The CPU time is that of the whole bench at the corner, on a shared machine.
+The loop figures are listed below (`signoff sim` of the loop bench at each corner, schematic). The CPU time is that of the whole bench at the corner.
 
 | Corner | slack_ps | wrong_decisions | kick_mv | strongarm_ps | sr_latch_ps | mux_latch_ps | mux_data_to_q_ps | Worst case | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 45.4 | 0 | 0.38 | 10.7 | 4.4 | 2.0 | 14.6 | 8, odd lo falling | 156 |
-| ss | 36.2 | 0 | 0.52 | 15.2 | 5.4 | 5.7 | 18.6 | 2, even up falling | 205 |
-| ff | 49.5 | 0 | 0.59 | 8.9 | 3.4 | 0.7 | 10.8 | 8, odd lo falling | 257 |
-| ff_hot | 46.4 | 0 | 0.41 | 11.4 | 2.8 | 2.0 | 12.7 | 8, odd lo falling | 209 |
+| tt | 44.0 | 0 | 0.69 | 12.4 | 4.1 | 2.0 | 14.5 | 8, odd lo falling | 267 |
+| ss | 34.8 | 0 | 0.77 | 16.7 | 5.2 | 5.8 | 20.4 | 8, odd lo falling | 232 |
+| ff | 49.8 | 0 | 0.75 | 8.8 | 3.2 | 0.7 | 10.6 | 6, odd up falling | 253 |
+| ff_hot | 46.3 | 0 | 0.67 | 11.5 | 2.8 | 1.9 | 12.4 | 6, odd up falling | 216 |
 
-Every case decides right at every corner, and the slack at ss meets the 13 ps target of the timing budget. The bench takes 156 to 257 CPU seconds a corner (tt and ff run alone, ss and ff_hot beside a second run), over the 2 minutes that the architecture allows a block bench, and at ff over 4 minutes. Three or four search runs, the timing run and the set-up search take about equal shares, and ff runs at the shorter time step. The largest StrongARM delay, SR latch delay and mux-latch set-up over all eight cases at ss are 15.5, 5.5 and 5.8 ps, against budgets of 24, 11 and 14 ps. Rising decisions have negative set-ups, because the n branch closes after the NAND and the inverter.
+Every case decides right at every corner, and the slack at ss meets the 13 ps target of the timing budget. The largest StrongARM delay, SR latch delay and mux-latch set-up over all eight cases at ss are 16.7, 5.5 and 5.8 ps, against budgets of 24, 11 and 14 ps.
 
-The trip points that the bench found are listed below, read 4 ps ahead of the sampling edge with each slicer's own history (loop.py, schematic). The lane's h1 is −2, −9 and 7 codes at tt, ss and ff (and ff_hot), so up and lo sit that many codes either side of zero.
+The CPU times above were taken while the machine ran 15 to 20 simulations on its 8 cores. On the same machine and load the bench as it stood before the operating point was reused, the first guess narrowed and abstol raised took 335, 327, 401 and 346 s at tt, ss, ff and ff_hot (loop.py at each corner, schematic). The cut is 20% at tt, where the first guess misses and the search takes three runs, and 29 to 38% elsewhere. The same bench took 156 to 269 s on a quieter machine, so the runs above may be expected to take about 125 to 170 s there. A search run takes about a fifth of the bench, the timing run a quarter and the set-up search a fifth. At ff the timing run with its 2 ps step gives delays up to 0.26 ps shorter and a kick 0.16 mV smaller than the same deck at 1.5 ps, and at tt up to 0.37 ps and 0.23 mV (loop.py's timing deck, tt and ff, schematic). The kick at 2 ps is therefore 17 to 25% below the finer step's. Rising decisions have negative set-ups, because the n branch closes after the NAND and the inverter.
+
+The trip points that the bench found are listed below, read 4 ps ahead of the sampling edge with each slicer's own history (`signoff sim` of the loop bench, schematic). The lane's h1 is −19, −13, −11 and −5 codes at tt, ss, ff and ff_hot, so up and lo sit that many codes either side of zero. Every bracket is 1.91 mV wide or less.
 
 | Corner | even up | even lo | odd up | odd lo |
 |---|---|---|---|---|
-| tt | −4.1 | 2.7 | −4.8 | 4.1 |
-| ss | −15.1 | 15.1 | −18.9 | 15.1 |
-| ff | 20.0 | −20.0 | 20.0 | −20.0 |
-| ff_hot | 15.8 | −15.8 | 15.8 | −15.8 |
+| tt | −37.8 | 37.8 | −37.7 | 37.7 |
+| ss | −29.0 | 29.0 | −28.9 | 29.0 |
+| ff | −22.9 | 22.9 | −24.7 | 22.9 |
+| ff_hot | −11.5 | 11.5 | −11.4 | 11.5 |
 
-Runs at one corner with other search paths found trip points up to 3 mV apart, more than their brackets, so a trip point depends somewhat on the levels of the other tests in the pattern (loop.py, tt, ss and ff_hot, schematic). The overdrive of the timing run is referred to the trip points of the same pattern, and no case decided wrong in any of those runs.
+The search before the first guess was narrowed found −35.9 and −39.7 mV for the even and odd up slicers at tt, in brackets 4 mV wide, and −23.1 mV for the odd up slicer at ff (loop.py, schematic). Runs at one corner with other search paths found trip points up to 3 mV apart, more than their brackets, so a trip point depends somewhat on the levels of the other tests in the pattern (loop.py, tt, ss and ff_hot, schematic). The overdrive of the timing run is referred to the trip points of the same pattern, and no case decided wrong in any of those runs.
 
 ### 6.2 Power
 
@@ -186,3 +190,5 @@ A first version of the new bench ran the four tests of a phase back to back, eac
 ### 7.8 Time step and integration
 
 At ff, gear integration with a largest time step of 2 ps stalled (time step too small) in the loop runs, and the set-up deck stalled at its first run (loop.py and loop.sp, ff, schematic). Trapezoidal integration ran through, but in the loop runs it flipped a decision 3 mV from the trip point against gear at 1 ps, so the loop runs keep gear and, after a stall, run again and for the rest of the corner with a largest step of 1.5 ps, then 1 ps. The set-up deck, whose figure is a set-up time only, uses the trapezoidal rule. It too stalled once at ff, on the cells before the fix (loop.py, ff, schematic), and a stall there is now run again at 1.5 ps, then 1 ps.
+
+With the current cells the stalls came late in a run, so each cost most of a run before the rerun. At ff a third search run stopped 1.131 ns in, a timing run 1.381 ns in (both 28.5 ps after an odd-phase sampling edge) and the set-up deck 247 ps into its fifth run (loop.py, ff, schematic). ngspice named node ckp each time, although nothing moves on ckp at those instants. Both decks now run with an absolute current tolerance (abstol) of 10 pA instead of the default 1 pA. The stalled timing deck and set-up deck then ran through at 2 ps at ff. At tt the timing deck gave the same time points and every probed voltage within 0.5 µV, and the set-up deck the same set-ups within 0.1 fs (loop.py's timing and set-up decks, tt and ff, schematic).

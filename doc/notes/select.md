@@ -38,7 +38,9 @@ The bench prints the figures below.
 | select_errors | checks whose decision does not follow the slicer the select picks |
 | select_checks | checks that found a decision, always 4 in a run that ends |
 
-The row held at every corner is select_errors at most 0. A corner took 37 to 45 CPU seconds in the runs of section 3, and up to 61 s while the machine was busy with other simulations.
+The row held at every corner is select_errors at most 0.
+
+The transient runs with a largest step of 2 ps and saves only the seven nets that the checks read. Against the earlier 1 ps, which ngspice takes by default from the deck's 1 ps print step, every decision stayed and every select voltage moved by 0.11 mV or less at each corner (select.sp at both steps, every corner, schematic). At 4 ps the run stalled 141 ps in (tt).
 
 ## 3 Results
 
@@ -46,18 +48,18 @@ The figures at each corner are listed below (`signoff sim` of the select bench a
 
 | Corner | select_errors | select_checks | CPU (s) |
 |---|---|---|---|
-| tt | 0 | 4 | 38.7 |
-| ss | 0 | 4 | 42.7 |
-| ff | 0 | 4 | 37.1 |
-| ff_hot | 0 | 4 | 44.6 |
+| tt | 0 | 4 | 66.1 |
+| ss | 0 | 4 | 58.5 |
+| ff | 0 | 4 | 58.7 |
+| ff_hot | 0 | 4 | 58.8 |
 
-The table above predates the unary DAC cells. With them the bench stopped in its operating point at ff, which `.options rshunt=1e10` mends (see the operating point note); the ff run then reads 0 errors of 4 checks in 60 CPU seconds, and 2 errors with the fault of section 4 (`signoff sim` of the select bench at ff, schematic).
+The CPU times above were taken while the machine ran 15 to 20 simulations on its 8 cores. On the same machine and load the deck at the 1 ps step with every net saved took 113, 110, 105 and 108 s (block.py select at each corner, schematic), so the bench now takes 42 to 47% less. Before the unary DAC cells it took 37 to 45 s a corner at 1 ps on a quieter machine. With those cells the bench stopped in its operating point at ff, which `.options rshunt=1e10` mends (see the operating point note).
 
 At tt the input sits at 464 mV, and the input at each 0 mV sampling edge lies within 0.4 mV of zero (select.sp with its waveforms written, tt, schematic).
 
 ## 4 Planted fault
 
-tests/faults/select_swap.patch swaps sel and selb of the even phase in the dfe level, so that phase passes its lo slicer after a one and its up slicer after a zero. Checks 1 and 3 then read wrong, and the odd phase's checks still hold. The results on a patched copy are listed below (select.sp, schematic). Every run exits 0.
+tests/faults/select_swap.patch swaps sel and selb of the even phase in the dfe level, so that phase passes its lo slicer after a one and its up slicer after a zero. Checks 1 and 3 then read wrong, and the odd phase's checks still hold. The results on a patched copy are listed below (block.py select on a patched copy of the tree, each corner, schematic, with the 2 ps step). Every run exits 0.
 
 | Corner | select_errors | select_checks |
 |---|---|---|
