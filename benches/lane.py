@@ -1164,7 +1164,6 @@ def main(argv=None):
         if bench is not None and bench.folder is not None:
             usage = resource.getrusage(resource.RUSAGE_SELF)
             cornerlib.log_cpu(bench.folder, "python", usage.ru_utime + usage.ru_stime)
-            cornerlib.log_total(bench.folder)
 
 
 if __name__ == "__main__":

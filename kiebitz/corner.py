@@ -9,6 +9,7 @@ corner table and the netlists that `make netlists` writes, so the lane
 runs the same way from a shell.
 """
 
+import atexit
 import dataclasses
 import os
 import pathlib
@@ -122,9 +123,10 @@ def from_environment(stage, corner_name=None, need_cells=CELLS):
         for path in (header, netlist):
             if not path.is_file():
                 raise CornerError(f"{path} is missing")
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        log_total_at_exit(folder)
         return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                      float(os.environ["SIGNOFF_TEMP"]), header, netlist,
-                      pathlib.Path(os.environ["SIGNOFF_DIR"]), True)
+                      float(os.environ["SIGNOFF_TEMP"]), header, netlist, folder, True)
 
     corners = corner_table()
     name = corner_name or "tt"
@@ -216,6 +218,17 @@ def log_total(folder):
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     log_cpu(folder, TOTAL, own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+
+
+_total_folder = None
+
+
+def log_total_at_exit(folder):
+    """Logs the bench total into folder when the process ends, once a process."""
+    global _total_folder
+    if _total_folder is None:
+        _total_folder = pathlib.Path(folder)
+        atexit.register(lambda: _total_folder.is_dir() and log_total(_total_folder))
 
 
 def log_cpu(folder, name, seconds):

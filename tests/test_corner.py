@@ -2,8 +2,11 @@
 # test_corner.py   Corner table, headers, run folders and ngspice runs
 # ----------------------------------------------------------------------
 
+import os
 import pathlib
 import re
+import subprocess
+import sys
 
 import pytest
 
@@ -13,6 +16,7 @@ from kiebitz.corner import (LIMITS, CornerError, SimulationError, corner_table, 
 
 CASES    = pathlib.Path(__file__).parent / "cases"
 RC_DECK  = CASES / "corner_rc.sp"
+ROOT     = pathlib.Path(__file__).resolve().parent.parent
 SIGNOFF  = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
 
@@ -449,3 +453,22 @@ def test_run_ngspice_cpu_log_failed_run(run_folder):
     with pytest.raises(SimulationError):
         run_ngspice(run_folder, "rc", deck)
     assert (run_folder / cornerlib.CPU_LOG).read_text().split()[:2] == ["ngspice", "rc"]
+
+
+# ----------------------------------------------------------------------
+# CPU log
+# ----------------------------------------------------------------------
+
+def test_bench_total_logged_once_at_exit(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text("* cells\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_CORNER="tt", SIGNOFF_VDD="0.7", SIGNOFF_TEMP="25")
+    script = ("import sys; sys.path.insert(0, sys.argv[1]); from kiebitz import corner\n"
+              "corner.from_environment('one'); corner.from_environment('two')\n"
+              "sum(range(3_000_000))\n")
+    subprocess.run([sys.executable, "-c", script, str(ROOT)], env=environment, check=True, timeout=60)
+    lines = (tmp_path / "cpu_seconds.txt").read_text().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("bench total")
+    assert float(lines[0].split()[-1]) > 0
