@@ -11,9 +11,9 @@ holds the codes measured about the slicer's turn and, outside them, the
 decision of the nearer measured edge, so the decision at zero input is
 taken as monotonic in the code there.
 
-The intended threshold at trim +- h1 is +-h1 times the mean step of that
-DAC kind, measured in the same run from the trips at trim + h1 and trim - h1
-of every slicer and seed.
+The intended threshold at trim +- h1 is the trip at the trim plus or minus
+h1 in mV as the model sets it: the DAC curve of the corner's model case at
+the h1 code against its threshold at code 0.
 """
 
 import argparse
@@ -32,12 +32,14 @@ for path in (ROOT, HERE):
 
 from kiebitz import corner as cornerlib    # noqa: E402
 from kiebitz import mismatch              # noqa: E402
+from kiebitz.lanemodel import Case, LaneModelError    # noqa: E402
 import offset_search as search            # noqa: E402
-from offset_search import SLICERS         # noqa: E402
+from offset_search import DAC, SLICERS    # noqa: E402
 
 SEEDS       = range(1, 21)
 WORKERS     = 2
 CODES       = ROOT / "tests" / "cases" / "lane_codes.json"
+CASES       = ROOT / "tests" / "cases"
 CELLS       = ("rx_term", "cal_short", "ctle_stage", "rx_bias", "strongarm", "thr_dac", "err_dac", "sr_latch")
 RTL         = ROOT / "rtl" / "rx_offset_cal.sv"
 TOP         = "rx_offset_cal"
@@ -59,6 +61,24 @@ def lane_h1(corner_name, path=CODES):
     return codes
 
 
+def model_case(corner_name, folder=CASES):
+    """The corner's committed model case, read at run time."""
+    path = pathlib.Path(folder) / f"lane_{corner_name}.json"
+    try:
+        return Case.from_json(path)
+    except LaneModelError as error:
+        raise BenchError(f"no model case for corner {corner_name}: {error}") from error
+
+
+def model_h1_mv(case, h1):
+    """h1 in mV on each DAC kind as the model sets it: the threshold at the h1 code against code 0."""
+    try:
+        return {"thr_dac": 1000 * (case.data_dac.threshold(h1) - case.data_dac.threshold(0)),
+                "err_dac": 1000 * (case.err_dac.threshold(h1) - case.err_dac.threshold(0))}
+    except LaneModelError as error:
+        raise BenchError(f"the model case gives no threshold at h1 = {h1}: {error}") from error
+
+
 # ----------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------
@@ -78,7 +98,10 @@ class Seed:
     def run(self, name, codes, series, control):
         title = f"offset bench, seed {self.seed}, {name}"
         text = search.deck(title, "mismatched.spice", codes, series, control)
-        return cornerlib.run_ngspice(self.folder, name, text, minutes=30)
+        log = cornerlib.run_ngspice(self.folder, name, text, minutes=30)
+        if search.OPERATING_POINT not in log:
+            raise BenchError(f"seed {self.seed}, {name}: no operating point (see {self.folder / name}.log)")
+        return log
 
     def search(self, name, codes, searches):
         series = {slicer: searches[slicer].guess for slicer in SLICERS}
@@ -111,18 +134,44 @@ def raw_and_table(seed):
     return {"raw": raw, "decisions": decisions, "cycles": {"raw": raw_cycles, "table": table_cycles}}
 
 
+def turn_magnitude(decisions):
+    """Magnitude of the last measured code that decides as code 0 does."""
+    alike = [code for code, (decision, measured) in decisions.items() if measured and code and
+             decision == decisions[0][0]]
+    return max((abs(code) for code in alike), default=0)
+
+
 def local_step(raw_mv, decisions):
     """Step (V a code) that carries the raw trip to zero at the turn, or the nominal step near code 0."""
-    turned = [code for code, (decision, measured) in decisions.items() if measured and code and
-              decision == decisions[0][0]]
-    lo = max((abs(code) for code in turned), default=0)
+    lo = turn_magnitude(decisions)
     if lo < 2:
         return search.NOMINAL_STEP
     return abs(raw_mv) / 1000 / (lo + 0.5)
 
 
-def trimmed(seed, trims, h1, raw):
-    """Trips at the trims and at trim +- h1, each search starting where the raw trip and the local step put it."""
+def pooled_step(raws):
+    """Step (V a code) that carries every raw trip of the run to zero at its turn, pooled over the slicers.
+
+    Slicers that turn within a code of zero tell little of the step and are
+    left out. None when every slicer is left out.
+    """
+    trips = codes = 0.0
+    for raw in raws:
+        for slicer in SLICERS:
+            lo = turn_magnitude(raw["decisions"][slicer])
+            if lo >= 2:
+                trips += abs(raw["raw"][slicer]["trip_mv"]) / 1000
+                codes += lo + 0.5
+    return trips / codes if codes else None
+
+
+def trimmed(seed, trims, h1, raw, step=None):
+    """Trips at the trims and at trim +- h1.
+
+    The trim search starts where the raw trip and the local step put it,
+    and the searches at trim +- h1 start at the residual plus the codes
+    times step, the run's pooled step (the local step when None).
+    """
     def guess(slicer, code):
         table = raw["decisions"][slicer]
         return raw["raw"][slicer]["trip_mv"] / 1000 + code * local_step(raw["raw"][slicer]["trip_mv"], table)
@@ -137,8 +186,14 @@ def trimmed(seed, trims, h1, raw):
             result[side] = None
             continue
         codes = {slicer: search.lane_code(trims[slicer], sign * h1, slicer) for slicer in SLICERS}
-        guesses = {slicer: search.Search(residual[slicer]["trip_mv"] / 1000 + guess(slicer, codes[slicer])
-                                         - guess(slicer, trims[slicer]), search.H1_STEP, search.H1_RESOLUTION)
+
+        def span(slicer):
+            if step is None:
+                return guess(slicer, codes[slicer]) - guess(slicer, trims[slicer])
+            return (codes[slicer] - trims[slicer]) * step
+
+        guesses = {slicer: search.Search(residual[slicer]["trip_mv"] / 1000 + span(slicer), search.H1_STEP,
+                                         search.H1_RESOLUTION)
                    for slicer in SLICERS}
         trips, cycles = seed.search(side, codes, guesses)
         result[side] = {"codes": codes, "trips": trips}
@@ -190,8 +245,11 @@ def run_logic(folder, tables):
 # Figures
 # ----------------------------------------------------------------------
 
-def figures(raw, logic, trims, h1):
-    """Figures and comment lines from every seed's results."""
+def figures(raw, logic, trims, h1, h1_mv):
+    """Figures and comment lines from every seed's results.
+
+    h1_mv holds h1 in mV on each DAC kind as the model sets it.
+    """
     worst_raw = search.Worst("raw_mv")
     worst_residual = search.Worst("residual_mv")
     worst_h1 = search.Worst("trim_h1_error_mv")
@@ -218,17 +276,16 @@ def figures(raw, logic, trims, h1):
         records.append((seed, record))
 
     lines = []
-    if h1:
-        steps = search.mean_steps([record for _, record in records], h1)
-    else:
-        steps = {"thr_dac": 0.0, "err_dac": 0.0}
+    intended = h1_mv if h1 else {"thr_dac": 0.0, "err_dac": 0.0}
     for seed, record in records:
         for slicer in SLICERS:
-            for side, error in search.h1_errors(record[slicer], slicer, steps).items():
-                worst_h1.add(error, seed, slicer, search.h1_note(record[slicer], side, error))
+            for side, error in search.h1_errors(record[slicer], slicer, intended).items():
+                worst_h1.add(error, seed, slicer, search.h1_note(record[slicer], side, intended[DAC[slicer]]))
 
-    values = {"raw_mv": worst_raw.value, "residual_mv": worst_residual.value, "trim_h1_error_mv": worst_h1.value}
+    values = {"raw_mv": worst_raw.value, "residual_mv": worst_residual.value, "trim_h1_error_mv": worst_h1.value,
+              "h1_thr_mv": intended["thr_dac"], "h1_err_mv": intended["err_dac"]}
     if h1:
+        steps = search.mean_steps([record for _, record in records], h1)
         values["thr_step_mv"] = steps["thr_dac"]
         values["err_step_mv"] = steps["err_dac"]
     lines += [worst_raw.line(), worst_residual.line(), worst_h1.line()]
@@ -281,23 +338,28 @@ def main(argv=None):
     try:
         corner = cornerlib.from_environment("offset", args.corner, need_cells=CELLS)
         h1 = lane_h1(corner.name)
+        case = model_case(corner.name)
+        h1_mv = model_h1_mv(case, h1)
         root = corner.folder / "offset" if corner.under_signoff else ROOT / "build" / "offset" / corner.name
         seeds = {number: Seed(corner, number, root) for number in args.seeds}
 
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             raw = dict(zip(seeds, pool.map(raw_and_table, seeds.values())))
         logic = run_logic(root / "logic", {number: plain_tables(raw[number]["decisions"]) for number in seeds})
+        step = pooled_step(raw.values())
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            jobs = [pool.submit(trimmed, seeds[number], logic[number]["trims"], h1, raw[number]) for number in seeds]
+            jobs = [pool.submit(trimmed, seeds[number], logic[number]["trims"], h1, raw[number], step)
+                    for number in seeds]
             trims = dict(zip(seeds, (job.result() for job in jobs)))
 
-        values, lines = figures(raw, logic, trims, h1)
+        values, lines = figures(raw, logic, trims, h1, h1_mv)
         lines += cycle_lines(raw, logic, trims)
     except (cornerlib.CornerError, cornerlib.SimulationError, mismatch.MismatchError, search.OffsetError,
             BenchError) as error:
         sys.exit(f"offset: {error}")
 
-    (root / "results.json").write_text(json.dumps({"h1": h1, "raw": raw, "logic": logic, "trims": trims},
+    (root / "results.json").write_text(json.dumps({"h1": h1, "h1_mv": h1_mv, "raw": raw, "logic": logic,
+                                                   "trims": trims},
                                                   indent=1, default=str))
     for name, value in values.items():
         print(f"{name} = {value:.4f}")

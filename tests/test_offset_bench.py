@@ -2,6 +2,7 @@
 # test_offset_bench.py   Searches, tables and figures of the offset bench
 # ----------------------------------------------------------------------
 
+import copy
 import json
 import math
 import pathlib
@@ -193,6 +194,57 @@ def test_lane_h1_read_at_run_time(tmp_path):
         bench.lane_h1("tt", tmp_path / "none.json")
 
 
+def synthetic_case(**changes):
+    case = json.loads((ROOT / "tests" / "cases" / "lane_synthetic.json").read_text())
+    case.update(changes)
+    return bench.Case.from_dict(case)
+
+
+def test_model_h1_from_each_dac_curve():
+    # data offset 0.5 mV, -8 codes at 2.4 mV; error offset -0.3 mV, -8 codes at 1.2 mV
+    case = synthetic_case(err_dac_trips_v={"-127": -0.302, "-64": -0.0771, "64": 0.0765, "127": 0.301})
+    h1_mv = bench.model_h1_mv(case, -8)
+    assert h1_mv["thr_dac"] == pytest.approx(-19.2)
+    assert h1_mv["err_dac"] == pytest.approx(-9.6)
+    # beyond the trips at +-16 the data curve takes the segment to +-63
+    assert bench.model_h1_mv(case, -19)["thr_dac"] == pytest.approx(-38.4 - 3 * 111.1 / 47)
+    assert bench.model_h1_mv(case, 8)["thr_dac"] == pytest.approx(19.2)
+
+
+def test_model_h1_refuses_a_code_beyond_the_curve():
+    with pytest.raises(bench.BenchError):
+        bench.model_h1_mv(synthetic_case(), -64)
+
+
+def test_model_case_read_at_run_time(tmp_path):
+    case = json.loads((ROOT / "tests" / "cases" / "lane_synthetic.json").read_text())
+    (tmp_path / "lane_tt.json").write_text(json.dumps(case))
+    assert bench.model_case("tt", tmp_path).data_dac_trips_v[16] == pytest.approx(0.0389)
+    garbled = dict(case, data_dac_trips_v={"-63": -0.149, "-16": "x", "16": 0.0389, "63": 0.15})
+    (tmp_path / "lane_ss.json").write_text(json.dumps(garbled))
+    (tmp_path / "lane_ff.json").write_text("{")
+    (tmp_path / "lane_ff_hot.json").write_text(json.dumps({key: value for key, value in case.items()
+                                                           if key != "err_dac_trips_v"}))
+    for corner in ("ss", "ff", "ff_hot", "nokit"):
+        with pytest.raises(bench.BenchError):
+            bench.model_case(corner, tmp_path)
+
+
+def test_pooled_step_over_the_turns():
+    tables = [{0: (1, True), 5: (1, False), 7: (1, True), 8: (0, True)},
+              {0: (0, True), -3: (0, True), -4: (1, True)},
+              {0: (1, True), 1: (1, True), 2: (0, True)}]
+    trips = [-15.0, 8.0, -40.0]
+    raw = {"raw": {slicer: {"trip_mv": trips[index % 3]} for index, slicer in enumerate(SLICERS)},
+           "decisions": {slicer: tables[index % 3] for index, slicer in enumerate(SLICERS)}}
+    # even_up and odd_lo turn at 7, even_lo and err at 3, and odd_up, turning at 1, is left out
+    expected = (2 * 15.0 + 2 * 8.0) / 1000 / (2 * 7.5 + 2 * 3.5)
+    assert bench.pooled_step([raw]) == pytest.approx(expected)
+    assert bench.pooled_step([raw, raw]) == pytest.approx(expected)
+    near = {"raw": raw["raw"], "decisions": dict.fromkeys(SLICERS, tables[2])}
+    assert bench.pooled_step([near]) is None
+
+
 # ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
@@ -216,30 +268,42 @@ def test_worst_refuses_nothing_and_nan():
 
 
 def entry(trim, residual, plus, minus, h1=2, step=2.5):
-    """A slicer's trips, with plus and minus as errors (mV) against h1 x step."""
+    """A slicer's trips, with plus and minus as errors (mV) against the residual +- h1 x step."""
     return {"trim": trim, "residual_mv": residual, "plus_code": trim + h1, "minus_code": trim - h1,
-            "plus_mv": h1 * step + plus, "minus_mv": -h1 * step + minus}
+            "plus_mv": residual + h1 * step + plus, "minus_mv": residual - h1 * step + minus}
 
 
-def test_mean_step_and_h1_errors():
+def test_mean_step_of_each_dac_kind():
     record = {slicer: entry(-4, 0.5, 0.0, 0.0) for slicer in SLICERS}
     record["err"] = entry(7, 0.5, 1.0, 1.0, step=3.0)
     steps = search.mean_steps([record], 2)
     assert steps["thr_dac"] == pytest.approx(2.5)
     assert steps["err_dac"] == pytest.approx(3.0)
-    skewed = entry(-4, 0.5, 3.0, -1.0)
-    errors = search.h1_errors(skewed, "even_up", steps)
+
+
+def test_h1_errors_against_the_model_h1():
+    h1_mv = {"thr_dac": -5.0, "err_dac": -6.0}
+    # 3 mV above at trim + h1 and 1 mV below at trim - h1, h1 being -2 codes of 2.5 mV
+    skewed = entry(-4, 0.5, 3.0, -1.0, h1=-2)
+    errors = search.h1_errors(skewed, "even_up", h1_mv)
     assert errors["plus"] == pytest.approx(3.0)
     assert errors["minus"] == pytest.approx(-1.0)
+    # the error slicer is held to its own DAC's h1, 1 mV larger
+    errors = search.h1_errors(skewed, "err", h1_mv)
+    assert errors["plus"] == pytest.approx(4.0)
+    assert errors["minus"] == pytest.approx(-2.0)
+    # the residual at the trim is not part of the error
+    assert search.h1_errors(entry(-4, 6.0, 0.0, 0.0, h1=-2), "odd_lo", h1_mv) == pytest.approx(
+        {"plus": 0.0, "minus": 0.0})
 
 
-def test_h1_note_splits_the_error():
-    record = entry(-4, 0.5, 3.0, -1.0)
-    assert search.h1_note(record, "plus", 3.0) == ("code -2 against 2 steps, residual 0.50 mV "
-                                                    "and step error 2.50 mV")
-    record = entry(-1, 0.5, 3.0, -1.0)
-    assert search.h1_note(record, "plus", 3.0).endswith("step error 2.50 mV across the sign change")
-    assert "across" not in search.h1_note(entry(-2, 0.5, 3.0, -1.0), "plus", 3.0)
+def test_h1_note_names_the_trips():
+    record = entry(-4, 0.5, 3.0, -1.0, h1=-2)
+    assert search.h1_note(record, "plus", -5.0) == "code -6, trip -1.50 mV against residual 0.50 + h1 -5.00 mV"
+    assert search.h1_note(record, "minus", -5.0) == "code -2, trip 4.50 mV against residual 0.50 - h1 -5.00 mV"
+    record = entry(1, 0.5, 3.0, -1.0, h1=-2)
+    assert search.h1_note(record, "plus", -5.0).endswith(", across the sign change")
+    assert "across" not in search.h1_note(record, "minus", -5.0)
 
 
 def synthetic(residuals, raws, h1=2):
@@ -259,28 +323,46 @@ def synthetic(residuals, raws, h1=2):
     return raw, logic, trims
 
 
+H1_MV = {"thr_dac": 4.0, "err_dac": 4.5}
+
+
 def test_figures_pick_worst_seed_and_slicer():
     raw, logic, trims = synthetic([0.5, -6.0, 2.0], [20.0, -45.5, 30.0])
-    values, lines = bench.figures(raw, logic, trims, 2)
+    values, lines = bench.figures(raw, logic, trims, 2, H1_MV)
     assert values["raw_mv"] == pytest.approx(45.5)
     assert values["residual_mv"] == pytest.approx(6.0)
     # every span is 10 mV over 4 codes but seed 2's even_lo, 10.5 mV
     step = (11 * 2.5 + 10.5 / 4) / 12
     assert values["thr_step_mv"] == pytest.approx(step)
     assert values["err_step_mv"] == pytest.approx(2.5)
-    assert values["trim_h1_error_mv"] == pytest.approx(5.5 - 2 * step)
+    # seed 2's error slicer: 5 mV at trim + h1 against -6 + 4.5 mV
+    assert values["trim_h1_error_mv"] == pytest.approx(6.5)
+    assert values["h1_thr_mv"] == pytest.approx(4.0) and values["h1_err_mv"] == pytest.approx(4.5)
     assert "# raw_mv: worst 45.500 mV at seed 2, odd_up" in lines
     assert "# residual_mv: worst 6.000 mV at seed 2, err, trim -3, turn -3 to -4" in lines
-    assert any(line.startswith("# trim_h1_error_mv: worst") and "seed 2, even_lo, code -1 against 2 steps, "
-               "residual 0.25 mV and step error" in line for line in lines)
+    assert ("# trim_h1_error_mv: worst 6.500 mV at seed 2, err, code -1, trip 5.00 mV against residual "
+            "-6.00 + h1 4.50 mV") in lines
 
 
-def test_figures_without_h1_use_the_residual():
+def test_figures_pick_the_worst_h1_error_in_either_order():
+    raw, logic, trims = synthetic([0.5, 0.25, 2.0], [20.0, -45.5, 30.0])
+    # one data slicer 4.25 mV off, then one 3.75 mV off the other way, seeds swapped
+    for first, second in ((1, 3), (3, 1)):
+        case = copy.deepcopy(trims)
+        case[first]["plus"]["trips"]["odd_lo"]["trip_mv"] = 0.25 + 4.0 + 4.25
+        case[second]["minus"]["trips"]["even_up"]["trip_mv"] = 0.25 - 4.0 - 3.75
+        values, lines = bench.figures(raw, logic, case, 2, {"thr_dac": 4.0, "err_dac": 5.0})
+        assert values["trim_h1_error_mv"] == pytest.approx(4.25)
+        assert any(line.startswith(f"# trim_h1_error_mv: worst 4.250 mV at seed {first}, odd_lo") for line in lines)
+
+
+def test_figures_without_h1_hold_the_trim():
     raw, logic, trims = synthetic([0.5, -6.0, 2.0], [20.0, -45.5, 30.0])
     for seed in trims:
         trims[seed]["plus"] = trims[seed]["minus"] = None
-    values, _ = bench.figures(raw, logic, trims, 0)
-    assert values["trim_h1_error_mv"] == pytest.approx(6.0)
+    values, _ = bench.figures(raw, logic, trims, 0, H1_MV)
+    assert values["trim_h1_error_mv"] == pytest.approx(0.0)
+    assert values["h1_thr_mv"] == 0.0
     assert "thr_step_mv" not in values
 
 
@@ -439,21 +521,33 @@ class RecordingSeed:
         return {slicer: {"trip_mv": 1000 * searches[slicer].guess + 0.5} for slicer in SLICERS}, 4
 
 
-def test_trimmed_guesses_follow_the_local_step():
+@pytest.mark.parametrize("pooled, step", [(None, 0.015 / 7.5), (1.75e-3, 1.75e-3)])
+def test_trimmed_guesses_follow_the_step(pooled, step):
     decisions = {0: (1, True), 7: (1, True), 8: (0, True), 30: (0, False)}
     raw = {"raw": {slicer: {"trip_mv": -15.0} for slicer in SLICERS},
            "decisions": dict.fromkeys(SLICERS, decisions)}
     trims = dict.fromkeys(SLICERS, 8) | {"err": 7}
     seed = RecordingSeed()
-    result = bench.trimmed(seed, trims, -2, raw)
-    step = 0.015 / 7.5
-    assert seed.runs["trim"][1]["even_up"].guess == pytest.approx(-0.015 + 8 * step)
+    result = bench.trimmed(seed, trims, -2, raw, pooled)
+    # the trim search follows the local step either way
+    assert seed.runs["trim"][1]["even_up"].guess == pytest.approx(-0.015 + 8 * 0.015 / 7.5)
     assert seed.runs["trim"][1]["even_up"].resolution == search.TRIM_RESOLUTION
     assert result["plus"]["codes"]["even_up"] == 6 and result["minus"]["codes"]["err"] == 9
     residual = result["residual"]["even_up"]["trip_mv"] / 1000
     assert seed.runs["plus"][1]["even_up"].guess == pytest.approx(residual - 2 * step)
     assert seed.runs["minus"][1]["err"].guess == pytest.approx(result["residual"]["err"]["trip_mv"] / 1000 + 2 * step)
     assert result["cycles"] == {"trim": 4, "plus": 4, "minus": 4}
+
+
+def test_a_run_without_operating_point_fails(tmp_path, monkeypatch):
+    seed = object.__new__(bench.Seed)
+    seed.seed, seed.folder = 3, tmp_path
+    log = search_log(TRIPS)
+    monkeypatch.setattr(bench.cornerlib, "run_ngspice", lambda *args, **kwargs: log)
+    with pytest.raises(bench.BenchError, match="seed 3, raw: no operating point"):
+        seed.run("raw", dict.fromkeys(SLICERS, 0), dict.fromkeys(SLICERS, 0.0), [])
+    log = f"{search.OPERATING_POINT}\n" + log
+    assert seed.run("raw", dict.fromkeys(SLICERS, 0), dict.fromkeys(SLICERS, 0.0), []) == log
 
 
 def test_trimmed_without_h1_skips_the_side_runs():

@@ -23,6 +23,9 @@ FIRST_CROSS = 35e-12
 READ_AFTER  = 45e-12
 TIME_STEP   = 1e-12
 
+# Banner of the operating point in every transient log
+OPERATING_POINT = "Initial Transient Solution"
+
 # Search steps, volts at the CTLE output
 RAW_STEP        = 16e-3
 RAW_RESOLUTION  = 0.5e-3
@@ -500,19 +503,21 @@ def mean_steps(records, h1):
     return steps
 
 
-def h1_errors(entry, slicer, steps):
-    """Threshold errors (mV) at trim + h1 and trim - h1 against (code - trim) x the mean step."""
-    step = steps[DAC[slicer]]
-    return {side: entry[f"{side}_mv"] - (entry[f"{side}_code"] - entry["trim"]) * step for side in ("plus", "minus")}
+def h1_errors(entry, slicer, h1_mv):
+    """Threshold errors (mV) at trim + h1 and trim - h1 against the trip at the trim plus or minus h1_mv."""
+    h1 = h1_mv[DAC[slicer]]
+    return {side: entry[f"{side}_mv"] - (entry["residual_mv"] + sign * h1)
+            for side, sign in (("plus", 1), ("minus", -1))}
 
 
-def h1_note(entry, side, error):
-    """Where a threshold error at trim +- h1 comes from: the residual at the trim and the DAC's own steps."""
+def h1_note(entry, side, h1):
+    """Where a threshold error at trim +- h1 was read, and the trips it comes from."""
     code, trim = entry[f"{side}_code"], entry["trim"]
-    note = (f"code {code} against {code - trim} steps, residual {entry['residual_mv']:.2f} mV "
-            f"and step error {error - entry['residual_mv']:.2f} mV")
+    sign = "+" if side == "plus" else "-"
+    note = (f"code {code}, trip {entry[f'{side}_mv']:.2f} mV against residual {entry['residual_mv']:.2f} "
+            f"{sign} h1 {h1:.2f} mV")
     if code * trim < 0:
-        note += " across the sign change"
+        note += ", across the sign change"
     return note
 
 
