@@ -10,7 +10,7 @@ Every transistor carries a threshold offset drawn by kiebitz/mismatch.py with σ
 
 ## 2 Method
 
-The five slicers are searched together in one deck per seed, one probe per clock cycle. The decision is read 45 ps after the clock's rising crossing and the next probe is applied at the same moment, so the DAC and the series sources have 80 ps before the next sampling instant. The deck runs with a 1 ps time step, and ngspice is stopped after each cycle to read the decisions and alter the sources. Only the decisions are saved.
+The five slicers are searched together in one deck per seed, one probe per clock cycle. The decision is read 45 ps after the clock's rising crossing and the next probe is applied at the same moment, so the DAC and the series sources have 80 ps before the next sampling instant. The deck runs with a 1 ps time step, and ngspice is stopped after each cycle to read the decisions and alter the sources. Only the decisions are saved. The operating point of every run is found by source stepping alone, because direct Newton iteration fails on this deck and the dynamic gmin stepping that ngspice tries next took several times as long (section 4).
 
 The runs of one seed are listed below. Each starts from its own operating point, so a code whose sign differs from the last run's never waits for the DAC's bias to settle.
 
@@ -22,13 +22,13 @@ The runs of one seed are listed below. Each starts from its own operating point,
 | trim | trims | residual | transistors |
 | plus, minus | trim + h1, trim − h1, saturated as the code logic does | threshold error at the lane's h1 | transistors |
 
-A trip search starts at its guess, steps away from its first decision with a step that doubles until the decision turns, and then halves the bracket until it is 0.5 mV wide. The trip is the middle of the last bracket, so it is known to ±0.25 mV, which is below the slicer's own memory (section 4). The starting steps and guesses are listed below. The local step of a slicer is its raw trip divided by the magnitude of the last code before its turn plus one half, or 2.5 mV when that code is 0 or 1.
+A trip search starts at its guess, steps away from its first decision with a step that doubles until the decision turns, and then halves the bracket until it is 0.5 mV wide. The trip is the middle of the last bracket, so it is known to ±0.25 mV, which is below the slicer's own memory (section 4). The starting steps and guesses are listed below. The local step of a slicer is its raw trip divided by the magnitude of the last code before its turn plus one half, or 2.5 mV when that code is 0 or 1. The pooled step is the sum of the raw trips' magnitudes over every slicer and seed of the run, divided by the sum over the same slicers of the magnitude of the last code before the turn plus one half. Slicers whose last code before the turn is 0 or 1 are left out of both sums.
 
 | Search | Guess | First step |
 |---|---|---|
 | raw | 0 | 16 mV |
 | trim | raw trip + trim × local step | 1 mV |
-| plus, minus | residual + (code − trim) × local step | 2 mV |
+| plus, minus | residual + (code − trim) × pooled step | 2 mV |
 
 A trip beyond ±400 mV or a search that does not finish in 40 probes fails the bench.
 
@@ -38,16 +38,17 @@ The logic's table of a slicer holds the decisions of every code probed, the deci
 
 rx_offset_cal runs once per seed over all five slicers, with cal_limit at 4096 and settled held high. In every word the slicer under trim returns its table's decision at the code it holds on all 16 bits, and the forced phase returns force_ones. After a time-out the search stops, as it does in the lane, so the slicers after it keep code 0.
 
-The figures are the worst magnitudes over slicers and seeds, as listed below. Comment lines after them name the seed and slicer of each worst case, the logic's flags, the mean cycles of each run, the extended codes and the CPU time. The line of the worst residual also names the two codes of the table's turn. Where the trim is one of them, the other decides the other way at zero input, so the DAC's step between them is at least the residual. The line of the worst trim ± h1 error splits it into the residual at the trim and the step error, which is the rest, and notes when the trim and the code have opposite signs and so use different banks of the DAC.
+The figures are the worst magnitudes over slicers and seeds, as listed below. Comment lines after them name the seed and slicer of each worst case, the logic's flags, the mean cycles of each run, the extended codes and the CPU time. The line of the worst residual also names the two codes of the table's turn. Where the trim is one of them, the other decides the other way at zero input, so the DAC's step between them is at least the residual. The line of the worst trim ± h1 error names the code, its trip, the residual and the model's h1 it is compared with, and notes when the trim and the code have opposite signs and so use different banks of the DAC.
 
 | Figure | Content |
 |---|---|
 | raw_mv | trip at code 0 |
 | residual_mv | trip at the trim |
-| trim_h1_error_mv | trip at trim ± h1 less (code − trim) × the mean step of its DAC kind |
+| trim_h1_error_mv | trip at trim ± h1 less the intended threshold, which is the trip at the trim ± h1 in mV |
+| h1_thr_mv, h1_err_mv | h1 in mV as the model sets it on thr_dac and err_dac |
 | thr_step_mv, err_step_mv | mean step of thr_dac and err_dac, from the trips at trim + h1 and trim − h1 of every slicer and seed |
 
-h1 is read from tests/cases/lane_codes.json at run time. With h1 at 0 the plus and minus runs are skipped and the error equals the residual.
+The h1 code is read from tests/cases/lane_codes.json at run time. h1 in mV is the model's threshold at that code less its threshold at code 0, both read from the DAC curve of the corner's committed model case (tests/cases/lane_CORNER.json, data_dac_trips_v and err_dac_trips_v, through kiebitz.lanemodel.Case). The four data slicers are held to the data DAC's h1 and the error slicer to the error DAC's, because the model sets each slicer's threshold from the curve of its own DAC kind. The intended threshold at trim ± h1 is the trip at the trim plus or minus that h1, so the residual at the trim is not part of this error. What remains is the DAC's own error over the codes from the trim to trim ± h1 against the model's curve. With h1 at 0 the plus and minus runs are skipped and the error is 0.
 
 ## 3 Results
 
@@ -85,13 +86,38 @@ With the steering DAC cells (every unit always conducting, switches of 1 fin per
 
 The residual fell to about two steps, because the step at the trim's turn no longer depends on the mismatch of a 1-fin switch. The threshold at trim ± h1 still misses its row by up to 1.7 mV.
 
+From the runs below on, the threshold at trim ± h1 is referred to the model's h1 in mV (section 2), every operating point is found by source stepping and the searches at trim ± h1 start from the pooled step. The table lists seeds 1 to 4 of the steering DAC cells beside the same bench before these changes, with h1 of −19, −13, −11 and −5 codes (schematic). The runs are `signoff sim` of the offset bench at tt and `python3 benches/offset.py --corner CORNER --seeds 1-4` at the other corners. The machine was shared with other work, at a load average near 10 for the tt run before the changes and 15 to 21 for the others, which inflates CPU time. Each pair at ss and ff_hot ran at the same time.
+
+| Figure | tt | ss | ff | ff_hot | Limit |
+|---|---|---|---|---|---|
+| raw_mv | 35.75 (seed 1, even_lo) | 32.75 (seed 1, even_lo) | 38.25 (seed 1, even_lo) | 36.25 (seed 3, even_up) | printed |
+| residual_mv | 4.20 (seed 4, odd_lo, trim −7) | 4.19 (seed 2, odd_up, trim −15) | 4.34 (seed 1, even_up, trim −9) | 3.00 (seed 3, err, trim 2) | at most 8 |
+| trim_h1_error_mv | 9.83 (seed 1, even_up, code 10) | 7.78 (seed 1, err, code −17) | 9.71 (seed 1, even_up, code −20) | 5.03 (seed 4, err, code 6) | at most 8 (own row) |
+| h1_thr_mv, h1_err_mv | −40.77, −40.10 | −28.75, −29.32 | −25.42, −24.18 | −13.12, −13.16 | |
+| thr_step_mv, err_step_mv | 1.87, 1.86 | 1.99, 1.98 | 1.86, 1.85 | 2.38, 2.33 | |
+| cycles a seed | 39.0 | 37.5 | 37.0 | 34.5 | |
+| CPU time (s) | 531.8 | 522.4 | 523.6 | 467.5 | 300 |
+| CPU time before (s) | 739.8 | 655.5 | 746.0 | 572.3 | |
+| cycles a seed before | 44.0 | 41.0 | 41.0 | 34.5 | |
+| trim_h1_error_mv before, against the mean step | 9.69 | 10.78 | 8.98 | 5.70 | |
+
+The raw and residual figures equal those before the changes at every corner. Against the runs before the changes, every raw trip lies within 0.5 mV. Six of the 80 trims moved by one code (two each at tt, ss and ff), all on slicers trimmed within two codes of zero. On the other slicers the trips at the trims lie within 1.5 mV and those at trim ± h1 within 1.6 mV of the earlier ones, which is the slicer's memory (section 4).
+
+The attempts on the row trim_h1_error are listed below.
+
+1. Two-bank DAC cells, against (code − trim) times the run's mean step: 12.66 mV at tt and 9.76 mV at ff.
+2. Steering DAC cells, the same reference: 9.69, 10.78, 8.98 and 5.70 mV at tt, ss, ff and ff_hot (runs before the changes in the table above).
+3. Steering DAC cells, against the model's h1 in mV: 9.83, 7.78, 9.71 and 5.03 mV at tt, ss, ff and ff_hot (the table above). On average the data slicers' thresholds at trim ± h1 lie 5.27, 2.84, 4.91 and 1.24 mV nearer the trim than the model's h1 puts them. At tt and ff that is the model case's step against the offset deck's (2.16 against 1.87 mV a code at tt, 2.31 against 1.86 mV at ff) over the 19 and 11 codes of h1. The DAC's own step error adds up to 4.6 mV to it.
+
+The row is still missed at tt and ff. Its systematic part comes from the model case, whose DAC trips are read by the DAC step deck and not behind the CTLE, as finding C5 of the design review describes. It will fall when the model bench reads the trips behind the second CTLE stage, which belongs to the model bench.
+
 ## 4 Design notes
 
 **Two clock phases made the searches interfere.** With ck0 and ck180 from clk_buf, as in the lane, each phase's decisions kick the CTLE output shortly before the other phase samples. Decisions a few millivolts from a trip then followed the other phase's recent decisions rather than their own input, the even and odd slicers in opposite directions, so a trip depended on the path of the other searches. This was seen at tt on seed 1 in a variant of this deck with clk_buf, which is not committed, so no figure is given for it. All five slicers now share one ideal 8 GHz clock with 10 ps edges behind 20 Ω, carrying the wire load of both clock nets. Every probe then sees the same kick from the other slicers. The lane's calibration forces the other phase to ones for an up slicer and to zeros for a lo slicer, which matches the previous bit under which that slicer is chosen. This bench does not reproduce that kick, which belongs to the loop bench and the lane.
 
 **A 2 ps time step changed decisions.** In the same uncommitted variant, decisions near a trip differed between 1 ps and 2 ps steps, and at 4 ps the run stopped with a time step too small at a clock edge. The deck runs at 1 ps.
 
-**The same code measured twice differs by up to 0.9 mV.** Where the logic trimmed a slicer to code 0, the raw and trim searches measure the same code along different paths. They agree within 0.875 mV at tt over 11 such slicers and within 0.625 mV at ss over 9. The slicer keeps some memory of its previous probes, so a trip is known to about ±0.5 mV.
+**The same code measured twice differs by up to 0.9 mV.** Where the logic trimmed a slicer to code 0, the raw and trim searches measure the same code along different paths. They agree within 0.875 mV at tt over 11 such slicers and within 0.625 mV at ss over 9. The slicer keeps some memory of its previous probes, so a trip is known to about ±0.5 mV. Two runs that differed only in how the operating point was found put the same code 1.5 mV apart (tt, seed 2, odd_up, code −16, the runs of section 3).
 
 **A noiseless dither always rounds to the upper code.** With no noise the decisions alternate exactly between the two codes around the turn, so rx_offset_cal's rounded mean lands at a half code and rounds up. The residual can then reach a whole step rather than half of one, and more where a step is large.
 
@@ -99,7 +125,7 @@ The residual fell to about two steps, because the step at the trim's turn no lon
 
 **Unit switch mismatch sets the data DAC's steps.** Static trips at every code from trim − 11 to trim + 11 were read on the eight data slicers of seeds 1 and 2 at ff (same scripts, schematic). The 176 steps have a mean of 1.86 mV and a standard deviation of 1.77 mV. They range from −5.6 mV (seed 1, even_up, −15 to −16) to 9.9 mV (seed 2, odd_lo, −7 to −8), and 41 are at most 0.5 mV while 21 are at least twice the mean. In seed 1's even_up the least significant unit of the injp bank adds at most 0.9 mV, while every change from that unit to the two-unit bit (codes −1 to −2, −5 to −6 and so on) adds 3.9 to 4.9 mV. In the cells of these runs every unit of thr_dac sits behind a series PMOS switch of 1 fin (2 fins for a 16-unit segment) whose source is the StrongARM's integrating node. That node falls during evaluation, so the switch's own threshold sets how long its unit draws current. The draws of these instances follow the steps: the switch of seed 2's odd_up first segment (the injp bank, used by negative codes) carries −39.1 mV and its step into the segment is 9.4 mV, while the same switch of seed 1's even_up carries +29.9 mV and its step is −5.6 mV. With the threshold mismatch of every PMOS in the DAC copies set to zero and the rest of each seed unchanged, these two steps became 2.5 mV and 2.0 mV. Steps below zero also weaken the table's extension, which takes the decision at zero input as monotonic between the measured codes. Where a threshold crosses zero more than once on the way from code 0, the logic's walk in the lane stops at the first crossing while the bench's table may hold a later one. On seeds 1 and 2 at ff none of the 76 swept codes between code 0 and a turn has a static trip of the turned sign, and 14 such codes lay outside the sweep. The residual limit is therefore missed through the DAC's differential nonlinearity at the turn, with the dither's rounding choosing the worse code, and not through the bench. The cure belongs to the DAC cells: a switch that never limits its unit while the integrating node falls, for example one placed in the unit's source leg with a full gate drive, or switch fins in proportion to the unit's weight.
 
-**The trim ± h1 error has three parts.** It is the residual at the trim, plus the DAC's step error over the codes from the trim to trim ± h1, plus a change of bank when the two codes have opposite signs. The worst case at ff (seed 1, even_up, trim −9, code −20) is 9.76 mV, made of a residual of 2.84 mV and a step error of 6.93 mV without a change of sign. Its span includes the step from −15 to −16 of −5.6 mV, which stands for 7.5 mV of the error against the mean step. The worst case at tt (seed 3, odd_up, trim −3, code 15) is 12.66 mV, a residual of 3.00 mV and a step error of 9.66 mV across the sign change. Static trips of that slicer at tt (same scripts, schematic) are 3.75, 8.45, 11.35, 24.75, 33.15 and 47.95 mV at codes −3, 0, 1, 7, 8 and 15. The change of bank from 0 to 1 takes 2.9 mV, about 1 mV over the mean step of 1.95 mV, and the carry from 7 to 8 of the injn bank takes 8.4 mV, 6.5 mV over it. The largest part of both errors is the step at a carry, as in the residual.
+**The trim ± h1 error has three parts.** Against (code − trim) times the mean step, as in the first two attempts (section 3), it is the residual at the trim, plus the DAC's step error over the codes from the trim to trim ± h1, plus a change of bank when the two codes have opposite signs. The worst case at ff (seed 1, even_up, trim −9, code −20) is 9.76 mV, made of a residual of 2.84 mV and a step error of 6.93 mV without a change of sign. Its span includes the step from −15 to −16 of −5.6 mV, which stands for 7.5 mV of the error against the mean step. The worst case at tt (seed 3, odd_up, trim −3, code 15) is 12.66 mV, a residual of 3.00 mV and a step error of 9.66 mV across the sign change. Static trips of that slicer at tt (same scripts, schematic) are 3.75, 8.45, 11.35, 24.75, 33.15 and 47.95 mV at codes −3, 0, 1, 7, 8 and 15. The change of bank from 0 to 1 takes 2.9 mV, about 1 mV over the mean step of 1.95 mV, and the carry from 7 to 8 of the injn bank takes 8.4 mV, 6.5 mV over it. The largest part of both errors is the step at a carry, as in the residual.
 
 **The offset bench's step is smaller than the DAC step bench's because of the drive and the clock.** With the mismatch draws set to zero, the offset deck at ff gives (trip(16) − trip(−16))/32 = 1.86 mV against 2.40 mV from the DAC step deck of the model bench at ff. Both decks hold the slicer inputs at the same common mode (482 mV at the CTLE output, 480 mV at rx_bias's vcm). The DAC step deck's clock (15 ps edges behind 50 Ω) raised the offset deck's step to 2.04 mV. Driving the slicers from vcm through 50 Ω a side in place of the second CTLE stage raised it to 2.11 mV, and both changes together to 2.34 mV. The codes and the mismatch therefore play no part in the difference, and the two changes leave 0.06 mV of it unexplained. The lane drives its slicers from the CTLE, as the offset deck does. Which of the two clocks is nearer clk_buf's was not measured.
 
@@ -111,9 +137,26 @@ The residual fell to about two steps, because the step at the trim's turn no lon
 
 **KLU stalled a run.** With `option klu` the raw search of seed 1 at tt gave the same trips as Sparse and took about a tenth less CPU time, but the table run of seed 2 at tt advanced by steps of femtoseconds from its start and had reached 13 ps after 12 minutes. The same deck with Sparse ran to its end in under a minute. The bench keeps Sparse.
 
-**A 2 ps step would save about 30 %.** The raw search of seed 1 at tt took 15.3 CPU seconds with a 2 ps step against 21.4 s with 1 ps (both with KLU), and its trips moved by up to 0.5 mV (even_lo). With the earlier note on 2 ps steps the deck stays at 1 ps.
+**A longer time step moves trips and stops at ff.** The raw search of seed 1 was run at several maximum steps (scratch copies of the bench's raw deck, schematic). Its trips, in mV for even_up, even_lo, odd_up, odd_lo and err, are listed below.
 
-**CPU time is still over the budget.** Twenty seeds took 37.5 CPU minutes at tt and 32.2 at ss, against 5 minutes and a ceiling of 8. A seed now runs 38 to 42 cycles and five operating points, against about 55 cycles with the walk, which took as many cycles as the largest trim among the five slicers. With today's cells and a machine shared with other runs, a seed costs about 96 CPU seconds at ss, or 2.6 s a cycle with its share of the operating points, against 1.5 s a cycle measured with the first cells. Each probe gives one decision a slicer, and the five runs need about 33 probes a seed at 0.5 mV, while the ceiling allows about 9 cycles a seed at this cost. Running trim, plus and minus at once on three instances of each seed's slicers was weighed from the counts and not taken: the deck holds 486 transistors with one set of slicers and 1416 with three, so about 7 cycles at 2.9 times the cost would replace 16 cycles and two operating points. Reading the StrongARM outputs (outp, outn) before regeneration as an analog value, so that two probes place a search near its trip, is the remaining way to fewer probes. `--seeds 1-4` runs seeds 1 to 4, and the full 20 seeds stay the default of the script. The runs with seeds 1 to 4 below used the walk and the first cells (`signoff sim` of the offset bench with `python3 benches/offset.py --seeds 1-4`, schematic). The mean step, and so the trim ± h1 error, is taken over the run's own seeds.
+| Step | tt | ff |
+|---|---|---|
+| 0.5 ps | 19.25, 35.75, −22.25, 7.25, 11.75 | 21.25, 38.25, −19.75, 7.75, 13.75 |
+| 1 ps | 19.25, 35.75, −22.25, 7.25, 11.75 | 20.75, 38.25, −19.75, 8.25, 13.75 |
+| 2 ps | 19.75, 35.25, −22.25, 7.25, 11.75 | time step too small at 176 ps (node ck) |
+| 1.5 ps | not run | time step too small at 298 ps (node ck) |
+| 2 ps, trtol = 1 | 18.75, 36.25, −22.25, 7.25, 11.75 | 21.25, 36.75, −19.75, 8.25, 13.75 |
+| 1.5 ps, trtol = 1 | 18.75, 35.75, −22.25, 7.25, 11.75 | 21.75, 36.25, −19.75, 8.25, 13.75 |
+
+The 1 ps step lies within one bracket (0.5 mV) of 0.5 ps at both corners. Every longer step either stops at ff or moves a trip by 1.5 to 2 mV there. The stop loop is not the cause, because one plain transient at 2 ps with the inputs of the first probe stops the same way at 51 ps. The whole bench at 2 ps, with the code search started at the model case's step, took 349 CPU seconds at tt against 532 s at 1 ps, at a load average of 16 to 20. Against the same bench at 1 ps it moved three of the 20 trims by one code and raised the worst residual from 3.50 to 8.26 mV, and a second run at 2 ps with the usual start gave 8.26 mV as well (see the next note). The deck stays at 1 ps.
+
+**A trim can move by one code with the search's history.** Seed 2's odd_up at tt has a step of 8.5 mV from code −15 to −16, as with the two-bank cells. The trip at −16 was −0.29 mV in the run of the steering cells and 1.21 mV in the run with source stepping, both at 1 ps along the same search, so the decision at zero input at −16 follows the slicer's recent decisions. When the table run reaches −16 from −14, it decides like code 0, the turn lies between −16 and −17 and the trim is −16. When the table run reaches −16 from −17, as it did with a start taken from the model case's DAC step (2.16 mV at tt) and in the 2 ps run, the trim is −15 and the residual is 8.26 mV. The worst residual at tt is therefore 4.20 or 8.26 mV, depending on the history of one decision. A start at the model case's step would have saved 4 cycles a seed at tt, but it moved four of the 20 trims by one code, so the code search keeps its start at 2.5 mV a code. In the lane, noise and the logic's walk from code 0 decide which code is kept. The noiseless dither's rounding to the upper code (earlier note) makes the larger side the likely one.
+
+**The operating point took a third of a raw run.** In the raw run of seed 1 at tt (`rusage all` added to a copy, schematic), direct Newton iteration failed and dynamic gmin stepping took 1766 iterations, 13.8 of the run's 42.2 CPU seconds. The operating point of the table run took 781 iterations. Source stepping alone took 222 and 245 iterations on the same decks, about 2 CPU seconds each. Its node voltages agree with those of gmin stepping within 0.3 mV (vbn_dac), except for one SR latch whose state at the start is free and is set by the first decision. A .nodeset of the same run's solution converged in 5 iterations, but with the codes of another run gmin stepping started again, because the DAC's nodes follow the code, so no .nodeset is used.
+
+**The stop loop costs nothing that can be measured.** The same raw deck run as one transient without stops took 24.2 ms a time point (1318 points), against 23.4 ms with a stop every cycle (1207 points). The time goes into the device models. Matrix load takes 85% of the analysis time, the deck holds 1649 equations and about 600 BSIM-CMG devices (416 of them in the five DACs), and every time point takes about 3 Newton iterations at the 1 ps step.
+
+**CPU time is still over the budget.** On seeds 1 to 4 the bench takes 467 to 532 CPU seconds a corner with source stepping and the pooled step, against 572 to 746 s before those changes (runs of section 3, load average 10 to 21). The sign-off budget is 300 s. A seed runs about 38 cycles and five operating points, and a cycle costs about 3.4 CPU seconds at that load, operating points included. Each probe gives one decision a slicer, and the five runs need about 33 probes a seed at 0.5 mV. A 2 ps step and a start of the code search at the model's step would bring the bench near 300 s, but each changes figures beyond the search's resolution (earlier notes). Running trim, plus and minus at once on three instances of each seed's slicers was weighed from the counts and not taken: the deck holds 486 transistors with one set of slicers and 1416 with three, so about 7 cycles at 2.9 times the cost would replace 16 cycles and two operating points. Reading the StrongARM outputs (outp, outn) before regeneration as an analog value, so that two probes place a search near its trip, is the remaining way to fewer probes. `--seeds 1-4` runs seeds 1 to 4, and the full 20 seeds stay the default of the script. The runs with seeds 1 to 4 below used the walk and the first cells (`signoff sim` of the offset bench with `python3 benches/offset.py --seeds 1-4`, schematic). The mean step is taken over the run's own seeds.
 
 | Figure | tt | ss |
 |---|---|---|
