@@ -148,7 +148,7 @@ The row is still missed at tt and ff. Its systematic part comes from the model c
 | 2 ps, trtol = 1 | 18.75, 36.25, −22.25, 7.25, 11.75 | 21.25, 36.75, −19.75, 8.25, 13.75 |
 | 1.5 ps, trtol = 1 | 18.75, 35.75, −22.25, 7.25, 11.75 | 21.75, 36.25, −19.75, 8.25, 13.75 |
 
-The 1 ps step lies within one bracket (0.5 mV) of 0.5 ps at both corners. Every longer step either stops at ff or moves a trip by 1.5 to 2 mV there. The stop loop is not the cause, because one plain transient at 2 ps with the inputs of the first probe stops the same way at 51 ps. The whole bench at 2 ps, with the code search started at the model case's step, took 349 CPU seconds at tt against 532 s at 1 ps, at a load average of 16 to 20. Against the same bench at 1 ps it moved three of the 20 trims by one code and raised the worst residual from 3.50 to 8.26 mV, and a second run at 2 ps with the usual start gave 8.26 mV as well (see the next note). The deck stays at 1 ps.
+The 1 ps step lies within one bracket (0.5 mV) of 0.5 ps at both corners. Every longer step either stops at ff or moves a trip by 1.5 to 2 mV there. The stop loop is not the cause, because one plain transient at 2 ps with the inputs of the first probe stops the same way at 51 ps. The whole bench at 2 ps, with the code search started at the model case's step, took 349 CPU seconds at tt against 530 s for the same bench at 1 ps, at a load average of 16 to 20. Against the same bench at 1 ps it moved three of the 20 trims by one code and raised the worst residual from 3.50 to 8.26 mV, and a second run at 2 ps with the usual start gave 8.26 mV as well (see the next note). The deck stays at 1 ps.
 
 **A trim can move by one code with the search's history.** Seed 2's odd_up at tt has a step of 8.5 mV from code −15 to −16, as with the two-bank cells. The trip at −16 was −0.29 mV in the run of the steering cells and 1.21 mV in the run with source stepping, both at 1 ps along the same search, so the decision at zero input at −16 follows the slicer's recent decisions. When the table run reaches −16 from −14, it decides like code 0, the turn lies between −16 and −17 and the trim is −16. When the table run reaches −16 from −17, as it did with a start taken from the model case's DAC step (2.16 mV at tt) and in the 2 ps run, the trim is −15 and the residual is 8.26 mV. The worst residual at tt is therefore 4.20 or 8.26 mV, depending on the history of one decision. A start at the model case's step would have saved 4 cycles a seed at tt, but it moved four of the 20 trims by one code, so the code search keeps its start at 2.5 mV a code. In the lane, noise and the logic's walk from code 0 decide which code is kept. The noiseless dither's rounding to the upper code (earlier note) makes the larger side the likely one.
 
