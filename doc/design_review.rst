@@ -272,3 +272,103 @@ A finding whose part is not built yet names the run that will hold it.
        rx_offset_cal and the lane model.
      - Logic bench cases code_delay at tt, ss and ff in both epoch orders,
        and make code-delay on the whole lane at tt (results/code_delay.txt).
+
+5 Findings of the review of the corners and the logic
+=====================================================
+
+The design after the corners work was read again by two reviewers, one on
+the circuits and benches, one on the RTL, the model and the logic bench,
+who also took the RTL through the stock flow's synthesis and floorplan.
+The table gives each finding, the part that carries its fix and the run
+that would fail if the fault came back. A finding whose fix is not built
+yet names the pending row that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix and part
+     - Test or run
+   * - C1
+     - The CTLE over-equalises at every corner (h1/h0 −0.33 at tt), and
+       at ss an h2 of −30 mV leaves the sign-sign loop a 15-code dead
+       band.
+     - Serious
+     - ctle_stage re-sized to Rs 350 Ω, Cs 120 fF and a 2.5 kΩ shunt, so
+       the CTLE stops short of the first post-cursor and peaks by 11.0 dB
+       at ss. Part: ctle_stage.
+     - The model bench prints h0, h1, h2, the residual ISI and the
+       loop's equilibrium width at every corner; own rows h1_ratio (at
+       least 0 at tt, ff and ff_hot) and h1_ratio_ss (at least −0.1), and
+       the locked ctle_peaking at ss. The stretch row
+       ctle_peaking_passives misses (5.3 dB) and waits for the boost trim
+       (pending ctle_boost_trim).
+   * - C2
+     - The error DAC's step grows above code 64, so h1 found on it does
+       not carry over code for code to the data slicers.
+     - Serious
+     - Every error threshold that the logic needs is kept inside the
+       linear part. With the re-sized CTLE the bring-ups settle the error
+       slicer's codes between 25 and 52 (logic bench, tt, ss and ff),
+       below the bend at 64. The model stage still reads the error DAC at
+       ±64 and ±127 only, and trips at nine codes of each sign are not
+       built. Part: ctle_stage.
+     - Own row h1_error_steps (at most 2.5 data steps) on the model bench
+       at every corner. Pending model_dac_codes.
+   * - C3
+     - The shared DAC bias follows a replica current, not the
+       StrongARM's gain, so the DAC step and the residual offset miss at
+       ss −20 °C and at ff with the passives +20 %.
+     - Serious
+     - Open: a gm-referenced bias is not built.
+     - make crossed (results/crossed_corners.txt). Pending crossed_offset
+       and crossed_ss_cold_dac.
+   * - C4
+     - The dac bench's rows rest on DC currents, which miss falling steps
+       that a transient trip search finds.
+     - Serious
+     - DAC_C4_FIX
+     - DAC_C4_RUN
+   * - C5
+     - trim_h1_error cancels a common gain error, and the model's DAC
+       step comes from an ideal source behind 50 Ω while the lane drives
+       the slicers from the CTLE.
+     - Serious
+     - trim_h1_error is referred to h1 in mV as the model's case sets it
+       (offset bench, third attempt). The model stage still reads its DAC
+       trips from an ideal source behind 50 Ω, now in one run with a
+       search a clock. Part: benches/offset.py, benches/dac_trips.py.
+     - The offset bench at every corner (own row trim_h1_error). Pending
+       dac_step_drive.
+   * - G1
+     - The LMS path is 1.5 word clocks long at the slow corner (−1,065 ps
+       of setup slack at floorplan).
+     - Serious
+     - Open: the RTL's popcounts as adder trees and the flow are the next
+       piece of work.
+     - The flow's setup and hold rows (pending flow_setup, flow_hold and
+       logic_flow).
+   * - G2
+     - The model's code settling is too short for any code-delay case to
+       fail.
+     - Serious
+     - Open.
+     - Pending dac_settle_bench; the logic case with DISCARD one below
+       the measured delay is not built.
+   * - G3
+     - The bring-up cases accept a biased h1, and a listed miss is
+       matched by its case name.
+     - Serious
+     - Open. The re-sized CTLE narrows the loop's equilibrium to under one
+       code at every corner (model bench), which removes the bias seen at
+       ss.
+     - Pending logic_bench_checks.
+   * - G4
+     - The word clock has no stable definition point, and its port is
+       unconstrained.
+     - Serious
+     - Open, with the flow.
+     - Pending flow_unconstrained and logic_flow.

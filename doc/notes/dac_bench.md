@@ -86,7 +86,56 @@ On the two-bank cells the sweep was run at ss on seeds 1 and 2, codes ±7, ±8, 
 
 On the steering cells the same sweep at ss on seeds 1 and 2 (21.0 CPU minutes, schematic) put the data DAC's swept trips within 3.75 mV of the DC-derived ones, against 12.75 mV on the two-bank cells. The data carries still rose by more than a step in places (seed 2: 16.63 to 22.50 mV from code 7 to 8, 35.75 to 42.39 mV from 15 to 16, against a mean step of 2.24 mV), and two negative data carries of seed 2 fell by less than the search's 1.5 mV resolution (−17.16 mV at code −7 and −16.29 mV at −8, −35.21 mV at −15 and −35.01 mV at −16). Two error carries of seed 1 fell by more than it: code −15 tripped at −41.11 mV and −16 at −37.26 mV, and −31 at −70.94 mV and −32 at −67.94 mV. The error DAC's swept trips lie up to 39.75 mV inside the DC-derived ones on both kinds of cell, because its trips at ±127, which anchor the referral, grow faster than the code in transient (Threshold DACs and their bias, section 4). The locked row counts the DC-referred steps, which now all rise, and the transient carries remain open.
 
-## 5 Failures met
+## 5 The falling error DAC carries
+
+The transient sweep of section 4 found error DAC steps of seed 1 at ss falling from code −15 to −16 and from −31 to −32, by 3.9 and 3.0 mV at a resolution of 1.5 mV. Searches at 0.25 mV at ss on seed 1 (scratch runs of a transient variant of the bench's trip deck, schematic, 1.5 ps step) gave the trips below.
+
+| Error code | −14 | −15 | −16 | −17 | −30 | −31 | −32 | −33 |
+|---|---|---|---|---|---|---|---|---|
+| Trip (mV) | −38.97 | −40.59 | −37.41 | −39.22 | −68.75 | −70.25 | −67.75 | −69.50 |
+
+Both steps fall again, by 3.19 and 2.50 mV, twelve times the resolution, so the sweep's resolution is not the cause. Every search holds its own DAC at a fixed code from the operating point, with the same staircase history, so neither is the sweep's settling.
+
+The same searches of codes −15 and −16 with parts of the mismatch removed locate the cause in the DAC cell.
+
+| Mismatch kept | Trip at −15 (mV) | Trip at −16 (mV) | Step (mV) |
+|---|---|---|---|
+| all | −40.59 | −37.41 | −3.19 |
+| all but the DAC | −36.69 | −40.31 | +3.63 |
+| all but the 12 output switches of err_dac | −36.56 | −40.31 | +3.75 |
+| the 12 output switches alone | −34.81 | −31.31 | −3.50 |
+| NM77 alone (4-unit source, injp bank, −28.7 mV) | −37.81 | −40.31 | +2.50 |
+
+The threshold mismatch of the PMOS output switches alone makes the fall. The switches' gates sit at 0 V, so a switch conducts with the integrating node as its source. During evaluation injp and injn fall from vdd to about 0.3 V, where the switches approach cut-off and the unit sources leave saturation, and each source then delivers a charge that depends on its switch's threshold. The 4-, 2- and 1-unit sources each have a 1-fin switch (σ = 30 mV) and the 8-unit source a 2-fin switch, so their share of the charge varies far more than their units' 4 fins a unit would allow. No single switch dominates: NM77 alone moves code −15 by 1.1 mV of the 6.8 mV swing.
+
+The DC method could not see it. Its operating points held the integrating nodes at 0.7 vdd, where the switches conduct fully. Seed 1's error currents at ss (scratch DC decks of the bench's DC deck, schematic) show the fall appearing as the holding voltage drops.
+
+| Holding voltage | −15 (µA) | −16 (µA) | −31 (µA) | −32 (µA) |
+|---|---|---|---|---|
+| 0.7 vdd | −15.859 | −17.083 | −32.893 | −33.896 |
+| 0.55 vdd | −15.437 | −16.553 | −31.919 | −32.674 |
+| 0.45 vdd | −15.758 | −15.761 | −31.264 | −30.848 |
+| 0.4 vdd | −15.408 | −14.797 | −29.755 | −28.783 |
+
+The cells without mismatch rise by 3.6 mV at the same carry in transient, 1.6 mean steps, against 0.92 of a mean step in DC at 0.7 vdd, so the switches shape the transient transfer even without mismatch (Threshold DACs and their bias, section 6.9, found the same excess at the data DAC's carry from 15 to 16).
+
+A repair was not made here. The output current must not depend on the switch threshold over the whole integrating swing, for example with steering switches of one fin a unit for every source, so that a switch's mismatch is no larger per unit than its source's, kept well above threshold down to the decision level (an NMOS cascode steering pair, or more gate overdrive). The headroom of the units must be checked with it, because about 0.33 V to 0.40 V stands across each unit resistor.
+
+## 6 A bench on transient trips alone
+
+A variant of this bench that takes every figure from transient trip searches of each seed's own slicer was built and run on the steering cells. It solved four operating points a seed as a guide (both full codes, the integrating nodes held at 0.7 and 0.45 vdd, about 1 CPU s a seed), and then searched code 0, both ends and the two steps a sign that the guide ranked closest to falling, both codes of each, to 0.4 mV, each search in its own deck at 1.5 ps. A step counted as falling when it dropped by more than twice the resolution. Over seeds 1 to 4 it gave the figures below (`signoff sim` of the variant, schematic, ss and ff_hot side by side on a loaded machine; ff replayed from its recorded outputs after a crash in its summary).
+
+| Figure | ss | ff | ff_hot |
+|---|---|---|---|
+| range_mv | 129.96 | 125.17 | 157.29 |
+| nonmonotonic_steps | 0 | 0 | 0 |
+| err_nonmonotonic_steps | 0 | 0 | 0 |
+| err_reach_mv | 331.58 | 282.82 | 357.17 |
+| CPU s | 2315 | not printed | 2064 |
+
+It was not taken into the sign-off, for two reasons. It took 2064 to 2315 CPU s a corner against the 480 s that the dac bench may take, and code 0 and the ends alone took about 130 CPU s a seed. Its guide did not find the falls of section 5: at 0.45 vdd it ranked the 4-unit carries (codes −107 to −108 and −115 to −116) first on every seed, and those rose by 4.6 mV in transient, so its zero falling steps do not cover seed 1's known falls. The searched carries rose by 1.3 mV to 11.6 mV, up to 5 mean steps, so the transfer is far from linear at the carries. On seed 2 at ss the first 1 at error code −127 came at −588 mV with the decisions alternating, which inflates the error step and reach it read there.
+
+## 7 Failures met
 
 **A DC sweep of the code does not converge.** On the redesigned cells the `.dc` sweep of a code source stalled at ss: from one code's solution Newton failed at the next, gmin and source stepping failed in turn, and the transient operating point stopped on a time step too small (the nominal cells at ss, error code −65, and with gmin 1e-10 at −92). Finer code steps with the bits ramped between codes failed the same way. An operating point started from scratch converged at every code. The bench therefore solves each code as its own operating point, starting with gmin stepping (`noopiter`), which took 0.07 CPU s a code against 0.16 s with Newton tried first (err_dac alone, cells without mismatch, ss). The nodes between an open switch and an idle unit float on leakage at 105 °C, and `rshunt=1e9` stays in the deck. It moves the current at error code −127 by 17 nA in 115 µA at ss (0.015% of the reach, or 0.015 LSB), and, because it scales every code alike, the referral through anchors takes out most of even that. KLU made the operating points slower (0.27 s a code with both DACs).
 

@@ -85,7 +85,7 @@ The cursors at the CTLE output come from the pulse response that the model stage
 | Model inner eye, PRBS7 (mV) | 220.1 | 252.4 | 148.1 | 114.6 |
 | h1 code, dLev code found by the logic | 1, 67 | −1, 66 | 10, 52 | 9, 34 |
 
-The CTLE now leaves h1 to the DFE at tt, ff and ff_hot and overshoots only slightly at ss, and h2 at ss fell from −30.0 mV to −1.0 mV. The largest error code the logic found, dLev + |h1|, is 68 of 127 (tt). The under-equalised corners carry a longer tail instead. The residual ISI rose from 29.8 mV to 51.7 mV at tt and from 21.7 mV to 57.8 mV at ff, and the model inner eye fell from 247.5 mV to 220.1 mV at tt and from 186.4 mV to 148.1 mV at ff, while at ss it rose from 217.8 mV to 252.4 mV (earlier figures from the committed model cases, which were made on the earlier sizes). The lane bench's figures on the earlier sizes were an inner eye of 243.1, 226.5 and 174.3 mV at tt, ss and ff, with no bit error in 304. The committed model cases and code table still hold the earlier sizes' figures, so the live codes now lie 16 to 24 codes from the table (code_table_distance of the model bench at ff_hot and tt) until they are written again.
+The CTLE now leaves h1 to the DFE at tt, ff and ff_hot and overshoots only slightly at ss, and h2 at ss fell from −30.0 mV to −1.0 mV. The largest error code the logic found, dLev + |h1|, is 68 of 127 (tt). The under-equalised corners carry a longer tail instead. The residual ISI rose from 29.8 mV to 51.7 mV at tt and from 21.7 mV to 57.8 mV at ff, and the model inner eye fell from 247.5 mV to 220.1 mV at tt and from 186.4 mV to 148.1 mV at ff, while at ss it rose from 217.8 mV to 252.4 mV (earlier figures from the committed model cases, which were made on the earlier sizes). The lane bench's figures on the earlier sizes were an inner eye of 243.1, 226.5 and 174.3 mV at tt, ss and ff, with no bit error in 304. `make cases` then wrote the model cases and the code table again on these sizes.
 
 On the earlier sizes, with the slicers clocked at 8 GHz (three on ck0, two on ck180), their kickback at the CTLE output was 7.0 mV, 5.1 mV and 8.8 mV peak to peak differential at tt, ss and ff with no data. The decisions added spikes of up to 15 mV, about 10 ps wide and 6 ps to 21 ps after each sampling edge. Outside 25 ps after each edge the pulse response was unchanged within 3 mV (tt, schematic). This was not repeated with the shunt, which lowers the output impedance the kickback works against.
 

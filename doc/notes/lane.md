@@ -10,7 +10,8 @@ The lane bench and the model bench are one script, benches/lane.py, run at one c
 | `lane.py model --write-case PATH` | the same | the same, and writes the corner's model case (section 7) |
 | `lane.py lane` | the model stage, then the whole transistor lane with PRBS7 | the model's figures, then the lane's |
 | `lane.py code-delay` | the whole transistor lane with the input shorted and every code stepped | the delay from a code change to the words (section 6) |
-| `lane.py reach` | the CTLE run and the DAC step runs at codes +-63 and +-127 | data_reach_mv and err_reach_mv, from the same runs as in the model stage |
+| `lane.py reach` | the CTLE run and the DAC trip run at codes +-63 and +-127 | data_reach_mv and err_reach_mv, from the same deck as in the model stage |
+| `lane.py lane --reference` | the lane stage at the reference time steps and run lengths, in a folder of its own (section 10) | as `lane.py lane` |
 
 Each stage runs in its own folder, build/lane/CORNER/STAGE, or in SIGNOFF_DIR under signoff. A run with behavioural views (`--behavioural`) uses a folder of its own with the suffix _behavioural, and prints no block figure of a block that is behavioural. A case and the code delay are made on transistors only.
 
@@ -26,13 +27,24 @@ The model stage runs the block benches in the order below, each at the stage's c
 |---|---|---|
 | CTLE | benches/ctle.sp | output common mode (out_cm_v), output noise from 1 MHz to 16 GHz |
 | Clock | benches/clock.sp | clock-path delay and ck0 delay |
-| DAC step, four runs | benches/dac_step.sp at codes +-16 and +-63 (data) and +-64 and +-127 (error) | trips |
+| DAC trips, one run | benches/dac_trips.py with benches/dac_trips.spice, codes 16, 63, -63, -16 (data) and 64, 127, -127, -64 (error) | trips |
 | Settle | benches/settle.sp | settle_ns |
 | Pulse, two runs | lane deck up to the DFE | pulse response at the CTLE output |
 
-The DAC step bench and the settle bench both take the CTLE output's common mode from the CTLE run, so the slicers are driven at the common mode they see in the lane. The DAC step bench's own default is 0.47 V.
+The DAC trip run and the settle bench both drive the slicers from rx_bias's vcm, and the stage fails a run whose vcm lies more than 10 mV from the CTLE run's output common mode, so the slicers are driven at the common mode they see in the lane.
 
-Each DAC step run ends its coarse ramp once both slicers have tripped and its fine ramp once both have tripped back, through ngspice stop conditions. The time points up to the stop are those of a whole run, so every trip is the same as with the whole ramps. Whole runs gave the same trips to the last printed digit at tt (all four runs) and at ff (codes +63 and +127), schematic. ngspice logs each stop as "Too many iterations without convergence" followed by "simulation interrupted", which is no failure.
+The DAC trip run holds the data slicer and the error slicer with their mux-latch input loads, as the four DAC step runs before it did, and searches both at once, a probe a clock. At each 8 GHz clock the control block reads each slicer's decision 50 ps after the clock edge and sets its next differential input. From a guess a search steps away from its first decision, doubling the step from 2 mV, until the decision turns, and then halves the bracket down to 0.25 mV. The trip is the bracket's middle. A slicer then takes its next code and passes over its decisions for 2 clocks, 4 after a sign change. The guess is the opposite code's trip mirrored where that was searched, and otherwise the last trip extrapolated along the slope found so far. A probe is held at 0.6 V at most, and a search that has not turned there fails the run, as does one that runs out of its 28 probes. The whole run takes 42 clocks at tt.
+
+The trips at tt against the four DAC step runs (ramps up and down, each trip the mean of the two crossings) are listed below (schematic, tt; the DAC step runs from the committed case made before).
+
+| Code | data, ramps (mV) | data, search (mV) | Code | error, ramps (mV) | error, search (mV) |
+|---|---|---|---|---|---|
+| 16 | 34.537 | 35.425 | 64 | 135.056 | 135.325 |
+| -16 | -34.637 | -35.550 | -64 | -135.074 | -135.700 |
+| 63 | 130.823 | 130.861 | 127 | 312.289 | 311.911 |
+| -63 | -131.436 | -131.486 | -127 | -311.752 | -312.036 |
+
+Every trip lies within 0.92 mV of the ramps. The search reads both trips at ±16 about 0.9 mV further out, so the data step is 2.3% larger (2.211 against 2.162 mV). The ramps cancel the slicer's memory of its last decision by averaging the two directions, while a search's last probes follow its own path, and the slicer's memory is 0.55 to 0.83 mV (DAC settle bench). The run cost 78 CPU s at tt on a loaded machine, against 239 s for the four DAC step runs on the same machine.
 
 The stage prints these figures beside the model's own (h0_mv, h1_mv, model_instant_ps and the rest).
 
@@ -44,22 +56,26 @@ The stage prints these figures beside the model's own (h0_mv, h1_mv, model_insta
 | settle_ns | code sign change to the first clock edge from which the decisions are settled (section 4) |
 | deser_latency_ns | sampling of a word's last bit to the edge that launches the word (section 5) |
 
-The offsets resolve only to half the DAC step bench's ramp step, about 0.56 mV for the data slicer and 1.7 mV for the error slicer at tt, because each trip is read at a clock edge of a ramp of 32 cycles.
+The offsets resolve to the search's 0.25 mV bracket.
 
-The figures at the three corners are listed below (schematic, `make cases`, which runs `lane.py model` at each corner).
+The stage also prints h2_mv, h1_ratio (h1 over h0), residual_isi_mv (the sum of |c| over every cursor but h0 and h1), the width of the sign-sign loop's equilibrium in error codes (lms_band_above_codes, lms_band_below_codes and the wider, lms_band_codes, from kiebitz.lanemodel's error_ranges on the stage's own case) and h1_error_steps, the distance in data steps between the pulse's h1 and the h1 that the data slicers' thresholds give at the logic's codes, both read on the model's DAC curve.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| CTLE output common mode (V) | 0.464 | 0.445 | 0.482 |
-| h0, h1 (mV) | 124.893, -3.855 | 144.965, -20.546 | 91.519, 17.567 |
-| Chosen instant (ps) | 331.0 | 335.0 | 330.0 |
-| Data DAC step, reach (mV) | 2.377, 145.9 | 1.990, 124.2 | 2.746, 167.5 |
-| Error DAC step, reach (mV) | 2.263, 308.0 | 1.920, 263.7 | 2.632, 342.8 |
-| Data DAC offset (mV) | 0.281 | 0.281 | 0.562 |
-| Error DAC offset (mV) | 0.000 | 0.000 | 0.000 |
-| CTLE output noise (mV rms) | 1.522 | 1.753 | 1.175 |
-| Settle time (ns) | 5.695 | 7.570 | 4.571 |
-| Deserialiser latency (ns) | 0.250 | 0.250 | 0.250 |
+The figures at the four corners are listed below (schematic, `make cases` on the commit that wrote the present cases, which runs `lane.py model` at each corner).
+
+| Figure | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| h0, h1, h2 (mV) | 144.09, 3.24, 9.42 | 150.32, -0.61, -1.47 | 114.00, 21.85, 13.82 | 91.18, 21.49, 11.94 |
+| h1 / h0 | 0.022 | -0.004 | 0.192 | 0.236 |
+| Residual ISI (mV) | 51.96 | 37.95 | 58.10 | 49.02 |
+| Sign-sign loop's equilibrium (codes) | 0.93 | 0.16 | 0.81 | 0.66 |
+| Clock path (ps) | 25.00 | 31.25 | 20.34 | 22.65 |
+| Data DAC step, reach (mV) | 2.218, 130.9 | 2.288, 140.1 | 2.312, 136.2 | 2.570, 163.6 |
+| Error DAC step, reach (mV) | 2.117, 311.9 | 2.246, 413.4 | 2.197, 312.2 | 2.627, 413.0 |
+| Settle time (ns) | 0.070 | 0.195 | 0.070 | 0.070 |
+| h1, dLev found by the logic (codes) | 1, 67 | 0, 66 | 10, 52 | 8, 35 |
+| Training (word clocks) | 4431 | 4360 | 4507 | 3919 |
+| Model eye at the logic's codes (mV) | 219.6 | 250.4 | 143.4 | 113.5 |
+| h1_error_steps | 0.46 | 0.26 | 0.55 | 0.36 |
 
 ## 3 Pulse runs
 
@@ -80,7 +96,7 @@ The settle bench (benches/settle.sp) clocks one data slicer (strongarm, thr_dac 
 
 The code is held at -63 and its sign changes to +63 at 1 ns, with a 20 ps edge. The input is held at the trip of code 63 less two data steps, both from the DAC step runs of the same stage. The decisions therefore read 1 before the change and turn to 0 only once the threshold is within two codes of its final value.
 
-A decision is read 100 ps after each rising clock edge. settle_ns runs from the code change to the first clock edge from which every decision up to the end of the run is 0. The search takes every edge of the run. It fails, and prints no figure, when a decision before the change is 0, when the last decision is 1, when fewer than 16 edges (2 ns) of zeros end the run, or when a decision lies between a quarter and three quarters of vdd. The run lasts 10 ns after the change.
+A decision is read 100 ps after each rising clock edge. settle_ns runs from the code change to the first clock edge from which every decision up to the end of the run is 0. The search takes every edge of the run. It fails, and prints no figure, when a decision before the change is 0, when the last decision is 1, when fewer than 16 edges (2 ns) of zeros end the run, or when a decision lies between a quarter and three quarters of vdd. The run lasts 4 ns after the change, so a change that takes longer than about 2 ns fails the run.
 
 ## 5 Deserialiser latency
 
@@ -103,7 +119,7 @@ With the input shorted, a decision turns as soon as the threshold passes zero, h
 
 ## 7 Model cases
 
-`make cases` runs `lane.py model --write-case` at tt, ss and ff side by side, one ngspice thread each, and writes tests/cases/lane_tt.json, lane_ss.json and lane_ff.json. kiebitz.lanemodel reads them. A case holds the keys below, in volts and seconds.
+`make cases` runs `lane.py model --write-case` at tt, ss, ff and ff_hot side by side, one ngspice thread each, and writes tests/cases/lane_CORNER.json and each corner's row of the code table (tests/cases/lane_codes.json). kiebitz.lanemodel reads them. A case holds the keys below, in volts and seconds.
 
 | Key | Content |
 |---|---|
