@@ -330,8 +330,13 @@ yet names the pending row that holds it open.
      - The dac bench's rows rest on DC currents, which miss falling steps
        that a transient trip search finds.
      - Serious
-     - DAC_C4_FIX
-     - DAC_C4_RUN
+     - Open. The falls were traced to the threshold mismatch of err_dac's
+       PMOS output switches near cut-off, and the cell is not repaired.
+       A bench on transient trips alone was run at ss, ff and ff_hot but
+       took about 2,200 CPU s a corner and its DC guide missed the known
+       falls, so the sign-off keeps the DC method (DAC bench note,
+       sections 5 and 6).
+     - make dac-sweep. Pending dac_transient_dnl and dac_seed_gain.
    * - C5
      - trim_h1_error cancels a common gain error, and the model's DAC
        step comes from an ideal source behind 50 Ω while the lane drives
