@@ -262,7 +262,7 @@ def code_steps():
     return [(min(-DATA.end + k, DATA.end), -ERR.end + k) for k in range(2 * ERR.end + 1)]
 
 
-def dc_deck(vdd, nominal=False, steps=None, options="rshunt=1e9 noopiter"):
+def dc_deck(vdd, nominal=False, steps=None, options="rshunt=1e9 noopiter gminsteps=0"):
     """Both DACs at every code, injection nodes held at one voltage.
 
     The nominal deck holds the cells without mismatch.
@@ -281,9 +281,11 @@ def dc_deck(vdd, nominal=False, steps=None, options="rshunt=1e9 noopiter"):
     # A .dc sweep of the code fails on these cells: from the last code's
     # solution Newton and every fallback stall (timestep too small at ss),
     # while an operating point from scratch converges at every code. Each
-    # code is therefore its own operating point, started by gmin stepping
-    # (noopiter). 1 Gohm at every node holds the nodes between an open
-    # switch and an idle unit, which float on leakage at 105 C.
+    # code is therefore its own operating point, found by source stepping
+    # alone (noopiter, no gmin steps), which took a third of gmin
+    # stepping's CPU on seed 1 at ss and moved no current by more than
+    # 10 nA. 1 Gohm at every node holds the nodes between an open switch
+    # and an idle unit, which float on leakage at 105 C.
     lines += [f".options {options}", ".control", "set wr_singlescale", "set appendwrite"]
     vectors = " ".join(f"i(vip_{kind.name}) i(vin_{kind.name})" for kind in KINDS)
     previous = {}
@@ -466,7 +468,7 @@ class SeedRun:
         self.simulate("dc", dc_deck(self.vdd, nominal), [DC_FILE])
         currents = read_currents(self.folder / DC_FILE)
 
-        # Gmin stepping now and then lands on a false solution whose sink
+        # Stepping now and then lands on a false solution whose sink
         # sits on the wrong side (ss, seed 1, error code 31). Such codes
         # are solved again with Newton tried first.
         if wrong := wrong_sign(currents):

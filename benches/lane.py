@@ -139,6 +139,17 @@ class Settings:
 SETTINGS  = Settings()
 REFERENCE = Settings(max_step=1e-12, clock_step=0.5e-12, settle_bits=60, compare_bits=270)
 
+# At ff (-20 C) the lane deck stopped on a time step too small at 2 ps, in
+# the channel's ladder, so ff keeps the reference step.
+CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, max_step=REFERENCE.max_step)}
+
+
+def settings_for(corner_name, reference=False):
+    """The run settings of a corner: the reference ones, its own, or the common ones."""
+    if reference:
+        return REFERENCE
+    return CORNER_SETTINGS.get(corner_name, SETTINGS)
+
 
 # ----------------------------------------------------------------------
 # Deck pieces
@@ -317,7 +328,7 @@ PULSE_LEVELS = "pulse_levels.spice"
 DESER_LOAD   = ROOT / "benches" / "deser_load.spice"
 
 
-def setup(stage, corner_name, behavioural, settings=SETTINGS):
+def setup(stage, corner_name, behavioural, reference=False):
     # Behavioural runs keep their own folder, so they never overwrite a
     # transistor run of the same stage and corner.
     folder_name = f"{stage}_behavioural" if behavioural else stage
@@ -332,7 +343,7 @@ def setup(stage, corner_name, behavioural, settings=SETTINGS):
         raise LaneError(str(error)) from error
     initial = "" if "deser" in behavioural else DIVIDER_STATE
     return Bench(corner, "behavioural" if behavioural else "transistor", corner.folder, initial, tuple(behavioural),
-                 settings)
+                 settings_for(corner.name, reference))
 
 
 # ----------------------------------------------------------------------
@@ -1132,7 +1143,7 @@ def main(argv=None):
         if args.reference and "SIGNOFF_HEADER" in os.environ:
             raise LaneError("--reference is a comparison run outside the sign-off")
         stage_name = f"{args.stage}_reference" if args.reference else args.stage
-        bench = setup(stage_name, args.corner, behavioural, REFERENCE if args.reference else SETTINGS)
+        bench = setup(stage_name, args.corner, behavioural, args.reference)
         if args.stage == "reach":
             print(reach_report(bench), flush=True)
             return

@@ -23,6 +23,9 @@ sys.path.insert(0, str(ROOT))
 
 from kiebitz import corner as cornerlib    # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import lane as lanebench                    # noqa: E402
+
 CORNERS = ("tt", "ss", "ff", "ff_hot")
 RESULTS = ROOT / "results" / "timestep.txt"
 MINUTES = 120
@@ -79,8 +82,14 @@ def judge(name, reference, new, tolerance, kind):
     raise TimestepError(f"{name}: unknown tolerance kind {kind}")
 
 
+def settings_line(name, settings):
+    return (f"{name}: pulse and lane decks at {settings.max_step * 1e12:g} ps, clock deck at "
+            f"{settings.clock_step * 1e12:g} ps, {settings.settle_bits} settling and {settings.compare_bits} compared bits")
+
+
 def corner_block(corner, reference, new):
-    lines = [f"[{corner}]"]
+    lines = [f"[{corner}]", settings_line("reference", lanebench.settings_for(corner, reference=True)),
+             settings_line("sign-off", lanebench.settings_for(corner))]
     failed = [text for text in (reference[1], new[1]) if text]
     if failed:
         lines += [f"reference run: {reference[1] or 'ended'}", f"sign-off run: {new[1] or 'ended'}",
@@ -117,8 +126,7 @@ def main(argv=None):
         outcomes = dict(zip(calls, pool.map(lambda call: run(*call), calls)))
     lines = ["# Written by make timestep (benches/timestep.py); do not edit.",
              "# The lane bench (benches/lane.py lane) at each corner, schematic netlists, with the reference",
-             "# settings (pulse and lane decks at a 1 ps maximum step, clock deck at 0.5 ps, 60 settling and",
-             "# 270 compared bits) and with the sign-off settings (2 ps, 1 ps, 32 and 264). Each run has its",
+             "# settings and with the sign-off settings that each corner's block names. Each run has its",
              "# own model stage, so the codes are those the logic found on that run's model."]
     every = True
     for corner in corners:

@@ -823,6 +823,13 @@ def test_lms_band_refuses_a_broken_case(lane):
         lane.lms_band(case)
 
 
+def test_settings_by_corner(lane):
+    assert lane.settings_for("tt").max_step == 2e-12
+    assert lane.settings_for("ff").max_step == 1e-12
+    assert lane.settings_for("ff").settle_bits == lane.SETTINGS.settle_bits
+    assert lane.settings_for("ff", reference=True) == lane.settings_for("tt", reference=True) == lane.REFERENCE
+
+
 @pytest.mark.parametrize("name", ["SETTINGS", "REFERENCE"])
 def test_lane_run_covers_the_eye_sweep(lane, name):
     settings = getattr(lane, name)

@@ -137,7 +137,7 @@ It was not taken into the sign-off, for two reasons. It took 2064 to 2315 CPU s 
 
 ## 7 Failures met
 
-**A DC sweep of the code does not converge.** On the redesigned cells the `.dc` sweep of a code source stalled at ss: from one code's solution Newton failed at the next, gmin and source stepping failed in turn, and the transient operating point stopped on a time step too small (the nominal cells at ss, error code −65, and with gmin 1e-10 at −92). Finer code steps with the bits ramped between codes failed the same way. An operating point started from scratch converged at every code. The bench therefore solves each code as its own operating point, starting with gmin stepping (`noopiter`), which took 0.07 CPU s a code against 0.16 s with Newton tried first (err_dac alone, cells without mismatch, ss). The nodes between an open switch and an idle unit float on leakage at 105 °C, and `rshunt=1e9` stays in the deck. It moves the current at error code −127 by 17 nA in 115 µA at ss (0.015% of the reach, or 0.015 LSB), and, because it scales every code alike, the referral through anchors takes out most of even that. KLU made the operating points slower (0.27 s a code with both DACs).
+**A DC sweep of the code does not converge.** On the redesigned cells the `.dc` sweep of a code source stalled at ss: from one code's solution Newton failed at the next, gmin and source stepping failed in turn, and the transient operating point stopped on a time step too small (the nominal cells at ss, error code −65, and with gmin 1e-10 at −92). Finer code steps with the bits ramped between codes failed the same way. An operating point started from scratch converged at every code. The bench therefore solves each code as its own operating point, starting with gmin stepping (`noopiter`), which took 0.07 CPU s a code against 0.16 s with Newton tried first (err_dac alone, cells without mismatch, ss). Source stepping alone (`noopiter` with `gminsteps=0`) now replaces gmin stepping: the 255 points of seed 1 at ss took 48 CPU s against 144 s, and no current moved by more than 10 nA of its 130 µA (that seed's DC deck from a sign-off run, run both ways, schematic). The nodes between an open switch and an idle unit float on leakage at 105 °C, and `rshunt=1e9` stays in the deck. It moves the current at error code −127 by 17 nA in 115 µA at ss (0.015% of the reach, or 0.015 LSB), and, because it scales every code alike, the referral through anchors takes out most of even that. KLU made the operating points slower (0.27 s a code with both DACs).
 
 **The transient operating point fails at ff.** The first trip deck of the cells without mismatch at ff (−20 °C, codes 0, ±63 and ±127) stopped on a time step too small in its operating point, as the DAC step deck of the model bench did at ss and −20 °C. Gmin raised to 1e-10 S alone did not help here. The trip deck now starts its operating point as the DC deck does, from gmin stepping with 1 GΩ at every node, and with gmin at 1e-10 S. The third stage of the nominal searches at ss, rerun with gmin 1e-10 S, and again with 1 GΩ at every node and gmin stepping as well, gave the same 66 decisions as without them, so no trip moved by its 1.5 mV bracket.
 
