@@ -109,7 +109,9 @@ The attempts on the row trim_h1_error are listed below.
 2. Steering DAC cells, the same reference: 9.69, 10.78, 8.98 and 5.70 mV at tt, ss, ff and ff_hot (runs before the changes in the table above).
 3. Steering DAC cells, against the model's h1 in mV: 9.83, 7.78, 9.71 and 5.03 mV at tt, ss, ff and ff_hot (the table above). On average the data slicers' thresholds at trim ± h1 lie 5.27, 2.84, 4.91 and 1.24 mV nearer the trim than the model's h1 puts them. At tt and ff that is the model case's step against the offset deck's (2.16 against 1.87 mV a code at tt, 2.31 against 1.86 mV at ff) over the 19 and 11 codes of h1. The DAC's own step error adds up to 4.6 mV to it.
 
-The row is still missed at tt and ff. Its systematic part comes from the model case, whose DAC trips are read by the DAC step deck and not behind the CTLE, as finding C5 of the design review describes. It will fall when the model bench reads the trips behind the second CTLE stage, which belongs to the model bench.
+On the re-sized CTLE and the model cases written again for it, the lane's h1 is 1, 0, 10 and 8 codes at tt, ss, ff and ff_hot, and the same definition gives 5.32, 0.00, 10.65 and 5.46 mV (sign-off run of a clean clone of commit 08fbc25, seeds 1 to 4, schematic), with a raw offset of 34.75, 33.25, 36.75 and 39.75 mV and a residual of 4.81, 3.68, 5.90 and 4.03 mV. At ss h1 is 0 codes, so trim ± h1 is the trim and the figure is 0 by its definition. At ff the model case puts h1 at 23.1 mV over its 10 codes, while the offset deck's mean step is 1.93 mV a code there.
+
+The row is still missed at ff after the third attempt, so it stays pending with that figure. Its systematic part comes from the model case, whose DAC trips are read by the DAC step deck and not behind the CTLE, as finding C5 of the design review describes. It will fall when the model bench reads the trips behind the second CTLE stage, which belongs to the model bench.
 
 ## 4 Design notes
 
