@@ -112,6 +112,16 @@ def corner_block(corner, reference, new):
     return lines, ok
 
 
+def commit():
+    """The checkout's commit, or a plain statement that there is none."""
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              timeout=60)
+    except (OSError, subprocess.TimeoutExpired):
+        return "no commit (git did not answer)"
+    return f"commit {done.stdout.strip()}" if done.returncode == 0 else "no commit (not a git checkout)"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corners", default=",".join(CORNERS))
@@ -127,7 +137,8 @@ def main(argv=None):
     lines = ["# Written by make timestep (benches/timestep.py); do not edit.",
              "# The lane bench (benches/lane.py lane) at each corner, schematic netlists, with the reference",
              "# settings and with the sign-off settings that each corner's block names. Each run has its",
-             "# own model stage, so the codes are those the logic found on that run's model."]
+             "# own model stage, so the codes are those the logic found on that run's model.",
+             f"# Run on {commit()}."]
     every = True
     for corner in corners:
         block, ok = corner_block(corner, outcomes[corner, True], outcomes[corner, False])

@@ -153,20 +153,26 @@ The termination holds 2 × 50 Ω to vcm, 150 fF of pad and ESD a side and a
 10 Ω series resistor a side ahead of the CTLE gates. The calibration short
 is a transmission gate of 560 PMOS and 120 NMOS fins (23.6 Ω at ss) with its
 own inverter for calb. Each CTLE stage has 192-fin input devices near weak
-inversion, 330 Ω loads, split 128-fin tails, 500 Ω with 180 fF between the
-sources and 1.8 kΩ across its outputs. The shunt sets the gain without
+inversion, 330 Ω loads, split 128-fin tails, 350 Ω with 120 fF between the
+sources and 2.5 kΩ across its outputs. The shunt sets the gain without
 carrying DC current, so the output common mode stays where the loads and
 tails put it. The tail current is set by a resistor into a diode, so that
 the load drop is a ratio of two resistors and the common mode holds over
 rscale. The design note "Front end: termination, calibration short, CTLE
 and bias" gives every size and its reason.
 
-The two stages peak by 16.99, 16.72, 14.27 and 12.93 dB at tt, ss, ff and
-ff_hot (ctle bench, schematic). At ss the worst pairing of the passives is
-R and C both at −20 %, with 11.28 dB against the 10.5 dB that the own
-stretch row ctle_peaking_passives holds (ctle bench at ss over rscale and
-cscale of 0.8 and 1.2, schematic). Rs × Cs moves by a factor of 2.25 with
-the passives, so about 5 dB of spread is left across the four pairings.
+The CTLE stops short of the channel and leaves the first post-cursor to the
+DFE. The two stages peak by 9.81, 11.04, 6.62 and 6.01 dB at tt, ss, ff and
+ff_hot (ctle bench, schematic), and h1/h0 at the model's sampling instant is
+0.022, −0.004, 0.192 and 0.236 (model bench, make cases, schematic). The
+zero lies inside the band, so the passives' +44 % of Rs × Cs at ss raise the
+peaking there above tt's, which keeps the locked 10 dB at ss. The fast
+corners are left under-equalised, with a residual ISI beyond h1 of 49 to
+58 mV. At ss with both passives at −20 % the stages peak by only 5.28 dB
+against the 10.5 dB of the own stretch row ctle_peaking_passives (ctle
+bench at ss over rscale and cscale of 0.8 and 1.2, schematic). A fixed
+CTLE that held it would over-peak the ss corner again, so the passive
+spread is left to a boost trim, which is not built.
 
 3.2 Slicers and DACs
 --------------------
@@ -961,10 +967,8 @@ The first circuit fault draws every error DAC unit at half size, which
 takes the error reach below its 260 mV row at every corner: 138.1, 146.5,
 145.6 and 177.4 mV at tt, ss, ff and ff_hot (reach bench on the patched
 copy, steering DAC cells, schematic). The sign-off reads the row from the
-reach bench, which runs only the model stage's CTLE deck and its DAC step
-decks at the full codes, so the fault does not rerun the whole model
-stage; with the two-bank cells the model bench ended normally under the
-fault at tt and ss. The second swaps the even phase's select and its
+reach bench, which runs only the model stage's CTLE deck and its DAC trip
+deck at the full codes, so the fault does not rerun the whole model stage. The second swaps the even phase's select and its
 complement in the dfe level, and the select bench then reads 2 of its 4
 checks wrong at every corner.
 
@@ -999,7 +1003,20 @@ design review (the design review document, sections 1, 2 and 4).
      - select checks that read wrong, of four, at every corner
    * - trim_h1_error
      - ≤ 8 mV
-     - worst threshold error at trim ± h1 over the mismatch seeds
+     - worst threshold error at trim ± h1 over the mismatch seeds, against
+       the trip at the trim ± h1 in mV as the model case sets it
+   * - h1_ratio
+     - ≥ 0
+     - h1 over h0 at the CTLE output at tt, ff and ff_hot (model bench)
+   * - h1_ratio_ss
+     - ≥ −0.1
+     - h1 over h0 at ss, where the locked 10 dB of peaking leaves the
+       least room (model bench)
+   * - h1_error_steps
+     - ≤ 2.5 steps
+     - the data slicers' h1 at the logic's codes against the pulse's h1,
+       in data DAC steps (the sign-sign loop's dither of one code, rounding
+       of half a step and the data DAC's INL of one step)
    * - ctle_peaking_passives
      - ≥ 10.5 dB, stretch
      - CTLE peaking at ss with rscale and cscale each at 0.8 and 1.2

@@ -209,9 +209,25 @@ Four cuts leave every trip, cursor and lane figure as it was. Each DAC step run 
 
 Scaled by the side-by-side ratios, the iteration count and the time points, the model bench takes about 470 CPU s and the lane bench about 1700 CPU s at equal load, 16 % and 11 % less. Every figure of both benches was the same before and after, except bits_compared (304 against 272), deser_launch_ps (296.56 against 296.54 ps, the mean over fewer words) and lane_cpu_s_per_bit.
 
-The 60 settling bits are kept. The pulse response at tt still carries 0.11 mV 32 UI after the sampling instant and falls by only about 6 % a UI, so a shorter warm-up would move the eye figures.
+The 60 settling bits were kept then, because the pulse response at tt still carried 0.11 mV 32 UI after the sampling instant and fell by only about 6 % a UI. They were later cut to 32 against a comparison of the whole lane (section 10.1).
 
-`lane.py reach` runs only the CTLE run and the two DAC step runs at codes +-63 and +-127, and prints the same data_reach_mv and err_reach_mv as the model stage. At tt it took 102 CPU s and gave 134.64 mV and 334.09 mV (schematic). With the error DAC's unit sources halved (the planted fault of the error DAC) it gave an error reach of 138.08 mV (schematic, tt).
+`lane.py reach` runs only the CTLE run and the DAC trip run at codes +-63 and +-127, and prints the same data_reach_mv and err_reach_mv as the model stage. It took 42 to 51 CPU s a corner in the sign-off run of a clean clone of commit 08fbc25 (schematic).
+
+### 10.1 The CI budget
+
+The sign-off holds the lane bench to about 18 CPU minutes a corner and the model bench to 5, so the model stage runs in a quarter of its earlier cost and the lane run at about two thirds. The cuts are listed below.
+
+| Cut | Where | Shown by |
+|---|---|---|
+| DAC trips of both slicers in one run, a search a clock, instead of four runs of ramps | model stage | section 2, trips within 0.92 mV at tt |
+| Pulse and lane decks at a 2 ps maximum step instead of 1 ps, ff kept at 1 ps | model stage, lane | make timestep (results/timestep.txt) |
+| Clock deck at a 1 ps maximum step instead of 0.5 ps, eight runs instead of ten | model stage | make timestep |
+| 32 settling bits and 264 compared instead of 60 and 270 | lane | make timestep; from bit 31 on every sample's 24 post-cursors fall on sent bits |
+| Settle run of 4 ns after the change instead of 10 ns | model stage | section 4; a slower change fails the run |
+
+make timestep runs the lane bench at each corner twice, with the sign-off settings and with the reference ones (1 ps, the clock deck at 0.5 ps, 60 settling and 270 compared bits), each with its own model stage, and holds each figure to a stated tolerance: no change in bit errors, the inner eye within 3 %, the eye width within 0.02 UI, the energy within 2 %, the sampling instant, clock path and chosen instant within 0.5 ps, h0 and h1 within 1 mV, the logic's codes within one code and the model eye at them within 2 %.
+
+Its first run, on commit 4462737 with the earlier CTLE sizes and the clock deck's ten runs (results/timestep_earlier_ctle.txt), kept every figure within its tolerance at tt and ff_hot, with the lane's CPU a bit falling from 4.95 to 3.22 s at tt. At ss the lane's own figures held (inner eye 227.45 against 228.49 mV, 0 errors), but the model chose its instant 2.5 ps earlier (343.0 against 340.5 ps), where h1 read 4.7 mV less, because that CTLE's over-equalised pattern eye was flat at its top. At ff the lane deck stopped at 2 ps with a time step too small in the channel's ladder, so ff keeps the 1 ps step. TIMESTEP_NEW
 
 ## 11 Design failures
 
