@@ -148,7 +148,10 @@ dac-sweep` and `make offset-full` run the dac bench's transient sweep of
 every code and the offset bench over all 20 mismatch seeds at CORNER,
 `make crossed` runs the block benches at the corners the locked table
 does not cross (slow and cold, fast and hot at the low supply, passives
-against transistors), and `make training-plot` draws
+against transistors) and the lane bench at slow and cold, `make timestep`
+runs the lane bench at every corner with its sign-off time steps and run
+lengths and with the reference ones (1 ps steps, 60 settling bits) and
+holds each figure to a stated tolerance, and `make training-plot` draws
 doc/training_tt.png.
 
 The project needs these tools on the machine: ngspice 45 with OSDI, xschem,
