@@ -131,17 +131,21 @@ class Settings:
     bits, 270 compared, the clock deck at 0.5 ps) and records both.
     """
     max_step: float = 2e-12
+    pulse_step: float = 2e-12
     clock_step: float = 1e-12
     settle_bits: int = 32
     compare_bits: int = 264
 
 
 SETTINGS  = Settings()
-REFERENCE = Settings(max_step=1e-12, clock_step=0.5e-12, settle_bits=60, compare_bits=270)
+REFERENCE = Settings(max_step=1e-12, pulse_step=1e-12, clock_step=0.5e-12, settle_bits=60, compare_bits=270)
 
 # At ff (-20 C) the lane deck stopped on a time step too small at 2 ps, in
-# the channel's ladder, so ff keeps the reference step.
-CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, max_step=REFERENCE.max_step)}
+# the channel's ladder, so ff keeps the reference step. At ss the lane's
+# figures held at 2 ps, but the model's chosen instant moved by 1.5 ps
+# with the pulse runs' step, so ss keeps 1 ps in its pulse runs.
+CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, max_step=1e-12, pulse_step=1e-12),
+                   "ss": dataclasses.replace(SETTINGS, pulse_step=1e-12)}
 
 
 def settings_for(corner_name, reference=False):
@@ -367,7 +371,7 @@ def pulse_response(bench):
         symbols[index] = sign
         waves_file = f"{name}_waves.txt"
         deck = lane_deck(name, symbols, ZERO_CODES, 0.0, stop, names, waves_file, levels=PULSE_LEVELS,
-                         max_step=bench.settings.max_step)
+                         max_step=bench.settings.pulse_step)
         bench.simulate(name, deck, outputs=[waves_file])
         time, vectors = bench.read(names, waves_file)
         responses.append((time, vectors["v(xlane.ctlep)"] - vectors["v(xlane.ctlen)"]))

@@ -83,7 +83,8 @@ def judge(name, reference, new, tolerance, kind):
 
 
 def settings_line(name, settings):
-    return (f"{name}: pulse and lane decks at {settings.max_step * 1e12:g} ps, clock deck at "
+    return (f"{name}: pulse runs at {settings.pulse_step * 1e12:g} ps, lane at {settings.max_step * 1e12:g} ps, "
+            f"clock deck at "
             f"{settings.clock_step * 1e12:g} ps, {settings.settle_bits} settling and {settings.compare_bits} compared bits")
 
 

@@ -827,6 +827,8 @@ def test_settings_by_corner(lane):
     assert lane.settings_for("tt").max_step == 2e-12
     assert lane.settings_for("ff").max_step == 1e-12
     assert lane.settings_for("ff").settle_bits == lane.SETTINGS.settle_bits
+    assert (lane.settings_for("ss").pulse_step, lane.settings_for("ss").max_step) == (1e-12, 2e-12)
+    assert lane.settings_for("ff_hot").pulse_step == 2e-12
     assert lane.settings_for("ff", reference=True) == lane.settings_for("tt", reference=True) == lane.REFERENCE
 
 
