@@ -511,17 +511,14 @@ keeps the codes on which adaptation converged.
 
 The lane's results are listed below. Every figure is from the schematic
 netlists at the corner of its column, from the sign-off run of the CI
-check of the commit that added the shared DAC bias. The lane figures come
-from benches/lane.py lane at that corner, which runs the model stage first
-and then the whole transistor lane on the codes that the logic found on
-that corner's model. The lane compares 304 bits of PRBS7 after 60 bits of
-settling, which proves no low error rate, and no error rate is claimed.
-The dac and offset benches run mismatch seeds 1 to 4 in the sign-off; over
-all 20 seeds (make offset-full) the residual offset is 7.77 mV at tt and
-7.31 mV at ss. At ff the loop, select and offset benches stopped in the
-operating point with those DAC cells at −20 °C ("stops" below). The table
-comes from the two-bank DAC cells, which the steering cells have since
-replaced; section 4.4 lists the runs made with the steering cells.
+check of commit 35f44d0 on a clean clone, with the re-sized CTLE and the
+steering DAC cells. The lane figures come from benches/lane.py lane at
+that corner, which runs the model stage first and then the whole
+transistor lane on the codes that the logic found on that corner's model.
+The lane compares 272 bits of PRBS7 after 32 bits of settling, which
+proves no low error rate, and no error rate is claimed. The dac and offset
+benches run mismatch seeds 1 to 4 in the sign-off. The dac bench holds
+only ss, ff and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -533,147 +530,175 @@ replaced; section 4.4 lists the runs made with the steering cells.
      - ff
      - ff_hot
      - Limit
-     - Bench
+     - Source
    * - PRBS7 bit errors, bits compared
-     - 0 of 304
-     - 0 of 304
-     - 0 of 304
-     - 0 of 304
+     - 0 of 272
+     - 0 of 272
+     - 0 of 272
+     - 0 of 272
      - 0, at least 254
-     - lane
+     - schematic, lane bench
    * - Inner eye at the CTLE output (mV)
-     - 256.8
-     - 232.0
-     - 198.5
-     - 153.5
+     - 237.8
+     - 267.1
+     - 151.3
+     - 122.7
      - at least 30 at ss
-     - lane
+     - schematic, lane bench
    * - Eye width (UI)
-     - 0.837
-     - 0.766
-     - 0.823
-     - 0.852
-     - at least 0.45 at ss, stretch
-     - lane
-   * - Energy per bit (pJ)
-     - 0.202
-     - 0.154
-     - 0.273
-     - 0.284
+     - 0.847
+     - 0.870
+     - 0.804
+     - 0.779
+     - at least 0.45 at ss (stretch)
+     - schematic, lane bench
+   * - Energy, clock buffers included (pJ/bit)
+     - 0.220
+     - 0.168
+     - 0.301
+     - 0.315
      - at most 1.0 at tt
-     - lane
+     - schematic, lane bench
+   * - Training time, start to ready (word clocks)
+     - 4431
+     - 4402
+     - 4507
+     - 3919
+     - below 50,000
+     - model with the RTL, model bench
+   * - h1, dLev found by the logic (codes)
+     - 1, 67
+     - 0, 66
+     - 10, 52
+     - 8, 35
+     - 
+     - model with the RTL, model bench
    * - Model inner eye at the logic's codes (mV)
-     - 237.9
-     - 207.2
-     - 181.4
-     - 147.1
+     - 219.6
+     - 252.8
+     - 144.1
+     - 113.5
      - 
-     - lane, model
+     - model, lane bench
    * - Model eye against the lane (%)
-     - 7.3
-     - 10.7
-     - 8.6
-     - 4.1
+     - 7.6
+     - 5.4
+     - 4.7
+     - 7.4
      - at most 20
-     - lane, model
-   * - Sampling instant error (ps)
-     - 0.40
-     - 0.43
-     - 0.43
-     - 0.42
-     - at most 3
-     - lane
+     - model and schematic, lane bench
+   * - Sampling instant against the model's choice (ps)
+     - 0.52
+     - 0.63
+     - 0.32
+     - 0.56
+     - at most 3 (own row)
+     - schematic, lane bench
    * - Mean pad offset over whole PRBS7 periods (mV)
-     - 1.65
-     - 1.80
-     - 1.46
-     - 1.46
-     - at most 5
-     - lane
-   * - h0, h1 at the CTLE output (mV)
-     - 146.7, −47.0
-     - 154.0, −32.8
-     - 106.5, −23.2
-     - 84.7, −12.0
+     - 1.62
+     - 1.77
+     - 1.43
+     - 1.43
+     - at most 5 (own row)
+     - schematic, lane bench
+   * - Main cursor h0, first post-cursor h1 (mV)
+     - 144.1, 3.2
+     - 151.0, −2.9
+     - 114.1, 21.9
+     - 91.2, 21.5
      - 
-     - model
-   * - CTLE output noise (mV rms)
-     - 1.31
-     - 1.39
-     - 1.08
-     - 1.07
+     - schematic, model bench pulse response
+   * - h1 / h0
+     - 0.022
+     - −0.019
+     - 0.192
+     - 0.236
+     - at least 0, −0.1 at ss (own rows)
+     - schematic, model bench
+   * - Residual ISI beyond h1 (mV)
+     - 52.0
+     - 38.0
+     - 57.8
+     - 49.0
      - 
-     - model (ctle deck)
-   * - Clock path to sampling instant (ps)
-     - 24.5
-     - 31.0
-     - 20.4
-     - 22.6
+     - schematic, model bench
+   * - Sign-sign loop's equilibrium (error codes)
+     - 0.93
+     - 0.40
+     - 0.82
+     - 0.66
      - 
-     - model (clock deck)
-   * - Loop slack, 10 mV overdrive (ps)
-     - 44.9
-     - 35.8
-     - stops
-     - 46.4
+     - model, model bench
+   * - h1 at the logic's codes against the pulse's (data steps)
+     - 0.46
+     - 1.25
+     - 0.52
+     - 0.36
+     - at most 2.5 (own row)
+     - model, model bench
+   * - Data DAC step, error DAC reach (mV)
+     - 2.218, 311.5
+     - 2.288, 417.6
+     - 2.312, 311.5
+     - 2.570, 412.6
+     - reach at least 260 (own row)
+     - schematic, model and reach benches (DAC trip deck)
+   * - Clock path, bench clock to sampling instant (ps)
+     - 25.0
+     - 31.2
+     - 20.3
+     - 22.7
+     - 
+     - schematic, model bench (clock deck)
+   * - Critical-loop slack at 10 mV overdrive (ps)
+     - 45.4
+     - 36.3
+     - 49.6
+     - 46.2
      - at least 0
-     - loop
+     - schematic, loop bench
    * - Kick at the CTLE output, no data (mV)
-     - 0.57
-     - 0.64
-     - stops
-     - 0.59
+     - 0.71
+     - 0.69
+     - 0.95
+     - 0.83
      - 
-     - loop
-   * - Select errors, of four
+     - schematic, loop bench
+   * - Select errors, of four checks
      - 0
      - 0
-     - stops
      - 0
      - 0
-     - select
-   * - Data DAC reach, seeds 1 to 4 (mV)
-     - 
-     - 149.7
-     - 123.3
-     - 146.7
-     - at least 60
-     - dac
-   * - Data DAC steps that do not rise, seeds 1 to 4
-     - 
-     - 14
-     - 8
-     - 14
-     - 0
-     - dac
-   * - Raw offset, seeds 1 to 4 (mV)
-     - 35.8
-     - 32.8
-     - stops
-     - 36.8
-     - printed
-     - offset
-   * - Residual offset, seeds 1 to 4 (mV)
-     - 7.77
-     - 4.90
-     - stops
-     - 5.05
-     - at most 8
-     - offset
-   * - Threshold error at trim ± h1, seeds 1 to 4 (mV)
-     - 12.7
-     - 8.99
-     - stops
-     - 7.56
-     - at most 8
-     - offset
+     - 0 (own row)
+     - schematic, select bench
+   * - Raw, residual offset (mV)
+     - 34.75, 4.81
+     - 33.25, 3.68
+     - 36.75, 5.90
+     - 39.75, 4.03
+     - residual at most 8
+     - schematic, offset bench, seeds 1 to 4
+   * - Threshold error at trim ± h1 (mV)
+     - 5.32
+     - 0.00
+     - 10.65
+     - 5.46
+     - at most 8 (own row)
+     - schematic, offset bench, seeds 1 to 4
+   * - Data DAC reach, falling steps
+     - not held
+     - 124.6, 0
+     - 118.7, 0
+     - 144.9, 0
+     - at least 60, 0 at ss, ff, ff_hot
+     - schematic, dac bench, seeds 1 to 4
    * - Lane CPU time (s a simulated bit)
-     - 3.70
-     - 3.51
-     - 3.70
-     - 3.56
+     - 3.07
+     - 2.95
+     - 4.63
+     - 3.04
      - 
-     - lane
+     - lane bench
 
 4.2 Logic and training
 ----------------------
@@ -682,43 +707,37 @@ The logic's bring-up at each corner is listed below. The figures come from
 the model with the RTL in Icarus, on the block figures that the model
 stage measured on the schematic at that corner, with no planted offset
 (the model bench, benches/lane.py model, in the same sign-off run as
-section 4.1). At ss a post-cursor beyond h1 splits each condition of the
-error slicer into two clusters, so every error code between them is an
-equilibrium of the sign-sign loop, and the logic's dLev of 52 lies inside
-that range, 4 codes from its middle.
+section 4.1). With the re-sized CTLE no post-cursor beyond h1 splits the
+error slicer's conditions, so the sign-sign loop balances within one
+error code at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 17 17 17 17
+   :widths: 32 13 13 13 13 16
 
    * - Figure
      - tt
      - ss
      - ff
      - ff_hot
+     - Limit
    * - TRAIN_CLOCKS, start to ready (word clocks)
-     - 4696
-     - 6216
-     - 4234
-     - 3759
+     - 4431
+     - 4402
+     - 4507
+     - 3919
      - below 50,000
    * - h1, dLev found (codes)
-     - −18, 63
-     - −12, 52
-     - −11, 48
-     - −5, 33
+     - 1, 67
+     - 0, 66
+     - 10, 52
+     - 8, 35
      - 
-   * - h1, dLev at the middle of the loop's equilibrium (codes)
-     - −18.17, 62.88
-     - −11.34, 55.99
-     - −10.91, 48.28
-     - −4.93, 32.68
-     - 
-   * - Error codes at which the loop balances, + and − epoch
-     - 44.8 to 45.0, 80.9 to 81.5
-     - 36.9 to 52.4, 60.7 to 72.9
-     - 37.3 to 37.4, 59.1 to 59.3
-     - 27.7 to 27.8, 37.6 to 37.7
+   * - Width of the loop's equilibrium (error codes)
+     - 0.93
+     - 0.40
+     - 0.82
+     - 0.66
      - 
    * - Trims found (codes)
      - 0
@@ -741,8 +760,8 @@ below, with the cases of the design review that each holds.
      - Result
      - Holds
    * - bringup at tt, ss and ff
-     - ready with no flag in 5623, 6793 and 5090 word clocks, every trim
-       within 0.69 codes of the equilibrium and both error codes within
+     - ready with no flag in 5298, 5235 and 5111 word clocks, every trim
+       within 0.70 codes of the equilibrium and both error codes within
        their ranges
      - training time
    * - cal_out_of_reach
@@ -784,11 +803,14 @@ RTL on the tt model case with the planted offsets (model with the RTL).
 -------------------
 
 The locked corners pair slow devices with heat and fast devices with cold
-or heat at the high supply. make crossed runs the block benches where the
-specification's ranges cross otherwise, and results/crossed_corners.txt
-records every row and figure, failures too. The findings of its last run
-(ctle, select, loop, dac and offset benches, seeds 1 to 4, steering DAC
-cells, schematic) are listed below.
+or heat at the high supply. make crossed runs the block benches, and the
+lane bench at ss cold, where the specification's ranges cross otherwise,
+and results/crossed_corners.txt records every row and figure, failures
+too. The findings of its last run, on the re-sized CTLE (commit 2df7f6d;
+ctle, select, loop and offset benches, seeds 1 to 4, and the lane bench at
+ss cold, schematic), are listed below. The dac bench, which holds no CTLE,
+was not run again; its crossings on the earlier CTLE sizes stay in
+results/crossed_corners_earlier_ctle.txt.
 
 .. list-table::
    :header-rows: 1
@@ -799,41 +821,36 @@ cells, schematic) are listed below.
      - Result
    * - ss_cold
      - ss, 0.665 V, −20 °C, passives +20 %
-     - peaking 19.0 dB (12.7 dB with both passives at −20 %); no select
-       error; loop slack 40.1 ps; DAC range 95.0 mV, no falling step, data
-       step 1.75 mV; residual offset 3.74 mV; trim ± h1 error 10.09 mV
-       (missed)
+     - peaking 12.56 dB (5.94 dB with both passives at −20 %); h1/h0
+       −0.116 (model stage); lane 0 errors of 272 bits, inner eye
+       365.5 mV, eye width 0.872 UI, energy 0.160 pJ/bit, model against
+       lane 10.6 %; no select error; loop slack 41.6 ps; residual offset
+       5.18 mV
    * - ff_hot_low
      - ff, 0.665 V, 105 °C, passives −20 %
-     - peaking 12.5 dB; no select error; loop slack 45.3 ps; DAC range
-       130.5 mV, no falling step; residual offset 3.00 mV; trim ± h1 error
-       5.15 mV
+     - peaking 5.83 dB; no select error; loop slack 45.4 ps; residual
+       offset 4.44 mV; trim ± h1 error 6.90 mV
    * - ss_low_passives
      - ss, 0.665 V, 105 °C, passives −20 %
-     - peaking 11.3 dB; no select error; loop slack 37.1 ps; DAC range
-       154.2 mV, no falling step; residual offset 3.08 mV; trim ± h1 error
-       10.67 mV (missed)
+     - peaking 5.28 dB; no select error; loop slack 38.3 ps; residual
+       offset 3.43 mV
    * - ff_high_passives
      - ff, 0.735 V, −20 °C, passives +20 %
-     - peaking 21.7 dB; no select error; loop slack 48.1 ps; DAC range
-       86.6 mV, no falling step, data step 1.55 mV; residual offset
-       8.33 mV (missed); trim ± h1 error 7.77 mV
+     - peaking 14.16 dB; no select error; loop slack 48.6 ps; residual
+       offset 3.93 mV; trim ± h1 error 15.07 mV (missed)
 
-No loop bench gives a wrong decision at any crossing. The operating points
-at −20 °C that stopped earlier runs converge with 10 GΩ from every node to
-ground in the block benches (design note "Operating point at −20 °C"). The
-unit current is set by the unit's resistor, so passives at +20 % lower the
-data step to 1.55 mV at ff and the step of the offset bench's slicers to
-1.38 mV, and the residual offset there misses its 8 mV by 0.33 mV. These
-misses stand in signoff/pending.
-
-At ss and −20 °C the model bench's DAC step decks give a data step of
-1.857 mV and an error step of 1.780 mV at codes ±16 and ±64, and an error
-reach of 258.4 mV at ±127 (schematic, steering DAC cells), below the
-2.05 mV and 260 mV that the steps and the reach must keep; the two-bank
-cells gave 2.325 and 2.141 mV there. The model bench then stops in the
-operating point of its pulse deck, whose lane deck carries no shunt
-resistors. Both stand in signoff/pending.
+No loop bench gives a wrong decision at any crossing, and the lane at ss
+cold runs clean now that its decks carry the block benches' 10 GΩ shunts.
+The fixed CTLE peaks by less than the 10 dB that the locked row holds at
+ss wherever the passives or the devices are fast (5.28 dB at ss with the
+passives at −20 %, 5.83 dB at ff and 105 °C with 0.665 V), and it
+over-equalises at ss cold (h1/h0 −0.116). At ff with the passives at
++20 % the offset deck's data step falls to 1.40 mV, so the threshold at
+trim ± h1 lies 15.07 mV from the model's h1. At ss cold and with the
+passives at −20 % at ss the lane's h1 code is 0, so the trim ± h1 figure is
+0 by its definition. These stand in signoff/pending, as do the DAC step of
+1.857 mV and the error reach of 258.4 mV that the earlier run found at ss
+cold.
 
 4.4 Steering DAC cells
 ----------------------
@@ -972,6 +989,44 @@ deck at the full codes, so the fault does not rerun the whole model stage. The s
 complement in the dfe level, and the select bench then reads 2 of its 4
 checks wrong at every corner.
 
+The sign-off's CPU time is listed below by bench, from the CI check of
+commit 35f44d0 on a clean clone (.ci/run prints it from the benches' own
+logs). The whole run took 214.1 CPU minutes and 2356 s on 8 cores, over
+the 200 CPU minutes that a machine of 2 cores can run within CI's 120
+minutes, so the cost is still to be cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Bench
+     - CPU minutes
+     - Share of the plan
+   * - lane, model stage and transistor lane, four corners
+     - 94.8
+     - 72
+   * - offset, four corners
+     - 29.7
+     - 20
+   * - dac, three corners
+     - 27.3
+     - 24
+   * - model, four corners
+     - 24.7
+     - 20
+   * - loop, four corners
+     - 17.1
+     - 12
+   * - select, reach and ctle
+     - 7.2
+     - 16
+   * - the three faults
+     - 8.4
+     - 12
+   * - logic, reset, set-up, netlists and tests
+     - 4.4
+     - 9
+
 The project's own rows are listed below. They hold faults found in the
 design review (the design review document, sections 1, 2 and 4).
 
@@ -1026,6 +1081,9 @@ design review (the design review document, sections 1, 2 and 4).
 
 Every row of the specification that is not met yet, and every part that
 is not built yet, stands in signoff/pending with its reason and best
-figure, and the sign-off run and CI print it. The logic's OpenROAD flow,
-the statistical eye, the wire-load doubling and the layout fault are not
-built yet.
+figure, and the sign-off run and CI print it. Among them are the CI's CPU
+time, the threshold error at trim ± h1 at ff, the error DAC's steps that
+fall in transient, the model's DAC trips read from an ideal source instead
+of behind the CTLE, the CTLE's boost trim and the crossed corners. The
+logic's OpenROAD flow, the statistical eye, the wire-load doubling and the
+layout fault are not built yet.

@@ -35,47 +35,48 @@ and Python scripts, and the model is the Python package `kiebitz`.
 ## Results
 
 Every figure below comes from the schematic netlists (no layout exists) and
-was made in the sign-off run of the CI check of the commit that added the
-shared DAC bias, by the bench named beside it at the corner of its column.
-The lane bench (`benches/lane.py lane`, as `make lane` runs it) first runs
-the model stage's block simulations and the logic's bring-up on that
-corner's model, and then runs the whole transistor lane on the codes that
-the logic found. It compares 304 bits of PRBS7 after 60 bits of settling;
-a run of that length proves no low error rate, and no error rate is
-claimed.
+was made in the sign-off run of the CI check of commit 35f44d0, on a clean
+clone, by the bench named beside it at the corner of its column. The lane
+bench (`benches/lane.py lane`, as `make lane` runs it) first runs the model
+stage's block simulations and the logic's bring-up on that corner's model,
+and then runs the whole transistor lane on the codes that the logic found.
+It compares 272 bits of PRBS7 after 32 bits of settling; a run of that
+length proves no low error rate, and no error rate is claimed.
 
 | Figure | tt | ss | ff | ff_hot | Limit | Source, run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | 0 of 304 | 0 of 304 | 0 of 304 | 0 of 304 | 0, at least 254 | schematic, lane bench |
-| Inner eye at the CTLE output (mV) | 256.8 | 232.0 | 198.5 | 153.5 | at least 30 at ss | schematic, lane bench |
-| Eye width (UI) | 0.837 | 0.766 | 0.823 | 0.852 | at least 0.45 at ss (stretch) | schematic, lane bench |
-| Energy, clock buffers included (pJ/bit) | 0.202 | 0.154 | 0.273 | 0.284 | at most 1.0 at tt | schematic, lane bench |
-| Training time, start to ready (word clocks) | 4696 | 6216 | 4234 | 3759 | below 50,000 | model with the RTL, model bench |
-| h1, dLev found by the logic (codes) | −18, 63 | −12, 52 | −11, 48 | −5, 33 | | model with the RTL, model bench |
-| Model inner eye at the logic's codes (mV) | 237.9 | 207.2 | 181.4 | 147.1 | | model, lane bench |
-| Model eye against the lane (%) | 7.3 | 10.7 | 8.6 | 4.1 | at most 20 | model and schematic, lane bench |
-| Sampling instant against the model's choice (ps) | 0.40 | 0.43 | 0.43 | 0.42 | at most 3 (own row) | schematic, lane bench |
-| Mean pad offset over whole PRBS7 periods (mV) | 1.65 | 1.80 | 1.46 | 1.46 | at most 5 (own row) | schematic, lane bench |
-| Main cursor h0, first post-cursor h1 (mV) | 146.7, −47.0 | 154.0, −32.8 | 106.5, −23.2 | 84.7, −12.0 | | schematic, model bench pulse response |
-| Data DAC step, error DAC reach (mV) | 2.297, 334.1 | 2.424, 423.4 | 2.403, 296.5 | 2.638, 397.8 | reach at least 260 (own row) | schematic, model bench (DAC step deck) |
-| Clock path, bench clock to sampling instant (ps) | 24.5 | 31.0 | 20.4 | 22.6 | | schematic, model bench (clock deck) |
-| Critical-loop slack at 10 mV overdrive (ps) | 44.9 | 35.8 | stops | 46.4 | at least 0 | schematic, loop bench |
-| Kick at the CTLE output, no data (mV) | 0.57 | 0.64 | stops | 0.59 | | schematic, loop bench |
-| Select errors, of four checks | 0 | 0 | stops | 0 | 0 (own row) | schematic, select bench |
-| Lane CPU time (s a simulated bit) | 3.70 | 3.51 | 3.70 | 3.56 | | lane bench |
+| PRBS7 bit errors, bits compared | 0 of 272 | 0 of 272 | 0 of 272 | 0 of 272 | 0, at least 254 | schematic, lane bench |
+| Inner eye at the CTLE output (mV) | 237.8 | 267.1 | 151.3 | 122.7 | at least 30 at ss | schematic, lane bench |
+| Eye width (UI) | 0.847 | 0.870 | 0.804 | 0.779 | at least 0.45 at ss (stretch) | schematic, lane bench |
+| Energy, clock buffers included (pJ/bit) | 0.220 | 0.168 | 0.301 | 0.315 | at most 1.0 at tt | schematic, lane bench |
+| Training time, start to ready (word clocks) | 4431 | 4402 | 4507 | 3919 | below 50,000 | model with the RTL, model bench |
+| h1, dLev found by the logic (codes) | 1, 67 | 0, 66 | 10, 52 | 8, 35 |  | model with the RTL, model bench |
+| Model inner eye at the logic's codes (mV) | 219.6 | 252.8 | 144.1 | 113.5 |  | model, lane bench |
+| Model eye against the lane (%) | 7.6 | 5.4 | 4.7 | 7.4 | at most 20 | model and schematic, lane bench |
+| Sampling instant against the model's choice (ps) | 0.52 | 0.63 | 0.32 | 0.56 | at most 3 (own row) | schematic, lane bench |
+| Mean pad offset over whole PRBS7 periods (mV) | 1.62 | 1.77 | 1.43 | 1.43 | at most 5 (own row) | schematic, lane bench |
+| Main cursor h0, first post-cursor h1 (mV) | 144.1, 3.2 | 151.0, −2.9 | 114.1, 21.9 | 91.2, 21.5 |  | schematic, model bench pulse response |
+| h1 / h0 | 0.022 | −0.019 | 0.192 | 0.236 | at least 0, −0.1 at ss (own rows) | schematic, model bench |
+| Residual ISI beyond h1 (mV) | 52.0 | 38.0 | 57.8 | 49.0 |  | schematic, model bench |
+| Sign-sign loop's equilibrium (error codes) | 0.93 | 0.40 | 0.82 | 0.66 |  | model, model bench |
+| h1 at the logic's codes against the pulse's (data steps) | 0.46 | 1.25 | 0.52 | 0.36 | at most 2.5 (own row) | model, model bench |
+| Data DAC step, error DAC reach (mV) | 2.218, 311.5 | 2.288, 417.6 | 2.312, 311.5 | 2.570, 412.6 | reach at least 260 (own row) | schematic, model and reach benches (DAC trip deck) |
+| Clock path, bench clock to sampling instant (ps) | 25.0 | 31.2 | 20.3 | 22.7 |  | schematic, model bench (clock deck) |
+| Critical-loop slack at 10 mV overdrive (ps) | 45.4 | 36.3 | 49.6 | 46.2 | at least 0 | schematic, loop bench |
+| Kick at the CTLE output, no data (mV) | 0.71 | 0.69 | 0.95 | 0.83 |  | schematic, loop bench |
+| Select errors, of four checks | 0 | 0 | 0 | 0 | 0 (own row) | schematic, select bench |
+| Raw, residual offset (mV) | 34.75, 4.81 | 33.25, 3.68 | 36.75, 5.90 | 39.75, 4.03 | residual at most 8 | schematic, offset bench, seeds 1 to 4 |
+| Threshold error at trim ± h1 (mV) | 5.32 | 0.00 | 10.65 | 5.46 | at most 8 (own row) | schematic, offset bench, seeds 1 to 4 |
+| Data DAC reach, falling steps | not held | 124.6, 0 | 118.7, 0 | 144.9, 0 | at least 60, 0 at ss, ff, ff_hot | schematic, dac bench, seeds 1 to 4 |
+| Lane CPU time (s a simulated bit) | 3.07 | 2.95 | 4.63 | 3.04 |  | lane bench |
 
-The CTLE peaks by 16.7 dB at ss, and by 11.27 dB at ss with both passives
-at −20 %, the worst of the four pairings (ctle bench). Over mismatch seeds
-1 to 4 the dac bench gives a data DAC reach of 149.7, 123.3 and 146.7 mV at
-ss, ff and ff_hot (at least 60), and the offset bench a raw offset of 35.8,
-32.8 and 36.8 mV and a residual of 7.77, 4.90 and 5.05 mV at tt, ss and
-ff_hot (at most 8). These figures come from the two-bank DAC cells. The
-steering DAC cells that replaced them keep the lane error-free at ss and
-ff_hot (inner eye 223.7 and 153.5 mV, lane bench) and bring the residual
-offset to 4.20 mV at tt and 4.34 mV at ff, with no falling DAC step at ss,
-ff and ff_hot (offset and dac benches, seeds 1 to 4, schematic); the
-datasheet's section 4.4 lists those runs, and the CI check prints the lane
-at every corner.
+The CTLE leaves the first post-cursor to the DFE. It peaks by 11.04 dB at
+ss, and by 5.28 dB at ss with both passives at −20 %, the worst of the four
+pairings (ctle bench), which misses the own stretch row of 10.5 dB and
+waits for a boost trim. The dac bench's figures come from DC currents
+referred through trip searches; the error DAC's transient steps fall at
+two carries of one seed at ss, traced to its output switches (DAC bench
+note) and listed as pending.
 
 The logic's self-checking bench (`benches/logic.py cases`, the RTL in
 Icarus under cocotb, closed around the model of each corner) passes 20 of
@@ -85,11 +86,12 @@ ending in its force flag, the error DAC's reach, a late far end and the
 code-change delay. The reset bench finds no unknown output after reset.
 
 Every row or part not met or not built yet stands in `signoff/pending`
-with its reason and best figure: the DAC's steps that do not rise at its
-carries (dac bench, from DC currents), the threshold error at trim ± h1,
-the operating point of the block benches at −20 °C, the mismatch benches
-running 4 of their 20 seeds in the sign-off, the logic's OpenROAD flow,
-the statistical eye and the layout fault.
+with its reason and best figure: the threshold error at trim ± h1 at ff,
+the error DAC steps that fall in transient, the model's DAC trips read
+from an ideal source instead of behind the CTLE, the mismatch benches
+running 4 of their 20 seeds and over their CPU shares, the CTLE's boost
+trim, the crossed corners, the logic's OpenROAD flow, the statistical eye,
+the wire-load doubling and the layout fault.
 
 ![PRBS7 eye at the CTLE output, tt, transistor lane](doc/eye_tt.png)
 

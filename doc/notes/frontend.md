@@ -73,7 +73,7 @@ The peaking at the slow devices (0.665 V, 105 °C) with each direction of the pa
 
 Only the locked pairing (both at +20%, the ss corner itself) reaches 10 dB. The own stretch row ctle_peaking_passives, which asks for 10.5 dB at all four pairings, misses at 5.3 dB. A fixed CTLE that met it would over-peak the ss pairing by about 5 dB again, as the earlier sizes did (11.3 dB to 16.7 dB over the pairings), so the passive spread is left to a boost trim.
 
-The cursors at the CTLE output come from the pulse response that the model stage of the lane bench simulates through the lane's driver and channel (14 dB at 8 GHz), read at the instant that the model chooses (schematic, `benches/lane.py model` at each corner). The residual ISI is the sum of |c| over every cursor from −2 to +24 UI except h0 and h1. The logic's bring-up on these models ended ready with no flag at every corner. The transistor lane has not been run on these sizes.
+The cursors at the CTLE output come from the pulse response that the model stage of the lane bench simulates through the lane's driver and channel (14 dB at 8 GHz), read at the instant that the model chooses (schematic, `benches/lane.py model` at each corner). The residual ISI is the sum of |c| over every cursor from −2 to +24 UI except h0 and h1. The logic's bring-up on these models ended ready with no flag at every corner. On the logic's codes the transistor lane gave 0 errors in 272 bits at every corner, an inner eye of 237.8, 267.1, 151.3 and 122.7 mV and a model eye within 4.7 % to 7.6 % of it at tt, ss, ff and ff_hot (schematic, lane bench in the sign-off run of the CI check of commit 35f44d0).
 
 | Figure | tt | ss | ff | ff_hot |
 |---|---|---|---|---|

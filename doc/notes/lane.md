@@ -77,6 +77,8 @@ The figures at the four corners are listed below (schematic, `make cases` on the
 | Model eye at the logic's codes (mV) | 219.6 | 250.4 | 143.4 | 113.5 |
 | h1_error_steps | 0.46 | 0.26 | 0.55 | 0.36 |
 
+The committed cases were written with ss's pulse runs still at 2 ps. With them at 1 ps (section 10.1) the sign-off run of the CI check of commit 35f44d0 gave at ss h0 151.0 mV, h1 −2.9 mV, h1/h0 −0.019, an equilibrium of 0.40 codes, h1_error_steps 1.25 and the same codes (0 and 66) in 4402 word clocks.
+
 ## 3 Pulse runs
 
 The two pulse runs carry a one-UI pulse of each sign through the channel and the front end, and their difference is the pulse response at the CTLE output. The runs end 32 UI after the pulse, because the model reads the cursors up to 24 UI after an instant within half a UI of the peak, and the peak lies 5 to 6 UI after the launch. They simulate the front end, the clock buffer and the DFE with every code at zero. The deserialiser is replaced by its input stage alone (benches/deser_load.spice), which keeps the three input mux-latches and the 2 fF deserialiser clock wire on ck0 and ck180. The DFE outputs therefore see the same mux-latch inputs as in the lane, while the 29 flip-flops and both dividers are left out. The lane stage runs the whole deserialiser.
