@@ -123,7 +123,7 @@ class LaneError(Exception):
 class Settings:
     """Time steps and run lengths of the lane and pulse decks and the clock deck.
 
-    The lane's first compared bit comes SETTLE_BITS after the preamble:
+    The lane's first compared bit comes settle_bits after the preamble:
     from bit 31 on, every sample's 24 post-cursors fall on sent bits, not
     on the preamble. 264 compared bits fill the 33 words that two PRBS7
     periods and the word clock's phase need. make timestep runs the lane
