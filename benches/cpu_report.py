@@ -16,7 +16,10 @@ import pathlib
 import sys
 from collections import defaultdict
 
-TOTAL = "bench total"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kiebitz.corner import TOTAL    # noqa: E402
 
 
 class ReportError(Exception):
