@@ -135,16 +135,19 @@ class Settings:
     clock_step: float = 1e-12
     settle_bits: int = 32
     compare_bits: int = 264
+    abstol: float = None            # amps; None keeps ngspice's 1 pA
 
 
 SETTINGS  = Settings()
 REFERENCE = Settings(max_step=1e-12, pulse_step=1e-12, clock_step=0.5e-12, settle_bits=60, compare_bits=270)
 
 # At ff (-20 C) the lane deck stopped on a time step too small at 2 ps, in
-# the channel's ladder, so ff keeps the reference step. At ss the lane's
+# the channel's ladder, where Newton could not bring the current error of
+# the ladder's nodes under ngspice's 1 pA; with abstol at 10 pA it runs on,
+# and make timestep compares it with the reference. At ss the lane's
 # figures held at 2 ps, but the model's chosen instant moved by 1.5 ps
 # with the pulse runs' step, so ss keeps 1 ps in its pulse runs.
-CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, max_step=1e-12, pulse_step=1e-12),
+CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, abstol=1e-11),
                    "ss": dataclasses.replace(SETTINGS, pulse_step=1e-12)}
 
 
@@ -254,7 +257,7 @@ class CodeStep:
 
 
 def lane_deck(title, symbols, codes, clock_phase, stop, vectors, waves_file, initial="", levels="levels.spice",
-              cal=False, step=None, max_step=SETTINGS.max_step):
+              cal=False, step=None, max_step=SETTINGS.max_step, abstol=None):
     code_lines, code_ports = code_sources(codes, step.after if step else None, step.at if step else None)
     pwl = driver_pwl(symbols)
     return f"""kiebitz-rx lane: {title}
@@ -291,6 +294,7 @@ xlane {LANE_PORTS.format(codes=' '.join(code_ports))} rx_lane
 * An open DAC switch leaves the node behind it held by leakage alone,
 * too little for the operating point at -20 C; 10 Gohm to ground holds it.
 .options rshunt=1e10
+{f'.options abstol={abstol:g}' if abstol else ''}
 .tran 0.5p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p
 .control
 run
@@ -371,7 +375,7 @@ def pulse_response(bench):
         symbols[index] = sign
         waves_file = f"{name}_waves.txt"
         deck = lane_deck(name, symbols, ZERO_CODES, 0.0, stop, names, waves_file, levels=PULSE_LEVELS,
-                         max_step=bench.settings.pulse_step)
+                         max_step=bench.settings.pulse_step, abstol=bench.settings.abstol)
         bench.simulate(name, deck, outputs=[waves_file])
         time, vectors = bench.read(names, waves_file)
         responses.append((time, vectors["v(xlane.ctlep)"] - vectors["v(xlane.ctlen)"]))
@@ -940,7 +944,7 @@ def run_lane(bench, choice, blocks):
                "v(clk2g)", *[f"v(dout{bit})" for bit in range(8)], "i(vdd)"]
     waves_file = "lane_waves.txt"
     deck = lane_deck("PRBS7", symbols, choice.codes, first + choice.bench_clock_phase, stop, vectors, waves_file,
-                     bench.initial, max_step=bench.settings.max_step)
+                     bench.initial, max_step=bench.settings.max_step, abstol=bench.settings.abstol)
     cpu_before = cornerlib.children_cpu_s()
     bench.simulate("lane", deck, minutes=LANE_MINUTES, outputs=[waves_file])
     cpu_s_per_bit = (cornerlib.children_cpu_s() - cpu_before) / len(symbols)

@@ -825,11 +825,20 @@ def test_lms_band_refuses_a_broken_case(lane):
 
 def test_settings_by_corner(lane):
     assert lane.settings_for("tt").max_step == 2e-12
-    assert lane.settings_for("ff").max_step == 1e-12
+    assert (lane.settings_for("ff").max_step, lane.settings_for("ff").abstol) == (2e-12, 1e-11)
+    assert lane.settings_for("tt").abstol is None
     assert lane.settings_for("ff").settle_bits == lane.SETTINGS.settle_bits
     assert (lane.settings_for("ss").pulse_step, lane.settings_for("ss").max_step) == (1e-12, 2e-12)
     assert lane.settings_for("ff_hot").pulse_step == 2e-12
     assert lane.settings_for("ff", reference=True) == lane.settings_for("tt", reference=True) == lane.REFERENCE
+
+
+def test_abstol_reaches_the_deck_only_when_set(lane):
+    symbols = [1, -1] * 4
+    plain = lane.lane_deck("t", symbols, lane.ZERO_CODES, 0.0, 1e-9, ["v(clk2g)"], "w.txt")
+    loose = lane.lane_deck("t", symbols, lane.ZERO_CODES, 0.0, 1e-9, ["v(clk2g)"], "w.txt", abstol=1e-11)
+    assert "abstol" not in plain
+    assert ".options abstol=1e-11" in loose
 
 
 @pytest.mark.parametrize("name", ["SETTINGS", "REFERENCE"])
