@@ -5,6 +5,8 @@ kiebitz-rx clock bench: bench clock to the slicers' sampling instant
 .include header.spice
 .include cells.spice
 .include levels.spice
+* The operating point, solved once before the runs of the search
+.include clock_nodeset.spice
 
 * ----------------------------------------------------------------------
 * Stimulus

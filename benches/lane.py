@@ -389,11 +389,12 @@ def pulse_response(bench):
 # ----------------------------------------------------------------------
 # Block measurements
 # ----------------------------------------------------------------------
-def bench_deck(bench, name, overrides=None, outputs=(), marker=None, tag=None):
+def bench_deck(bench, name, overrides=None, outputs=(), marker=None, tag=None, nodeset=None):
     if tag is None:
         tag = "_".join(f"{key}{value}" for key, value in (overrides or {}).items())
     try:
-        return cornerlib.run_deck(bench.folder, ROOT / "benches" / f"{name}.sp", overrides, tag, outputs, marker)
+        return cornerlib.run_deck(bench.folder, ROOT / "benches" / f"{name}.sp", overrides, tag, outputs, marker,
+                                  nodeset)
     except cornerlib.SimulationError as error:
         raise LaneError(str(error)) from error
 
@@ -561,7 +562,8 @@ def transistor_blocks(bench):
     common_mode = noise = settle = latency = None
     if "frontend" not in behavioural:
         common_mode, noise = ctle_figures(bench)
-    clock = bench_deck(bench, "clock", {"clock_step": f"{bench.settings.clock_step:.3e}"}, tag="")
+    clock = bench_deck(bench, "clock", {"clock_step": f"{bench.settings.clock_step:.3e}"}, tag="",
+                       nodeset="clock_nodeset.spice")
     trips = dac_trips(bench, common_mode)
     blocks = blocks_from(clock, trips)
     if common_mode is not None:

@@ -292,8 +292,56 @@ def printed_figures(log):
     return figures
 
 
-def run_deck(folder, deck, overrides=None, tag=None, outputs=(), marker=None):
-    """A committed bench deck with some .param lines replaced; its figures."""
+# ----------------------------------------------------------------------
+# Operating point as a start
+# ----------------------------------------------------------------------
+def operating_point_deck(deck, nodes_file):
+    """The deck with its control block replaced by an operating point that wrnodev writes out."""
+    head, found, _ = deck.partition("\n.control\n")
+    if not found:
+        raise SimulationError("the deck has no control block to replace")
+    return f"{head}\n.control\noption klu\nop\nwrnodev {nodes_file}\necho run_end\n.endc\n.end\n"
+
+
+def nodeset_lines(text):
+    """.nodeset lines from the .ic lines of wrnodev; any other line but a comment fails."""
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line)
+        try:
+            value = float(match.group(2)) if match else float("nan")
+        except ValueError:
+            value = float("nan")
+        if value != value or abs(value) == float("inf"):
+            raise SimulationError(f"unreadable operating point line: {line}")
+        lines.append(f".nodeset v({match.group(1)})={value:.9g}")
+    if not lines:
+        raise SimulationError("the operating point holds no node")
+    return "\n".join(lines) + "\n"
+
+
+def write_nodeset(folder, name, deck, nodeset_file):
+    """Runs the deck's operating point once and writes it as .nodeset lines.
+
+    A deck whose runs all start from the same sources solves the same
+    operating point each time, by gmin stepping where Newton alone fails.
+    From these node voltages each run reaches it in a few iterations, and
+    the point is still solved in full.
+    """
+    nodes_file = f"{name}.ic"
+    run_ngspice(folder, name, operating_point_deck(deck, nodes_file), outputs=(nodes_file,))
+    (folder / nodeset_file).write_text(nodeset_lines((folder / nodes_file).read_text()))
+
+
+def run_deck(folder, deck, overrides=None, tag=None, outputs=(), marker=None, nodeset=None):
+    """A committed bench deck with some .param lines replaced; its figures.
+
+    With nodeset, the deck includes that file, and its operating point is
+    solved first in a run of its own and written there.
+    """
     text = pathlib.Path(deck).read_text()
     for key, value in (overrides or {}).items():
         lines = text.splitlines()
@@ -303,4 +351,9 @@ def run_deck(folder, deck, overrides=None, tag=None, outputs=(), marker=None):
         lines[hits[0]] = f".param {key}={value}"
         text = "\n".join(lines) + "\n"
     name = pathlib.Path(deck).stem + (f"_{tag}" if tag else "")
+    if nodeset:
+        if f".include {nodeset}" not in text.splitlines():
+            raise SimulationError(f"{deck} does not include {nodeset}")
+        (folder / nodeset).write_text("* operating point not solved yet\n")
+        write_nodeset(folder, f"{name}_op", text, nodeset)
     return printed_figures(run_ngspice(folder, name, text, marker=marker, outputs=outputs))

@@ -11,8 +11,8 @@ import sys
 import pytest
 
 from kiebitz import corner as cornerlib
-from kiebitz.corner import (LIMITS, CornerError, SimulationError, corner_table, header_text, printed_figures,
-                            run_deck, run_ngspice)
+from kiebitz.corner import (LIMITS, CornerError, SimulationError, corner_table, header_text, nodeset_lines,
+                            operating_point_deck, printed_figures, run_deck, run_ngspice)
 
 CASES    = pathlib.Path(__file__).parent / "cases"
 RC_DECK  = CASES / "corner_rc.sp"
@@ -472,3 +472,73 @@ def test_bench_total_logged_once_at_exit(tmp_path):
     lines = (tmp_path / "cpu_seconds.txt").read_text().splitlines()
     assert len(lines) == 1 and lines[0].startswith("bench total")
     assert float(lines[0].split()[-1]) > 0
+
+
+# ----------------------------------------------------------------------
+# Operating point as a start
+# ----------------------------------------------------------------------
+WRNODEV = """* Intermediate Transient Solution
+* Circuit: divider
+* Recorded at simulation time: 0
+.ic v(vdd) = 0.7
+.ic v(xdfe.xeven.xup.outp) = -1.25e-05
+.ic v(ck0) = 0
+"""
+
+DIVIDER = """divider started from its operating point
+.include divider_nodeset.spice
+vin in  0   1
+r1  in  out 1k
+r2  out 0   3k
+.control
+op
+let vout = v(out)
+echo "vout = $&vout"
+echo run_end
+.endc
+.end
+"""
+
+
+def test_nodeset_lines():
+    lines = nodeset_lines(WRNODEV).splitlines()
+    assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(xdfe.xeven.xup.outp)=-1.25e-05", ".nodeset v(ck0)=0"]
+
+
+@pytest.mark.parametrize("line", [".ic v(vdd) = 0.7x", ".ic v(vdd) 0.7", ".ic i(vdd) = 0.7", ".ic v(vdd) = nan",
+                                  "v(vdd) = 0.7", ".ic v(vdd) = ", ".ic v(vdd) = inf"])
+def test_nodeset_lines_garbled(line):
+    with pytest.raises(SimulationError, match="unreadable"):
+        nodeset_lines(WRNODEV + line + "\n")
+
+
+def test_nodeset_lines_empty():
+    with pytest.raises(SimulationError, match="no node"):
+        nodeset_lines("* Intermediate Transient Solution\n\n")
+
+
+def test_operating_point_deck():
+    deck = operating_point_deck(DIVIDER, "d.ic")
+    assert deck.startswith("divider started from its operating point\n.include divider_nodeset.spice\n")
+    assert deck.endswith(".control\noption klu\nop\nwrnodev d.ic\necho run_end\n.endc\n.end\n")
+    assert 'echo "vout' not in deck
+    with pytest.raises(SimulationError, match="no control block"):
+        operating_point_deck(DIVIDER.replace(".control\n", ""), "d.ic")
+
+
+def test_run_deck_nodeset(run_folder, tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER)
+    figures = run_deck(run_folder, deck, nodeset="divider_nodeset.spice")
+    assert figures["vout"] == pytest.approx(0.75, abs=1e-6)
+    written = (run_folder / "divider_nodeset.spice").read_text().splitlines()
+    assert ".nodeset v(out)=0.75" in written
+    assert ".nodeset v(in)=1" in written
+    assert (run_folder / "divider_op.log").exists()
+
+
+def test_run_deck_nodeset_not_included(run_folder, tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER.replace(".include divider_nodeset.spice\n", ""))
+    with pytest.raises(SimulationError, match="does not include divider_nodeset.spice"):
+        run_deck(run_folder, deck, nodeset="divider_nodeset.spice")
