@@ -141,13 +141,13 @@ class Settings:
 SETTINGS  = Settings()
 REFERENCE = Settings(max_step=1e-12, pulse_step=1e-12, clock_step=0.5e-12, settle_bits=60, compare_bits=270)
 
-# At ff (-20 C) the lane deck stopped on a time step too small at 2 ps, in
-# the channel's ladder, where Newton could not bring the current error of
-# the ladder's nodes under ngspice's 1 pA; with abstol at 10 pA it runs on,
-# and make timestep compares it with the reference. At ss the lane's
-# figures held at 2 ps, but the model's chosen instant moved by 1.5 ps
-# with the pulse runs' step, so ss keeps 1 ps in its pulse runs.
-CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, abstol=1e-11),
+# At ff (-20 C) the lane deck stops at 2 ps on a time step too small in the
+# channel's ladder or at its line's far end, with abstol at 1 pA, 10 pA or
+# 100 pA and with minbreak at 10 fs, so ff's lane runs at 1.5 ps. Its pulse
+# runs pass at 2 ps with abstol at 10 pA. At ss the lane's figures held at
+# 2 ps, but the model's chosen instant moved by 1.5 ps with the pulse
+# runs' step, so ss keeps 1 ps in its pulse runs.
+CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, max_step=1.5e-12, abstol=1e-11),
                    "ss": dataclasses.replace(SETTINGS, pulse_step=1e-12)}
 
 

@@ -825,7 +825,8 @@ def test_lms_band_refuses_a_broken_case(lane):
 
 def test_settings_by_corner(lane):
     assert lane.settings_for("tt").max_step == 2e-12
-    assert (lane.settings_for("ff").max_step, lane.settings_for("ff").abstol) == (2e-12, 1e-11)
+    ff = lane.settings_for("ff")
+    assert (ff.max_step, ff.pulse_step, ff.abstol) == (1.5e-12, 2e-12, 1e-11)
     assert lane.settings_for("tt").abstol is None
     assert lane.settings_for("ff").settle_bits == lane.SETTINGS.settle_bits
     assert (lane.settings_for("ss").pulse_step, lane.settings_for("ss").max_step) == (1e-12, 2e-12)

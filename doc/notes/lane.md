@@ -231,6 +231,12 @@ make timestep runs the lane bench at each corner twice, with the sign-off settin
 
 Its first run, on commit 4462737 with the earlier CTLE sizes and the clock deck's ten runs (results/timestep_earlier_ctle.txt), kept every figure within its tolerance at tt and ff_hot, with the lane's CPU a bit falling from 4.95 to 3.22 s at tt. At ss the lane's own figures held (inner eye 227.45 against 228.49 mV, 0 errors), but the model chose its instant 2.5 ps earlier (343.0 against 340.5 ps), where h1 read 4.7 mV less, because that CTLE's over-equalised pattern eye was flat at its top. At ff the lane deck stopped at 2 ps with a time step too small in the channel's ladder, so ff keeps the 1 ps step. Its second run, on commit ce6a7d1 with the re-sized CTLE at ss and ff (results/timestep.txt), kept every figure within its tolerance at ff, where both runs use 1 ps and only the clock deck and the run lengths differ. At ss the lane's own figures held again (inner eye 269.28 against 270.00 mV, eye width 0.871 against 0.870 UI, 0 errors), but the model's instant moved by 1.5 ps (339.0 against 337.5 ps) and h1 there by 2.25 mV. ss therefore keeps 1 ps in its pulse runs, and only its lane runs at 2 ps, where its CPU a bit fell from 4.10 to 2.70 s.
 
+### 10.2 Trips behind the CTLE
+
+The model stage reads its DAC trips from slicers driven through 50 Ω from rx_bias's vcm, with the data and error slicers alone and an inverter as each decision's load. Reading them behind the real second ctle_stage, with every slicer of the lane on its output, was measured in a scratch deck (not committed): the second stage driven from vcm, the lane's whole DFE (four data slicers, the error slicer and its dummy, both mux-latches and the decision wires), the clock buffer and the pulse runs' deserialiser input stage as the load. It took 110.2 CPU s for 20 clocks (2.5 ns, operating point included) at tt, about 5.5 s a clock, against 1.3 s a clock for the present trip deck (54.9 CPU s for 42 clocks in `signoff sim` of the model bench at tt on commit ca2e0da, schematic). Both ran on a machine loaded by other simulations.
+
+The searches behind one CTLE output cannot run side by side, because every slicer sees the same input. Five data codes and nine error codes of each sign are 28 trips, about 200 clocks at seven clocks a trip, or about 1,100 CPU s a model stage. The CI runs the stage eight times (the model and lane benches at four corners), about 140 CPU minutes against the 200 that the whole CI may take. The same 28 trips on the present deck, both slicers searched at once, would take about 125 clocks, about 110 CPU s more a stage or 15 CPU minutes more in the CI. Neither fits the budget of section 10.1, so the stage keeps its four codes a slicer.
+
 ## 11 Design failures
 
 ### 11.1 Behavioural sampler chattered on a quiet input
