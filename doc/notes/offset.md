@@ -167,3 +167,23 @@ The 1 ps step lies within one bracket (0.5 mV) of 0.5 ps at both corners. Every 
 | trim_h1_error_mv | 11.09 (seed 2, even_up) | 14.72 (seed 3, odd_lo) |
 | thr_step_mv, err_step_mv | 2.95, 2.73 | 2.14, 1.67 |
 | CPU time (s) | 385.5 | 375.9 |
+
+**Fewer runs and fewer time points do not meet the budget.** The runs of seeds 1 to 4 listed below were made with `python3 benches/offset.py --corner CORNER --seeds 1-4` on a copy of commit 28879d4 (schematic, two corners at a time, load average 7 to 9). Their residual and trim ± h1 figures equal those of the sign-off run of a clean clone of commit 35f44d0, whose bench took 483.7, 300.4, 545.2 and 450.9 CPU s at tt, ss, ff and ff_hot.
+
+| Figure | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| raw_mv | 34.75 | 33.25 | 36.75 | 39.75 |
+| residual_mv | 4.81 | 3.68 | 5.90 | 4.03 |
+| trim_h1_error_mv | 5.32 | 0.00 | 10.65 | 5.46 |
+| cycles a seed | 36.0 | 23.0 | 39.0 | 34.0 |
+| CPU time (s) | 419.9 | 254.2 | 475.8 | 366.1 |
+
+The same bench under `signoff sim` of the offset bench, one corner at a time right after, printed the same figures, and its bench totals were 418.6, 261.6, 511.5 and 438.9 CPU s at tt, ss, ff and ff_hot (load average 5 to 11).
+
+A cycle costs 2.8 to 3.1 CPU s there, operating points included, so the bench stays under 300 s at ff only with about 25 cycles a seed. Raw, table and trim alone take 23 cycles at ss, where h1 is 0 and the runs at trim ± h1 are skipped.
+
+An operating point is cheap against a cycle. The operating point alone of seed 1's raw and trim decks took 1.21 and 1.09 CPU s at tt (222 and 224 iterations) and 1.05 and 0.89 s at ff (145 and 149), solved by source stepping as in the bench. A deck that carries on to the next search must change codes, and the decision in the cycle after a code change is passed over (see the note on code changes above), so the next search reads its first decision 250 ps after the change. A new run reads its first decision 80 ps after its operating point. Carrying on therefore adds about 170 ps of simulation, about 4 CPU s, to save about 1 s.
+
+A variant that runs each slicer through its searches on its own was built and run at ff (scratch copy of the bench, schematic, not committed). Raw and table ran in one deck, and trim, plus and minus in a second, as successive searches a probe a clock, in the way the model stage's trip deck runs its codes. A slicer passed over one decision after a code change and two after a sign change. It took 476.4 CPU s against 475.8 s and 43.0 cycles a seed against 39.0, because the passed decisions outweighed the three operating points saved. It also changed what is measured, because a slicer that was still searching read its trips while the others changed codes. Seed 3's even_up needed 7 probes at its trim (−15), while the other four slicers finished in 3 and moved to their codes at trim + h1, and its residual came out at 7.89 mV against 5.90 mV. Its raw trip moved from 35.75 to 35.25 mV in the same way, and two of the 20 trims moved by a code or more (seed 3's even_lo from −4 to −2 and seed 4's err from 1 to 2). The worst residual at ff rose from 5.90 to 7.89 mV. The bench therefore keeps every slicer of a run in the same search, with a run for each.
+
+A longer time step still stops at ff or moves a turn. The raw and table decks of seed 1 (copies of the bench's decks, schematic) stopped at ff with a time step too small at node ck, at 176 ps and 428 ps, when run at 2 ps with abstol at 10 pA and itl4 at 40. At 2 ps with Gear integration the raw deck stopped in the same way at 299 ps. At 1.5 ps with abstol at 10 pA both ff decks ran, but the turn of odd_lo moved from codes −5 and −6 to −6 and −7. At 2 ps with abstol at 10 pA both tt decks ran, and the turn of odd_up moved from codes 13 and 14 to 14 and 15. The raw trips stayed within 0.5 mV at both corners. Each of these would move a trim. A 2 ps step took 0.56 to 0.59 of the CPU time of 1 ps on the two decks of the variant above at tt, seed 1.
