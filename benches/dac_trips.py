@@ -10,15 +10,18 @@ down to RESOLUTION. A finished search prints its trip, and the slicer
 moves to its next code, whose decisions are passed over for SETTLE clocks
 (SIGN_SETTLE after a sign change) before its search starts. Its guess is
 the opposite code's trip mirrored, where that was searched, and otherwise
-the last trip extrapolated along the slope found so far.
+the last trip extrapolated along the slope found so far. Code 0 may be
+planned as well, and a mirror then turns about its trip.
 """
 
 import dataclasses
+import math
 import pathlib
 import re
 
 HERE     = pathlib.Path(__file__).resolve().parent
 CIRCUIT  = HERE / "dac_trips.spice"
+INCLUDES = ("header.spice", "cells.spice", "levels.spice")
 
 # ----------------------------------------------------------------------
 # Timing and search
@@ -74,8 +77,29 @@ def check_plan(plan):
         if len(set(codes)) != len(codes):
             raise TripError(f"the {kind} slicer's codes repeat: {codes}")
         for code in codes:
-            if isinstance(code, bool) or not isinstance(code, int) or not 0 < abs(code) <= limit:
-                raise TripError(f"{kind} code {code!r} is not a whole code from 1 to {limit} of either sign")
+            if isinstance(code, bool) or not isinstance(code, int) or not abs(code) <= limit:
+                raise TripError(f"{kind} code {code!r} is not a whole code from 0 to {limit} of either sign")
+
+
+def kind_of(slicer):
+    return next(kind for kind, own in SLICERS.items() if own is slicer)
+
+
+def check_positions(plan, positions):
+    """Positions, where given, are finite and distinct for every planned code of each slicer."""
+    if positions is None:
+        return
+    if set(positions) != set(plan):
+        raise TripError(f"positions name the data and err slicers, not {', '.join(sorted(positions))}")
+    for kind, codes in plan.items():
+        own = positions[kind]
+        if missing := [code for code in codes if code not in own]:
+            raise TripError(f"the {kind} slicer has no position for code {missing[0]}")
+        values = [own[code] for code in codes]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise TripError(f"the {kind} slicer's positions are not all finite numbers")
+        if len(set(values)) != len(values):
+            raise TripError(f"two of the {kind} slicer's codes share a position")
 
 
 # ----------------------------------------------------------------------
@@ -90,9 +114,14 @@ def code_lines(slicer, code, vdd):
     return lines
 
 
-def slicer_updates(slicer, codes, vdd):
-    """One clock's update of a slicer: its decision, its search and its next probe."""
+def slicer_updates(slicer, codes, vdd, positions=None):
+    """One clock's update of a slicer: its decision, its search and its next probe.
+
+    positions places each code on the axis along which guesses are
+    extrapolated; by default a code sits at its own value.
+    """
     s = slicer.name
+    place = (lambda code: f"{code}") if positions is None else (lambda code: f"{positions[code]:.9g}")
     lines = [f"if v({s}_q)[n-1] > half",
              f"  let d_{s} = 1",
              "else",
@@ -172,19 +201,24 @@ def slicer_updates(slicer, codes, vdd):
                   f'        echo "trip_{s}_{code_name(code)} = $&mv_{s}"',
                   f"        let t_{s}_{code_name(code)} = trip_{s}"]
         if index == 0:
-            lines += [f"        let first_{s} = trip_{s}", f"        let est_{s} = trip_{s}/{code}"]
+            lines += [f"        let first_{s} = trip_{s}"]
+            if (code if positions is None else positions[code]) != 0:
+                lines += [f"        let est_{s} = trip_{s}/{place(code)}"]
         else:
-            lines += [f"        let est_{s} = (trip_{s} - first_{s})/{code - codes[0]}"]
+            span = f"{code - codes[0]}" if positions is None else f"{positions[code] - positions[codes[0]]:.9g}"
+            lines += [f"        let est_{s} = (trip_{s} - first_{s})/{span}"]
         if index + 1 < len(codes):
             following = codes[index + 1]
             settle = SIGN_SETTLE if following * code < 0 else SETTLE
             lines += ["        " + line for line in code_lines(slicer, following, vdd)]
-            if -following in codes[:index + 1]:
+            if following and -following in codes[:index + 1]:
                 # mirrored from the opposite code, whose trip lies as far from the offset
-                lines += [f"        let v_{s} = -t_{s}_{code_name(-following)}",
+                centre = f"2*t_{s}_0 " if 0 in codes[:index + 1] else ""
+                lines += [f"        let v_{s} = {centre}-t_{s}_{code_name(-following)}",
                           f"        let first_st_{s} = {MIRROR_STEP:.9e}"]
             else:
-                lines += [f"        let v_{s} = trip_{s} + {following - code}*est_{s}",
+                gap = f"{following - code}" if positions is None else f"{positions[following] - positions[code]:.9g}"
+                lines += [f"        let v_{s} = trip_{s} + {gap}*est_{s}",
                           f"        let first_st_{s} = {FIRST_STEP:.9e}"]
             lines += [
                       f"        if v_{s} > {SEARCH_LIMIT:.6g}",
@@ -209,9 +243,14 @@ def slicer_updates(slicer, codes, vdd):
     return lines
 
 
-def control(vdd, plan):
-    """The control block: the first codes set, then a stop and an update every clock."""
+def control(vdd, plan, positions=None, time_step=TIME_STEP):
+    """The control block: the first codes set, then a stop and an update every clock.
+
+    positions maps data and err to a position for each planned code (see
+    slicer_updates), for example its DC current in units.
+    """
     check_plan(plan)
+    check_positions(plan, positions)
     kinds = [(SLICERS[kind], plan[kind]) for kind in ("data", "err")]
     cycles = max(sum(SIGN_SETTLE + SEARCH_CYCLES + 2 for _ in codes) for _, codes in kinds)
     end = FIRST_CROSS + READ_AFTER + (cycles + 1) * PERIOD
@@ -222,7 +261,7 @@ def control(vdd, plan):
              f"let tnext = {FIRST_CROSS + READ_AFTER:.6e}"]
     for slicer, codes in kinds:
         s = slicer.name
-        guess = codes[0] * NOMINAL_STEP
+        guess = (codes[0] if positions is None else positions[kind_of(slicer)][codes[0]]) * NOMINAL_STEP
         lines += [f"let ci_{s} = 0", f"let ph_{s} = 0", f"let wait_{s} = {SIGN_SETTLE}",
                   f"let v_{s} = {guess:.9e}", f"let st_{s} = {FIRST_STEP:.9e}", f"let lo_{s} = 0",
                   f"let hi_{s} = 0", f"let dir_{s} = 0", f"let probes_{s} = 0",
@@ -232,14 +271,15 @@ def control(vdd, plan):
         lines += code_lines(slicer, codes[0], vdd)
     lines += ["let cycles = 0",
               "stop when time > $&tnext",
-              f"tran {TIME_STEP:.3e} {end:.6e} 0 {TIME_STEP:.3e}",
+              f"tran {time_step:.3e} {end:.6e} 0 {time_step:.3e}",
               "let running = 1",
               "while running > 0",
               "  delete all",
               "  let n = length(time)",
               "  let cycles = cycles + 1"]
     for slicer, codes in kinds:
-        lines += ["  " + line for line in slicer_updates(slicer, codes, vdd)]
+        own = None if positions is None else positions[kind_of(slicer)]
+        lines += ["  " + line for line in slicer_updates(slicer, codes, vdd, own)]
     done = " & ".join(f"(ci_{slicer.name} > {len(codes) - 1} | ph_{slicer.name} > 3)" for slicer, codes in kinds)
     lines += [f"  if {done}",
               "    let running = 0",
@@ -261,10 +301,37 @@ def control(vdd, plan):
     return lines
 
 
-def deck(title, vdd, plan):
-    """Whole deck: corner header, cells, levels, the circuit and the control block."""
-    return "\n".join([title, ".include header.spice", ".include cells.spice", ".include levels.spice",
-                      f".include {CIRCUIT}", ".control", *control(vdd, plan), ".endc", ".end", ""])
+def circuit(cells):
+    """The circuit's text with its slicer and bias instances bound to other cells.
+
+    cells maps a cell that the circuit places (slicer, err_slicer, rx_bias)
+    to the one that takes its place, for example a copy with mismatch.
+    """
+    lines, placed = [], set()
+    for line in CIRCUIT.read_text().splitlines():
+        if line.startswith("+") and lines and lines[-1][:1].lower() == "x":
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0][0].lower() == "x" and words[-1] in cells:
+            placed.add(words[-1])
+            lines[index] = " ".join(words[:-1] + [cells[words[-1]]])
+    if missing := sorted(set(cells) - placed):
+        raise TripError(f"the trip circuit places no {', '.join(missing)}")
+    return "\n".join(lines)
+
+
+def deck(title, vdd, plan, includes=INCLUDES, cells=None, positions=None, time_step=TIME_STEP):
+    """Whole deck: corner header, cells, levels, the circuit and the control block.
+
+    With cells the circuit is written into the deck with those cells in
+    place of its own (see circuit).
+    """
+    body = circuit(cells) if cells else f".include {CIRCUIT}"
+    return "\n".join([title, *(f".include {name}" for name in includes), body,
+                      ".control", *control(vdd, plan, positions, time_step), ".endc", ".end", ""])
 
 
 # ----------------------------------------------------------------------

@@ -39,10 +39,10 @@ def comparator(name, bits, bend=0.0):
     ])
 
 
-def ideal_deck(plan, bend=0.0):
+def ideal_deck(plan, bend=0.0, positions=None):
     return "\n".join(["dac trips test", "vcm vcm 0 0.45", "rcm vcm 0 1k", comparator("thr", 6),
                       comparator("err", 7, bend),
-                      ".control", *dac_trips.control(VDD, plan), ".endc", ".end", ""])
+                      ".control", *dac_trips.control(VDD, plan, positions), ".endc", ".end", ""])
 
 
 @pytest.fixture
@@ -50,8 +50,8 @@ def ngspice_log(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
 
-    def run(plan, bend=0.0):
-        (tmp_path / "trips.sp").write_text(ideal_deck(plan, bend))
+    def run(plan, bend=0.0, positions=None):
+        (tmp_path / "trips.sp").write_text(ideal_deck(plan, bend, positions))
         result = subprocess.run(["ngspice", "-b", "trips.sp"], cwd=tmp_path, capture_output=True, text=True,
                                 timeout=120)
         return result.stdout + result.stderr
@@ -82,6 +82,74 @@ def test_search_follows_a_step_that_grows(ngspice_log):
                                               abs=dac_trips.RESOLUTION)
     assert trips["err", -127] == pytest.approx(OFFSET["err"] - 127 * STEP["err"] - 63 * 2.0e-3,
                                                abs=dac_trips.RESOLUTION)
+
+
+def test_search_from_code_zero_mirrors_about_its_trip(ngspice_log):
+    plan = {"data": (0, -16, -63, 63, 16), "err": (0, 64, 127, -127, -64)}
+    log = ngspice_log(plan)
+    trips = dac_trips.results(log, plan)
+    for kind, name in (("data", "thr"), ("err", "err")):
+        for code in plan[kind]:
+            assert trips[kind, code] == pytest.approx(OFFSET[name] + code * STEP[name], abs=dac_trips.RESOLUTION)
+    assert "let v_thr = 2*t_thr_0 -t_thr_m63" in ideal_deck(plan)
+
+
+def bent_positions(codes, bend):
+    """Codes placed as the bent comparator trips, in steps of the error slicer."""
+    def place(code):
+        beyond = max(abs(code) - 64, 0) * (1 if code > 0 else -1)
+        return code + beyond * bend / STEP["err"]
+    return {code: place(code) for code in codes}
+
+
+def test_positions_follow_a_step_that_grows(ngspice_log):
+    plan = {"data": (0, 16), "err": (0, -32, -127, 127, 100, 32)}
+    positions = {"data": {0: 0, 16: 16}, "err": bent_positions(plan["err"], 2.0e-3)}
+    log = ngspice_log(plan, bend=2.0e-3, positions=positions)
+    trips = dac_trips.results(log, plan)
+    for code in plan["err"]:
+        beyond = max(abs(code) - 64, 0) * (1 if code > 0 else -1)
+        assert trips["err", code] == pytest.approx(OFFSET["err"] + code * STEP["err"] + beyond * 2.0e-3,
+                                                   abs=dac_trips.RESOLUTION)
+    gap = positions["err"][100] - positions["err"][127]
+    assert gap == pytest.approx(-27 - 27 * 2.0e-3 / STEP["err"])
+    assert f"let v_err = trip_err + {gap:.9g}*est_err" in ideal_deck(plan, 2.0e-3, positions)
+
+
+@pytest.mark.parametrize("positions, message", [
+    ({"data": {16: 16}}, "data and err"),
+    ({"data": {16: 16}, "err": {}}, "no position for code 64"),
+    ({"data": {16: 16}, "err": {64: float("nan")}}, "finite"),
+    ({"data": {16: 16}, "err": {64: "64"}}, "finite"),
+    ({"data": {16: 16, 17: 16}, "err": {64: 64}}, "share a position"),
+])
+def test_positions_are_checked(positions, message):
+    plan = {"data": (16, 17) if 17 in positions["data"] else (16,), "err": (64,)}
+    with pytest.raises(dac_trips.TripError, match=message):
+        dac_trips.control(VDD, plan, positions)
+
+
+def test_the_time_step_reaches_the_transient():
+    lines = dac_trips.control(VDD, {"data": (16,), "err": (64,)}, time_step=1.5e-12)
+    assert "tran 1.500e-12" in "\n".join(lines)
+    assert f"tran {dac_trips.TIME_STEP:.3e}" in "\n".join(dac_trips.control(VDD, {"data": (16,), "err": (64,)}))
+
+
+def test_circuit_places_other_cells():
+    text = dac_trips.circuit({"slicer": "seed_slicer", "err_slicer": "seed_err_slicer", "rx_bias": "seed_bias"})
+    lines = text.splitlines()
+    assert "xbias iref vbn_ctle vbn_dac vcm vdd vss seed_bias" in lines
+    assert any(line.startswith("xthr ") and line.endswith(" seed_slicer") for line in lines)
+    assert any(line.startswith("xerr ") and line.endswith(" seed_err_slicer") for line in lines)
+    assert not any(line.split()[-1:] in (["slicer"], ["err_slicer"], ["rx_bias"]) for line in lines)
+    deck = dac_trips.deck("t", VDD, SMALL, ("header.spice", "seed.spice"), {"slicer": "seed_slicer"})
+    assert ".include seed.spice" in deck and f".include {dac_trips.CIRCUIT}" not in deck
+    assert f".include {dac_trips.CIRCUIT}" in dac_trips.deck("t", VDD, SMALL)
+
+
+def test_circuit_refuses_a_cell_it_does_not_place():
+    with pytest.raises(dac_trips.TripError, match="places no strongarm"):
+        dac_trips.circuit({"strongarm": "seed_strongarm"})
 
 
 def test_search_beyond_its_range_fails(ngspice_log):
@@ -131,9 +199,10 @@ def test_results_refuse_missing_or_garbled_lines(log, message):
     ({"data": (16,)}, "data and err"),
     ({"data": (), "err": (64,)}, "no code"),
     ({"data": (16, 16), "err": (64,)}, "repeat"),
-    ({"data": (64,), "err": (64,)}, "from 1 to 63"),
-    ({"data": (0,), "err": (64,)}, "from 1 to 63"),
-    ({"data": (16,), "err": (128,)}, "from 1 to 127"),
+    ({"data": (64,), "err": (64,)}, "from 0 to 63"),
+    ({"data": (-64,), "err": (64,)}, "from 0 to 63"),
+    ({"data": (16,), "err": (128,)}, "from 0 to 127"),
+    ({"data": (0, 0), "err": (64,)}, "repeat"),
     ({"data": (16.0,), "err": (64,)}, "not a whole code"),
 ])
 def test_plans_are_checked(plan, message):
