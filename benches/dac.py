@@ -27,6 +27,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+import dac_trips                            # noqa: E402
 from kiebitz import corner as cornerlib     # noqa: E402
 from kiebitz import mismatch, waves         # noqa: E402
 
@@ -67,6 +70,17 @@ FLIP_LEVELS    = 3           # levels above the first 1 over which decisions may
 SWEEP_SPAN     = 0.5 * (LEVELS - 1) * FINAL_STEP
 SWEEP_GROUP    = 32          # searches in one transient
 DC_FILE        = "dc_currents.txt"
+
+# Guide and transient trips
+GUIDE_FRACTION = 0.35        # of vdd, the integrating nodes near the decision
+CARRY_EVERY    = 8           # carries into the 8-unit source and into every segment
+CARRIES        = 2           # searched for each DAC and sign
+TRIP_TIME_STEP = 1.5e-12
+RESOLUTION     = 0.5e-3      # a search's last bracket, at most a quarter of the data step
+FALL           = 2 * RESOLUTION
+MODEL_CASE     = ROOT / "tests" / "cases" / "lane_{corner}.json"
+TRIP_INCLUDES  = ("header.spice", "mismatch.spice", "levels.spice")
+SLICER_CELLS   = {"data": "dac_seed_slicer", "err": "dac_seed_err_slicer"}
 
 RESULTS        = ROOT / "results"
 
@@ -262,10 +276,12 @@ def code_steps():
     return [(min(-DATA.end + k, DATA.end), -ERR.end + k) for k in range(2 * ERR.end + 1)]
 
 
-def dc_deck(vdd, nominal=False, steps=None, options="rshunt=1e9 noopiter gminsteps=0"):
+def dc_deck(vdd, nominal=False, steps=None, options="rshunt=1e9 noopiter gminsteps=0",
+            fraction=INTEGRATION_FRACTION, bits=None):
     """Both DACs at every code, injection nodes held at one voltage.
 
-    The nominal deck holds the cells without mismatch.
+    The nominal deck holds the cells without mismatch. bits, where given,
+    replaces the codes of steps with each DAC's own bits.
     """
     bias = "rx_bias" if nominal else BIAS_COPY
     lines = [deck_head("DAC currents at every code", bias)]
@@ -273,8 +289,8 @@ def dc_deck(vdd, nominal=False, steps=None, options="rshunt=1e9 noopiter gminste
         tag = kind.name
         lines += [f"v{port}_{tag} {port}_{tag} 0 0" for port in kind.ports]
         ports = " ".join(f"{port}_{tag}" for port in kind.ports)
-        lines.append(f"vip_{tag} ip_{tag} 0 {{{INTEGRATION_FRACTION}*vdd}}")
-        lines.append(f"vin_{tag} in_{tag} 0 {{{INTEGRATION_FRACTION}*vdd}}")
+        lines.append(f"vip_{tag} ip_{tag} 0 {{{fraction}*vdd}}")
+        lines.append(f"vin_{tag} in_{tag} 0 {{{fraction}*vdd}}")
         lines.append(f"xdac_{tag} {ports} ip_{tag} in_{tag} vbn_dac vdd vss {kind.cell if nominal else kind.dac_copy}")
         lines.append("")
 
@@ -289,9 +305,10 @@ def dc_deck(vdd, nominal=False, steps=None, options="rshunt=1e9 noopiter gminste
     lines += [f".options {options}", ".control", "set wr_singlescale", "set appendwrite"]
     vectors = " ".join(f"i(vip_{kind.name}) i(vin_{kind.name})" for kind in KINDS)
     previous = {}
-    for codes in steps or code_steps():
-        for kind, code in zip(KINDS, codes):
-            for port, bit in zip(kind.ports, code_bits(code, kind.width)):
+    rows = bits or [[code_bits(code, kind.width) for kind, code in zip(KINDS, codes)] for codes in steps or code_steps()]
+    for row in rows:
+        for kind, own in zip(KINDS, row):
+            for port, bit in zip(kind.ports, own):
                 source = f"v{port}_{kind.name}"
                 if previous.get(source) != bit:
                     lines.append(f"alter {source} dc = {bit * vdd:.6g}")
@@ -621,31 +638,214 @@ def in_parallel(calls, jobs=JOBS):
 
 
 # ----------------------------------------------------------------------
+# Guide
+# ----------------------------------------------------------------------
+def carry_lows(kind):
+    """Lower code of every guided carry, both signs; a step runs from low to low + 1."""
+    positive = [magnitude - 1 for magnitude in range(CARRY_EVERY, kind.end + 1, CARRY_EVERY)]
+    return [low for low in positive] + [-(low + 1) for low in positive]
+
+
+def guide_codes(kind):
+    """Code 0, both ends and both codes of every guided carry."""
+    codes = [0, -kind.end, kind.end]
+    for low in carry_lows(kind):
+        codes += [code for code in (low, low + 1) if code not in codes]
+    return codes
+
+
+def guide_steps():
+    """(data code, error code) of the guide's operating points; the shorter list repeats its last."""
+    lists = [guide_codes(kind) for kind in KINDS]
+    count = max(len(codes) for codes in lists)
+    return [tuple(codes[min(index, len(codes) - 1)] for codes in lists) for index in range(count)]
+
+
+def guide_currents(points):
+    """Each DAC's current at its guide codes, {kind: {code: amperes}}, from the guide's rows."""
+    steps = guide_steps()
+    if len(points) != len(steps):
+        raise DacError(f"the guide needs {len(steps)} operating points, not {len(points)}")
+    return {kind.name: {step[index]: float(row[index]) for step, row in zip(steps, points)}
+            for index, kind in enumerate(KINDS)}
+
+
+def closest_to_falling(currents, kind, count=CARRIES):
+    """The count guided carries of each sign that rise least, as (low, step in LSB), worst first.
+
+    The LSB is the mean over the guide's full reach. A negative code's step
+    runs from -(m+1) to -m, as every step is read in the direction in which
+    the threshold rises.
+    """
+    missing = [code for code in guide_codes(kind) if code not in currents]
+    if missing:
+        raise DacError(f"the {kind.name} guide has no current at code {missing[0]}")
+    unit = (currents[kind.end] - currents[-kind.end]) / (2 * kind.end)
+    if not unit > 0:
+        raise DacError(f"the {kind.name} guide's current does not grow from code {-kind.end} to {kind.end}")
+    chosen = {}
+    for sign in (1, -1):
+        steps = [(low, (currents[low + 1] - currents[low]) / unit) for low in carry_lows(kind)
+                 if (low >= 0) == (sign > 0)]
+        if not all(math.isfinite(step) for _, step in steps):
+            raise DacError(f"the {kind.name} guide holds a current that is not a number")
+        chosen[sign] = sorted(steps, key=lambda item: (item[1], abs(item[0])))[:count]
+    return chosen
+
+
+# ----------------------------------------------------------------------
+# Transient trips
+# ----------------------------------------------------------------------
+def search_plan(chosen, kind):
+    """Code 0, the negative carries outward, both ends, then the positive carries inward.
+
+    Each search starts from the last trip extrapolated, and from code 0 a
+    step outward or inward never crosses the end, where the error DAC's
+    step grows.
+    """
+    negative = sorted({code for low, _ in chosen[-1] for code in (low, low + 1)}, reverse=True)
+    positive = sorted({code for low, _ in chosen[1] for code in (low, low + 1)}, reverse=True)
+    return tuple([0] + negative + [-kind.end, kind.end] + positive)
+
+
+def model_positions(corner_name, path=None):
+    """Each code's place for the first guesses: the model case's nominal trips, in its low-code steps.
+
+    Between the case's codes the place is linear, so the error DAC's
+    steeper steps above code 64 are in the guesses. The place decides no
+    figure.
+    """
+    path = pathlib.Path(str(path or MODEL_CASE).format(corner=corner_name))
+    try:
+        case = json.loads(path.read_text())
+        tables = {"data": case["data_dac_trips_v"], "err": case["err_dac_trips_v"]}
+        nodes = {kind: sorted((int(code), float(value)) for code, value in table.items())
+                 for kind, table in tables.items()}
+    except (OSError, ValueError) as error:
+        raise DacError(f"cannot read the model case {path}: {error}") from error
+    except (KeyError, TypeError, AttributeError) as error:
+        raise DacError(f"{path} has no DAC trips of both slicers") from error
+    out = {}
+    for kind in KINDS:
+        codes = [code for code, _ in nodes[kind.name]] + [0]
+        trips = [trip for _, trip in nodes[kind.name]] + [0.0]
+        order = np.argsort(codes)
+        codes, trips = np.array(codes)[order], np.array(trips)[order]
+        if len(codes) < 3 or codes[0] != -kind.end or codes[-1] != kind.end or np.any(np.diff(trips) <= 0):
+            raise DacError(f"{path}: the {kind.name} trips must rise from code {-kind.end} to {kind.end}")
+        inner = min(abs(codes[codes != 0]))
+        step = (np.interp(inner, codes, trips) - np.interp(-inner, codes, trips)) / (2 * inner)
+        out[kind.name] = {int(code): float(np.interp(code, codes, trips) / step) for code in kind.codes}
+    return out
+
+
+def slicer_cells():
+    """Each seed's data and error slicer: its own StrongARM and DAC copies and an SR latch."""
+    lines = []
+    for kind in KINDS:
+        ports = " ".join(kind.ports)
+        name = SLICER_CELLS[kind.name]
+        lines += [f".subckt {name} inp inn clk {ports} q qb vbn_dac vdd vss",
+                  f"xlatch inp inn clk outp outn injp injn vdd vss {kind.slicer_copy}",
+                  f"xdac {ports} injp injn vbn_dac vdd vss {kind.dac_copy}",
+                  "xhold outn outp q qb vdd vss sr_latch",
+                  f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def seed_trip_deck(vdd, plan, positions):
+    cells = {"slicer": SLICER_CELLS["data"], "err_slicer": SLICER_CELLS["err"], "rx_bias": BIAS_COPY}
+    return dac_trips.deck(f"DAC trips of one mismatch seed", vdd, plan, TRIP_INCLUDES, cells,
+                          {kind.name: {code: positions[kind.name][code] for code in plan[kind.name]} for kind in KINDS},
+                          TRIP_TIME_STEP, RESOLUTION)
+
+
+def seed_steps(trips, chosen, kind):
+    """(low, guide step in LSB, trip at low, trip at low + 1) of each searched carry, volts."""
+    return [(low, step, trips[kind.name, low], trips[kind.name, low + 1])
+            for sign in (-1, 1) for low, step in chosen[sign]]
+
+
+def measure_seed(corner, seed, netlist, positions):
+    """A seed's guide and its one trip deck; its trips and searched carries."""
+    run = prepare_seed(corner, seed, netlist)
+    with open(run.folder / "mismatch.spice", "a") as cells:
+        cells.write("\n" + slicer_cells())
+    run.simulate("guide", dc_deck(run.vdd, steps=guide_steps(), fraction=GUIDE_FRACTION), [DC_FILE])
+    guide = guide_currents(read_points(run.folder / DC_FILE, len(guide_steps())))
+    chosen = {kind.name: closest_to_falling(guide[kind.name], kind) for kind in KINDS}
+    plan = {kind.name: search_plan(chosen[kind.name], kind) for kind in KINDS}
+    log = run.simulate("trips", seed_trip_deck(run.vdd, plan, positions), [])
+    try:
+        trips = dac_trips.results(log, plan)
+    except dac_trips.TripError as error:
+        raise DacError(f"seed {seed}: {error}") from error
+    result = {"seed": seed, "trips": trips,
+              "steps": {kind.name: seed_steps(trips, chosen[kind.name], kind) for kind in KINDS}}
+    (run.folder / "carries.txt").write_text(seed_report(result))
+    return result
+
+
+def seed_report(result):
+    """Lines naming each searched carry of a seed, its guide step and its transient step."""
+    lines = []
+    for kind in KINDS:
+        for low, guide, below, above in result["steps"][kind.name]:
+            step = above - below
+            lines.append(f"seed {result['seed']} {kind.name} {low:+d} to {low + 1:+d}: guide {guide:+.2f} LSB, "
+                         f"trips {below * 1e3:.3f} and {above * 1e3:.3f} mV, step {step * 1e3:+.3f} mV"
+                         f"{', falls' if step < -FALL else ''}")
+        trips = result["trips"]
+        lines.append(f"seed {result['seed']} {kind.name} trips at {-kind.end:+d}, 0 and {kind.end:+d}: "
+                     f"{trips[kind.name, -kind.end] * 1e3:.3f}, {trips[kind.name, 0] * 1e3:.3f} and "
+                     f"{trips[kind.name, kind.end] * 1e3:.3f} mV")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
+def falls(steps):
+    """Searched steps that fall by more than FALL."""
+    return sum(1 for _, _, below, above in steps if above - below < -FALL)
+
+
+def trip_reach(trips, kind):
+    """The smaller sign of a seed's reach at its ends, from its own code 0 trip."""
+    zero = trips[kind.name, 0]
+    return min(trips[kind.name, kind.end] - zero, zero - trips[kind.name, -kind.end])
+
+
+def trip_lsb(trips, kind):
+    return (trips[kind.name, kind.end] - trips[kind.name, -kind.end]) / (2 * kind.end)
+
+
 def figures(results, corner_name, codes_path=LANE_CODES):
-    curves = {kind.name: [np.array(result["kinds"][kind.name]["thresholds_mv"]) for result in results]
-              for kind in KINDS}
-    data, err = curves["data"], curves["err"]
+    if not results:
+        raise DacError("no seed was measured")
+    err_step = 1e3 * float(np.mean([trip_lsb(result["trips"], ERR) for result in results]))
     h1, dlev = lane_codes(corner_name, codes_path)
-    err_step = float(np.mean([lsb(curve, ERR.end) for curve in err]))
     out = {
-        "range_mv":               min(reach(curve, DATA.end) for curve in data),
-        "nonmonotonic_steps":     max(nonmonotonic_steps(transfer(curve, DATA.end)) for curve in data),
-        "err_range_mv":           min(reach(curve, DATA.end) for curve in err),
-        "err_nonmonotonic_steps": max(nonmonotonic_steps(transfer(curve, ERR.end)) for curve in err),
-        "err_reach_mv":           min(reach(curve, ERR.end) for curve in err),
+        "range_mv":               1e3 * min(trip_reach(result["trips"], DATA) for result in results),
+        "nonmonotonic_steps":     max(falls(result["steps"]["data"]) for result in results),
+        "err_nonmonotonic_steps": max(falls(result["steps"]["err"]) for result in results),
+        "err_reach_mv":           1e3 * min(trip_reach(result["trips"], ERR) for result in results),
         "err_need_mv":            err_need(h1, dlev, err_step),
-        "data_step_mv":           float(np.mean([lsb(curve, DATA.end) for curve in data])),
+        "data_step_mv":           1e3 * float(np.mean([trip_lsb(result["trips"], DATA) for result in results])),
         "err_step_mv":            err_step,
-        "data_inl_codes":         max(float(np.max(np.abs(inl(curve, DATA.end)))) for curve in data),
-        "err_inl_codes":          max(float(np.max(np.abs(inl(curve, ERR.end)))) for curve in err),
+        "data_carry_min_mv":      1e3 * min(above - below for result in results
+                                            for _, _, below, above in result["steps"]["data"]),
+        "err_carry_min_mv":       1e3 * min(above - below for result in results
+                                            for _, _, below, above in result["steps"]["err"]),
         "trim_mv":                TRIM_MV,
         "seeds":                  len(results),
         "sigma_mv_fin":           SIGMA_MV_FIN}
     for name, value in out.items():
         if not math.isfinite(value):
             raise DacError(f"{name} is {value}")
+    if RESOLUTION > out["data_step_mv"] * 1e-3 / 4:
+        raise DacError(f"the searches resolve {RESOLUTION * 1e3:g} mV, more than a quarter of the "
+                       f"{out['data_step_mv']:.3f} mV data step")
     return out
 
 
@@ -664,10 +864,22 @@ def run_bench(args):
     check_sigma()
     corner = cornerlib.from_environment("dac", args.corner, need_cells=CELLS)
     seeds = parse_seeds(args.seeds) if args.seeds else SEEDS
-    nominal, results = measure_corner(corner, seeds, args.jobs)
+    netlist = corner_netlist(corner)
+    positions = model_positions(corner.name)
+    results = in_parallel([(measure_seed, corner, seed, netlist, positions) for seed in seeds], args.jobs)
+    for result in results:
+        sys.stderr.write(seed_report(result))
     summary = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "seeds": list(seeds),
-               "sigma_mv_fin": SIGMA_MV_FIN, "anchors": nominal["anchors"], "results": results}
-    (corner.folder / "dac_thresholds.json").write_text(json.dumps(summary, indent=1) + "\n")
+               "sigma_mv_fin": SIGMA_MV_FIN,
+               "results": [{"seed": result["seed"],
+                            "trips_mv": {f"{kind} {code}": round(trip * 1e3, 4)
+                                         for (kind, code), trip in sorted(result["trips"].items())},
+                            "steps": {kind: [{"low": low, "guide_lsb": round(guide, 4),
+                                              "step_mv": round((above - below) * 1e3, 4)}
+                                             for low, guide, below, above in steps]
+                                      for kind, steps in result["steps"].items()}}
+                           for result in results]}
+    (corner.folder / "dac_trips.json").write_text(json.dumps(summary, indent=1) + "\n")
     out = figures(results, corner.name)
     out["cpu_s"] = cpu_seconds()
     for name, value in out.items():

@@ -114,7 +114,7 @@ def code_lines(slicer, code, vdd):
     return lines
 
 
-def slicer_updates(slicer, codes, vdd, positions=None):
+def slicer_updates(slicer, codes, vdd, positions=None, resolution=RESOLUTION):
     """One clock's update of a slicer: its decision, its search and its next probe.
 
     positions places each code on the axis along which guesses are
@@ -166,7 +166,7 @@ def slicer_updates(slicer, codes, vdd, positions=None):
              f"      let ph_{s} = 1",
              "    end",
              f"    if ph_{s} = 2",
-             f"      if hi_{s} - lo_{s} < {1.001 * RESOLUTION:.9e}",
+             f"      if hi_{s} - lo_{s} < {1.001 * resolution:.9e}",
              f"        let ph_{s} = 3",
              "      end",
              "    end",
@@ -243,11 +243,11 @@ def slicer_updates(slicer, codes, vdd, positions=None):
     return lines
 
 
-def control(vdd, plan, positions=None, time_step=TIME_STEP):
+def control(vdd, plan, positions=None, time_step=TIME_STEP, resolution=RESOLUTION):
     """The control block: the first codes set, then a stop and an update every clock.
 
     positions maps data and err to a position for each planned code (see
-    slicer_updates), for example its DC current in units.
+    slicer_updates), for example its nominal trip in steps.
     """
     check_plan(plan)
     check_positions(plan, positions)
@@ -279,7 +279,7 @@ def control(vdd, plan, positions=None, time_step=TIME_STEP):
               "  let cycles = cycles + 1"]
     for slicer, codes in kinds:
         own = None if positions is None else positions[kind_of(slicer)]
-        lines += ["  " + line for line in slicer_updates(slicer, codes, vdd, own)]
+        lines += ["  " + line for line in slicer_updates(slicer, codes, vdd, own, resolution)]
     done = " & ".join(f"(ci_{slicer.name} > {len(codes) - 1} | ph_{slicer.name} > 3)" for slicer, codes in kinds)
     lines += [f"  if {done}",
               "    let running = 0",
@@ -323,7 +323,8 @@ def circuit(cells):
     return "\n".join(lines)
 
 
-def deck(title, vdd, plan, includes=INCLUDES, cells=None, positions=None, time_step=TIME_STEP):
+def deck(title, vdd, plan, includes=INCLUDES, cells=None, positions=None, time_step=TIME_STEP,
+         resolution=RESOLUTION):
     """Whole deck: corner header, cells, levels, the circuit and the control block.
 
     With cells the circuit is written into the deck with those cells in
@@ -331,7 +332,7 @@ def deck(title, vdd, plan, includes=INCLUDES, cells=None, positions=None, time_s
     """
     body = circuit(cells) if cells else f".include {CIRCUIT}"
     return "\n".join([title, *(f".include {name}" for name in includes), body,
-                      ".control", *control(vdd, plan, positions, time_step), ".endc", ".end", ""])
+                      ".control", *control(vdd, plan, positions, time_step, resolution), ".endc", ".end", ""])
 
 
 # ----------------------------------------------------------------------

@@ -310,21 +310,13 @@ def result(seed, data, err):
     return {"seed": seed, "kinds": {"data": {"thresholds_mv": list(data)}, "err": {"thresholds_mv": list(err)}}}
 
 
-def test_figures_take_the_worst_seed(dac, tmp_path):
-    codes = tmp_path / "codes.json"
-    codes.write_text(json.dumps({"corners": {"ss": {"h1": -9, "dlev": 74, "err": 65}}}))
+def test_sweep_figures_take_the_worst_seed(dac):
     bad = ideal(63, 2.0)
     bad[63 + 32] = bad[63 + 31] - 1.0
-    results = [result(1, ideal(63, 2.0), ideal(127, 2.0)), result(2, bad, ideal(127, 1.5, offset=4.0))]
-    out = dac.figures(results, "ss", codes)
-    assert out["range_mv"] == pytest.approx(126.0)
-    assert out["nonmonotonic_steps"] == 1
-    assert out["err_range_mv"] == pytest.approx(1.5 * 63)
-    assert out["err_reach_mv"] == pytest.approx(1.5 * 127)
-    assert out["err_step_mv"] == pytest.approx(1.75)
-    assert out["err_need_mv"] == pytest.approx(83 * 1.75 + dac.TRIM_MV)
-    assert out["data_inl_codes"] > 1.0
-    assert out["seeds"] == 2
+    curves = [ideal(63, 2.0), bad]
+    for order in (curves, curves[::-1]):
+        assert max(dac.nonmonotonic_steps(curve) for curve in order) == 1
+        assert min(dac.reach(curve, 63) for curve in order) == pytest.approx(126.0)
 
 
 def test_sweep_report_names_the_largest_difference_and_failures(dac):
@@ -360,3 +352,198 @@ def test_falling_codes_names_both_codes_of_each_step(dac):
     data[63 + 53] = data[63 + 51]
     found = dac.falling_codes({"data": data, "err": err})
     assert [(kind.name, code) for kind, code in found] == [("data", 52), ("data", 53)]
+
+
+# ----------------------------------------------------------------------
+# Guide
+# ----------------------------------------------------------------------
+def test_carries_are_those_into_the_eight_unit_source_and_the_segments(dac):
+    assert dac.carry_lows(dac.DATA) == [7, 15, 23, 31, 39, 47, 55, -8, -16, -24, -32, -40, -48, -56]
+    assert len(dac.carry_lows(dac.ERR)) == 30 and 111 in dac.carry_lows(dac.ERR)
+    codes = dac.guide_codes(dac.ERR)
+    assert codes[:3] == [0, -127, 127] and len(codes) == len(set(codes)) == 63
+    assert {-15, -16, -31, -32, 111, 112} <= set(codes)
+
+
+def test_guide_steps_pair_both_dacs(dac):
+    steps = dac.guide_steps()
+    assert len(steps) == 63
+    assert [err for _, err in steps] == dac.guide_codes(dac.ERR)
+    assert [data for data, _ in steps[:31]] == dac.guide_codes(dac.DATA)
+    assert all(data == dac.guide_codes(dac.DATA)[-1] for data, _ in steps[31:])
+    deck = dac.dc_deck(0.7, steps=steps, fraction=dac.GUIDE_FRACTION)
+    assert deck.count("\nop\n") == 63 and "{0.35*vdd}" in deck
+
+
+def linear_guide(dac, kind, unit=1e-6):
+    return {code: code * unit for code in dac.guide_codes(kind)}
+
+
+def test_guide_currents_read_each_dac_at_its_codes(dac):
+    rows = [(data * 1e-6, err * 2e-6) for data, err in dac.guide_steps()]
+    currents = dac.guide_currents(rows)
+    assert currents["data"][-63] == pytest.approx(-63e-6) and currents["err"][112] == pytest.approx(224e-6)
+    with pytest.raises(dac.DacError, match="63 operating points"):
+        dac.guide_currents(rows[:-1])
+
+
+def test_closest_to_falling_ranks_the_weakest_carries_of_each_sign(dac):
+    currents = linear_guide(dac, dac.ERR)
+    currents[-16] = currents[-15] - 0.2e-6        # -16 to -15 rises 0.2 LSB
+    currents[32] = currents[31] - 0.5e-6          # 31 to 32 falls 0.5 LSB
+    currents[112] = currents[111] + 0.4e-6
+    chosen = dac.closest_to_falling(currents, dac.ERR)
+    assert [low for low, _ in chosen[1]] == [31, 111]
+    assert chosen[1][0][1] == pytest.approx(-0.5) and chosen[1][1][1] == pytest.approx(0.4)
+    assert chosen[-1][0] == (-16, pytest.approx(0.2))
+    assert len(chosen[-1]) == dac.CARRIES
+
+
+def test_closest_to_falling_ranks_in_both_orders(dac):
+    for first, second in ((-0.3e-6, -0.1e-6), (-0.1e-6, -0.3e-6)):
+        currents = linear_guide(dac, dac.DATA)
+        currents[16] = currents[15] + first
+        currents[48] = currents[47] + second
+        chosen = dac.closest_to_falling(currents, dac.DATA, count=1)
+        assert chosen[1] == [(15 if first < second else 47, pytest.approx(-0.3))]
+
+
+def test_closest_to_falling_refuses_a_missing_or_garbled_guide(dac):
+    currents = linear_guide(dac, dac.DATA)
+    del currents[24]
+    with pytest.raises(dac.DacError, match="no current at code 24"):
+        dac.closest_to_falling(currents, dac.DATA)
+    currents = linear_guide(dac, dac.DATA)
+    currents[24] = float("nan")
+    with pytest.raises(dac.DacError, match="not a number"):
+        dac.closest_to_falling(currents, dac.DATA)
+    currents = linear_guide(dac, dac.DATA, unit=-1e-6)
+    with pytest.raises(dac.DacError, match="does not grow"):
+        dac.closest_to_falling(currents, dac.DATA)
+
+
+# ----------------------------------------------------------------------
+# Transient trips of a seed
+# ----------------------------------------------------------------------
+def test_search_plan_runs_outward_then_inward(dac):
+    chosen = {-1: [(-32, -2.3), (-16, -1.8)], 1: [(111, -4.2), (31, -3.3)]}
+    assert dac.search_plan(chosen, dac.ERR) == (0, -15, -16, -31, -32, -127, 127, 112, 111, 32, 31)
+
+
+def write_case(path, data, err):
+    path.write_text(json.dumps({"data_dac_trips_v": {str(k): v for k, v in data.items()},
+                                "err_dac_trips_v": {str(k): v for k, v in err.items()}}))
+
+
+def test_model_positions_follow_the_steeper_error_steps(dac, tmp_path):
+    path = tmp_path / "lane_ss.json"
+    write_case(path, {-63: -0.126, -16: -0.032, 16: 0.032, 63: 0.126},
+               {-127: -0.4, -64: -0.128, 64: 0.128, 127: 0.4})
+    positions = dac.model_positions("ss", path)
+    assert positions["data"][40] == pytest.approx(40.0)
+    assert positions["err"][32] == pytest.approx(32.0)
+    assert positions["err"][127] == pytest.approx(200.0)
+    assert positions["err"][-127] == pytest.approx(-200.0)
+    assert dac.model_positions("ss", str(tmp_path / "lane_{corner}.json"))["err"][127] == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("{", "cannot read"),
+    ('{"data_dac_trips_v": {}}', "no DAC trips"),
+    ('{"data_dac_trips_v": {"-63": -0.1, "63": 0.1}, "err_dac_trips_v": {"-127": -0.4, "64": 0.1}}', "must rise"),
+    ('{"data_dac_trips_v": {"-63": 0.1, "63": -0.1}, "err_dac_trips_v": {"-127": -0.4, "127": 0.4}}', "must rise"),
+])
+def test_model_positions_refuse_a_missing_or_garbled_case(dac, tmp_path, text, message):
+    path = tmp_path / "lane_ss.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(dac.DacError, match=message):
+        dac.model_positions("ss", path)
+
+
+def test_seed_slicers_use_the_seed_copies(dac):
+    text = dac.slicer_cells()
+    assert ".subckt dac_seed_slicer inp inn clk s m5 m4 m3 m2 m1 m0 q qb vbn_dac vdd vss" in text
+    assert "xlatch inp inn clk outp outn injp injn vdd vss dac_slicer_err" in text
+    assert "xdac s m6 m5 m4 m3 m2 m1 m0 injp injn vbn_dac vdd vss dac_err" in text
+    assert set(dac.SLICER_CELLS.values()).isdisjoint(dac.COPIES)
+    plan = {"data": (0, 63, -63), "err": (0, -127, 127)}
+    positions = {kind.name: {int(code): float(code) for code in kind.codes} for kind in dac.KINDS}
+    deck = dac.seed_trip_deck(0.7, plan, positions)
+    assert ".include mismatch.spice" in deck and "vss dac_bias" in deck and "tran 1.500e-12" in deck
+    assert "vbn_dac vdd vss dac_seed_err_slicer" in deck
+
+
+def seed_result(seed, zero=0.0, step=2.4e-3, err_step=3e-3, data_carry=2e-3, err_carry=3e-3):
+    trips = {}
+    for kind, unit in ((("data", 63), step), (("err", 127), err_step)):
+        name, end = kind
+        for code in (0, -end, end):
+            trips[name, code] = zero + code * unit
+    steps = {"data": [(15, -1.0, 0.030, 0.030 + data_carry), (-16, -0.5, -0.032, -0.032 + data_carry)],
+             "err": [(31, -2.0, 0.093, 0.093 + err_carry), (-32, -1.0, -0.096, -0.096 + err_carry)]}
+    return {"seed": seed, "trips": trips, "steps": steps}
+
+
+def test_falls_count_only_beyond_twice_the_resolution(dac):
+    fall = dac.FALL
+    assert fall == pytest.approx(2 * dac.RESOLUTION) and dac.RESOLUTION <= 0.5e-3
+    steps = [(1, 0.0, 0.010, 0.010 - 0.9 * fall), (3, 0.0, 0.010, 0.010 - 1.1 * fall), (5, 0.0, 0.010, 0.012)]
+    assert dac.falls(steps) == 1
+    assert dac.falls([(1, 0.0, 0.012, 0.010)]) == 1 and dac.falls([(1, 0.0, 0.010, 0.012)]) == 0
+
+
+def test_trip_reach_takes_the_smaller_sign_from_code_zero(dac):
+    trips = {("data", 0): 0.010, ("data", 63): 0.140, ("data", -63): -0.110}
+    assert dac.trip_reach(trips, dac.DATA) == pytest.approx(0.120)
+    trips = {("data", 0): -0.010, ("data", 63): 0.110, ("data", -63): -0.140}
+    assert dac.trip_reach(trips, dac.DATA) == pytest.approx(0.120)
+    assert dac.trip_lsb(trips, dac.DATA) == pytest.approx(0.250 / 126)
+
+
+def test_figures_take_the_worst_seed_in_either_order(dac, tmp_path):
+    codes = tmp_path / "codes.json"
+    codes.write_text(json.dumps({"corners": {"ss": {"h1": -9, "dlev": 74, "err": 65}}}))
+    good = seed_result(1, zero=0.005)
+    bad = seed_result(2, step=2.2e-3, err_step=2.5e-3, data_carry=-1.5e-3, err_carry=-2e-3)
+    bad["steps"]["err"][1] = (-32, -1.0, -0.096, -0.096 - 0.8 * dac.FALL)
+    for results in ([good, bad], [bad, good]):
+        out = dac.figures(results, "ss", codes)
+        assert out["range_mv"] == pytest.approx(2.2 * 63)
+        assert out["nonmonotonic_steps"] == 2
+        assert out["err_nonmonotonic_steps"] == 1
+        assert out["err_reach_mv"] == pytest.approx(2.5 * 127)
+        assert out["data_step_mv"] == pytest.approx(2.3)
+        assert out["err_step_mv"] == pytest.approx(2.75)
+        assert out["err_need_mv"] == pytest.approx(83 * 2.75 + dac.TRIM_MV)
+        assert out["data_carry_min_mv"] == pytest.approx(-1.5)
+        assert out["err_carry_min_mv"] == pytest.approx(-2.0)
+        assert out["seeds"] == 2
+
+
+def test_figures_refuse_no_seed_or_a_missing_trip(dac, tmp_path):
+    codes = tmp_path / "codes.json"
+    codes.write_text(json.dumps({"corners": {"ss": {"h1": -9, "dlev": 74, "err": 65}}}))
+    with pytest.raises(dac.DacError, match="no seed"):
+        dac.figures([], "ss", codes)
+    broken = seed_result(1)
+    del broken["trips"]["err", 127]
+    with pytest.raises(KeyError):
+        dac.figures([broken], "ss", codes)
+
+
+def test_seed_report_names_every_searched_carry(dac):
+    result = seed_result(3, data_carry=-1e-3)
+    text = dac.seed_report(result)
+    assert "seed 3 data +15 to +16: guide -1.00 LSB, trips 30.000 and 29.000 mV, step -1.000 mV, falls" in text
+    assert "seed 3 err -32 to -31: guide -1.00 LSB" in text and "=" not in text
+    assert "seed 3 err trips at -127, 0 and +127: -381.000, 0.000 and 381.000 mV" in text
+
+
+def test_figures_refuse_a_resolution_coarser_than_a_quarter_step(dac, tmp_path):
+    codes = tmp_path / "codes.json"
+    codes.write_text(json.dumps({"corners": {"ss": {"h1": -9, "dlev": 74, "err": 65}}}))
+    assert dac.figures([seed_result(1, step=4 * dac.RESOLUTION)], "ss", codes)["seeds"] == 1
+    with pytest.raises(dac.DacError, match="quarter"):
+        dac.figures([seed_result(1, step=3.9 * dac.RESOLUTION)], "ss", codes)

@@ -39,10 +39,11 @@ def comparator(name, bits, bend=0.0):
     ])
 
 
-def ideal_deck(plan, bend=0.0, positions=None):
+def ideal_deck(plan, bend=0.0, positions=None, resolution=dac_trips.RESOLUTION):
     return "\n".join(["dac trips test", "vcm vcm 0 0.45", "rcm vcm 0 1k", comparator("thr", 6),
                       comparator("err", 7, bend),
-                      ".control", *dac_trips.control(VDD, plan, positions), ".endc", ".end", ""])
+                      ".control", *dac_trips.control(VDD, plan, positions, resolution=resolution), ".endc",
+                      ".end", ""])
 
 
 @pytest.fixture
@@ -50,8 +51,8 @@ def ngspice_log(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
 
-    def run(plan, bend=0.0, positions=None):
-        (tmp_path / "trips.sp").write_text(ideal_deck(plan, bend, positions))
+    def run(plan, bend=0.0, positions=None, resolution=dac_trips.RESOLUTION):
+        (tmp_path / "trips.sp").write_text(ideal_deck(plan, bend, positions, resolution))
         result = subprocess.run(["ngspice", "-b", "trips.sp"], cwd=tmp_path, capture_output=True, text=True,
                                 timeout=120)
         return result.stdout + result.stderr
@@ -127,6 +128,21 @@ def test_positions_are_checked(positions, message):
     plan = {"data": (16, 17) if 17 in positions["data"] else (16,), "err": (64,)}
     with pytest.raises(dac_trips.TripError, match=message):
         dac_trips.control(VDD, plan, positions)
+
+
+def test_a_coarser_resolution_ends_sooner(ngspice_log):
+    plan = {"data": (0, 16, 63), "err": (0, -64)}
+    fine, coarse = ngspice_log(plan), ngspice_log(plan, resolution=2 * dac_trips.RESOLUTION)
+    for log, resolution in ((fine, dac_trips.RESOLUTION), (coarse, 2 * dac_trips.RESOLUTION)):
+        trips = dac_trips.results(log, plan)
+        assert trips["data", 63] == pytest.approx(OFFSET["thr"] + 63 * STEP["thr"], abs=resolution / 2)
+        assert trips["err", -64] == pytest.approx(OFFSET["err"] - 64 * STEP["err"], abs=resolution / 2)
+    cycles = [int(float(printed_value(log, "cycles"))) for log in (fine, coarse)]
+    assert cycles[1] < cycles[0]
+
+
+def printed_value(log, name):
+    return next(line.split("=")[1] for line in log.splitlines() if line.startswith(f"{name} ="))
 
 
 def test_the_time_step_reaches_the_transient():
