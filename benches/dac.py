@@ -73,7 +73,7 @@ DC_FILE        = "dc_currents.txt"
 
 # Guide and transient trips
 GUIDE_FRACTION = 0.35        # of vdd, the integrating nodes near the decision
-CARRY_EVERY    = 8           # carries into the 8-unit source and into every segment
+CARRY_EVERY    = 16          # carries into every segment
 CARRIES        = 2           # searched for each DAC and sign
 TRIP_TIME_STEP = 1.5e-12
 RESOLUTION     = 0.5e-3      # a search's last bracket, at most a quarter of the data step

@@ -357,22 +357,22 @@ def test_falling_codes_names_both_codes_of_each_step(dac):
 # ----------------------------------------------------------------------
 # Guide
 # ----------------------------------------------------------------------
-def test_carries_are_those_into_the_eight_unit_source_and_the_segments(dac):
-    assert dac.carry_lows(dac.DATA) == [7, 15, 23, 31, 39, 47, 55, -8, -16, -24, -32, -40, -48, -56]
-    assert len(dac.carry_lows(dac.ERR)) == 30 and 111 in dac.carry_lows(dac.ERR)
+def test_carries_are_those_into_every_segment(dac):
+    assert dac.carry_lows(dac.DATA) == [15, 31, 47, -16, -32, -48]
+    assert len(dac.carry_lows(dac.ERR)) == 14 and 111 in dac.carry_lows(dac.ERR)
     codes = dac.guide_codes(dac.ERR)
-    assert codes[:3] == [0, -127, 127] and len(codes) == len(set(codes)) == 63
+    assert codes[:3] == [0, -127, 127] and len(codes) == len(set(codes)) == 31
     assert {-15, -16, -31, -32, 111, 112} <= set(codes)
 
 
 def test_guide_steps_pair_both_dacs(dac):
     steps = dac.guide_steps()
-    assert len(steps) == 63
+    assert len(steps) == 31
     assert [err for _, err in steps] == dac.guide_codes(dac.ERR)
-    assert [data for data, _ in steps[:31]] == dac.guide_codes(dac.DATA)
-    assert all(data == dac.guide_codes(dac.DATA)[-1] for data, _ in steps[31:])
+    assert [data for data, _ in steps[:15]] == dac.guide_codes(dac.DATA)
+    assert all(data == dac.guide_codes(dac.DATA)[-1] for data, _ in steps[15:])
     deck = dac.dc_deck(0.7, steps=steps, fraction=dac.GUIDE_FRACTION)
-    assert deck.count("\nop\n") == 63 and "{0.35*vdd}" in deck
+    assert deck.count("\nop\n") == 31 and "{0.35*vdd}" in deck
 
 
 def linear_guide(dac, kind, unit=1e-6):
@@ -383,7 +383,7 @@ def test_guide_currents_read_each_dac_at_its_codes(dac):
     rows = [(data * 1e-6, err * 2e-6) for data, err in dac.guide_steps()]
     currents = dac.guide_currents(rows)
     assert currents["data"][-63] == pytest.approx(-63e-6) and currents["err"][112] == pytest.approx(224e-6)
-    with pytest.raises(dac.DacError, match="63 operating points"):
+    with pytest.raises(dac.DacError, match="31 operating points"):
         dac.guide_currents(rows[:-1])
 
 
@@ -410,11 +410,11 @@ def test_closest_to_falling_ranks_in_both_orders(dac):
 
 def test_closest_to_falling_refuses_a_missing_or_garbled_guide(dac):
     currents = linear_guide(dac, dac.DATA)
-    del currents[24]
-    with pytest.raises(dac.DacError, match="no current at code 24"):
+    del currents[32]
+    with pytest.raises(dac.DacError, match="no current at code 32"):
         dac.closest_to_falling(currents, dac.DATA)
     currents = linear_guide(dac, dac.DATA)
-    currents[24] = float("nan")
+    currents[32] = float("nan")
     with pytest.raises(dac.DacError, match="not a number"):
         dac.closest_to_falling(currents, dac.DATA)
     currents = linear_guide(dac, dac.DATA, unit=-1e-6)
