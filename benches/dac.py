@@ -2,12 +2,12 @@
 # ----------------------------------------------------------------------
 # dac.py   Mismatch bench of the threshold and error DACs
 # ----------------------------------------------------------------------
-"""Every code of both DAC kinds, input-referred, over fixed mismatch seeds.
+"""Transient trips of both DAC kinds over fixed mismatch seeds.
 
     dac.py [--corner ss]                          figures of one corner
     dac.py sweep [--corner tt] [--seeds 1,2] [--codes 31,32]
                                                   transient trips beside the DC-derived ones
-    dac.py plot FOLDER_OR_JSON doc/dac_transfer.png
+    dac.py plot SWEEP_FOLDER_OR_JSON doc/dac_transfer.png
 
 Under signoff the corner and netlists come from SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_DIR.
@@ -643,7 +643,7 @@ def in_parallel(calls, jobs=JOBS):
 def carry_lows(kind):
     """Lower code of every guided carry, both signs; a step runs from low to low + 1."""
     positive = [magnitude - 1 for magnitude in range(CARRY_EVERY, kind.end + 1, CARRY_EVERY)]
-    return [low for low in positive] + [-(low + 1) for low in positive]
+    return positive + [-(low + 1) for low in positive]
 
 
 def guide_codes(kind):
@@ -699,9 +699,8 @@ def closest_to_falling(currents, kind, count=CARRIES):
 def search_plan(chosen, kind):
     """Code 0, the negative carries outward, both ends, then the positive carries inward.
 
-    Each search starts from the last trip extrapolated, and from code 0 a
-    step outward or inward never crosses the end, where the error DAC's
-    step grows.
+    Each first guess is extrapolated from the slicer's last trip, so no
+    guess reaches across code 0 or past an end.
     """
     negative = sorted({code for low, _ in chosen[-1] for code in (low, low + 1)}, reverse=True)
     positive = sorted({code for low, _ in chosen[1] for code in (low, low + 1)}, reverse=True)
@@ -709,11 +708,11 @@ def search_plan(chosen, kind):
 
 
 def model_positions(corner_name, path=None):
-    """Each code's place for the first guesses: the model case's nominal trips, in its low-code steps.
+    """Each code's place for the first guesses, from the model case's nominal trips.
 
-    Between the case's codes the place is linear, so the error DAC's
-    steeper steps above code 64 are in the guesses. The place decides no
-    figure.
+    A place is the nominal trip in the step between the case's inner codes,
+    linear between the case's codes, so the error DAC's steeper steps above
+    code 64 are in the guesses. The places decide no figure.
     """
     path = pathlib.Path(str(path or MODEL_CASE).format(corner=corner_name))
     try:
@@ -755,7 +754,7 @@ def slicer_cells():
 
 def seed_trip_deck(vdd, plan, positions):
     cells = {"slicer": SLICER_CELLS["data"], "err_slicer": SLICER_CELLS["err"], "rx_bias": BIAS_COPY}
-    return dac_trips.deck(f"DAC trips of one mismatch seed", vdd, plan, TRIP_INCLUDES, cells,
+    return dac_trips.deck("DAC trips of one mismatch seed", vdd, plan, TRIP_INCLUDES, cells,
                           {kind.name: {code: positions[kind.name][code] for code in plan[kind.name]} for kind in KINDS},
                           TRIP_TIME_STEP, RESOLUTION)
 
@@ -925,7 +924,10 @@ def run_sweep(args):
     corner = cornerlib.from_environment("dac_sweep", args.corner, need_cells=CELLS)
     seeds = parse_seeds(args.seeds) if args.seeds else SEEDS
     codes = parse_codes(args.codes) if args.codes else None
-    _, results = measure_corner(corner, seeds, args.jobs)
+    nominal, results = measure_corner(corner, seeds, args.jobs)
+    summary = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "seeds": list(seeds),
+               "sigma_mv_fin": SIGMA_MV_FIN, "anchors": nominal["anchors"], "results": results}
+    (corner.folder / "dac_thresholds.json").write_text(json.dumps(summary, indent=1) + "\n")
     netlist = corner_netlist(corner)
     calls = [(sweep_seed, corner, result["seed"], netlist, result, codes) for result in results]
     rows = [row for rows in in_parallel(calls, args.jobs) for row in rows]

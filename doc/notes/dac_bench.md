@@ -2,35 +2,88 @@
 
 ## 1 Method
 
-The dac bench (benches/dac.py) gives the input-referred threshold of every code of one thr_dac and one err_dac, each with its own StrongARM, over 20 fixed mismatch seeds (1 to 20) at one corner. For each seed, kiebitz.mismatch makes copies of strongarm (one for each DAC), thr_dac, err_dac and rx_bias with a delvtrand on every transistor, drawn with σ = 30 mV/√fins, fins being nfin times m. One rx_bias copy biases both DACs of a seed, as the shared bias does, and takes 20 µA on iref. The slicer inputs sit at that rx_bias copy's vcm output, the CTLE output's common mode, and are driven through 50 Ω a side with the slicer-input wire load. The bench works only through the ports of strongarm, thr_dac, err_dac, rx_bias and sr_latch.
+The dac bench (benches/dac.py) measures one thr_dac and one err_dac of every mismatch seed, each with its own StrongARM and an SR latch, by transient trip searches at one corner. The sign-off runs seeds 1 to 4, and `make dac-full` runs all 20. For each seed, kiebitz.mismatch makes copies of strongarm (one for each DAC), thr_dac, err_dac and rx_bias with a delvtrand on every transistor, drawn with σ = 30 mV/√fins, fins being nfin times m. One rx_bias copy biases both DACs of a seed, as the shared bias does. The bench works only through the ports of strongarm, thr_dac, err_dac, rx_bias and sr_latch.
 
-A threshold is built in two parts:
+A seed takes two ngspice runs:
 
-1. DC. Both DACs are solved at every code (−63 to 63 and −127 to 127), one operating point a code, with injp and injn held at 0.7 vdd, mid-way through the integration swing. The differential current, injn's sink less injp's, is read at every code. Every seed and the cells without mismatch are solved this way.
-2. Transient. On the cells without mismatch only, a StrongARM with its DAC at code 0 and at both ends, with an SR latch as its load, is clocked at 8 GHz through 50 Ω with 15 ps edges, and the input climbs a staircase, one level a cycle, changed mid-way through the precharge. The decision is read from q just before the next rising edge. A stage of 9 levels brackets the first 1, the next stage spans that bracket with half a step of margin either side, and the last stage climbs at 1.5 mV a step, the trip being the middle of its bracket.
+1. Guide. One deck of operating points holds injp and injn of both DACs at 0.35 vdd, near the level at which the decision is taken, and solves code 0, both ends and both codes of every carry into a 16-unit segment (15 to 16, 31 to 32 and 47 to 48 of each sign for thr_dac, and so on up to 111 to 112 for err_dac), 31 operating points by source stepping. Each carry's step is taken in the mean LSB of the guide's own reach, and the two carries of each DAC and sign whose steps rise least are chosen, eight a seed.
+2. Trips. One transient holds both slicers of the seed and searches, for each slicer, code 0, the chosen carries (both codes of each) and both ends, eleven codes a slicer. It is the model stage's trip deck (benches/dac_trips.py) with the seed's copies in place of the lane's slicers and bias. Once a clock each slicer takes one probe of its search, and a search ends at a bracket of 0.5 mV. The first guess of a code is extrapolated from the slicer's last trip along the model case's nominal trips at the corner (tests/cases/lane_CORNER.json), which carry the error DAC's steeper steps above code 64.
 
-Every seed's currents are referred to the input through the three nominal trips of its DAC, linearly and separately on each side of code 0. A seed's step, carries included, therefore comes from its own DC currents, and its scale from the nominal slicer. The slicer's offset does not enter any figure, because every reach is taken from code 0. The slicer's own mismatch moves its integrating gain, and that is not in the figures (section 4).
+The guide chooses where to search and decides no figure. The monotonicity figures cover the searched carries only, and a carry that the guide ranks lower, or a step that is not a segment carry, is not searched. A carry falls when its upper code trips lower than its lower code by more than 1 mV, twice the resolution. The settings are listed below.
+
+| Setting | Value |
+|---|---|
+| Guide level of injp and injn | 0.35 vdd |
+| Carries ranked | into every 16-unit segment |
+| Carries searched | 2 for each DAC and sign |
+| Search resolution | 0.5 mV, at most a quarter of the data step |
+| Fall counted beyond | 1.0 mV |
+| Time step | 1.5 ps |
+| Clocks passed over after a code change | 2, and 4 after a sign change |
+
+The bench fails if a seed's search has no trip, if a guide current is missing or not a number, if the model case cannot be read, or if the mean data step is less than four times the resolution.
 
 ## 2 Figures
 
-The bench prints the figures below for its corner.
+The bench prints the figures below for its corner. Every trip and step is the seed's own, read from its transient searches.
 
 | Figure | Meaning |
 |---|---|
-| range_mv | data DAC reach at ±63, the smaller sign, worst seed |
-| nonmonotonic_steps | steps from −63 to +63 of the data DAC that do not rise, worst seed |
-| err_range_mv | error DAC reach at ±63, the smaller sign, worst seed |
-| err_nonmonotonic_steps | steps from −127 to +127 of the error DAC that do not rise, worst seed |
-| err_reach_mv | error DAC reach at ±127, the smaller sign, worst seed |
+| range_mv | data DAC reach at ±63 from the code 0 trip, the smaller sign, worst seed |
+| nonmonotonic_steps | searched data DAC carries that fall, worst seed |
+| err_nonmonotonic_steps | searched error DAC carries that fall, worst seed |
+| err_reach_mv | error DAC reach at ±127 from the code 0 trip, the smaller sign, worst seed |
 | err_need_mv | dLev + \|h1\| at the error DAC's mean step, plus the trim |
 | data_step_mv, err_step_mv | mean LSB over the seeds, end to end |
-| data_inl_codes, err_inl_codes | worst deviation from the line through the ends, in the seed's own LSB |
+| data_carry_min_mv, err_carry_min_mv | smallest searched carry step, over the seeds |
 | trim_mv | 46.6 mV, the trim used in err_need_mv |
 | cpu_s | CPU seconds of every ngspice run of the bench |
 
-dLev and h1 are the lane's codes at the corner, read from tests/cases/lane_codes.json at run time. The trim is 3σ of the slicer and CTLE offset as the architecture states them in its section on mismatch: the slicer's 3σ of about 40 mV and the CTLE's 8 mV σ, summed in power, give 46.6 mV.
+dLev and h1 are the lane's codes at the corner, read from tests/cases/lane_codes.json at run time. The trim is 3σ of the slicer and CTLE offset as the architecture states them in its section on mismatch: the slicer's 3σ of about 40 mV and the CTLE's 8 mV σ, summed in power, give 46.6 mV. Each seed's searched carries, their guide steps, their trips and the trips at code 0 and both ends go to carries.txt in the seed's run folder and to the bench's log, and every trip to dac_trips.json.
 
 ## 3 Results
+
+The figures below come from `signoff sim` of the dac bench at each corner, seeds 1 to 4, schematic, one corner at a time on a machine shared with other simulations (load average 5 to 7). The CPU time is the bench total, every ngspice run and Python included. A first run of ss took 486.2 CPU s and one of ff_hot 519.1 CPU s, the latter beside four scratch ngspice runs, with the same figures to the last digit.
+
+| Figure | ss | ff | ff_hot | Limit |
+|---|---|---|---|---|
+| range_mv | 131.32 | 124.21 | 156.27 | at least 60 |
+| nonmonotonic_steps | 0 | 0 | 0 | at most 0 |
+| err_nonmonotonic_steps | 2 | 2 | 1 | |
+| err_reach_mv | 330.92 | 283.76 | 358.69 | |
+| err_need_mv | 271.39 | 201.59 | 190.67 | |
+| data_step_mv | 2.285 | 2.197 | 2.643 | |
+| err_step_mv | 3.405 | 2.499 | 3.349 | |
+| data_carry_min_mv | 0.19 | 0.59 | 1.35 | |
+| err_carry_min_mv | −3.53 | −3.03 | −2.73 | |
+| CPU s, bench total | 455.1 | 457.6 | 472.2 | 480 |
+
+No searched data carry falls. The smallest data step, 0.19 mV at ss, is seed 2's carry from 47 to 48, and it rises at ff and ff_hot by 0.59 and 1.59 mV. The error DAC falls at two carries of seed 1 at ss and ff (−32 to −31 and −16 to −15, section 5), and at the carry from 15 to 16 of seed 3 at all three corners, by 3.53, 3.03 and 2.73 mV. That carry hands the 8-, 4-, 2- and 1-unit sources over to one segment, as the falls of section 5 do, but its cause was not isolated by a run. Seed 3's carry from 95 to 96 falls by 0.47 mV at ss, less than twice the resolution, and is not counted. The error reach exceeds the need at every corner. Seed 2's error trip at −127 lies at −583 mV at ss, as in the earlier variant (section 6), against −304 to −478 mV on the other seeds. It raises err_step_mv at ss but not the reach, whose worst seed is seed 3.
+
+The carries searched on each seed and their transient steps in mV are listed below. A step from −16 to −15 is the threshold at −15 less the threshold at −16, so every step should rise.
+
+| Corner | Seed | Data carries | Error carries |
+|---|---|---|---|
+| ss | 1 | −16 to −15: +3.21, −32 to −31: +0.70, +15 to +16: +3.21, +47 to +48: +5.54 | −32 to −31: −2.77, −16 to −15: −2.53, +111 to +112: +11.01, +31 to +32: +8.22 |
+| ss | 2 | −16 to −15: +1.11, −48 to −47: +4.19, +15 to +16: +4.11, +47 to +48: +0.19 | −112 to −111: +6.51, −48 to −47: +7.08, +63 to +64: +3.81, +47 to +48: +3.08 |
+| ss | 3 | −48 to −47: +0.87, −32 to −31: +6.82, +47 to +48: +3.87, +31 to +32: +1.82 | −16 to −15: +12.97, −96 to −95: +5.03, +15 to +16: −3.53, +95 to +96: −0.47 |
+| ss | 4 | −48 to −47: +3.40, −16 to −15: +1.01, +47 to +48: +4.91, +15 to +16: +5.51 | −32 to −31: +6.44, −96 to −95: +2.74, +31 to +32: +4.94, +95 to +96: +2.74 |
+| ff | 1 | −32 to −31: +3.09, −16 to −15: +3.25, +47 to +48: +4.47, +15 to +16: +3.25 | −32 to −31: −2.35, −16 to −15: −2.66, +111 to +112: +8.39, +79 to +80: +6.39 |
+| ff | 2 | −16 to −15: +1.25, −48 to −47: +7.59, +15 to +16: +4.75, +47 to +48: +0.59 | −48 to −47: +6.37, −112 to −111: +9.16, +63 to +64: +6.96, +47 to +48: +3.37 |
+| ff | 3 | −48 to −47: +2.32, −32 to −31: +7.30, +31 to +32: +2.81, +15 to +16: +3.64 | −96 to −95: +7.28, −16 to −15: +12.47, +15 to +16: −3.03, +95 to +96: +2.28 |
+| ff | 4 | −48 to −47: +3.22, −16 to −15: +0.99, +47 to +48: +4.72, +15 to +16: +6.49 | −32 to −31: +6.27, −96 to −95: +4.37, +31 to +32: +2.27, +95 to +96: +4.37 |
+| ff_hot | 1 | −16 to −15: +3.62, −32 to −31: +3.65, +31 to +32: +7.15, +47 to +48: +3.90 | −64 to −63: +4.11, −48 to −47: +2.03, +111 to +112: +8.41, +31 to +32: +8.03 |
+| ff_hot | 2 | −16 to −15: +1.62, −48 to −47: +7.59, +15 to +16: +4.62, +47 to +48: +1.59 | −112 to −111: +9.01, −48 to −47: +7.41, +63 to +64: +7.74, +47 to +48: +3.41 |
+| ff_hot | 3 | −48 to −47: +2.79, −32 to −31: +7.24, +47 to +48: +5.79, +31 to +32: +5.74 | −96 to −95: +8.10, −64 to −63: +9.77, +15 to +16: −2.73, +95 to +96: +3.10 |
+| ff_hot | 4 | −48 to −47: +3.73, −16 to −15: +1.35, +47 to +48: +5.23, +15 to +16: +7.85 | −32 to −31: +6.79, −96 to −95: +5.05, +111 to +112: +8.22, +95 to +96: +5.55 |
+
+Compared with the DC method of the sign-off's earlier CI check (section 3.1), the transient range differs by +6.7 mV at ss, +5.5 mV at ff and +11.4 mV at ff_hot, and both count no falling data step. The error DAC's falls were not visible to the DC method.
+
+### 3.1 DC method
+
+Until this bench, the dac bench gave the input-referred threshold of every code from DC currents. Both DACs were solved at every code (−63 to 63 and −127 to 127), one operating point a code, with injp and injn held at 0.7 vdd, and the differential current, injn's sink less injp's, was read at every code. Every seed's currents were referred to the input through three transient trips (code 0 and both ends) of the cells without mismatch, linearly and separately on each side of code 0, so a seed's step came from its own DC currents and its scale from the nominal slicer. Its figures also held err_range_mv (the error DAC's reach at ±63) and the worst INL of each DAC, which need every code. In the CI check of commit 35f44d0 it took 431.0, 757.2 and 447.2 CPU s at ss, ff and ff_hot (bench total), and gave range_mv of 124.6, 118.7 and 144.9 mV with no falling step. `make dac-sweep` still uses this method to set transient trips beside the DC-derived thresholds (section 4).
+
+### 3.2 Two-bank cells
 
 The figures below come from the schematic netlists of the redesigned cells (4-fin units over 250 kΩ, two banks, the shared replica bias), 20 seeds. The ss column was run by `signoff sim` on the dac bench with a copy of the sign-off configuration that points at those netlists. The ff and ff_hot columns were run by benches/dac.py with the same netlists, outside signoff, with one ngspice process each (`--jobs 1`), ff on seeds 1 to 4 only for lack of time. The ss and ff_hot runs were made before the trip deck took its convergence options (section 5), which leave its decisions unchanged.
 
@@ -54,7 +107,7 @@ The steps that do not rise are systematic. At ss every seed but seed 19 has them
 
 The error DAC's worst INL at ss, 59.3 LSB, is a false operating point, not the cell: seed 1 gave −27.5 µA at error code +31, where its neighbours give +27.3 and +28.1 µA. Without that seed the worst is 6.6 LSB (seed 4). The bench now solves such a code again (section 5), but the ss run above was made before that check.
 
-### 3.1 Steering cells
+### 3.3 Steering cells
 
 The steering cells (Threshold DACs and their bias, section 1.2) were run by `signoff sim` on the dac bench with a copy of the sign-off configuration that points at their netlists, seeds 1 to 4 as the sign-off configures them. The two-bank cells were run the same way in the same session. The runs are compared below. The ff run is the one after false solutions on the right side were solved again (section 5). The ss and ff_hot runs had no falling step to solve again.
 
@@ -76,7 +129,7 @@ The steering cells took more than twice the CPU time. The DC run of seed 1 took 
 
 ## 4 Referral and the transient check
 
-The referral through nominal anchors rests on two things that the bench does not measure on every seed: that the slicer's mismatch changes its integrating gain little, and that the DC currents at 0.7 vdd order the codes as the integrating nodes do in transient. A transient trip at a few carries on a few seeds measures both:
+The DC method's referral through nominal anchors rests on two things that the bench does not measure on every seed: that the slicer's mismatch changes its integrating gain little, and that the DC currents at 0.7 vdd order the codes as the integrating nodes do in transient. A transient trip at a few carries on a few seeds measures both:
 
     make dac-sweep CORNER=ss SEEDS=1,2,3 CODES=7,8,15,16,31,32,63
 
@@ -84,7 +137,7 @@ This searches each seed's own code 0 trip first, then the listed codes around th
 
 On the two-bank cells the sweep was run at ss on seeds 1 and 2, codes ±7, ±8, ±15, ±16, ±31 and ±32 (benches/dac.py sweep under signoff sim with a copy of the configuration, one ngspice process, 12.9 CPU minutes, schematic). Every data carry rose in transient, by 1 to 5 steps (seed 2: 17.3 mV at code 7 and 27.0 mV at code 8, 40.9 mV at code 15 and 50.9 mV at code 16), where the DC-derived thresholds fell. The swept trips differed from the DC-derived ones by 12.2 mV on average and by up to 12.8 mV (data) and 39.8 mV (error). The DC currents at 0.7 vdd did not order those cells' codes as the decisions did, because their switch drop depended on the source's weight and on the integrating node's voltage (Threshold DACs and their bias, section 6.8). The 14 falling steps of section 3 were not confirmed.
 
-On the steering cells the same sweep at ss on seeds 1 and 2 (21.0 CPU minutes, schematic) put the data DAC's swept trips within 3.75 mV of the DC-derived ones, against 12.75 mV on the two-bank cells. The data carries still rose by more than a step in places (seed 2: 16.63 to 22.50 mV from code 7 to 8, 35.75 to 42.39 mV from 15 to 16, against a mean step of 2.24 mV), and two negative data carries of seed 2 fell by less than the search's 1.5 mV resolution (−17.16 mV at code −7 and −16.29 mV at −8, −35.21 mV at −15 and −35.01 mV at −16). Two error carries of seed 1 fell by more than it: code −15 tripped at −41.11 mV and −16 at −37.26 mV, and −31 at −70.94 mV and −32 at −67.94 mV. The error DAC's swept trips lie up to 39.75 mV inside the DC-derived ones on both kinds of cell, because its trips at ±127, which anchor the referral, grow faster than the code in transient (Threshold DACs and their bias, section 4). The locked row counts the DC-referred steps, which now all rise, and the transient carries remain open.
+On the steering cells the same sweep at ss on seeds 1 and 2 (21.0 CPU minutes, schematic) put the data DAC's swept trips within 3.75 mV of the DC-derived ones, against 12.75 mV on the two-bank cells. The data carries still rose by more than a step in places (seed 2: 16.63 to 22.50 mV from code 7 to 8, 35.75 to 42.39 mV from 15 to 16, against a mean step of 2.24 mV), and two negative data carries of seed 2 fell by less than the search's 1.5 mV resolution (−17.16 mV at code −7 and −16.29 mV at −8, −35.21 mV at −15 and −35.01 mV at −16). Two error carries of seed 1 fell by more than it: code −15 tripped at −41.11 mV and −16 at −37.26 mV, and −31 at −70.94 mV and −32 at −67.94 mV. The error DAC's swept trips lie up to 39.75 mV inside the DC-derived ones on both kinds of cell, because its trips at ±127, which anchor the referral, grow faster than the code in transient (Threshold DACs and their bias, section 4). The locked row counted the DC-referred steps, which all rose, and now counts the transient carries of section 1.
 
 ## 5 The falling error DAC carries
 
@@ -119,11 +172,13 @@ The DC method could not see it. Its operating points held the integrating nodes 
 
 The cells without mismatch rise by 3.6 mV at the same carry in transient, 1.6 mean steps, against 0.92 of a mean step in DC at 0.7 vdd, so the switches shape the transient transfer even without mismatch (Threshold DACs and their bias, section 6.9, found the same excess at the data DAC's carry from 15 to 16).
 
+The bench now finds both falls. Its guide at 0.35 vdd ranks −32 to −31 and −16 to −15 as the two weakest negative error carries of seed 1 at ss (−2.27 and −1.82 LSB), and the transient searches give falls of 2.77 and 2.53 mV at ss and 2.35 and 2.66 mV at ff (section 3). They also find error code +15 to +16 of seed 3 falling at every corner of the sign-off, by 3.53 mV at ss.
+
 A repair was not made here. The output current must not depend on the switch threshold over the whole integrating swing, for example with steering switches of one fin a unit for every source, so that a switch's mismatch is no larger per unit than its source's, kept well above threshold down to the decision level (an NMOS cascode steering pair, or more gate overdrive). The headroom of the units must be checked with it, because about 0.33 V to 0.40 V stands across each unit resistor.
 
-## 6 A bench on transient trips alone
+## 6 Bench on transient trips alone
 
-A variant of this bench that takes every figure from transient trip searches of each seed's own slicer was built and run on the steering cells. It solved four operating points a seed as a guide (both full codes, the integrating nodes held at 0.7 and 0.45 vdd, about 1 CPU s a seed), and then searched code 0, both ends and the two steps a sign that the guide ranked closest to falling, both codes of each, to 0.4 mV, each search in its own deck at 1.5 ps. A step counted as falling when it dropped by more than twice the resolution. Over seeds 1 to 4 it gave the figures below (`signoff sim` of the variant, schematic, ss and ff_hot side by side on a loaded machine; ff replayed from its recorded outputs after a crash in its summary).
+An earlier variant of this bench also took every figure from transient trip searches of each seed's own slicer, on the steering cells. It solved four operating points a seed as a guide (both full codes, the integrating nodes held at 0.7 and 0.45 vdd), and then searched code 0, both ends and the two steps a sign that the guide ranked closest to falling, both codes of each, to 0.4 mV, each search in its own deck at 1.5 ps. Over seeds 1 to 4 it gave the figures below (`signoff sim` of the variant, schematic, ss and ff_hot side by side on a loaded machine, ff replayed from its recorded outputs after a crash in its summary).
 
 | Figure | ss | ff | ff_hot |
 |---|---|---|---|
@@ -133,9 +188,15 @@ A variant of this bench that takes every figure from transient trip searches of 
 | err_reach_mv | 331.58 | 282.82 | 357.17 |
 | CPU s | 2315 | not printed | 2064 |
 
-It was not taken into the sign-off, for two reasons. It took 2064 to 2315 CPU s a corner against the 480 s that the dac bench may take, and code 0 and the ends alone took about 130 CPU s a seed. Its guide did not find the falls of section 5: at 0.45 vdd it ranked the 4-unit carries (codes −107 to −108 and −115 to −116) first on every seed, and those rose by 4.6 mV in transient, so its zero falling steps do not cover seed 1's known falls. The searched carries rose by 1.3 mV to 11.6 mV, up to 5 mean steps, so the transfer is far from linear at the carries. On seed 2 at ss the first 1 at error code −127 came at −588 mV with the decisions alternating, which inflates the error step and reach it read there.
+It took 2064 to 2315 CPU s a corner, because every search had its own deck and operating point, and code 0 and the ends alone took about 130 CPU s a seed. Its guide did not find the falls of section 5. At 0.45 vdd it ranked the 4-unit carries (codes −107 to −108 and −115 to −116) first on every seed, and those rose by 4.6 mV in transient.
+
+The bench of section 1 differs in three ways. Every search of a seed runs in one transient, a probe a clock, which takes about 0.9 CPU s a clock at ss. Its guide holds the integrating nodes at 0.35 vdd, where section 5's falls lead the ranking. It ranks the segment carries only, which halves the guide's operating points.
+
+The guide's level was chosen on seed 1 at ss from operating points at every carry into the 4-unit source or above (scratch decks of the bench's DC deck, schematic). Among the negative error carries, the weakest at 0.45 and 0.4 vdd were the carries into the 4-unit source (−4 to −3 at −1.48 and −1.95 LSB), while −16 to −15 and −32 to −31 lay further down. At 0.35 vdd, −32 to −31 came first (−2.28 LSB), and among the carries into the 8-unit source and the segments −16 to −15 came second (−1.82 LSB). Referring each carry to the same carry of the cells without mismatch did not rank them better. The positive error carries 111 to 112, 31 to 32 and 15 to 16 ranked weakest at every level, and in transient they rose.
 
 ## 7 Failures met
+
+The first five items concern the DC method (section 3.1), which `make dac-sweep` still uses.
 
 **A DC sweep of the code does not converge.** On the redesigned cells the `.dc` sweep of a code source stalled at ss: from one code's solution Newton failed at the next, gmin and source stepping failed in turn, and the transient operating point stopped on a time step too small (the nominal cells at ss, error code −65, and with gmin 1e-10 at −92). Finer code steps with the bits ramped between codes failed the same way. An operating point started from scratch converged at every code. The bench therefore solves each code as its own operating point, starting with gmin stepping (`noopiter`), which took 0.07 CPU s a code against 0.16 s with Newton tried first (err_dac alone, cells without mismatch, ss). Source stepping alone (`noopiter` with `gminsteps=0`) now replaces gmin stepping: the 255 points of seed 1 at ss took 48 CPU s against 144 s, and no current moved by more than 10 nA of its 130 µA (that seed's DC deck from a sign-off run, run both ways, schematic). The nodes between an open switch and an idle unit float on leakage at 105 °C, and `rshunt=1e9` stays in the deck. It moves the current at error code −127 by 17 nA in 115 µA at ss (0.015% of the reach, or 0.015 LSB), and, because it scales every code alike, the referral through anchors takes out most of even that. KLU made the operating points slower (0.27 s a code with both DACs).
 
@@ -150,3 +211,11 @@ It was not taken into the sign-off, for two reasons. It took 2064 to 2315 CPU s 
 **Decisions flip near the error DAC's full-code trip.** On the steering cells the nominal search of error code −127 at ss decided 0, 0, 1, 0, 1, 1 up a staircase of 9 mV levels, and in the final stage of 1.5 mV both ±127 alternated 1, 0, 1, 0 over three levels. After a 1 at full code the slicer leans to 0 in the next cycle. The cause was not isolated by a run. The likely one is that the 4-fin switches of the segments tie the drains of all 127 units more tightly to the integrating nodes than the 2-fin switches of the two-bank cells did, and the reset must recharge them. A stage now takes a 0 within three levels above its first 1 as part of the trip zone, and its bracket then runs from the level below the first 1 to the level above the last 0. A 0 further up, or on the last level, still fails the stage. The data searches and the error searches below full code never needed it.
 
 **A false solution on the right side.** On the steering cells at ff seed 3 gave data code 53 a current of 87.39 µA, between 88.50 µA at code 52 and 92.01 µA at code 54, and so one falling step. Solved alone, Newton first or from gmin stepping, code 53 gave 90.29 µA (scratch run of the seed's own deck). The bench now solves both codes of every step that does not rise again, Newton first, and keeps the new currents, so a step that still falls after that is the cell's.
+
+**Sources do not add near cut-off.** A guide that solved each source alone, one operating point a source and sign, and summed them for every code took 24 operating points, but at 0.45 vdd it put seed 1's error code 111 at 101.15 µA against 98.02 µA solved whole, and code −31 0.29 µA off (ss, scratch deck, schematic). An error of 3 LSB at a carry is larger than the steps it must rank, so the guide solves every code it ranks whole.
+
+**A 2 ps time step moves a carry.** Seed 1's searches at ss with a 2 ps step took 13% less CPU than at 1.5 ps, but moved data code 24 by 2.1 mV and its step from code 23 from 3.72 to 0.91 mV (scratch runs of the bench's trip deck, schematic). The searches keep 1.5 ps. Against the same searches at 1 ps, the data codes and error codes 0, −15 and −16 did not move, error codes −31, −32 and −127 moved by 1.5 to 2.2 mV together, and no step moved by more than 0.05 mV.
+
+**The trip deck's cost is the device evaluation.** At ff the trip deck spent 9.9 of its 13.0 s loading the device equations, at about three Newton iterations a time point and 78 time points a clock, with no rejected point (first 15 clocks of seed 1, `rusage`). A looser reltol (2e-3) cut the Newton iterations by 3%, and reltol, vntol and abstol loosened together by 7%, and neither was taken. KLU gave no gain either.
+
+**The CPU budget of 8 minutes a corner holds with little margin.** The searches take 99 to 127 clocks a seed. A replay of the searches on the trips recorded at 0.25 mV (ss and ff, seeds 1 to 4) took about a tenth fewer clocks at 0.5 mV, so the resolution was set to 0.5 mV, which is at most a quarter of the data step at every corner of the sign-off. The guide over the carries into the 8-unit source and the segments took about 12 CPU s a seed at ss, and over the segments alone it takes half that. With both, at 0.25 mV, the bench took 500.2 and 573.9 CPU s at ss and ff (benches/dac.py outside signoff, seeds 1 to 4, load average about 9). The bench of section 1 took 455.1, 457.6 and 472.2 CPU s at ss, ff and ff_hot, 2% to 5% under the 480 s (section 3), and up to 519.1 s on a busier machine. Fewer clocks would take a coarser resolution than a quarter step or fewer carries than two a sign, so a budget of about 10 CPU minutes a corner would give the bench room for the machine's load.
