@@ -166,11 +166,12 @@ offset-full: setup netlists
 	    > results/offset_$(CORNER).txt
 	cat results/offset_$(CORNER).txt
 
-# The same for the dac bench, whose sign-off run also takes seeds 1 to 4
+# The same for the dac bench, whose sign-off run also takes seeds 1 to 4;
+# this one searches every carry of both signs, not the two weakest by DC
 dac-full: setup netlists
 	@mkdir -p results
-	{ echo "# Written by make dac-full (benches/dac.py, seeds 1 to 20) at corner $(CORNER), schematic; do not edit."; \
-	  $(PYTHON) benches/dac.py --corner $(CORNER) 2>&1 || echo "result = failed (exit $$?)"; } \
+	{ echo "# Written by make dac-full (benches/dac.py, seeds 1 to 20, every carry) at corner $(CORNER), schematic; do not edit."; \
+	  $(PYTHON) benches/dac.py --corner $(CORNER) --carries all 2>&1 || echo "result = failed (exit $$?)"; } \
 	    > results/dac_$(CORNER).txt
 	cat results/dac_$(CORNER).txt
 

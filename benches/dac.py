@@ -640,30 +640,36 @@ def in_parallel(calls, jobs=JOBS):
 # ----------------------------------------------------------------------
 # Guide
 # ----------------------------------------------------------------------
-def carry_lows(kind):
-    """Lower code of every guided carry, both signs; a step runs from low to low + 1."""
-    positive = [magnitude - 1 for magnitude in range(CARRY_EVERY, kind.end + 1, CARRY_EVERY)]
+def carry_lows(kind, every=False):
+    """Lower code of every guided carry, both signs; a step runs from low to low + 1.
+
+    every adds the carries into each binary bit to those into each segment.
+    """
+    positive = {magnitude - 1 for magnitude in range(CARRY_EVERY, kind.end + 1, CARRY_EVERY)}
+    if every:
+        positive |= {2 ** bit - 1 for bit in range(1, kind.width)}
+    positive = sorted(positive)
     return positive + [-(low + 1) for low in positive]
 
 
-def guide_codes(kind):
+def guide_codes(kind, every=False):
     """Code 0, both ends and both codes of every guided carry."""
     codes = [0, -kind.end, kind.end]
-    for low in carry_lows(kind):
+    for low in carry_lows(kind, every):
         codes += [code for code in (low, low + 1) if code not in codes]
     return codes
 
 
-def guide_steps():
+def guide_steps(every=False):
     """(data code, error code) of the guide's operating points; the shorter list repeats its last."""
-    lists = [guide_codes(kind) for kind in KINDS]
+    lists = [guide_codes(kind, every) for kind in KINDS]
     count = max(len(codes) for codes in lists)
     return [tuple(codes[min(index, len(codes) - 1)] for codes in lists) for index in range(count)]
 
 
-def guide_currents(points):
+def guide_currents(points, every=False):
     """Each DAC's current at its guide codes, {kind: {code: amperes}}, from the guide's rows."""
-    steps = guide_steps()
+    steps = guide_steps(every)
     if len(points) != len(steps):
         raise DacError(f"the guide needs {len(steps)} operating points, not {len(points)}")
     return {kind.name: {step[index]: float(row[index]) for step, row in zip(steps, points)}
@@ -673,11 +679,14 @@ def guide_currents(points):
 def closest_to_falling(currents, kind, count=CARRIES):
     """The count guided carries of each sign that rise least, as (low, step in LSB), worst first.
 
+    A count of None takes every carry, into the binary bits as well.
+
     The LSB is the mean over the guide's full reach. A negative code's step
     runs from -(m+1) to -m, as every step is read in the direction in which
     the threshold rises.
     """
-    missing = [code for code in guide_codes(kind) if code not in currents]
+    every = count is None
+    missing = [code for code in guide_codes(kind, every) if code not in currents]
     if missing:
         raise DacError(f"the {kind.name} guide has no current at code {missing[0]}")
     unit = (currents[kind.end] - currents[-kind.end]) / (2 * kind.end)
@@ -685,7 +694,7 @@ def closest_to_falling(currents, kind, count=CARRIES):
         raise DacError(f"the {kind.name} guide's current does not grow from code {-kind.end} to {kind.end}")
     chosen = {}
     for sign in (1, -1):
-        steps = [(low, (currents[low + 1] - currents[low]) / unit) for low in carry_lows(kind)
+        steps = [(low, (currents[low + 1] - currents[low]) / unit) for low in carry_lows(kind, every)
                  if (low >= 0) == (sign > 0)]
         if not all(math.isfinite(step) for _, step in steps):
             raise DacError(f"the {kind.name} guide holds a current that is not a number")
@@ -765,14 +774,16 @@ def seed_steps(trips, chosen, kind):
             for sign in (-1, 1) for low, step in chosen[sign]]
 
 
-def measure_seed(corner, seed, netlist, positions):
-    """A seed's guide and its one trip deck; its trips and searched carries."""
+def measure_seed(corner, seed, netlist, positions, carries=CARRIES):
+    """A seed's guide and its one trip deck; its trips and searched carries (None: every carry)."""
+    every = carries is None
     run = prepare_seed(corner, seed, netlist)
     with open(run.folder / "mismatch.spice", "a") as cells:
         cells.write("\n" + slicer_cells())
-    run.simulate("guide", dc_deck(run.vdd, steps=guide_steps(), fraction=GUIDE_FRACTION), [DC_FILE])
-    guide = guide_currents(read_points(run.folder / DC_FILE, len(guide_steps())))
-    chosen = {kind.name: closest_to_falling(guide[kind.name], kind) for kind in KINDS}
+    steps = guide_steps(every)
+    run.simulate("guide", dc_deck(run.vdd, steps=steps, fraction=GUIDE_FRACTION), [DC_FILE])
+    guide = guide_currents(read_points(run.folder / DC_FILE, len(steps)), every)
+    chosen = {kind.name: closest_to_falling(guide[kind.name], kind, carries) for kind in KINDS}
     plan = {kind.name: search_plan(chosen[kind.name], kind) for kind in KINDS}
     log = run.simulate("trips", seed_trip_deck(run.vdd, plan, positions), [])
     try:
@@ -865,7 +876,8 @@ def run_bench(args):
     seeds = parse_seeds(args.seeds) if args.seeds else SEEDS
     netlist = corner_netlist(corner)
     positions = model_positions(corner.name)
-    results = in_parallel([(measure_seed, corner, seed, netlist, positions) for seed in seeds], args.jobs)
+    carries = None if args.carries == "all" else int(args.carries)
+    results = in_parallel([(measure_seed, corner, seed, netlist, positions, carries) for seed in seeds], args.jobs)
     for result in results:
         sys.stderr.write(seed_report(result))
     summary = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "seeds": list(seeds),
@@ -1008,6 +1020,15 @@ def parse_seeds(text):
     return seeds
 
 
+def carry_count(text):
+    """A whole number of carries from 1, or all."""
+    if text == "all":
+        return text
+    if not text.isdigit() or int(text) < 1:
+        raise argparse.ArgumentTypeError(f"not a number of carries: {text}")
+    return text
+
+
 def parse_codes(text):
     try:
         codes = {abs(int(word)) for word in text.split(",")}
@@ -1027,6 +1048,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at once (default {JOBS})")
     parser.add_argument("--codes", help="sweep: magnitudes to search, both signs, e.g. 15,16,31,32")
     parser.add_argument("--out", help="sweep: the results file")
+    parser.add_argument("--carries", default=str(CARRIES), type=carry_count,
+                        help=f"carries searched of each DAC and sign, or all (default {CARRIES})")
     args = parser.parse_args(argv)
     try:
         if args.command == "plot":

@@ -2,12 +2,14 @@
 # test_dac_bench.py   Parsing and arithmetic of the DAC mismatch bench
 # ----------------------------------------------------------------------
 
+import argparse
 import importlib.util
 import json
 import pathlib
 import types
 
 import numpy as np
+
 import pytest
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "benches" / "dac.py"
@@ -363,6 +365,35 @@ def test_carries_are_those_into_every_segment(dac):
     codes = dac.guide_codes(dac.ERR)
     assert codes[:3] == [0, -127, 127] and len(codes) == len(set(codes)) == 31
     assert {-15, -16, -31, -32, 111, 112} <= set(codes)
+
+
+def test_every_carry_adds_the_binary_bits(dac):
+    assert dac.carry_lows(dac.DATA, every=True) == [1, 3, 7, 15, 31, 47, -2, -4, -8, -16, -32, -48]
+    lows = dac.carry_lows(dac.ERR, every=True)
+    assert lows[:10] == [1, 3, 7, 15, 31, 47, 63, 79, 95, 111] and len(lows) == 20
+    assert len(dac.guide_steps(every=True)) == len(dac.guide_codes(dac.ERR, every=True)) > len(dac.guide_steps())
+
+
+def test_every_carry_is_chosen_without_ranking_away(dac):
+    unit = 1e-6
+    currents = {code: code * unit for code in dac.guide_codes(dac.DATA, every=True)}
+    currents[8] = currents[7] - 0.5 * unit
+    chosen = dac.closest_to_falling(currents, dac.DATA, count=None)
+    assert chosen[1][0][0] == 7 and sorted(low for low, _ in chosen[1]) == [1, 3, 7, 15, 31, 47]
+    assert chosen[1][0][1] == pytest.approx(-0.5)
+    assert sorted(low for low, _ in chosen[-1]) == [-48, -32, -16, -8, -4, -2]
+    with pytest.raises(dac.DacError, match="no current at code 1"):
+        dac.closest_to_falling(dict(list(currents.items())[:3]) | {15: 15 * unit}, dac.DATA, count=None)
+
+
+@pytest.mark.parametrize("text, ok", [("all", True), ("2", True), ("12", True), ("0", False), ("-1", False),
+                                      ("two", False), ("", False), ("2.5", False)])
+def test_carry_count(dac, text, ok):
+    if ok:
+        assert dac.carry_count(text) == text
+    else:
+        with pytest.raises(argparse.ArgumentTypeError, match="not a number of carries"):
+            dac.carry_count(text)
 
 
 def test_guide_steps_pair_both_dacs(dac):

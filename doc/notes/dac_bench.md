@@ -23,6 +23,8 @@ The guide chooses where to search and decides no figure. The monotonicity figure
 
 The bench fails if a seed's search has no trip, if a guide current is missing or not a number, if the model case cannot be read, or if the mean data step is less than four times the resolution.
 
+`make dac-full` runs seeds 1 to 20 with `--carries all`, which searches every carry of both signs, into each binary bit as well as into each segment, and ranks none away (12 carries of thr_dac and 20 of err_dac a seed). On seed 1 at ss this mode (`benches/dac.py --corner ss --seeds 1 --carries all`, schematic, 276.4 CPU s for the seed) found four falling error carries: −32 to −31 by 2.77 mV and −16 to −15 by 3.00 mV, which the sign-off's two chosen carries also find, −112 to −111 by 5.08 mV and −96 to −95 by 1.22 mV, which the guide ranked at −0.58 and +0.44 LSB and so did not choose. Its smallest data step was −0.22 mV, from −2 to −1, less than twice the resolution. The sign-off's two carries a sign therefore do not bound the error DAC's falls, and the full run is the one that does.
+
 ## 2 Figures
 
 The bench prints the figures below for its corner. Every trip and step is the seed's own, read from its transient searches.
