@@ -12,9 +12,9 @@
 import argparse
 import dataclasses
 import json
-import math
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -48,17 +48,18 @@ IREF        = 20e-6
 SLICER_LOAD = 9e-15          # lumped slicer and wire load of the stage-alone runs
 TIME_LIMIT  = 2e-12          # largest time step
 FINER_LIMITS = (1.5e-12, 1e-12)   # taken in turn after a stall
-NODESET_FILE = "loop_nodeset.spice"
-SETUP_NODESET_FILE = "loop_setup_nodeset.spice"
 
-# Trip search, in slicer-input volts
-FIRST_SPAN   = 2.75e-3
-COARSE_STEP  = 4e-3
-COARSE_RUNS  = 4
-FINE_RUNS    = 3
-FINE_WIDTH   = 2e-3
-TIMING_RUNS  = 2
+# Trip search and timing, in slicer-input volts
+FINE_WIDTH          = 2e-3       # bracket at which a trip point is taken
+SEARCH_STEP         = 1.5e-3     # first step away from the guess, doubled until the decisions turn
+SEARCH_PROBES       = 10         # probes one slicer may take
+TIMING_RUNS         = 2
 OVERDRIVE_TOLERANCE = 0.4e-3
+
+# One transient
+MAX_OCCURRENCES = 48         # cases one run may hold, six passes over the eight
+READ_AFTER      = 160e-12    # pause this long after a test slot's bench clock edge
+WINDOWS         = 12         # data source levels, each reused every WINDOWS slots
 
 PHASES   = ("even", "odd")
 SLICERS  = ("up", "lo")
@@ -114,16 +115,6 @@ def layout():
     cases = [dataclasses.replace(case, number=number)
              for number, case in enumerate(sorted(cases, key=lambda case: (case.phase != "even", case.slot)), 1)]
     return fixed, cases, slot
-
-
-def timing_tail(fixed, count):
-    """Two strong slots for the last hold check, then no data for the kick."""
-    fixed = dict(fixed)
-    fixed[count] = STRONG
-    fixed[count + 1] = -STRONG
-    for slot in range(count + 2, count + 2 + NO_DATA):
-        fixed[slot] = 0.0
-    return fixed, count + 2 + NO_DATA
 
 
 def source_pwl(levels, count):
@@ -201,18 +192,33 @@ def lag_network(lag):
             "elag     shaped 0 lagx 0 1")
 
 
-def bench_deck(pwl, lag, codes, stop, waves_file, time_limit=TIME_LIMIT, nodeset=None):
+def bench_deck(pwl, lag, codes, stop, waves_file, time_limit=TIME_LIMIT):
+    vectors = " ".join(probes())
+    return f"""{dfe_netlist(f"vdata    data 0 pwl({pwl})", lag, codes)}
+.control
+option klu
+tran 0.5p {stop * 1e12:.1f}p 0 {time_limit * 1e12:.1f}p
+set wr_singlescale
+set wr_vecnames
+wrdata {waves_file} {vectors}
+echo run_end
+.endc
+.end
+"""
+
+
+def dfe_netlist(source, lag, codes):
+    """The loop bench's circuit without analysis; source drives net data."""
     ports = []
     for name in ("even_up", "even_lo", "odd_up", "odd_lo"):
         ports += code_nets(codes[name], 7)
     ports += code_nets(codes["err"], 8)
     vectors = " ".join(probes())
-    start = f".include {nodeset}\n" if nodeset else ""
     return f"""kiebitz-rx loop bench: DFE driven from the second CTLE stage
 .include header.spice
 .include cells.spice
 .include levels.spice
-{start}
+
 vdd  vdd 0 {{vdd}}
 vss  vss 0 0
 
@@ -227,7 +233,7 @@ cwck180  ck180 vss {{cw_clock*wire_all*cscale}}
 cwdck0   ck0   vss {{cw_deser_clock*wire_all*cscale}}
 cwdck180 ck180 vss {{cw_deser_clock*wire_all*cscale}}
 
-{second_stage(pwl, lag)}
+{second_stage(source, lag)}
 
 * DFE at the lane's codes, deserialiser front as load
 xdfe ctlep ctlen ck0 ck180 {' '.join(ports)}
@@ -245,21 +251,11 @@ xddiv    vss    vss    vdd vss ck180 ddiv ddivb vdd vss mux_latch
 * operating point (see loop.sp). At the default abstol of 1 pA the runs
 * at ff stalled late in a run (time step too small). 10 pA ran through,
 * and at tt it moved no probed voltage by more than 0.5 uV.
-.options method=gear maxord=2 rshunt=1e10 abstol=1e-11
-.control
-option klu
-tran 0.5p {stop * 1e12:.1f}p 0 {time_limit * 1e12:.1f}p
-set wr_singlescale
-set wr_vecnames
-wrdata {waves_file} {vectors}
-echo run_end
-.endc
-.end
-"""
+.options method=gear maxord=2 rshunt=1e10 abstol=1e-11"""
 
 
-def second_stage(pwl, lag):
-    """Bias, the first stage's output common mode and the second CTLE stage."""
+def second_stage(source, lag):
+    """Bias, the first stage's output common mode and the second CTLE stage; source drives net data."""
     return f"""* bias and the first stage's output common mode
 iref     vdd iref {IREF * 1e6:.0f}u
 xbias    iref vbn_ctle vbn_dac vcm vdd vss rx_bias
@@ -267,7 +263,7 @@ xfirst   vcm vcm firstp firstn vbn_ctle vdd vss ctle_stage
 
 * second CTLE stage from an ideal differential source, shaped by a lag
 * network that undoes the stage's own peaking (see lag_network)
-vdata    data 0 pwl({pwl})
+{source}
 {lag_network(lag)}
 bmidp    midp 0 v=(v(firstp)+v(firstn))/2+v(shaped)/2
 bmidn    midn 0 v=(v(firstp)+v(firstn))/2-v(shaped)/2
@@ -283,7 +279,7 @@ def response_deck(pwl, lag, stop, waves_file, load):
 
 vdd      vdd 0 {{vdd}}
 vss      vss 0 0
-{second_stage(pwl, lag)}
+{second_stage(f"vdata    data 0 pwl({pwl})", lag)}
 cloadp   ctlep vss {load * 1e15:.2f}f
 cloadn   ctlen vss {load * 1e15:.2f}f
 
@@ -300,49 +296,46 @@ echo run_end
 """
 
 
-# ----------------------------------------------------------------------
-# Operating point
-# ----------------------------------------------------------------------
-def operating_point_deck(deck, nodes_file):
-    """The deck with its control block replaced by an operating point that wrnodev writes out."""
-    head, found, _ = deck.partition("\n.control\n")
-    if not found:
-        raise BenchError("the deck has no control block to replace")
-    return f"{head}\n.control\noption klu\nop\nwrnodev {nodes_file}\necho run_end\n.endc\n.end\n"
+def slot_boundary(slot):
+    return edge_time(slot) + SLOT_LEAD - UI / 2
 
 
-def nodeset_lines(text):
-    """.nodeset lines from the .ic lines of wrnodev; any other line but a comment fails."""
-    lines = []
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line)
-        try:
-            value = float(match.group(2)) if match else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise BenchError(f"unreadable operating point line: {line}")
-        lines.append(f".nodeset v({match.group(1)})={value:.9g}")
-    if not lines:
-        raise BenchError("the operating point holds no node")
-    return "\n".join(lines) + "\n"
+def window_pwl(window, count):
+    """1 while slots window, window + WINDOWS and so on are applied, else 0, with the source's ramps."""
+    points = [(0.0, 1.0 if window == 0 else 0.0)]
+    for slot in range(window, count, WINDOWS):
+        if slot:
+            start = slot_boundary(slot)
+            points += [(start - RAMP / 2, 0.0), (start + RAMP / 2, 1.0)]
+        if slot < count - 1:
+            end = slot_boundary(slot + 1)
+            points += [(end - RAMP / 2, 1.0), (end + RAMP / 2, 0.0)]
+    points.append((edge_time(count + 1), points[-1][1]))
+    return " ".join(f"{time * 1e12:.3f}p {value:g}" for time, value in points)
 
 
-def write_nodeset(folder, name, deck, nodeset_file):
-    """Runs the deck's operating point once and writes it as .nodeset lines.
+def slot_sources(levels):
+    """Net data from WINDOWS DC sources, each applied through its own window to every WINDOWS-th slot.
 
-    Every run of a deck starts from the same sources at time zero, but
-    the DFE and the set-up circuit each took 700 to 1,000 Newton
-    iterations of gmin stepping to reach it (4 to 7 CPU s a run at tt).
-    From these node voltages the same point is reached in about five.
-    They only start the search, so the point is still solved in full.
+    The sum equals the PWL of source_pwl when each source holds the
+    level of the slot whose window is open. A source can be altered
+    while the run is paused, between the end of one of its slots and
+    the start of its next (alterable).
     """
-    nodes_file = f"{name}.ic"
-    cornerlib.run_ngspice(folder, name, operating_point_deck(deck, nodes_file), outputs=(nodes_file,))
-    (folder / nodeset_file).write_text(nodeset_lines((folder / nodes_file).read_text()))
+    count = len(levels)
+    lines = []
+    for window in range(WINDOWS):
+        lines += [f"vlevel{window} level{window} 0 dc {levels[window] * 1e3:.4f}m",
+                  f"vwindow{window} window{window} 0 pwl({window_pwl(window, count)})"]
+    terms = "+".join(f"v(level{window})*v(window{window})" for window in range(WINDOWS))
+    lines.append(f"bdata    data 0 v={terms}")
+    return "\n".join(lines)
+
+
+def alterable(slot, time):
+    """True while no window of slot's source is open at time: its last slot is over and its own not begun."""
+    return (slot_boundary(slot) - RAMP / 2 > time
+            and (slot < WINDOWS or slot_boundary(slot - WINDOWS + 1) + RAMP / 2 < time))
 
 
 # ----------------------------------------------------------------------
@@ -511,35 +504,6 @@ def overlap(points):
     return max(0.0, max(zeros) - min(ones))
 
 
-def next_targets(points, guess, count=2):
-    """Slicer-input targets of the next run for one slicer."""
-    if not points:
-        return list(np.linspace(guess - FIRST_SPAN, guess + FIRST_SPAN, count))
-    low, high = bracket(points)
-    if low is None:
-        start = min(value for value, _ in points)
-        return [start - COARSE_STEP * (index + 1) for index in range(count)]
-    if high is None:
-        start = max(value for value, _ in points)
-        return [start + COARSE_STEP * (index + 1) for index in range(count)]
-    return [low + (high - low) * (index + 1) / (count + 1) for index in range(count)]
-
-
-def solve_levels(fixed, tests, targets, response, offsets, count):
-    """Source levels whose predicted slicer inputs meet the targets.
-
-    response maps a slot distance to its share of the sampled input, and
-    offsets carry what the last full run added to the linear prediction.
-    """
-    levels = np.array([fixed.get(slot, 0.0) for slot in range(count)])
-    main = response[0]
-    for _ in range(20):
-        for slot in tests:
-            rest = sum(response.get(slot - other, 0.0) * levels[other] for other in range(count) if other != slot)
-            levels[slot] = (targets[slot] - offsets.get(slot, 0.0) - rest) / main
-    return levels
-
-
 def predicted(levels, slot, response):
     return sum(share * levels[slot - distance] for distance, share in response.items()
                if 0 <= slot - distance < len(levels))
@@ -553,14 +517,13 @@ class Bench:
         self.corner = corner
         self.codes = codes
         self.fixed, self.cases, self.count = layout()
-        self.timing_fixed, self.timing_count = timing_tail(self.fixed, self.count)
         self.runs = 0
         self.retries = 0
         self.time_limit = TIME_LIMIT
         self.lag = (0.0, 1.0)
         self.lag_error = 0.0
         self.overlap = 0.0
-        self.start_level = None
+        self.sequence = []
 
     def simulate(self, levels, tag):
         """One run; it ends once the last slot's decision has settled.
@@ -572,15 +535,10 @@ class Bench:
         waves_file = f"loop_{tag}.txt"
         stop = edge_time(len(levels)) + 45e-12
         pwl = source_pwl(levels, len(levels))
-        if self.start_level != levels[0]:
-            write_nodeset(self.corner.folder, "loop_op", bench_deck(pwl, self.lag, self.codes, stop, waves_file),
-                          NODESET_FILE)
-            self.start_level = levels[0]
         for attempt in range(len(FINER_LIMITS) + 1):
             try:
                 cornerlib.run_ngspice(self.corner.folder, f"loop_{tag}" + "_fine" * attempt,
-                                      bench_deck(pwl, self.lag, self.codes, stop, waves_file, self.time_limit,
-                                                 NODESET_FILE),
+                                      bench_deck(pwl, self.lag, self.codes, stop, waves_file, self.time_limit),
                                       outputs=(waves_file,))
                 break
             except cornerlib.SimulationError as error:
@@ -636,102 +594,488 @@ def kick_alone(corner, codes, slots=12):
     return peak_to_peak(result["t"], diff, edge_time(slots - 8), edge_time(slots))
 
 
+def next_probe(points, guess):
+    """Slicer-input target of a slicer's next probe in the one-run search.
+
+    The first probe goes to the guess. Until the decisions turn, each
+    probe steps on from the outermost one in the direction that turns
+    them, by SEARCH_STEP doubled with every probe, and afterwards each
+    halves the bracket.
+    """
+    if not points:
+        return guess
+    low, high = bracket(points)
+    if low is not None and high is not None:
+        return (low + high) / 2
+    values = [value for value, _ in points]
+    step = SEARCH_STEP * 2 ** (len(points) - 1)
+    return min(values) - step if low is None else max(values) + step
+
+
+def searched(points):
+    """True once a slicer's decisions bracket its trip point within FINE_WIDTH."""
+    low, high = bracket(points)
+    return low is not None and high is not None and high - low <= FINE_WIDTH
+
+
+def mirrored_guess(code, partner_code, partner_points, guess):
+    """First guess of a slicer from its phase partner's bracket, or guess while that is open.
+
+    The partner sits at the opposite code, so its trip point, mirrored,
+    carries the corner's step a code into this one. The mirror serves at
+    code 0 too, because the select slot ahead of a test takes the sign of
+    its slicer and moves the up and lo trip points apart (by 2.1 mV at ss).
+    """
+    if code != -partner_code:
+        raise BenchError(f"codes {code} and {partner_code} are not mirrored")
+    low, high = bracket(partner_points)
+    if low is None or high is None:
+        return guess
+    return -(low + high) / 2
+
+
+def next_case(order, index, pending, busy, last=None):
+    """Case to test in the index-th three slots of the one run.
+
+    The slot's phase is fixed by its parity. Among that phase's cases the
+    first pending one that has no test in flight (busy) is taken, looking
+    from the one after last, and otherwise the next case of the phase in
+    turn, which runs as a filler.
+    """
+    phase = slot_phase(3 * index + 2)
+    cases = [case for case in order if case.phase == phase]
+    if not cases:
+        raise BenchError(f"no case on the {phase} phase")
+    if last is not None:
+        numbers = [case.number for case in cases]
+        if last not in numbers:
+            raise BenchError(f"case {last} is not on the {phase} phase")
+        shift = numbers.index(last) + 1
+        cases = cases[shift:] + cases[:shift]
+    chosen = next((case for case in cases if case.number in pending and case.number not in busy), cases[0])
+    return dataclasses.replace(chosen, slot=3 * index + 2)
+
+
+class PipeRun:
+    """One ngspice transient, paused at set times while the bench reads it and alters sources.
+
+    ngspice reads its commands from a pipe (-p), so the circuit and its
+    time steps stay as they are across the pauses.
+    """
+    FATAL = re.compile(r"\berror\b|aborted|timestep too small|fatal", re.IGNORECASE)
+
+    def __init__(self, folder, name, deck, stop, time_limit, waves_file, names):
+        self.folder, self.name, self.waves_file, self.names = folder, name, waves_file, names
+        self.stop, self.time_limit = stop, time_limit
+        self.started = self.closed = False
+        self.marks = 0
+        self.log = []
+        (folder / f"{name}.sp").write_text(deck)
+        self.cpu_before = cornerlib.children_cpu_s()
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except FileNotFoundError as error:
+            raise cornerlib.SimulationError("ngspice is not installed") from error
+        self.command(["set noaskquit", f"source {name}.sp", "option klu", "set wr_singlescale", "set wr_vecnames"])
+
+    def command(self, lines):
+        """Sends lines and reads the output up to a marker echoed behind them."""
+        self.marks += 1
+        mark = f"pause_mark_{self.marks}"
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise cornerlib.SimulationError(f"{self.name}: ngspice ended early (see {self.name}.log)") from error
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise cornerlib.SimulationError(f"{self.name}: ngspice ended early (see {self.name}.log)")
+            line = line.rstrip("\n")
+            if line.strip() == mark:
+                return
+            self.log.append(line)
+            if self.FATAL.search(line) and "error(s)" not in line.lower() and not line.startswith("Circuit:"):
+                self.close()
+                raise cornerlib.SimulationError(f"{self.name}: {line.strip()} (see {self.name}.log)")
+
+    def alter(self, levels, time):
+        """Sets slot levels, {slot: volts}, while paused at time."""
+        if late := [slot for slot in levels if not alterable(slot, time)]:
+            raise BenchError(f"{self.name}: slot {late[0]} cannot be set at {time * 1e12:.1f} ps")
+        self.command([f"alter vlevel{slot % WINDOWS} dc = {level:.9g}" for slot, level in sorted(levels.items())])
+
+    def run_to(self, time):
+        """Runs on to time and reads every probe from the start."""
+        if time > self.stop:
+            raise BenchError(f"{self.name}: a pause at {time * 1e12:.1f} ps lies beyond the run's end")
+        start = (f"tran 0.5p {self.stop * 1e12:.1f}p 0 {self.time_limit * 1e12:.1f}p" if not self.started
+                 else "resume")
+        self.started = True
+        (self.folder / self.waves_file).unlink(missing_ok=True)
+        self.command(["delete all", f"stop when time > {time * 1e12:.3f}p", start,
+                      f"wrdata {self.waves_file} {' '.join(self.names)}"])
+        t, vectors = waves.read_wrdata(self.folder / self.waves_file, self.names)
+        if t[-1] < time:
+            raise cornerlib.SimulationError(f"{self.name}: the run ended at {t[-1] * 1e12:.1f} ps, "
+                                            f"short of {time * 1e12:.1f} ps (see {self.name}.log)")
+        vectors["t"] = t
+        return vectors
+
+    def close(self):
+        if self.closed:
+            return
+        self.closed = True
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            rest = self.process.stdout.read()
+            self.log += rest.splitlines()
+            self.process.wait()
+        cornerlib.log_cpu(self.folder, f"ngspice {self.name}", cornerlib.children_cpu_s() - self.cpu_before)
+        (self.folder / f"{self.name}.log").write_text("\n".join(self.log) + "\n")
+
+
+@dataclasses.dataclass
+class Search:
+    """What the one-run search and timing found."""
+    thresholds: dict
+    widths: dict
+    overdrives: dict
+    timings: dict
+    kick: float
+    occurrences: int
+    overlap: float
+    sequence: list
+
+
+def search_and_time(bench, response, codes, time_limit, tag):
+    """Trip search and timing of every case in one transient.
+
+    Cases follow one another three slots each, the phases in turn, as
+    next_case picks them. While a slicer's trip point is open its cases
+    probe it (next_probe), and once its bracket is FINE_WIDTH or less its
+    cases are timed at OVERDRIVE beyond the middle of the bracket, again
+    where the overdrive lands more than OVERDRIVE_TOLERANCE off, up to
+    TIMING_RUNS times. When every case is timed, the run ends with two
+    strong slots and NO_DATA at zero for the kick.
+
+    The run pauses after each case is read. The case two on, the next on
+    the same phase, then gets its level, and the case three on is picked,
+    so that its strong slots are known to the level solved before it.
+    """
+    order = sorted(bench.cases, key=lambda case: case.slot)
+    fixed = {case.number: (bench.fixed[case.slot - 2], bench.fixed[case.slot - 1]) for case in order}
+    count = 3 * MAX_OCCURRENCES + 3 + NO_DATA
+    levels = np.zeros(count)
+    keys = [(phase, slicer) for phase in PHASES for slicer in SLICERS]
+    points = {key: [] for key in keys}
+    offsets, roles, timed, overdrives, cases = {}, {}, {}, {}, {}
+    sequence = []
+    attempts = {case.number: 0 for case in order}
+    last = {}
+
+    def code(key):
+        return codes[f"{key[0]}_{key[1]}"]
+
+    def thresholds():
+        return {key: sum(bracket(points[key])) / 2 for key in keys if searched(points[key])}
+
+    def pending():
+        open_keys = {key for key in keys if not searched(points[key])}
+        return {case.number for case in order if (case.phase, case.slicer) in open_keys or case.number not in timed}
+
+    def place(index):
+        """Picks the index-th case and sets its strong slots."""
+        busy = {cases[other].number for other in (index - 2, index - 1) if other in cases}
+        case = next_case(order, index, pending(), busy, last.get(slot_phase(3 * index + 2)))
+        cases[index] = case
+        last[case.phase] = case.number
+        levels[case.slot - 2], levels[case.slot - 1] = fixed[case.number]
+        return {case.slot - 2: levels[case.slot - 2], case.slot - 1: levels[case.slot - 1]}
+
+    def aim(index):
+        """Role and level of the index-th case."""
+        case = cases[index]
+        key = (case.phase, case.slicer)
+        if not searched(points[key]):
+            if len(points[key]) >= SEARCH_PROBES:
+                raise BenchError(f"no threshold found for the {case.phase} {case.slicer} slicer "
+                                 f"within {SEARCH_PROBES} probes")
+            guess = first_guess(code(key))
+            if not points[key]:
+                partner = (case.phase, "lo" if case.slicer == "up" else "up")
+                guess = mirrored_guess(code(key), code(partner), points[partner], guess)
+            role, target = "probe", next_probe(points[key], guess)
+        else:
+            target = thresholds()[key] + (OVERDRIVE if case.decision else -OVERDRIVE)
+            role = "timing" if case.number not in timed else "filler"
+        roles[index] = role
+        offset = offsets.get(case.number)
+        if offset is None:
+            same = [value for number, value in offsets.items()
+                    if (cases_by_number[number].phase, cases_by_number[number].slicer) == key]
+            offset = same[-1] if same else 0.0
+        rest = predicted(levels, case.slot, response) - response[0] * levels[case.slot]
+        levels[case.slot] = (target - offset - rest) / response[0]
+        return {case.slot: levels[case.slot]}
+
+    def read(result, index):
+        case = cases[index]
+        key = (case.phase, case.slicer)
+        sample = read_sample(result, case, levels[case.slot])
+        offsets[case.number] = sample.input - predicted(levels, case.slot, response)
+        sequence.append(f"{case.number}{roles[index][0]}")
+        if roles[index] == "probe":
+            points[key].append((sample.input, sample.decision))
+        elif roles[index] == "timing":
+            attempts[case.number] += 1
+            overdrive = abs(sample.input - thresholds()[key])
+            if abs(overdrive - OVERDRIVE) <= OVERDRIVE_TOLERANCE or attempts[case.number] >= TIMING_RUNS:
+                timed[case.number] = read_timing(result, case, sample.clock)
+                overdrives[case.number] = overdrive
+
+    cases_by_number = {case.number: case for case in order}
+    for index in (0, 1, 2):
+        place(index)
+    for index in (0, 1):
+        aim(index)
+    name = f"loop_{tag}"
+    run = PipeRun(bench.corner.folder, name, dfe_netlist(slot_sources(levels), bench.lag, codes) + "\n.end\n",
+                  edge_time(count) + 45e-12, time_limit, f"{name}.txt", probes())
+    try:
+        index = 0
+        while True:
+            result = run.run_to(edge_time(3 * index + 2) + READ_AFTER)
+            read(result, index)
+            if len(timed) == len(order):
+                break
+            if index + 3 >= MAX_OCCURRENCES:
+                raise BenchError(f"the search and timing did not end within {MAX_OCCURRENCES} cases")
+            changes = place(index + 3)
+            changes.update(aim(index + 2))
+            run.alter(changes, result["t"][-1])
+            index += 1
+
+        # kick: the cases already set after the last one read run on unread
+        tail = 3 * (index + 2)
+        quiet = tail + 2
+        kick_levels = {tail: STRONG, tail + 1: -STRONG}
+        kick_levels.update({slot: 0.0 for slot in range(quiet, quiet + NO_DATA + 2)})
+        run.alter(kick_levels, result["t"][-1])
+        result = run.run_to(edge_time(quiet + NO_DATA) + 5e-12)
+    finally:
+        run.close()
+    diff = result["v(ctlep)"] - result["v(ctlen)"]
+    kick = peak_to_peak(result["t"], diff, edge_time(quiet + 1), edge_time(quiet + NO_DATA))
+    brackets = {key: bracket(points[key]) for key in keys}
+    return Search(thresholds(), {key: high - low for key, (low, high) in brackets.items()}, overdrives, timed,
+                  kick, index + 2, max(overlap(found) for found in points.values()), sequence)
+
+
 def run(corner, codes):
     bench = Bench(corner, codes)
     response = bench.shape()
     if response[0] <= 0:
         raise BenchError("the CTLE stage has no gain at the sampling instant")
-    slicer_cases = {(phase, slicer): [case for case in bench.cases if (case.phase, case.slicer) == (phase, slicer)]
-                    for phase in PHASES for slicer in SLICERS}
-    guesses = {key: first_guess(codes[f"{key[0]}_{key[1]}"]) for key in slicer_cases}
-    points = {key: [] for key in slicer_cases}
-    offsets = {}
-
-    # coarse, then fine
-    coarse = fine = 0
-    while True:
-        targets = {}
-        for key, cases in slicer_cases.items():
-            for case, target in zip(cases, next_targets(points[key], guesses[key], len(cases))):
-                targets[case.slot] = target
-        levels = solve_levels(bench.fixed, [case.slot for case in bench.cases], targets, response, offsets, bench.count)
-        result = bench.simulate(levels, f"search{bench.runs + 1}")
-        for case in bench.cases:
-            sample = read_sample(result, case, levels[case.slot])
-            points[case.phase, case.slicer].append((sample.input, sample.decision))
-            offsets[case.slot] = sample.input - predicted(levels, case.slot, response)
-        brackets = {key: bracket(found) for key, found in points.items()}
-        open_keys = [key for key, (low, high) in brackets.items() if low is None or high is None]
-        if open_keys:
-            coarse += 1
-            if coarse >= COARSE_RUNS:
-                names = ", ".join(f"{phase} {slicer}" for phase, slicer in open_keys)
-                raise BenchError(f"no threshold found for the {names} slicer within the coarse search")
-            continue
-        fine += 1
-        if max(high - low for low, high in brackets.values()) <= FINE_WIDTH or fine >= FINE_RUNS:
+    for limit in (TIME_LIMIT,) + FINER_LIMITS:
+        bench.time_limit = limit
+        try:
+            found = search_and_time(bench, response, codes, limit, "run" + "_fine" * bench.retries)
             break
-    thresholds = {key: (low + high) / 2 for key, (low, high) in brackets.items()}
-    widths = {key: high - low for key, (low, high) in brackets.items()}
-    bench.overlap = max(overlap(found) for found in points.values())
-
-    # timing at 10 mV beyond each threshold
-    targets = {case.slot: thresholds[case.phase, case.slicer] + (OVERDRIVE if case.decision else -OVERDRIVE)
-               for case in bench.cases}
-    for attempt in range(TIMING_RUNS):
-        levels = solve_levels(bench.timing_fixed, [case.slot for case in bench.cases], targets, response, offsets,
-                              bench.timing_count)
-        result = bench.simulate(levels, f"timing{attempt + 1}")
-        samples = {case.number: read_sample(result, case, levels[case.slot]) for case in bench.cases}
-        for case in bench.cases:
-            offsets[case.slot] = samples[case.number].input - predicted(levels, case.slot, response)
-        overdrives = {case.number: abs(samples[case.number].input - thresholds[case.phase, case.slicer])
-                      for case in bench.cases}
-        if max(abs(value - OVERDRIVE) for value in overdrives.values()) <= OVERDRIVE_TOLERANCE:
-            break
-    timings = {case.number: read_timing(result, case, samples[case.number].clock) for case in bench.cases}
-
-    t = result["t"]
-    quiet = bench.timing_count - NO_DATA
-    kick = peak_to_peak(t, result["v(ctlep)"] - result["v(ctlen)"], edge_time(quiet + 1), edge_time(quiet + NO_DATA))
-    return bench, thresholds, widths, overdrives, timings, kick
+        except cornerlib.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or limit == FINER_LIMITS[-1]:
+                raise
+            bench.retries += 1
+    bench.runs = found.occurrences
+    bench.overlap = found.overlap
+    bench.sequence = found.sequence
+    return bench, found.thresholds, found.widths, found.overdrives, found.timings, found.kick
 
 
 # ----------------------------------------------------------------------
 # Mux-latch set-up
 # ----------------------------------------------------------------------
-def setup_search(corner, ramp):
-    """Set-up of each case's mux-latch, from loop.sp with the slowest StrongARM ramp.
+SETUP_PERIOD = 250e-12             # one set and one reset of every sr_latch
+SETUP_PROBES = 5                   # the anchor and four halvings
+SETUP_WINDOW = (-8e-12, 12e-12)    # bracket of set-up that the anchor places
+SETUP_BOUND  = 20e-12              # q past mid-rail this long after the clock falls
+SETUP_LOW    = 40e-12              # sr_latch input low time, then a 5 ps rise
+SETUP_RISE   = 5e-12
 
-    A stall on a time step too small (seen at ff) is run again with the
-    shorter largest steps of FINER_LIMITS in turn.
+
+@dataclasses.dataclass(frozen=True)
+class SetupCase:
+    number: int
+    source: str         # PWL source of the sr_latch input that moves
+    clock: str
+    data: str
+    q: str
+    rising: bool
+    edge: float         # start of the input's ramp in the first pass, unshifted
+    start: float        # measures look from here on in the first pass
+    hold: float         # q is read here, at the next rising clock, in the first pass
+
+
+SETUP_CASES = [
+    SetupCase(1, "vse1", "v(ck0)",   "v(de1)", "v(qe1)", True,  122.5e-12, 35e-12,    160e-12),
+    SetupCase(2, "vre1", "v(ck0)",   "v(de1)", "v(qe1)", False, 247.5e-12, 160e-12,   285e-12),
+    SetupCase(3, "vse0", "v(ck0)",   "v(de0)", "v(qe0)", True,  122.5e-12, 35e-12,    160e-12),
+    SetupCase(4, "vre0", "v(ck0)",   "v(de0)", "v(qe0)", False, 247.5e-12, 160e-12,   285e-12),
+    SetupCase(5, "vso1", "v(ck180)", "v(do1)", "v(qo1)", True,  185e-12,   97.5e-12,  222.5e-12),
+    SetupCase(6, "vro1", "v(ck180)", "v(do1)", "v(qo1)", False, 310e-12,   222.5e-12, 347.5e-12),
+    SetupCase(7, "vso0", "v(ck180)", "v(do0)", "v(qo0)", True,  185e-12,   97.5e-12,  222.5e-12),
+    SetupCase(8, "vro0", "v(ck180)", "v(do0)", "v(qo0)", False, 310e-12,   222.5e-12, 347.5e-12),
+]
+SETUP_VECTORS = ["v(vdd)", "v(ck0)", "v(ck180)", "v(de1)", "v(qe1)", "v(de0)", "v(qe0)", "v(do1)", "v(qo1)",
+                 "v(do0)", "v(qo0)"]
+
+
+def setup_probe(run, case, probe):
+    """Clock fall less data crossing of one probe, or None where an edge is missing, and whether q held.
+
+    A probe holds when q still had its old value as the data crossed,
+    was past mid-rail SETUP_BOUND after the clock fell, and was within
+    10 % of its new rail at the next rising clock.
+    """
+    t, vdd = run["t"], run["v(vdd)"]
+    high = vdd[0]
+    half = high / 2
+    shift = probe * SETUP_PERIOD
+    tr = crossing(t, run[case.clock], half, True, case.start + shift)
+    tf = crossing(t, run[case.clock], half, False, tr) if tr is not None else None
+    td = crossing(t, run[case.data], half, case.rising, case.start + shift)
+    if None in (tr, tf, td):
+        return None, False
+    q = run[case.q]
+    before = value_at(t, q, td)
+    after = value_at(t, q, tf + SETUP_BOUND)
+    held = value_at(t, q, case.hold + shift)
+    if case.rising:
+        holds = before < half and after > half and held > 0.9 * high
+    else:
+        holds = before > half and after < half and held < 0.1 * high
+    return tf - td, holds
+
+
+class SetupSearch:
+    """Bisection of one case's set-up, one probe a pass.
+
+    The anchor probe runs unshifted and places the bracket SETUP_WINDOW
+    around its own set-up. Each later probe moves the input edge earlier
+    by the middle of the bracket and keeps the half that holds the limit.
+    """
+    def __init__(self, case):
+        self.case = case
+        self.shifts = [0.0]
+        self.low = self.high = self.first = None
+        self.setup = None
+
+    def record(self, setup, holds):
+        """Takes the last probe placed and places the next."""
+        shift = self.shifts[-1]
+        if self.first is None:
+            if setup is None:
+                raise BenchError(f"set-up case {self.case.number} has no data edge in the set-up circuit")
+            self.low, self.high = SETUP_WINDOW[0] - setup, SETUP_WINDOW[1] - setup
+            self.first = (self.low, self.high)
+        elif setup is not None and holds:
+            self.high = shift
+            self.setup = setup
+        else:
+            self.low = shift
+        self.shifts.append((self.low + self.high) / 2)
+
+    def found(self):
+        return self.setup is not None and self.high != self.first[1] and self.low != self.first[0]
+
+
+def setup_pwl(case, shifts, vdd, ramp):
+    """Points of a case's moving source, one falling input a pass, each moved earlier by its shift."""
+    points = [(0.0, vdd)]
+    if not case.rising:
+        # the reset that every run starts from
+        points += [(5e-12, vdd), (10e-12, 0.0), (25e-12, 0.0), (30e-12, vdd)]
+    for probe, shift in enumerate(shifts):
+        start = case.edge + probe * SETUP_PERIOD - shift
+        if start <= points[-1][0]:
+            raise BenchError(f"set-up case {case.number}: a shift of {shift * 1e12:.1f} ps moves probe {probe} "
+                             "into the one before")
+        points += [(start, vdd), (start + ramp, 0.0), (start + SETUP_LOW, 0.0),
+                   (start + SETUP_LOW + SETUP_RISE, vdd)]
+    return points
+
+
+def setup_pauses():
+    """Pause times of the set-up run and the (case, probe) read at each.
+
+    Each case's probe is read at its next rising clock, and the case's
+    next probe starts its ramp at least 120 ps after the pause.
+    """
+    pauses = []
+    for probe in range(SETUP_PROBES):
+        shift = probe * SETUP_PERIOD
+        early = [(number, probe) for number in (1, 3)] + [(number, probe - 1) for number in (6, 8) if probe]
+        pauses.append((170e-12 + shift, early))
+        pauses.append((295e-12 + shift, [(number, probe) for number in (2, 4, 5, 7)]))
+    pauses.append((170e-12 + SETUP_PROBES * SETUP_PERIOD, [(number, SETUP_PROBES - 1) for number in (6, 8)]))
+    return pauses
+
+
+def setup_run(corner, text, ramp, time_limit, tag):
+    searches = {case.number: SetupSearch(case) for case in SETUP_CASES}
+    pauses = setup_pauses()
+    name = f"loop_setup{tag}"
+    run = PipeRun(corner.folder, name, text, pauses[-1][0] + 10e-12, time_limit, f"{name}.txt", SETUP_VECTORS)
+    try:
+        for time, reads in pauses:
+            result = run.run_to(time)
+            changes = []
+            for number, probe in reads:
+                search = searches[number]
+                if len(search.shifts) != probe + 1:
+                    raise BenchError(f"set-up case {number}: probe {probe} read out of turn")
+                search.record(*setup_probe(result, search.case, probe))
+                if probe + 1 < SETUP_PROBES:
+                    points = setup_pwl(search.case, search.shifts, corner.vdd, ramp)
+                    if points[-4][0] <= result["t"][-1]:
+                        raise BenchError(f"set-up case {number}: probe {probe + 1} would start before the pause")
+                    vector = " ".join(f"{point:.6e} {value:.6g}" for point, value in points)
+                    changes.append(f"alter @{search.case.source}[pwl] = [ {vector} ]")
+            run.command(changes)
+    finally:
+        run.close()
+    setups = {}
+    for number, search in searches.items():
+        if not search.found():
+            raise BenchError(f"the set-up search of case {number} left its bracket")
+        setups[number] = search.setup
+    return setups
+
+
+def setup_search(corner, ramp):
+    """Set-up of each case's mux-latch on loop.sp, with the slowest StrongARM ramp of the loop run.
+
+    A stall on a time step too small (seen at ff) runs the search again
+    with the shorter largest steps of FINER_LIMITS in turn.
     """
     deck = ROOT / "benches" / "loop.sp"
     text = deck.read_text()
-    step = f" 0 {TIME_LIMIT * 1e12:.0f}p"
-    if text.count(step) != 1:
-        raise BenchError(f"{deck.name} has no single tran line ending in{step}")
-    levels = ".include levels.spice\n"
-    if text.count(levels) != 1:
-        raise BenchError(f"{deck.name} has no single line {levels.strip()}")
-    write_nodeset(corner.folder, "loop_setup_op", text, SETUP_NODESET_FILE)
-    text = text.replace(levels, f"{levels}.include {SETUP_NODESET_FILE}\n")
-    for limit in (TIME_LIMIT,) + FINER_LIMITS:
-        variant = corner.folder / f"loop_setup_{limit * 1e12:.1f}ps.sp"
-        variant.write_text(text.replace(step, f" 0 {limit * 1e12:.1f}p"))
+    line = ".param tsa = 5p"
+    if text.count(line) != 1:
+        raise BenchError(f"{deck.name} has no single line {line}")
+    text = text.replace(line, f".param tsa = {ramp * 1e12:.3f}p")
+    for attempt, limit in enumerate((TIME_LIMIT,) + FINER_LIMITS):
         try:
-            figures = cornerlib.run_deck(corner.folder, variant, overrides={"tsa": f"{ramp * 1e12:.3f}p"},
-                                         marker="run_end")
-            break
+            return setup_run(corner, text, ramp, limit, "_fine" * attempt)
         except cornerlib.SimulationError as error:
             if "timestep too small" not in str(error).lower() or limit == FINER_LIMITS[-1]:
                 raise
-    setups = {}
-    for number in range(1, 9):
-        if figures.get(f"found_{number}") != 1 or f"setup_ps_{number}" not in figures:
-            raise BenchError(f"the set-up search of case {number} left its bracket")
-        setups[number] = figures[f"setup_ps_{number}"] * 1e-12
-    return setups
 
 
 def figures_of(cases, thresholds, overdrives, timings, setups, kick):
@@ -793,8 +1137,9 @@ def main(argv=None):
         timing = timings[case.number]
         state = "right" if timing.right else f"wrong, {timing.reason}"
         print(f"case {case.number} ({case.name}): {state}, overdrive {overdrives[case.number] * 1e3:.2f} mV")
-    print(f"{bench.runs} loop runs, the largest time step {bench.time_limit * 1e12:.1f} ps in the last, "
+    print(f"{bench.runs} cases in one loop run, the largest time step {bench.time_limit * 1e12:.1f} ps, "
           f"trip brackets up to {max(widths.values()) * 1e3:.2f} mV")
+    print(f"cases read in turn (p probe, t timing, f filler): {' '.join(bench.sequence)}")
     for name, value in figures_of(bench.cases, thresholds, overdrives, timings, setups, kick).items():
         print(f"{name} = {value:.6g}")
     print(f"trip_overlap_mv = {bench.overlap * 1e3:.6g}")

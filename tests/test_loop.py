@@ -4,6 +4,7 @@
 
 import importlib.util
 import json
+import shutil
 import types
 import pathlib
 
@@ -45,15 +46,6 @@ def test_layout_histories(loop):
         ("even", "up", 1), ("even", "up", 0), ("even", "lo", 1), ("even", "lo", 0)]
     assert not tests & set(fixed)
     assert set(fixed) | tests == set(range(count))
-
-
-def test_timing_tail(loop):
-    fixed, cases, count = loop.layout()
-    tail, total = loop.timing_tail(fixed, count)
-    assert total == count + 2 + loop.NO_DATA
-    assert [tail[slot] for slot in range(count, count + 2)] == [loop.STRONG, -loop.STRONG]
-    assert all(tail[slot] == 0.0 for slot in range(count + 2, total))
-    assert all(tail[slot] == fixed[slot] for slot in fixed)
 
 
 def test_source_pwl(loop):
@@ -171,50 +163,15 @@ def test_lag_network(loop):
 # ----------------------------------------------------------------------
 # Operating point
 # ----------------------------------------------------------------------
-WRNODEV = """* Intermediate Transient Solution
-* Circuit: kiebitz-rx loop bench
-* Recorded at simulation time: 0
-.ic v(vdd) = 0.7
-.ic v(xdfe.xeven.xup.outp) = -1.25e-05
-.ic v(ck0) = 0
-"""
-
-
-def test_nodeset_lines(loop):
-    lines = loop.nodeset_lines(WRNODEV).splitlines()
-    assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(xdfe.xeven.xup.outp)=-1.25e-05", ".nodeset v(ck0)=0"]
-
-
-@pytest.mark.parametrize("line", [".ic v(vdd) = 0.7x", ".ic v(vdd) 0.7", ".ic i(vdd) = 0.7", ".ic v(vdd) = nan",
-                                  "v(vdd) = 0.7", ".ic v(vdd) = "])
-def test_nodeset_lines_garbled(loop, line):
-    with pytest.raises(loop.BenchError, match="unreadable"):
-        loop.nodeset_lines(WRNODEV + line + "\n")
-
-
-def test_nodeset_lines_empty(loop):
-    with pytest.raises(loop.BenchError, match="no node"):
-        loop.nodeset_lines("* Intermediate Transient Solution\n\n")
-
-
-def test_operating_point_deck(loop):
-    deck = "title\n.include levels.spice\nr1 a 0 1\n.control\ntran 1p 2p\nwrdata w.txt v(a)\n.endc\n.end\n"
-    op = loop.operating_point_deck(deck, "op.ic")
-    assert op.startswith("title\n.include levels.spice\nr1 a 0 1\n.control\n")
-    control = op[op.index(".control"):].splitlines()
-    assert control == [".control", "option klu", "op", "wrnodev op.ic", "echo run_end", ".endc", ".end"]
-    assert "tran" not in op and "wrdata" not in op
-    with pytest.raises(loop.BenchError, match="control"):
-        loop.operating_point_deck("title\nr1 a 0 1\n.end\n", "op.ic")
-
-
-def test_bench_deck_nodeset(loop):
+def test_bench_deck(loop):
     codes = loop.lane_codes("tt")
-    plain = loop.bench_deck("0p 0m", (0.0, 1.0), codes, 1e-9, "w.txt")
-    seeded = loop.bench_deck("0p 0m", (0.0, 1.0), codes, 1e-9, "w.txt", nodeset="n.spice")
-    assert ".include n.spice" not in plain
-    assert ".options method=gear maxord=2 rshunt=1e10 abstol=1e-11\n" in plain
-    assert seeded == plain.replace(".include levels.spice\n", ".include levels.spice\n.include n.spice\n")
+    deck = loop.bench_deck("0p 0m", (0.0, 1.0), codes, 1e-9, "w.txt")
+    assert "vdata    data 0 pwl(0p 0m)" in deck
+    assert ".options method=gear maxord=2 rshunt=1e10 abstol=1e-11\n.control\n" in deck
+    assert "tran 0.5p 1000.0p 0 2.0p" in deck
+    netlist = loop.dfe_netlist("bdata data 0 v=0", (0.0, 1.0), codes)
+    assert deck.startswith(netlist.replace("bdata data 0 v=0", "vdata    data 0 pwl(0p 0m)"))
+    assert ".control" not in netlist and ".end" not in netlist
 
 
 # ----------------------------------------------------------------------
@@ -237,34 +194,6 @@ def test_overlap(loop):
     assert loop.overlap([(1e-3, 1), (-2e-3, 0)]) == 0
     assert loop.overlap([(1e-3, 1), (2.5e-3, 0), (3e-3, 1)]) == pytest.approx(1.5e-3)
     assert loop.overlap([(1e-3, 1)]) == 0
-
-
-def test_next_targets(loop):
-    first = loop.next_targets([], -20e-3)
-    assert first == pytest.approx([-20e-3 - loop.FIRST_SPAN, -20e-3 + loop.FIRST_SPAN])
-    assert loop.next_targets([], 0.0) == pytest.approx([-loop.FIRST_SPAN, loop.FIRST_SPAN])
-    # a bracket of the first run leaves the next one within the fine width
-    thirds = loop.next_targets([(-loop.FIRST_SPAN, 0), (loop.FIRST_SPAN, 1)], 0.0)
-    assert thirds[1] - thirds[0] < 0.95 * loop.FINE_WIDTH
-    # and so does a step out of a missed one
-    assert loop.COARSE_STEP / 3 < 0.95 * loop.FINE_WIDTH
-    assert loop.next_targets([(-3e-3, 0), (3e-3, 1)], 0.0) == pytest.approx([-1e-3, 1e-3])
-    below = loop.next_targets([(-3e-3, 1), (3e-3, 1)], 0.0)
-    assert below == pytest.approx([-3e-3 - loop.COARSE_STEP, -3e-3 - 2 * loop.COARSE_STEP])
-    above = loop.next_targets([(-3e-3, 0), (3e-3, 0)], 0.0)
-    assert above == pytest.approx([3e-3 + loop.COARSE_STEP, 3e-3 + 2 * loop.COARSE_STEP])
-
-
-def test_solve_levels(loop):
-    response = {-1: 0.01, 0: 0.8, 1: 0.1, 2: 0.02}
-    fixed = {0: 0.1, 1: -0.1, 3: 0.1, 5: -0.1}
-    tests = [2, 4]
-    targets = {2: 5e-3, 4: -7e-3}
-    offsets = {2: 1e-3, 4: -2e-3}
-    levels = loop.solve_levels(fixed, tests, targets, response, offsets, 6)
-    for slot in tests:
-        assert loop.predicted(levels, slot, response) + offsets[slot] == pytest.approx(targets[slot], abs=1e-9)
-    assert [levels[slot] for slot in fixed] == [fixed[slot] for slot in fixed]
 
 
 # ----------------------------------------------------------------------
@@ -349,10 +278,6 @@ def fake_ngspice(loop, failures):
     calls = []
 
     def run(folder, name, deck, outputs=()):
-        if name.endswith("_op"):
-            assert "wrnodev" in deck and "tran" not in deck
-            (folder / outputs[0]).write_text(WRNODEV)
-            return ""
         calls.append((name, deck))
         if len(calls) <= len(failures):
             raise loop.cornerlib.SimulationError(f"{name}: {failures[len(calls) - 1]}")
@@ -373,34 +298,12 @@ def test_simulate_retries_a_stalled_run(loop, tmp_path, monkeypatch):
     assert [name for name, _ in calls] == ["loop_search1", "loop_search1_fine"]
     assert f"0 {loop.TIME_LIMIT * 1e12:.1f}p" in calls[0][1]
     assert f"0 {loop.FINER_LIMITS[0] * 1e12:.1f}p" in calls[1][1]
-    assert all(f".include {loop.NODESET_FILE}" in deck for _, deck in calls)
-    assert (tmp_path / loop.NODESET_FILE).read_text().startswith(".nodeset v(vdd)=0.7")
     assert result["t"][-1] == pytest.approx(1e-9)
 
     # the rest of the corner keeps the shorter step
     bench.simulate([0.0] * 4, "search2")
     assert calls[-1][0] == "loop_search2"
     assert f"0 {loop.FINER_LIMITS[0] * 1e12:.1f}p" in calls[-1][1]
-
-
-def test_simulate_solves_each_start_once(loop, tmp_path, monkeypatch):
-    operating_points = []
-    run, calls = fake_ngspice(loop, [])
-
-    def counting(folder, name, deck, outputs=()):
-        if name.endswith("_op"):
-            operating_points.append(deck)
-        return run(folder, name, deck, outputs)
-    monkeypatch.setattr(loop.cornerlib, "run_ngspice", counting)
-    bench = loop.Bench(types.SimpleNamespace(folder=tmp_path), loop.lane_codes("tt"))
-    bench.simulate([-0.1, 0.0, 0.1], "search1")
-    bench.simulate([-0.1, 0.1, 0.0], "search2")
-    assert len(operating_points) == 1
-    # a run that starts from another level solves its own point
-    bench.simulate([0.1, 0.0, 0.0], "search3")
-    assert len(operating_points) == 2
-    assert "pwl(0.000p 100.0000m" in operating_points[1]
-    assert len(calls) == 3
 
 
 def test_simulate_passes_other_failures(loop, tmp_path, monkeypatch):
@@ -423,46 +326,279 @@ def test_simulate_passes_other_failures(loop, tmp_path, monkeypatch):
     assert len(calls) == 2 + len(loop.FINER_LIMITS)
 
 
-def fake_operating_point(loop, monkeypatch):
-    decks = []
+# ----------------------------------------------------------------------
+# One-run search
+# ----------------------------------------------------------------------
+def test_next_probe(loop):
+    step = loop.SEARCH_STEP
+    assert loop.next_probe([], -4e-3) == pytest.approx(-4e-3)
+    # decided 1: the trip lies below, and the steps double until the decisions turn
+    assert loop.next_probe([(-4e-3, 1)], -4e-3) == pytest.approx(-4e-3 - step)
+    assert loop.next_probe([(-4e-3, 1), (-4e-3 - step, 1)], 0.0) == pytest.approx(-4e-3 - 3 * step)
+    # decided 0: above
+    assert loop.next_probe([(2e-3, 0)], 2e-3) == pytest.approx(2e-3 + step)
+    assert loop.next_probe([(2e-3 + step, 0), (2e-3, 0)], 0.0) == pytest.approx(2e-3 + 3 * step)
+    # bracketed: halves, whatever the order of the points
+    assert loop.next_probe([(1e-3, 0), (4e-3, 1)], 0.0) == pytest.approx(2.5e-3)
+    assert loop.next_probe([(4e-3, 1), (1e-3, 0)], 0.0) == pytest.approx(2.5e-3)
 
-    def run(folder, name, deck, outputs=()):
-        decks.append((name, deck))
-        (folder / outputs[0]).write_text(WRNODEV)
-        return ""
-    monkeypatch.setattr(loop.cornerlib, "run_ngspice", run)
-    return decks
+
+def test_next_probe_converges(loop):
+    for trip in (-7.3e-3, -0.4e-3, 0.2e-3, 6.1e-3):
+        points = []
+        while not loop.searched(points):
+            target = loop.next_probe(points, 0.0)
+            points.append((target, int(target > trip)))
+            assert len(points) <= loop.SEARCH_PROBES
+        low, high = loop.bracket(points)
+        assert low <= trip <= high and high - low <= loop.FINE_WIDTH
+
+
+def test_searched(loop):
+    assert not loop.searched([])
+    assert not loop.searched([(1e-3, 1), (2e-3, 1)])
+    assert not loop.searched([(0.0, 0), (loop.FINE_WIDTH * 1.01, 1)])
+    assert loop.searched([(0.0, 0), (loop.FINE_WIDTH * 0.99, 1)])
+    assert loop.searched([(loop.FINE_WIDTH * 0.99, 1), (0.0, 0)])
+
+
+def test_mirrored_guess(loop):
+    points = [(-3e-3, 0), (-1e-3, 1)]
+    assert loop.mirrored_guess(1, -1, points, 9e-3) == pytest.approx(2e-3)
+    assert loop.mirrored_guess(-1, 1, [(3e-3, 1), (1e-3, 0)], 9e-3) == pytest.approx(-2e-3)
+    assert loop.mirrored_guess(0, 0, points, 9e-3) == pytest.approx(2e-3)
+    # an open bracket leaves the guess
+    assert loop.mirrored_guess(1, -1, [(-3e-3, 0), (-1e-3, 0)], 9e-3) == pytest.approx(9e-3)
+    with pytest.raises(loop.BenchError, match="mirrored"):
+        loop.mirrored_guess(2, -1, points, 9e-3)
+
+
+def test_next_case(loop):
+    _, cases, _ = loop.layout()
+    order = sorted(cases, key=lambda case: case.slot)
+    numbers = {case.number for case in order}
+    first = loop.next_case(order, 0, numbers, set())
+    assert (first.phase, first.slicer, first.decision, first.slot) == ("even", "up", 1, 2)
+    second = loop.next_case(order, 1, numbers, {first.number})
+    assert second.phase == "odd" and second.slot == 5
+    # the next pending case after the last one on that phase
+    after = loop.next_case(order, 2, numbers, set(), last=first.number)
+    assert after.phase == "even" and after.number != first.number and after.slot == 8
+    # a case in flight is passed over, and a pending one taken from any turn
+    even = [case.number for case in order if case.phase == "even"]
+    chosen = loop.next_case(order, 4, {even[0], even[3]}, {even[3]}, last=even[1])
+    assert chosen.number == even[0] and chosen.slot == 14
+    # nothing pending: the next in turn runs as a filler
+    assert loop.next_case(order, 4, set(), set(), last=even[1]).number == even[2]
+    with pytest.raises(loop.BenchError, match="phase"):
+        loop.next_case(order, 4, numbers, set(), last=second.number)
+
+
+def test_slot_sources_follow_the_pwl(loop):
+    levels = [-0.1, 0.1, 4e-3, 0.1, -0.1, -6e-3] + [0.0] * 20
+    text = loop.slot_sources(levels)
+    assert text.count("vlevel") == loop.WINDOWS and text.count("bdata") == 1
+    times = np.arange(0.0, loop.edge_time(len(levels)), 0.5e-12)
+
+    def pwl(points):
+        words = points.split()
+        return np.interp(times, [float(word[:-1]) * 1e-12 for word in words[::2]],
+                         [float(word[:-1]) * 1e-3 if word.endswith("m") else float(word) for word in words[1::2]])
+    expected = pwl(loop.source_pwl(levels, len(levels)))
+    total = sum(levels[window] * pwl(loop.window_pwl(window, len(levels))) for window in range(loop.WINDOWS))
+    # a source holds the level of its first slot; later slots of that source are zero here
+    assert np.allclose(total[times < loop.edge_time(loop.WINDOWS - 1)],
+                       expected[times < loop.edge_time(loop.WINDOWS - 1)], atol=1e-9)
+    windows = sum(pwl(loop.window_pwl(window, len(levels))) for window in range(loop.WINDOWS))
+    assert np.allclose(windows, 1.0)
+
+
+def test_alterable(loop):
+    slot = loop.WINDOWS + 3
+    start = loop.slot_boundary(slot) - loop.RAMP / 2
+    previous_end = loop.slot_boundary(slot - loop.WINDOWS + 1) + loop.RAMP / 2
+    assert loop.alterable(slot, (start + previous_end) / 2)
+    assert not loop.alterable(slot, start + 1e-12)
+    assert not loop.alterable(slot, previous_end - 1e-12)
+    assert loop.alterable(3, loop.slot_boundary(3) - loop.RAMP / 2 - 1e-12)
+
+
+@pytest.fixture
+def pipe_folder(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    return tmp_path
+
+
+def rc_deck(levels):
+    return ("pipe test\n" + loop_module().slot_sources(levels) + "\nrload data out 1k\ncload out 0 1f\n"
+            ".save v(data) v(out)\n.end\n")
+
+
+def loop_module():
+    spec = importlib.util.spec_from_file_location("loop_bench_pipe", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_pipe_run_alters_a_later_slot(loop, pipe_folder):
+    levels = [0.1] + [0.0] * 30
+    run = loop.PipeRun(pipe_folder, "pipe", rc_deck(levels), loop.edge_time(30), 2e-12, "pipe.txt",
+                       ["v(data)", "v(out)"])
+    try:
+        first = run.run_to(loop.edge_time(3))
+        assert first["t"][-1] >= loop.edge_time(3)
+        assert loop.value_at(first["t"], first["v(data)"], loop.edge_time(0)) == pytest.approx(0.1)
+        run.alter({5: -0.2}, first["t"][-1])
+        with pytest.raises(loop.BenchError, match="slot 3"):
+            run.alter({3: 0.3}, first["t"][-1])
+        second = run.run_to(loop.edge_time(7))
+    finally:
+        run.close()
+    assert loop.value_at(second["t"], second["v(data)"], loop.edge_time(5)) == pytest.approx(-0.2, abs=1e-6)
+    assert loop.value_at(second["t"], second["v(data)"], loop.edge_time(6)) == pytest.approx(0.0, abs=1e-6)
+    assert "ngspice pipe" in (pipe_folder / "cpu_seconds.txt").read_text()
+    assert (pipe_folder / "pipe.log").is_file()
+
+
+def test_pipe_run_fails_on_a_bad_deck(loop, pipe_folder):
+    run = loop.PipeRun(pipe_folder, "broken", "broken\nr1 a 0 1k\n.end\n", 1e-9, 2e-12, "broken.txt",
+                       ["v(data)"])
+    try:
+        with pytest.raises((loop.cornerlib.SimulationError, loop.waves.WaveError)):
+            run.run_to(100e-12)
+    finally:
+        run.close()
+    with pytest.raises(loop.BenchError, match="beyond"):
+        run.run_to(2e-9)
+
+
+# ----------------------------------------------------------------------
+# Set-up search
+# ----------------------------------------------------------------------
+def setup_wave(loop, case, probe, setup, holds=True, vdd=0.7):
+    """A set-up circuit run whose clock falls setup after the case's data crossing."""
+    t = np.linspace(0, 1.6e-9, 16001)
+    shift = probe * loop.SETUP_PERIOD
+    rise = case.start + shift + 20e-12
+    fall = rise + 60e-12
+    clock = ramp(t, rise - 5e-12, 10e-12, 0, vdd) - ramp(t, fall - 5e-12, 10e-12, 0, vdd)
+    cross = fall - setup
+    start, end = (0.0, vdd) if case.rising else (vdd, 0.0)
+    data = ramp(t, cross - 5e-12, 10e-12, start, end)
+    q_edge = fall + 10e-12 if holds else fall + 80e-12
+    q = ramp(t, q_edge - 2e-12, 4e-12, start, end)
+    run = {name: np.zeros_like(t) for name in loop.SETUP_VECTORS}
+    run.update({"t": t, "v(vdd)": np.full_like(t, vdd), case.clock: clock, case.data: data, case.q: q})
+    return run
+
+
+def test_setup_probe(loop):
+    for case in (loop.SETUP_CASES[0], loop.SETUP_CASES[5]):
+        setup, holds = loop.setup_probe(setup_wave(loop, case, 2, 3e-12), case, 2)
+        assert setup == pytest.approx(3e-12, abs=0.05e-12) and holds
+        setup, holds = loop.setup_probe(setup_wave(loop, case, 1, -2e-12), case, 1)
+        assert setup == pytest.approx(-2e-12, abs=0.05e-12) and holds
+        # q too late for the bound
+        assert not loop.setup_probe(setup_wave(loop, case, 1, 3e-12, holds=False), case, 1)[1]
+
+
+def test_setup_probe_missing_edge(loop):
+    case = loop.SETUP_CASES[1]
+    run = setup_wave(loop, case, 0, 3e-12)
+    run[case.data] = np.full_like(run["t"], 0.7)
+    assert loop.setup_probe(run, case, 0) == (None, False)
+    # a run that ends before q is read fails
+    run = setup_wave(loop, case, 0, 3e-12)
+    short = run["t"] < case.hold - 5e-12
+    with pytest.raises(loop.BenchError, match="outside the run"):
+        loop.setup_probe({name: values[short] for name, values in run.items()}, case, 0)
+
+
+def test_setup_search_bisects(loop):
+    limit = 2.3e-12
+    search = loop.SetupSearch(loop.SETUP_CASES[0])
+    search.record(-10e-12, True)      # the anchor: set-up -10 ps unshifted
+    assert (search.low, search.high) == pytest.approx((2e-12, 22e-12))
+    for _ in range(loop.SETUP_PROBES - 1):
+        shift = search.shifts[-1]
+        setup = -10e-12 + shift
+        search.record(setup, setup >= limit)
+    assert search.found()
+    assert search.high - search.low == pytest.approx(20e-12 / 2 ** (loop.SETUP_PROBES - 1))
+    assert limit <= search.setup <= limit + 1.25e-12
+    assert len(search.shifts) == loop.SETUP_PROBES + 1
+
+
+def test_setup_search_bracket_left(loop):
+    search = loop.SetupSearch(loop.SETUP_CASES[2])
+    search.record(0.0, False)
+    for _ in range(loop.SETUP_PROBES - 1):
+        search.record(search.shifts[-1], True)
+    assert not search.found()           # held everywhere: the limit lies below the bracket
+    search = loop.SetupSearch(loop.SETUP_CASES[2])
+    search.record(0.0, True)
+    for _ in range(loop.SETUP_PROBES - 1):
+        search.record(None, False)
+    assert not search.found()
+    with pytest.raises(loop.BenchError, match="no data edge"):
+        loop.SetupSearch(loop.SETUP_CASES[3]).record(None, False)
+
+
+def test_setup_pwl(loop):
+    rising, falling = loop.SETUP_CASES[0], loop.SETUP_CASES[1]
+    points = np.array(loop.setup_pwl(rising, [0.0, 5e-12], 0.7, 20e-12))
+    expected = [(0.0, 0.7), (122.5e-12, 0.7), (142.5e-12, 0.0), (162.5e-12, 0.0), (167.5e-12, 0.7),
+                (367.5e-12, 0.7), (387.5e-12, 0.0), (407.5e-12, 0.0), (412.5e-12, 0.7)]
+    assert np.allclose(points, expected, rtol=0, atol=1e-16)
+    reset = np.array(loop.setup_pwl(falling, [0.0], 0.7, 20e-12))
+    assert np.allclose(reset[1:6], [(5e-12, 0.7), (10e-12, 0.0), (25e-12, 0.0), (30e-12, 0.7), (247.5e-12, 0.7)],
+                       rtol=0, atol=1e-16)
+    with pytest.raises(loop.BenchError, match="into the one before"):
+        loop.setup_pwl(rising, [0.0, 210e-12], 0.7, 20e-12)
+
+
+def test_setup_pauses(loop):
+    pauses = loop.setup_pauses()
+    read = {}
+    for time, reads in pauses:
+        for number, probe in reads:
+            case = loop.SETUP_CASES[number - 1]
+            assert case.hold + probe * loop.SETUP_PERIOD < time
+            # the next probe starts well after the pause, even shifted 40 ps earlier
+            assert case.edge + (probe + 1) * loop.SETUP_PERIOD - 40e-12 > time
+            assert read.get(number, -1) == probe - 1
+            read[number] = probe
+    assert read == {number: loop.SETUP_PROBES - 1 for number in range(1, 9)}
+    assert [time for time, _ in pauses] == sorted(time for time, _ in pauses)
 
 
 def test_setup_search_retries_a_stall(loop, tmp_path, monkeypatch):
-    operating_points = fake_operating_point(loop, monkeypatch)
-    decks = []
+    calls = []
 
-    def run_deck(folder, deck, overrides=None, tag=None, outputs=(), marker=None):
-        decks.append(pathlib.Path(deck).read_text())
-        assert overrides == {"tsa": "8.000p"}
-        if len(decks) == 1:
+    def setup_run(corner, text, ramp, limit, tag):
+        calls.append((limit, tag))
+        assert ".param tsa = 8.000p" in text
+        if len(calls) == 1:
             raise loop.cornerlib.SimulationError("loop_setup: doAnalyses: TRAN:  Timestep too small")
-        figures = {f"setup_ps_{number}": float(number) for number in range(1, 9)}
-        figures.update({f"found_{number}": 1.0 for number in range(1, 9)})
-        return figures
-    monkeypatch.setattr(loop.cornerlib, "run_deck", run_deck)
+        return {number: float(number) for number in range(1, 9)}
+    monkeypatch.setattr(loop, "setup_run", setup_run)
     setups = loop.setup_search(types.SimpleNamespace(folder=tmp_path), 8e-12)
-    assert setups[3] == pytest.approx(3e-12)
-    assert "357.5p 0 2.0p" in decks[0] and "357.5p 0 1.5p" in decks[1]
-    assert [name for name, _ in operating_points] == ["loop_setup_op"]
-    assert "alterparam" not in operating_points[0][1] and "wrnodev" in operating_points[0][1]
-    assert all(f".include levels.spice\n.include {loop.SETUP_NODESET_FILE}\n" in deck for deck in decks)
-    assert (tmp_path / loop.SETUP_NODESET_FILE).read_text().count(".nodeset") == 3
+    assert setups[3] == 3.0
+    assert calls == [(loop.TIME_LIMIT, ""), (loop.FINER_LIMITS[0], "_fine")]
 
-
-def test_setup_search_bracket_left(loop, tmp_path, monkeypatch):
-    fake_operating_point(loop, monkeypatch)
-    def run_deck(folder, deck, overrides=None, tag=None, outputs=(), marker=None):
-        figures = {f"setup_ps_{number}": 1.0 for number in range(1, 9)}
-        figures.update({f"found_{number}": 1.0 for number in range(1, 9)})
-        figures["found_5"] = 0.0
-        return figures
-    monkeypatch.setattr(loop.cornerlib, "run_deck", run_deck)
-    with pytest.raises(loop.BenchError, match="case 5"):
+    def failing(corner, text, ramp, limit, tag):
+        raise loop.cornerlib.SimulationError("loop_setup: the run never printed run_end")
+    monkeypatch.setattr(loop, "setup_run", failing)
+    with pytest.raises(loop.cornerlib.SimulationError, match="run_end"):
         loop.setup_search(types.SimpleNamespace(folder=tmp_path), 8e-12)
+
+
+def test_setup_deck_has_one_ramp_parameter(loop):
+    text = (loop.ROOT / "benches" / "loop.sp").read_text()
+    assert text.count(".param tsa = 5p") == 1
+    assert ".control" not in text and "tran " not in text
+    for case in loop.SETUP_CASES:
+        assert f"\n{case.source} " in text
