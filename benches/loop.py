@@ -51,7 +51,7 @@ FINER_LIMITS = (1.5e-12, 1e-12)   # taken in turn after a stall
 
 # Trip search and timing, in slicer-input volts
 FINE_WIDTH          = 2e-3       # bracket at which a trip point is taken
-SEARCH_STEP         = 1.5e-3     # first step away from the guess, doubled until the decisions turn
+SEARCH_STEP         = 1.6e-3     # step away from the guess; leaves room for 0.4 mV of landing error
 SEARCH_PROBES       = 10         # probes one slicer may take
 TIMING_RUNS         = 2
 OVERDRIVE_TOLERANCE = 0.4e-3
@@ -599,8 +599,9 @@ def next_probe(points, guess):
 
     The first probe goes to the guess. Until the decisions turn, each
     probe steps on from the outermost one in the direction that turns
-    them, by SEARCH_STEP doubled with every probe, and afterwards each
-    halves the bracket.
+    them, twice by SEARCH_STEP, so that a turn closes the search, and then
+    by steps that double. Once they have turned, each probe halves the
+    bracket.
     """
     if not points:
         return guess
@@ -608,7 +609,7 @@ def next_probe(points, guess):
     if low is not None and high is not None:
         return (low + high) / 2
     values = [value for value, _ in points]
-    step = SEARCH_STEP * 2 ** (len(points) - 1)
+    step = SEARCH_STEP * 2 ** max(0, len(points) - 2)
     return min(values) - step if low is None else max(values) + step
 
 

@@ -332,12 +332,16 @@ def test_simulate_passes_other_failures(loop, tmp_path, monkeypatch):
 def test_next_probe(loop):
     step = loop.SEARCH_STEP
     assert loop.next_probe([], -4e-3) == pytest.approx(-4e-3)
-    # decided 1: the trip lies below, and the steps double until the decisions turn
+    # decided 1: the trip lies below; two single steps, then the steps double
     assert loop.next_probe([(-4e-3, 1)], -4e-3) == pytest.approx(-4e-3 - step)
-    assert loop.next_probe([(-4e-3, 1), (-4e-3 - step, 1)], 0.0) == pytest.approx(-4e-3 - 3 * step)
+    assert loop.next_probe([(-4e-3, 1), (-4e-3 - step, 1)], 0.0) == pytest.approx(-4e-3 - 2 * step)
+    three = [(-4e-3, 1), (-4e-3 - step, 1), (-4e-3 - 2 * step, 1)]
+    assert loop.next_probe(three, 0.0) == pytest.approx(-4e-3 - 4 * step)
     # decided 0: above
     assert loop.next_probe([(2e-3, 0)], 2e-3) == pytest.approx(2e-3 + step)
-    assert loop.next_probe([(2e-3 + step, 0), (2e-3, 0)], 0.0) == pytest.approx(2e-3 + 3 * step)
+    assert loop.next_probe([(2e-3 + step, 0), (2e-3, 0)], 0.0) == pytest.approx(2e-3 + 2 * step)
+    # a single step leaves room for the landing error within the fine width
+    assert step + 0.4e-3 <= loop.FINE_WIDTH
     # bracketed: halves, whatever the order of the points
     assert loop.next_probe([(1e-3, 0), (4e-3, 1)], 0.0) == pytest.approx(2.5e-3)
     assert loop.next_probe([(4e-3, 1), (1e-3, 0)], 0.0) == pytest.approx(2.5e-3)
