@@ -71,11 +71,13 @@ The slicers are driven by a second ctle_stage, biased by rx_bias from 20 µA int
 
 Each case follows two strong slots (±100 mV at the source): one on its own phase with the opposite decision, so both slicers of the phase and its mux-latch start from the other value, and one on the other phase that sets the select. The phases take turns, three slots a case.
 
-The trip point of each slicer is searched on that pattern, so each is found with its own select history and kick. The slicer input is read 4 ps ahead of the sampling clock's mid-rail crossing, before that edge's own kick arrives. A first run places the two cases of a slicer 2.75 mV either side of its code times 2.2 mV. The trip points of the four corners lie at 1.9 to 2.4 mV a code (section 6.1). Coarse runs place the two cases 4 and 8 mV beyond the outermost one until every trip point is bracketed (at most four), and fine runs place them at the thirds of the bracket until every bracket is 2 mV wide or less (at most three). Two runs suffice where the first guess lies within 2.75 mV of the trip point, and three where it lies within 10.75 mV. The trip point is the middle of the bracket. The two cases of a slicer differ in their own previous decision, and the bracket pools both. Where the previous decision moves the trip, 0 decisions of one case lie above 1 decisions of the other. The bench prints the largest such overlap as trip_overlap_mv, and a single case's overdrive may lie up to that much off 10 mV. The timing run then places every case 10 mV beyond its slicer's trip point. Its source levels come from the stage's pulse response and what the last run added to that prediction, and the run is repeated once if any overdrive lands more than 0.4 mV off.
+The trip search and the timing of all eight cases share one transient. ngspice takes its commands through a pipe, and the bench pauses the run after each case, reads it and sets the level of the next case on the same phase. Cases follow one another three slots each with the phases in turn, and each three slots of a phase go to the next case of that phase that still has a trip point to find or a timing to take. A phase with nothing left runs a case again as a filler while the other phase finishes. The source is a sum of twelve DC levels, each applied through its own window to every twelfth slot with 20 ps ramps, so that a level can be altered between the end of one of its slots and the start of the next.
 
-In the timing run each case gives the StrongARM delay (the sampling clock at vdd/2 to the falling output at vdd/2) and the SR latch delay (that output to the slicer's q at vdd/2). A case decides wrong when an edge is missing within the phase, when the decision had its new value before the slicer's q, or when the decision or q fails to hold to the next clock. A wrong case is counted in wrong_decisions and left out of the slack, which is that of the worst case that resolved, or −62.5 ps when none did. The same run ends with two strong slots and five slots at zero input, and the kick is the peak-to-peak differential at the CTLE output over the last four of them, with every slicer at its code.
+The trip point of each slicer is searched on that pattern, so each is found with its own select history and kick. The slicer input is read 4 ps ahead of the sampling clock's mid-rail crossing, before that edge's own kick arrives. The first probe of an up slicer goes to its code times 2.2 mV, and that of a lo slicer to the up slicer's trip point mirrored, once that is bracketed. Until the decisions turn, later probes step beyond the outermost one, twice by 1.6 mV and then by steps that double, and afterwards they halve the bracket until it is 2 mV wide or less. A single step of 1.6 mV leaves room for a probe to land 0.4 mV off its target and still close the search. The trip point is the middle of the bracket. The two cases of a slicer differ in their own previous decision, and the bracket pools both. Where the previous decision moves the trip, 0 decisions of one case lie above 1 decisions of the other. The bench prints the largest such overlap as trip_overlap_mv, and a single case's overdrive may lie up to that much off 10 mV. Once a slicer's trip point is found, its cases are timed 10 mV beyond it. A source level comes from the stage's pulse response and what the case's last test added to that prediction (for a first test, the last test of the same slicer), and a case is timed once more if its overdrive lands more than 0.4 mV off.
 
-The mux-latch set-up is searched on a separate circuit (loop.sp). It has the same bench clock and clk_buf, six StrongARMs as the slicers' clock load (three on each phase, as the dummy balances them), and for each phase and select one mux_latch with its real loads (the other phase's mux_latch, a deserialiser latch and both decision wires). Its input comes from an sr_latch whose inputs fall with the slowest StrongARM output of the timing run. An anchor run and four halvings move that edge against the falling clock. A case holds when q is past mid-rail 20 ps after the clock falls and within 10% of its rail at the next rising edge, and when q was still at its old value as the input crossed. The set-up is the time from the input's vdd/2 crossing to the clock's, at the last held point.
+Each timed case gives the StrongARM delay (the sampling clock at vdd/2 to the falling output at vdd/2) and the SR latch delay (that output to the slicer's q at vdd/2). A case decides wrong when an edge is missing within the phase, when the decision had its new value before the slicer's q, or when the decision or q fails to hold to the next clock. A wrong case is counted in wrong_decisions and left out of the slack, which is that of the worst case that resolved, or −62.5 ps when none did. Once every case is timed, the run ends with two strong slots and five slots at zero input, and the kick is the peak-to-peak differential at the CTLE output over the last four of them, with every slicer at its code. The bench prints the cases in the order they were read, each marked p (probe), t (timing) or f (filler).
+
+The mux-latch set-up is searched on a separate circuit (loop.sp). It has the same bench clock and clk_buf, six StrongARMs as the slicers' clock load (three on each phase, as the dummy balances them), and for each phase and select one mux_latch with its real loads (the other phase's mux_latch, a deserialiser latch and both decision wires). Its input comes from an sr_latch whose inputs fall with the slowest StrongARM output of the timed cases. Every 250 ps each sr_latch sets and then resets, and each of those edges is one probe of a case, so one transient of 1.42 ns holds an anchor probe and four halvings for all eight cases. The bench pauses after each probe is read and moves that case's next edge against the falling clock by altering its source. The anchor places the bracket from −8 ps to +12 ps of set-up, and the halvings close it to 1.25 ps. A case holds when q is past mid-rail 20 ps after the clock falls and within 10% of its rail at the next rising edge, and when q was still at its old value as the input crossed. The set-up is the time from the input's vdd/2 crossing to the clock's, at the last held point.
 
 A case's slack is 62.5 ps less the sum of its StrongARM delay, SR latch delay and mux-latch set-up, and the bench prints the worst case. Its figures are listed below.
 
@@ -89,44 +91,55 @@ A case's slack is 62.5 ps less the sum of its StrongARM delay, SR latch delay an
 | mux_latch_ps | mux-latch set-up of the worst case |
 | mux_data_to_q_ps | mux-latch delay from a to q while transparent, worst case |
 | worst_case | number of the worst case, 1 to 4 on the even phase and 5 to 8 on the odd, each in the order up rising, up falling, lo rising, lo falling |
-| overdrive_min_mv, overdrive_max_mv | overdrive of the timing run, read as the trip point is |
+| overdrive_min_mv, overdrive_max_mv | overdrive of the timed cases, read as the trip point is |
 | trip_PHASE_SLICER_mv | trip point of each slicer, read 4 ps ahead of the sampling edge with its own history |
 | trip_overlap_mv | largest overlap of the two cases' decisions in a slicer's search |
 | lag_tau_ps, lag_ratio, lag_rms_mv | the fitted lag and the rms flatness it leaves on the stage's step response |
 
 With --kick the bench runs only the kick: two strong slots, then ten at zero input, and the peak-to-peak differential over the last eight. --alike CODE puts every data slicer at CODE, so that all four decide alike and their kicks add.
 
-Every loop run uses gear integration with a largest time step of 2 ps (section 7.8 gives the exception). Against 1 ps this moved the slack by 0.4 ps, the StrongARM delay by 0.3 ps and the trip points by up to 0.8 mV at tt (loop.py, tt, schematic, with the source unshaped), and it halves the run time. Larger steps stall: a search deck stopped 251 ps in at 3 ps and 21 ps in at 4 ps (loop.py's third search deck, tt, schematic).
+The loop run uses gear integration with a largest time step of 2 ps (section 7.8 gives the exception). Against 1 ps this moved the slack by 0.4 ps, the StrongARM delay by 0.3 ps and the trip points by up to 0.8 mV at tt (loop.py, tt, schematic, with the source unshaped), and it halves the run time. Larger steps stall. A search deck stopped 251 ps in at 3 ps and 21 ps in at 4 ps (loop.py's third search deck, tt, schematic), and section 7.8 has the later cases. A pause sets no time point, so a paused run takes the steps of an unpaused one.
 
-Every loop run starts from the same source levels and codes at time zero, and so does every run of the set-up deck. The bench therefore solves each deck's operating point once, in a run that writes the node voltages out (wrnodev), and the other runs of that deck take them as .nodeset. Without them the loop deck's operating point took 681 Newton iterations of gmin stepping (7.3 CPU s), and the set-up deck's 993 in each of its five runs. From the node set the loop deck's took 5 iterations (0.4 s) and reached the same node voltages within 6 µV (operating point deck, tt, schematic). The set-up deck saves only the nets that its measures read.
+The bench as it stood before ran each search round, the timing and the set-up search as runs of their own (the earlier bench). Its two search runs simulated 24 slots each and its timing run 31, each from its own operating point, with a third search run where a first guess missed, and its set-up deck ran an operating point and five runs of 357.5 ps. The one transient runs 17 to 19 cases (51 to 57 slots) and the kick's seven slots, and the set-up transient is 1.42 ns long. The CPU time and the figures of both are listed below. Each corner of the earlier bench (loop.py of commit 28879d4, schematic) and of this one (`signoff sim` of the loop bench at commit 419ab23, schematic) ran alone while other work kept the machine's load average between 1 and 5. The earlier bench's CPU time is that of its Python process with every ngspice run, and this one's is the bench total.
+
+| Corner | CPU before (s) | CPU after (s) | Cases | slack_ps before | slack_ps after | kick_mv before | kick_mv after | mux_latch_ps before | mux_latch_ps after |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 160.7 | 97.6 | 19 | 45.39 | 45.45 | 0.71 | 1.13 | 2.02 | 2.09 |
+| ss | 166.3 | 86.5 | 17 | 36.30 | 36.29 | 0.69 | 0.99 | 5.78 | 5.81 |
+| ff | 241.8 | 121.0 | 19 | 49.55 | 49.71 | 0.95 | 0.78 | 0.60 | 0.67 |
+| ff_hot | 164.0 | 130.0 | 19 | 46.22 | 46.46 | 0.83 | 0.79 | 1.89 | 1.96 |
+
+Run side by side at a load average of 5 to 5.5, the earlier bench's ngspice runs took 175, 170, 286 and 188 s at tt, ss, ff and ff_hot, and this bench took 148, 129, 179 and 148 s as it stood at commit 92ce5a7, when a lo trip point 1.5 to 4.5 mV off its guess took four probes and the run 21 cases (the same runs, schematic). The CI check of a clean clone of commit 35f44d0 took 231.6, 220.2, 344.4 and 229.0 s with the earlier bench. No CI check has run this bench yet.
+
+No case decided wrong before or after. The earlier bench at ff stalled (time step too small) 193.5 ps into its first search run at 2 ps and 247 ps into a late run of its set-up deck, so it ran the rest of the corner at 1.5 ps, and its kick there is the finer step's. The one-transient bench ran through at 2 ps at every corner. The set-up circuit's one transient gave the even-phase rising cases 1 and 3 set-ups of −1.66 and −1.70 ps at tt against −4.19 and −2.97 ps from the five runs, and the other six cases within 0.03 ps of theirs (loop.py's set-up search alone with the earlier timing run's ramp of 23.7 ps, tt, schematic). In the five runs the even rising edges came in the first clock period after time zero, and in the one transient only their anchor does. The worst set-ups are those of falling decisions, so the slack moved by 0.25 ps or less.
 
 ## 6 Results
 
 ### 6.1 Loop
 
-The loop figures are listed below (`signoff sim` of the loop bench at each corner, schematic). The CPU time is that of the whole bench at the corner.
+The loop figures are listed below (`signoff sim` of the loop bench at each corner at commit 419ab23, schematic). The CPU time is the bench total of the corner, and the cases are those that the one transient ran.
 
-| Corner | slack_ps | wrong_decisions | kick_mv | strongarm_ps | sr_latch_ps | mux_latch_ps | mux_data_to_q_ps | Worst case | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 44.0 | 0 | 0.69 | 12.4 | 4.1 | 2.0 | 14.5 | 8, odd lo falling | 267 |
-| ss | 34.8 | 0 | 0.77 | 16.7 | 5.2 | 5.8 | 20.4 | 8, odd lo falling | 232 |
-| ff | 49.8 | 0 | 0.75 | 8.8 | 3.2 | 0.7 | 10.6 | 6, odd up falling | 253 |
-| ff_hot | 46.3 | 0 | 0.67 | 11.5 | 2.8 | 1.9 | 12.4 | 6, odd up falling | 216 |
+| Corner | slack_ps | wrong_decisions | kick_mv | strongarm_ps | sr_latch_ps | mux_latch_ps | mux_data_to_q_ps | Worst case | Cases | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 45.5 | 0 | 1.13 | 10.6 | 4.3 | 2.1 | 13.9 | 8, odd lo falling | 19 | 97.6 |
+| ss | 36.3 | 0 | 0.99 | 15.0 | 5.4 | 5.8 | 19.3 | 8, odd lo falling | 17 | 86.5 |
+| ff | 49.7 | 0 | 0.78 | 9.0 | 3.1 | 0.7 | 10.9 | 4, even lo falling | 19 | 121.0 |
+| ff_hot | 46.5 | 0 | 0.79 | 11.2 | 2.8 | 2.0 | 12.6 | 8, odd lo falling | 19 | 130.0 |
 
-Every case decides right at every corner, and the slack at ss meets the 13 ps target of the timing budget. The largest StrongARM delay, SR latch delay and mux-latch set-up over all eight cases at ss are 16.7, 5.5 and 5.8 ps, against budgets of 24, 11 and 14 ps.
+Every case decides right at every corner, and the slack at ss meets the 13 ps target of the timing budget. The largest StrongARM delay, SR latch delay and mux-latch set-up over all eight cases at ss are 15.0, 5.7 and 5.8 ps, against budgets of 24, 11 and 14 ps. Rising decisions have negative set-ups, because the n branch closes after the NAND and the inverter.
 
-The CPU times above were taken while the machine ran 15 to 20 simulations on its 8 cores. On the same machine and load the bench as it stood before the operating point was reused, the first guess narrowed and abstol raised took 335, 327, 401 and 346 s at tt, ss, ff and ff_hot (loop.py at each corner, schematic). The cut is 20% at tt, where the first guess misses and the search takes three runs, and 29 to 38% elsewhere. The same bench took 156 to 269 s on a quieter machine, so the runs above may be expected to take about 125 to 170 s there. A search run takes about a fifth of the bench, the timing run a quarter and the set-up search a fifth. At ff the timing run with its 2 ps step gives delays up to 0.26 ps shorter and a kick 0.16 mV smaller than the same deck at 1.5 ps, and at tt up to 0.37 ps and 0.23 mV (loop.py's timing deck, tt and ff, schematic). The kick at 2 ps is therefore 17 to 25% below the finer step's. Rising decisions have negative set-ups, because the n branch closes after the NAND and the inverter.
+The kick at the loop run's 2 ps step still reads below the finer steps'. The timing deck of the earlier bench gave 0.708, 1.063 and 1.128 mV at 2, 1.5 and 1 ps at tt, and 0.954 mV at 1.5 ps at ff (loop.py's timing deck of commit 28879d4, tt and ff, schematic). At tt the one transient reads the 1 ps figure, but its waveform peaks on other edges than the 1 ps run's, so the match is not taken as a finer reading. At ff it reads 18% below the 1.5 ps figure.
 
-The trip points that the bench found are listed below, read 4 ps ahead of the sampling edge with each slicer's own history (`signoff sim` of the loop bench, schematic). The lane's h1 is −19, −13, −11 and −5 codes at tt, ss, ff and ff_hot, so up and lo sit that many codes either side of zero. Every bracket is 1.91 mV wide or less.
+The trip points that the bench found are listed below, read 4 ps ahead of the sampling edge with each slicer's own history (`signoff sim` of the loop bench at commit 419ab23, schematic). The lane's h1 is 1, 0, 10 and 8 codes at tt, ss, ff and ff_hot, so up and lo sit that many codes either side of zero. Every bracket is 1.88 mV wide or less, and no case's decisions overlap.
 
 | Corner | even up | even lo | odd up | odd lo |
 |---|---|---|---|---|
-| tt | −37.8 | 37.8 | −37.7 | 37.7 |
-| ss | −29.0 | 29.0 | −28.9 | 29.0 |
-| ff | −22.9 | 22.9 | −24.7 | 22.9 |
-| ff_hot | −11.5 | 11.5 | −11.4 | 11.5 |
+| tt | 2.45 | −4.31 | 2.54 | −4.41 |
+| ss | 0.68 | 0.23 | 0.77 | 0.17 |
+| ff | 22.92 | −22.24 | 22.93 | −25.45 |
+| ff_hot | 18.89 | −21.85 | 18.87 | −21.77 |
 
-The search before the first guess was narrowed found −35.9 and −39.7 mV for the even and odd up slicers at tt, in brackets 4 mV wide, and −23.1 mV for the odd up slicer at ff (loop.py, schematic). Runs at one corner with other search paths found trip points up to 3 mV apart, more than their brackets, so a trip point depends somewhat on the levels of the other tests in the pattern (loop.py, tt, ss and ff_hot, schematic). The overdrive of the timing run is referred to the trip points of the same pattern, and no case decided wrong in any of those runs.
+The earlier bench found each lo trip point within 0.1 mV of its up partner's mirrored at ss, ff and ff_hot and 1.9 mV beyond it at tt (loop.py of commit 28879d4, schematic). The one transient finds the lo trip points from 0.9 mV inside to 3.0 mV beyond the mirrored up ones. Two runs of this bench at ss whose lo searches started from the up trip point as it was and mirrored found the lo trip points 1.7 mV apart (loop.py, ss, schematic). A trip point therefore depends on the levels of the other tests around it by more than its bracket, as the earlier bench's runs with other search paths showed by up to 3 mV. Each overdrive is referred to the trip point found in the same run, and no case decided wrong in any of those runs.
 
 ### 6.2 Power
 
@@ -189,6 +202,8 @@ A first version of the new bench ran the four tests of a phase back to back, eac
 
 ### 7.8 Time step and integration
 
-At ff, gear integration with a largest time step of 2 ps stalled (time step too small) in the loop runs, and the set-up deck stalled at its first run (loop.py and loop.sp, ff, schematic). Trapezoidal integration ran through, but in the loop runs it flipped a decision 3 mV from the trip point against gear at 1 ps, so the loop runs keep gear and, after a stall, run again and for the rest of the corner with a largest step of 1.5 ps, then 1 ps. The set-up deck, whose figure is a set-up time only, uses the trapezoidal rule. It too stalled once at ff, on the cells before the fix (loop.py, ff, schematic), and a stall there is now run again at 1.5 ps, then 1 ps.
+At ff, gear integration with a largest time step of 2 ps stalled (time step too small) in the loop runs, and the set-up deck stalled at its first run (loop.py and loop.sp, ff, schematic). Trapezoidal integration ran through, but in the loop runs it flipped a decision 3 mV from the trip point against gear at 1 ps, so the loop run keeps gear and, after a stall, runs again from the start with a largest step of 1.5 ps, then 1 ps. The set-up circuit, whose figure is a set-up time only, uses the trapezoidal rule. It too stalled once at ff, on the cells before the fix (loop.py, ff, schematic), and a stall there is run again the same way.
 
 With the current cells the stalls came late in a run, so each cost most of a run before the rerun. At ff a third search run stopped 1.131 ns in, a timing run 1.381 ns in (both 28.5 ps after an odd-phase sampling edge) and the set-up deck 247 ps into its fifth run (loop.py, ff, schematic). ngspice named node ckp each time, although nothing moves on ckp at those instants. Both decks now run with an absolute current tolerance (abstol) of 10 pA instead of the default 1 pA. The stalled timing deck and set-up deck then ran through at 2 ps at ff. At tt the timing deck gave the same time points and every probed voltage within 0.5 µV, and the set-up deck the same set-ups within 0.1 fs (loop.py's timing and set-up decks, tt and ff, schematic).
+
+With abstol at 10 pA the earlier bench still stalled at ff, in the CI check of commit 35f44d0 and on this machine. Its first search run stopped 193.5 ps in at 2 ps, after warnings of a singular matrix at the slicer inputs and internal device nodes, and its set-up deck 247 ps into a late run (loop.py of commit 28879d4, ff, schematic). The point of a stall moved with the largest step. The first search deck ran past that point at 2.1 ps but stalled 122 ps in at 1.9 ps and 199 ps in at 2.5 ps, and at tt it stalled 127 ps in at 3 ps and 25 ps in at 4 ps (the same deck, schematic), so no larger step is taken. The one-transient runs of section 5 ran through at 2 ps at every corner.
