@@ -509,6 +509,47 @@ def predicted(levels, slot, response):
                if 0 <= slot - distance < len(levels))
 
 
+def next_probe(points, guess):
+    """Slicer-input target of a slicer's next probe in the one-run search.
+
+    The first probe goes to the guess. Until the decisions turn, each
+    probe steps on from the outermost one in the direction that turns
+    them, twice by SEARCH_STEP, so that a turn closes the search, and then
+    by steps that double. Once they have turned, each probe halves the
+    bracket.
+    """
+    if not points:
+        return guess
+    low, high = bracket(points)
+    if low is not None and high is not None:
+        return (low + high) / 2
+    values = [value for value, _ in points]
+    step = SEARCH_STEP * 2 ** max(0, len(points) - 2)
+    return min(values) - step if low is None else max(values) + step
+
+
+def searched(points):
+    """True once a slicer's decisions bracket its trip point within FINE_WIDTH."""
+    low, high = bracket(points)
+    return low is not None and high is not None and high - low <= FINE_WIDTH
+
+
+def mirrored_guess(code, partner_code, partner_points, guess):
+    """First guess of a slicer from its phase partner's bracket, or guess while that is open.
+
+    The partner sits at the opposite code, so its trip point, mirrored,
+    carries the corner's step a code into this one. The mirror serves at
+    code 0 too, because the select slot ahead of a test takes the sign of
+    its slicer and moves the up and lo trip points apart (by 2.1 mV at ss).
+    """
+    if code != -partner_code:
+        raise BenchError(f"codes {code} and {partner_code} are not mirrored")
+    low, high = bracket(partner_points)
+    if low is None or high is None:
+        return guess
+    return -(low + high) / 2
+
+
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
@@ -594,47 +635,9 @@ def kick_alone(corner, codes, slots=12):
     return peak_to_peak(result["t"], diff, edge_time(slots - 8), edge_time(slots))
 
 
-def next_probe(points, guess):
-    """Slicer-input target of a slicer's next probe in the one-run search.
-
-    The first probe goes to the guess. Until the decisions turn, each
-    probe steps on from the outermost one in the direction that turns
-    them, twice by SEARCH_STEP, so that a turn closes the search, and then
-    by steps that double. Once they have turned, each probe halves the
-    bracket.
-    """
-    if not points:
-        return guess
-    low, high = bracket(points)
-    if low is not None and high is not None:
-        return (low + high) / 2
-    values = [value for value, _ in points]
-    step = SEARCH_STEP * 2 ** max(0, len(points) - 2)
-    return min(values) - step if low is None else max(values) + step
-
-
-def searched(points):
-    """True once a slicer's decisions bracket its trip point within FINE_WIDTH."""
-    low, high = bracket(points)
-    return low is not None and high is not None and high - low <= FINE_WIDTH
-
-
-def mirrored_guess(code, partner_code, partner_points, guess):
-    """First guess of a slicer from its phase partner's bracket, or guess while that is open.
-
-    The partner sits at the opposite code, so its trip point, mirrored,
-    carries the corner's step a code into this one. The mirror serves at
-    code 0 too, because the select slot ahead of a test takes the sign of
-    its slicer and moves the up and lo trip points apart (by 2.1 mV at ss).
-    """
-    if code != -partner_code:
-        raise BenchError(f"codes {code} and {partner_code} are not mirrored")
-    low, high = bracket(partner_points)
-    if low is None or high is None:
-        return guess
-    return -(low + high) / 2
-
-
+# ----------------------------------------------------------------------
+# One transient
+# ----------------------------------------------------------------------
 def next_case(order, index, pending, busy, last=None):
     """Case to test in the index-th three slots of the one run.
 
@@ -906,8 +909,8 @@ SETUP_PERIOD = 250e-12             # one set and one reset of every sr_latch
 SETUP_PROBES = 5                   # the anchor and four halvings
 SETUP_WINDOW = (-8e-12, 12e-12)    # bracket of set-up that the anchor places
 SETUP_BOUND  = 20e-12              # q past mid-rail this long after the clock falls
-SETUP_LOW    = 40e-12              # sr_latch input low time, then a 5 ps rise
-SETUP_RISE   = 5e-12
+SETUP_LOW    = 40e-12              # sr_latch input low time
+SETUP_RISE   = 5e-12               # and its rise back to vdd
 
 
 @dataclasses.dataclass(frozen=True)
