@@ -314,8 +314,9 @@ yet names the pending row that holds it open.
        linear part. With the re-sized CTLE the bring-ups settle the error
        slicer's codes between 25 and 52 (logic bench, tt, ss and ff),
        below the bend at 64. The model stage still reads the error DAC at
-       ±64 and ±127 only, and trips at nine codes of each sign are not
-       built. Part: ctle_stage.
+       ±64 and ±127 only. Trips at nine codes of each sign would add about
+       15 CPU minutes to the CI, which its 200-minute budget does not hold
+       (lane note, section 10.2). Part: ctle_stage.
      - Own row h1_error_steps (at most 2.5 data steps) on the model bench
        at every corner. Pending model_dac_codes.
    * - C3
@@ -330,13 +331,18 @@ yet names the pending row that holds it open.
      - The dac bench's rows rest on DC currents, which miss falling steps
        that a transient trip search finds.
      - Serious
-     - Open. The falls were traced to the threshold mismatch of err_dac's
-       PMOS output switches near cut-off, and the cell is not repaired.
-       A bench on transient trips alone was run at ss, ff and ff_hot but
-       took about 2,200 CPU s a corner and its DC guide missed the known
-       falls, so the sign-off keeps the DC method (DAC bench note,
-       sections 5 and 6).
-     - make dac-sweep. Pending dac_transient_dnl and dac_seed_gain.
+     - The dac bench takes every figure from transient trip searches of
+       each seed's own slicer, in one deck a seed, at the two carries of
+       each DAC and sign that DC currents near the decision level rank
+       weakest, and at code 0 and both ends (DAC bench note, section 1).
+       make dac-full searches every carry. The error DAC still falls
+       (seed 1, traced to the threshold mismatch of err_dac's PMOS output
+       switches near cut-off; seed 3's carry from 15 to 16 not traced),
+       and the cell is not repaired. Part: benches/dac.py,
+       benches/dac_trips.py.
+     - The dac bench at ss, ff and ff_hot (locked dac_range and
+       dac_monotonic, own row err_nonmonotonic_steps, missed at all three:
+       pending kiebitz_rx:spec:err_nonmonotonic_steps).
    * - C5
      - trim_h1_error cancels a common gain error, and the model's DAC
        step comes from an ideal source behind 50 Ω while the lane drives
@@ -345,7 +351,10 @@ yet names the pending row that holds it open.
      - trim_h1_error is referred to h1 in mV as the model's case sets it
        (offset bench, third attempt). The model stage still reads its DAC
        trips from an ideal source behind 50 Ω, now in one run with a
-       search a clock. Part: benches/offset.py, benches/dac_trips.py.
+       search a clock. Trips behind the real second stage run one after
+       another, since every slicer sees the same input, and were measured
+       at about 140 CPU minutes over the CI's eight model stages (lane
+       note, section 10.2). Part: benches/offset.py, benches/dac_trips.py.
      - The offset bench at every corner (own row trim_h1_error). Pending
        dac_step_drive.
    * - G1
