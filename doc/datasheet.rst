@@ -260,9 +260,14 @@ only gains from it.
 
 The dac bench puts the stated mismatch (σ = 30 mV/√fins on every device)
 on one thr_dac and one err_dac with their StrongARMs and the shared bias,
-over 20 fixed seeds, and refers every code to the input through DC unit
-currents and StrongARM trip searches. Its transfer and INL over the seeds
-are plotted below; the figures it gives at each corner stand in section 4.
+over 20 fixed seeds. Each seed's own slicers are searched in transient at
+code 0, both ends and the two carries of each DAC and sign that DC
+currents near the decision level rank weakest; the sign-off runs seeds 1
+to 4, and make dac-full searches every carry of all 20. The figures it
+gives at each corner stand in section 4. The transfer and INL plotted
+below come from the bench's earlier method, which referred every code to
+the input through DC unit currents (make dac-sweep's plot, two-bank
+cells).
 
 .. image:: dac_transfer.png
    :width: 600
@@ -852,6 +857,15 @@ passives at −20 % at ss the lane's h1 code is 0, so the trim ± h1 figure is
 1.857 mV and the error reach of 258.4 mV that the earlier run found at ss
 cold.
 
+The dac bench on transient trips was run at the four crossings on commit
+7e322ac (make crossed with BENCHES=dac, results/crossed_corners_dac.txt,
+seeds 1 to 4, schematic). At ff and 105 °C with 0.665 V it gives a reach
+of 140.68 mV, no falling data carry and two falling error carries (down to
+−4.50 mV). At ss cold and at ff with the passives at +20 % it stops on its
+own check, because the data step of 1.791 and 1.584 mV lies under four
+times its 0.5 mV resolution, and at ss with the passives at −20 % seed 2's
+error trip at −127 lies beyond its 0.6 V search range.
+
 4.4 Steering DAC cells
 ----------------------
 
@@ -965,12 +979,13 @@ bit count is printed and no error rate is claimed.
 
 Besides the lane, the model and the logic, the block benches are: ctle
 (peaking, common mode, noise), loop (benches/loop.py: each slicer's trip
-searched coarse and then fine, then every case 10 mV beyond it, driven
-from the real second CTLE stage with the lane's ±h1 codes), select
+searched a probe a clock and then every case timed 10 mV beyond it, in
+one paused transient driven from the real second CTLE stage with the
+lane's ±h1 codes, and the set-up search in one more), select
 (benches/select.sp: the decision in a 0 mV slot must follow the slicer
 that the other phase's decision picks), dac (benches/dac.py: 20 fixed
-mismatch seeds, every code referred to the input through DC unit currents
-and StrongARM trip searches) and offset (benches/offset.py: the input
+mismatch seeds, each seed's own slicers searched in transient at code 0,
+both ends and the carries that DC currents rank weakest) and offset (benches/offset.py: the input
 shorted ahead of the CTLE, raw offset and residual on transistors, the trim
 found by the RTL's own search under cocotb on the slicers' measured
 decisions). The block benches load the lane's h1 and error codes from a
