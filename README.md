@@ -73,10 +73,11 @@ length proves no low error rate, and no error rate is claimed.
 The CTLE leaves the first post-cursor to the DFE. It peaks by 11.04 dB at
 ss, and by 5.28 dB at ss with both passives at −20 %, the worst of the four
 pairings (ctle bench), which misses the own stretch row of 10.5 dB and
-waits for a boost trim. The dac bench's figures come from DC currents
-referred through trip searches; the error DAC's transient steps fall at
-two carries of one seed at ss, traced to its output switches (DAC bench
-note) and listed as pending.
+waits for a boost trim. The dac bench's figures come from transient trip
+searches of each seed's own slicers at code 0, both ends and the carries
+that DC currents rank weakest. The error DAC falls at two carries of seed
+1, traced to its output switches (DAC bench note), and at one of seed 3,
+which misses the own row err_nonmonotonic_steps and is listed as pending.
 
 The logic's self-checking bench (`benches/logic.py cases`, the RTL in
 Icarus under cocotb, closed around the model of each corner) passes 20 of
@@ -87,11 +88,12 @@ code-change delay. The reset bench finds no unknown output after reset.
 
 Every row or part not met or not built yet stands in `signoff/pending`
 with its reason and best figure: the threshold error at trim ± h1 at ff,
-the error DAC steps that fall in transient, the model's DAC trips read
-from an ideal source instead of behind the CTLE, the mismatch benches
-running 4 of their 20 seeds and over their CPU shares, the CTLE's boost
-trim, the crossed corners, the logic's OpenROAD flow, the statistical eye,
-the wire-load doubling and the layout fault.
+the error DAC carries that fall in transient, the model's DAC trips read
+from an ideal source instead of behind the CTLE (whose cost the CI's
+budget does not hold), the mismatch benches running 4 of their 20 seeds
+and the offset bench over its CPU share, the CTLE's boost trim, the
+crossed corners, the logic's OpenROAD flow, the statistical eye, the
+wire-load doubling and the layout fault.
 
 ![PRBS7 eye at the CTLE output, tt, transistor lane](doc/eye_tt.png)
 
@@ -146,8 +148,9 @@ make targets whose results are committed: `make cases` writes the model
 cases of every corner and the table of the lane's h1, dLev and error codes
 that the block benches load into tests/cases/, `make code-delay` records
 the whole lane's delay from a code change to its words in results/, `make
-dac-sweep` and `make offset-full` run the dac bench's transient sweep of
-every code and the offset bench over all 20 mismatch seeds at CORNER,
+dac-sweep` runs the dac bench's earlier transient sweep of every code,
+`make dac-full` and `make offset-full` run the dac bench (every carry) and
+the offset bench over all 20 mismatch seeds at CORNER,
 `make crossed` runs the block benches at the corners the locked table
 does not cross (slow and cold, fast and hot at the low supply, passives
 against transistors) and the lane bench at slow and cold, `make timestep`
