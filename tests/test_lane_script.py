@@ -829,7 +829,7 @@ def test_settings_by_corner(lane):
     assert (ff.max_step, ff.pulse_step, ff.abstol) == (1.5e-12, 2e-12, 1e-11)
     assert lane.settings_for("tt").abstol is None
     assert lane.settings_for("ff").settle_bits == lane.SETTINGS.settle_bits
-    assert (lane.settings_for("ss").pulse_step, lane.settings_for("ss").max_step) == (1.5e-12, 2e-12)
+    assert (lane.settings_for("ss").pulse_step, lane.settings_for("ss").max_step) == (1e-12, 2e-12)
     assert lane.settings_for("ff_hot").pulse_step == 2e-12
     assert lane.settings_for("ff", reference=True) == lane.settings_for("tt", reference=True) == lane.REFERENCE
 
