@@ -296,11 +296,15 @@ def printed_figures(log):
 # Operating point as a start
 # ----------------------------------------------------------------------
 def operating_point_deck(deck, nodes_file):
-    """The deck with its control block replaced by an operating point that wrnodev writes out."""
+    """The deck with its control block replaced by an operating point that wrnodev writes out.
+
+    The point is solved as the deck's own runs would solve it. KLU stopped
+    on a time step too small in the clock deck's operating point at ff_hot.
+    """
     head, found, _ = deck.partition("\n.control\n")
     if not found:
         raise SimulationError("the deck has no control block to replace")
-    return f"{head}\n.control\noption klu\nop\nwrnodev {nodes_file}\necho run_end\n.endc\n.end\n"
+    return f"{head}\n.control\nop\nwrnodev {nodes_file}\necho run_end\n.endc\n.end\n"
 
 
 def nodeset_lines(text):

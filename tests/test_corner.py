@@ -520,7 +520,7 @@ def test_nodeset_lines_empty():
 def test_operating_point_deck():
     deck = operating_point_deck(DIVIDER, "d.ic")
     assert deck.startswith("divider started from its operating point\n.include divider_nodeset.spice\n")
-    assert deck.endswith(".control\noption klu\nop\nwrnodev d.ic\necho run_end\n.endc\n.end\n")
+    assert deck.endswith(".control\nop\nwrnodev d.ic\necho run_end\n.endc\n.end\n")
     assert 'echo "vout' not in deck
     with pytest.raises(SimulationError, match="no control block"):
         operating_point_deck(DIVIDER.replace(".control\n", ""), "d.ic")
