@@ -271,3 +271,7 @@ The pad offset was averaged over the 270 compared bits, which hold two PRBS7 per
 ### 11.7 DAC trips at another common mode than the settle bench
 
 The settle bench must hold its input within two steps of the code-63 trip, and that trip follows the input common mode. The DAC step bench drives the slicers from 0.47 V, while the CTLE output sits at 0.464 V at tt. At that common mode the data trip at code 63 fell from 152.5 mV to 145.9 mV and the data step from 2.465 mV to 2.377 mV (schematic, DAC step bench, tt). The 6.6 mV shift is larger than the two-step margin of 4.8 mV, so the settle bench could have never seen its decisions turn. The model stage now runs the DAC step bench at the CTLE output's common mode from its own CTLE run, and every DAC figure it prints is taken there. At ss the CTLE output sits at 0.445 V, where the data step is 1.990 mV and the error reach 263.7 mV (schematic, `make cases`), against 2.359 mV and 301.7 mV at 0.47 V.
+
+### 11.8 The clock deck's operating point with KLU
+
+The clock deck's operating point was first solved in its own run with KLU, as the loop bench then solved its own, and written out as node sets for the eight runs of the search. At tt it gave every figure to the last digit, but at ff_hot the run stopped with "Transient op failed, timestep too small", so the model and lane benches printed nothing there (CI check of commit bc13f02, clean clone). The same operating point with ngspice's default solver converged at ff_hot in 4.5 CPU s, and the four corners' clock figures then equalled those of the CI check of commit 35f44d0 (clock_delay_ps 24.995, 31.247, 20.337 and 22.652 ps at tt, ss, ff and ff_hot, scratch runs of the deck). The operating-point run now uses the deck's own solver.
