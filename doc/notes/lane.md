@@ -274,4 +274,4 @@ The settle bench must hold its input within two steps of the code-63 trip, and t
 
 ### 11.8 The clock deck's operating point with KLU
 
-The clock deck's operating point was first solved in its own run with KLU, as the loop bench then solved its own, and written out as node sets for the eight runs of the search. At tt it gave every figure to the last digit, but at ff_hot the run stopped with "Transient op failed, timestep too small", so the model and lane benches printed nothing there (CI check of commit bc13f02, clean clone). The same operating point with ngspice's default solver converged at ff_hot in 4.5 CPU s, and the four corners' clock figures then equalled those of the CI check of commit 35f44d0 (clock_delay_ps 24.995, 31.247, 20.337 and 22.652 ps at tt, ss, ff and ff_hot, scratch runs of the deck). The operating-point run now uses the deck's own solver.
+The clock deck's operating point was first solved in its own run with KLU, as the loop bench then solved its own, and written out as node sets for the eight runs of the search. At tt it gave every figure to the last digit, but at ff_hot the run stopped with "Transient op failed, timestep too small", so the model and lane benches printed nothing there (CI check of commit bc13f02, clean clone). The same operating point with ngspice's default solver converged at ff_hot in 4.5 CPU s, and the four corners' clock figures then equalled those of the CI check of commit 35f44d0 (clock_delay_ps 24.995, 31.246, 20.337 and 22.652 ps at tt, ss, ff and ff_hot, scratch runs of the deck). The operating-point run now uses the deck's own solver.
