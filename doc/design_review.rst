@@ -314,9 +314,10 @@ yet names the pending row that holds it open.
        linear part. With the re-sized CTLE the bring-ups settle the error
        slicer's codes between 25 and 52 (logic bench, tt, ss and ff),
        below the bend at 64. The model stage still reads the error DAC at
-       ±64 and ±127 only. Trips at nine codes of each sign would add about
-       15 CPU minutes to the CI, which its 200-minute budget does not hold
-       (lane note, section 10.2). Part: ctle_stage.
+       ±64 and ±127 only. Trips at nine codes of each sign were measured at
+       about 20 CPU minutes more in the CI, which with the logic's flow
+       would leave it at the edge of its 200 minutes (lane note, section
+       10.2). Part: ctle_stage.
      - Own row h1_error_steps (at most 2.5 data steps) on the model bench
        at every corner. Pending model_dac_codes.
    * - C3
