@@ -240,7 +240,7 @@ The clock deck's eight runs each solved the same operating point by gmin steppin
 
 The model stage reads its DAC trips from slicers driven through 50 Ω from rx_bias's vcm, with the data and error slicers alone and an inverter as each decision's load. Reading them behind the real second ctle_stage, with every slicer of the lane on its output, was measured in a scratch deck (not committed): the second stage driven from vcm, the lane's whole DFE (four data slicers, the error slicer and its dummy, both mux-latches and the decision wires), the clock buffer and the pulse runs' deserialiser input stage as the load. It took 110.2 CPU s for 20 clocks (2.5 ns, operating point included) at tt, about 5.5 s a clock, against 1.3 s a clock for the present trip deck (54.9 CPU s for 42 clocks in `signoff sim` of the model bench at tt on commit ca2e0da, schematic). Both ran on a machine loaded by other simulations.
 
-The searches behind one CTLE output cannot run side by side, because every slicer sees the same input. Five data codes and nine error codes of each sign are 28 trips, about 200 clocks at seven clocks a trip, or about 1,100 CPU s a model stage. The CI runs the stage eight times (the model and lane benches at four corners), about 140 CPU minutes against the 200 that the whole CI may take. The same 28 trips on the present deck, both slicers searched at once, were run at tt in a scratch deck that benches/dac_trips.py wrote for codes ±8, ±16, ±32, ±48 and ±63 (data) and ±8, ±16, ±32, ±48, ±64, ±80, ±96, ±112 and ±127 (error). It took 139 clocks and 207.7 CPU s beside a CI run, against 42 clocks and 54.9 s for the stage's deck, so about 150 CPU s more a stage or 20 CPU minutes more in the CI. With the 15 minutes of the logic's flow that would leave the CI at the edge of its 200 minutes, so the stage keeps its four codes a slicer. The scratch run shows the error DAC's bend: its trips rise by 2.11 mV a code from 0 to 64 and by 2.83 mV a code from 64 to 127 (3.47 mV from 112 to 127), while the data DAC's rise by 2.08 to 2.13 mV a code over its whole range.
+The searches behind one CTLE output cannot run side by side, because every slicer sees the same input. Five data codes and nine error codes of each sign are 28 trips, about 200 clocks at seven clocks a trip, or about 1,100 CPU s a model stage. The CI runs the stage eight times (the model and lane benches at four corners), about 140 CPU minutes against the 200 that the whole CI may take. The same 28 trips on the present deck, both slicers searched at once, were run at tt in a scratch deck that benches/dac_trips.py wrote for codes ±8, ±16, ±32, ±48 and ±63 (data) and ±8, ±16, ±32, ±48, ±64, ±80, ±96, ±112 and ±127 (error). It took 139 clocks and 207.7 CPU s beside a CI run, against 42 clocks and 54.9 s for the stage's deck, so about 150 CPU s more a stage or 20 CPU minutes more in the CI. With the 15 minutes of the logic's flow that would leave the CI at the edge of its 200 minutes, so the stage keeps its four codes a slicer. The scratch run shows the error DAC's bend: its trips rise by 2.11 mV a code from 0 to 64 and by 2.83 mV a code from 64 to 127 (3.47 mV from 112 to 127), while the data DAC's mean step from −code to +code lies between 2.08 and 2.22 mV over its whole range.
 
 ## 11 Design failures
 
