@@ -516,7 +516,7 @@ keeps the codes on which adaptation converged.
 
 The lane's results are listed below. Every figure is from the schematic
 netlists at the corner of its column, from the sign-off run of the CI
-check of commit 35f44d0 on a clean clone, with the re-sized CTLE and the
+check of commit d646547 on a clean clone, with the re-sized CTLE and the
 steering DAC cells. The lane figures come from benches/lane.py lane at
 that corner, which runs the model stage first and then the whole
 transistor lane on the codes that the logic found on that corner's model.
@@ -546,14 +546,14 @@ only ss, ff and ff_hot.
    * - Inner eye at the CTLE output (mV)
      - 237.8
      - 267.1
-     - 151.3
+     - 152.9
      - 122.7
      - at least 30 at ss
      - schematic, lane bench
    * - Eye width (UI)
      - 0.847
      - 0.870
-     - 0.804
+     - 0.803
      - 0.779
      - at least 0.45 at ss (stretch)
      - schematic, lane bench
@@ -581,21 +581,21 @@ only ss, ff and ff_hot.
    * - Model inner eye at the logic's codes (mV)
      - 219.6
      - 252.8
-     - 144.1
+     - 143.4
      - 113.5
      - 
      - model, lane bench
    * - Model eye against the lane (%)
      - 7.6
      - 5.4
-     - 4.7
+     - 6.3
      - 7.4
      - at most 20
      - model and schematic, lane bench
    * - Sampling instant against the model's choice (ps)
      - 0.52
      - 0.63
-     - 0.32
+     - 0.40
      - 0.56
      - at most 3 (own row)
      - schematic, lane bench
@@ -609,7 +609,7 @@ only ss, ff and ff_hot.
    * - Main cursor h0, first post-cursor h1 (mV)
      - 144.1, 3.2
      - 151.0, −2.9
-     - 114.1, 21.9
+     - 114.0, 21.8
      - 91.2, 21.5
      - 
      - schematic, model bench pulse response
@@ -623,21 +623,21 @@ only ss, ff and ff_hot.
    * - Residual ISI beyond h1 (mV)
      - 52.0
      - 38.0
-     - 57.8
+     - 58.1
      - 49.0
      - 
      - schematic, model bench
    * - Sign-sign loop's equilibrium (error codes)
      - 0.93
      - 0.40
-     - 0.82
+     - 0.81
      - 0.66
      - 
      - model, model bench
    * - h1 at the logic's codes against the pulse's (data steps)
      - 0.46
      - 1.25
-     - 0.52
+     - 0.55
      - 0.36
      - at most 2.5 (own row)
      - model, model bench
@@ -656,17 +656,17 @@ only ss, ff and ff_hot.
      - 
      - schematic, model bench (clock deck)
    * - Critical-loop slack at 10 mV overdrive (ps)
-     - 45.4
+     - 45.5
      - 36.3
-     - 49.6
-     - 46.2
+     - 49.7
+     - 46.5
      - at least 0
      - schematic, loop bench
    * - Kick at the CTLE output, no data (mV)
-     - 0.71
-     - 0.69
-     - 0.95
-     - 0.83
+     - 1.13
+     - 0.99
+     - 0.78
+     - 0.79
      - 
      - schematic, loop bench
    * - Select errors, of four checks
@@ -690,18 +690,18 @@ only ss, ff and ff_hot.
      - 5.46
      - at most 8 (own row)
      - schematic, offset bench, seeds 1 to 4
-   * - Data DAC reach, falling steps
+   * - Data DAC reach; falling data, error carries
      - not held
-     - 124.6, 0
-     - 118.7, 0
-     - 144.9, 0
-     - at least 60, 0 at ss, ff, ff_hot
-     - schematic, dac bench, seeds 1 to 4
+     - 131.3; 0, 2
+     - 124.2; 0, 2
+     - 156.3; 0, 1
+     - at least 60; 0, 0 (own row) at ss, ff, ff_hot
+     - schematic, dac bench on transient trips, seeds 1 to 4
    * - Lane CPU time (s a simulated bit)
-     - 3.07
-     - 2.95
-     - 4.63
-     - 3.04
+     - 2.90
+     - 2.81
+     - 3.48
+     - 2.97
      - 
      - lane bench
 
@@ -741,7 +741,7 @@ error code at every corner.
    * - Width of the loop's equilibrium (error codes)
      - 0.93
      - 0.40
-     - 0.82
+     - 0.81
      - 0.66
      - 
    * - Trims found (codes)
@@ -1005,10 +1005,14 @@ complement in the dfe level, and the select bench then reads 2 of its 4
 checks wrong at every corner.
 
 The sign-off's CPU time is listed below by bench, from the CI check of
-commit 35f44d0 on a clean clone (.ci/run prints it from the benches' own
-logs). The whole run took 214.1 CPU minutes and 2356 s on 8 cores, over
+commit d646547 on a clean clone (.ci/run prints it from the benches' own
+logs). The whole run took 195.9 CPU minutes and 1926 s on 8 cores, under
 the 200 CPU minutes that a machine of 2 cores can run within CI's 120
-minutes, so the cost is still to be cut.
+minutes, but the 15 minutes that the plan keeps for the logic's flow are
+not free yet. The same benches' CPU time moves by about a fifth with the
+machine's load: a check of the commit before, whose ff_hot runs of the
+model and lane benches stopped early, took 1006 to 1178 CPU s for the
+other lane runs against 1199 to 1390 s here.
 
 .. list-table::
    :header-rows: 1
@@ -1018,28 +1022,28 @@ minutes, so the cost is still to be cut.
      - CPU minutes
      - Share of the plan
    * - lane, model stage and transistor lane, four corners
-     - 94.8
+     - 84.6
      - 72
    * - offset, four corners
-     - 29.7
+     - 31.9
      - 20
    * - dac, three corners
-     - 27.3
+     - 27.1
      - 24
    * - model, four corners
-     - 24.7
+     - 20.5
      - 20
    * - loop, four corners
-     - 17.1
+     - 11.1
      - 12
    * - select, reach and ctle
-     - 7.2
+     - 6.6
      - 16
    * - the three faults
      - 8.4
      - 12
    * - logic, reset, set-up, netlists and tests
-     - 4.4
+     - 5.1
      - 9
 
 The project's own rows are listed below. They hold faults found in the
@@ -1090,6 +1094,11 @@ design review (the design review document, sections 1, 2 and 4).
    * - ctle_peaking_passives
      - ≥ 10.5 dB, stretch
      - CTLE peaking at ss with rscale and cscale each at 0.8 and 1.2
+   * - err_nonmonotonic_steps
+     - 0
+     - error DAC carries that fall in transient at ss, ff and ff_hot, the
+       two that DC currents rank weakest of each sign on every seed (dac
+       bench)
 
 6 Open items
 ============
@@ -1097,8 +1106,10 @@ design review (the design review document, sections 1, 2 and 4).
 Every row of the specification that is not met yet, and every part that
 is not built yet, stands in signoff/pending with its reason and best
 figure, and the sign-off run and CI print it. Among them are the CI's CPU
-time, the threshold error at trim ± h1 at ff, the error DAC's steps that
-fall in transient, the model's DAC trips read from an ideal source instead
-of behind the CTLE, the CTLE's boost trim and the crossed corners. The
+time, which leaves no room yet for the logic's flow, the threshold error
+at trim ± h1 at ff, the error DAC's carries that fall in transient, the
+model's DAC trips read at four codes a slicer from an ideal source instead
+of behind the CTLE (whose cost the CI's budget does not hold), the CTLE's
+boost trim and the crossed corners. The
 logic's OpenROAD flow, the statistical eye, the wire-load doubling and the
 layout fault are not built yet.

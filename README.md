@@ -35,7 +35,7 @@ and Python scripts, and the model is the Python package `kiebitz`.
 ## Results
 
 Every figure below comes from the schematic netlists (no layout exists) and
-was made in the sign-off run of the CI check of commit 35f44d0, on a clean
+was made in the sign-off run of the CI check of commit d646547, on a clean
 clone, by the bench named beside it at the corner of its column. The lane
 bench (`benches/lane.py lane`, as `make lane` runs it) first runs the model
 stage's block simulations and the logic's bring-up on that corner's model,
@@ -46,29 +46,29 @@ length proves no low error rate, and no error rate is claimed.
 | Figure | tt | ss | ff | ff_hot | Limit | Source, run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, bits compared | 0 of 272 | 0 of 272 | 0 of 272 | 0 of 272 | 0, at least 254 | schematic, lane bench |
-| Inner eye at the CTLE output (mV) | 237.8 | 267.1 | 151.3 | 122.7 | at least 30 at ss | schematic, lane bench |
-| Eye width (UI) | 0.847 | 0.870 | 0.804 | 0.779 | at least 0.45 at ss (stretch) | schematic, lane bench |
+| Inner eye at the CTLE output (mV) | 237.8 | 267.1 | 152.9 | 122.7 | at least 30 at ss | schematic, lane bench |
+| Eye width (UI) | 0.847 | 0.870 | 0.803 | 0.779 | at least 0.45 at ss (stretch) | schematic, lane bench |
 | Energy, clock buffers included (pJ/bit) | 0.220 | 0.168 | 0.301 | 0.315 | at most 1.0 at tt | schematic, lane bench |
 | Training time, start to ready (word clocks) | 4431 | 4402 | 4507 | 3919 | below 50,000 | model with the RTL, model bench |
 | h1, dLev found by the logic (codes) | 1, 67 | 0, 66 | 10, 52 | 8, 35 |  | model with the RTL, model bench |
-| Model inner eye at the logic's codes (mV) | 219.6 | 252.8 | 144.1 | 113.5 |  | model, lane bench |
-| Model eye against the lane (%) | 7.6 | 5.4 | 4.7 | 7.4 | at most 20 | model and schematic, lane bench |
-| Sampling instant against the model's choice (ps) | 0.52 | 0.63 | 0.32 | 0.56 | at most 3 (own row) | schematic, lane bench |
+| Model inner eye at the logic's codes (mV) | 219.6 | 252.8 | 143.4 | 113.5 |  | model, lane bench |
+| Model eye against the lane (%) | 7.6 | 5.4 | 6.3 | 7.4 | at most 20 | model and schematic, lane bench |
+| Sampling instant against the model's choice (ps) | 0.52 | 0.63 | 0.40 | 0.56 | at most 3 (own row) | schematic, lane bench |
 | Mean pad offset over whole PRBS7 periods (mV) | 1.62 | 1.77 | 1.43 | 1.43 | at most 5 (own row) | schematic, lane bench |
-| Main cursor h0, first post-cursor h1 (mV) | 144.1, 3.2 | 151.0, −2.9 | 114.1, 21.9 | 91.2, 21.5 |  | schematic, model bench pulse response |
+| Main cursor h0, first post-cursor h1 (mV) | 144.1, 3.2 | 151.0, −2.9 | 114.0, 21.8 | 91.2, 21.5 |  | schematic, model bench pulse response |
 | h1 / h0 | 0.022 | −0.019 | 0.192 | 0.236 | at least 0, −0.1 at ss (own rows) | schematic, model bench |
-| Residual ISI beyond h1 (mV) | 52.0 | 38.0 | 57.8 | 49.0 |  | schematic, model bench |
-| Sign-sign loop's equilibrium (error codes) | 0.93 | 0.40 | 0.82 | 0.66 |  | model, model bench |
-| h1 at the logic's codes against the pulse's (data steps) | 0.46 | 1.25 | 0.52 | 0.36 | at most 2.5 (own row) | model, model bench |
+| Residual ISI beyond h1 (mV) | 52.0 | 38.0 | 58.1 | 49.0 |  | schematic, model bench |
+| Sign-sign loop's equilibrium (error codes) | 0.93 | 0.40 | 0.81 | 0.66 |  | model, model bench |
+| h1 at the logic's codes against the pulse's (data steps) | 0.46 | 1.25 | 0.55 | 0.36 | at most 2.5 (own row) | model, model bench |
 | Data DAC step, error DAC reach (mV) | 2.218, 311.5 | 2.288, 417.6 | 2.312, 311.5 | 2.570, 412.6 | reach at least 260 (own row) | schematic, model and reach benches (DAC trip deck) |
 | Clock path, bench clock to sampling instant (ps) | 25.0 | 31.2 | 20.3 | 22.7 |  | schematic, model bench (clock deck) |
-| Critical-loop slack at 10 mV overdrive (ps) | 45.4 | 36.3 | 49.6 | 46.2 | at least 0 | schematic, loop bench |
-| Kick at the CTLE output, no data (mV) | 0.71 | 0.69 | 0.95 | 0.83 |  | schematic, loop bench |
+| Critical-loop slack at 10 mV overdrive (ps) | 45.5 | 36.3 | 49.7 | 46.5 | at least 0 | schematic, loop bench |
+| Kick at the CTLE output, no data (mV) | 1.13 | 0.99 | 0.78 | 0.79 |  | schematic, loop bench |
 | Select errors, of four checks | 0 | 0 | 0 | 0 | 0 (own row) | schematic, select bench |
 | Raw, residual offset (mV) | 34.75, 4.81 | 33.25, 3.68 | 36.75, 5.90 | 39.75, 4.03 | residual at most 8 | schematic, offset bench, seeds 1 to 4 |
 | Threshold error at trim ± h1 (mV) | 5.32 | 0.00 | 10.65 | 5.46 | at most 8 (own row) | schematic, offset bench, seeds 1 to 4 |
-| Data DAC reach, falling steps | not held | 124.6, 0 | 118.7, 0 | 144.9, 0 | at least 60, 0 at ss, ff, ff_hot | schematic, dac bench, seeds 1 to 4 |
-| Lane CPU time (s a simulated bit) | 3.07 | 2.95 | 4.63 | 3.04 |  | lane bench |
+| Data DAC reach; falling data, error carries | not held | 131.3; 0, 2 | 124.2; 0, 2 | 156.3; 0, 1 | at least 60; 0, 0 (own row) at ss, ff, ff_hot | schematic, dac bench on transient trips, seeds 1 to 4 |
+| Lane CPU time (s a simulated bit) | 2.90 | 2.81 | 3.48 | 2.97 |  | lane bench |
 
 The CTLE leaves the first post-cursor to the DFE. It peaks by 11.04 dB at
 ss, and by 5.28 dB at ss with both passives at −20 %, the worst of the four
@@ -143,7 +143,10 @@ make test
 with behavioural views of every block (a check of the bench itself), `make
 rtl` reads and synthesises the logic in Yosys and compiles it in Icarus,
 and `make signoff` runs the sign-off. `.ci/run` calls `make test` and then
-`make signoff`, and prints its wall time and CPU time. Longer runs are
+`make signoff`, and prints its wall time, its CPU time and each bench's
+CPU time; the CI check of commit d646547 took 1926 s on 8 cores and 195.9
+CPU minutes, under the 200 that a machine of 2 cores can run within CI's
+120 minutes. Longer runs are
 make targets whose results are committed: `make cases` writes the model
 cases of every corner and the table of the lane's h1, dLev and error codes
 that the block benches load into tests/cases/, `make code-delay` records
