@@ -42,7 +42,7 @@ IREF           = 20e-6       # into rx_bias, as the CTLE bench drives it
 PERIOD         = 125e-12     # 8 GHz slicer clock
 EDGE           = 15e-12
 TIME_STEP      = "1.5p"      # ASAP7 decisions move by up to 2 mV at 2 ps
-JOBS           = 2
+JOBS           = 1           # the sign-off already runs a bench a core
 CELLS          = ("strongarm", "thr_dac", "err_dac", "rx_bias", "sr_latch")
 
 # The DAC's integration nodes fall from vdd to about 0.3 V before the

@@ -37,7 +37,7 @@ import offset_search as search            # noqa: E402
 from offset_search import DAC, SLICERS    # noqa: E402
 
 SEEDS       = range(1, 21)
-WORKERS     = 2
+WORKERS     = 1           # the sign-off already runs a bench a core
 CODES       = ROOT / "tests" / "cases" / "lane_codes.json"
 CASES       = ROOT / "tests" / "cases"
 CELLS       = ("rx_term", "cal_short", "ctle_stage", "rx_bias", "strongarm", "thr_dac", "err_dac", "sr_latch")
