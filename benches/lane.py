@@ -136,10 +136,16 @@ class Settings:
     settle_bits: int = 32
     compare_bits: int = 264
     abstol: float = None            # amps; None keeps ngspice's 1 pA
+    klu: bool = True                # lane and pulse decks; False keeps ngspice's Sparse solver
 
 
+# KLU left the lane deck's 12329 time points and every saved vector as
+# Sparse gave them (within 1.3 uV) and took 10 % less CPU at tt. Its
+# operating point converged at every corner and at ss with -20 C. The
+# reference keeps Sparse, so make timestep compares the solver as well.
 SETTINGS  = Settings()
-REFERENCE = Settings(max_step=1e-12, pulse_step=1e-12, clock_step=0.5e-12, settle_bits=60, compare_bits=270)
+REFERENCE = Settings(max_step=1e-12, pulse_step=1e-12, clock_step=0.5e-12, settle_bits=60, compare_bits=270,
+                     klu=False)
 
 # At ff (-20 C) the lane deck stops at 2 ps on a time step too small in the
 # channel's ladder or at its line's far end, with abstol at 1 pA, 10 pA or
@@ -257,7 +263,7 @@ class CodeStep:
 
 
 def lane_deck(title, symbols, codes, clock_phase, stop, vectors, waves_file, initial="", levels="levels.spice",
-              cal=False, step=None, max_step=SETTINGS.max_step, abstol=None):
+              cal=False, step=None, max_step=SETTINGS.max_step, abstol=None, klu=False):
     code_lines, code_ports = code_sources(codes, step.after if step else None, step.at if step else None)
     pwl = driver_pwl(symbols)
     return f"""kiebitz-rx lane: {title}
@@ -290,7 +296,7 @@ xlane {LANE_PORTS.format(codes=' '.join(code_ports))} rx_lane
 {initial}
 
 .save {' '.join(vectors)}
-.options method=gear maxord=2
+.options method=gear maxord=2{' klu' if klu else ''}
 * An open DAC switch leaves the node behind it held by leakage alone,
 * too little for the operating point at -20 C; 10 Gohm to ground holds it.
 .options rshunt=1e10
@@ -375,7 +381,8 @@ def pulse_response(bench):
         symbols[index] = sign
         waves_file = f"{name}_waves.txt"
         deck = lane_deck(name, symbols, ZERO_CODES, 0.0, stop, names, waves_file, levels=PULSE_LEVELS,
-                         max_step=bench.settings.pulse_step, abstol=bench.settings.abstol)
+                         max_step=bench.settings.pulse_step, abstol=bench.settings.abstol,
+                         klu=bench.settings.klu)
         bench.simulate(name, deck, outputs=[waves_file])
         time, vectors = bench.read(names, waves_file)
         responses.append((time, vectors["v(xlane.ctlep)"] - vectors["v(xlane.ctlen)"]))
@@ -946,7 +953,8 @@ def run_lane(bench, choice, blocks):
                "v(clk2g)", *[f"v(dout{bit})" for bit in range(8)], "i(vdd)"]
     waves_file = "lane_waves.txt"
     deck = lane_deck("PRBS7", symbols, choice.codes, first + choice.bench_clock_phase, stop, vectors, waves_file,
-                     bench.initial, max_step=bench.settings.max_step, abstol=bench.settings.abstol)
+                     bench.initial, max_step=bench.settings.max_step, abstol=bench.settings.abstol,
+                     klu=bench.settings.klu)
     cpu_before = cornerlib.children_cpu_s()
     bench.simulate("lane", deck, minutes=LANE_MINUTES, outputs=[waves_file])
     cpu_s_per_bit = (cornerlib.children_cpu_s() - cpu_before) / len(symbols)

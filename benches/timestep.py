@@ -86,7 +86,8 @@ def settings_line(name, settings):
     return (f"{name}: pulse runs at {settings.pulse_step * 1e12:g} ps, lane at {settings.max_step * 1e12:g} ps, "
             f"clock deck at "
             f"{settings.clock_step * 1e12:g} ps, {settings.settle_bits} settling and {settings.compare_bits} compared bits"
-            + (f", abstol {settings.abstol * 1e12:g} pA" if settings.abstol else ""))
+            + (f", abstol {settings.abstol * 1e12:g} pA" if settings.abstol else "")
+            + (", KLU in the lane and pulse decks" if settings.klu else ""))
 
 
 def corner_block(corner, reference, new):

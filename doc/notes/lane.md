@@ -227,12 +227,15 @@ The sign-off holds the lane bench to about 18 CPU minutes a corner and the model
 | Clock deck's operating point solved once and given to its eight runs as node sets | model stage | the model bench at tt, every figure to the last digit |
 | 32 settling bits and 264 compared instead of 60 and 270 | lane | make timestep; from bit 31 on every sample's 24 post-cursors fall on sent bits |
 | Settle run of 4 ns after the change instead of 10 ns | model stage | section 4; a slower change fails the run |
+| KLU instead of Sparse in the lane and pulse decks | model stage, lane | the lane deck at tt, below |
 
 make timestep runs the lane bench at each corner twice, with the sign-off settings and with the reference ones (1 ps, the clock deck at 0.5 ps, 60 settling and 270 compared bits), each with its own model stage, and holds each figure to a stated tolerance: no change in bit errors, the inner eye within 3 %, the eye width within 0.02 UI, the energy within 2 %, the sampling instant, clock path and chosen instant within 0.5 ps, h0 and h1 within 1 mV, the logic's codes within one code and the model eye at them within 2 %.
 
 Its first run, on commit 4462737 with the earlier CTLE sizes and the clock deck's ten runs (results/timestep_earlier_ctle.txt), kept every figure within its tolerance at tt and ff_hot, with the lane's CPU a bit falling from 4.95 to 3.22 s at tt. At ss the lane's own figures held (inner eye 227.45 against 228.49 mV, 0 errors), but the model chose its instant 2.5 ps earlier (343.0 against 340.5 ps), where h1 read 4.7 mV less, because that CTLE's over-equalised pattern eye was flat at its top. At ff the lane deck stopped at 2 ps with a time step too small in the channel's ladder, so ff keeps the 1 ps step. Its second run, on commit ce6a7d1 with the re-sized CTLE at ss and ff (results/timestep.txt), kept every figure within its tolerance at ff, where both runs use 1 ps and only the clock deck and the run lengths differ. At ss the lane's own figures held again (inner eye 269.28 against 270.00 mV, eye width 0.871 against 0.870 UI, 0 errors), but the model's instant moved by 1.5 ps (339.0 against 337.5 ps) and h1 there by 2.25 mV. ss therefore keeps 1 ps in its pulse runs, and only its lane runs at 2 ps, where its CPU a bit fell from 4.10 to 2.70 s. A third run at ss, with the pulse runs at 1.5 ps (commit ed2b28a, results/timestep_ss.txt), kept the lane's figures again but moved the model's instant by 1.25 ps (337.75 against 339.0 ps) and h1 by 1.85 mV, so ss stays at 1 ps.
 
 At ff the lane deck at 2 ps stops on a time step too small in the channel's ladder or at its line's far end, with abstol at 1 pA (4.83 ns into the run), 10 pA (4.83 ns) and 100 pA (3.08 ns), and with minbreak at 10 fs (scratch runs of the lane deck that make timestep wrote, commit 28879d4, schematic). At 1.5 ps with abstol at 10 pA it ran to the end, and its pulse runs pass at 2 ps with abstol at 10 pA. make timestep at ff on commit 9630291 (results/timestep_ff.txt) kept every figure of those settings within its tolerance of the 1 ps reference: 0 errors, inner eye 152.94 against 152.04 mV, sampled instant 333.90 against 334.39 ps, h1 21.85 against 21.93 mV and the same codes. The lane's CPU a bit fell from 3.95 to 3.19 s there, on a machine shared with other simulations.
+
+The lane deck of the CI check of commit b446a1d at tt, run again with KLU beside a copy with Sparse (scratch runs, one thread each, schematic), took 731.9 against 812.3 CPU s. Both took the same 12329 time points, and every saved vector (pads, CTLE output, clocks, the eight outputs and the supply current) stayed within 1.3 µV of the Sparse run. The operating points of the lane and pulse decks converged with KLU at tt, ss, ff, ff_hot and ss with −20 °C (scratch runs of the same decks). The reference settings of make timestep keep Sparse, so that target compares the solver along with the step. The clock, trip, settle and offset decks keep Sparse, because KLU stopped the clock deck's operating point at ff_hot (section 11.8) and stalled the offset deck at the start of a run (Offset bench, section 4).
 
 The clock deck's eight runs each solved the same operating point by gmin stepping. It is now solved once, in a run of its own, and the others start from it as node sets. At tt every figure of the model bench stayed the same to the last printed digit, and the clock deck took 1.8 + 26.3 CPU s against 55.2 s before (`signoff sim` of the model bench at tt on commit ca2e0da against the CI check of commit 35f44d0, schematic).
 
