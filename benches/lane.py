@@ -153,7 +153,9 @@ REFERENCE = Settings(max_step=1e-12, pulse_step=1e-12, clock_step=0.5e-12, settl
 # runs pass at 2 ps with abstol at 10 pA. At ss the lane's figures held at
 # 2 ps, but the model's chosen instant moved by 1.5 ps with the pulse
 # runs' step, and by 1.25 ps at 1.5 ps, so ss keeps 1 ps in its pulse runs.
-CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, max_step=1.5e-12, abstol=1e-11),
+# With KLU ff's pulse run stopped 0.65 ns in, on a time step too small in
+# the channel's ladder, so ff keeps Sparse.
+CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, max_step=1.5e-12, abstol=1e-11, klu=False),
                    "ss": dataclasses.replace(SETTINGS, pulse_step=1e-12)}
 
 

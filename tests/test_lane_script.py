@@ -832,6 +832,8 @@ def test_settings_by_corner(lane):
     assert (lane.settings_for("ss").pulse_step, lane.settings_for("ss").max_step) == (1e-12, 2e-12)
     assert lane.settings_for("ff_hot").pulse_step == 2e-12
     assert lane.settings_for("ff", reference=True) == lane.settings_for("tt", reference=True) == lane.REFERENCE
+    assert [lane.settings_for(corner).klu for corner in ("tt", "ss", "ff", "ff_hot")] == [True, True, False, True]
+    assert not lane.REFERENCE.klu
 
 
 def test_abstol_reaches_the_deck_only_when_set(lane):
@@ -840,6 +842,14 @@ def test_abstol_reaches_the_deck_only_when_set(lane):
     loose = lane.lane_deck("t", symbols, lane.ZERO_CODES, 0.0, 1e-9, ["v(clk2g)"], "w.txt", abstol=1e-11)
     assert "abstol" not in plain
     assert ".options abstol=1e-11" in loose
+
+
+def test_klu_reaches_the_deck_only_when_set(lane):
+    symbols = [1, -1] * 4
+    plain = lane.lane_deck("t", symbols, lane.ZERO_CODES, 0.0, 1e-9, ["v(clk2g)"], "w.txt")
+    fast = lane.lane_deck("t", symbols, lane.ZERO_CODES, 0.0, 1e-9, ["v(clk2g)"], "w.txt", klu=True)
+    assert "klu" not in plain
+    assert ".options method=gear maxord=2 klu" in fast.splitlines()
 
 
 @pytest.mark.parametrize("name", ["SETTINGS", "REFERENCE"])
