@@ -13,7 +13,6 @@ import argparse
 import dataclasses
 import json
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -666,8 +665,6 @@ class PipeRun:
     ngspice reads its commands from a pipe (-p), so the circuit and its
     time steps stay as they are across the pauses.
     """
-    FATAL = re.compile(r"\berror\b|aborted|timestep too small|fatal", re.IGNORECASE)
-
     def __init__(self, folder, name, deck, stop, time_limit, waves_file, names):
         self.folder, self.name, self.waves_file, self.names = folder, name, waves_file, names
         self.stop, self.time_limit = stop, time_limit
@@ -701,7 +698,7 @@ class PipeRun:
             if line.strip() == mark:
                 return
             self.log.append(line)
-            if self.FATAL.search(line) and "error(s)" not in line.lower() and not line.startswith("Circuit:"):
+            if cornerlib.is_fatal(line):
                 self.close()
                 raise cornerlib.SimulationError(f"{self.name}: {line.strip()} (see {self.name}.log)")
 

@@ -237,6 +237,14 @@ def log_cpu(folder, name, seconds):
         log.write(f"{name:<40} {seconds:10.2f}\n")
 
 
+FATAL = re.compile(r"\berror\b|aborted|timestep too small|fatal", re.IGNORECASE)
+
+
+def is_fatal(line):
+    """An ngspice log line that ends a run's use: an error, an abort or a stalled step."""
+    return bool(FATAL.search(line)) and "error(s)" not in line.lower() and not line.startswith("Circuit:")
+
+
 def run_ngspice(folder, name, deck, minutes=20, marker="run_end", outputs=()):
     """Runs one deck in batch mode, one thread, and checks that it ended.
 
@@ -262,9 +270,7 @@ def run_ngspice(folder, name, deck, minutes=20, marker="run_end", outputs=()):
     log = result.stdout + result.stderr
     log_path.write_text(log)
     # ngspice can abort with exit code 0, so the log is read as well
-    fatal = [line for line in log.splitlines()
-             if re.search(r"\berror\b|aborted|timestep too small|fatal", line, re.IGNORECASE)
-             and "error(s)" not in line.lower() and not line.startswith("Circuit:")]
+    fatal = [line for line in log.splitlines() if is_fatal(line)]
     if result.returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit code {result.returncode}"
         raise SimulationError(f"{name}: {detail} (see {log_path})")

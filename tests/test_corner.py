@@ -11,8 +11,8 @@ import sys
 import pytest
 
 from kiebitz import corner as cornerlib
-from kiebitz.corner import (LIMITS, CornerError, SimulationError, corner_table, header_text, nodeset_lines,
-                            operating_point_deck, printed_figures, run_deck, run_ngspice)
+from kiebitz.corner import (LIMITS, CornerError, SimulationError, corner_table, header_text, is_fatal,
+                            nodeset_lines, operating_point_deck, printed_figures, run_deck, run_ngspice)
 
 CASES    = pathlib.Path(__file__).parent / "cases"
 RC_DECK  = CASES / "corner_rc.sp"
@@ -272,6 +272,20 @@ def test_printed_figures():
     ])
     assert printed_figures(log) == {"tau": pytest.approx(1.000501e-9), "tau_ps": 1000.5, "step_mv": -2.5,
                                     "h1_code": 12.0}
+
+
+@pytest.mark.parametrize("line, fatal", [
+    ("Error: no such vector v(q)", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 6.515e-10", True),
+    ("simulation aborted", True),
+    ("Fatal error in the matrix", True),
+    ("Circuit: error rates of the lane", False),
+    ("No error(s) found", False),
+    ("Note: Dynamic gmin stepping completed", False),
+    ("errored_slots = 0", False),
+])
+def test_fatal_lines(line, fatal):
+    assert is_fatal(line) is fatal
 
 
 # ----------------------------------------------------------------------
