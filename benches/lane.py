@@ -136,16 +136,17 @@ class Settings:
     settle_bits: int = 32
     compare_bits: int = 264
     abstol: float = None            # amps; None keeps ngspice's 1 pA
-    klu: bool = True                # lane and pulse decks; False keeps ngspice's Sparse solver
+    klu: bool = True                # lane deck; False keeps ngspice's Sparse solver
+    pulse_klu: bool = True          # the same for the pulse decks
 
 
-# KLU left the lane deck's 12329 time points and every saved vector as
-# Sparse gave them (within 1.3 uV) and took 10 % less CPU at tt. Its
-# operating point converged at every corner and at ss with -20 C. The
-# reference keeps Sparse, so make timestep compares the solver as well.
+# KLU kept the lane deck's time points and, after the deserialiser's
+# start-up, every saved vector as Sparse gave them, for 10 % less CPU at
+# tt. Its operating point converged at every corner and at ss with -20 C.
+# The reference keeps Sparse, so make timestep compares the solver too.
 SETTINGS  = Settings()
 REFERENCE = Settings(max_step=1e-12, pulse_step=1e-12, clock_step=0.5e-12, settle_bits=60, compare_bits=270,
-                     klu=False)
+                     klu=False, pulse_klu=False)
 
 # At ff (-20 C) the lane deck stops at 2 ps on a time step too small in the
 # channel's ladder or at its line's far end, with abstol at 1 pA, 10 pA or
@@ -154,8 +155,9 @@ REFERENCE = Settings(max_step=1e-12, pulse_step=1e-12, clock_step=0.5e-12, settl
 # 2 ps, but the model's chosen instant moved by 1.5 ps with the pulse
 # runs' step, and by 1.25 ps at 1.5 ps, so ss keeps 1 ps in its pulse runs.
 # With KLU ff's pulse run stopped 0.65 ns in, on a time step too small in
-# the channel's ladder, so ff keeps Sparse.
-CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, max_step=1.5e-12, abstol=1e-11, klu=False),
+# the channel's ladder, so ff's pulse runs keep Sparse; its lane deck ran
+# through on KLU.
+CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, max_step=1.5e-12, abstol=1e-11, pulse_klu=False),
                    "ss": dataclasses.replace(SETTINGS, pulse_step=1e-12)}
 
 
@@ -384,7 +386,7 @@ def pulse_response(bench):
         waves_file = f"{name}_waves.txt"
         deck = lane_deck(name, symbols, ZERO_CODES, 0.0, stop, names, waves_file, levels=PULSE_LEVELS,
                          max_step=bench.settings.pulse_step, abstol=bench.settings.abstol,
-                         klu=bench.settings.klu)
+                         klu=bench.settings.pulse_klu)
         bench.simulate(name, deck, outputs=[waves_file])
         time, vectors = bench.read(names, waves_file)
         responses.append((time, vectors["v(xlane.ctlep)"] - vectors["v(xlane.ctlen)"]))

@@ -87,7 +87,8 @@ def settings_line(name, settings):
             f"clock deck at "
             f"{settings.clock_step * 1e12:g} ps, {settings.settle_bits} settling and {settings.compare_bits} compared bits"
             + (f", abstol {settings.abstol * 1e12:g} pA" if settings.abstol else "")
-            + (", KLU in the lane and pulse decks" if settings.klu else ""))
+            + (", KLU in the lane deck" if settings.klu else "")
+            + (", KLU in the pulse decks" if settings.pulse_klu else ""))
 
 
 def corner_block(corner, reference, new):

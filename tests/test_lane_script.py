@@ -832,8 +832,9 @@ def test_settings_by_corner(lane):
     assert (lane.settings_for("ss").pulse_step, lane.settings_for("ss").max_step) == (1e-12, 2e-12)
     assert lane.settings_for("ff_hot").pulse_step == 2e-12
     assert lane.settings_for("ff", reference=True) == lane.settings_for("tt", reference=True) == lane.REFERENCE
-    assert [lane.settings_for(corner).klu for corner in ("tt", "ss", "ff", "ff_hot")] == [True, True, False, True]
-    assert not lane.REFERENCE.klu
+    assert [lane.settings_for(corner).klu for corner in ("tt", "ss", "ff", "ff_hot")] == [True] * 4
+    assert [lane.settings_for(corner).pulse_klu for corner in ("tt", "ss", "ff", "ff_hot")] == [True, True, False, True]
+    assert not lane.REFERENCE.klu and not lane.REFERENCE.pulse_klu
 
 
 def test_abstol_reaches_the_deck_only_when_set(lane):
