@@ -16,11 +16,15 @@ Each DAC has two identical banks of sources, one on injp and one on injn. Every 
 
 The switches are sized with the source, at 1 fin per 4 units (a 16-unit segment has 4 fins, the 8-unit source 2 fins and the 4-unit source 1 fin). Every source from 4 units up then sees the same switch drop and sits at the same drain voltage, so the weights hold their ratio even where the units leave saturation (section 6.8). The 2-unit and 1-unit sources keep one fin each and weigh about 1.5% more per unit. Series stacks of 1-fin devices would match them, but the inner node of an open stack floats, and the lane's operating point failed with them.
 
+In err_dac each output switch is a transmission gate. An nmos_lvt of 1 fin per unit sits beside the PMOS, and its gate takes the true level of the bit. During evaluation injp and injn fall from vdd to about 0.3 V within 10 ps of the clock edge and to about 0.1 V by the decision, where a PMOS with its gate at 0 V nears cut-off. The source's charge then depended on its switch's threshold, and the error DAC's carries fell in transient (section 6.11). The NMOS conducts where the PMOS does not, and at 1 fin per unit every source sees the same switch resistance per unit down to the decision. The units then leave saturation and act as their resistors, which every weight does alike. In DC at ss with the node held at 0.3 V, one σ on the switches moves a source's current by about 0.5% at most, against 23% for the 4-unit source behind its lone PMOS fin.
+
 The unit gates of both banks sit on vbn_dac at all times. The sign picks a bank through its rail: the resistors of each bank return to a rail that an inverter drives, a 64-fin (thr_dac) or 128-fin (err_dac) nmos_lvt to vss for the active bank and a 4-fin pmos_lvt to vdd for the idle one. On the idle rail the sources sit at vdd and the units are off. A positive code (s = 0) grounds railn and draws current from injn, which raises the threshold. The bias line never switches, and the sources of the two banks swing in opposite directions on a sign change, so vbn_dac sees little charge from it. The active rail carries the full-scale current at every code, so its drop no longer moves with the code.
 
-The upper magnitude bits are thermometer-coded. thr_dac has two unary bits (m5, m4: three segments of 16 units) and four binary bits (8, 4, 2 and 1 unit). err_dac has three unary bits (m6 to m4: seven segments of 16 units) and the same four binary bits. Each DAC decodes its own unary bits with static CMOS gates of 1-fin lvt devices and inverts its binary bits, since the output switches need the complements. One more inverter per segment gives the true level for the segment's dump switches, and the dump switches of the binary sources take the code bits directly.
+The upper magnitude bits are thermometer-coded. thr_dac has two unary bits (m5, m4: three segments of 16 units) and four binary bits (8, 4, 2 and 1 unit). err_dac has three unary bits (m6 to m4: seven segments of 16 units) and the same four binary bits. Each DAC decodes its own unary bits with static CMOS gates of lvt devices and inverts its binary bits, since the output switches need the complements. One more inverter per segment gives the true level for the segment's dump switches. In thr_dac the dump switches of the binary sources take the code bits directly.
 
-A source of weight w is one device of 4w fins over 250 kΩ/w. The unit carries 1.47 µA at tt (1.1 µA at ss, 2.0 µA at ff_hot), so 0.33 to 0.40 V lies across its resistor. Against a threshold spread of 15 mV on a 4-fin device this gives each unit a current spread near 4%. The worst carry, one 16-unit segment against 15 binary units, then has a spread of √31 × 4% ≈ 0.22 units, which keeps its step rising by about 4.5 σ over the 20 seeds of the mismatch run. Resistors are ideal and carry no mismatch.
+The swing of injp and injn couples into the switch gates through the switches themselves, so err_dac drives every switch gate from a gate sized to its load. Each true level has an inverter of one fin per about 2.5 gate fins it drives: 16 fins for a segment (two NMOS of 16 fins and two dump switches of 4), and 8, 4, 2 and 1 fin for the binary bits, which now take their true level from an inverter of the complement rather than from the port. The decoder gates and the complements of the binary bits have 4 fins. With 1-fin drivers the NMOS gates drooped as the nodes fell, and a segment weighed about one unit less than the 15 binary units in transient (section 6.11).
+
+A source of weight w is one device of 4w fins over 250 kΩ/w in thr_dac and over 287.5 kΩ/w in err_dac. In thr_dac the unit carries 1.47 µA at tt (1.1 µA at ss, 2.0 µA at ff_hot), so 0.33 to 0.40 V lies across its resistor. The NMOS halves raised the error step by about 15%, and err_dac's larger resistor takes it back, so its unit carries 1.26 µA at tt (0.95 µA at ss, 1.70 µA at ff and ff_hot) with 0.33 to 0.39 V across the resistor (code +127, injp and injn held at 0.7 vdd, scratch DC deck, schematic). Against a threshold spread of 15 mV on a 4-fin device this gives each unit a current spread near 4%. The worst carry, one 16-unit segment against 15 binary units, then has a spread of √31 × 4% ≈ 0.22 units, which keeps its step rising by about 4.5 σ over the 20 seeds of the mismatch run. Resistors are ideal and carry no mismatch.
 
 ## 2 Ports
 
@@ -45,13 +49,19 @@ The devices of the bias and of one source are listed below.
 | rx_bias | PMOS diode M7, mirror output M9, pmos_slvt | 72, 16 fins |
 | rx_bias | vbn_dac reference M8, nmos_slvt diode, and R3 | 128 fins, 7.8125 kΩ × rscale |
 | rx_bias | vbn_dac decoupling C3 | 1 pF × cscale |
-| thr_dac, err_dac | unit source, nmos_slvt, and its resistor | 4 fins, 250 kΩ × rscale per unit |
+| thr_dac | unit source, nmos_slvt, and its resistor | 4 fins, 250 kΩ × rscale per unit |
+| err_dac | unit source, nmos_slvt, and its resistor | 4 fins, 287.5 kΩ × rscale per unit |
 | thr_dac, err_dac | output and dump switch, pmos_lvt | 1 fin per 4 units, at least 1 |
+| err_dac | NMOS half of the output switch, nmos_lvt, gate on the true level | 1 fin per unit |
 | thr_dac, err_dac | rail pull-down (nmos_lvt) and pull-up (pmos_lvt) | 64 (thr) or 128 (err), 4 fins |
-| thr_dac, err_dac | decoder and inverters | 1 fin each |
+| thr_dac | decoder and inverters | 1 fin each |
+| err_dac | decoder gates and complements of the binary bits | 4 fins each |
+| err_dac | true-level inverters of the segments | 16 fins |
+| err_dac | true-level inverters of m3, m2, m1, m0 | 8, 4, 2, 1 fins |
+| err_dac | sign inverter | 1 fin |
 | thr_dac, err_dac | vbn_dac decoupling | 1 pF × cscale |
 
-thr_dac has 88 transistors, 14 resistors and 1 capacitor, and err_dac 144, 22 and 1. The CTLE tail reference and the vcm replica of rx_bias are unchanged.
+thr_dac has 72 transistors, 14 resistors and 1 capacitor, and err_dac 158, 22 and 1. The CTLE tail reference and the vcm replica of rx_bias are unchanged.
 
 ## 4 Results
 
@@ -72,7 +82,7 @@ The figures of the steering cells are listed below. They come from the model ben
 | Sign-change settling (ns) | 0.070 | 0.195 | 0.070 | 0.070 |
 | Logic's training time (word clocks) | 4767 | 6174 | 4234 | 3772 |
 
-Every step is at least 2.05 mV and within 25% of tt, and the error reach is at least 260 mV at every corner. The error step at ff_hot, 24.7% above tt, has the least margin.
+Every step is at least 2.05 mV and within 25% of tt, and the error reach is at least 260 mV at every corner. The error step at ff_hot, 24.7% above tt, has the least margin. The error rows of this table are those of err_dac with PMOS output switches alone. The cell as built, with the NMOS halves, is measured in section 6.11, where the error step at ff_hot lies 26.7% above tt.
 
 The same bench on the two-bank cells, run in the same session at tt and ss, is compared below.
 
@@ -175,3 +185,66 @@ Every change settles to half a step within 3 cycles, and no input beyond the new
 
 ### 6.10 Error reach under the halved-unit fault at ss
 With the error DAC's unit sources halved (the planted fault) the DAC step deck stopped at ss at codes −63 and −127: the error slicer's trip lay above its fine window, its rising decision came 0.86 ns before the ramp's turn against a guard of two cycles, and the deck printed no trip. A deck that stops catches nothing, and the fault then read as a crash. The coarse reading had put the trip a whole increment low. The fine sweep now moves a window that misses by half its width towards the trip and runs again, at most three sweeps in all, and prints fine_sweeps. Under the fault the error reach at ss is then 146.5 mV after two sweeps. Without the fault the reaches are unchanged at 130.82 / 311.75 mV at tt and 140.65 / 411.72 mV at ss, each in one sweep (reach bench, `signoff sim`, schematic).
+
+### 6.11 Falling error carries in transient
+
+The dac bench found error carries falling in transient on the cell with PMOS output switches alone: seed 1 at −32 to −31 and −16 to −15 at ss and ff, and seed 3 at +15 to +16 at ss, ff and ff_hot (DAC mismatch bench, sections 3 and 5). Seed 1's falls came from the threshold mismatch of the output switches near cut-off.
+
+A scratch DC deck at ss (one source of each weight with its switches, rx_bias for vbn_dac, schematic devices) shows how far the PMOS switch sets the current. The node voltage below is the one at which the source and its switch are held, and σ is 30 mV/√fins on every switch of the source. Each current per unit is given against that of the 16-unit source of the same switch scheme.
+
+| Node (V) | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 |
+|---|---|---|---|---|---|
+| 4-unit source behind its 1-fin PMOS, change for 1 σ | 40% | 23% | 12% | 5.2% | 1.5% |
+| 1-unit source behind its 1-fin PMOS, current per unit against the 16-unit source | +140% | +69% | +35% | +15% | +3.8% |
+| 4-unit source with the NMOS of 1 fin per unit, change for 1 σ | 0.24% | 0.33% | 0.38% | 0.31% | 0.21% |
+| 1-unit source with the NMOS of 1 fin per unit, current per unit against the 16-unit source | +0.4% | +0.7% | +0.9% | +0.8% | +0.6% |
+
+In the slicer the nodes spend most of the evaluation in this range. In a transient of attempt 1's error slicer at ss near its trip at code −16 (scratch trip deck, schematic), injp fell from 0.66 V at the clock edge to 0.29 V 10 ps later, 0.13 V after 20 ps and 0.09 V after 30 ps, and the decision came 22 to 48 ps after the edge.
+
+The attempts are listed below. Each figure names its run. The scratch trip deck is the model stage's trip deck (benches/dac_trips.py) run outside signoff on the nominal cells at the corner, with err_dac's netlist replaced. Its error step is (trip(+64) − trip(−64))/128, as the model stage reads it, and the slope above 64 is the mean of (trip(±127) − trip(±64))/63 over both signs. On the cell with PMOS switches alone it gives a step of 2.115 mV and a slope of 2.803 mV a code at tt, and steps of 2.246 and 2.627 mV at ss and ff_hot.
+
+1. NMOS half of 1 fin per unit beside every output switch, gate on the true level, decoder and inverters at 1 fin, 250 kΩ a unit (schematic of the working tree before commit 48c6753, not committed). The dac bench at ss (`signoff sim`, seeds 1 to 4) stopped on seed 2, whose error trip at −127 lay beyond the search's 0.6 V. Seed 2 had already tripped at −491.33 mV at code −112 and −496.65 mV at −111. Seeds 1 and 3, searched before it stopped, ranked carries into the seventh and sixth segments weakest, and four fell: seed 1 from −112 to −111 by 4.99 mV and from −96 to −95 by 2.09 mV, seed 3 from +111 to +112 by 3.83 mV and from +95 to +96 by 1.81 mV. The reach bench gave 382.85 mV at tt (`signoff sim`, 41.6 CPU s), and the scratch trip deck a step of 2.334 mV and a slope above 64 of 3.718 mV a code at tt, and a step 27.8% above tt at ff_hot. The cell without mismatch fell from 15 to 16 at ss by 2.0 to 2.4 mV of either sign (scratch trip deck, the two codes searched in both orders), so the fall was systematic. With every decoder and inverter device at 16 fins the same carry rose by 3.8 mV, and at 4 fins by 0.6 to 1.0 mV. The NMOS gates, driven by 1-fin inverters, drooped as injp and injn fell, and a segment's NMOS with them.
+2. As 1, with every switch gate driven by a gate sized to its load (section 1.2), the binary true levels from their own inverters, and 287.5 kΩ a unit to take back the step that the NMOS halves added (commit 48c6753). The runs are listed in the table below. No carry below the seventh segment falls in these runs. The dac bench with every carry searched (`benches/dac.py --corner ss --seeds 1,3 --carries all`, outside signoff, 879.7 CPU s, schematic) found seed 1's carries from −16 to −15 and −32 to −31 rising by 0.90 and 0.81 mV, where the earlier cell fell by 3.00 and 2.77 mV, and seed 3's carry from +15 to +16 rising by 0.37 mV, where it fell by 3.53 mV. Of the 40 error carries of the two seeds only seed 1's from −112 to −111 fell, by 2.58 mV. In the sign-off's searches at ss it fell by 2.60 mV, and seed 3's from +111 to +112 by 1.79 mV, a carry that rose by 0.73 mV in the run with every carry, whose searches came in another order. Seed 1's carry from −112 to −111 fell on the earlier cell as well, by 5.08 mV at ss, where the guide ranked it lower (DAC mismatch bench, section 1). Above code 64 the error trip grows 1.2 to 1.7 times faster than below it, so a unit's error costs more millivolts at these carries than at code 16. The error step at ff_hot lies 26.7% above tt, beyond the 25% it should keep.
+
+The figures of attempt 2 are listed below. The dac bench figures are its `signoff sim` runs, seeds 1 to 4, and the reach figures the reach bench's `signoff sim` runs, all on commit 48c6753, schematic, on a machine shared with other simulations. The steps come from the scratch trip deck, whose err_dac netlist differs from the commit's only by four wire capacitances of 0.15 fF; at tt the model bench (`signoff sim`) gave the same 2.119 mV.
+
+| Figure | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| err_nonmonotonic_steps (dac bench) | | 1 | 0 | 0 |
+| err_carry_min_mv (dac bench) | | −2.60 | +1.90 | +1.23 |
+| range_mv (dac bench) | | 131.32 | 125.20 | 156.27 |
+| nonmonotonic_steps (dac bench) | | 0 | 0 | 0 |
+| err_reach_mv (dac bench) | | 294.52 | 250.48 | 324.43 |
+| err_need_mv (dac bench) | | 258.94 | 197.99 | 190.85 |
+| dac bench CPU s | | 581.3 | 526.5 | 667.6 |
+| err_reach_mv (reach bench) | 314.10 | 391.48 | 305.23 | 412.60 |
+| reach bench CPU s | 40.2 | 42.4 | 28.1 | 42.7 |
+| Error step (mV) | 2.119 | 2.297 | 2.170 | 2.684 |
+| Error step against tt | | +8.4% | +2.4% | +26.7% |
+| Slope above code 64 (mV a code) | 2.841 | 3.881 | 2.649 | 3.834 |
+
+At tt the step and the slope above 64 are those of the earlier cell within 1% (2.11 and 2.83 mV in the model bench), and at ss the slope above 64 fell from 4.372 to 3.881 mV a code. The model bench at tt ran (`signoff sim`, 249.5 CPU s) and gave an error step of 2.119 mV, an error reach of 314.16 mV, an error code of 70 and a code table distance of 0. The data DAC's rows still hold. Its range is unchanged at ss and ff_hot (131.32 and 156.27 mV) and moved from 124.21 to 125.20 mV at ff, and its smallest carry moved from 0.19 to 0.192 mV at ss, from 0.59 to 0.586 mV at ff and from 1.35 to 1.09 mV at ff_hot, because both DACs of a seed share one bias copy and one transient. The dac bench took 581.3, 526.5 and 667.6 CPU s at ss, ff and ff_hot, against 455.1, 457.6 and 472.2 s before (load average 2 to 3 now, 5 to 7 then). Its searches took 105 to 151 clocks a seed at ff_hot, against 99 to 127 before, and each clock costs more with the larger cell.
+
+The error slicer decides later with the NMOS halves, because the unit drains now follow injp and injn down to the decision. The delay from the clock's mid-swing to the first StrongARM output below vdd/2 at ss, with the input 2 mV either side of the trip, is listed below (scratch deck of the trip circuit at fixed inputs, cells without mismatch, schematic).
+
+| Error code | 0 | 64 | 127 |
+|---|---|---|---|
+| PMOS switches alone (ps) | 22 to 37 | 28 to 29 | 28 to 47 |
+| As built (ps) | 24 | 39 | 43 to 48 |
+
+Every decision falls inside the 62.5 ps of the evaluation phase. The lane bench was not run on the new cell.
+
+Other sizes were measured on the way to attempt 2 with the scratch trip deck, cells without mismatch, and are listed below. None of those with NMOS halves brought the error step at ff_hot within 25% of tt.
+
+| Variant | Step at tt (mV) | Slope above 64 at tt (mV a code) | Step at ff_hot against tt |
+|---|---|---|---|
+| PMOS switches alone (the earlier cell) | 2.115 | 2.803 | +24.2% |
+| PMOS switches alone, decoder and inverters at 16 fins | 1.994 | 2.497 | +23.2% |
+| Attempt 1 | 2.334 | 3.718 | +27.8% |
+| Attempt 2 with 250 kΩ a unit | 2.447 | 3.593 | +27.0% |
+| NMOS halves, every decoder and inverter device at 16 fins, binary true levels from the ports, 287.5 kΩ | 2.100 | 2.827 | +27.0% |
+| As the row above, with PMOS output and dump switches of 1 fin per unit | 2.029 | 3.040 | +26.2% |
+| Attempt 2 with NMOS halves of 1 fin per 2 units | 2.035 | 2.695 | +26.2% |
+| Attempt 2 with nmos_rvt halves | 1.971 | 2.696 | +28.3% |
+
+A stronger switch raises the step and bends the curve above 64 further, and a larger unit resistor straightens it again at the cost of the step. The step at ff_hot lay between 23.2% and 28.3% above tt in all of these, and only the cells without the NMOS halves stayed within 25%. The cause of the difference was not separated by a run.

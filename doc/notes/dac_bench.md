@@ -45,7 +45,7 @@ dLev and h1 are the lane's codes at the corner, read from tests/cases/lane_codes
 
 ## 3 Results
 
-The figures below come from `signoff sim` of the dac bench at each corner, seeds 1 to 4, schematic, one corner at a time on a machine shared with other simulations (load average 5 to 7). The CPU time is the bench total, every ngspice run and Python included. A first run of ss took 486.2 CPU s and one of ff_hot 519.1 CPU s, the latter beside four scratch ngspice runs, with the same figures to the last digit.
+The figures below come from `signoff sim` of the dac bench at each corner, seeds 1 to 4, schematic, on err_dac before the repair of section 5, one corner at a time on a machine shared with other simulations (load average 5 to 7). The CPU time is the bench total, every ngspice run and Python included. A first run of ss took 486.2 CPU s and one of ff_hot 519.1 CPU s, the latter beside four scratch ngspice runs, with the same figures to the last digit.
 
 | Figure | ss | ff | ff_hot | Limit |
 |---|---|---|---|---|
@@ -176,7 +176,17 @@ The cells without mismatch rise by 3.6 mV at the same carry in transient, 1.6 me
 
 The bench now finds both falls. Its guide at 0.35 vdd ranks −32 to −31 and −16 to −15 as the two weakest negative error carries of seed 1 at ss (−2.27 and −1.82 LSB), and the transient searches give falls of 2.77 and 2.53 mV at ss and 2.35 and 2.66 mV at ff (section 3). They also find error code +15 to +16 of seed 3 falling at every corner of the sign-off, by 3.53 mV at ss.
 
-A repair was not made here. The output current must not depend on the switch threshold over the whole integrating swing, for example with steering switches of one fin a unit for every source, so that a switch's mismatch is no larger per unit than its source's, kept well above threshold down to the decision level (an NMOS cascode steering pair, or more gate overdrive). The headroom of the units must be checked with it, because about 0.33 V to 0.40 V stands across each unit resistor.
+Seed 3's fall from +15 to +16 has the same cause. The same searches on seed 3 at ss, on the cell before the repair (scratch reruns of the bench's trip deck for that seed, with the delvtrand of chosen devices set to zero, schematic), gave the trips below.
+
+| Mismatch kept | Trip at +15 (mV) | Trip at +16 (mV) | Step (mV) |
+|---|---|---|---|
+| all | 59.74 | 56.20 | −3.53 |
+| all but the 22 output switches of err_dac | 54.74 | 60.70 | +5.97 |
+| the 22 output switches alone | 36.24 | 30.40 | −5.83 |
+
+The cell was repaired at this cause (Threshold DACs and their bias, section 6.11). Each output switch of err_dac now has an nmos_lvt of 1 fin per unit beside its PMOS, on the true level of its bit, so every source sees the same switch resistance per unit down to the decision. In DC at ss with the node held at 0.3 V, one σ on the switches of the 4-unit source moves its current by 0.33% instead of 23%. The switch gates are driven by gates sized to their load, because with 1-fin drivers the NMOS gates drooped as the nodes fell, and every carry into a segment then fell in transient even without mismatch. The unit resistor is 287.5 kΩ, which holds the error step at tt at 2.119 mV.
+
+On the repaired cell the falls of seeds 1 and 3 are gone. With every carry searched at ss (`benches/dac.py --corner ss --seeds 1,3 --carries all`, outside signoff, commit 48c6753, 879.7 CPU s, schematic), seed 1 rises from −16 to −15 by 0.90 mV and from −32 to −31 by 0.81 mV, and seed 3 from +15 to +16 by 0.37 mV. The guide now ranks the carries into the seventh and sixth segments weakest on every seed. The sign-off's searches find seed 1 falling from −112 to −111 by 2.60 mV at ss and seed 3 from +111 to +112 by 1.79 mV, and nothing at ff and ff_hot (dac bench, `signoff sim` of each corner, seeds 1 to 4, commit 48c6753, schematic). Seed 1's carry from −112 to −111 fell on the earlier cell too, by 5.08 mV (section 1). Seed 3's rose by 0.73 mV in the run with every carry, where the searches came in another order, so at these codes the trip moves by about 2.5 mV with the search's history. Above code 64 the error trip grows 1.2 to 1.7 times faster than below it, and a unit's error costs more there. The same run found two data carries of seed 3 falling, from −2 to −1 by 1.22 mV and from +3 to +4 by 1.68 mV. thr_dac was not changed, and those carries are not searched by the sign-off's two carries a sign.
 
 ## 6 Bench on transient trips alone
 
