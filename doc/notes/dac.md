@@ -204,7 +204,7 @@ In the slicer the nodes spend most of the evaluation in this range. In a transie
 The attempts are listed below. Each figure names its run. The scratch trip deck is the model stage's trip deck (benches/dac_trips.py) run outside signoff on the nominal cells at the corner, with err_dac's netlist replaced. Its error step is (trip(+64) − trip(−64))/128, as the model stage reads it, and the slope above 64 is the mean of (trip(±127) − trip(±64))/63 over both signs. On the cell with PMOS switches alone it gives a step of 2.115 mV and a slope of 2.803 mV a code at tt, and steps of 2.246 and 2.627 mV at ss and ff_hot.
 
 1. NMOS half of 1 fin per unit beside every output switch, gate on the true level, decoder and inverters at 1 fin, 250 kΩ a unit (schematic of the working tree before commit 48c6753, not committed). The dac bench at ss (`signoff sim`, seeds 1 to 4) stopped on seed 2, whose error trip at −127 lay beyond the search's 0.6 V. Seed 2 had already tripped at −491.33 mV at code −112 and −496.65 mV at −111. Seeds 1 and 3, searched before it stopped, ranked carries into the seventh and sixth segments weakest, and four fell: seed 1 from −112 to −111 by 4.99 mV and from −96 to −95 by 2.09 mV, seed 3 from +111 to +112 by 3.83 mV and from +95 to +96 by 1.81 mV. The reach bench gave 382.85 mV at tt (`signoff sim`, 41.6 CPU s), and the scratch trip deck a step of 2.334 mV and a slope above 64 of 3.718 mV a code at tt, and a step 27.8% above tt at ff_hot. The cell without mismatch fell from 15 to 16 at ss by 2.0 to 2.4 mV of either sign (scratch trip deck, the two codes searched in both orders), so the fall was systematic. With every decoder and inverter device at 16 fins the same carry rose by 3.8 mV, and at 4 fins by 0.6 to 1.0 mV. The NMOS gates, driven by 1-fin inverters, drooped as injp and injn fell, and a segment's NMOS with them.
-2. As 1, with every switch gate driven by a gate sized to its load (section 1.2), the binary true levels from their own inverters, and 287.5 kΩ a unit to take back the step that the NMOS halves added (commit 48c6753). The runs are listed in the table below. No carry below the seventh segment falls in these runs. The dac bench with every carry searched (`benches/dac.py --corner ss --seeds 1,3 --carries all`, outside signoff, 879.7 CPU s, schematic) found seed 1's carries from −16 to −15 and −32 to −31 rising by 0.90 and 0.81 mV, where the earlier cell fell by 3.00 and 2.77 mV, and seed 3's carry from +15 to +16 rising by 0.37 mV, where it fell by 3.53 mV. Of the 40 error carries of the two seeds only seed 1's from −112 to −111 fell, by 2.58 mV. In the sign-off's searches at ss it fell by 2.60 mV, and seed 3's from +111 to +112 by 1.79 mV, a carry that rose by 0.73 mV in the run with every carry, whose searches came in another order. Seed 1's carry from −112 to −111 fell on the earlier cell as well, by 5.08 mV at ss, where the guide ranked it lower (DAC mismatch bench, section 1). Above code 64 the error trip grows 1.2 to 1.7 times faster than below it, so a unit's error costs more millivolts at these carries than at code 16. The error step at ff_hot lies 26.7% above tt, beyond the 25% it should keep.
+2. As 1, with every switch gate driven by a gate sized to its load (section 1.2), the binary true levels from their own inverters, and 287.5 kΩ a unit to take back the step that the NMOS halves added (commit 48c6753). The runs are listed in the table below. No carry below the seventh segment falls in these runs. The dac bench with every carry searched (`benches/dac.py --corner ss --seeds 1,3 --carries all`, outside signoff, 879.7 CPU s, schematic) found seed 1's carries from −16 to −15 and −32 to −31 rising by 0.90 and 0.81 mV, where the earlier cell fell by 3.00 and 2.77 mV, and seed 3's carry from +15 to +16 rising by 0.37 mV, where it fell by 3.53 mV. Of the 40 error carries of the two seeds only seed 1's from −112 to −111 fell, by 2.58 mV. In the sign-off's searches at ss it fell by 2.60 mV, and seed 3's from +111 to +112 by 1.79 mV, a carry that rose by 0.73 mV in the run with every carry, whose searches came in another order. Seed 1's carry from −112 to −111 fell on the earlier cell as well, by 5.08 mV at ss, where the guide ranked it lower (DAC mismatch bench, section 1). With the mismatch of the 22 PMOS halves removed, seed 1's carry fell by only 0.59 mV, and with that of the NMOS halves, the unit sources, the decoder or the error slicer removed it still fell by 2.55 to 2.60 mV (DAC mismatch bench, section 5), so the PMOS halves of 1 fin per 4 units still set part of the charge at these codes. Above code 64 the error trip grows 1.2 to 1.7 times faster than below it, so a unit's error costs more millivolts at these carries than at code 16. The error step at ff_hot lies 26.7% above tt, beyond the 25% it should keep.
 
 The figures of attempt 2 are listed below. The dac bench figures are its `signoff sim` runs, seeds 1 to 4, and the reach figures the reach bench's `signoff sim` runs, all on commit 48c6753, schematic, on a machine shared with other simulations. The steps come from the scratch trip deck, whose err_dac netlist differs from the commit's only by four wire capacitances of 0.15 fF; at tt the model bench (`signoff sim`) gave the same 2.119 mV.
 

@@ -186,7 +186,20 @@ Seed 3's fall from +15 to +16 has the same cause. The same searches on seed 3 at
 
 The cell was repaired at this cause (Threshold DACs and their bias, section 6.11). Each output switch of err_dac now has an nmos_lvt of 1 fin per unit beside its PMOS, on the true level of its bit, so every source sees the same switch resistance per unit down to the decision. In DC at ss with the node held at 0.3 V, one σ on the switches of the 4-unit source moves its current by 0.33% instead of 23%. The switch gates are driven by gates sized to their load, because with 1-fin drivers the NMOS gates drooped as the nodes fell, and every carry into a segment then fell in transient even without mismatch. The unit resistor is 287.5 kΩ, which holds the error step at tt at 2.119 mV.
 
-On the repaired cell the falls of seeds 1 and 3 are gone. With every carry searched at ss (`benches/dac.py --corner ss --seeds 1,3 --carries all`, outside signoff, commit 48c6753, 879.7 CPU s, schematic), seed 1 rises from −16 to −15 by 0.90 mV and from −32 to −31 by 0.81 mV, and seed 3 from +15 to +16 by 0.37 mV. The guide now ranks the carries into the seventh and sixth segments weakest on every seed. The sign-off's searches find seed 1 falling from −112 to −111 by 2.60 mV at ss and seed 3 from +111 to +112 by 1.79 mV, and nothing at ff and ff_hot (dac bench, `signoff sim` of each corner, seeds 1 to 4, commit 48c6753, schematic). Seed 1's carry from −112 to −111 fell on the earlier cell too, by 5.08 mV (section 1). Seed 3's rose by 0.73 mV in the run with every carry, where the searches came in another order, so at these codes the trip moves by about 2.5 mV with the search's history. Above code 64 the error trip grows 1.2 to 1.7 times faster than below it, and a unit's error costs more there. The same run found two data carries of seed 3 falling, from −2 to −1 by 1.22 mV and from +3 to +4 by 1.68 mV. thr_dac was not changed, and those carries are not searched by the sign-off's two carries a sign.
+On the repaired cell the falls of seeds 1 and 3 are gone. With every carry searched at ss (`benches/dac.py --corner ss --seeds 1,3 --carries all`, outside signoff, commit 48c6753, 879.7 CPU s, schematic), seed 1 rises from −16 to −15 by 0.90 mV and from −32 to −31 by 0.81 mV, and seed 3 from +15 to +16 by 0.37 mV. The guide now ranks the carries into the seventh and sixth segments weakest on every seed. The sign-off's searches find seed 1 falling from −112 to −111 by 2.60 mV at ss and seed 3 from +111 to +112 by 1.79 mV, and nothing at ff and ff_hot (dac bench, `signoff sim` of each corner, seeds 1 to 4, commit 48c6753, schematic). Seed 1's carry from −112 to −111 fell on the earlier cell too, by 5.08 mV (section 1). On the repaired cell the same searches of seed 1 at ss with parts of the mismatch removed (scratch reruns of that seed's trip deck, commit 48c6753, schematic) give the steps below. The PMOS halves of the output switches still make most of this fall.
+
+| Mismatch kept | Step from −112 to −111 (mV) |
+|---|---|
+| all | −2.60 |
+| all but err_dac's 22 PMOS output switches | −0.59 |
+| all but its 22 NMOS halves | −2.60 |
+| all but its 44 output switch devices | −1.09 |
+| all but its unit sources | −2.59 |
+| all but its decoder and drivers | −2.60 |
+| all but the error slicer | −2.55 |
+| none | +3.09 |
+
+Seed 3's carry from +111 to +112 rose by 0.73 mV in the run with every carry, where the searches came in another order, so at these codes the trip moves by about 2.5 mV with the search's history. Above code 64 the error trip grows 1.2 to 1.7 times faster than below it, and a unit's error costs more there. The same run found two data carries of seed 3 falling, from −2 to −1 by 1.22 mV and from +3 to +4 by 1.68 mV. thr_dac was not changed, and those carries are not searched by the sign-off's two carries a sign.
 
 ## 6 Bench on transient trips alone
 
