@@ -234,6 +234,8 @@ The error slicer decides later with the NMOS halves, because the unit drains now
 
 Every decision falls inside the 62.5 ps of the evaluation phase. The lane bench was not run on the new cell.
 
+The NMOS halves add no leakage at code 0, where every output switch of both banks is open. With injp and injn held at 0.7 and 0.35 vdd at ff_hot (scratch DC deck, schematic), the two nodes' currents at code 0 differ by 80 and 105 nA, in the direction set by the sign, against 85 and 111 nA on the cell with PMOS switches alone, about 0.06 of a unit. At tt the difference is 2 to 3 nA. The model bench at tt put the mean of the error trips at ±64, which it takes for the code-0 trip, at −0.31 mV.
+
 Other sizes were measured on the way to attempt 2 with the scratch trip deck, cells without mismatch, and are listed below. None of those with NMOS halves brought the error step at ff_hot within 25% of tt.
 
 | Variant | Step at tt (mV) | Slope above 64 at tt (mV a code) | Step at ff_hot against tt |
