@@ -250,4 +250,4 @@ Other sizes were measured on the way to attempt 2 with the scratch trip deck, ce
 | Attempt 2 with nmos_rvt halves | 1.971 | 2.696 | +28.3% |
 | Attempt 2 with PMOS output and dump switches of 1 fin per 2 units | 2.078 | 2.865 | +25.5% |
 
-A stronger switch raises the step and bends the curve above 64 further, and a larger unit resistor straightens it again at the cost of the step. The step at ff_hot lay between 23.2% and 28.3% above tt in all of these, and only the cells without the NMOS halves stayed within 25%. The last row, measured after the runs of attempt 2, would halve the mismatch of the PMOS halves of the 4-unit and larger sources, which set most of seed 1's remaining fall, but it bends the curve above 64 slightly more than the earlier cell and leaves the step at tt 1.4% above 2.05 mV. It was not run on the dac bench. The cause of the difference was not separated by a run.
+A stronger switch raises the step and bends the curve above 64 further, and a larger unit resistor straightens it again at the cost of the step. The step at ff_hot lay between 23.2% and 28.3% above tt in all of these, and only the cells without the NMOS halves stayed within 25%. The last row, measured after the runs of attempt 2, would cut the threshold spread of the PMOS halves of the 4-unit and larger sources by √2, which set most of seed 1's remaining fall, but it bends the curve above 64 slightly more than the earlier cell and leaves the step at tt 1.4% above 2.05 mV. It was not run on the dac bench. The cause of the difference was not separated by a run.
