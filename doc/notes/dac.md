@@ -14,7 +14,7 @@ Two replica schemes were measured before the choice (section 6.1). A unit curren
 
 Each DAC has two identical banks of sources, one on injp and one on injn. Every source steers its current through one of two PMOS switches: the output switch to its integrating node when its bit is set, or the dump switch to vdd when it is clear. The same enable drives the switches of both banks, so the integrating nodes carry the same switches and the same drain capacitance at every code, and code 0 has no systematic offset. Because a source conducts at every code, its drain never collapses to its rail and never floats, and a code change moves only which switch carries the current.
 
-The switches are sized with the source, at 1 fin per 4 units (a 16-unit segment has 4 fins, the 8-unit source 2 fins and the 4-unit source 1 fin). Every source from 4 units up then sees the same switch drop and sits at the same drain voltage, so the weights hold their ratio even where the units leave saturation (section 6.8). The 2-unit and 1-unit sources keep one fin each and weigh about 1.5% more per unit. Series stacks of 1-fin devices would match them, but the inner node of an open stack floats, and the lane's operating point failed with them.
+The switches are sized with the source, at 1 fin per 4 units (a 16-unit segment has 4 fins, the 8-unit source 2 fins and the 4-unit source 1 fin). Every source from 4 units up then sees the same switch drop and sits at the same drain voltage, so the weights hold their ratio even where the units leave saturation (section 6.8). The 2-unit and 1-unit sources keep one fin each and weigh about 1.5% more per unit. Series stacks of 1-fin devices would match them, but the inner node of an open stack floats, and the lane's operating point failed with them. In err_dac, switches of 1 fin per 2 units made the error carries at ss fall further and stopped the mismatch bench (section 6.11), so err_dac keeps 1 fin per 4 units.
 
 In err_dac each output switch is a transmission gate. An nmos_lvt of 1 fin per unit sits beside the PMOS, and its gate takes the true level of the bit. During evaluation injp and injn fall from vdd to about 0.3 V within 10 ps of the clock edge and to about 0.1 V by the decision, where a PMOS with its gate at 0 V nears cut-off. The source's charge then depended on its switch's threshold, and the error DAC's carries fell in transient (section 6.11). The NMOS conducts where the PMOS does not, and at 1 fin per unit every source sees the same switch resistance per unit down to the decision. The units then leave saturation and act as their resistors, which every weight does alike. In DC at ss with the node held at 0.3 V, one σ on the switches moves a source's current by about 0.5% at most, against 23% for the 4-unit source behind its lone PMOS fin.
 
@@ -250,4 +250,24 @@ Other sizes were measured on the way to attempt 2 with the scratch trip deck, ce
 | Attempt 2 with nmos_rvt halves | 1.971 | 2.696 | +28.3% |
 | Attempt 2 with PMOS output and dump switches of 1 fin per 2 units | 2.078 | 2.865 | +25.5% |
 
-A stronger switch raises the step and bends the curve above 64 further, and a larger unit resistor straightens it again at the cost of the step. The step at ff_hot lay between 23.2% and 28.3% above tt in all of these, and only the cells without the NMOS halves stayed within 25%. The last row, measured after the runs of attempt 2, would cut the threshold spread of the PMOS halves of the 4-unit and larger sources by √2, which set most of seed 1's remaining fall, but it bends the curve above 64 slightly more than the earlier cell and leaves the step at tt 1.4% above 2.05 mV. It was not run on the dac bench. The cause of the difference was not separated by a run.
+A stronger switch raises the step and bends the curve above 64 further, and a larger unit resistor straightens it again at the cost of the step. The step at ff_hot lay between 23.2% and 28.3% above tt in all of these, and only the cells without the NMOS halves stayed within 25%. The last row, measured after the runs of attempt 2, would cut the threshold spread of the PMOS halves of the 4-unit and larger sources by √2, which set most of seed 1's remaining fall, but it bends the curve above 64 slightly more than the earlier cell and leaves the step at tt 1.4% above 2.05 mV. It was run on the dac bench as attempt 3. The cause of the difference was not separated by a run.
+
+3. As 2, with the PMOS output and dump switches at 1 fin per 2 units, at least 1 (8 fins for a segment, 4 for the 8-unit source and 2 for the 4-unit source), and 287.5 kΩ a unit (schematic of the working tree after commit e43a9f9, not committed). The PMOS halves set most of seed 1's remaining fall, and the larger halves cut their threshold spread by √2 on the 4-unit and larger sources. The dac bench at ss (`signoff sim`, seeds 1 to 4, 400.3 CPU s to the stop) stopped on seed 2, whose error trip at −127 lay beyond the search's 0.6 V, as on attempt 1. On attempt 2 the same trip lay at −567.71 mV. Before the stop, seed 1's carry from −112 to −111 fell by 10.53 mV (trips −294.24 and −304.77 mV), four times attempt 2's 2.60 mV, and seed 2's by 3.64 mV (−424.06 and −427.71 mV), where attempt 2's rose by 0.21 mV. Seed 3's error carries rose by 0.21 to 3.23 mV. Because err_nonmonotonic_steps was not measured at ss, the dac bench was not run at ff and ff_hot. The cell without mismatch at ss moves far more with the search's history than attempt 2 did. Its carry from −112 to −111 fell by 4.52 mV with −111 searched first and rose by 10.23 mV with −112 first (scratch trip deck, the two codes in both orders, 47 CPU s each), so the first code searched reads about 7 mV further out, against about 2.5 mV on attempt 2. The doubled switches put twice the PMOS drain capacitance on injp and injn, and the reset must recharge it after every decision. This is the likely cause, but it was not separated by a run. The slope above 64 at ss rose from 3.881 to 4.162 mV a code.
+
+The figures of attempt 3 are listed below. The dac bench and reach figures are `signoff sim` runs of the working tree of attempt 3, schematic, and the steps come from the scratch trip deck with the same err_dac netlist.
+
+| Figure | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| err_nonmonotonic_steps (dac bench) | | not measured, stopped on seed 2 | not run | not run |
+| Falling error carries before the stop (dac bench) | | seed 1 −112 to −111 by 10.53 mV, seed 2 −112 to −111 by 3.64 mV | | |
+| range_mv, err_reach_mv (dac bench) | | not printed | | |
+| dac bench CPU s | | 400.3 | | |
+| err_reach_mv (reach bench) | 313.23 | 403.48 | 302.48 | 412.73 |
+| reach bench CPU s | 38.2 | 45.2 | 38.2 | 45.1 |
+| Error step (mV) | 2.078 | 2.242 | 2.125 | 2.608 |
+| Error step against tt | | +7.9% | +2.3% | +25.5% |
+| Slope above code 64 (mV a code) | 2.865 | 4.162 | 2.656 | 3.916 |
+
+The model bench at tt ran on attempt 3 (`signoff sim`, 292.0 CPU s) and gave an error step of 2.078 mV, an error reach of 312.70 mV, an error code of 71 and a code table distance of 1, where attempt 2 gave 0. The row timing_margin printed no value on either attempt, because the model's statistical eye is not built yet.
+
+Attempt 2 is the cell left committed. It measures at every corner of the sign-off, and its one falling carry (seed 1 at ss, 2.60 mV) is a quarter of attempt 3's fall on the same seed, and attempt 3 stops the bench at ss. Both keep the step within 25% of tt at ss and ff (+8.4% and +2.4% against +7.9% and +2.3%). The ff_hot step, 26.7% above tt on attempt 2 and 25.5% on attempt 3, was not the deciding figure. With the switches back at 1 fin per 4 units the reach bench at tt gave attempt 2's 314.10 mV again (`signoff sim`, 38.8 CPU s). err_nonmonotonic_steps stays missed at ss after three recorded attempts.

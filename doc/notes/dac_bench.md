@@ -201,6 +201,8 @@ On the repaired cell the falls of seeds 1 and 3 are gone. With every carry searc
 
 Seed 3's carry from +111 to +112 rose by 0.73 mV in the run with every carry, where the searches came in another order, so at these codes the trip moves by about 2.5 mV with the search's history. Above code 64 the error trip grows 1.2 to 1.7 times faster than below it, and a unit's error costs more there. The same run found two data carries of seed 3 falling, from −2 to −1 by 1.22 mV and from +3 to +4 by 1.68 mV. thr_dac was not changed, and those carries are not searched by the sign-off's two carries a sign.
 
+PMOS halves of 1 fin per 2 units, which cut their spread by √2, did not repair the carry from −112 to −111. On that cell seed 1 fell there by 10.53 mV at ss and seed 2 by 3.64 mV, and the bench then stopped on seed 2's trip at −127, which lay beyond 0.6 V. The cell without mismatch moved by up to 10 mV at that carry with the order of its two searches. The committed cell keeps 1 fin per 4 units (Threshold DACs and their bias, section 6.11, attempt 3).
+
 ## 6 Bench on transient trips alone
 
 An earlier variant of this bench also took every figure from transient trip searches of each seed's own slicer, on the steering cells. It solved four operating points a seed as a guide (both full codes, the integrating nodes held at 0.7 and 0.45 vdd), and then searched code 0, both ends and the two steps a sign that the guide ranked closest to falling, both codes of each, to 0.4 mV, each search in its own deck at 1.5 ps. Over seeds 1 to 4 it gave the figures below (`signoff sim` of the variant, schematic, ss and ff_hot side by side on a loaded machine, ff replayed from its recorded outputs after a crash in its summary).
