@@ -310,14 +310,16 @@ yet names the pending row that holds it open.
      - The error DAC's step grows above code 64, so h1 found on it does
        not carry over code for code to the data slicers.
      - Serious
-     - Every error threshold that the logic needs is kept inside the
-       linear part. With the re-sized CTLE the bring-ups settle the error
-       slicer's codes between 25 and 52 (logic bench, tt, ss and ff),
-       below the bend at 64. The model stage still reads the error DAC at
-       ±64 and ±127 only. Trips at nine codes of each sign were measured at
-       about 20 CPU minutes more in the CI, which with the logic's flow
-       would leave it at the edge of its 200 minutes (lane note, section
-       10.2). Part: ctle_stage.
+     - Open. The logic's data-level code (dLev, an error-slicer code)
+       settles above the bend at tt and ss: 68 and 67 in the logic
+       bench's bring-ups, 67 and 66 in the model bench's training, and
+       51 and 35 at ff and ff_hot (CI check of commit b446a1d), while
+       the error codes of the LMS equilibrium lie between 25 and 52. The
+       model stage reads the error DAC at ±64 and ±127 only and draws a
+       straight line between them. Trips at nine codes of each sign were
+       measured at about 20 CPU minutes more in the CI, which the CI's
+       200 minutes cannot hold beside the logic's flow (lane note,
+       section 10.2). Part: benches/dac_trips.py.
      - Own row h1_error_steps (at most 2.5 data steps) on the model bench
        at every corner. Pending model_dac_codes.
    * - C3
