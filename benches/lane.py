@@ -151,13 +151,12 @@ REFERENCE = Settings(max_step=1e-12, pulse_step=1e-12, clock_step=0.5e-12, settl
 # At ff (-20 C) the lane deck stops at 2 ps on a time step too small in the
 # channel's ladder or at its line's far end, with abstol at 1 pA, 10 pA or
 # 100 pA and with minbreak at 10 fs, so ff's lane runs at 1.5 ps. Its pulse
-# runs pass at 2 ps with abstol at 10 pA. At ss the lane's figures held at
-# 2 ps, but the model's chosen instant moved by 1.5 ps with the pulse
-# runs' step, and by 1.25 ps at 1.5 ps, so ss keeps 1 ps in its pulse runs.
-# With KLU ff's pulse run stopped 0.65 ns in, on a time step too small in
-# the channel's ladder, so ff's pulse runs keep Sparse; its lane deck ran
-# through on KLU.
-CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, max_step=1.5e-12, abstol=1e-11, pulse_klu=False),
+# runs at 2 ps stopped the same way with KLU on the earlier error DAC and
+# with Sparse on the present one, and ran through at 1.5 ps with either,
+# so they take 1.5 ps too. At ss the lane's figures held at 2 ps, but the
+# model's chosen instant moved by 1.5 ps with the pulse runs' step, and by
+# 1.25 ps at 1.5 ps, so ss keeps 1 ps in its pulse runs.
+CORNER_SETTINGS = {"ff": dataclasses.replace(SETTINGS, max_step=1.5e-12, pulse_step=1.5e-12, abstol=1e-11),
                    "ss": dataclasses.replace(SETTINGS, pulse_step=1e-12)}
 
 

@@ -205,7 +205,12 @@ grounds one bank's resistor rail and lifts the other to vdd, so the bias
 line never switches. thr_dac decodes its two upper magnitude bits into
 three unary segments of 16 units and keeps four binary bits; err_dac
 decodes three upper bits into seven segments. The decoders sit inside the
-cells. The design note "Threshold DACs and their bias" gives every size
+cells. err_dac's output switches are transmission gates, an nmos_lvt of 1
+fin per unit beside each PMOS, because the integrating nodes fall to
+about 0.1 V before the decision, where a PMOS alone nears cut-off and its
+threshold then sets its source's charge. Its unit resistor is 287.5 kΩ ×
+rscale to keep the step that the NMOS halves would raise, and its switch
+gates are driven by gates sized to their load. The design note "Threshold DACs and their bias" gives every size
 and its reason.
 
 The DAC figures below come from the DAC step bench (schematic), run by the

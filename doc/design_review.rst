@@ -338,14 +338,20 @@ yet names the pending row that holds it open.
        each seed's own slicer, in one deck a seed, at the two carries of
        each DAC and sign that DC currents near the decision level rank
        weakest, and at code 0 and both ends (DAC bench note, section 1).
-       make dac-full searches every carry. The error DAC still falls
-       (seed 1, traced to the threshold mismatch of err_dac's PMOS output
-       switches near cut-off; seed 3's carry from 15 to 16 not traced),
-       and the cell is not repaired. Part: benches/dac.py,
+       make dac-full searches every carry. The falls that the transient
+       searches found at err_dac's low carries came from the threshold
+       mismatch of its PMOS output switches near cut-off; the switches are
+       now transmission gates with an NMOS of 1 fin per unit, which
+       removed them (Threshold DACs and their bias, section 6.11). Seed
+       1's carry from −112 to −111 still falls at ss by 2.60 mV after
+       three recorded attempts. Part: err_dac, benches/dac.py,
        benches/dac_trips.py.
      - The dac bench at ss, ff and ff_hot (locked dac_range and
-       dac_monotonic, own row err_nonmonotonic_steps, missed at all three:
-       pending kiebitz_rx:spec:err_nonmonotonic_steps).
+       dac_monotonic, own row err_nonmonotonic_steps, 1 / 0 / 0 falling
+       carries on commit 48c6753: pending
+       kiebitz_rx:spec:err_nonmonotonic_steps). A search of every carry
+       also found data carries of seed 3 falling that the sign-off's
+       guide does not rank (pending dac_every_carry).
    * - C5
      - trim_h1_error cancels a common gain error, and the model's DAC
        step comes from an ideal source behind 50 Ω while the lane drives

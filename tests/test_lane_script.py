@@ -826,14 +826,14 @@ def test_lms_band_refuses_a_broken_case(lane):
 def test_settings_by_corner(lane):
     assert lane.settings_for("tt").max_step == 2e-12
     ff = lane.settings_for("ff")
-    assert (ff.max_step, ff.pulse_step, ff.abstol) == (1.5e-12, 2e-12, 1e-11)
+    assert (ff.max_step, ff.pulse_step, ff.abstol) == (1.5e-12, 1.5e-12, 1e-11)
     assert lane.settings_for("tt").abstol is None
     assert lane.settings_for("ff").settle_bits == lane.SETTINGS.settle_bits
     assert (lane.settings_for("ss").pulse_step, lane.settings_for("ss").max_step) == (1e-12, 2e-12)
     assert lane.settings_for("ff_hot").pulse_step == 2e-12
     assert lane.settings_for("ff", reference=True) == lane.settings_for("tt", reference=True) == lane.REFERENCE
     assert [lane.settings_for(corner).klu for corner in ("tt", "ss", "ff", "ff_hot")] == [True] * 4
-    assert [lane.settings_for(corner).pulse_klu for corner in ("tt", "ss", "ff", "ff_hot")] == [True, True, False, True]
+    assert [lane.settings_for(corner).pulse_klu for corner in ("tt", "ss", "ff", "ff_hot")] == [True] * 4
     assert not lane.REFERENCE.klu and not lane.REFERENCE.pulse_klu
 
 

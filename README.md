@@ -75,9 +75,12 @@ ss, and by 5.28 dB at ss with both passives at −20 %, the worst of the four
 pairings (ctle bench), which misses the own stretch row of 10.5 dB and
 waits for a boost trim. The dac bench's figures come from transient trip
 searches of each seed's own slicers at code 0, both ends and the carries
-that DC currents rank weakest. The error DAC falls at two carries of seed
-1, traced to its output switches (DAC bench note), and at one of seed 3,
-which misses the own row err_nonmonotonic_steps and is listed as pending.
+that DC currents rank weakest. The error DAC's output switches are now
+transmission gates, which removed the falls at its low carries that the
+PMOS switches' thresholds made. One carry near full scale still falls at
+ss (seed 1, −112 to −111, by 2.60 mV), which misses the own row
+err_nonmonotonic_steps after three recorded attempts and is listed as
+pending.
 
 The logic's self-checking bench (`benches/logic.py cases`, the RTL in
 Icarus under cocotb, closed around the model of each corner) passes 20 of

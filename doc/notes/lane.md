@@ -222,12 +222,12 @@ The sign-off holds the lane bench to about 18 CPU minutes a corner and the model
 | Cut | Where | Shown by |
 |---|---|---|
 | DAC trips of both slicers in one run, a search a clock, instead of four runs of ramps | model stage | section 2, trips within 0.92 mV at tt |
-| Pulse and lane decks at a 2 ps maximum step instead of 1 ps, ss's pulse runs at 1 ps, ff's lane at 1.5 ps with abstol at 10 pA | model stage, lane | make timestep (results/timestep.txt, results/timestep_ff.txt) |
+| Pulse and lane decks at a 2 ps maximum step instead of 1 ps, ss's pulse runs at 1 ps, ff's lane and, since the transmission-gate error DAC, its pulse runs at 1.5 ps with abstol at 10 pA | model stage, lane | make timestep (results/timestep.txt, results/timestep_ff.txt) |
 | Clock deck at a 1 ps maximum step instead of 0.5 ps, eight runs instead of ten | model stage | make timestep |
 | Clock deck's operating point solved once and given to its eight runs as node sets | model stage | the model bench at tt, every figure to the last digit |
 | 32 settling bits and 264 compared instead of 60 and 270 | lane | make timestep; from bit 31 on every sample's 24 post-cursors fall on sent bits |
 | Settle run of 4 ns after the change instead of 10 ns | model stage | section 4; a slower change fails the run |
-| KLU instead of Sparse in the lane decks, and in the pulse decks but at ff | model stage, lane | the lane decks at tt and ff and the lane bench at ss and ff_hot, below |
+| KLU instead of Sparse in the lane and pulse decks, with ff's pulse runs at 1.5 ps | model stage, lane | the lane decks at tt and ff and the lane bench at ss and ff_hot, below |
 
 make timestep runs the lane bench at each corner twice, with the sign-off settings and with the reference ones (1 ps, the clock deck at 0.5 ps, 60 settling and 270 compared bits), each with its own model stage, and holds each figure to a stated tolerance: no change in bit errors, the inner eye within 3 %, the eye width within 0.02 UI, the energy within 2 %, the sampling instant, clock path and chosen instant within 0.5 ps, h0 and h1 within 1 mV, the logic's codes within one code and the model eye at them within 2 %.
 
@@ -235,7 +235,7 @@ Its first run, on commit 4462737 with the earlier CTLE sizes and the clock deck'
 
 At ff the lane deck at 2 ps stops on a time step too small in the channel's ladder or at its line's far end, with abstol at 1 pA (4.83 ns into the run), 10 pA (4.83 ns) and 100 pA (3.08 ns), and with minbreak at 10 fs (scratch runs of the lane deck that make timestep wrote, commit 28879d4, schematic). At 1.5 ps with abstol at 10 pA it ran to the end, and its pulse runs pass at 2 ps with abstol at 10 pA. make timestep at ff on commit 9630291 (results/timestep_ff.txt) kept every figure of those settings within its tolerance of the 1 ps reference: 0 errors, inner eye 152.94 against 152.04 mV, sampled instant 333.90 against 334.39 ps, h1 21.85 against 21.93 mV and the same codes. The lane's CPU a bit fell from 3.95 to 3.19 s there, on a machine shared with other simulations.
 
-The lane deck of the CI check of commit b446a1d at tt, run again with KLU beside a copy with Sparse (scratch runs, one thread each, schematic), took 731.9 against 812.3 CPU s. Both took the same 12329 time points. The pads stayed within 2 µV and the CTLE output within 1 mV of the Sparse run, and the outputs differed only while the deserialiser started, up to 1.77 ns, before the first compared bit at 2.3 ns. The operating points of the lane and pulse decks converged with KLU at tt, ss, ff, ff_hot and ss with −20 °C (scratch runs of the same decks). The lane bench with KLU at ss and ff_hot then printed every figure of that CI check to its last digit, but for a model eye 0.001 mV lower at ff_hot and the CPU a bit, which fell from 2.91 to 2.55 s at ss and from 2.85 to 2.65 s at ff_hot (`signoff sim` of the lane bench, clean clones of commit 0abffcf, schematic). At ff the first pulse run stopped 0.65 ns in, on a time step too small in the channel's ladder, so ff's pulse runs keep Sparse. ff's lane deck of the same CI check ran through on KLU in 995.8 CPU s (1130.1 s with Sparse in that check, under its load), with the same 15718 time points, and its saved vectors differed from Sparse's only during the first 1.3 ns, before the first compared bit (scratch run, schematic). At ss with −20 °C, which takes the common settings and so KLU, the lane ran clean (0 errors of 272 bits, inner eye 367.76 mV, model against lane 10.88 %, `make crossed BENCHES=lane` on a clean clone of commit dac12a1, schematic). The reference settings of make timestep keep Sparse, so that target compares the solver along with the step. The clock, trip, settle and offset decks keep Sparse, because KLU stopped the clock deck's operating point at ff_hot (section 11.8) and stalled the offset deck at the start of a run (Offset bench, section 4).
+The lane deck of the CI check of commit b446a1d at tt, run again with KLU beside a copy with Sparse (scratch runs, one thread each, schematic), took 731.9 against 812.3 CPU s. Both took the same 12329 time points. The pads stayed within 2 µV and the CTLE output within 1 mV of the Sparse run, and the outputs differed only while the deserialiser started, up to 1.77 ns, before the first compared bit at 2.3 ns. The operating points of the lane and pulse decks converged with KLU at tt, ss, ff, ff_hot and ss with −20 °C (scratch runs of the same decks). The lane bench with KLU at ss and ff_hot then printed every figure of that CI check to its last digit, but for a model eye 0.001 mV lower at ff_hot and the CPU a bit, which fell from 2.91 to 2.55 s at ss and from 2.85 to 2.65 s at ff_hot (`signoff sim` of the lane bench, clean clones of commit 0abffcf, schematic). At ff the first pulse run at 2 ps stopped 0.65 ns in, on a time step too small in the channel's ladder. With the error DAC's transmission-gate switches (Threshold DACs and their bias, section 6.11) the same run stopped 0.59 ns in with Sparse, and ran through with KLU at 2 ps (67.7 CPU s) and with either solver at 1.5 ps (77.5 s with KLU, 84.9 s with Sparse; scratch runs of `make cases`' deck at ff, schematic). ff's pulse runs therefore take 1.5 ps, as its lane does, with KLU. make timestep has not run at ff with them; its record at ff holds the pulse runs at 2 ps against the 1 ps reference. ff's lane deck of the same CI check ran through on KLU in 995.8 CPU s (1130.1 s with Sparse in that check, under its load), with the same 15718 time points, and its saved vectors differed from Sparse's only during the first 1.3 ns, before the first compared bit (scratch run, schematic). At ss with −20 °C, which takes the common settings and so KLU, the lane ran clean (0 errors of 272 bits, inner eye 367.76 mV, model against lane 10.88 %, `make crossed BENCHES=lane` on a clean clone of commit dac12a1, schematic). The reference settings of make timestep keep Sparse, so that target compares the solver along with the step. The clock, trip, settle and offset decks keep Sparse, because KLU stopped the clock deck's operating point at ff_hot (section 11.8) and stalled the offset deck at the start of a run (Offset bench, section 4).
 
 The clock deck's eight runs each solved the same operating point by gmin stepping. It is now solved once, in a run of its own, and the others start from it as node sets. At tt every figure of the model bench stayed the same to the last printed digit, and the clock deck took 1.8 + 26.3 CPU s against 55.2 s before (`signoff sim` of the model bench at tt on commit ca2e0da against the CI check of commit 35f44d0, schematic).
 
