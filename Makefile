@@ -141,6 +141,20 @@ crossed: setup netlists
 	$(PYTHON) benches/crossed.py --jobs 4 $(if $(BENCHES),--bench $(BENCHES))
 
 # ----------------------------------------------------------------------
+# Doubled wire loads
+# ----------------------------------------------------------------------
+.PHONY: wireloads
+
+# The lane, offset and loop benches at ss and ff as built, with wire_loop
+# at 2 and with every load at 2; results/wireloads.txt, failures too.
+# BENCHES, CORNERS and SETTINGS (built loop all) take subsets, OUT and
+# FOLDER move the record and the run folders.
+wireloads: setup netlists
+	$(PYTHON) benches/wireloads.py --jobs $(or $(JOBS),4) $(if $(BENCHES),--bench $(BENCHES)) \
+	    $(if $(CORNERS),--corner $(CORNERS)) $(if $(SETTINGS),--setting $(SETTINGS)) \
+	    $(if $(OUT),--out $(OUT)) $(if $(FOLDER),--folder $(FOLDER))
+
+# ----------------------------------------------------------------------
 # DAC sweep
 # ----------------------------------------------------------------------
 .PHONY: dac-sweep

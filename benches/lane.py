@@ -355,7 +355,7 @@ def setup(stage, corner_name, behavioural, reference=False):
             raise LaneError("behavioural views are bench checks and never run under signoff")
         cornerlib.prepare_folder(corner.folder, corner, cornerlib.lane_levels(behavioural))
         views = {} if "deser" in behavioural else {"deser": DESER_LOAD}
-        (corner.folder / PULSE_LEVELS).write_text(cornerlib.lane_levels(behavioural, views))
+        cornerlib.write_levels(corner.folder / PULSE_LEVELS, corner, cornerlib.lane_levels(behavioural, views))
     except cornerlib.CornerError as error:
         raise LaneError(str(error)) from error
     initial = "" if "deser" in behavioural else DIVIDER_STATE

@@ -1119,7 +1119,10 @@ def main(argv=None):
     try:
         corner = cornerlib.from_environment("loop", args.corner)
         cornerlib.prepare_folder(corner.folder, corner, cornerlib.transistor_levels())
-        codes = lane_codes(corner.name)
+        cases = cornerlib.case_folder()
+        if cases != cornerlib.CASES:
+            print(f"# codes from {cases}", flush=True)
+        codes = lane_codes(corner.name, cases / CODE_TABLE.name)
         if args.alike is not None and not args.kick:
             raise BenchError("--alike goes with --kick")
         if args.kick:

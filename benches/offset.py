@@ -337,8 +337,11 @@ def main(argv=None):
     start = time.monotonic()
     try:
         corner = cornerlib.from_environment("offset", args.corner, need_cells=CELLS)
-        h1 = lane_h1(corner.name)
-        case = model_case(corner.name)
+        cases = cornerlib.case_folder()
+        if cases != cornerlib.CASES:
+            print(f"# h1 and the model case from {cases}", flush=True)
+        h1 = lane_h1(corner.name, cases / CODES.name)
+        case = model_case(corner.name, cases)
         h1_mv = model_h1_mv(case, h1)
         root = corner.folder / "offset" if corner.under_signoff else ROOT / "build" / "offset" / corner.name
         seeds = {number: Seed(corner, number, root) for number in args.seeds}

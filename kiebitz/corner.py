@@ -20,6 +20,9 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kiebitz_rx.limits.toml"
+PARAMS = ROOT / "spice" / "params.spice"
+CASES = ROOT / "tests" / "cases"
+CASES_VARIABLE = "KIEBITZ_CASES"
 CPU_LOG = "cpu_seconds.txt"
 KIT = "asap7"
 MODELS = "models/ngspice/7nm_{}.pm"
@@ -162,7 +165,70 @@ def prepare_folder(folder, corner, levels_text):
         path = folder / name
         if path.resolve() != pathlib.Path(target).resolve():
             path.write_text(f".include {target}\n")
-    (folder / "levels.spice").write_text(levels_text)
+    write_levels(folder / "levels.spice", corner, levels_text)
+
+
+# ----------------------------------------------------------------------
+# Parameters of the corner header
+# ----------------------------------------------------------------------
+PARAM_LINE = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+def param_values(text):
+    """Names and values of the .param lines of a SPICE text, the last definition kept."""
+    values = {}
+    for line in text.splitlines():
+        match = PARAM_LINE.match(line.strip())
+        if match:
+            values.update((name.lower(), value) for name, value in ASSIGNMENT.findall(match.group(1)))
+    return values
+
+
+def restated(levels_text, header, params=PARAMS):
+    """The levels with the header's values restated after params.spice.
+
+    The header comes first in every deck, and ngspice keeps the last
+    definition of a parameter, so params.spice would put back its own
+    wire_loop and wire_all over a value that signoff sim --at set. Each
+    parameter that both define is given again right after the include.
+    """
+    include = f".include {params}"
+    lines = levels_text.splitlines()
+    if include not in lines:
+        return levels_text
+    try:
+        given = param_values(pathlib.Path(header).read_text())
+        defined = param_values(pathlib.Path(params).read_text())
+    except OSError as error:
+        raise CornerError(f"cannot read the parameters of {error.filename}: {error.strerror}") from error
+    again = [f".param {name}={given[name]}" for name in defined if name in given]
+    if not again:
+        return levels_text
+    index = lines.index(include) + 1
+    lines[index:index] = ["* values of the corner header", *again]
+    return "\n".join(lines) + "\n"
+
+
+def write_levels(path, corner, levels_text):
+    """Writes a levels file, the corner header's parameters restated."""
+    pathlib.Path(path).write_text(restated(levels_text, corner.header))
+
+
+def case_folder():
+    """Folder of the code table and model cases that the block benches load.
+
+    KIEBITZ_CASES names another folder holding lane_codes.json and the
+    lane_CORNER.json cases, such as those that a lane run at moved wire
+    loads found; the committed tests/cases is the default.
+    """
+    text = os.environ.get(CASES_VARIABLE)
+    if not text:
+        return CASES
+    folder = pathlib.Path(text)
+    if not folder.is_dir():
+        raise CornerError(f"{CASES_VARIABLE} names {folder}, which is not a folder")
+    return folder
 
 
 def lane_levels(behavioural=(), views=None):
