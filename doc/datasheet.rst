@@ -710,6 +710,88 @@ only ss, ff and ff_hot.
      - 
      - lane bench
 
+4.1.1 Doubled wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+No analog layout is drawn on ASAP7, so the layout of the critical loop is
+represented by wire loads, which two parameters of spice/params.spice
+scale (both 1 as built). wire_loop scales the loop's loads: the 0.15 fF
+that every driven net of the strongarm, thr_dac, sr_latch and mux_latch
+cells carries, and the 1 fF decision wires of the dfe level. wire_all
+scales every other load, among them the pads, the CTLE, the slicer inputs,
+the clocks and the deserialiser. The wire from each slicer's SR latch to
+its mux-latch carries only these cells' local loads. make wireloads runs
+the lane bench, the offset bench on seeds 1 to 4 and the loop bench at ss
+and ff in three settings through signoff sim --at, and writes every run,
+a failed one too, to results/wireloads.txt. Because params.spice would set
+both parameters back to 1, every levels file restates the corner header's
+values after it, and the target checks that each deck of a run ends at
+its setting. Under a doubled setting the offset and loop benches take the
+codes and the model case that the lane bench's model stage found in the
+same setting and corner.
+
+The figures are listed below. The lane's inner eye and eye width come
+from the schematic and the model's inner eye from the model at the
+logic's codes (lane bench), the residual offset from the offset bench and
+the slack at 10 mV overdrive from the loop bench, both on the schematic.
+Only the loop bench at ss as built has been run (make wireloads with
+BENCHES=loop and CORNERS=ss on commit 3178352). Its doubled settings did
+not run there, because no lane run of those settings gave them codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 14 14 12 14 16
+
+   * - Corner
+     - Setting
+     - Inner eye, lane (mV)
+     - Inner eye, model (mV)
+     - Eye width (UI)
+     - Residual offset (mV)
+     - Loop slack (ps)
+   * - ss
+     - as built
+     - not run
+     - not run
+     - not run
+     - not run
+     - 36.2 (schematic, make wireloads on commit 3178352)
+   * - ss
+     - wire_loop 2
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ss
+     - wire_loop and wire_all 2
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff
+     - as built
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff
+     - wire_loop 2
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - ff
+     - wire_loop and wire_all 2
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+
 4.2 Logic and training
 ----------------------
 
