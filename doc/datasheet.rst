@@ -378,6 +378,8 @@ d_k−1 = 1, and trim_err + dLev − h1, used on samples with d_k = 1 and
 d_k−1 = 0. An update takes the sign of the error over a window of 8 words
 and steps dLev by it, and h1 by it in the + epoch and against it in the
 − epoch. The data slicers take trim + h1 (up) and trim − h1 (lo).
+Each word's error sum is registered, so an update is made one word clock
+after the last word of its window.
 Adaptation has converged when each epoch's threshold has reversed 8 times
 with dLev at or above DLEV_MIN, after which the mean of 64 more updates is
 taken. DLEV_MIN keeps a quiet input from passing for a trained one. When a

@@ -370,8 +370,9 @@ yet names the pending row that holds it open.
      - The LMS path is 1.5 word clocks long at the slow corner (−1,065 ps
        of setup slack at floorplan).
      - Serious
-     - Open: the RTL's popcounts as adder trees and the flow are the next
-       piece of work.
+     - rx_lms sums each word's error signs in an adder tree and registers
+       the sum a word clock ahead of the update (logic note, section 7.7).
+       The flow is still open.
      - The flow's setup and hold rows (pending flow_setup, flow_hold and
        logic_flow).
    * - G2

@@ -32,6 +32,8 @@ A data slicer is observed at its own phase's mux-latch. The other phase is force
 
 One error slicer serves both loops. Its code is trim_err + dLev + h1 in the + epoch and trim_err + dLev - h1 in the - epoch, and the epochs alternate after every update. In the + epoch only error samples with d_k = 1 and d_k-1 = 1 are used, in the - epoch those with d_k = 1 and d_k-1 = 0. An update takes the sign of the sum of e (+1 above the threshold, -1 below) over the eligible samples of a window of words, steps dLev by that sign, and steps h1 by that sign in the + epoch and against it in the - epoch. The data slicers follow at once: even_up and odd_up at their trims + h1, even_lo and odd_lo at their trims - h1.
 
+The signs of each word's eligible samples are summed as the word arrives and registered, and the window sum and the update follow a word clock later on the inputs of the clock that sampled the word. The word sampled in the clock of an update is dropped, because its samples were chosen under the old epoch and its settled flag cannot show the new codes yet.
+
 Adaptation converges in two steps. First the threshold of each epoch (dLev + h1 in the + epoch, dLev - h1 in the - epoch) must have reversed its direction a set number of times, counted over the updates of its own epoch. An update that leaves dLev below DLEV_MIN clears both counts, so that reversals on a quiet input are not carried over to a far end that starts late. Reversals of h1 itself are not counted, because h1 reverses at every update while both thresholds still climb. Then a set number of further updates run, and h1 and dLev are set to the rounded means of their values after each of them. If the mean of dLev is at least DLEV_MIN the loop has converged, and otherwise the count of reversals starts again. DLEV_MIN keeps a quiet input from passing for a trained one, because there the LMS settles dLev near zero. When any code that the LMS drives would leave its range (data codes +-63, err +-127), rx_codes saturates it and raises its flag, and the LMS freezes at once, because a saturated threshold makes every error one-signed and h1 would run away.
 
 ### 1.3 Discard after a code change
@@ -163,11 +165,12 @@ The numbers that the RTL fixes are listed below with their reasons.
 | Calibration dither | 16 words after the first reversal | a code next to the trip decides ones only about half the time, so the first reversal can land a code beyond it, while the mean of the dither lies within a fraction of a code |
 | Checker lock | 16 error-free words | 512 bits, four PRBS7 periods, from a seeded history |
 | Checker unlock | 8 words in a row with an error | a slipped pattern errs on almost every word, while a bit error rate of 1e-3 gives such a run about once in 1e12 words |
+| Word sum register | one word clock before the window sum | the adder tree and the update do not fit one word clock together at ss (section 7.7) |
 | DISCARD reset | 12 word clocks | see below |
 
 The first word used after a code change was presented DISCARD word clocks after the change, and its earliest bit left the deserialiser 3.25 ns before that. That bit was therefore sampled 2 ns x DISCARD - 3.25 ns - 7 UI - the deserialiser latency after the change. With DISCARD at 12 and the deserialiser's latency of 4 UI (0.25 ns) a code may take up to 20.1 ns to settle. A sign change of a data code from -63 to +63 settles to within two codes in 4.6 ns at ff, 5.7 ns at tt and 7.6 ns at ss (settle bench of the model stage, schematic), and on the whole lane at tt the words follow a step of every code 2.6 ns after it (make code-delay, schematic), so 12 holds about twice the delay.
 
-A calibration step costs a word, a discard and the edge of the change, 14 word clocks, so a slicer whose trip lies n codes from 0 takes about 14 x (n + 17) word clocks. An LMS update costs a window instead of a word, 21 word clocks. From h1 = dLev = 0 a threshold climbs two codes an update, so a main cursor of 60 codes takes about 60 updates, and convergence and the average add about 85 more. The bring-up on the lane model with the unit tests' linear case (built in tests/rtl/drivers.py: h0 = 120 mV, h1 = 20 mV, steps of 2.4 mV, 1.5 mV rms of noise, offsets from -20 to 30 mV) took 4,730 word clocks from start to ready. It ended with h1 and dLev within 0.33 and 0.17 codes of the loop's equilibrium and every trim within one code of its trip (register level in Icarus, tests/rtl/bring_up_cases.py, case trains_to_the_equilibrium).
+A calibration step costs a word, a discard and the edge of the change, 14 word clocks, so a slicer whose trip lies n codes from 0 takes about 14 x (n + 17) word clocks. An LMS update costs a window instead of a word and one clock more for the word sum's register, 22 word clocks. From h1 = dLev = 0 a threshold climbs two codes an update, so a main cursor of 60 codes takes about 60 updates, and convergence and the average add about 85 more. The bring-up on the lane model with the unit tests' linear case (built in tests/rtl/drivers.py: h0 = 120 mV, h1 = 20 mV, steps of 2.4 mV, 1.5 mV rms of noise, offsets from -20 to 30 mV) took 4,831 word clocks from start to ready. It ended with h1 and dLev within 0.33 and 0.17 codes of the loop's equilibrium and every trim within one code of its trip (register level in Icarus, tests/rtl/bring_up_cases.py, case trains_to_the_equilibrium, run with pytest -s on commit 189b84f).
 
 ### 5.3 Saturation and limits
 
@@ -175,7 +178,7 @@ rx_codes saturates every code it drives and raises one flag for each of the five
 
 ## 6 Verification
 
-`make rtl` reads rtl/*.sv with Yosys's read_slang at every warning, synthesises rx_logic with `synth`, runs `check -assert` and fails on any slang warning, latch, logic loop, second driver or undriven net. slang ties a signal that nothing drives to x, which `check` does not report, so the target also searches the elaborated netlist for named nets that carry x or z. It then compiles the same sources in Icarus with -g2012 -Wall and fails on any message. The design synthesises to 4,477 generic cells (Yosys `stat`).
+`make rtl` reads rtl/*.sv with Yosys's read_slang at every warning, synthesises rx_logic with `synth`, runs `check -assert` and fails on any slang warning, latch, logic loop, second driver or undriven net. slang ties a signal that nothing drives to x, which `check` does not report, so the target also searches the elaborated netlist for named nets that carry x or z. It then compiles the same sources in Icarus with -g2012 -Wall and fails on any message. The design synthesises to 4,984 generic cells (Yosys `stat`, `make rtl` on commit 189b84f).
 
 The tests are listed below. Each cocotb module runs in Icarus through tests/test_rtl.py.
 
@@ -216,3 +219,21 @@ The first offset search ended at its first reversal, on the code whose decisions
 ### 7.6 Reversals carried over from a quiet input
 
 The first convergence rule counted reversals whatever dLev was. With data_live set and the far end quiet, both thresholds dither about zero and complete their counts, so when the data started the average would have begun as soon as dLev passed DLEV_MIN, while the thresholds were still climbing. An update that leaves dLev below DLEV_MIN now clears the counts. The logic bench's quiet and late far-end cases end within one code of the equilibrium (benches/logic.py cases).
+
+### 7.7 LMS path longer than a word clock
+
+The first rx_lms summed each word's error samples in two serial popcounts, above and below the threshold, and took the window sum, the direction, the reversal counts and the mean in the same word clock. rx_logic was synthesised to the RVT cells with the SS NLDM Liberty (Yosys with read_slang, dfflibmap and abc) and timed in OpenSTA with ideal clocks, clk_word at 2,000 ps, 100 ps input delays and a late derate of 1.05, by a script that is not committed. On commit 6276015 the path from the epoch register to the average's counter arrived at 3,040 ps, a setup slack of -1,079 ps, and the h1 and dLev registers of rx_regs missed by 779 ps through lms_write.
+
+rx_lms now sums the signs of a word's eligible samples in one adder tree and registers the sum, so that the update acts a word clock later. Every value that follows an update is formed for the steps -1, 0 and +1 while the window sum is added, so that only a select follows the direction, and the average's sums are held at 0 outside AVERAGING, which keeps the direction off their enables. The same run on commit 189b84f, on the synthesised netlist, put rx_lms's longest internal path at 1,271 ps, the word sum at 1,173 ps and the path through lms_write into rx_regs at 1,362 ps, so rx_regs was left as it was. The longest path that ends in rx_lms, 1,547 ps, starts at the sequencer's state and runs through rx_codes's compare of the codes into the settled flag.
+
+The added clock moves every later window onto other words. The training runs below are `benches/logic.py train` on each corner's case, model with the RTL.
+
+| Corner | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| TRAIN_CLOCKS, commit 6276015 | 4431 | 4389 | 4297 | 4255 |
+| TRAIN_CLOCKS, commit 189b84f | 4696 | 4638 | 4440 | 4264 |
+| LMS updates, 6276015 and 189b84f | 150, 157 | 148, 152 | 143, 143 | 141, 135 |
+| h1, dLev, 6276015 | 1, 67 | 0, 65 | 10, 53 | 8, 34 |
+| h1, dLev, 189b84f | 0, 67 | 0, 65 | 10, 53 | 8, 34 |
+
+The trims were 0 in every run. At tt the model's best h1 lies at 0.58, between the two codes found. A copy of the earlier rx_lms (not committed) was given one more word clock of discard after its own updates and dropped the word after each update, so that it used the words that the new rx_lms uses. It found the codes of commit 189b84f at all four corners, one word clock sooner. The updates were counted in copies that print each update (not committed).
