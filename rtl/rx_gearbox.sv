@@ -21,6 +21,7 @@ module rx_gearbox (
   // ----------------------------------------------------------------------
 
   logic [1:0]  phase;
+  logic        load;
   logic [11:0] capture;
   logic [35:0] collect;
   logic [47:0] held;
@@ -30,20 +31,26 @@ module rx_gearbox (
   always_ff @(posedge clk2g or negedge rst2g_n)
     if (!rst2g_n) begin
       phase   <= 2'd0;
+      load    <= 1'b0;
       capture <= '0;
       collect <= '0;
       held    <= '0;
     end else begin
       phase   <= phase + 2'd1;
+      load    <= phase == 2'd2;
       capture <= {eout, dout};
       collect <= {capture, collect[35:12]};
-      if (phase == 2'd3)
+      if (load)
         held <= {capture, collect};
     end
 
   // held changes with clk_word falling and is read on clk_word rising,
-  // two clk2g cycles away on either side.
-  assign clk_word = phase[1];
+  // two clk2g cycles away on either side. load is the registered decode
+  // of phase 3, so its 48 flops see a flop output, not a comparator.
+  rx_clock_buffer word_clock_buffer (
+    .clk_in  (phase[1]),
+    .clk_out (clk_word)
+  );
 
   // ----------------------------------------------------------------------
   // Word register on clk_word

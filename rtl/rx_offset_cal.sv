@@ -49,12 +49,13 @@ module rx_offset_cal (
   logic [4:0]         dithered;
   logic signed [12:0] code_sum;
 
+  // Adder tree: a serial count of 16 bits does not fit the word clock
+  // ahead of the step and the trim write
   function automatic logic [4:0] ones_in(input logic [15:0] bits);
-    logic [4:0] count;
-    count = '0;
-    for (int i = 0; i < 16; i++)
-      count = count + 5'(bits[i]);
-    return count;
+    logic [2:0] quarter [4];
+    for (int i = 0; i < 4; i++)
+      quarter[i] = (3'(bits[4*i]) + 3'(bits[4*i+1])) + (3'(bits[4*i+2]) + 3'(bits[4*i+3]));
+    return (5'(quarter[0]) + 5'(quarter[1])) + (5'(quarter[2]) + 5'(quarter[3]));
   endfunction
 
   // ----------------------------------------------------------------------

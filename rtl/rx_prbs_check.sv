@@ -22,6 +22,9 @@ module rx_prbs_check (
   logic [30:0] history;
   logic [31:0] expected;
   logic [31:0] mismatch;
+  logic [31:0] counted;
+  logic        counting;
+  logic [2:0]  nibble_count [8];
   logic [5:0]  mismatch_count;
   logic [16:0] errors_sum;
   logic        seeded;
@@ -41,10 +44,14 @@ module rx_prbs_check (
   assign mismatch = data ^ expected;
   assign resync   = restart || prbs31 != prbs31_last;
 
+  // The count works on the word registered a clock earlier, because the
+  // prediction, the compare and a 32-term count do not fit one word clock.
   always_comb begin
-    mismatch_count = '0;
-    for (int i = 0; i < 32; i++)
-      mismatch_count = mismatch_count + 6'(mismatch[i]);
+    for (int group = 0; group < 8; group++)
+      nibble_count[group] = 3'(counted[4*group]) + 3'(counted[4*group+1])
+                          + 3'(counted[4*group+2]) + 3'(counted[4*group+3]);
+    mismatch_count = ((6'(nibble_count[0]) + 6'(nibble_count[1])) + (6'(nibble_count[2]) + 6'(nibble_count[3])))
+                   + ((6'(nibble_count[4]) + 6'(nibble_count[5])) + (6'(nibble_count[6]) + 6'(nibble_count[7])));
   end
 
   assign errors_sum = {1'b0, errors} + 17'(mismatch_count);
@@ -63,8 +70,12 @@ module rx_prbs_check (
       run         <= '0;
       errors      <= '0;
       prbs31_last <= 1'b0;
+      counted     <= '0;
+      counting    <= 1'b0;
     end else begin
       prbs31_last <= prbs31;
+      counted     <= mismatch;
+      counting    <= lock && !resync && !clear && !restart;
 
       if (resync) begin
         history <= data[31:1];
@@ -92,7 +103,7 @@ module rx_prbs_check (
 
       if (clear || restart)
         errors <= '0;
-      else if (lock && !resync)
+      else if (counting)
         errors <= errors_sum[16] ? 16'hFFFF : errors_sum[15:0];
     end
 
