@@ -63,7 +63,8 @@ module rx_offset_cal (
   // ----------------------------------------------------------------------
 
   logic [15:0] even_bits, odd_bits, observed;
-  logic        mostly_ones, forced_broken;
+  logic        word_ones, word_broken;
+  logic        mostly_ones, forced_broken, observed_settled;
 
   always_comb
     for (int i = 0; i < 16; i++) begin
@@ -79,10 +80,24 @@ module rx_offset_cal (
     endcase
 
   // Ties count as zeros
-  assign mostly_ones = ones_in(observed) > 5'd8;
+  assign word_ones = ones_in(observed) > 5'd8;
 
-  assign forced_broken = (force_odd  && odd_bits  != {16{force_ones}})
-                      || (force_even && even_bits != {16{force_ones}});
+  assign word_broken = (force_odd  && odd_bits  != {16{force_ones}})
+                    || (force_even && even_bits != {16{force_ones}});
+
+  // The search acts on the word of the clock before, because the count
+  // and the step do not fit one word clock together. A word seen in the
+  // clock of a write belongs to the old code, so it is not taken.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      mostly_ones      <= 1'b0;
+      forced_broken    <= 1'b0;
+      observed_settled <= 1'b0;
+    end else begin
+      mostly_ones      <= word_ones;
+      forced_broken    <= word_broken;
+      observed_settled <= settled && !trim_write && !begin_run;
+    end
 
   // ----------------------------------------------------------------------
   // Search
@@ -112,7 +127,7 @@ module rx_offset_cal (
     else
       next_code = stepped;
 
-  assign trim_write  = running && enable && settled && !forced_broken && !over_time
+  assign trim_write  = running && enable && observed_settled && !forced_broken && !over_time
                     && (dithering || reversal || !out_of_range);
   assign trim_select = slicer;
   assign trim_value  = unsigned'(8'(next_code));
@@ -148,14 +163,14 @@ module rx_offset_cal (
       clocks <= clocks + 16'd1;
 
       // A broken forced phase is blamed before the slicer under trim
-      if (settled && forced_broken) begin
+      if (observed_settled && forced_broken) begin
         force_fail_even <= force_even;
         force_fail_odd  <= force_odd;
         running         <= 1'b0;
-      end else if (over_time || (settled && !dithering && !reversal && out_of_range)) begin
+      end else if (over_time || (observed_settled && !dithering && !reversal && out_of_range)) begin
         timeout[slicer] <= 1'b1;
         running         <= 1'b0;
-      end else if (settled && last_word) begin
+      end else if (observed_settled && last_word) begin
         code      <= '0;
         direction <= NONE;
         clocks    <= '0;
@@ -167,7 +182,7 @@ module rx_offset_cal (
           done    <= 1'b1;
         end else
           slicer <= slicer + 3'd1;
-      end else if (settled) begin
+      end else if (observed_settled) begin
         code      <= next_code;
         direction <= mostly_ones ? UP : DOWN;
         if (dithering) begin
