@@ -119,6 +119,23 @@ training-plot: setup
 	$(PYTHON) benches/logic.py plot build/logic/training_tt/training.json doc/training_tt.png
 
 # ----------------------------------------------------------------------
+# Logic layout
+# ----------------------------------------------------------------------
+.PHONY: flow
+
+# The stock asap7 flow of the logic through detailed routing in
+# build/flow, its figures in results/ and the routed block's picture in
+# doc/; the sign-off's own flow bench stops at global routing
+FLOW_CORES ?= 4
+
+flow: setup
+	@mkdir -p results
+	{ echo "# Written by make flow (flow/flow.py --stage final, the stock asap7 flow) on commit $$(git rev-parse --short HEAD); do not edit."; \
+	  $(PYTHON) flow/flow.py --stage final --cores $(FLOW_CORES) --work build/flow 2>&1 || echo "result = failed (exit $$?)"; } > results/flow.txt
+	cat results/flow.txt
+	$(PYTHON) flow/picture.py build/flow doc/logic_layout.png
+
+# ----------------------------------------------------------------------
 # Time step
 # ----------------------------------------------------------------------
 .PHONY: timestep
