@@ -372,9 +372,13 @@ yet names the pending row that holds it open.
      - Serious
      - rx_lms sums each word's error signs in an adder tree and registers
        the sum a word clock ahead of the update (logic note, section 7.7).
-       The flow is still open.
-     - The flow's setup and hold rows (pending flow_setup, flow_hold and
-       logic_flow).
+       The offset search counts its ones in an adder tree and acts on the
+       word of the clock before, and the PRBS checker counts a registered
+       mismatch word. At global routing the worst setup slack is 121.4 ps
+       at the slow corner with the 5 % derate (flow bench, flow/flow.py,
+       commit 6aa136e).
+     - The flow bench's rows flow_setup and flow_hold at both corners,
+       and the logic bench's 20 cases with the codes unchanged.
    * - G2
      - The model's code settling is too short for any code-delay case to
        fail.
@@ -394,5 +398,11 @@ yet names the pending row that holds it open.
      - The word clock has no stable definition point, and its port is
        unconstrained.
      - Serious
-     - Open, with the flow.
-     - Pending flow_unconstrained and logic_flow.
+     - rx_clock_buffer, a kept module whose one buffer carries the
+       generated word clock, after the divider flop in rx_gearbox. The
+       clk_word port is timed against clk2g, within one 2 GHz period of the
+       edge it is divided from, and held's crossing into the word register
+       is a two-cycle path each way.
+     - The flow bench's row flow_unconstrained (0 endpoints), and the
+       layout fault tests/faults/flow_input_delay.patch, which leaves the
+       input stage's 12 capture flops unconstrained.
