@@ -37,7 +37,11 @@ async def start(dut, prbs31_mode=0):
 
 
 async def clock_in(dut, word):
-    """Present a word for one rising edge, then read lock and count."""
+    """Present a word for one rising edge, then read lock and count.
+
+    The count takes a word's errors one clock after the word, so it
+    holds the words before this one.
+    """
     dut.data.value = word
     await FallingEdge(dut.clk)
     return int(dut.lock.value), int(dut.errors.value)
@@ -66,15 +70,17 @@ async def prbs7_counts_planted_errors(dut):
     for flips in planted:
         mask = sum(flips)
         lock, errors = await clock_in(dut, stream.next() ^ mask)
-        expected += len(flips)
         assert (lock, errors) == (1, expected)
+        expected += len(flips)
         lock, errors = await clock_in(dut, stream.next())
         assert (lock, errors) == (1, expected)
 
+    # The word presented with clear is not counted
     dut.clear.value = 1
     lock, errors = await clock_in(dut, stream.next() ^ 0xF)
     dut.clear.value = 0
     assert (lock, errors) == (1, 0)
+    assert await clock_in(dut, stream.next()) == (1, 0)
 
 
 @cocotb.test()
@@ -84,13 +90,17 @@ async def lock_lost_after_bad_run(dut):
     await lock_on(dut, stream)
 
     for index in range(LOSE_RUN - 1):
-        assert await clock_in(dut, stream.next() ^ 1) == (1, index + 1)
+        assert await clock_in(dut, stream.next() ^ 1) == (1, index)
     assert await clock_in(dut, stream.next()) == (1, LOSE_RUN - 1)
 
     for index in range(LOSE_RUN):
         lock, errors = await clock_in(dut, stream.next() ^ (1 << 9))
         assert lock == (index < LOSE_RUN - 1)
-        assert errors == LOSE_RUN + index
+        assert errors == LOSE_RUN - 1 + index
+
+    # The word that lost the lock still counts, the next does not
+    assert await clock_in(dut, stream.next() ^ (1 << 9)) == (0, 2 * LOSE_RUN - 1)
+    assert await clock_in(dut, stream.next() ^ (1 << 9)) == (0, 2 * LOSE_RUN - 1)
 
 
 @cocotb.test()
@@ -103,10 +113,11 @@ async def count_saturates(dut):
     while planted < FULL + 1000:
         for _ in range(LOSE_RUN - 1):
             lock, errors = await clock_in(dut, stream.next() ^ 0xFFFF_FFFF)
-            planted += 32
             assert lock == 1
             assert errors == min(planted, FULL)
-        await clock_in(dut, stream.next())
+            planted += 32
+        lock, errors = await clock_in(dut, stream.next())
+        assert errors == min(planted, FULL)
     assert errors == FULL
 
 
@@ -122,7 +133,8 @@ async def prbs31_seeds_from_any_bit(dut):
     await start(dut, prbs31_mode=1)
     stream = Stream(prbs31(40_000), 12_345)
     await lock_on(dut, stream)
-    assert await clock_in(dut, stream.next() ^ (1 << 17)) == (1, 1)
+    assert await clock_in(dut, stream.next() ^ (1 << 17)) == (1, 0)
+    assert await clock_in(dut, stream.next()) == (1, 1)
     assert await clock_in(dut, stream.next()) == (1, 1)
 
 
@@ -131,7 +143,8 @@ async def restart_and_mode_change_unlock(dut):
     await start(dut)
     stream = Stream(prbs7(127), 0)
     await lock_on(dut, stream)
-    assert await clock_in(dut, stream.next() ^ 1) == (1, 1)
+    assert await clock_in(dut, stream.next() ^ 1) == (1, 0)
+    assert await clock_in(dut, stream.next()) == (1, 1)
 
     dut.restart.value = 1
     lock, errors = await clock_in(dut, stream.next())

@@ -162,12 +162,17 @@ does not cross (slow and cold, fast and hot at the low supply, passives
 against transistors) and the lane bench at slow and cold, `make timestep`
 runs the lane bench at every corner with its sign-off time steps and run
 lengths and with the reference ones (1 ps steps, 60 settling bits) and
-holds each figure to a stated tolerance, and `make training-plot` draws
-doc/training_tt.png.
+holds each figure to a stated tolerance, `make wireloads` runs the lane,
+offset and loop benches at ss and ff with the loop's wire loads doubled and
+then every load doubled, `make flow` takes the logic through the stock
+OpenROAD flow to the detail-routed block and draws doc/logic_layout.png,
+and `make training-plot` draws doc/training_tt.png.
 
 The project needs these tools on the machine: ngspice 45 with OSDI, xschem,
-Icarus Verilog 13, Yosys with read_slang built in, Python 3.11 with venv,
-GNU make, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+Icarus Verilog 13, Yosys with read_slang built in, OpenROAD with
+OpenROAD-flow-scripts and its asap7 platform under `$FLOW_HOME` (by default
+/opt/orfs/flow), Python 3.11 with venv, GNU make, the ASAP7 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off
 command, which judges every row of the specification. Only a run whose
 last line reads `SIGNOFF PASS` is signed off. The Python packages (numpy,
 scipy, matplotlib, scikit-rf, pytest, cocotb) are installed by `make` into
@@ -181,6 +186,7 @@ The folders are listed below.
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol each, and the ASAP7 device symbols |
 | rtl/ | the logic in SystemVerilog, one module a file |
+| flow/ | the logic's stock OpenROAD flow: its settings, SDC, timing script and the script that runs it |
 | spice/ | SPICE levels above the leaves and the wire-load parameters |
 | benches/ | ngspice decks, the generated channel, the lane script, behavioural views, the logic's cocotb bench and its reset bench |
 | kiebitz/ | the model, the UI-rate lane model that drives the logic, channel generator and measurement code |
