@@ -202,7 +202,7 @@ def main(argv=None):
         raise FlowError(f"FLOW_HOME ({flow_home}) holds no flow Makefile")
 
     signoff = os.environ.get("SIGNOFF_DIR")
-    work = args.work or (pathlib.Path(signoff) / "flow" if signoff else ROOT / "build" / "flow")
+    work = (args.work or (pathlib.Path(signoff) / "flow" if signoff else ROOT / "build" / "flow")).resolve()
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
