@@ -800,8 +800,9 @@ not run there, because no lane run of those settings gave them codes.
 The logic's bring-up at each corner is listed below. The figures come from
 the model with the RTL in Icarus, on the block figures that the model
 stage measured on the schematic at that corner, with no planted offset
-(the model bench, benches/lane.py model, in the same sign-off run as
-section 4.1). With the re-sized CTLE no post-cursor beyond h1 splits the
+(benches/logic.py train on the committed model cases, commit 54a1fc3,
+with the RTL repaired for the word clock's timing; the loop's equilibrium
+from the model bench in the CI check of commit 6276015). With the re-sized CTLE no post-cursor beyond h1 splits the
 error slicer's conditions, so the sign-sign loop balances within one
 error code at every corner.
 
@@ -816,22 +817,22 @@ error code at every corner.
      - ff_hot
      - Limit
    * - TRAIN_CLOCKS, start to ready (word clocks)
-     - 4431
-     - 4402
-     - 4507
-     - 3919
+     - 4635
+     - 4635
+     - 4670
+     - 4274
      - below 50,000
    * - h1, dLev found (codes)
      - 1, 67
-     - 0, 66
-     - 10, 52
-     - 8, 35
+     - 0, 65
+     - 10, 53
+     - 8, 34
      - 
    * - Width of the loop's equilibrium (error codes)
-     - 0.93
-     - 0.40
-     - 0.81
-     - 0.66
+     - 0.92
+     - 0.44
+     - 0.83
+     - 0.65
      - 
    * - Trims found (codes)
      - 0
@@ -843,7 +844,7 @@ error code at every corner.
 The logic's self-checking bench (benches/logic.py cases) runs the RTL in
 Icarus under cocotb and closes both loops around the model of the lane,
 with fixed seeds and planted slicer offsets of +31, −24, −42, +13 and
-+36 mV. It passed 20 of 20 cases. The cases are listed
++36 mV. It passed 20 of 20 cases (commit 54a1fc3). The cases are listed
 below, with the cases of the design review that each holds.
 
 .. list-table::
@@ -854,8 +855,8 @@ below, with the cases of the design review that each holds.
      - Result
      - Holds
    * - bringup at tt, ss and ff
-     - ready with no flag in 5298, 5235 and 5111 word clocks, every trim
-       within 0.70 codes of the equilibrium and both error codes within
+     - ready with no flag in 5723, 5569 and 5676 word clocks, every trim
+       within 0.49 codes of the equilibrium and both error codes within
        their ranges
      - training time
    * - cal_out_of_reach
