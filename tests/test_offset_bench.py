@@ -427,6 +427,26 @@ def test_search_with_a_settling_cycle_reads_every_other_decision(tmp_path):
     assert search.figures_of(log)["cycles"] == 2 * probes - 1
 
 
+def test_steps_lengthen_only_in_the_quiet_stretch(tmp_path):
+    searches = {slicer: search.Search(0.0, search.RAW_STEP, search.RAW_RESOLUTION) for slicer in SLICERS}
+    control = search.search_control(VDD, searches)
+    control.insert(control.index("echo run_end"), "wrdata steps.txt even_up_q")
+    run(tmp_path, comparator_deck(dict.fromkeys(SLICERS, 0), dict.fromkeys(SLICERS, 0.0), control))
+    times = [float(line.split()[0]) for line in (tmp_path / "steps.txt").read_text().splitlines() if line.strip()]
+    reads = [search.FIRST_CROSS + search.READ_AFTER + k * search.PERIOD for k in range(len(times))]
+    quiet = long = 0
+    for start, stop in zip(times, times[1:]):
+        # the stop that ends a stretch comes one step after its end
+        inside = any(read + search.QUIET_AFTER - 1e-15 <= start <= read + search.PERIOD - search.QUIET_UNTIL + 1e-15
+                     for read in reads)
+        if stop - start > 1.001 * search.TIME_STEP:
+            assert inside, f"a step of {stop - start:.3g} s at {start:.4g} s lies outside the quiet stretch"
+            long += 1
+        quiet += inside
+    # the comparators hold no charge, so every quiet stretch takes its longest steps
+    assert long and quiet < len(times) / 4
+
+
 def test_search_out_of_range_fails(tmp_path):
     searches = {slicer: search.Search(0.0, 4e-3, search.RAW_RESOLUTION) for slicer in SLICERS}
     control = search.search_control(VDD, searches, limit_v=0.03)

@@ -23,6 +23,15 @@ FIRST_CROSS = 35e-12
 READ_AFTER  = 45e-12
 TIME_STEP   = 1e-12
 
+# Quiet stretch of each cycle, from QUIET_AFTER past a read to
+# QUIET_UNTIL before the next read (5 ps before the rising edge starts).
+# Only there may a step exceed TIME_STEP. It begins after the SR latches'
+# keeper nodes have discharged behind the falling edge: their charge lies
+# below the truncation error's floor, so longer steps through that
+# discharge overshoot them by up to 0.2 V and move decisions.
+QUIET_AFTER = 40e-12
+QUIET_UNTIL = 55e-12
+
 # Banner of the operating point in every transient log
 OPERATING_POINT = "Initial Transient Solution"
 
@@ -122,9 +131,15 @@ def loop(vdd, cycles, updates, finished, results, settle=0):
     finished is a condition on the script's variables that ends the run
     early; results are printed after the last stop. After each update
     the next `settle` decisions are passed over, so the one read is taken
-    with the new codes and inputs settled.
+    with the new codes and inputs settled. Two more stops a cycle open
+    and close the quiet stretch.
     """
     end = FIRST_CROSS + READ_AFTER + (cycles + 1) * PERIOD
+    if end / 50 <= TIME_STEP:
+        raise OffsetError(f"a run of {cycles} cycles is too short for its quiet stretches")
+    # tran is given no maximum step, so the step is held to TIME_STEP, and
+    # ngspice reads the limit again at every resume. Setting nostepsizelimit
+    # lifts it to a fiftieth of the run until it is unset.
     # Only the decisions are kept, which saves a few per cent. KLU is not
     # used: it ran about a tenth faster but stalled at the start of a run.
     lines = ["set noaskquit",
@@ -133,13 +148,28 @@ def loop(vdd, cycles, updates, finished, results, settle=0):
              f"let vddv = {vdd:.6g}",
              f"let per = {PERIOD:.6e}",
              f"let tnext = {FIRST_CROSS + READ_AFTER:.6e}",
+             f"let until = {QUIET_UNTIL:.6e}",
+             f"let after = {QUIET_AFTER:.6e}",
              "let cycles = 0",
              "let waiting = 0",
+             "let stage = 0",
              "stop when time > $&tnext",
-             f"tran {TIME_STEP:.3e} {end:.6e} 0 {TIME_STEP:.3e}",
+             f"tran {TIME_STEP:.3e} {end:.6e}",
              "let running = 1",
              "while running > 0",
              "  delete all",
+             # quiet stretch
+             "  if stage = 1",
+             "    set nostepsizelimit",
+             "    let stage = 2",
+             "    stop when time > $&tloud",
+             "  else",
+             "  if stage = 2",
+             "    unset nostepsizelimit",
+             "    let stage = 0",
+             "    stop when time > $&tnext",
+             "  else",
+             # read and update
              "  let n = length(time)",
              "  let cycles = cycles + 1",
              "  if waiting > 0",
@@ -156,7 +186,14 @@ def loop(vdd, cycles, updates, finished, results, settle=0):
               "  end",
               "  if running > 0",
               "    let tnext = tnext + per",
-              "    stop when time > $&tnext",
+              "    let tloud = tnext - until",
+              "    let tquiet = tnext - per + after",
+              "    let stage = 1",
+              "    stop when time > $&tquiet",
+              "  end",
+              "  end",
+              "  end",
+              "  if running > 0",
               "    resume",
               "  end",
               "end"]
