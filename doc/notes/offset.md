@@ -10,7 +10,7 @@ Every transistor carries a threshold offset drawn by kiebitz/mismatch.py with σ
 
 ## 2 Method
 
-The five slicers are searched together in one deck per seed, one probe per clock cycle. The decision is read 45 ps after the clock's rising crossing and the next probe is applied at the same moment, so the DAC and the series sources have 80 ps before the next sampling instant. The deck runs with a 1 ps time step, and ngspice is stopped after each cycle to read the decisions and alter the sources. Only the decisions are saved. The operating point of every run is found by source stepping alone, because direct Newton iteration fails on this deck and the dynamic gmin stepping that ngspice tries next took several times as long (section 4).
+The five slicers are searched together in one deck per seed, one probe per clock cycle. The decision is read 45 ps after the clock's rising crossing and the next probe is applied at the same moment, so the DAC and the series sources have 80 ps before the next sampling instant. The deck runs with a 1 ps time step except in the quiet stretch of each cycle, from 40 ps after the read to 5 ps before the next rising clock edge, where the truncation error alone sets the step (section 5). ngspice is stopped after each cycle to read the decisions and alter the sources, and twice more to open and close the quiet stretch. Only the decisions are saved. The operating point of every run is found by source stepping alone, because direct Newton iteration fails on this deck and the dynamic gmin stepping that ngspice tries next took several times as long (section 4).
 
 The runs of one seed are listed below. Each starts from its own operating point, so a code whose sign differs from the last run's never waits for the DAC's bias to settle.
 
@@ -187,3 +187,74 @@ An operating point is cheap against a cycle. The operating point alone of seed 1
 A variant that runs each slicer through its searches on its own was built and run at ff (scratch copy of the bench, schematic, not committed). Raw and table ran in one deck, and trim, plus and minus in a second, as successive searches a probe a clock, in the way the model stage's trip deck runs its codes. A slicer passed over one decision after a code change and two after a sign change. It took 476.4 CPU s against 475.8 s and 43.0 cycles a seed against 39.0, because the passed decisions outweighed the three operating points saved. It also changed what is measured, because a slicer that was still searching read its trips while the others changed codes. Seed 3's even_up needed 7 probes at its trim (−15), while the other four slicers finished in 3 and moved to their codes at trim + h1, and its residual came out at 7.89 mV against 5.90 mV. Its raw trip moved from 35.75 to 35.25 mV in the same way, and two of the 20 trims moved by a code or more (seed 3's even_lo from −4 to −2 and seed 4's err from 1 to 2). The worst residual at ff rose from 5.90 to 7.89 mV. The bench therefore keeps every slicer of a run in the same search, with a run for each.
 
 A longer time step still stops at ff or moves a turn. The raw and table decks of seed 1 (copies of the bench's decks, schematic) stopped at ff with a time step too small at node ck, at 176 ps and 428 ps, when run at 2 ps with abstol at 10 pA and itl4 at 40. At 2 ps with Gear integration the raw deck stopped in the same way at 299 ps. At 1.5 ps with abstol at 10 pA both ff decks ran, but the turn of odd_lo moved from codes −5 and −6 to −6 and −7. At 2 ps with abstol at 10 pA both tt decks ran, and the turn of odd_up moved from codes 13 and 14 to 14 and 15. The raw trips stayed within 0.5 mV at both corners. Each of these would move a trim. A 2 ps step took 0.56 to 0.59 of the CPU time of 1 ps on the two decks of the variant above at tt, seed 1.
+
+## 5 CPU time
+
+### 5.1 Cost of a cycle
+
+Every deck of a seed holds 1713 equations and about 600 BSIM-CMG devices. The counts below belong to the raw and trim runs of seed 1 at tt, read with `rusage all` added to a copy of the bench at commit 2a5cb01 that was driven with the corner files of the sign-off run (schematic, not committed, load average near 5).
+
+| Figure | Raw run | Trim run |
+|---|---|---|
+| Cycles | 9 | 3 |
+| Accepted time points | 1207 | 373 |
+| Newton iterations of the transient | 3659 | 1190 |
+| Newton iterations of the operating point | 127 | 216 |
+| CPU time (s) | 23.8 | 8.0 |
+
+A cycle takes about 130 time points, one a picosecond plus the cuts at the clock's four corners and at the read, and about 400 Newton iterations. The device models' load takes 87 % of the time. A cycle costs 2.5 to 3.5 CPU s and an operating point 1.1 to 2.1 s, as the machine's load varies. Over the whole bench at tt the 20 operating points take 3088 of 61,904 Newton iterations, so a new operating point for each run costs little against the cycles. Each run reads its first decision 80 ps after its operating point, and only the table run passes over a decision after each code change.
+
+### 5.2 Quiet stretch
+
+ngspice holds the step to the time step of `tran` when no maximum step is given, and it reads that limit again at every resume. `set nostepsizelimit` lifts the limit to a fiftieth of the run. The bench lifts it from 40 ps after each read to 5 ps before the next rising edge, and there the truncation error alone sets the step.
+
+A longer stretch moves decisions. One that began at the read stopped the table run of seed 1 at tt with a time step too small 6 ps after a read, where the codes had just been altered. One that began 10 ps after the read took in the falling edge. The SR latches' keeper nodes (kqp, kqn, kbp and kbn, each between two devices in series) discharge after that edge, and their charge lies below the truncation error's floor (chgtol, 10 fC), so the step doubled up to 16 ps through the discharge and xsr_err.kbp fell to −31 mV where the 1 ps run holds 182 mV. These nodes load the StrongARM outputs through the latch's input devices and carry over from one decision to the next, so they are part of the slicer's memory. Two of the five trips of the trim run of seed 1 at tt moved by 0.5 mV.
+
+The deviations below were read on the raw run of seed 1 at tt with every node saved, in which the five trips came out equal in every variant. A probe's deviation is the change in the StrongARM's output differential 10 ps after the clock crossing divided by that differential's slope against the input, over the four probes nearest each trip. The table gives the smallest and the largest of the five slicers.
+
+| Variant | Newton iterations | From the 0.5 ps run (µV) | From the 1 ps run (µV) |
+|---|---|---|---|
+| 0.5 ps | 6362 | | 43 to 215 |
+| 1 ps, as before | 3659 | 43 to 215 | |
+| 1 ps, chgtol 0.1 fC | 3818 | 29 to 82 | 9 to 141 |
+| Quiet from 40 ps after the read, as kept | 3324 | 48 to 213 | 2.0 to 5.4 |
+| Quiet from 30 ps after the read | 3120 | 57 to 209 | 4.5 to 15 |
+| Quiet from 10 ps after the read | 2683 | 121 to 238 | 73 to 166 |
+| Quiet from 10 ps after the read, chgtol 1 fC | 2855 | 51 to 141 | 9 to 74 |
+| 2 ps, chgtol 0.1 fC | 2558 | 76 to 568 | 32 to 412 |
+
+The 1 ps step itself lies up to 0.2 mV from the 0.5 ps run. A probe nearer its trip than that decides by the integration, and where such a decision ends a search it moves the result by a whole bracket or moves a table's turn. A change of method can therefore pass the comparisons of section 5.3 only if it stays far below the 1 ps step's own error.
+
+### 5.3 Comparisons
+
+A change of method is kept when, at every corner against the run before it, raw_mv and trim_h1_error_mv lie within 0.5 mV, residual_mv within 0.25 mV and the two steps within 0.05 mV, every worst case names the same seed, slicer, trim, turn and code, and each of the 80 trims and turns is the same.
+
+The quiet stretch was compared in the runs listed below, `signoff sim` of the offset bench at each corner on commit 2a5cb01 before and on commit 4c00562 after (schematic, seeds 1 to 4). A cell with one value is equal before and after. The Newton iterations come from `rusage all` in copies of the two methods' decks, driven by a copy of the bench with the corner files of the same runs, and their figures equal those of the sign-off runs.
+
+| Figure | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| raw_mv | 35.25 (seed 1, even_lo) | 33.25 (seed 3, even_up) | 36.75 (seed 1, even_lo) | 40.25 (seed 3, even_up) |
+| residual_mv | 4.82 (seed 3, even_up, trim −15, turn −15 to −16) | 3.68 (seed 2, odd_up, trim −15, turn −15 to −16) | 5.90 (seed 3, even_up, trim −15, turn −15 to −16) | 4.55 (seed 3, even_up, trim −15, turn −15 to −16) |
+| trim_h1_error_mv | 5.34 (seed 2, odd_up, code −15) | 0.00 | 10.72, after 10.75 (seed 1, even_up, code −19) | 5.42 (seed 1, odd_lo, code −7) |
+| h1_thr_mv, h1_err_mv | 2.22, 2.12 | 0.00, 0.00 | 23.12, 21.70 | 20.56, 21.45 |
+| thr_step_mv, err_step_mv | 2.571, 1.805 | | 1.932, 1.965, after 1.929, 1.961 | 2.353, 2.423 |
+| Trims and turns moved, of 20 | 0 | 0 | 0 | 0 |
+| Other trips moved | none | residual of seed 1's even_up, 2.83 to 3.33 mV | raw trip of seed 3's odd_lo, 14.25 to 13.75 mV, with that slicer's residual by 0.03 mV and, through the pooled step, every trip at trim ± h1 by up to 0.06 mV | none |
+| Newton iterations | 61,904, after 56,706 | 39,204, after 35,349 | 69,088, after 63,685 | 60,229, after 55,178 |
+| CPU time (s) | 495.6, after 359.9 | 307.0, after 256.2 | 542.5, after 352.5 | 424.4, after 304.4 |
+
+The machine is shared, and the CPU time of one run changes with the other work on it by up to a factor of two. A later `signoff sim` of commit 2a5cb01 at tt printed the same figures in 273.2 CPU s against 495.6 s in the run above. The Newton iterations therefore give the saving (8 to 10 %) more closely than the CPU time. Run side by side, commits 2a5cb01 and 4c00562 took 273.2 and 254.4 CPU s at tt and 338.6 and 316.3 s at ff, with the figures of the table. The residual of seed 1's even_up at ss is printed in the line of the worst trim ± h1 error, because h1 is 0 there. The raw trip of seed 3's odd_lo at ff moved with the slightest change of the integration tried and is not a worst case.
+
+The attempts below were compared in the same way, with copies of the bench at commit 2a5cb01 driven with the corner files of the sign-off runs above (schematic, not committed), and none was kept.
+
+| Attempt | Newton iterations against before | Outcome |
+|---|---|---|
+| Quiet from 10 ps after the read, chgtol 1 fC | 20 % fewer at every corner | worst residual at ff_hot 4.05 mV in place of 4.55 mV, and seed 1's odd_up at ss trimmed to 16 in place of 15, where its threshold at code 15 lies 0.19 mV from zero |
+| Quiet from 30 ps after the read | 13 to 14 % fewer at tt, ss and ff | seed 2's odd_lo at tt trimmed to −5 in place of −6, seed 4's err at ss to 2 in place of 3 |
+| Table without its settling cycle | 13 to 16 % fewer at tt, ss and ff | ff unchanged, seed 4's even_lo at tt trimmed to −8 in place of −7 and seed 4's err at ss to 2 in place of 3, each at a code reached across a carry (−6 to −8, 1 to 2) and read in the first cycle after it |
+
+Further variants were run on single decks of seed 1 (copies of the bench's decks, schematic) and dropped. With the quiet stretch from 10 ps after the read and chgtol at 0.1 fC, a 2 ps step elsewhere moved two raw trips at tt by 0.5 mV and stopped at ff with a time step too small at node ck, and a 1.5 ps step moved two raw trips at ff by 0.5 and 1.0 mV. With no limit on the step at all and chgtol at 0.1 fC, two raw trips at tt moved by 0.5 mV, and with chgtol at 1 fC the trim run took 25 time points over its whole length, so its decisions meant nothing. An operating point started from the raw run's node voltages (.nodeset, with direct Newton iteration allowed) met a singular matrix at StrongARM internal nodes and fell back to source stepping, so it took as long as before. The trim and plus searches carried on in one transient, with one cycle passed over after the code change, took 10 cycles and 4313 Newton iterations of the transient, against 3 and 6 cycles and 1190 and 2516 iterations in two runs, to save one operating point of 222 iterations. One of its five trips at trim + h1 moved by 0.5 mV.
+
+### 5.4 Budget
+
+The bench may take 250 CPU s a corner under `signoff sim` alone. With the quiet stretch it came to 254 to 360 CPU s at tt and 316 to 353 s at ff in the runs of section 5.3, a cycle costing 1.8 to 2.5 CPU s with the operating points included. At the slower rate 250 s allows about 25 cycles a seed, against 35.5 at tt and 39 at ff. The levers left all remove cycles (a table without its settling cycle, a table start nearer the turn, tighter guesses for the trip searches, runs carried on through a code change), and each changes the history of the searches. Those tried moved trims (section 5.3 and the note on a trim's history in section 4), so the bench stays over its share.
