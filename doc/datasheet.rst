@@ -1098,8 +1098,13 @@ CPU s).
 
 Detailed routing takes the block far beyond the CI's budget, so it runs
 in `make flow`, which records its figures in results/flow.txt and draws
-doc/logic_layout.png. The flow's `make lvs` fails as installed and is left
-out. The layout fault (tests/faults/flow_input_delay.patch) drops the
+the picture below. On the routed block with extracted parasitics the
+worst setup slack is 164.2 ps and the worst hold slack 24.4 ps (both at
+the fast corner), with no unconstrained endpoint and 0 routing violations,
+in 33.0 CPU minutes on 4 threads (make flow, commit 4690b6a). The flow's
+`make lvs` fails as installed and is left out.
+
+.. image:: logic_layout.png The layout fault (tests/faults/flow_input_delay.patch) drops the
 input stage's input delays, and the flow bench then counts 12
 unconstrained endpoints (flow_unconstrained, at most 0) with every other
 figure printed (patched copy of commit 6aa136e).

@@ -17,7 +17,8 @@ import sys
 from PIL import Image
 
 DESIGN = "rx_logic"
-WIDTH  = 800          # pixels of the committed picture
+WIDTH  = 640          # pixels of the committed picture
+COLOURS = 32          # palette, which keeps the file small
 
 
 def main(argv):
@@ -31,7 +32,8 @@ def main(argv):
         if image.format != "PNG":
             raise SystemExit(f"picture: {source} is {image.format}, not PNG")
         height = round(image.height * WIDTH / image.width)
-        image.convert("RGB").resize((WIDTH, height), Image.LANCZOS).save(output, optimize=True)
+        small = image.convert("RGB").resize((WIDTH, height), Image.LANCZOS)
+        small.quantize(COLOURS).save(output, optimize=True)
     print(f"picture: {output} ({WIDTH} x {height})")
 
 
