@@ -76,7 +76,10 @@ GUIDE_FRACTION = 0.35        # of vdd, the integrating nodes near the decision
 CARRY_EVERY    = 16          # carries into every segment
 CARRIES        = 2           # searched for each DAC and sign
 TRIP_TIME_STEP = 1.5e-12
-TRIP_METHODS   = {corner: dac_trips.Method(settle=0, sign_settle=1) for corner in ("ss", "ff", "ff_hot")}
+TRIP_METHODS   = {corner: dac_trips.Method(settle=1, sign_settle=2, interpolate=True,
+                                           steps={"first": 4e-3, "extrapolated": 8e-3, "mirrored": 8e-3,
+                                                  "interpolated": 4e-3, "adjacent": 1e-3})
+                  for corner in ("ss", "ff", "ff_hot")}
 RESOLUTION     = 0.5e-3      # a search's last bracket, at most a quarter of the data step
 FALL           = 2 * RESOLUTION
 MODEL_CASE     = ROOT / "tests" / "cases" / "lane_{corner}.json"
