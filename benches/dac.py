@@ -76,10 +76,7 @@ GUIDE_FRACTION = 0.35        # of vdd, the integrating nodes near the decision
 CARRY_EVERY    = 16          # carries into every segment
 CARRIES        = 2           # searched for each DAC and sign
 TRIP_TIME_STEP = 1.5e-12
-TRIP_METHODS   = {corner: dac_trips.Method(settle=1, sign_settle=2, interpolate=True,
-                                           steps={"first": 4e-3, "extrapolated": 8e-3, "mirrored": 8e-3,
-                                                  "interpolated": 4e-3, "adjacent": 1e-3})
-                  for corner in ("ss", "ff", "ff_hot")}
+TRIP_METHODS   = {corner: dac_trips.Method(settle=1, sign_settle=2, interpolate=True) for corner in ("ss", "ff", "ff_hot")}
 RESOLUTION     = 0.5e-3      # a search's last bracket, at most a quarter of the data step
 FALL           = 2 * RESOLUTION
 MODEL_CASE     = ROOT / "tests" / "cases" / "lane_{corner}.json"
@@ -800,7 +797,7 @@ def measure_seed(corner, seed, netlist, positions, carries=CARRIES):
     guide = guide_currents(read_points(run.folder / DC_FILE, len(steps)), every)
     chosen = {kind.name: closest_to_falling(guide[kind.name], kind, carries) for kind in KINDS}
     method = trip_method(corner.name)
-    plan = {kind.name: search_plan(chosen[kind.name], kind, method.interpolate) for kind in KINDS}
+    plan = {kind.name: search_plan(chosen[kind.name], kind) for kind in KINDS}
     log = run.simulate("trips", seed_trip_deck(run.vdd, plan, positions, method), [])
     try:
         trips = dac_trips.results(log, plan)
