@@ -76,7 +76,6 @@ GUIDE_FRACTION = 0.35        # of vdd, the integrating nodes near the decision
 CARRY_EVERY    = 16          # carries into every segment
 CARRIES        = 2           # searched for each DAC and sign
 TRIP_TIME_STEP = 1.5e-12
-TRIP_METHODS   = {corner: dac_trips.Method(settle=1, sign_settle=2, interpolate=True) for corner in ("ss", "ff", "ff_hot")}
 RESOLUTION     = 0.5e-3      # a search's last bracket, at most a quarter of the data step
 FALL           = 2 * RESOLUTION
 MODEL_CASE     = ROOT / "tests" / "cases" / "lane_{corner}.json"
@@ -706,19 +705,12 @@ def closest_to_falling(currents, kind, count=CARRIES):
 # ----------------------------------------------------------------------
 # Transient trips
 # ----------------------------------------------------------------------
-def search_plan(chosen, kind, interpolate=False):
+def search_plan(chosen, kind):
     """Code 0, the negative carries outward, both ends, then the positive carries inward.
 
     Each first guess is extrapolated from the slicer's last trip, so no
-    guess reaches across code 0 or past an end. With interpolate the
-    negative end follows code 0, each carry is searched outer code first,
-    and the positive end comes before the positive carries, so every carry
-    lies between trips already found.
+    guess reaches across code 0 or past an end.
     """
-    if interpolate:
-        negative = [code for low in sorted(low for low, _ in chosen[-1]) for code in (low, low + 1)]
-        positive = [code for low in sorted((low for low, _ in chosen[1]), reverse=True) for code in (low + 1, low)]
-        return tuple([0, -kind.end] + negative + [kind.end] + positive)
     negative = sorted({code for low, _ in chosen[-1] for code in (low, low + 1)}, reverse=True)
     positive = sorted({code for low, _ in chosen[1] for code in (low, low + 1)}, reverse=True)
     return tuple([0] + negative + [-kind.end, kind.end] + positive)
@@ -769,15 +761,11 @@ def slicer_cells():
     return "\n".join(lines)
 
 
-def trip_method(corner_name):
-    return TRIP_METHODS.get(corner_name, dac_trips.METHOD)
-
-
-def seed_trip_deck(vdd, plan, positions, method=dac_trips.METHOD):
+def seed_trip_deck(vdd, plan, positions):
     cells = {"slicer": SLICER_CELLS["data"], "err_slicer": SLICER_CELLS["err"], "rx_bias": BIAS_COPY}
     return dac_trips.deck("DAC trips of one mismatch seed", vdd, plan, TRIP_INCLUDES, cells,
                           {kind.name: {code: positions[kind.name][code] for code in plan[kind.name]} for kind in KINDS},
-                          TRIP_TIME_STEP, RESOLUTION, method)
+                          TRIP_TIME_STEP, RESOLUTION)
 
 
 def seed_steps(trips, chosen, kind):
@@ -796,9 +784,8 @@ def measure_seed(corner, seed, netlist, positions, carries=CARRIES):
     run.simulate("guide", dc_deck(run.vdd, steps=steps, fraction=GUIDE_FRACTION), [DC_FILE])
     guide = guide_currents(read_points(run.folder / DC_FILE, len(steps)), every)
     chosen = {kind.name: closest_to_falling(guide[kind.name], kind, carries) for kind in KINDS}
-    method = trip_method(corner.name)
     plan = {kind.name: search_plan(chosen[kind.name], kind) for kind in KINDS}
-    log = run.simulate("trips", seed_trip_deck(run.vdd, plan, positions, method), [])
+    log = run.simulate("trips", seed_trip_deck(run.vdd, plan, positions), [])
     try:
         trips = dac_trips.results(log, plan)
     except dac_trips.TripError as error:

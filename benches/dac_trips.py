@@ -50,27 +50,6 @@ class TripError(Exception):
 
 
 @dataclasses.dataclass(frozen=True)
-class Method:
-    """Settling clocks after a code change, and how a slicer guesses its next code.
-
-    With interpolate, a guess is read between trips already found where it
-    can be, and steps gives the first step of each kind of guess (first,
-    extrapolated, mirrored, interpolated, adjacent).
-    """
-    settle: int = SETTLE
-    sign_settle: int = SIGN_SETTLE
-    interpolate: bool = False
-    steps: dict = dataclasses.field(default_factory=dict)
-
-    def step(self, kind):
-        default = MIRROR_STEP if kind == "mirrored" else FIRST_STEP
-        return self.steps.get(kind, default)
-
-
-METHOD = Method()
-
-
-@dataclasses.dataclass(frozen=True)
 class Slicer:
     name: str                # thr or err, the deck's prefix
     bits: int                # magnitude bits
@@ -135,53 +114,7 @@ def code_lines(slicer, code, vdd):
     return lines
 
 
-def next_guess(slicer, codes, index, positions=None, interpolate=False):
-    """The first probe of codes[index + 1], as an expression of the trips found, and its kind."""
-    s, following, last, known = slicer.name, codes[index + 1], codes[index], codes[:index + 1]
-    place = (lambda code: code) if positions is None else (lambda code: positions[code])
-
-    def trip(code):
-        return f"t_{s}_{code_name(code)}"
-
-    def nearest(candidates):
-        below = [code for code in candidates if place(code) < place(following)]
-        above = [code for code in candidates if place(code) > place(following)]
-        if below and above:
-            return max(below, key=place), min(above, key=place)
-        return None
-
-    if interpolate:
-        # second code of a carry: the local slope of the trips around it
-        around = nearest([code for code in known if code != last])
-        if abs(following - last) == 1 and following * last > 0 and around:
-            below, above = around
-            slope = f"({trip(above)} - {trip(below)})/{place(above) - place(below):.9g}"
-            return f"{trip(last)} + {place(following) - place(last):.9g}*{slope}", "adjacent"
-
-        # The two signs of a seed differ in gain by up to a third but bend
-        # alike, so a code is mirrored from its opposite at the ratio of the
-        # two ends.
-        end = slicer.limit
-        if following and -following in known and abs(following) != end and {0, end, -end} <= set(known):
-            sign = 1 if following > 0 else -1
-            return (f"{trip(0)} + ({trip(-following)} - {trip(0)})*({trip(sign * end)} - {trip(0)})"
-                    f"/({trip(-sign * end)} - {trip(0)})"), "interpolated"
-
-    if following and -following in known:
-        # mirrored from the opposite code, whose trip lies as far from the offset
-        centre = f"2*t_{s}_0 " if 0 in known else ""
-        return f"{centre}-{trip(-following)}", "mirrored"
-
-    if interpolate and (around := nearest(known)):
-        below, above = around
-        share = (place(following) - place(below)) / (place(above) - place(below))
-        return f"{trip(below)} + {share:.9g}*({trip(above)} - {trip(below)})", "interpolated"
-
-    gap = f"{following - last}" if positions is None else f"{positions[following] - positions[last]:.9g}"
-    return f"trip_{s} + {gap}*est_{s}", "extrapolated"
-
-
-def slicer_updates(slicer, codes, vdd, positions=None, resolution=RESOLUTION, method=METHOD):
+def slicer_updates(slicer, codes, vdd, positions=None, resolution=RESOLUTION):
     """One clock's update of a slicer: its decision, its search and its next probe.
 
     positions places each code on the axis along which guesses are
@@ -276,11 +209,17 @@ def slicer_updates(slicer, codes, vdd, positions=None, resolution=RESOLUTION, me
             lines += [f"        let est_{s} = (trip_{s} - first_{s})/{span}"]
         if index + 1 < len(codes):
             following = codes[index + 1]
-            settle = method.sign_settle if following * code < 0 else method.settle
+            settle = SIGN_SETTLE if following * code < 0 else SETTLE
             lines += ["        " + line for line in code_lines(slicer, following, vdd)]
-            guess, kind = next_guess(slicer, codes, index, positions, method.interpolate)
-            lines += [f"        let v_{s} = {guess}",
-                      f"        let first_st_{s} = {method.step(kind):.9e}"]
+            if following and -following in codes[:index + 1]:
+                # mirrored from the opposite code, whose trip lies as far from the offset
+                centre = f"2*t_{s}_0 " if 0 in codes[:index + 1] else ""
+                lines += [f"        let v_{s} = {centre}-t_{s}_{code_name(-following)}",
+                          f"        let first_st_{s} = {MIRROR_STEP:.9e}"]
+            else:
+                gap = f"{following - code}" if positions is None else f"{positions[following] - positions[code]:.9g}"
+                lines += [f"        let v_{s} = trip_{s} + {gap}*est_{s}",
+                          f"        let first_st_{s} = {FIRST_STEP:.9e}"]
             lines += [
                       f"        if v_{s} > {SEARCH_LIMIT:.6g}",
                       f"          let v_{s} = {SEARCH_LIMIT:.6g}",
@@ -304,7 +243,7 @@ def slicer_updates(slicer, codes, vdd, positions=None, resolution=RESOLUTION, me
     return lines
 
 
-def control(vdd, plan, positions=None, time_step=TIME_STEP, resolution=RESOLUTION, method=METHOD):
+def control(vdd, plan, positions=None, time_step=TIME_STEP, resolution=RESOLUTION):
     """The control block: the first codes set, then a stop and an update every clock.
 
     positions maps data and err to a position for each planned code (see
@@ -324,10 +263,10 @@ def control(vdd, plan, positions=None, time_step=TIME_STEP, resolution=RESOLUTIO
         s = slicer.name
         guess = (codes[0] if positions is None else positions[kind_of(slicer)][codes[0]]) * NOMINAL_STEP
         lines += [f"let ci_{s} = 0", f"let ph_{s} = 0", f"let wait_{s} = {SIGN_SETTLE}",
-                  f"let v_{s} = {guess:.9e}", f"let st_{s} = {method.step('first'):.9e}", f"let lo_{s} = 0",
+                  f"let v_{s} = {guess:.9e}", f"let st_{s} = {FIRST_STEP:.9e}", f"let lo_{s} = 0",
                   f"let hi_{s} = 0", f"let dir_{s} = 0", f"let probes_{s} = 0",
                   f"let first_{s} = 0", f"let est_{s} = {NOMINAL_STEP:.9e}", f"let edge_{s} = 0",
-                  f"let first_st_{s} = {method.step('first'):.9e}",
+                  f"let first_st_{s} = {FIRST_STEP:.9e}",
                   f"let h_{s} = v_{s}/2", f"alter v{s}_p dc = h_{s}", f"alter v{s}_n dc = h_{s}"]
         lines += code_lines(slicer, codes[0], vdd)
     lines += ["let cycles = 0",
@@ -340,7 +279,7 @@ def control(vdd, plan, positions=None, time_step=TIME_STEP, resolution=RESOLUTIO
               "  let cycles = cycles + 1"]
     for slicer, codes in kinds:
         own = None if positions is None else positions[kind_of(slicer)]
-        lines += ["  " + line for line in slicer_updates(slicer, codes, vdd, own, resolution, method)]
+        lines += ["  " + line for line in slicer_updates(slicer, codes, vdd, own, resolution)]
     done = " & ".join(f"(ci_{slicer.name} > {len(codes) - 1} | ph_{slicer.name} > 3)" for slicer, codes in kinds)
     lines += [f"  if {done}",
               "    let running = 0",
@@ -385,7 +324,7 @@ def circuit(cells):
 
 
 def deck(title, vdd, plan, includes=INCLUDES, cells=None, positions=None, time_step=TIME_STEP,
-         resolution=RESOLUTION, method=METHOD):
+         resolution=RESOLUTION):
     """Whole deck: corner header, cells, levels, the circuit and the control block.
 
     With cells the circuit is written into the deck with those cells in
@@ -393,7 +332,7 @@ def deck(title, vdd, plan, includes=INCLUDES, cells=None, positions=None, time_s
     """
     body = circuit(cells) if cells else f".include {CIRCUIT}"
     return "\n".join([title, *(f".include {name}" for name in includes), body,
-                      ".control", *control(vdd, plan, positions, time_step, resolution, method), ".endc", ".end", ""])
+                      ".control", *control(vdd, plan, positions, time_step, resolution), ".endc", ".end", ""])
 
 
 # ----------------------------------------------------------------------

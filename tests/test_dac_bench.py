@@ -461,17 +461,6 @@ def test_search_plan_runs_outward_then_inward(dac):
     assert dac.search_plan(chosen, dac.ERR) == (0, -15, -16, -31, -32, -127, 127, 112, 111, 32, 31)
 
 
-def test_search_plan_puts_every_carry_between_trips_found(dac):
-    chosen = {-1: [(-16, -1.8), (-32, -2.3)], 1: [(31, -3.3), (111, -4.2)]}
-    assert dac.search_plan(chosen, dac.ERR, interpolate=True) == (0, -127, -32, -31, -16, -15, 127, 112, 111, 32, 31)
-
-
-def test_corners_without_a_method_keep_the_model_stage_search(dac):
-    assert dac.trip_method("tt") == dac.dac_trips.METHOD
-    for corner, method in dac.TRIP_METHODS.items():
-        assert dac.trip_method(corner) is method
-
-
 def write_case(path, data, err):
     path.write_text(json.dumps({"data_dac_trips_v": {str(k): v for k, v in data.items()},
                                 "err_dac_trips_v": {str(k): v for k, v in err.items()}}))

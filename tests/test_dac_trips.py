@@ -39,11 +39,11 @@ def comparator(name, bits, bend=0.0):
     ])
 
 
-def ideal_deck(plan, bend=0.0, positions=None, resolution=dac_trips.RESOLUTION, method=dac_trips.METHOD):
+def ideal_deck(plan, bend=0.0, positions=None, resolution=dac_trips.RESOLUTION):
     return "\n".join(["dac trips test", "vcm vcm 0 0.45", "rcm vcm 0 1k", comparator("thr", 6),
                       comparator("err", 7, bend),
-                      ".control", *dac_trips.control(VDD, plan, positions, resolution=resolution, method=method),
-                      ".endc", ".end", ""])
+                      ".control", *dac_trips.control(VDD, plan, positions, resolution=resolution), ".endc",
+                      ".end", ""])
 
 
 @pytest.fixture
@@ -51,8 +51,8 @@ def ngspice_log(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
 
-    def run(plan, bend=0.0, positions=None, resolution=dac_trips.RESOLUTION, method=dac_trips.METHOD):
-        (tmp_path / "trips.sp").write_text(ideal_deck(plan, bend, positions, resolution, method))
+    def run(plan, bend=0.0, positions=None, resolution=dac_trips.RESOLUTION):
+        (tmp_path / "trips.sp").write_text(ideal_deck(plan, bend, positions, resolution))
         result = subprocess.run(["ngspice", "-b", "trips.sp"], cwd=tmp_path, capture_output=True, text=True,
                                 timeout=120)
         return result.stdout + result.stderr
@@ -128,40 +128,6 @@ def test_positions_are_checked(positions, message):
     plan = {"data": (16, 17) if 17 in positions["data"] else (16,), "err": (64,)}
     with pytest.raises(dac_trips.TripError, match=message):
         dac_trips.control(VDD, plan, positions)
-
-
-def test_interpolated_guesses_find_the_known_trips(ngspice_log):
-    plan = {"data": (0, -63, -32, -31, 63, 48, 47), "err": (0, -127, -112, -111, -96, -95, 127, 112, 111, 96, 95)}
-    positions = {"data": {code: code for code in plan["data"]}, "err": bent_positions(plan["err"], 2.0e-3)}
-    method = dac_trips.Method(settle=1, sign_settle=2, interpolate=True,
-                              steps={"first": 4e-3, "extrapolated": 8e-3, "mirrored": 8e-3, "interpolated": 4e-3,
-                                     "adjacent": 1e-3})
-    trips = dac_trips.results(ngspice_log(plan, 2.0e-3, positions, 0.5e-3, method), plan)
-    for kind, name in (("data", "thr"), ("err", "err")):
-        for code in plan[kind]:
-            beyond = max(abs(code) - 64, 0) * (1 if code > 0 else -1) if kind == "err" else 0
-            assert trips[kind, code] == pytest.approx(OFFSET[name] + code * STEP[name] + beyond * 2.0e-3, abs=0.5e-3)
-
-
-def test_next_guess_reads_between_trips_found():
-    slicer = dac_trips.SLICERS["err"]
-    codes = (0, -127, -112, -111, 127, 112, 111)
-    guess = lambda index: dac_trips.next_guess(slicer, codes, index, interpolate=True)
-    assert guess(0) == ("trip_err + -127*est_err", "extrapolated")
-    assert guess(1) == ("t_err_m127 + 0.118110236*(t_err_0 - t_err_m127)", "interpolated")
-    assert guess(2) == ("t_err_m112 + 1*(t_err_0 - t_err_m127)/127", "adjacent")
-    assert guess(3) == ("2*t_err_0 -t_err_m127", "mirrored")
-    assert guess(4) == ("t_err_0 + (t_err_m112 - t_err_0)*(t_err_127 - t_err_0)/(t_err_m127 - t_err_0)", "interpolated")
-    assert dac_trips.next_guess(slicer, codes, 3) == ("2*t_err_0 -t_err_m127", "mirrored")
-    assert dac_trips.next_guess(slicer, codes, 4) == ("2*t_err_0 -t_err_m112", "mirrored")
-
-
-def test_settling_clocks_reach_the_deck():
-    plan = {"data": (16, 17, -16), "err": (64,)}
-    default = "\n".join(dac_trips.control(VDD, plan))
-    assert "let wait_thr = 2" in default and "let wait_thr = 4" in default
-    quick = "\n".join(dac_trips.control(VDD, plan, method=dac_trips.Method(settle=1, sign_settle=3)))
-    assert "let wait_thr = 1" in quick and "let wait_thr = 3" in quick and "let wait_thr = 2" not in quick
 
 
 def test_a_coarser_resolution_ends_sooner(ngspice_log):
