@@ -246,3 +246,75 @@ The first five items concern the DC method (section 3.1), which `make dac-sweep`
 **The trip deck's cost is the device evaluation.** At ff the trip deck spent 9.9 of its 13.0 s loading the device equations, at about three Newton iterations a time point and 78 time points a clock, with no rejected point (first 15 clocks of seed 1, `rusage`). A looser reltol (2e-3) cut the Newton iterations by 3%, and reltol, vntol and abstol loosened together by 7%, and neither was taken. KLU gave no gain either.
 
 **The CPU budget of 8 minutes a corner holds with little margin.** The searches take 99 to 127 clocks a seed. A replay of the searches on the trips recorded at 0.25 mV (ss and ff, seeds 1 to 4) took about a tenth fewer clocks at 0.5 mV, so the resolution was set to 0.5 mV, which is at most a quarter of the data step at every corner of the sign-off. The guide over the carries into the 8-unit source and the segments took about 12 CPU s a seed at ss, and over the segments alone it takes half that. With both, at 0.25 mV, the bench took 500.2 and 573.9 CPU s at ss and ff (benches/dac.py outside signoff, seeds 1 to 4, load average about 9). The bench of section 1 took 455.1, 457.6 and 472.2 CPU s at ss, ff and ff_hot, 2% to 5% under the 480 s (section 3), and up to 519.1 s on a busier machine. Fewer clocks would take a coarser resolution than a quarter step or fewer carries than two a sign, so a budget of about 10 CPU minutes a corner would give the bench room for the machine's load.
+
+## 8 CPU time of the searches
+
+In the CI check the dac bench may take 8 CPU minutes a corner, and under `signoff sim` alone it should take at most 400 CPU s a corner. The unchanged bench took 620.2, 649.9 and 651.3 CPU s at ss, ff and ff_hot while the machine carried other work, and 328.3, 361.4 and 362.0 s, with every trip the same to the last digit, when it carried less (section 8.1). The cost of a clock of the trip deck thus doubles with the machine's load, where the CI's budget allows a fifth. The settings of section 1 are kept, because none of the settings tried kept every trip within the search's resolution at every corner (section 8.4). At ss the trips depend on the order of the slicer's decisions by more than the resolution (section 8.3), so no setting that shortens the searches can meet that tolerance there.
+
+### 8.1 Reference
+
+The reference runs are `signoff sim signoff/kiebitz_rx.toml dac --corner CORNER -j 1` of commit 2a5cb01, the three corners side by side, schematic. Their figures are listed below with the clocks of each seed's trip deck.
+
+| Figure | ss | ff | ff_hot |
+|---|---|---|---|
+| range_mv | 131.325 | 124.925 | 156.270 |
+| nonmonotonic_steps | 0 | 0 | 0 |
+| err_nonmonotonic_steps | 1 | 0 | 0 |
+| err_reach_mv | 293.983 | 250.607 | 323.732 |
+| err_need_mv | 255.650 | 200.431 | 187.380 |
+| data_step_mv | 2.2836 | 2.1991 | 2.6430 |
+| err_step_mv | 3.2154 | 2.4410 | 3.3508 |
+| data_carry_min_mv | 0.192 | 0.592 | 1.091 |
+| err_carry_min_mv | −2.785 | 1.879 | 1.171 |
+| Trip deck clocks, seeds 1 to 4 | 111, 153, 143, 113 | 111, 133, 135, 105 | 105, 147, 139, 125 |
+| Guide decks, CPU s | 30.0 | 52.1 | 31.2 |
+| Bench total, CPU s | 620.2 | 649.9 | 651.3 |
+
+A clock of a trip deck took 1.02 to 1.31 CPU s in these runs, at a load average of 5 to 8. Reruns of the reference later in the session (commit 3eeea9f, whose bench and trip deck are those of 2a5cb01), ss beside one run of commit a4879c9 and then ff and ff_hot beside another, at a load average of 4 to 5, gave every trip of every seed to the last digit and took 328.3, 361.4 and 362.0 CPU s, 0.59 to 0.71 s a clock. CPU seconds therefore compare only between runs made side by side, and every setting below is also given by the clocks of its trip decks, which do not depend on the machine.
+
+### 8.2 Tolerance
+
+A trip is the middle of the search's last bracket of 0.5 mV, so two searches of one trip can report it up to 0.5 mV apart. A setting is kept where no trip of any seed moves by more than that from the reference. A figure made of two trips (range_mv, err_reach_mv and the smallest carry steps) then moves by at most 1.0 mV, data_step_mv by 1.0 mV over 126 codes (0.0079 mV), err_step_mv by 1.0 mV over 254 codes (0.0039 mV), err_need_mv by dLev + |h1| times that (0.26, 0.25 and 0.17 mV at ss, ff and ff_hot), and a count of falls not at all. The printed figures were also compared against these bounds.
+
+### 8.3 Dependence of a trip on the search's history
+
+At ss a slicer's decision near its trip depends on its own last decision. With the input held on one level for four clocks, the slicer decides 1, 0, 1, 0 in turn over a band of 1.5 to 3.0 mV, 0 at every clock below it and 1 above it. A search takes whichever decision it meets inside the band, and a large step just before a probe moves that decision further, so a trip can end anywhere in the band or beside it. The bands below come from scratch decks on the reference run's seed folders, the input stepped by 0.5 mV up and then down (commit 2a5cb01, schematic). A band spans every level at which the decisions alternated in either direction.
+
+| Seed, code at ss | Band (mV) | Reference trip (mV) |
+|---|---|---|
+| 1, data −32 | −74.2 to −72.2 | −72.19 |
+| 1, data −31 | −72.0 to −70.5 | −71.50 |
+| 1, data −16 | −42.7 to −40.2 | −42.92 |
+| 1, error −96 | −240.2 to −239.2 | −239.45 |
+| 1, error −112 | −300.5 to −297.5 | −295.85 |
+| 1, error −111 | −301.1 to −297.6 | −298.64 |
+| 4, data −16 | −25.0 to −23.0 | −23.72 |
+| 4, error −95 | −277.5 to −275.5 | −274.30 |
+
+Seed 1's error carry from −112 to −111 is the fall that sets err_nonmonotonic_steps at ss (−2.785 mV). Its two bands overlap from −300.5 to −297.6 mV, and their middles differ by −0.35 mV, less than the 1 mV at which a fall counts. The reference read code −112 at −295.85 mV, 1.65 mV above its band, where the slicer decides 1 at every clock. Whether that carry falls is therefore not settled by the present search.
+
+A delay of one clock before the data slicer's first search, with every other setting of the reference, moved trips by up to 0, 2.5, 0 and 3.3 mV on seeds 1 to 4 at ss, by up to 0.53 mV at ff and not at all at ff_hot (scratch reruns of the reference run's trip decks, commit 2a5cb01, schematic). The delay changes only which decisions meet in the band and when the other slicer's code changes, so at ss any change to the order of the decisions moves trips by more than the resolution.
+
+### 8.4 Settings tried
+
+Each setting below was run by `signoff sim signoff/kiebitz_rx.toml dac --corner CORNER -j 1` at the three corners on the commit named, schematic, and set against section 8.1. The clocks are the sums over seeds 1 to 4, against 520, 484 and 516 in the reference. A trip moved is one of the 88 trips a corner (22 a seed) that moved by more than the resolution.
+
+| Setting | Commit | Clocks, ss / ff / ff_hot | CPU s, ss / ff / ff_hot | Trips moved, ss / ff / ff_hot, largest | Figures beyond section 8.2 |
+|---|---|---|---|---|---|
+| 1 clock passed over after a code change, 2 after a sign change | 1848425 | 476 / 438 / 468 | 447.2 / 435.6 / 469.9 | 37 / 3 / 12, 6.50 / 0.58 / 1.62 mV | none |
+| No clock after a code change, 1 after a sign change | 2f45ce8 | 434 / 388 / 432 | 413.1 / 430.8 / 430.5 | seed 2's error trip at −95 by 37.0 / 21.0 / 83.5 mV | none |
+| Both ends after code 0, each carry between trips found, first steps of 4 and 8 mV, 1 and 2 clocks passed over | b46f229 | 396 / 332 / 364 | 277.7 / 259.1 / 267.9 | 7.48 / 2.13 / 4.08 mV | err_step_mv and err_need_mv at every corner, range_mv and err_carry_min_mv at ss, range_mv and err_reach_mv at ff, err_reach_mv at ff_hot |
+| Search order kept, positive carries between trips found, 1 and 2 clocks passed over | a4879c9 | 418 / 360 / 380 | 285.4 / 278.7 / 270.8 | 46 / 8 / 18, 6.50 / 0.88 / 1.80 mV | none |
+
+All four failed the tolerance of section 8.2 and were reverted (commit 3eeea9f). The first and last held every printed figure within its bound at every corner, because the moved trips set no figure, but at ss they moved seed 4's error trip at −95 from −274.30 to −280.80 mV, 3.3 mV below its band, where the slicer decides 0 at every clock. Without a clock passed over, seed 2's search at error code −95 turned upward from its first probe, which lay 21 to 83 mV above the trip, so the first decision after the change from code 0, where the input moves by about 250 mV, was 0, and the search closed its bracket on it. Reading both ends right after code 0 moved the trips at ±127 inward at every corner (err_step_mv lower by 0.008 to 0.019 mV). The CPU seconds of the last two rows were taken at the machine's lower cost a clock (section 8.1). Run side by side with the reruns of the reference, the last setting took 267.7 CPU s at ss against 328.3 s and 277.0 s at ff against 361.4 s, 18% and 23% less.
+
+The time step was tried on scratch reruns of the reference run's trip decks (commit 2a5cb01, schematic), as listed below.
+
+| Time step | ss | ff | ff_hot |
+|---|---|---|---|
+| 2 ps | err_step_mv −0.0111, err_need_mv −0.72 mV, a trip moved by 6.41 mV | the data slicer's search ran beyond the 0.6 V range on every seed (codes 0 and −15), so the bench stops | data_step_mv −0.0080, a trip moved by 1.54 mV |
+| 1.5 ps, with steps up to 5 ps left to the truncation error | the data slicer's search at code 0 ran beyond the range (seed 1) | the same | the same |
+
+At 2 ps the trip decks took the reference's clocks and 14% (ss) and 16% (ff_hot) less CPU, in runs not made side by side with it. The searches keep 1.5 ps at every corner.
+
+No trip is searched twice within a seed, and every trip searched enters a figure. Code 0 and both ends give the reach and the mean step, and both codes of each searched carry give its step. The guide decks, 30 to 52 CPU s a corner, were not changed.
