@@ -212,8 +212,9 @@ dac-full: setup netlists
 test: setup netlists rtl
 	$(PYTHON) -m pytest -q tests
 
+# SIGNOFF_JOBS, where set, is the cores signoff may use (its -j)
 signoff: setup netlists
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/kiebitz_rx.toml
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) signoff/kiebitz_rx.toml
 
 clean:
 	rm -rf build
