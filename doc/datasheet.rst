@@ -735,10 +735,9 @@ same setting and corner.
 The figures are listed below. The lane's inner eye and eye width come
 from the schematic and the model's inner eye from the model at the
 logic's codes (lane bench), the residual offset from the offset bench and
-the slack at 10 mV overdrive from the loop bench, both on the schematic.
-Only the loop bench at ss as built has been run (make wireloads with
-BENCHES=loop and CORNERS=ss on commit 3178352). Its doubled settings did
-not run there, because no lane run of those settings gave them codes.
+the slack at 10 mV overdrive from the loop bench, both on the schematic
+(make wireloads on commit 6aa136e, results/wireloads.txt). Every lane
+compared 272 bits with no error.
 
 .. list-table::
    :header-rows: 1
@@ -753,46 +752,56 @@ not run there, because no lane run of those settings gave them codes.
      - Loop slack (ps)
    * - ss
      - as built
-     - not run
-     - not run
-     - not run
-     - not run
-     - 36.2 (schematic, make wireloads on commit 3178352)
+     - 264.2
+     - 252.7
+     - 0.869
+     - 3.68
+     - 36.2
    * - ss
      - wire_loop 2
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 266.7
+     - 252.8
+     - 0.869
+     - 4.80
+     - 28.7
    * - ss
      - wire_loop and wire_all 2
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 259.9
+     - 247.5
+     - 0.868
+     - 3.74
+     - not measured
    * - ff
      - as built
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 149.6
+     - 143.8
+     - 0.801
+     - 5.90
+     - 49.7
    * - ff
      - wire_loop 2
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 160.4
+     - 143.1
+     - 0.801
+     - 4.84
+     - 46.9
    * - ff
      - wire_loop and wire_all 2
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 154.6
+     - 142.6
+     - 0.799
+     - 4.85
+     - 46.8
+
+Doubling the loop's loads costs 7.5 ps of the loop's 36.2 ps of slack at
+ss, mostly in the mux-latch (5.8 to 10.6 ps) and the SR latch, and 2.8 ps
+at ff. With every load doubled at ss the loop bench stopped: its set-up
+search of case 1 found the mux-latch's limit outside the bracket of −8 to
++12 ps that its anchor places, so no slack is measured there and the run
+stands as failed in the record and in signoff/pending. The eyes, the
+residual offset and the other rows hold in every setting. The threshold
+error at trim ± h1 misses its own row at ff in all three settings (10.72,
+8.47 and 9.04 mV against 8), as it does as built.
 
 4.2 Logic and training
 ----------------------
