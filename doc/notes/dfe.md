@@ -207,3 +207,7 @@ At ff, gear integration with a largest time step of 2 ps stalled (time step too 
 With the current cells the stalls came late in a run, so each cost most of a run before the rerun. At ff a third search run stopped 1.131 ns in, a timing run 1.381 ns in (both 28.5 ps after an odd-phase sampling edge) and the set-up deck 247 ps into its fifth run (loop.py, ff, schematic). ngspice named node ckp each time, although nothing moves on ckp at those instants. Both decks now run with an absolute current tolerance (abstol) of 10 pA instead of the default 1 pA. The stalled timing deck and set-up deck then ran through at 2 ps at ff. At tt the timing deck gave the same time points and every probed voltage within 0.5 µV, and the set-up deck the same set-ups within 0.1 fs (loop.py's timing and set-up decks, tt and ff, schematic).
 
 With abstol at 10 pA the earlier bench still stalled at ff, in the CI check of commit 35f44d0 and on this machine. Its first search run stopped 193.5 ps in at 2 ps, after warnings of a singular matrix at the slicer inputs and internal device nodes, and its set-up deck 247 ps into a late run (loop.py of commit 28879d4, ff, schematic). The point of a stall moved with the largest step. The first search deck ran past that point at 2.1 ps but stalled 122 ps in at 1.9 ps and 199 ps in at 2.5 ps, and at tt it stalled 127 ps in at 3 ps and 25 ps in at 4 ps (the same deck, schematic), so no larger step is taken. The one-transient runs of section 5 ran through at 2 ps at every corner.
+
+### 7.9 Doubled wire loads
+
+With the loop's wire loads doubled (wire_loop = 2) the slack at ss falls from 36.2 to 28.7 ps, most of it in the mux-latch, whose set-up share grows from 5.8 to 10.6 ps, and at ff from 49.7 to 46.9 ps (make wireloads on commit 6aa136e). With every load doubled at ss the bench stopped: the set-up search of case 1 found the mux-latch's limit outside the −8 to +12 ps bracket that its anchor probe places. The anchor moves with the doubled clock loads, so the bracket needs to be placed from a first probe at the new clock arrival, or widened, before the slack there can be read. The eye and the decisions of the lane at that setting were clean (0 errors of 272 bits, inner eye 259.9 mV), so the loop itself still resolved; its margin there is not measured.
