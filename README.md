@@ -70,7 +70,7 @@ length proves no low error rate, and no error rate is claimed.
 | Raw, residual offset (mV) | 35.25, 4.82 | 33.25, 3.68 | 36.75, 5.90 | 40.25, 4.55 | residual at most 8 | schematic, offset bench, seeds 1 to 4 |
 | Threshold error at trim ± h1 (mV) | 5.34 | 0.00 | 10.72 | 5.42 | at most 8 (own row) | schematic, offset bench, seeds 1 to 4 |
 | Data DAC reach; falling data, error carries | not held | 131.3; 0, 1 | 124.9; 0, 0 | 156.3; 0, 0 | at least 60; 0, 0 (own row) at ss, ff, ff_hot | schematic, dac bench on transient trips, seeds 1 to 4 |
-| Lane CPU time (s a simulated bit) | 2.92 | 2.76 | 3.80 | 2.92 |  | lane bench |
+| Lane CPU time (s a simulated bit) | 2.23 | 2.16 | 2.99 | 2.19 |  | lane bench, CI check of commit c3082ed (four benches at a time) |
 
 The CTLE leaves the first post-cursor to the DFE. It peaks by 11.04 dB at
 ss, and by 5.28 dB at ss with both passives at −20 %, the worst of the four
@@ -146,11 +146,12 @@ make test
 `make lane CORNER=ss` runs another corner, `make behavioural` runs the lane
 with behavioural views of every block (a check of the bench itself), `make
 rtl` reads and synthesises the logic in Yosys and compiles it in Icarus,
-and `make signoff` runs the sign-off. `.ci/run` calls `make test` and then
-`make signoff`, and prints its wall time, its CPU time and each bench's
-CPU time; the CI check of commit d646547 took 1926 s on 8 cores and 195.9
-CPU minutes, under the 200 that a machine of 2 cores can run within CI's
-120 minutes. Longer runs are
+and `make signoff` runs the sign-off (`SIGNOFF_JOBS=N` sets its cores).
+`.ci/run` calls `make test` and then `make signoff SIGNOFF_JOBS=4`, and
+prints its wall time, its CPU time and each bench's CPU time; the CI
+check of commit c3082ed took 173.2 CPU minutes, under the 200 that a
+machine of 2 cores can run within CI's 120 minutes, and 3028 s on 8
+cores. Longer runs are
 make targets whose results are committed: `make cases` writes the model
 cases of every corner and the table of the lane's h1, dLev and error codes
 that the block benches load into tests/cases/, `make code-delay` records
