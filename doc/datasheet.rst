@@ -1162,14 +1162,15 @@ complement in the dfe level, and the select bench then reads 2 of its 4
 checks wrong at every corner.
 
 The sign-off's CPU time is listed below by bench, from the CI check of
-commit d646547 on a clean clone (.ci/run prints it from the benches' own
-logs). The whole run took 195.9 CPU minutes and 1926 s on 8 cores, under
-the 200 CPU minutes that a machine of 2 cores can run within CI's 120
-minutes, but the 15 minutes that the plan keeps for the logic's flow are
-not free yet. The same benches' CPU time moves by about a fifth with the
-machine's load: a check of the commit before, whose ff_hot runs of the
-model and lane benches stopped early, took 1006 to 1178 CPU s for the
-other lane runs against 1199 to 1390 s here.
+commit c3082ed on a clean clone (.ci/run prints it from the benches' own
+logs). The sign-off ran four benches at a time. The whole run took 173.2
+CPU minutes, under the 200 CPU minutes that a machine of 2 cores can run
+within CI's 120 minutes, and 3028 s on 8 cores, over the 45 minutes it may
+take there. On this machine's 8 virtual cores the same run takes nearly
+twice the CPU time above a load of about four (the dac bench took 328 to
+362 CPU s a corner at a load of 4 to 5 and 620 to 651 s at 5 to 8), and
+the check of commit 6276015 with every core at once took 204.9 CPU
+minutes without the flow.
 
 .. list-table::
    :header-rows: 1
@@ -1179,28 +1180,31 @@ other lane runs against 1199 to 1390 s here.
      - CPU minutes
      - Share of the plan
    * - lane, model stage and transistor lane, four corners
-     - 84.6
+     - 64.4
      - 72
-   * - offset, four corners
-     - 31.9
+   * - model, four corners
+     - 22.4
      - 20
    * - dac, three corners
-     - 27.1
+     - 22.0
      - 24
-   * - model, four corners
-     - 20.5
+   * - offset, four corners
+     - 21.4
      - 20
    * - loop, four corners
-     - 11.1
+     - 10.5
      - 12
    * - select, reach and ctle
-     - 6.6
+     - 7.4
      - 16
-   * - the three faults
-     - 8.4
-     - 12
+   * - flow, to global routing
+     - 7.4
+     - 15, with its fault
+   * - the four faults (the flow's 5.9)
+     - 12.8
+     - 12, and the flow's
    * - logic, reset, set-up, netlists and tests
-     - 5.1
+     - 4.3
      - 9
 
 The project's own rows are listed below. They hold faults found in the
