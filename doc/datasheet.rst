@@ -1266,13 +1266,14 @@ design review (the design review document, sections 1, 2 and 4).
 
 Every row of the specification that is not met yet, and every part that
 is not built yet, stands in signoff/pending with its reason and best
-figure, and the sign-off run and CI print it. Among them are the CI's CPU
-time, which leaves little room for the logic's flow, the threshold error
+figure, and the sign-off run and CI print it. Among them are the CI's wall
+time on 8 cores, the detailed route of the logic's flow, which the
+sign-off leaves to make flow, the loop slack at ss with every wire load
+doubled, the threshold error
 at trim ± h1 at ff, the error DAC's carry near full scale that falls in
 transient at ss, data DAC carries that only a search of every carry finds
 falling, the model's DAC trips read at four codes a slicer from an ideal
 source instead of behind the CTLE (whose cost the CI's budget does not
 hold) while the logic's data level lies above the error DAC's bend at tt
-and ss, the CTLE's boost trim and the crossed corners. The
-logic's OpenROAD flow, the statistical eye, the wire-load doubling and the
-layout fault are not built yet.
+and ss, the CTLE's boost trim and the crossed corners. The statistical eye
+is not built yet.
