@@ -59,7 +59,7 @@ The lane's ports are listed below.
      - 8 GHz differential clock, 0 to vdd
    * - iref
      - in
-     - 20 µA reference current sourced into the pin
+     - only a diode in rx_bias loads it, and no bias depends on it
    * - cal
      - in
      - 1 shorts the CTLE input for offset calibration
@@ -213,13 +213,14 @@ rscale to keep the step that the NMOS halves would raise, and its switch
 gates are driven by gates sized to their load. The design note "Threshold DACs and their bias" gives every size
 and its reason.
 
-The DAC figures below come from the DAC step bench (schematic), run by the
-model bench at each corner with the slicer driven from rx_bias's vcm. Each
-trip is found by a coarse ramp and then a fine ramp up and down. The
-settling is the time from a sign change of a data code from −63 to +63 to
-the last wrong decision, with the input two steps short of the new trip
-(settle bench, same run). The run is `make cases`, which runs the model
-bench at every corner.
+The DAC figures below come from the model cases that `make cases`, the
+model bench at every corner, wrote on commit 1f630dd (schematic).
+The model bench's DAC trip deck drives one data and one error slicer from
+rx_bias's vcm through 50 Ω a side and searches each trip, a probe a clock,
+to 0.25 mV. The data step is (trip(+16) − trip(−16))/32 and the error step
+(trip(+64) − trip(−64))/128. The settling is the time from a sign change of
+a data code from −63 to +63 to the last wrong decision, with the input two
+steps short of the new trip (settle bench, same run).
 
 .. list-table::
    :header-rows: 1
@@ -231,37 +232,39 @@ bench at every corner.
      - ff
      - ff_hot
    * - Data DAC step, codes ±16 (mV)
-     - 2.297
-     - 2.424
-     - 2.403
-     - 2.638
+     - 2.218
+     - 2.288
+     - 2.312
+     - 2.570
    * - Data DAC reach, codes ±63, smaller sign (mV)
-     - 134.6
-     - 164.7
-     - 135.9
-     - 160.8
+     - 130.9
+     - 140.1
+     - 136.3
+     - 163.6
    * - Error DAC step, codes ±64 (mV)
-     - 2.208
-     - 2.699
-     - 2.214
-     - 2.606
+     - 2.119
+     - 2.297
+     - 2.170
+     - 2.682
    * - Error DAC reach, codes ±127, smaller sign (mV)
-     - 334.1
-     - 423.4
-     - 296.5
-     - 397.8
+     - 314.2
+     - 391.2
+     - 305.4
+     - 413.2
    * - Settling after a sign change (ns)
-     - 0.195
+     - 0.070
      - 0.195
      - 0.070
      - 0.070
 
-Every step is at least 2.05 mV and within 25 % of its tt value, the error
-DAC's step at ss being the farthest at +22 %. The error DAC's trip grows
-faster than its code above code 64, because the DAC's current flows
-through the StrongARM's reset devices during reset and starts the
-integrating nodes apart. The model reads the measured trips, so the reach
-only gains from it.
+Every step is at least 2.05 mV, the error DAC's at tt being the smallest
+at 2.119 mV. At ss and ff every step lies within 9 % of its tt value. At
+ff_hot the data step lies 15.9 % above tt and the error step 26.5 %, beyond
+the 25 % it should keep. Above code 64 the error DAC's trip grows by 2.84,
+3.88, 2.65 and 3.84 mV a code at tt, ss, ff and ff_hot, faster than its
+step below, because the DAC's current flows through the StrongARM's reset
+devices during reset and starts the integrating nodes apart. The model
+reads the measured trips, so the reach only gains from it.
 
 The dac bench puts the stated mismatch (σ = 30 mV/√fins on every device)
 on one thr_dac and one err_dac with their StrongARMs and the shared bias,

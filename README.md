@@ -26,7 +26,7 @@ and Python scripts, and the model is the Python package `kiebitz`.
                                                             │                                ▲ sel=d_even │
                                                             └─ ck0:   error slicer (dLev ± h1) ────────────┤ e_even
  clk8p/clk8n (bench, 8 GHz) ─ clk_buf ─ ck0, ck180 ─────────────────────────────────── deser 1:4 ×3 ─ dout[7:0], eout[3:0], clk2g
- iref (bench) ─ rx_bias ─ vcm, ctle and DAC bias                                              │
+ iref (bench, unused) ─ rx_bias ─ vcm, CTLE and DAC bias from resistors and replicas          │
                                                                                               ▼
  rx_logic: gearbox ─ rx_data[31:0] at 500 MHz, PRBS7/31 check, offset calibration, sign-sign LMS, sequencer, APB3 registers
            codes (4 × 7 b, 8 b) and cal back to the lane

@@ -67,7 +67,7 @@ When data arrive at the set-up limit, q crosses mid-rail up to 20 ps after clk f
 
 The loop bench (benches/loop.py, with the set-up deck benches/loop.sp) measures the critical loop at 10 mV of overdrive beyond each slicer's own trip point, for both phases, both slicers of a phase and both decision edges, eight cases in all, at every corner. The bench clock is the lane's (0 to vdd, 15 ps edges, 50 Ω a side) into clk_buf, with the 4 fF clock wire and the 2 fF deserialiser clock wire on each phase. The deserialiser's retiming latches load the decisions and the clocks.
 
-The slicers are driven by a second ctle_stage, biased by rx_bias from 20 µA into iref. The stage's input comes from an ideal differential source at the output common mode of a first ctle_stage whose inputs sit at vcm. A lag network, (1 + sτ)/(1 + skτ), shapes the source so that the stage's own peaking is undone (section 7.6). τ and k are fitted at each corner to the stage's step response, as the values that leave it flattest from 20 ps to 250 ps after the step. The up slicers of both phases take the lane's h1 code, the lo slicers −h1 and the error slicer its err code, read at run time from the lane's code table (tests/cases/lane_codes.json) at the bench's corner. Every trim is zero.
+The slicers are driven by a second ctle_stage, biased by rx_bias as in the lane. The stage's input comes from an ideal differential source at the output common mode of a first ctle_stage whose inputs sit at vcm. A lag network, (1 + sτ)/(1 + skτ), shapes the source so that the stage's own peaking is undone (section 7.6). τ and k are fitted at each corner to the stage's step response, as the values that leave it flattest from 20 ps to 250 ps after the step. The up slicers of both phases take the lane's h1 code, the lo slicers −h1 and the error slicer its err code, read at run time from the lane's code table (tests/cases/lane_codes.json) at the bench's corner. Every trim is zero.
 
 Each case follows two strong slots (±100 mV at the source): one on its own phase with the opposite decision, so both slicers of the phase and its mux-latch start from the other value, and one on the other phase that sets the select. The phases take turns, three slots a case.
 

@@ -10,7 +10,7 @@ Rs (350 Ω) and Cs (120 fF) put the zero near 3.8 GHz at tt. The passives move i
 
 The tail current is set by a resistor, not by iref. The reference branch is a 4.4 kΩ resistor from vdd into a diode-connected 16-fin device, so the current is (vdd − VGS)/R. The load drop I × RL is then a ratio of two resistors of the same kind and does not move with rscale. vcm comes from a one-eighth replica of a stage-1 half circuit (2640 Ω load, 24-fin input device with its gate on its drain, 16-fin tail). Its tail sees the same VDS as the real tails, so vcm equals the CTLE's own output common mode and every stage of the cascade, the termination included, sits at one common mode.
 
-The DAC reference is mirrored from iref. The bench sources 20 µA into iref, which feeds an 8-fin nmos_lvt diode. A 4-fin copy sinks 10 µA from an RVT PMOS mirror, which sources it into the vbn_dac diode (nmos_lvt, 4 fins). The RVT PMOS has a higher VSG than LVT would, which brings the VDS of the NMOS copy close to that of the iref diode.
+vbn_dac, the bias of all five DACs, comes from a replica of the StrongARM input device: a 16-fin nmos_slvt with its gate at vcm over a 16-fin tail held on. A 72-fin pmos_slvt diode takes its current, and a 16-fin copy sources 16/72 of it into the reference, a 128-fin nmos_slvt diode over 7.8125 kΩ × rscale that stands for 32 DAC units. The design note "Threshold DACs and their bias" gives the reasons. iref meets only an 8-fin nmos_lvt diode, which nothing mirrors, so no bias of the lane depends on it.
 
 ## 2 Ports
 
@@ -24,7 +24,7 @@ The cells and the SPICE level have the ports below, in netlist order.
 | rx_bias | iref vbn_ctle vbn_dac vcm vdd vss |
 | frontend | padp padn outp outn cal calb iref vbn_dac vcm vdd vss |
 
-cal is an input (1 shorts the CTLE input) and calb is an output driven by the cell's own inverter. iref expects a current of 20 µA sourced into the pin. vbn_dac is the gate of a diode-connected nmos_lvt with 4 fins carrying 10 µA at tt.
+cal is an input (1 shorts the CTLE input) and calb is an output driven by the cell's own inverter. Only the 8-fin diode loads iref, and no bias depends on it. The benches source 20 µA into it. vbn_dac is the gate of the 128-fin reference diode.
 
 ## 3 Sizes
 
@@ -46,7 +46,8 @@ The devices and passives are listed below. Every resistor scales with rscale and
 | ctle_stage | output shunt | 2.5 kΩ, outp to outn |
 | rx_bias | tail reference | 4.4 kΩ into nmos_slvt 16-fin diode, 1 pF |
 | rx_bias | vcm replica | 2640 Ω, nmos_slvt 24 and 16 fins, 1 pF |
-| rx_bias | DAC reference | nmos_lvt 8-fin diode, nmos_lvt 4, pmos_rvt 4 + 4, nmos_lvt 4-fin diode, 500 fF |
+| rx_bias | DAC bias | replica nmos_slvt 16 fins at vcm over a 16-fin tail, pmos_slvt diode 72 and copy 16 fins, nmos_slvt 128-fin diode over 7.8125 kΩ, 1 pF |
+| rx_bias | iref load | nmos_lvt 8-fin diode, mirrored by nothing |
 
 ## 4 Results
 
@@ -99,7 +100,7 @@ The calibration short measures 23.6 Ω at ss with both inputs at 0.445 V, 15.7 �
 
 **Common mode drifting with rscale.** A tail current mirrored from the fixed iref keeps I constant while RL moves by ±20%. With the final sizes and 93 µA forced into the tail reference, the output common mode was 0.407 V at ss and 0.538 V at ff (ctle.sp on the draft netlist, schematic), and the ss tails kept only 0.15 V. The tail reference was changed to a resistor into a diode, so the load drop is a resistor ratio. The common mode is now 0.445 V to 0.482 V over the corners.
 
-**vbn_dac 8% high.** With LVT PMOS in the 1:1 mirror, the vbn_dac diode carried 10.8 µA at tt instead of 10 µA (ctle.sp on the first-cut netlist, tt, schematic), because both mirror outputs ran at about 0.1 V more VDS than their diodes. RVT PMOS raise VSG by about that much, which matches the VDS of the NMOS copy to the iref diode. The current is now 10.23 µA at tt.
+**vbn_dac 8% high.** With LVT PMOS in the 1:1 mirror, the vbn_dac diode carried 10.8 µA at tt instead of 10 µA (ctle.sp on the first-cut netlist, tt, schematic), because both mirror outputs ran at about 0.1 V more VDS than their diodes. RVT PMOS raise VSG by about that much, which matches the VDS of the NMOS copy to the iref diode, and the current fell to 10.23 µA at tt. The replica bias later replaced this mirror.
 
 **Calibration short just over 25 Ω.** A 520-fin PMOS with a 120-fin NMOS measured 25.1 Ω at ss with the inputs at 0.45 V (DC sweep of the cell alone, ss, schematic). At that common mode the NMOS has under 0.22 V of VGS and adds little. The PMOS was raised to 560 fins, giving 23.6 Ω at the ss common mode of 0.445 V.
 

@@ -4,7 +4,7 @@
 
 In each dfe_phase the mux_latch passes its a input (the up slicer, at +h1) while sel is high and its b input (the lo slicer, at −h1) while sel is low. The even phase takes d_odd and d_oddb as sel and selb, and the odd phase takes d_even and d_evenb. At the lane's h1 both slicers of a phase decide alike on every sample, so neither the lane nor the loop bench shows which slicer the select picks. The select bench (select.sp) makes the two slicers disagree and checks that each phase follows the one its select picks.
 
-The bench runs the whole dfe level with its slicers, DACs, mux-latches and the error slicer. The up slicers of both phases are at +20 codes and the lo slicers at −20 codes, about ±49 mV at the typical data step of 2.465 mV. The error slicer is at +60. A 0 mV input therefore reads 0 through the up slicer and 1 through the lo slicer. rx_bias, with 20 µA into iref, gives vbn_dac and vcm. The differential input sits at vcm, the CTLE output's common mode, and reaches the slicers through 330 Ω (× rscale) and 4.7 fF a side, as in the loop bench. The clock comes from a bench clock (0 to vdd, 15 ps edges, 50 Ω a side) through clk_buf, with the clock and deserialiser clock wires on ck0 and ck180. The first deserialiser latch of each decision and of the error slicer loads the outputs.
+The bench runs the whole dfe level with its slicers, DACs, mux-latches and the error slicer. The up slicers of both phases are at +20 codes and the lo slicers at −20 codes, about ±49 mV at the typical data step of 2.465 mV. The error slicer is at +60. A 0 mV input therefore reads 0 through the up slicer and 1 through the lo slicer. rx_bias gives vbn_dac and vcm. The differential input sits at vcm, the CTLE output's common mode, and reaches the slicers through 330 Ω (× rscale) and 4.7 fF a side, as in the loop bench. The clock comes from a bench clock (0 to vdd, 15 ps edges, 50 Ω a side) through clk_buf, with the clock and deserialiser clock wires on ck0 and ck180. The first deserialiser latch of each decision and of the error slicer loads the outputs.
 
 The bench clock has a period of 320 ps. A decision has 160 ps to reach the other phase's select, against the 62.5 ps of the loop at 16 Gb/s, so the bench does not depend on the loop's timing. Each input slot lasts half a period and changes 80 ps away from its sampling edge with a 20 ps ramp. A strong slot is ±150 mV.
 
