@@ -150,12 +150,12 @@ timestep: setup netlists
 # ----------------------------------------------------------------------
 .PHONY: crossed
 
-# Block benches at slow and cold, fast and hot at the low supply, and
-# passives spread against the transistors, and the lane bench at slow and
-# cold; results/crossed_corners.txt. BENCHES="ctle select loop" takes a
-# subset.
+# Block benches and the model bench at slow and cold, fast and hot at the
+# low supply, and passives spread against the transistors, and the lane
+# bench at slow and cold; results/crossed_corners.txt. BENCHES="ctle
+# select loop" takes a subset, OUT another record.
 crossed: setup netlists
-	$(PYTHON) benches/crossed.py --jobs 4 $(if $(BENCHES),--bench $(BENCHES))
+	$(PYTHON) benches/crossed.py --jobs 4 $(if $(BENCHES),--bench $(BENCHES)) $(if $(OUT),--out $(OUT))
 
 # ----------------------------------------------------------------------
 # Doubled wire loads

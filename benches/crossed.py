@@ -23,7 +23,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/kiebitz_rx.toml"
-BENCHES = ("ctle", "select", "loop", "dac", "offset", "lane")
+BENCHES = ("ctle", "select", "loop", "dac", "offset", "reach", "model", "lane")
 
 # The lane bench, model stage included, runs at the crossings named here
 # only: it takes about 20 CPU minutes a run.

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 """Trip searches of the data and error slicers at a list of codes each.
 
-Both slicers run in one transient. Once a clock each takes the next probe
+Every slicer of the circuit runs in one transient. Once a clock each takes the next probe
 of its own search: from a guess it steps away from its first decision,
 doubling the step, until the decision turns, and then halves the bracket
 down to RESOLUTION. A finished search prints its trip, and the slicer
@@ -66,12 +66,26 @@ def code_name(code):
     return f"m{-code}" if code < 0 else f"{code}"
 
 
-def check_plan(plan):
-    """plan maps data and err to their codes, in the order searched."""
-    if set(plan) != set(SLICERS):
-        raise TripError(f"a plan names the data and err slicers, not {', '.join(sorted(plan))}")
+def check_plan(plan, slicers=None, held=None):
+    """plan maps each slicer (data and err by default) to its codes, in the order searched.
+
+    held names the slicers that search nothing, each held at code 0 with a
+    fixed differential input.
+    """
+    slicers = slicers or SLICERS
+    held = held or {}
+    if set(plan) & set(held):
+        raise TripError(f"a slicer is both searched and held: {', '.join(sorted(set(plan) & set(held)))}")
+    if set(plan) | set(held) != set(slicers):
+        raise TripError(f"a plan names the {' and '.join(sorted(slicers))} slicers, "
+                        f"not {', '.join(sorted(set(plan) | set(held)))}")
+    if not plan:
+        raise TripError("a plan searches no slicer")
+    for kind, volts in held.items():
+        if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not abs(volts) <= SEARCH_LIMIT:
+            raise TripError(f"the {kind} slicer is held at {volts!r}, not a level within +-{SEARCH_LIMIT} V")
     for kind, codes in plan.items():
-        limit = SLICERS[kind].limit
+        limit = slicers[kind].limit
         if not codes:
             raise TripError(f"no code for the {kind} slicer")
         if len(set(codes)) != len(codes):
@@ -81,8 +95,8 @@ def check_plan(plan):
                 raise TripError(f"{kind} code {code!r} is not a whole code from 0 to {limit} of either sign")
 
 
-def kind_of(slicer):
-    return next(kind for kind, own in SLICERS.items() if own is slicer)
+def kind_of(slicer, slicers=None):
+    return next(kind for kind, own in (slicers or SLICERS).items() if own is slicer)
 
 
 def check_positions(plan, positions):
@@ -90,7 +104,7 @@ def check_positions(plan, positions):
     if positions is None:
         return
     if set(positions) != set(plan):
-        raise TripError(f"positions name the data and err slicers, not {', '.join(sorted(positions))}")
+        raise TripError(f"positions name the {' and '.join(sorted(plan))} slicers, not {', '.join(sorted(positions))}")
     for kind, codes in plan.items():
         own = positions[kind]
         if missing := [code for code in codes if code not in own]:
@@ -243,15 +257,19 @@ def slicer_updates(slicer, codes, vdd, positions=None, resolution=RESOLUTION):
     return lines
 
 
-def control(vdd, plan, positions=None, time_step=TIME_STEP, resolution=RESOLUTION):
+def control(vdd, plan, positions=None, time_step=TIME_STEP, resolution=RESOLUTION, slicers=None, held=None):
     """The control block: the first codes set, then a stop and an update every clock.
 
     positions maps data and err to a position for each planned code (see
-    slicer_updates), for example its nominal trip in steps.
+    slicer_updates), for example its nominal trip in steps. slicers names
+    the deck's slicers by their plan keys (data and err by default), and
+    held those of them that search nothing (see check_plan).
     """
-    check_plan(plan)
+    slicers = slicers or SLICERS
+    held = held or {}
+    check_plan(plan, slicers, held)
     check_positions(plan, positions)
-    kinds = [(SLICERS[kind], plan[kind]) for kind in ("data", "err")]
+    kinds = [(slicers[kind], plan[kind]) for kind in slicers if kind in plan]
     cycles = max(sum(SIGN_SETTLE + SEARCH_CYCLES + 2 for _ in codes) for _, codes in kinds)
     end = FIRST_CROSS + READ_AFTER + (cycles + 1) * PERIOD
     lines = ["set noaskquit",
@@ -261,7 +279,7 @@ def control(vdd, plan, positions=None, time_step=TIME_STEP, resolution=RESOLUTIO
              f"let tnext = {FIRST_CROSS + READ_AFTER:.6e}"]
     for slicer, codes in kinds:
         s = slicer.name
-        guess = (codes[0] if positions is None else positions[kind_of(slicer)][codes[0]]) * NOMINAL_STEP
+        guess = (codes[0] if positions is None else positions[kind_of(slicer, slicers)][codes[0]]) * NOMINAL_STEP
         lines += [f"let ci_{s} = 0", f"let ph_{s} = 0", f"let wait_{s} = {SIGN_SETTLE}",
                   f"let v_{s} = {guess:.9e}", f"let st_{s} = {FIRST_STEP:.9e}", f"let lo_{s} = 0",
                   f"let hi_{s} = 0", f"let dir_{s} = 0", f"let probes_{s} = 0",
@@ -269,6 +287,9 @@ def control(vdd, plan, positions=None, time_step=TIME_STEP, resolution=RESOLUTIO
                   f"let first_st_{s} = {FIRST_STEP:.9e}",
                   f"let h_{s} = v_{s}/2", f"alter v{s}_p dc = h_{s}", f"alter v{s}_n dc = h_{s}"]
         lines += code_lines(slicer, codes[0], vdd)
+    for kind, volts in held.items():
+        s = slicers[kind].name
+        lines += [f"alter v{s}_p dc = {volts / 2:.9e}", f"alter v{s}_n dc = {volts / 2:.9e}"]
     lines += ["let cycles = 0",
               "stop when time > $&tnext",
               f"tran {time_step:.3e} {end:.6e} 0 {time_step:.3e}",
@@ -278,7 +299,7 @@ def control(vdd, plan, positions=None, time_step=TIME_STEP, resolution=RESOLUTIO
               "  let n = length(time)",
               "  let cycles = cycles + 1"]
     for slicer, codes in kinds:
-        own = None if positions is None else positions[kind_of(slicer)]
+        own = None if positions is None else positions[kind_of(slicer, slicers)]
         lines += ["  " + line for line in slicer_updates(slicer, codes, vdd, own, resolution)]
     done = " & ".join(f"(ci_{slicer.name} > {len(codes) - 1} | ph_{slicer.name} > 3)" for slicer, codes in kinds)
     lines += [f"  if {done}",
@@ -324,27 +345,30 @@ def circuit(cells):
 
 
 def deck(title, vdd, plan, includes=INCLUDES, cells=None, positions=None, time_step=TIME_STEP,
-         resolution=RESOLUTION):
+         resolution=RESOLUTION, slicers=None, circuit_file=CIRCUIT, held=None):
     """Whole deck: corner header, cells, levels, the circuit and the control block.
 
     With cells the circuit is written into the deck with those cells in
-    place of its own (see circuit).
+    place of its own (see circuit). slicers and circuit_file name another
+    circuit's slicers and file, such as the slicers behind the CTLE.
     """
-    body = circuit(cells) if cells else f".include {CIRCUIT}"
+    body = circuit(cells) if cells else f".include {circuit_file}"
     return "\n".join([title, *(f".include {name}" for name in includes), body,
-                      ".control", *control(vdd, plan, positions, time_step, resolution), ".endc", ".end", ""])
+                      ".control", *control(vdd, plan, positions, time_step, resolution, slicers, held),
+                      ".endc", ".end", ""])
 
 
 # ----------------------------------------------------------------------
 # Log
 # ----------------------------------------------------------------------
-TRIP_LINE = re.compile(r"trip_(thr|err)_(m?\d+) = (\S+)")
+TRIP_LINE = re.compile(r"trip_(\w+?)_(m?\d+) = (\S+)")
 
 
-def results(log, plan):
+def results(log, plan, slicers=None, held=None):
     """Trips in volts, keyed (kind, code); every planned code must have one."""
-    check_plan(plan)
-    kinds = {slicer.name: kind for kind, slicer in SLICERS.items()}
+    slicers = slicers or SLICERS
+    check_plan(plan, slicers, held)
+    kinds = {slicer.name: kind for kind, slicer in slicers.items() if kind in plan}
     trips = {}
     for line in log.splitlines():
         if not line.startswith("trip_"):
@@ -353,6 +377,8 @@ def results(log, plan):
         if not match:
             raise TripError(f"garbled trip line: {line.strip()}")
         name, code_text, value = match.groups()
+        if name not in kinds:
+            raise TripError(f"trip line of an unknown slicer: {line.strip()}")
         code = -int(code_text[1:]) if code_text.startswith("m") else int(code_text)
         key = (kinds[name], code)
         if key in trips:
@@ -362,7 +388,7 @@ def results(log, plan):
         except ValueError as error:
             raise TripError(f"garbled trip line: {line.strip()}") from error
     for kind, codes in plan.items():
-        slicer = SLICERS[kind]
+        slicer = slicers[kind]
         state = re.search(rf"^state_{slicer.name} = (\S+)", log, re.MULTILINE)
         if missing := [code for code in codes if (kind, code) not in trips]:
             detail = {"4": "a probe went beyond the search range", "5": "a search ran out of probes"}.get(

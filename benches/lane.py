@@ -8,7 +8,7 @@
                                                       block simulations, model figures, logic's bring-up
     lane.py lane  [--corner tt]                       the same, then the whole transistor lane on its codes
     lane.py code-delay [--corner tt]                  whole lane, delay of a code change to the words
-    lane.py reach [--corner tt]                       DAC reaches alone, as the model stage measures them
+    lane.py reach [--corner tt]                       error DAC reach alone, as the model stage measures it
 
 Under signoff the corner, models and netlists come from SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_DIR. Behavioural views of some or all blocks
@@ -39,8 +39,11 @@ from kiebitz import lanemodel as lanemodel_lane         # noqa: E402
 from kiebitz.lanemodel import Case, LaneModelError      # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "offset"))
 import dac_trips as trip_deck                          # noqa: E402
 import logic as logicbench                              # noqa: E402
+import offset_search                                    # noqa: E402
+from kiebitz import mismatch                            # noqa: E402
 
 # ----------------------------------------------------------------------
 # Bench constants
@@ -69,13 +72,41 @@ WORD_SAMPLE     = 25e-12     # after clk2g rises
 CLK2G_PERIOD    = 0.5e-9
 WORD_CLOCK      = 2e-9       # the logic's 500 MHz word clock
 
-# DAC trip codes, data and error slicer in one run, in the order searched
-# (one sign change each). The deck drives the slicers from rx_bias's vcm,
-# which must sit within 10 mV of the CTLE output's common mode that the
-# ctle bench reads.
-TRIP_PLAN       = {"data": (16, 63, -63, -16), "err": (64, 127, -127, -64)}
-REACH_PLAN      = {"data": (63, -63), "err": (127, -127)}
-COMMON_MODE_TOLERANCE = 10e-3
+# DAC trips are read behind the lane's own CTLE with the lane's loads
+# (benches/ctle_trips.spice), each slicer through a series source of its
+# own, so several searches run at once. The slicers share the CTLE output,
+# and a slicer's kick on it moves the others' trips by about 1.1 % of that
+# slicer's own threshold, so no two kinds search at once: the data run
+# places the four data slicers at mirrored codes, as the lane's +h1 and -h1
+# pair, and the error run holds the data slicers at code 0 (lane note,
+# section 2.1).
+TRIP_SLICERS    = {name: trip_deck.Slicer(name, 7 if name == "err" else 6)
+                   for name in ("even_up", "even_lo", "odd_up", "odd_lo", "err")}
+
+
+@dataclasses.dataclass(frozen=True)
+class TripRun:
+    plan: dict                       # slicer: codes, in the order searched
+    held: dict                       # slicer: differential input, volts, at code 0
+    resolution: float = trip_deck.RESOLUTION
+
+
+# A slicer that searches nothing is held at code 0 well away from its trip,
+# because one that sits on its trip goes metastable every clock and slows
+# the whole run. The held data slicers sit at mirrored inputs in pairs.
+HELD_INPUT      = 20e-3
+HELD_DATA       = {"even_up": HELD_INPUT, "even_lo": -HELD_INPUT, "odd_up": HELD_INPUT, "odd_lo": -HELD_INPUT}
+TRIP_RUNS       = {
+    "dac_trips_data": TripRun({"even_up": (16,), "even_lo": (-16,), "odd_up": (63,), "odd_lo": (-63,)},
+                              {"err": HELD_INPUT}),
+    "dac_trips_err":  TripRun({"err": (64, 127, -127, -64)}, HELD_DATA, 0.5e-3)}
+REACH_RUNS      = {"dac_trips_reach": TripRun({"err": (127, -127)}, HELD_DATA, 0.5e-3)}
+TRIP_CIRCUIT    = ROOT / "benches" / "ctle_trips.spice"
+# Places of the codes for the first guesses, in the search's nominal steps
+# of 2.3 mV: about 2.0 mV a code behind the CTLE, and the error DAC about
+# 1.4 times as steep above code 64. They decide no figure.
+GUESS_STEP      = 2.0e-3
+ERR_UPPER_SLOPE = 1.4
 SLICER_NOISE    = 1.0e-3     # assumed, rms
 TRAIN_SEED      = 1
 
@@ -454,23 +485,42 @@ def ctle_figures(bench):
     return common_mode, noise
 
 
-def dac_trips(bench, common_mode=None, plan=TRIP_PLAN):
-    """Trips of both DACs at the planned codes, input-referred volts, from one deck."""
-    deck = trip_deck.deck("kiebitz-rx model stage: DAC trip points", bench.corner.vdd, plan)
-    log = bench.simulate("dac_trips", deck)
-    check_common_mode(cornerlib.printed_figures(log), common_mode, "dac_trips")
-    try:
-        return trip_deck.results(log, plan)
-    except trip_deck.TripError as error:
-        raise LaneError(f"DAC trips: {error}") from error
+def guess_places(plan):
+    """Each planned code's place for the first guesses (see GUESS_STEP)."""
+    scale = GUESS_STEP / trip_deck.NOMINAL_STEP
+
+    def place(slicer, code):
+        if slicer != "err" or abs(code) <= 64:
+            return code * scale
+        return math.copysign(64 + (abs(code) - 64) * ERR_UPPER_SLOPE, code) * scale
+
+    return {slicer: {code: place(slicer, code) for code in codes} for slicer, codes in plan.items()}
 
 
-def check_common_mode(figures, common_mode, deck):
-    """The slicer input's common mode, which rx_bias sets, against the CTLE output's."""
-    vcm = figure(figures, "vcm_mv", deck) * 1e-3
-    if common_mode is not None and abs(vcm - common_mode) > COMMON_MODE_TOLERANCE:
-        raise LaneError(f"benches/{deck}.sp drives the slicer at {vcm * 1e3:.1f} mV, "
-                        f"the CTLE output sits at {common_mode * 1e3:.1f} mV")
+def trip_runs(bench, runs):
+    """Trips of the runs' planned codes, volts, keyed (kind, code), kind data or err.
+
+    A code searched by two data slicers gets their mean.
+    """
+    found = {}
+    for name, run in runs.items():
+        deck = trip_deck.deck(f"kiebitz-rx model stage: DAC trips behind the CTLE, {name}", bench.corner.vdd, run.plan,
+                              includes=("header.spice", "cells.spice", PULSE_LEVELS), positions=guess_places(run.plan),
+                              resolution=run.resolution, slicers=TRIP_SLICERS, circuit_file=TRIP_CIRCUIT,
+                              held=run.held)
+        log = bench.simulate(name, deck)
+        try:
+            trips = trip_deck.results(log, run.plan, TRIP_SLICERS, run.held)
+        except trip_deck.TripError as error:
+            raise LaneError(f"DAC trips, {name}: {error}") from error
+        for (slicer, code), value in trips.items():
+            found.setdefault(("err" if slicer == "err" else "data", code), []).append(value)
+    return {key: float(np.mean(values)) for key, values in found.items()}
+
+
+def dac_trips(bench, runs=TRIP_RUNS):
+    """Trips of both DACs at the model's codes, input-referred volts."""
+    return trip_runs(bench, runs)
 
 
 def reaches(trips):
@@ -478,16 +528,57 @@ def reaches(trips):
     return min(trips["data", 63], -trips["data", -63]), min(trips["err", 127], -trips["err", -127])
 
 
-def reach_report(bench):
-    """The DAC reaches from the CTLE run and the DAC step runs at the full codes only.
+def err_reach(trips):
+    return min(trips["err", 127], -trips["err", -127])
 
-    The figures are the model stage's data_reach_mv and err_reach_mv, from
-    the same decks at the same common mode, so a fault in a DAC is caught
+
+def reach_report(bench):
+    """The error DAC's reach from the model stage's trip deck at its full codes only.
+
+    The figure is the model stage's err_reach_mv, from the same deck with
+    the data slicers held at code 0, so a fault in the error DAC is caught
     without the rest of the model stage.
     """
-    common_mode, _ = ctle_figures(bench)
-    data_reach, err_reach = reaches(dac_trips(bench, common_mode, REACH_PLAN))
-    return f"data_reach_mv = {data_reach * 1e3:.3f}\nerr_reach_mv = {err_reach * 1e3:.3f}"
+    return f"err_reach_mv = {err_reach(dac_trips(bench, REACH_RUNS)) * 1e3:.3f}"
+
+
+# The offset bench's deck on the nominal cells, its input shorted: each
+# phase's pair of data slicers at mirrored codes +-16, as the lane's +h1
+# and -h1 pair, the error slicer at code 0, so the model's data step can
+# be held against it.
+OFFSET_DECK_CODES = {"even_up": 16, "even_lo": -16, "odd_up": -16, "odd_lo": 16, "err": 0}
+OFFSET_DECK_STEP  = 1e-3       # first step of each search, volts
+OFFSET_DECK_RESOLUTION = 0.25e-3
+
+
+def offset_deck_step(bench):
+    """The data DAC step (V a code) between codes -16 and +16 on the offset bench's deck, nominal cells."""
+    cells = "nominal_copies.spice"
+    try:
+        text = mismatch.copied(bench.corner.netlist.read_text(), offset_search.copies())
+    except (OSError, mismatch.MismatchError) as error:
+        raise LaneError(f"offset deck: {error}") from error
+    (bench.folder / cells).write_text(text)
+    searches = {slicer: offset_search.Search(code * GUESS_STEP, OFFSET_DECK_STEP, OFFSET_DECK_RESOLUTION)
+                for slicer, code in OFFSET_DECK_CODES.items()}
+    series = {slicer: search.guess for slicer, search in searches.items()}
+    control = offset_search.search_control(bench.corner.vdd, searches)
+    deck = offset_search.deck("kiebitz-rx model stage: data step on the offset deck", cells, OFFSET_DECK_CODES,
+                              series, control)
+    log = bench.simulate("offset_deck_step", deck)
+    try:
+        found = offset_search.search_results(log)
+    except offset_search.OffsetError as error:
+        raise LaneError(f"offset deck: {error}") from error
+    trips = {sign: np.mean([found[slicer]["trip_mv"] * 1e-3 for slicer, code in OFFSET_DECK_CODES.items()
+                            if code * sign > 0]) for sign in (1, -1)}
+    return float((trips[1] - trips[-1]) / 32)
+
+
+def step_report(blocks, offset_step):
+    """The model's data step beside the offset deck's."""
+    error_pct = 100 * abs(blocks.step_data - offset_step) / offset_step
+    return "\n".join([f"offset_deck_step_mv = {offset_step * 1e3:.4f}", f"step_drive_error_pct = {error_pct:.2f}"])
 
 
 def blocks_from(clock, trips):
@@ -553,12 +644,11 @@ def settle_time(time, clock, decision, vdd, change):
     return float(edges[index] - change)
 
 
-def settle_figure(bench, common_mode, trips, step_data):
+def settle_figure(bench, trips, step_data):
     """Settling of a data slicer's threshold after a code sign change."""
     waves_file = "settle_waves.txt"
     overrides = {"trip_63": f"{trips['data', 63]:.6e}", "step_data": f"{step_data:.6e}"}
     figures = bench_deck(bench, "settle", overrides, outputs=[waves_file], marker="run_end", tag="")
-    check_common_mode(figures, common_mode, "settle")
     change = figure(figures, "code_change_ns", "settle") * 1e-9
     time, vectors = bench.read(["v(clk)", "v(q)"], waves_file)
     try:
@@ -574,10 +664,10 @@ def transistor_blocks(bench):
         common_mode, noise = ctle_figures(bench)
     clock = bench_deck(bench, "clock", {"clock_step": f"{bench.settings.clock_step:.3e}"}, tag="",
                        nodeset="clock_nodeset.spice")
-    trips = dac_trips(bench, common_mode)
+    trips = dac_trips(bench)
     blocks = blocks_from(clock, trips)
     if common_mode is not None:
-        settle = settle_figure(bench, common_mode, trips, blocks.step_data)
+        settle = settle_figure(bench, trips, blocks.step_data)
     if "deser" not in behavioural:
         latency = DESER_LATENCY * UI
     return BlockFigures(blocks, trips, common_mode, noise, settle, latency)
@@ -603,7 +693,9 @@ echo run_end
 """
     figures = cornerlib.printed_figures(bench.simulate("clock_behavioural", deck))
     delay = figure(figures, "ck0_cross_s", "behavioural clock") - 100e-12
-    trips = {(kind, code): code * BEHAVIOURAL_STEP for kind, codes in TRIP_PLAN.items() for code in codes}
+    trips = {(kind, code): code * BEHAVIOURAL_STEP for kind, codes in (("data", (-63, -16, 16, 63)),
+                                                                     ("err", (-127, -64, 64, 127)))
+             for code in codes}
     return BlockFigures(blocks_from_stated(delay, trips), trips)
 
 
@@ -1170,6 +1262,8 @@ def main(argv=None):
             return
         stage = model_stage(bench)
         print(stage_report(stage), flush=True)
+        if args.stage == "model" and not behavioural:
+            print(step_report(stage.figures.blocks, offset_deck_step(bench)), flush=True)
         if args.write_case:
             write_case(args.write_case, case_dict(stage, bench.corner.name))
         case = training_case(bench, stage)

@@ -3,8 +3,9 @@ kiebitz-rx settle bench: data slicer threshold after a code sign change
 * settle.sp   Data slicer settling after a code sign change
 * ----------------------------------------------------------------------
 
-* Input level. The model stage replaces these with the DAC trip deck's
-* trip at code 63 and data step at the same corner. The input sits two
+* Input level. The model stage replaces these with its DAC trip deck's
+* trip at code 63 and data step at the same corner, both read behind the
+* CTLE as here. The input sits two
 * steps below the code-63 trip, so the decisions turn to 0 only once the
 * threshold lies within two codes of its final value.
 .param trip_63   = 152.5m
@@ -40,19 +41,20 @@ vclock clk_src 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period}
 rclock clk_src clk 50
 cclock clk 0 {cw_clock*wire_all*cscale}
 
-* The lane's own bias, as in the DAC step bench, so that the trip handed
-* in applies here: vcm is the CTLE output's common mode and vbn_dac the
-* shared DAC bias.
+* The lane's own front end, its input quiet (50 ohm a side to vcm, as the
+* AC-coupled channel leaves the pads at DC) and its calibration short
+* open, so that the trip handed in applies here; the input level is a
+* series source between the CTLE output and the slicer, as in the trip
+* deck.
 iref vdd iref 20u
-xbias iref vbn_ctle vbn_dac vcm vdd vss rx_bias
-
-* input, 50 ohm a side from vcm
-vinp inp_src vcm {vin/2}
-vinn inn_src vcm {-vin/2}
-rinp inp_src inp 50
-rinn inn_src inn 50
-cinp inp 0 {cw_slicer_in*wire_all*cscale}
-cinn inn 0 {cw_slicer_in*wire_all*cscale}
+vcal cal 0 0
+rfarp padp vcm {50*rscale}
+rfarn padn vcm {50*rscale}
+xfront padp padn ctlep ctlen cal calb iref vbn_dac vcm vdd vss frontend
+cinp ctlep 0 {cw_slicer_in*wire_all*cscale}
+cinn ctlen 0 {cw_slicer_in*wire_all*cscale}
+vinp inp ctlep {vin/2}
+vinn ctlen inn {vin/2}
 
 * ----------------------------------------------------------------------
 * Code, slicer and load
@@ -81,16 +83,14 @@ cmuxb mux_qb 0 {cw_decision*wire_loop*cscale}
 * unit's 0.8 uA.
 .options rshunt=1e10
 
-.save v(clk) v(q) v(vcm)
+.save v(clk) v(q)
 .tran 0.5p {t_stop} 0 1p
 .csparam change = {t_change}
 
 .control
 run
 let change_ns = change*1e9
-let vcm_mv = 1000*v(vcm)[length(v(vcm))-1]
 echo "code_change_ns = $&change_ns"
-echo "vcm_mv = $&vcm_mv"
 set wr_singlescale
 set wr_vecnames
 wrdata settle_waves.txt v(clk) v(q)

@@ -138,3 +138,28 @@ def mismatched(netlist_text, copies, seed):
         lines += [f"* {copy}: {leaf} with threshold mismatch, seed {seed}"] + body + [""]
         draws += drawn
     return "\n".join(lines) + "\n", draws
+
+
+def copied(netlist_text, copies):
+    """Netlist text with plain copies appended: each copy its leaf renamed, with no mismatch.
+
+    Decks written for a seed's mismatched copies run on the nominal cells
+    with these.
+    """
+    cells = subcircuits(netlist_text)
+    lines = [netlist_text.rstrip("\n"), ""]
+    for copy, leaf in copies.items():
+        if leaf not in cells:
+            raise MismatchError(f"the netlist has no subcircuit {leaf}")
+        if copy in cells:
+            raise MismatchError(f"the copy {copy} would replace a subcircuit of that name")
+        lines.append(f"* {copy}: {leaf} without mismatch")
+        for line in joined(cells[leaf]):
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                line = " ".join([words[0], copy] + words[2:])
+            elif words and words[0].lower() == ".ends":
+                line = f".ends {copy}"
+            lines.append(line)
+        lines.append("")
+    return "\n".join(lines) + "\n"

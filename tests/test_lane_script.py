@@ -357,6 +357,22 @@ def test_settle_time_fails(lane, levels, message):
         lane.settle_time(time, clock, q, VDD, 2e-9)
 
 
+def test_settle_figure(lane, monkeypatch):
+    time, clock, q = slicer_waves([(0, VDD), (7.03e-9, VDD), (7.031e-9, 0)])
+    asked = []
+
+    def bench_deck(bench, name, overrides=None, outputs=(), marker=None, tag=None, nodeset=None):
+        asked.append((name, overrides, list(outputs)))
+        return {"code_change_ns": 2.0}
+
+    bench = types.SimpleNamespace(corner=types.SimpleNamespace(vdd=VDD),
+                                  read=lambda names, file: (time, {"v(clk)": clock, "v(q)": q}))
+    monkeypatch.setattr(lane, "bench_deck", bench_deck)
+    settle = lane.settle_figure(bench, {("data", 63): 0.1525}, 2.465e-3)
+    assert settle == pytest.approx(4.9375e-9, abs=1.5e-12)
+    assert asked == [("settle", {"trip_63": "1.525000e-01", "step_data": "2.465000e-03"}, ["settle_waves.txt"])]
+
+
 def test_word_delay(lane):
     instants = 0.025e-9 + 0.5e-9 * np.arange(40)
     words = [0xFF] * 12 + [0x7F, 0x00, 0x13] + [0x00] * 25
@@ -756,22 +772,35 @@ def test_failed_bring_up_report(lane, failed_training):
         lane.logic_codes(failed_training)
 
 
-@pytest.mark.parametrize("stage, fails", [("model", False), ("lane", True)])
-def test_failed_bring_up_main(lane, failed_training, monkeypatch, capsys, stage, fails):
+# The offset deck's data step is read in the transistor model stage alone.
+@pytest.mark.parametrize("argv, fails, stepped", [
+    (["model"], False, True),
+    (["model", "--behavioural", "all"], False, False),
+    (["lane"], True, False),
+])
+def test_failed_bring_up_main(lane, failed_training, monkeypatch, capsys, argv, fails, stepped):
     bench = lane.Bench(types.SimpleNamespace(name="tt"), "transistor", None, "")
+    steps = []
     monkeypatch.setattr(lane, "setup", lambda *arguments: bench)
     monkeypatch.setattr(lane, "model_stage", lambda bench: model_stage(lane))
+    monkeypatch.setattr(lane, "offset_deck_step", lambda bench: steps.append(bench) or 2.5e-3)
     monkeypatch.setattr(lane, "training_case", lambda bench, stage: {})
     monkeypatch.setattr(lane, "lms_band", lambda case: "lms_band_codes = 0.5")
     monkeypatch.setattr(lane, "train", lambda bench, case: failed_training)
     monkeypatch.setattr(lane, "run_lane", lambda *arguments: pytest.fail("the lane ran without codes"))
     if fails:
         with pytest.raises(SystemExit, match="lane: the logic's bring-up ended in FAILED"):
-            lane.main([stage])
+            lane.main(argv)
     else:
-        lane.main([stage])
+        lane.main(argv)
     figures = printed_figures(capsys.readouterr().out)
     assert "training_word_clocks" not in figures and figures["training_ready"] == 0
+    assert steps == ([bench] if stepped else [])
+    if stepped:
+        assert figures["offset_deck_step_mv"] == pytest.approx(2.5)
+        assert figures["step_drive_error_pct"] == pytest.approx(1.2)
+    else:
+        assert "offset_deck_step_mv" not in figures and "step_drive_error_pct" not in figures
 
 
 # ----------------------------------------------------------------------
@@ -881,19 +910,22 @@ def test_first_compared_sample_sees_no_preamble(lane, name):
 # Reach stage
 # ----------------------------------------------------------------------
 
-def test_reach_report(lane, monkeypatch):
-    trips = {("data", 63): 0.146, ("data", -63): -0.1445, ("err", 127): 0.330, ("err", -127): -0.334}
-    plans = []
+@pytest.mark.parametrize("trips, reach", [
+    ({("err", 127): 0.330, ("err", -127): -0.334}, 330.0),
+    ({("err", 127): 0.336, ("err", -127): -0.3325}, 332.5),
+])
+def test_reach_report(lane, monkeypatch, trips, reach):
+    asked = []
 
-    def dac_trips(bench, common_mode=None, plan=None):
-        plans.append((common_mode, plan))
-        return {key: trips[key] for key in trips}
+    def dac_trips(bench, runs):
+        asked.append(runs)
+        return dict(trips)
 
-    monkeypatch.setattr(lane, "ctle_figures", lambda bench: (0.4644, 1.3e-3))
+    monkeypatch.setattr(lane, "ctle_figures", lambda bench: pytest.fail("the reach stage ran the CTLE bench"))
     monkeypatch.setattr(lane, "dac_trips", dac_trips)
-    figures = printed_figures(lane.reach_report(None))
-    assert plans == [(0.4644, {"data": (63, -63), "err": (127, -127)})]
-    assert figures == {"data_reach_mv": 144.5, "err_reach_mv": 330.0}
+    report = lane.reach_report(None)
+    assert asked == [lane.REACH_RUNS]
+    assert report.splitlines() == [f"err_reach_mv = {reach:.3f}"]
 
 
 def test_reach_equals_the_model_stage(lane):
@@ -902,3 +934,362 @@ def test_reach_equals_the_model_stage(lane):
     clock = {"clock_delay_ps": 24.5, "ck0_delay_ps": 21.2}
     blocks = lane.blocks_from(clock, trips)
     assert (blocks.data_reach, blocks.err_reach) == lane.reaches(trips) == (0.1445, 0.330)
+    assert lane.err_reach(trips) == blocks.err_reach
+
+
+# ----------------------------------------------------------------------
+# DAC trips behind the CTLE
+# ----------------------------------------------------------------------
+
+DATA_SLICERS = ("even_up", "even_lo", "odd_up", "odd_lo")
+MODEL_CODES  = {("data", code) for code in (16, -16, 63, -63)} | {("err", code) for code in (64, -64, 127, -127)}
+
+
+class CannedBench:
+    """Hands back a canned log for each run and keeps the decks."""
+
+    def __init__(self, logs, folder=None, netlist=None):
+        self.corner = types.SimpleNamespace(vdd=VDD, netlist=netlist)
+        self.folder, self.logs, self.decks = folder, logs, {}
+
+    def simulate(self, name, deck):
+        self.decks[name] = deck
+        return self.logs[name]
+
+
+def all_runs(lane):
+    return {**lane.TRIP_RUNS, **lane.REACH_RUNS}
+
+
+def test_trip_slicers(lane):
+    assert list(lane.TRIP_SLICERS) == [*DATA_SLICERS, "err"]
+    for key, slicer in lane.TRIP_SLICERS.items():
+        assert (slicer.name, slicer.bits) == (key, 7 if key == "err" else 6)
+
+
+def test_guess_places_scale_the_codes(lane):
+    scale = lane.GUESS_STEP / lane.trip_deck.NOMINAL_STEP
+    upper = lane.ERR_UPPER_SLOPE
+    places = lane.guess_places({"even_up": (0, 16, -63), "err": (0, 32, 64, -64, 127, -100)})
+    assert places["even_up"] == pytest.approx({0: 0, 16: 16 * scale, -63: -63 * scale})
+    assert places["err"] == pytest.approx({0: 0, 32: 32 * scale, 64: 64 * scale, -64: -64 * scale,
+                                           127: (64 + 63 * upper) * scale, -100: -(64 + 36 * upper) * scale})
+    assert places["even_up"][0] == places["err"][0] == 0
+
+
+def test_guess_places_rise_with_the_code(lane):
+    codes = tuple(range(-127, 128))
+    places = lane.guess_places({"err": codes, "odd_lo": codes[64:-64]})
+    for slicer in ("err", "odd_lo"):
+        values = list(places[slicer].values())
+        assert all(later > earlier for earlier, later in zip(values, values[1:]))
+        assert all(places[slicer][-code] == -places[slicer][code] for code in places[slicer])
+
+
+def test_guess_places_suit_every_run(lane):
+    for name, run in all_runs(lane).items():
+        places = lane.guess_places(run.plan)
+        lane.trip_deck.check_positions(run.plan, places)
+        lane.trip_deck.control(VDD, run.plan, places, resolution=run.resolution, slicers=lane.TRIP_SLICERS,
+                               held=run.held)
+        for slicer, codes in run.plan.items():
+            assert len({places[slicer][code] for code in codes}) == len(codes), (name, slicer)
+
+
+def test_every_run_names_all_five_slicers_once(lane):
+    for name, run in all_runs(lane).items():
+        assert sorted([*run.plan, *run.held]) == sorted(lane.TRIP_SLICERS), name
+        lane.trip_deck.check_plan(run.plan, lane.TRIP_SLICERS, run.held)
+
+
+def test_the_data_run_mirrors_each_pair(lane):
+    plan = lane.TRIP_RUNS["dac_trips_data"].plan
+    assert "err" not in plan
+    for phase in ("even", "odd"):
+        assert plan[f"{phase}_up"] == tuple(-code for code in plan[f"{phase}_lo"])
+    assert sum(code for slicer in DATA_SLICERS for code in plan[slicer]) == 0
+
+
+def test_the_data_run_holds_the_error_slicer(lane):
+    run = lane.TRIP_RUNS["dac_trips_data"]
+    assert run.held == {"err": lane.HELD_INPUT}
+    assert 0 < lane.HELD_INPUT <= lane.trip_deck.SEARCH_LIMIT
+    assert run.resolution == lane.trip_deck.RESOLUTION
+
+
+@pytest.mark.parametrize("name", ["dac_trips_err", "dac_trips_reach"])
+def test_the_error_runs_hold_the_data_slicers(lane, name):
+    run = all_runs(lane)[name]
+    assert list(run.plan) == ["err"]
+    assert sorted(run.held) == sorted(DATA_SLICERS)
+    assert sum(run.held.values()) == 0
+    for phase in ("even", "odd"):
+        assert run.held[f"{phase}_up"] == -run.held[f"{phase}_lo"] != 0
+    assert {abs(volts) for volts in run.held.values()} == {lane.HELD_INPUT}
+    assert run.resolution == pytest.approx(0.5e-3)
+
+
+def test_the_reach_run_searches_the_full_codes(lane):
+    assert {127, -127} <= {code for run in lane.REACH_RUNS.values() for code in run.plan["err"]}
+
+
+def test_the_trip_runs_hold_every_model_code(lane):
+    planned = {("err" if slicer == "err" else "data", code)
+               for run in lane.TRIP_RUNS.values() for slicer, codes in run.plan.items() for code in codes}
+    assert MODEL_CODES <= planned
+    assert not any(0 in codes for run in all_runs(lane).values() for codes in run.plan.values())
+
+
+def trip_log(trips):
+    lines = [f"trip_{slicer}_{f'm{-code}' if code < 0 else code} = {value}" for (slicer, code), value in trips.items()]
+    return "\n".join(lines + [f"state_{slicer} = 0" for slicer in (*DATA_SLICERS, "err")]) + "\n"
+
+
+# Code 0 is searched like any other code, and run_a's code 16 by two slicers
+def canned_runs(lane):
+    held = {"even_up": 0.01, "even_lo": -0.01, "odd_up": 0.01, "odd_lo": -0.01}
+    return {"run_a": lane.TripRun({"even_up": (16, 0), "even_lo": (16,), "odd_lo": (-16,)},
+                                  {"odd_up": -0.015, "err": 0.02}),
+            "run_b": lane.TripRun({"err": (64, -64)}, held, 0.5e-3)}
+
+
+LOGS = {"run_a": trip_log({("even_up", 16): 40.0, ("even_up", 0): 0.5, ("even_lo", 16): 41.0,
+                           ("odd_lo", -16): -39.0}),
+        "run_b": trip_log({("err", 64): 150.0, ("err", -64): -152.0})}
+
+
+def test_trip_runs_average_and_keep_code_zero(lane):
+    bench = CannedBench(LOGS)
+    trips = lane.trip_runs(bench, canned_runs(lane))
+    assert trips == pytest.approx({("data", 16): 40.5e-3, ("data", 0): 0.5e-3, ("data", -16): -39.0e-3,
+                                   ("err", 64): 0.150, ("err", -64): -0.152})
+    assert list(bench.decks) == ["run_a", "run_b"]
+    for name, deck in bench.decks.items():
+        lines = deck.splitlines()
+        assert name in lines[0]
+        assert {f".include {lane.TRIP_CIRCUIT}", f".include {lane.PULSE_LEVELS}"} <= set(lines)
+    assert "save time vcm even_up_q even_lo_q odd_lo_q" in bench.decks["run_a"].splitlines()
+    assert "save time vcm err_q" in bench.decks["run_b"].splitlines()
+
+
+def test_trip_runs_hold_the_held_slicers(lane):
+    bench = CannedBench(LOGS)
+    runs = canned_runs(lane)
+    lane.trip_runs(bench, runs)
+    for name, run in runs.items():
+        lines = bench.decks[name].splitlines()
+        for slicer, volts in run.held.items():
+            assert [line for line in lines if line.startswith(f"alter v{slicer}_")] == \
+                [f"alter v{slicer}_p dc = {volts / 2:.9e}", f"alter v{slicer}_n dc = {volts / 2:.9e}"]
+
+
+def test_trip_runs_start_from_the_guess_places(lane):
+    bench = CannedBench(LOGS)
+    lane.trip_runs(bench, canned_runs(lane))
+    for name, guesses in (("run_a", {"even_up": 16, "even_lo": 16, "odd_lo": -16}), ("run_b", {"err": 64})):
+        first = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in bench.decks[name].splitlines()
+                 if line.startswith("let v_")}
+        assert first == pytest.approx({f"let v_{slicer}": code * lane.GUESS_STEP for slicer, code in guesses.items()})
+
+
+@pytest.mark.parametrize("log, message", [
+    (LOGS["run_b"].replace("trip_err_m64 = -152.0\n", ""), "DAC trips, run_b: the err slicer has no trip at code -64"),
+    (LOGS["run_b"] + "trip_thr_16 = 40.0\n", "DAC trips, run_b: trip line of an unknown slicer"),
+    (LOGS["run_b"] + "trip_even_up_0 = 0.4\n", "DAC trips, run_b: trip line of an unknown slicer: trip_even_up_0"),
+])
+def test_trip_runs_name_the_failed_run(lane, log, message):
+    with pytest.raises(lane.LaneError, match=message):
+        lane.trip_runs(CannedBench({**LOGS, "run_b": log}), canned_runs(lane))
+
+
+def test_dac_trips_runs_the_trip_runs(lane, monkeypatch):
+    asked = []
+    monkeypatch.setattr(lane, "trip_runs", lambda bench, runs: asked.append(runs) or {})
+    lane.dac_trips(None)
+    assert asked == [lane.TRIP_RUNS]
+
+
+def test_each_run_hands_its_own_resolution_and_held_set_to_the_deck(lane, monkeypatch):
+    decks = lane.trip_deck.deck
+    asked = {}
+
+    def deck(title, vdd, plan, **options):
+        asked[title.rsplit(", ", 1)[1]] = (plan, options["held"], options["resolution"])
+        return decks(title, vdd, plan, **options)
+
+    runs = all_runs(lane)
+    logs = {name: trip_log({(slicer, code): 10.0 * code for slicer, codes in run.plan.items() for code in codes})
+            for name, run in runs.items()}
+    bench = CannedBench(logs)
+    monkeypatch.setattr(lane.trip_deck, "deck", deck)
+    lane.dac_trips(bench)
+    lane.reach_report(bench)
+    assert asked == {name: (run.plan, run.held, run.resolution) for name, run in runs.items()}
+    for name, run in runs.items():
+        lines = {line.strip() for line in bench.decks[name].splitlines()}
+        assert all(f"if hi_{slicer} - lo_{slicer} < {1.001 * run.resolution:.9e}" in lines for slicer in run.plan)
+    assert asked["dac_trips_err"][2] == asked["dac_trips_reach"][2] == pytest.approx(0.5e-3)
+
+
+# ----------------------------------------------------------------------
+# Data step on the offset deck
+# ----------------------------------------------------------------------
+
+OFFSET_TRIPS = {"even_up": 40.0, "even_lo": -38.0, "odd_up": -39.0, "odd_lo": 41.0, "err": 0.7}
+
+
+def offset_log(trips, states=None):
+    lines = []
+    for slicer, trip in trips.items():
+        lines += [f"trip_{slicer} = {trip}", f"width_{slicer} = 0.25",
+                  f"state_{slicer} = {(states or {}).get(slicer, 3)}", f"first_{slicer} = 1", f"probes_{slicer} = 6"]
+    return "\n".join(lines + ["cycles = 9", "run_end"])
+
+
+@pytest.fixture
+def leaves(lane, tmp_path):
+    """A netlist with a stand-in for every leaf the offset deck copies."""
+    path = tmp_path / "cells.spice"
+    names = sorted(set(lane.offset_search.copies().values()))
+    path.write_text("".join(f".subckt {name} a b\nR1 a b 1k\n.ends {name}\n" for name in names))
+    return path
+
+
+def test_offset_deck_codes(lane):
+    codes = lane.OFFSET_DECK_CODES
+    assert list(codes) == list(lane.offset_search.SLICERS)
+    assert sorted(codes[slicer] for slicer in DATA_SLICERS) == [-16, -16, 16, 16]
+    assert codes["err"] == 0
+
+
+def test_offset_deck_step(lane, leaves, tmp_path):
+    bench = CannedBench({"offset_deck_step": offset_log(OFFSET_TRIPS)}, tmp_path, leaves)
+    # (40.5 mV + 38.5 mV) over 32 codes
+    assert lane.offset_deck_step(bench) == pytest.approx(2.46875e-3)
+    lines = bench.decks["offset_deck_step"].splitlines()
+    assert ".include nominal_copies.spice" in lines
+    for slicer, code in lane.OFFSET_DECK_CODES.items():
+        assert f"* {slicer}, code {code}" in lines
+        assert f"vsp_{slicer} {slicer}_inp outp dc {code * lane.GUESS_STEP / 2:.9e}" in lines
+        assert f"let st_{slicer} = {lane.OFFSET_DECK_STEP:.9e}" in lines
+    copies = (tmp_path / "nominal_copies.spice").read_text()
+    assert all(f".subckt {copy} a b" in copies for copy in lane.offset_search.copies())
+    assert "delvtrand" not in copies
+
+
+def test_offset_deck_step_fails(lane, leaves, tmp_path):
+    bench = CannedBench({"offset_deck_step": offset_log(OFFSET_TRIPS, {"odd_up": 4})}, tmp_path, leaves)
+    with pytest.raises(lane.LaneError, match="offset deck: odd_up: no trip"):
+        lane.offset_deck_step(bench)
+    leaves.write_text(leaves.read_text().replace("err_dac", "other_dac"))
+    with pytest.raises(lane.LaneError, match="offset deck: the netlist has no subcircuit err_dac"):
+        lane.offset_deck_step(bench)
+    bench.corner.netlist = tmp_path / "missing.spice"
+    with pytest.raises(lane.LaneError, match="offset deck"):
+        lane.offset_deck_step(bench)
+
+
+@pytest.mark.parametrize("step_data", [2.47e-3, 2.53e-3])
+def test_step_report(lane, step_data):
+    report = lane.step_report(types.SimpleNamespace(step_data=step_data), 2.5e-3)
+    assert report.splitlines() == ["offset_deck_step_mv = 2.5000", "step_drive_error_pct = 1.20"]
+
+
+# ----------------------------------------------------------------------
+# Trip and settle circuits
+# ----------------------------------------------------------------------
+
+def spice_devices(path):
+    """Device lines by name, lower case, with continuations folded; comments and control blocks are dropped."""
+    lines, control = [], False
+    for line in path.read_text().splitlines():
+        head = line.split()[0].lower() if line.strip() else ""
+        if head in (".control", ".endc"):
+            control = head == ".control"
+        elif control or not head or head.startswith(("*", ".")):
+            continue
+        elif line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    devices = {}
+    for line in lines:
+        name, *words = line.split()
+        assert name.lower() not in devices, f"{path.name}: {name} twice"
+        devices[name.lower()] = words
+    return devices
+
+
+def spice_seconds(path, name):
+    """A .param given in picoseconds, in seconds."""
+    value = next(line.split()[3] for line in path.read_text().splitlines() if line.split()[:2] == [".param", name])
+    assert value.endswith("p")
+    return float(value[:-1]) * 1e-12
+
+
+def cell_ports(cell):
+    if cell == "mux_latch":
+        # a b sel selb clk q qb vdd vss, as the dfe_phase level places it
+        return spice_devices(ROOT / "spice" / "dfe_phase.spice")["xmux"][:-1]
+    return subckt_ports(ROOT / "spice" / f"{cell}.spice", cell)
+
+
+def placed(devices, cell):
+    return {name: words for name, words in devices.items() if name.startswith("x") and words[-1] == cell}
+
+
+def test_ctle_trips_circuit_slicers(lane):
+    devices = spice_devices(lane.TRIP_CIRCUIT)
+    for name, slicer in lane.TRIP_SLICERS.items():
+        assert devices[f"v{name}_p"][:2] == [f"{name}_p", "ctlep"]
+        assert devices[f"v{name}_n"][:2] == ["ctlen", f"{name}_n"]
+        assert devices[f"v{name}_s"][:2] == [f"{name}_s", "0"]
+        for bit in range(slicer.bits):
+            assert devices[f"v{name}_m{bit}"][:2] == [f"{name}_m{bit}", "0"]
+        assert f"v{name}_m{slicer.bits}" not in devices
+        magnitude = [f"{name}_m{bit}" for bit in reversed(range(slicer.bits))]
+        cell = "err_slicer" if name == "err" else "slicer"
+        assert devices[f"x{name}"] == [f"{name}_p", f"{name}_n", "clk", f"{name}_s", *magnitude,
+                                       f"{name}_q", f"{name}_qb", "vbn_dac", "vdd", "vss", cell]
+
+
+def test_ctle_trips_circuit_loads(lane):
+    devices = spice_devices(lane.TRIP_CIRCUIT)
+    cells = [words[-1] for name, words in devices.items() if name.startswith("x")]
+    assert sorted(cells) == sorted(["frontend", "mux_latch", "mux_latch", "err_slicer", "err_slicer", "deser",
+                                    *["slicer"] * 4])
+    for name, words in devices.items():
+        if name.startswith("x"):
+            assert len(words) - 1 == len(cell_ports(words[-1])), name
+    front = dict(zip(cell_ports("frontend"), next(iter(placed(devices, "frontend").values()))))
+    assert (front["outp"], front["outn"], front["cal"], front["vcm"]) == ("ctlep", "ctlen", "cal", "vcm")
+    assert devices["vcal"] == ["cal", "0", "0"]
+    assert {tuple(words[:2]) for words in placed(devices, "mux_latch").values()} == \
+        {("even_up_q", "even_lo_q"), ("odd_up_q", "odd_lo_q")}
+    dummy = dict(zip(cell_ports("err_slicer"), devices["xdummy"]))
+    assert (dummy["inp"], dummy["inn"], dummy["vbn_dac"]) == ("ctlep", "ctlen", "vss")
+    assert all(dummy[port] == "vss" for port in ("s", "m6", "m5", "m4", "m3", "m2", "m1", "m0"))
+    deser = dict(zip(subckt_ports(lane.DESER_LOAD, "deser"), next(iter(placed(devices, "deser").values()))))
+    assert (deser["e_even"], deser["e_evenb"]) == ("err_q", "err_qb")
+
+
+def test_ctle_trips_clock_meets_the_search_timing(lane):
+    period, edge = (spice_seconds(lane.TRIP_CIRCUIT, name) for name in ("period", "edge"))
+    assert spice_devices(lane.TRIP_CIRCUIT)["vclock"][2:7] == ["pulse(0", "{vdd}", "{period/2}", "{edge}", "{edge}"]
+    assert lane.trip_deck.PERIOD == pytest.approx(period)
+    assert lane.trip_deck.FIRST_CROSS == pytest.approx(period / 2 + edge / 2)
+
+
+def test_settle_bench_sits_behind_the_front_end():
+    path = ROOT / "benches" / "settle.sp"
+    devices = spice_devices(path)
+    fronts = list(placed(devices, "frontend").values())
+    assert len(fronts) == 1
+    front = dict(zip(cell_ports("frontend"), fronts[0]))
+    assert (front["outp"], front["outn"], front["cal"]) == ("ctlep", "ctlen", "cal")
+    assert devices["vcal"] == ["cal", "0", "0"]
+    assert devices["vinp"] == ["inp", "ctlep", "{vin/2}"]
+    assert devices["vinn"] == ["ctlen", "inn", "{vin/2}"]
+    assert devices["xslicer"][:2] == ["inp", "inn"] and devices["xslicer"][-1] == "slicer"
+    assert not placed(devices, "rx_bias")
+    assert "vcm_mv" not in path.read_text()

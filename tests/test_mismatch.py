@@ -68,3 +68,23 @@ def test_sigma_scales_with_fins():
 def test_bad_requests_fail(copies, text):
     with pytest.raises(mismatch.MismatchError):
         mismatch.mismatched(text, copies, 1)
+
+
+def test_plain_copies_keep_body_and_ports():
+    text = mismatch.copied(NETLIST, {"pair_a": "pair", "load_a": "load"})
+    cells = mismatch.subcircuits(text)
+    assert cells["pair_a"][0] == ".subckt pair_a a b g vdd vss"
+    assert cells["pair_a"][1:-1] == cells["pair"][1:-1]
+    assert cells["pair_a"][-1] == ".ends pair_a"
+    assert cells["load_a"][1:-1] == ["NM1 x x vdd vdd pmos_lvt nfin=2"]
+    assert cells["pair"] == mismatch.subcircuits(NETLIST)["pair"]
+    assert "delvtrand" not in text
+
+
+@pytest.mark.parametrize("copies, message", [
+    ({"pair_a": "nosuch"}, "no subcircuit nosuch"),
+    ({"load": "pair"}, "would replace a subcircuit of that name"),
+])
+def test_bad_plain_copies_fail(copies, message):
+    with pytest.raises(mismatch.MismatchError, match=message):
+        mismatch.copied(NETLIST, copies)

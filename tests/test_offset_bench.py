@@ -584,3 +584,15 @@ def test_seed_ranges():
     for text in ("5-2", "a-b", ""):
         with pytest.raises(Exception):
             bench.seeds_of(text)
+
+
+# ----------------------------------------------------------------------
+# Deck timing
+# ----------------------------------------------------------------------
+
+def test_first_cross_follows_the_deck_clock():
+    params = {line.split()[1]: line.split()[3] for line in search.DECK.read_text().splitlines()
+              if line.startswith(".param ")}
+    period, delay, edge = (float(params[name].rstrip("p")) * 1e-12 for name in ("period", "ck_delay", "ck_edge"))
+    assert search.PERIOD == pytest.approx(period)
+    assert search.FIRST_CROSS == pytest.approx(delay + edge / 2)

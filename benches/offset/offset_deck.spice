@@ -30,7 +30,7 @@ vss  vss  0 0
 * at once would move each other's trip points.
 .param period    = 125p
 .param ck_delay  = 30p
-.param ck_edge   = 10p
+.param ck_edge   = 15p
 vck    ck_src 0 pulse(0 {vdd} {ck_delay} {ck_edge} {ck_edge} {period/2-ck_edge} {period})
 rck    ck_src ck 20
 cwck   ck     vss {2*cw_clock*wire_all*cscale}

@@ -19,7 +19,7 @@ DAC     = {"even_up": "thr_dac", "even_lo": "thr_dac", "odd_up": "thr_dac", "odd
 # each crossing: q has settled by then at every corner, and the DAC and
 # the series sources get 80 ps before the next sampling instant.
 PERIOD      = 125e-12
-FIRST_CROSS = 35e-12
+FIRST_CROSS = 37.5e-12
 READ_AFTER  = 45e-12
 TIME_STEP   = 1e-12
 
