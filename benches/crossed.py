@@ -38,7 +38,8 @@ CROSSINGS = {
 }
 
 ROW = re.compile(r"^row \S+, (met|missed)\b")
-FIGURES = re.compile(r"^(\S+) (\S+)(?: \S+=\S+)*: (\S+=\S+(?:, \S+=\S+)*)$")
+# signoff sim cuts a long figure line after its first figures
+FIGURES = re.compile(r"^(\S+) (\S+)(?: \S+=\S+)*: (\S+=\S+(?:, \S+=\S+)*)(?: and \d+ more)?$")
 
 
 class CrossedError(Exception):

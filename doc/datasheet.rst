@@ -214,13 +214,19 @@ gates are driven by gates sized to their load. The design note "Threshold DACs a
 and its reason.
 
 The DAC figures below come from the model cases that `make cases`, the
-model bench at every corner, wrote on commit 1f630dd (schematic).
-The model bench's DAC trip deck drives one data and one error slicer from
-rx_bias's vcm through 50 Ω a side and searches each trip, a probe a clock,
-to 0.25 mV. The data step is (trip(+16) − trip(−16))/32 and the error step
-(trip(+64) − trip(−64))/128. The settling is the time from a sign change of
-a data code from −63 to +63 to the last wrong decision, with the input two
-steps short of the new trip (settle bench, same run).
+model bench at every corner, wrote on commit fca4a9f (schematic). The
+model stage reads them behind the lane's own front end with its input
+quiet, each slicer fed from the CTLE output through series sources of its
+own and loaded as in the lane, and searches each trip, a probe a clock. The
+four data slicers are searched at once at mirrored codes, as the lane's
++h1 and −h1 pair of a phase, to 0.25 mV, and the error slicer alone to
+0.5 mV, because a slicer's kick on the shared CTLE output moves the
+others' trips by about 1.1 % of its own threshold. The data step is
+(trip(+16) − trip(−16))/32 and the error step (trip(+64) − trip(−64))/128.
+The settling is the time from a sign change of a data code from −63 to +63
+to the last wrong decision, with the input two steps short of the new trip
+(settle bench behind the same front end, same run). The offset bench's
+deck, on the nominal cells, gives the data step beside it.
 
 .. list-table::
    :header-rows: 1
@@ -232,39 +238,50 @@ steps short of the new trip (settle bench, same run).
      - ff
      - ff_hot
    * - Data DAC step, codes ±16 (mV)
-     - 2.218
-     - 2.288
-     - 2.312
-     - 2.570
+     - 1.867
+     - 1.969
+     - 1.867
+     - 2.211
+   * - Data DAC step on the offset bench's deck (mV)
+     - 1.844
+     - 1.977
+     - 1.906
+     - 2.258
    * - Data DAC reach, codes ±63, smaller sign (mV)
-     - 130.9
-     - 140.1
-     - 136.3
-     - 163.6
+     - 116.4
+     - 128.4
+     - 118.1
+     - 147.9
    * - Error DAC step, codes ±64 (mV)
-     - 2.119
-     - 2.297
-     - 2.170
-     - 2.682
+     - 1.939
+     - 2.162
+     - 1.932
+     - 2.471
    * - Error DAC reach, codes ±127, smaller sign (mV)
-     - 314.2
-     - 391.2
-     - 305.4
-     - 413.2
+     - 295.5
+     - 379.6
+     - 280.8
+     - 391.1
    * - Settling after a sign change (ns)
      - 0.070
-     - 0.195
+     - 0.070
      - 0.070
      - 0.070
 
-Every step is at least 2.05 mV, the error DAC's at tt being the smallest
-at 2.119 mV. At ss and ff every step lies within 9 % of its tt value. At
-ff_hot the data step lies 15.9 % above tt and the error step 26.5 %, beyond
-the 25 % it should keep. Above code 64 the error DAC's trip grows by 2.84,
-3.88, 2.65 and 3.84 mV a code at tt, ss, ff and ff_hot, faster than its
-step below, because the DAC's current flows through the StrongARM's reset
-devices during reset and starts the integrating nodes apart. The model
-reads the measured trips, so the reach only gains from it.
+Behind the CTLE the data step is 14 to 19 % smaller than the 2.218, 2.288,
+2.312 and 2.570 mV that the earlier cases read from an ideal source behind
+50 Ω (commit 1f630dd), because the CTLE's output resistance lets each
+slicer's own kick oppose its threshold. The two decks agree within 2.1 %
+(own row step_drive, at most 5 %). The steps near zero now lie under the
+2.05 mV on which the design review's fix of a short error reach rested,
+but the reach that it protects holds, at 280.8 mV or more, because above
+code 64 the error DAC's trip grows by 2.72, 3.85, 2.50 and 3.71 mV a code at
+tt, ss, ff and ff_hot. The DAC's current flows through the StrongARM's
+reset devices during reset and starts the integrating nodes apart, so the
+upper codes gain. At ss and ff every step lies within 12 % of its tt value.
+At ff_hot the data step lies 18.4 % above tt and the error step 27.4 %,
+beyond the 25 % it should keep. The data reach at ff, 118.1 mV, meets the
+118 mV that the plan asks at ss and ff by 0.1 mV.
 
 The dac bench puts the stated mismatch (σ = 30 mV/√fins on every device)
 on one thr_dac and one err_dac with their StrongARMs and the shared bias,

@@ -29,7 +29,7 @@ plan took and the test or run that would fail if the fault came back.
      - Serious
      - err_dac with a 7-bit magnitude and a reach of at least 260 mV, data
        codes saturated at 63, LMS frozen with a flag on saturation.
-     - Own row err_reach on the model bench (error DAC reach measured at
+     - Own row err_reach on the reach bench (error DAC reach measured at
        code 127). Logic bench cases err_reach_top (trained at an error
        code of 121) and err_reach_beyond (saturation flag, codes frozen
        for 1,000 word clocks).
@@ -139,7 +139,7 @@ below. Each was checked against the design as built.
      - Serious
      - The DAC step is held at 2.05 mV or more at every corner, so 127
        steps reach 260 mV.
-     - Own row err_reach on the model bench: at least 260 mV at every
+     - Own row err_reach on the reach bench: at least 260 mV at every
        corner.
 
 3 Results against the second review
@@ -161,7 +161,11 @@ S4 was fixed by holding the step at or above 2.05 mV. The smallest error
 DAC step measured is 2.236 mV at ss, and the error DAC reaches 301.7 mV at
 ss, 317.5 mV at tt and 320.7 mV at ff (model bench, DAC step bench at each
 corner, schematic). The own row err_reach fails the run if the reach falls
-below 260 mV at any corner.
+below 260 mV at any corner. Behind the CTLE (lane note, section 2.1) the
+step near zero lies below 2.05 mV for both DACs at tt and ff and for the
+data DAC at ss, down to 1.867 mV, while the error reach stays at 280.8 mV
+or more, because the error DAC is steeper above code 64 (make cases on
+commit fca4a9f, schematic).
 
 4 Findings of the review of the typical lane
 ============================================
@@ -249,7 +253,9 @@ A finding whose part is not built yet names the run that will hold it.
        lies more than 10 mV from the CTLE bench's. Every trip is found by
        a coarse sweep and then a fine one (DAC step, loop, dac and offset
        benches). Part: benches/dac_step.sp, benches/settle.sp and the
-       block benches.
+       block benches. The model stage now reads its trips and the settle
+       bench behind the lane's own CTLE (lane note, section 2.1), so that
+       check is gone.
      - The model bench at every corner (step_data_mv, err_reach_mv and the
        own row err_reach), with ff_hot among them.
    * - L8
@@ -312,14 +318,15 @@ yet names the pending row that holds it open.
      - Serious
      - Open. The logic's data-level code (dLev, an error-slicer code)
        settles above the bend at tt and ss: 68 and 67 in the logic
-       bench's bring-ups, 67 and 66 in the model bench's training, and
-       51 and 35 at ff and ff_hot (CI check of commit b446a1d), while
-       the error codes of the LMS equilibrium lie between 25 and 52. The
-       model stage reads the error DAC at ±64 and ±127 only and draws a
-       straight line between them. Trips at nine codes of each sign were
-       measured at about 20 CPU minutes more in the CI, which the CI's
-       200 minutes cannot hold beside the logic's flow (lane note,
-       section 10.2). Part: benches/dac_trips.py.
+       bench's bring-ups, where the error codes of the LMS equilibrium
+       lie between 25 and 52 (CI check of commit b446a1d), and 71 and 67
+       in the model bench's training behind the CTLE, against 58 and 37
+       at ff and ff_hot (make cases on commit fca4a9f, schematic). The
+       model stage reads the error DAC at ±64 and ±127 only, behind the
+       CTLE, and draws a straight line between them. Nine codes of each
+       sign would add about 500 CPU s a model stage, about 65 CPU minutes
+       over the CI's eight model stages (lane note, section 10.2). Part:
+       benches/lane.py, benches/dac_trips.py and benches/ctle_trips.spice.
      - Own row h1_error_steps (at most 2.5 data steps) on the model bench
        at every corner. Pending model_dac_codes.
    * - C3
@@ -358,14 +365,17 @@ yet names the pending row that holds it open.
        the slicers from the CTLE.
      - Serious
      - trim_h1_error is referred to h1 in mV as the model's case sets it
-       (offset bench, third attempt). The model stage still reads its DAC
-       trips from an ideal source behind 50 Ω, now in one run with a
-       search a clock. Trips behind the real second stage run one after
-       another, since every slicer sees the same input, and were measured
-       at about 140 CPU minutes over the CI's eight model stages (lane
-       note, section 10.2). Part: benches/offset.py, benches/dac_trips.py.
-     - The offset bench at every corner (own row trim_h1_error). Pending
-       dac_step_drive.
+       (offset bench, third attempt). The model stage reads its DAC trips
+       behind the lane's own front end and CTLE with the lane's loads,
+       each slicer through its own series source, in a data run and an
+       error run (lane note, section 2.1). Part: benches/offset.py,
+       benches/lane.py and benches/ctle_trips.spice.
+     - Own row step_drive on the model bench at every corner (the model's
+       data step within 5 % of the offset deck's), and the offset bench's
+       own row trim_h1_error at every corner. trim_h1_error still misses
+       at ff with 9.23 mV (signoff sim of the offset bench on the working
+       tree that became commit fca4a9f, schematic): pending
+       kiebitz_rx:spec:trim_h1_error.
    * - G1
      - The LMS path is 1.5 word clocks long at the slow corner (−1,065 ps
        of setup slack at floorplan).
@@ -406,3 +416,82 @@ yet names the pending row that holds it open.
      - The flow bench's row flow_unconstrained (0 endpoints), and the
        layout fault tests/faults/flow_input_delay.patch, which leaves the
        input stage's 12 capture flops unconstrained.
+
+6 Findings of the review of the closed corners and the flow
+===========================================================
+
+The review of the closed corners and the flow covers the design after the
+corners work and the logic's flow: the re-sized CTLE, the error DAC with
+transmission-gate output switches, the DAC bench on transient trips, the
+registered LMS sums and the stock asap7 flow to global routing in the
+sign-off. Its figures come from committed notes, results and model cases,
+and none of them is simulated. The table gives each finding, the part
+that carries its fix and the run that would fail if the fault came back.
+A finding whose fix is not built yet names the pending row that holds it
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix and part
+     - Test or run
+   * - D1
+     - The model's DAC curve comes from a drive the lane never has. At ff
+       the model case put the data step at 2.31 mV while the offset deck
+       behind the real CTLE read 1.93 mV, so at h1 = 10 codes the lane's
+       slicers sat near 19.3 mV against the model's 23.1 mV, and the
+       lane's eye was read against the same model curve.
+     - Serious
+     - The model stage reads its DAC trips behind the lane's own front end
+       and CTLE, each slicer through its own series source with the
+       lane's loads, in a data run and an error run (lane note, section
+       2.1), and the lane reads its eye against those thresholds. The
+       offset deck's clock has clk_buf's edges (Offset bench, section 4).
+       Part: benches/lane.py, benches/ctle_trips.spice, benches/settle.sp
+       and benches/offset/offset_deck.spice.
+     - Own row step_drive on the model bench at every corner, the model's
+       data step within 5 % of the offset deck's: 1.27, 0.40, 2.05 and
+       2.08 % at tt, ss, ff and ff_hot (make cases on commit fca4a9f,
+       schematic).
+   * - D2
+     - The threshold DAC's monotonic row is stated over every code, but the
+       sign-off searches only the two carries of each DAC kind and sign
+       that a DC guide ranks weakest. A search of every carry at ss found
+       seed 3's thr_dac falling from −2 to −1 by 1.22 mV and from +3 to +4
+       by 1.68 mV, while a search's history moves a carry by up to 2.5 mV,
+       so a fall of one step is not resolved.
+     - Serious
+     - Open. The slicer's memory is not traced to its cause, and no
+       sign-off run reads every kind of thr_dac carry of both signs.
+     - Pending dac_every_carry.
+   * - D3
+     - thr_dac keeps the PMOS output switches whose thresholds made
+       err_dac's carries fall. Seed 2's odd_up steps 8.5 mV from −15 to
+       −16 at tt, and its residual there reads 4.20 or 8.26 mV (limit 8)
+       with the history of one decision.
+     - Serious
+     - Open. The output switches that repaired err_dac (Threshold DACs
+       and their bias, section 6.11), sized in proportion to each
+       source's weight, are not built into thr_dac.
+     - Pending offset_cal_rounding and dac_every_carry.
+   * - D4
+     - The sign-off times the logic on global-route estimates, not on the
+       routed block. Its flow bench stops at global routing, and the
+       routed figures (164.2 ps of setup and 24.4 ps of hold slack, 0
+       violations) come from one make flow run of commit 4690b6a.
+     - Serious
+     - Open. The flow bench does not route in the sign-off.
+     - Pending flow_route.
+   * - D5
+     - The CTLE re-size moved the ISI from h1 into the tail, where no tap
+       reaches it. The residual ISI beyond h1 went from 0.20, 0.33, 0.20
+       and 0.22 of h0 to 0.36, 0.25, 0.51 and 0.54 at tt, ss, ff and
+       ff_hot, and at tt h2 is now larger than h1.
+     - Serious
+     - Open. Both CTLE stages share one zero, and a low-frequency
+       zero-pole pair for the tail is not built.
+     - Pending residual_isi_tail.

@@ -32,6 +32,14 @@ def test_summary_keeps_rows_and_figures():
     assert len(lines) == 2
 
 
+def test_summary_keeps_a_cut_figure_line():
+    output = ("model ss temp=-20.0: step_data_mv=1.9, h1_ratio=-0.126 and 10 more\n"
+              "row h1_ratio, missed on the schematic: -0.126 (at least 0) at ss temp=-20.0\n")
+    lines = crossed.summary(output)
+    assert lines[0] == "model ss temp=-20.0: step_data_mv=1.9, h1_ratio=-0.126 and 10 more"
+    assert len(lines) == 2
+
+
 @pytest.mark.parametrize("output", ["", "signoff: no such bench\n", "ctle tt: peaking_db=1\n"])
 def test_summary_without_row_fails(output):
     with pytest.raises(crossed.CrossedError):

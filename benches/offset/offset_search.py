@@ -24,7 +24,7 @@ READ_AFTER  = 45e-12
 TIME_STEP   = 1e-12
 
 # Quiet stretch of each cycle, from QUIET_AFTER past a read to
-# QUIET_UNTIL before the next read (5 ps before the rising edge starts).
+# QUIET_UNTIL before the next read (2.5 ps before the rising edge starts).
 # Only there may a step exceed TIME_STEP. It begins after the SR latches'
 # keeper nodes have discharged behind the falling edge: their charge lies
 # below the truncation error's floor, so longer steps through that

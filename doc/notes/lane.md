@@ -6,11 +6,11 @@ The lane bench and the model bench are one script, benches/lane.py, run at one c
 
 | Command | Runs | Prints |
 |---|---|---|
-| `lane.py model` | the block benches, the pulse response and the model | the model's figures and the block figures of section 2 |
+| `lane.py model` | the block benches, the pulse response, the model and the data step on the offset deck | the model's figures, the block figures of section 2 and step_drive_error_pct |
 | `lane.py model --write-case PATH` | the same | the same, and writes the corner's model case (section 7) |
 | `lane.py lane` | the model stage, then the whole transistor lane with PRBS7 | the model's figures, then the lane's |
 | `lane.py code-delay` | the whole transistor lane with the input shorted and every code stepped | the delay from a code change to the words (section 6) |
-| `lane.py reach` | the CTLE run and the DAC trip run at codes +-63 and +-127 | data_reach_mv and err_reach_mv, from the same deck as in the model stage |
+| `lane.py reach` | the error run alone at codes ±127 (section 2.1) | err_reach_mv, from the same deck as in the model stage |
 | `lane.py lane --reference` | the lane stage at the reference time steps and run lengths, in a folder of its own (section 10) | as `lane.py lane` |
 
 Each stage runs in its own folder, build/lane/CORNER/STAGE, or in SIGNOFF_DIR under signoff. A run with behavioural views (`--behavioural`) uses a folder of its own with the suffix _behavioural, and prints no block figure of a block that is behavioural. A case and the code delay are made on transistors only.
@@ -21,63 +21,88 @@ Every stage appends the CPU seconds of each ngspice run, of the logic's training
 
 ## 2 Model stage
 
-The model stage runs the block benches in the order below, each at the stage's corner, and then the two pulse runs.
+The model stage runs the block benches in the order below, each at the stage's corner, and then the two pulse runs. The model bench (`lane.py model`) then runs the offset bench's deck as well, and the lane stage does not.
 
 | Run | Deck | Figures taken |
 |---|---|---|
 | CTLE | benches/ctle.sp | output common mode (out_cm_v), output noise from 1 MHz to 16 GHz |
 | Clock | benches/clock.sp | clock-path delay and ck0 delay |
-| DAC trips, one run | benches/dac_trips.py with benches/dac_trips.spice, codes 16, 63, -63, -16 (data) and 64, 127, -127, -64 (error) | trips |
+| DAC trips, data run | benches/dac_trips.py with benches/ctle_trips.spice, even_up at 16, even_lo at −16, odd_up at 63 and odd_lo at −63 | data trips (section 2.1) |
+| DAC trips, error run | the same deck, the error slicer at 64, 127, −127 and −64 | error trips (section 2.1) |
 | Settle | benches/settle.sp | settle_ns |
 | Pulse, two runs | lane deck up to the DFE | pulse response at the CTLE output |
+| Offset deck, model bench only | benches/offset/offset_deck.spice with nominal copies of its cells | offset_deck_step_mv and step_drive_error_pct |
 
-The DAC trip run and the settle bench both drive the slicers from rx_bias's vcm, and the stage fails a run whose vcm lies more than 10 mV from the CTLE run's output common mode, so the slicers are driven at the common mode they see in the lane.
+Both trip runs and the settle bench sit behind the lane's own front end and CTLE, with the input quiet and the calibration short open (sections 2.1 and 4). Every trip is therefore read at the CTLE output's common mode and with the CTLE as the slicers' drive.
 
-The DAC trip run holds the data slicer and the error slicer with their mux-latch input loads, as the four DAC step runs before it did, and searches both at once, a probe a clock. At each 8 GHz clock the control block reads each slicer's decision 50 ps after the clock edge and sets its next differential input. From a guess a search steps away from its first decision, doubling the step from 2 mV, until the decision turns, and then halves the bracket down to 0.25 mV. The trip is the bracket's middle. A slicer then takes its next code and passes over its decisions for 2 clocks, 4 after a sign change. The guess is the opposite code's trip mirrored where that was searched, and otherwise the last trip extrapolated along the slope found so far. A probe is held at 0.6 V at most, and a search that has not turned there fails the run, as does one that runs out of its 28 probes. The whole run takes 42 clocks at tt.
+A trip run searches several slicers at once, a probe a clock. At each 8 GHz clock the control block reads each slicer's decision 50 ps after the clock's rising crossing and sets its next differential input. From a guess a search steps away from its first decision, doubling the step from 2 mV, until the decision turns, and then halves the bracket down to the run's resolution. The trip is the bracket's middle. A slicer then takes its next code and passes over its decisions for 2 clocks, 4 after a sign change. The guess is the opposite code's trip mirrored where that was searched, with a first step of 1 mV, and otherwise the last trip extrapolated along the slope found so far. The first guess places the code on a nominal curve of 2.0 mV a code, 1.4 times as steep above error code 64, which decides no figure. A probe is held at 0.6 V at most, and a search that has not turned there fails the run, as does one that runs out of its 28 probes.
 
-The trips at tt against the four DAC step runs (ramps up and down, each trip the mean of the two crossings) are listed below (schematic, tt; the DAC step runs from the committed case made before).
+On the earlier trip deck, which drove the data and error slicers from an ideal source behind 50 Ω, every trip of the search lay within 0.92 mV of the four DAC step runs at tt (ramps up and down, each trip the mean of the two crossings). The search read both trips at ±16 about 0.9 mV further out, so its data step was 2.3 % larger (2.211 against 2.162 mV). The ramps cancel the slicer's memory of its last decision by averaging the two directions, while a search's last probes follow its own path, and the slicer's memory is 0.55 to 0.83 mV (DAC settle bench). That run cost 78 CPU s at tt on a loaded machine, against 239 s for the four DAC step runs on the same machine.
 
-| Code | data, ramps (mV) | data, search (mV) | Code | error, ramps (mV) | error, search (mV) |
-|---|---|---|---|---|---|
-| 16 | 34.537 | 35.425 | 64 | 135.056 | 135.325 |
-| -16 | -34.637 | -35.550 | -64 | -135.074 | -135.700 |
-| 63 | 130.823 | 130.861 | 127 | 312.289 | 311.911 |
-| -63 | -131.436 | -131.486 | -127 | -311.752 | -312.036 |
-
-Every trip lies within 0.92 mV of the ramps. The search reads both trips at ±16 about 0.9 mV further out, so the data step is 2.3% larger (2.211 against 2.162 mV). The ramps cancel the slicer's memory of its last decision by averaging the two directions, while a search's last probes follow its own path, and the slicer's memory is 0.55 to 0.83 mV (DAC settle bench). The run cost 78 CPU s at tt on a loaded machine, against 239 s for the four DAC step runs on the same machine.
-
-The stage prints these figures beside the model's own (h0_mv, h1_mv, model_instant_ps and the rest).
+The data step is the trip at +16 less the trip at −16, over 32, and the error step the same between ±64, over 128. Each reach is the smaller magnitude of the trips at the full codes (±63 and ±127). The stage prints these figures beside the model's own (h0_mv, h1_mv, model_instant_ps and the rest), and the figures below.
 
 | Figure | Definition |
 |---|---|
-| data_dac_offset_mv | mean of the data slicer's trips at codes +16 and -16 |
-| err_dac_offset_mv | mean of the error slicer's trips at codes +64 and -64 |
+| data_dac_offset_mv | mean of even_up's trip at code +16 and even_lo's at −16 |
+| err_dac_offset_mv | mean of the error slicer's trips at codes +64 and −64 |
 | ctle_noise_mv | CTLE output noise, rms, differential |
 | settle_ns | code sign change to the first clock edge from which the decisions are settled (section 4) |
 | deser_latency_ns | sampling of a word's last bit to the edge that launches the word (section 5) |
+| offset_deck_step_mv | data step on the offset bench's deck, model bench only |
+| step_drive_error_pct | the model's data step against offset_deck_step_mv, in % of the latter, model bench only |
 
-The offsets resolve to the search's 0.25 mV bracket.
+The offsets resolve to the searches' brackets, 0.25 mV for the data DAC and 0.5 mV for the error DAC.
 
 The stage also prints h2_mv, h1_ratio (h1 over h0), residual_isi_mv (the sum of |c| over every cursor but h0 and h1), the width of the sign-sign loop's equilibrium in error codes (lms_band_above_codes, lms_band_below_codes and the wider, lms_band_codes, from kiebitz.lanemodel's error_ranges on the stage's own case) and h1_error_steps, the distance in data steps between the pulse's h1 and the h1 that the data slicers' thresholds give at the logic's codes, both read on the model's DAC curve.
 
-The figures at the four corners are listed below (schematic, `make cases` on the commit that wrote the present cases, which runs `lane.py model` at each corner).
+The offset deck (Offset bench, section 1) runs on nominal copies of its cells, with its input shorted and its own decision loads. It holds even_up at +16, even_lo at −16, odd_up at −16, odd_lo at +16 and the error slicer at 0, and searches all five to 0.25 mV. offset_deck_step_mv is the mean of the two trips at +16 less the mean of the two at −16, over 32. The own row step_drive holds step_drive_error_pct at 5 % or less at every corner, so that the offset bench's threshold at trim ± h1 and the model rest on one DAC curve.
+
+The figures at the four corners are listed below (schematic, `make cases` on commit fca4a9f, which runs `lane.py model` at each corner, the four side by side).
 
 | Figure | tt | ss | ff | ff_hot |
 |---|---|---|---|---|
-| h0, h1, h2 (mV) | 144.09, 3.24, 9.42 | 150.32, -0.61, -1.47 | 114.00, 21.85, 13.82 | 91.18, 21.49, 11.94 |
-| h1 / h0 | 0.022 | -0.004 | 0.192 | 0.236 |
-| Residual ISI (mV) | 51.96 | 37.95 | 58.10 | 49.02 |
-| Sign-sign loop's equilibrium (codes) | 0.93 | 0.16 | 0.81 | 0.66 |
+| h0, h1, h2 (mV) | 143.92, 4.02, 9.35 | 150.99, −2.86, −1.00 | 113.42, 23.15, 14.09 | 91.53, 20.64, 11.77 |
+| h1 / h0 | 0.028 | −0.019 | 0.204 | 0.226 |
+| Residual ISI (mV) | 51.43 | 37.98 | 57.39 | 49.42 |
+| Sign-sign loop's equilibrium (codes) | 0.80 | 0.44 | 0.60 | 0.67 |
 | Clock path (ps) | 25.00 | 31.25 | 20.34 | 22.65 |
-| Data DAC step, reach (mV) | 2.218, 130.9 | 2.288, 140.1 | 2.312, 136.2 | 2.570, 163.6 |
-| Error DAC step, reach (mV) | 2.117, 311.9 | 2.246, 413.4 | 2.197, 312.2 | 2.627, 413.0 |
-| Settle time (ns) | 0.070 | 0.195 | 0.070 | 0.070 |
-| h1, dLev found by the logic (codes) | 1, 67 | 0, 66 | 10, 52 | 8, 35 |
-| Training (word clocks) | 4431 | 4360 | 4507 | 3919 |
-| Model eye at the logic's codes (mV) | 219.6 | 250.4 | 143.4 | 113.5 |
-| h1_error_steps | 0.46 | 0.26 | 0.55 | 0.36 |
+| Data DAC step, reach (mV) | 1.867, 116.4 | 1.969, 128.4 | 1.867, 118.1 | 2.211, 147.9 |
+| Error DAC step, reach (mV) | 1.939, 295.5 | 2.162, 379.6 | 1.932, 280.8 | 2.471, 391.1 |
+| Settle time (ns) | 0.070 | 0.070 | 0.070 | 0.070 |
+| Offset deck's data step (mV) | 1.844 | 1.977 | 1.906 | 2.258 |
+| step_drive_error_pct | 1.27 | 0.40 | 2.05 | 2.08 |
+| h1, dLev found by the logic (codes) | 1, 71 | −1, 67 | 12, 58 | 8, 37 |
+| Training (word clocks) | 4794 | 4873 | 4824 | 4142 |
+| Model eye at the logic's codes (mV) | 222.4 | 252.1 | 147.0 | 116.7 |
+| h1_error_steps | 1.15 | 0.45 | 0.40 | 1.34 |
 
-The committed cases were written with ss's pulse runs still at 2 ps. With them at 1 ps (section 10.1) the sign-off run of the CI check of commit 35f44d0 gave at ss h0 151.0 mV, h1 −2.9 mV, h1/h0 −0.019, an equilibrium of 0.40 codes, h1_error_steps 1.25 and the same codes (0 and 66) in 4402 word clocks.
+The cases before, with the trips read from an ideal source behind 50 Ω, are listed below (schematic, `make cases` on commit 1f630dd).
+
+| Figure | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| Data DAC step, reach (mV) | 2.218, 130.9 | 2.288, 140.1 | 2.312, 136.3 | 2.570, 163.6 |
+| Error DAC step, reach (mV) | 2.119, 314.2 | 2.297, 391.2 | 2.170, 305.4 | 2.682, 413.2 |
+| Settle time (ns) | 0.070 | 0.195 | 0.070 | 0.070 |
+| h1, dLev found by the logic (codes) | 1, 67 | 0, 65 | 10, 53 | 8, 34 |
+
+Behind the CTLE the data step is 16 %, 14 %, 19 % and 14 % smaller at tt, ss, ff and ff_hot. The steps near zero then lie below the 2.05 mV that the fix of finding S4 of the design review assumed (a step of at least 2.05 mV, so that 127 steps reach 260 mV), for both DACs at tt and ff and for the data DAC at ss. The error reach that S4 protects is still 280.8 mV or more, because the error DAC is steeper above code 64, at 1.94 mV a code up to 64 and 2.72 mV a code from 64 to 127 at tt.
+
+### 2.1 Trips behind the CTLE
+
+The trip deck (benches/ctle_trips.spice) holds the lane's front end as in the frontend level, with its input quiet (50 Ω a side returned to vcm) and the calibration short open, the CTLE output wire and the lane's five slicers. Each slicer takes the CTLE output through its own pair of series sources, as in the offset deck, so a probe moves one slicer's input and no other. The slicers carry the lane's loads: both mux-latches with their selects crossed, the error slicer's odd-phase dummy, the decision wires and the deserialiser's input latches of the pulse runs (section 3). One ideal clock with 15 ps edges, behind 20 Ω and twice the clock wire, clocks every slicer and latch.
+
+The trips are read in the two runs listed below. A slicer that searches nothing is held at code 0 with a fixed input, away from its trip, because a slicer that sits on its trip goes metastable every clock.
+
+| Run | Searched | Held at code 0 | Resolution |
+|---|---|---|---|
+| Data | even_up at +16, even_lo at −16, odd_up at +63, odd_lo at −63 | err at +20 mV | 0.25 mV |
+| Error | err at 64, 127, −127 and −64, in that order | even_up and odd_up at +20 mV, even_lo and odd_lo at −20 mV | 0.5 mV |
+
+The slicers share the CTLE output, and a slicer's kick on it moves every other slicer's trip by about 1.1 % of that slicer's own threshold (section 11.9). In the lane the +h1 and −h1 slicers of a phase sample together at mirrored thresholds. The data run therefore places the data slicers in mirrored pairs, and no two kinds search at once. `lane.py reach` runs the error run alone at 127 and −127.
+
+The clock's edge matches clk_buf's. At the slicers the clock's 20 to 80 % rise is 9.1 ps with 15 ps edges behind 20 Ω, 8.8 ps from clk_buf's ck0 (fall 7.7 ps) and 6.1 ps with 10 ps edges (scratch transients, tt, schematic). The data run read ±16 at 29.875 / −29.875 mV and ±63 at 116.375 / −118.125 mV with 15 ps edges, and the same to the last digit with clk_buf itself driving the slicers' clock. With 10 ps edges it read 29.125 / −28.125 mV and 111.875 / −111.875 mV (scratch runs of the data run, tt, schematic).
+
+KLU took 54.5 CPU s on the data run against 60.7 s with Sparse, with the same trips, and `.options noopiter gminsteps=0` took 58.9 s (scratch runs, tt, schematic). Neither is used, because KLU stalled the offset deck at the start of a run (Offset bench, section 4) and the option saves little.
 
 ## 3 Pulse runs
 
@@ -94,11 +119,11 @@ The effect was checked at tt with `lane.py model --corner tt` before and after t
 
 ## 4 Code settling
 
-The settle bench (benches/settle.sp) clocks one data slicer (strongarm, thr_dac and sr_latch) at 8 GHz from a 0-to-vdd pulse with 15 ps edges behind 50 ohm and the 4 fF clock wire. Its inputs are driven through 50 ohm a side from the CTLE output's common mode and carry the 3 fF slicer wire. The slicer's q drives input a of a mux-latch that selects it, as in its DFE phase, and the mux-latch drives the 1 fF decision wire. The DAC reference is the DAC step bench's, 10 uA into a 4-fin lvt diode, so the trips handed in apply.
+The settle bench (benches/settle.sp) clocks one data slicer (strongarm, thr_dac and sr_latch) at 8 GHz from a 0-to-vdd pulse with 15 ps edges behind 50 ohm and the 4 fF clock wire. It sits behind the lane's own front end, as the trip runs do (section 2.1), with the input quiet (50 ohm a side returned to vcm) and the calibration short open, and the DAC takes the front end's vbn_dac. The slicer's input is a series source between the CTLE output, which carries the 3 fF slicer wire, and the slicer, so the trip at code 63 handed in applies. The slicer's q drives input a of a mux-latch that selects it, as in its DFE phase, and the mux-latch drives the 1 fF decision wire.
 
-The code is held at -63 and its sign changes to +63 at 1 ns, with a 20 ps edge. The input is held at the trip of code 63 less two data steps, both from the DAC step runs of the same stage. The decisions therefore read 1 before the change and turn to 0 only once the threshold is within two codes of its final value.
+The code is held at -63 and its sign changes to +63 at 1 ns, with a 20 ps edge. The series source is held at the trip of code 63 less two data steps, both from the data run of the same stage. The decisions therefore read 1 before the change and turn to 0 only once the threshold is within two codes of its final value.
 
-A decision is read 100 ps after each rising clock edge. settle_ns runs from the code change to the first clock edge from which every decision up to the end of the run is 0. The search takes every edge of the run. It fails, and prints no figure, when a decision before the change is 0, when the last decision is 1, when fewer than 16 edges (2 ns) of zeros end the run, or when a decision lies between a quarter and three quarters of vdd. The run lasts 4 ns after the change, so a change that takes longer than about 2 ns fails the run.
+A decision is read 100 ps after each rising clock edge. settle_ns runs from the code change to the first clock edge from which every decision up to the end of the run is 0. The search takes every edge of the run. It fails, and prints no figure, when a decision before the change is 0, when the last decision is 1, when fewer than 16 edges (2 ns) of zeros end the run, or when a decision lies between a quarter and three quarters of vdd. The run lasts 4 ns after the change, so a change that takes longer than about 2 ns fails the run. Behind the front end settle_ns reads 0.070 ns at every corner, where ss read 0.195 ns with the slicer driven from vcm through 50 ohm a side (section 2).
 
 ## 5 Deserialiser latency
 
@@ -131,7 +156,7 @@ With the input shorted, a decision turns as soon as the threshold passes zero, h
 | instant_s | the model's chosen sampling instant after the bit's launch |
 | pre_cursors | 2 |
 | cursors_v | cursors c-2 to c24 of the pulse response at that instant |
-| data_dac_trips_v | data slicer trips at codes -63, -16, 16 and 63 |
+| data_dac_trips_v | data slicer trips at codes -63, -16, 16 and 63 (odd_lo, even_lo, even_up and odd_up, section 2.1) |
 | err_dac_trips_v | error slicer trips at codes -127, -64, 64 and 127 |
 | ctle_noise_v_rms | CTLE output noise |
 | slicer_noise_v_rms | 1 mV, the slicer noise that the voltage budget assumes |
@@ -193,7 +218,7 @@ The costs are listed below in CPU seconds, every ngspice run on one thread (sche
 
 The lane run alone cost about 1.5 CPU seconds a bit in those runs, and 3.65 to 3.93 in the runs below, with the present DAC cells. The deserialiser's 530 devices are about half of the lane's devices. Nearly all of a run's time goes into the device evaluation at its time points, whose step is held at 1 ps or less, so the cost follows the simulated time and not the operating point (5 s of a pulse run).
 
-Four cuts leave every trip, cursor and lane figure as it was. Each DAC step run stops after its last trip (section 2), the pulse runs end 32 UI after the pulse (section 3), and the settle run starts its code change at 1 ns. The lane run sends 338 bits after the 4 quiet ones instead of 370. They are 60 to settle, the 270 over which the eye, the energy and the pad offset are read, and 8 that cover the last compared bit's sampling instant and the eye-width sweep. Every word read after the 60 settling bits is still compared, 34 or 35 words depending on the word clock's phase, and 254 bits are required. The runs before and after are compared below (schematic, `signoff sim` of benches model and lane at tt). The runs before the cuts are timed from their log files, one thread each, and those after from cpu_seconds.txt. The machine's load moved the CPU seconds of unchanged runs by up to a quarter, so the table also gives the simulated time and, where both versions of a deck ran side by side, their CPU seconds.
+Four cuts leave every trip, cursor and lane figure as it was. Each DAC step run, from which the model stage then took its trips, stopped after its last trip, the pulse runs end 32 UI after the pulse (section 3), and the settle run starts its code change at 1 ns. The lane run sends 338 bits after the 4 quiet ones instead of 370. They are 60 to settle, the 270 over which the eye, the energy and the pad offset are read, and 8 that cover the last compared bit's sampling instant and the eye-width sweep. Every word read after the 60 settling bits is still compared, 34 or 35 words depending on the word clock's phase, and 254 bits are required. The runs before and after are compared below (schematic, `signoff sim` of benches model and lane at tt). The runs before the cuts are timed from their log files, one thread each, and those after from cpu_seconds.txt. The machine's load moved the CPU seconds of unchanged runs by up to a quarter, so the table also gives the simulated time and, where both versions of a deck ran side by side, their CPU seconds.
 
 | Run | CPU s before | CPU s after | Side by side, before / after | Work, before / after |
 |---|---|---|---|---|
@@ -213,7 +238,7 @@ Scaled by the side-by-side ratios, the iteration count and the time points, the 
 
 The 60 settling bits were kept then, because the pulse response at tt still carried 0.11 mV 32 UI after the sampling instant and fell by only about 6 % a UI. They were later cut to 32 against a comparison of the whole lane (section 10.1).
 
-`lane.py reach` runs only the CTLE run and the DAC trip run at codes +-63 and +-127, and prints the same data_reach_mv and err_reach_mv as the model stage. It took 42 to 51 CPU s a corner in the sign-off run of a clean clone of commit 08fbc25 (schematic).
+`lane.py reach` runs the error run alone at codes ±127 (section 2.1) and prints err_reach_mv as the model stage reads it. Its cost behind the CTLE is not yet recorded. With the CTLE run and the earlier trip deck at ±63 and ±127 it took 42 to 51 CPU s a corner (sign-off run of a clean clone of commit 08fbc25, schematic).
 
 ### 10.1 The CI budget
 
@@ -239,11 +264,19 @@ The lane deck of the CI check of commit b446a1d at tt, run again with KLU beside
 
 The clock deck's eight runs each solved the same operating point by gmin stepping. It is now solved once, in a run of its own, and the others start from it as node sets. At tt every figure of the model bench stayed the same to the last printed digit, and the clock deck took 1.8 + 26.3 CPU s against 55.2 s before (`signoff sim` of the model bench at tt on commit ca2e0da against the CI check of commit 35f44d0, schematic).
 
-### 10.2 Trips behind the CTLE
+### 10.2 Cost of the trips behind the CTLE
 
-The model stage reads its DAC trips from slicers driven through 50 Ω from rx_bias's vcm, with the data and error slicers alone and an inverter as each decision's load. Reading them behind the real second ctle_stage, with every slicer of the lane on its output, was measured in a scratch deck (not committed): the second stage driven from vcm, the lane's whole DFE (four data slicers, the error slicer and its dummy, both mux-latches and the decision wires), the clock buffer and the pulse runs' deserialiser input stage as the load. It took 110.2 CPU s for 20 clocks (2.5 ns, operating point included) at tt, about 5.5 s a clock, against 1.3 s a clock for the present trip deck (54.9 CPU s for 42 clocks in `signoff sim` of the model bench at tt on commit ca2e0da, schematic). Both ran on a machine loaded by other simulations.
+The earlier trip deck, with the data and error slicers alone behind 50 Ω from rx_bias's vcm and an inverter as each decision's load, took 42 clocks and 54.9 CPU s at tt, about 1.3 s a clock (`signoff sim` of the model bench at tt on commit ca2e0da, schematic). A scratch deck with the second ctle_stage driven from vcm, the lane's whole DFE, the clock buffer and the pulse runs' deserialiser input stage took 110.2 CPU s for 20 clocks at tt, about 5.5 s a clock, on a machine loaded by other simulations. The earlier deck with both slicers searched at once at five data codes and nine error codes of each sign took 139 clocks and 207.7 CPU s at tt (scratch deck beside a CI run, schematic), and put the error DAC at 2.11 mV a code from 0 to 64 and 2.83 mV a code from 64 to 127.
 
-The searches behind one CTLE output cannot run side by side, because every slicer sees the same input. Five data codes and nine error codes of each sign are 28 trips, about 200 clocks at seven clocks a trip, or about 1,100 CPU s a model stage. The CI runs the stage eight times (the model and lane benches at four corners), about 140 CPU minutes against the 200 that the whole CI may take. The same 28 trips on the present deck, both slicers searched at once, were run at tt in a scratch deck that benches/dac_trips.py wrote for codes ±8, ±16, ±32, ±48 and ±63 (data) and ±8, ±16, ±32, ±48, ±64, ±80, ±96, ±112 and ±127 (error). It took 139 clocks and 207.7 CPU s beside a CI run, against 42 clocks and 54.9 s for the stage's deck, so about 150 CPU s more a stage or 20 CPU minutes more in the CI. With the 15 minutes of the logic's flow that would leave the CI at the edge of its 200 minutes, so the stage keeps its four codes a slicer. The scratch run shows the error DAC's bend: its trips rise by 2.11 mV a code from 0 to 64 and by 2.83 mV a code from 64 to 127 (3.47 mV from 112 to 127), while the data DAC's mean step from −code to +code lies between 2.08 and 2.22 mV over its whole range.
+The runs behind the CTLE cost the figures below (schematic, `make cases` on commit fca4a9f, four model stages side by side with other simulations on the machine).
+
+| Run | tt | ss | ff | ff_hot |
+|---|---|---|---|---|
+| Data run (clocks, CPU s) | 13, 59.2 | 11, 43.8 | 13, 54.6 | 15, 63.1 |
+| Error run (clocks, CPU s) | 28, 118.1 | 42, 152.5 | 32, 132.9 | 42, 166.3 |
+| Offset deck, model bench only (CPU s) | 12.7 | 7.0 | 11.7 | 15.9 |
+
+The stage therefore costs about 120 to 180 CPU s more a corner than with the earlier deck. Nine error codes of each sign would add about 110 clocks or 500 CPU s a model stage, about 65 CPU minutes over the CI's eight model stages (the model and lane benches at four corners), and five data codes of each sign two more data runs, about 120 CPU s a stage. The stage keeps four codes a slicer, and model_dac_codes stays pending. Behind the CTLE the error DAC rises by 1.94 mV a code up to 64 and by 2.72 mV a code from 64 to 127 at tt, and the logic's data-level code lies above 64 at tt and ss (71 and 67), where the model draws a straight line between the trips at 64 and 127.
 
 ## 11 Design failures
 
@@ -273,8 +306,14 @@ The pad offset was averaged over the 270 compared bits, which hold two PRBS7 per
 
 ### 11.7 DAC trips at another common mode than the settle bench
 
-The settle bench must hold its input within two steps of the code-63 trip, and that trip follows the input common mode. The DAC step bench drives the slicers from 0.47 V, while the CTLE output sits at 0.464 V at tt. At that common mode the data trip at code 63 fell from 152.5 mV to 145.9 mV and the data step from 2.465 mV to 2.377 mV (schematic, DAC step bench, tt). The 6.6 mV shift is larger than the two-step margin of 4.8 mV, so the settle bench could have never seen its decisions turn. The model stage now runs the DAC step bench at the CTLE output's common mode from its own CTLE run, and every DAC figure it prints is taken there. At ss the CTLE output sits at 0.445 V, where the data step is 1.990 mV and the error reach 263.7 mV (schematic, `make cases`), against 2.359 mV and 301.7 mV at 0.47 V.
+The settle bench must hold its input within two steps of the code-63 trip, and that trip follows the input common mode. The DAC step bench drives the slicers from 0.47 V, while the CTLE output sits at 0.464 V at tt. At that common mode the data trip at code 63 fell from 152.5 mV to 145.9 mV and the data step from 2.465 mV to 2.377 mV (schematic, DAC step bench, tt). The 6.6 mV shift is larger than the two-step margin of 4.8 mV, so the settle bench could have never seen its decisions turn. The model stage now runs the DAC step bench at the CTLE output's common mode from its own CTLE run, and every DAC figure it prints is taken there. At ss the CTLE output sits at 0.445 V, where the data step is 1.990 mV and the error reach 263.7 mV (schematic, `make cases`), against 2.359 mV and 301.7 mV at 0.47 V. The trips and the settle bench are now read on the CTLE output itself (section 2.1), so the common-mode check is gone.
 
 ### 11.8 The clock deck's operating point with KLU
 
 The clock deck's operating point was first solved in its own run with KLU, as the loop bench then solved its own, and written out as node sets for the eight runs of the search. At tt it gave every figure to the last digit, but at ff_hot the run stopped with "Transient op failed, timestep too small", so the model and lane benches printed nothing there (CI check of commit bc13f02, clean clone). The same operating point with ngspice's default solver converged at ff_hot in 4.5 CPU s, and the four corners' clock figures then equalled those of the CI check of commit 35f44d0 (clock_delay_ps 24.995, 31.246, 20.337 and 22.652 ps at tt, ss, ff and ff_hot, scratch runs of the deck). The operating-point run now uses the deck's own solver.
+
+### 11.9 Searches behind one CTLE output moved each other's trips
+
+The first runs of the deck behind the CTLE searched all five slicers at once with codes of both kinds: data codes ±8, ±16, ±32, ±48 and ±63 spread over the four data slicers, and error codes 64, 127, −127 and −64 (scratch runs on the working tree before commit fca4a9f, tt, schematic). The slicers moved each other's trips by several millivolts. odd_lo read 86.46 and −93.59 mV at ±48, against about 90.3 and −88.2 mV on a line through its neighbouring codes, and even_up read 32.93 mV at +16, against 29.43 mV with every other slicer idle at code 0. With the others idle the data slicers read 29.43 / −29.30 mV at ±16 and 88.53 / −88.40 mV at ±48. The error slicer read 124.33 / −124.20 mV at ±64 and 296.27 / −295.90 mV at ±127 with the data slicers idle, against 125.33 / −128.20 and 295.57 / −299.19 mV with them searching.
+
+Every decision kicks the shared CTLE output, and a slicer's kick moves every other slicer's trip by about 1.1 % of that slicer's own threshold. even_up's trip at +16 rose by 3.5 mV while the four others sat near +322 mV in sum. In the lane the +h1 and −h1 slicers of a phase sample together at mirrored thresholds. The data run therefore places the data slicers in mirrored pairs, the error run searches the error slicer with the data slicers held at code 0, and no two kinds search at once (section 2.1).

@@ -10,7 +10,7 @@ Every transistor carries a threshold offset drawn by kiebitz/mismatch.py with σ
 
 ## 2 Method
 
-The five slicers are searched together in one deck per seed, one probe per clock cycle. The decision is read 45 ps after the clock's rising crossing and the next probe is applied at the same moment, so the DAC and the series sources have 80 ps before the next sampling instant. The deck runs with a 1 ps time step except in the quiet stretch of each cycle, from 40 ps after the read to 5 ps before the next rising clock edge, where the truncation error alone sets the step (section 5). ngspice is stopped after each cycle to read the decisions and alter the sources, and twice more to open and close the quiet stretch. Only the decisions are saved. The operating point of every run is found by source stepping alone, because direct Newton iteration fails on this deck and the dynamic gmin stepping that ngspice tries next took several times as long (section 4).
+The five slicers are searched together in one deck per seed, one probe per clock cycle. The decision is read 45 ps after the clock's rising crossing and the next probe is applied at the same moment, so the DAC and the series sources have 80 ps before the next sampling instant. The deck runs with a 1 ps time step except in the quiet stretch of each cycle, from 40 ps after the read to 2.5 ps before the next rising clock edge starts, where the truncation error alone sets the step (section 5). ngspice is stopped after each cycle to read the decisions and alter the sources, and twice more to open and close the quiet stretch. Only the decisions are saved. The operating point of every run is found by source stepping alone, because direct Newton iteration fails on this deck and the dynamic gmin stepping that ngspice tries next took several times as long (section 4).
 
 The runs of one seed are listed below. Each starts from its own operating point, so a code whose sign differs from the last run's never waits for the DAC's bias to settle.
 
@@ -111,11 +111,11 @@ The attempts on the row trim_h1_error are listed below.
 
 On the re-sized CTLE and the model cases written again for it, the lane's h1 is 1, 0, 10 and 8 codes at tt, ss, ff and ff_hot, and the same definition gives 5.32, 0.00, 10.65 and 5.46 mV (sign-off run of a clean clone of commit 08fbc25, seeds 1 to 4, schematic), with a raw offset of 34.75, 33.25, 36.75 and 39.75 mV and a residual of 4.81, 3.68, 5.90 and 4.03 mV. At ss h1 is 0 codes, so trim ± h1 is the trim and the figure is 0 by its definition. At ff the model case puts h1 at 23.1 mV over its 10 codes, while the offset deck's mean step is 1.93 mV a code there.
 
-The row is still missed at ff after the third attempt, so it stays pending with that figure. Its systematic part comes from the model case, whose DAC trips are read by the DAC step deck and not behind the CTLE, as finding C5 of the design review describes. It will fall when the model bench reads the trips behind the second CTLE stage, which belongs to the model bench.
+The row is still missed at ff after the third attempt, so it stays pending with that figure. Its systematic part came from the model case, whose DAC trips were read from an ideal source and not behind the CTLE, as finding C5 of the design review describes. The model bench now reads them behind the lane's own CTLE (Lane integration, section 2.1), and its own row step_drive holds its data step within 5 % of this deck's. At ff the row is still missed, at 9.23 mV (section 4, the note on the clock's edges).
 
 ## 4 Design notes
 
-**Two clock phases made the searches interfere.** With ck0 and ck180 from clk_buf, as in the lane, each phase's decisions kick the CTLE output shortly before the other phase samples. Decisions a few millivolts from a trip then followed the other phase's recent decisions rather than their own input, the even and odd slicers in opposite directions, so a trip depended on the path of the other searches. This was seen at tt on seed 1 in a variant of this deck with clk_buf, which is not committed, so no figure is given for it. All five slicers now share one ideal 8 GHz clock with 10 ps edges behind 20 Ω, carrying the wire load of both clock nets. Every probe then sees the same kick from the other slicers. The lane's calibration forces the other phase to ones for an up slicer and to zeros for a lo slicer, which matches the previous bit under which that slicer is chosen. This bench does not reproduce that kick, which belongs to the loop bench and the lane.
+**Two clock phases made the searches interfere.** With ck0 and ck180 from clk_buf, as in the lane, each phase's decisions kick the CTLE output shortly before the other phase samples. Decisions a few millivolts from a trip then followed the other phase's recent decisions rather than their own input, the even and odd slicers in opposite directions, so a trip depended on the path of the other searches. This was seen at tt on seed 1 in a variant of this deck with clk_buf, which is not committed, so no figure is given for it. All five slicers now share one ideal 8 GHz clock with 15 ps edges behind 20 Ω, carrying the wire load of both clock nets (see the note on the clock's edges below). Every probe then sees the same kick from the other slicers. The lane's calibration forces the other phase to ones for an up slicer and to zeros for a lo slicer, which matches the previous bit under which that slicer is chosen. This bench does not reproduce that kick, which belongs to the loop bench and the lane.
 
 **A 2 ps time step changed decisions.** In the same uncommitted variant, decisions near a trip differed between 1 ps and 2 ps steps, and at 4 ps the run stopped with a time step too small at a clock edge. The deck runs at 1 ps.
 
@@ -129,7 +129,9 @@ The row is still missed at ff after the third attempt, so it stays pending with 
 
 **The trim ± h1 error has three parts.** Against (code − trim) times the mean step, as in the first two attempts (section 3), it is the residual at the trim, plus the DAC's step error over the codes from the trim to trim ± h1, plus a change of bank when the two codes have opposite signs. The worst case at ff (seed 1, even_up, trim −9, code −20) is 9.76 mV, made of a residual of 2.84 mV and a step error of 6.93 mV without a change of sign. Its span includes the step from −15 to −16 of −5.6 mV, which stands for 7.5 mV of the error against the mean step. The worst case at tt (seed 3, odd_up, trim −3, code 15) is 12.66 mV, a residual of 3.00 mV and a step error of 9.66 mV across the sign change. Static trips of that slicer at tt (same scripts, schematic) are 3.75, 8.45, 11.35, 24.75, 33.15 and 47.95 mV at codes −3, 0, 1, 7, 8 and 15. The change of bank from 0 to 1 takes 2.9 mV, about 1 mV over the mean step of 1.95 mV, and the carry from 7 to 8 of the injn bank takes 8.4 mV, 6.5 mV over it. The largest part of both errors is the step at a carry, as in the residual.
 
-**The offset bench's step is smaller than the DAC step bench's because of the drive and the clock.** With the mismatch draws set to zero, the offset deck at ff gives (trip(16) − trip(−16))/32 = 1.86 mV against 2.40 mV from the DAC step deck of the model bench at ff. Both decks hold the slicer inputs at the same common mode (482 mV at the CTLE output, 480 mV at rx_bias's vcm). The DAC step deck's clock (15 ps edges behind 50 Ω) raised the offset deck's step to 2.04 mV. Driving the slicers from vcm through 50 Ω a side in place of the second CTLE stage raised it to 2.11 mV, and both changes together to 2.34 mV. The codes and the mismatch therefore play no part in the difference, and the two changes leave 0.06 mV of it unexplained. The lane drives its slicers from the CTLE, as the offset deck does. Which of the two clocks is nearer clk_buf's was not measured.
+**The offset bench's step is smaller than the DAC step bench's because of the drive and the clock.** With the mismatch draws set to zero, the offset deck at ff gives (trip(16) − trip(−16))/32 = 1.86 mV against 2.40 mV from the DAC step deck of the model bench at ff. Both decks hold the slicer inputs at the same common mode (482 mV at the CTLE output, 480 mV at rx_bias's vcm). The DAC step deck's clock (15 ps edges behind 50 Ω) raised the offset deck's step to 2.04 mV. Driving the slicers from vcm through 50 Ω a side in place of the second CTLE stage raised it to 2.11 mV, and both changes together to 2.34 mV. The codes and the mismatch therefore play no part in the difference, and the two changes leave 0.06 mV of it unexplained. The lane drives its slicers from the CTLE, as the offset deck does. The model stage now reads its trips behind the CTLE as well (Lane integration, section 2.1), and the offset deck's clock has the edges of clk_buf (next note).
+
+**The clock's edges were faster than the lane's.** The deck's clock had 10 ps edges, which its comment called clk_buf-like, and its data step on nominal cells read 1.758 mV at tt and 1.797 mV at ff (scratch runs, schematic). The model stage's trips behind the CTLE give 1.867 mV at both corners (Lane integration, section 2.1), 6.2 % and 3.9 % above, beyond the 5 % of the own row step_drive at tt. At the slicers the clock's 20 to 80 % rise is 6.1 ps with 10 ps edges behind 20 Ω, 9.1 ps with 15 ps edges and 8.8 ps from clk_buf's ck0, whose fall takes 7.7 ps (scratch transients, tt, schematic). A faster edge gives a smaller step. The model stage's data run read ±16 at 29.125 / −28.125 mV with 10 ps edges, and at 29.875 / −29.875 mV with 15 ps edges and with clk_buf itself driving the clock (scratch runs, tt, schematic). The clock now has 15 ps edges, and its first rising crossing lies at 37.5 ps. The deck's data step on nominal cells then reads 1.844, 1.977, 1.906 and 2.258 mV at tt, ss, ff and ff_hot (model bench, `make cases` on commit fca4a9f, schematic). Every figure of this bench in the sign-off changes with the clock, and the next CI check gives them at every corner. At ff, `signoff sim` of the offset bench on the working tree that became commit fca4a9f (seeds 1 to 4, schematic) gave a residual of 4.98 mV and a trim ± h1 error of 9.23 mV (at most 8, against 10.65 mV in the CI check of commit d646547), with the seeds' mean data step at trim ± h1 of 2.03 mV against the model's 1.867 mV.
 
 **The first DAC cells fail both rows.** At tt the walk of even_up reached code +63 at seed 6 (raw −50.25 mV) and code −63 at seed 9 (raw 34.25 mV) without its decision turning, so the DAC's reach on those instances falls short of their offsets. Outside the time-outs the largest residual at tt is 10.88 mV at seed 8's odd_lo, whose step from code 11 to 12 exceeds 10.9 mV. Nine codes from the trim at ss, a third of the thresholds miss ±h1 times the mean step by more than 8 mV. These are the effects of findings L1 and L2 of the design review (binary units in weak inversion, one bias mirror per DAC).
 
@@ -206,7 +208,7 @@ A cycle takes about 130 time points, one a picosecond plus the cuts at the clock
 
 ### 5.2 Quiet stretch
 
-ngspice holds the step to the time step of `tran` when no maximum step is given, and it reads that limit again at every resume. `set nostepsizelimit` lifts the limit to a fiftieth of the run. The bench lifts it from 40 ps after each read to 5 ps before the next rising edge, and there the truncation error alone sets the step.
+ngspice holds the step to the time step of `tran` when no maximum step is given, and it reads that limit again at every resume. `set nostepsizelimit` lifts the limit to a fiftieth of the run. The bench lifts it from 40 ps after each read to 55 ps before the next read, 2.5 ps before the next rising edge starts, and there the truncation error alone sets the step. With the 10 ps edges of the runs below, the stretch ended 5 ps before that edge.
 
 A longer stretch moves decisions. One that began at the read stopped the table run of seed 1 at tt with a time step too small 6 ps after a read, where the codes had just been altered. One that began 10 ps after the read took in the falling edge. The SR latches' keeper nodes (kqp, kqn, kbp and kbn, each between two devices in series) discharge after that edge, and their charge lies below the truncation error's floor (chgtol, 10 fC), so the step doubled up to 16 ps through the discharge and xsr_err.kbp fell to −31 mV where the 1 ps run holds 182 mV. These nodes load the StrongARM outputs through the latch's input devices and carry over from one decision to the next, so they are part of the slicer's memory. Two of the five trips of the trim run of seed 1 at tt moved by 0.5 mV.
 
