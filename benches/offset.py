@@ -98,7 +98,17 @@ class Seed:
     def run(self, name, codes, series, control):
         title = f"offset bench, seed {self.seed}, {name}"
         text = search.deck(title, "mismatched.spice", codes, series, control)
-        log = cornerlib.run_ngspice(self.folder, name, text, minutes=30)
+        try:
+            log = cornerlib.run_ngspice(self.folder, name, text, minutes=30)
+        except cornerlib.SimulationError as error:
+            if not operating_point_failed(self.folder / f"{name}.log"):
+                raise
+            # once more with ngspice's own order of methods
+            retry = f"{name}_gmin"
+            print(f"# seed {self.seed}, {name}: {error}; run again with gmin stepping as {retry}", flush=True)
+            text = search.deck(title, "mismatched.spice", codes, series, control, source_stepping=False)
+            log = cornerlib.run_ngspice(self.folder, retry, text, minutes=30)
+            name = retry
         if search.OPERATING_POINT not in log:
             raise BenchError(f"seed {self.seed}, {name}: no operating point (see {self.folder / name}.log)")
         return log
@@ -112,6 +122,15 @@ class Seed:
         codes = {slicer: tables[slicer].direction * tables[slicer].start for slicer in SLICERS}
         log = self.run("table", codes, dict.fromkeys(SLICERS, 0.0), search.table_control(self.corner.vdd, tables))
         return search.table_results(log, tables), cycles_of(log)
+
+
+def operating_point_failed(log_path):
+    """True when a run's log shows that source stepping found no operating point."""
+    try:
+        log = pathlib.Path(log_path).read_text()
+    except OSError:
+        return False
+    return "source stepping failed" in log and search.OPERATING_POINT not in log
 
 
 def cycles_of(log):

@@ -596,3 +596,73 @@ def test_first_cross_follows_the_deck_clock():
     period, delay, edge = (float(params[name].rstrip("p")) * 1e-12 for name in ("period", "ck_delay", "ck_edge"))
     assert search.PERIOD == pytest.approx(period)
     assert search.FIRST_CROSS == pytest.approx(delay + edge / 2)
+
+
+# ----------------------------------------------------------------------
+# Operating point retried with gmin stepping
+# ----------------------------------------------------------------------
+
+def test_deck_sets_source_stepping_unless_told():
+    first = search.deck("t", "cells.spice", dict.fromkeys(SLICERS, 0), dict.fromkeys(SLICERS, 0.0), ["quit"])
+    again = search.deck("t", "cells.spice", dict.fromkeys(SLICERS, 0), dict.fromkeys(SLICERS, 0.0), ["quit"],
+                        source_stepping=False)
+    assert search.SOURCE_STEPPING in first.splitlines()
+    assert search.SOURCE_STEPPING not in again.splitlines()
+    assert "noopiter" not in search.DECK.read_text()
+
+
+@pytest.mark.parametrize("log, failed", [
+    ("Note: Starting source stepping\nWarning: source stepping failed\nError: Transient op failed\n", True),
+    ("Note: Starting source stepping\nNote: Source stepping completed\nInitial Transient Solution\n", False),
+    ("Error: Transient op failed, timestep too small at 3 ns\n", False)])
+def test_operating_point_failed(tmp_path, log, failed):
+    (tmp_path / "trim.log").write_text(log)
+    assert bench.operating_point_failed(tmp_path / "trim.log") is failed
+    assert bench.operating_point_failed(tmp_path / "missing.log") is False
+
+
+class _Corner:
+    vdd = 0.7
+
+
+def _seed(tmp_path):
+    seed = object.__new__(bench.Seed)
+    seed.corner, seed.seed, seed.folder = _Corner(), 1, tmp_path
+    return seed
+
+
+def test_run_retries_a_failed_operating_point(tmp_path, monkeypatch):
+    decks = []
+
+    def run_ngspice(folder, name, deck, minutes=20, marker="run_end", outputs=()):
+        decks.append((name, deck))
+        if len(decks) == 1:
+            (folder / f"{name}.log").write_text("Warning: source stepping failed\n")
+            raise bench.cornerlib.SimulationError(f"{name}: Error: Transient op failed, timestep too small")
+        return "Initial Transient Solution\nrun_end\n"
+
+    monkeypatch.setattr(bench.cornerlib, "run_ngspice", run_ngspice)
+    log = _seed(tmp_path).run("trim", dict.fromkeys(SLICERS, 0), dict.fromkeys(SLICERS, 0.0), ["quit"])
+    assert "Initial Transient Solution" in log
+    assert [name for name, _ in decks] == ["trim", "trim_gmin"]
+    assert search.SOURCE_STEPPING in decks[0][1] and search.SOURCE_STEPPING not in decks[1][1]
+
+
+def test_run_does_not_retry_other_failures(tmp_path, monkeypatch):
+    def run_ngspice(folder, name, deck, minutes=20, marker="run_end", outputs=()):
+        (folder / f"{name}.log").write_text("Error: timestep too small at 2 ns\n")
+        raise bench.cornerlib.SimulationError(f"{name}: timestep too small")
+
+    monkeypatch.setattr(bench.cornerlib, "run_ngspice", run_ngspice)
+    with pytest.raises(bench.cornerlib.SimulationError):
+        _seed(tmp_path).run("trim", dict.fromkeys(SLICERS, 0), dict.fromkeys(SLICERS, 0.0), ["quit"])
+
+
+def test_a_retry_that_fails_again_fails(tmp_path, monkeypatch):
+    def run_ngspice(folder, name, deck, minutes=20, marker="run_end", outputs=()):
+        (folder / f"{name}.log").write_text("Warning: source stepping failed\n")
+        raise bench.cornerlib.SimulationError(f"{name}: Transient op failed")
+
+    monkeypatch.setattr(bench.cornerlib, "run_ngspice", run_ngspice)
+    with pytest.raises(bench.cornerlib.SimulationError, match="trim_gmin"):
+        _seed(tmp_path).run("trim", dict.fromkeys(SLICERS, 0), dict.fromkeys(SLICERS, 0.0), ["quit"])

@@ -16,10 +16,7 @@ vss  vss  0 0
 * unit's 0.8 uA.
 .options rshunt=1e10
 
-* The operating point goes straight to source stepping. Direct Newton
-* fails on this deck, and the dynamic gmin stepping that follows took
-* 780 to 1770 iterations at tt against 220 to 250 for source stepping.
-.options noopiter gminsteps=0
+* The operating point's method is set by the bench (offset_search.deck).
 
 * ----------------------------------------------------------------------
 * Clock

@@ -115,10 +115,22 @@ def slicer_lines(codes, series):
     return lines
 
 
-def deck(title, cells, codes, series, control):
+# The operating point goes straight to source stepping. Direct Newton
+# fails on this deck, and the dynamic gmin stepping that follows took 780
+# to 1770 iterations at tt against 220 to 250 for source stepping. Source
+# stepping failed in turn on seed 1's trim run at tt with the trims of the
+# CI check of commit 45eafb4, where ngspice's own order (Newton, then
+# dynamic gmin stepping) converged, so a run whose operating point fails
+# is run once more that way.
+SOURCE_STEPPING = ".options noopiter gminsteps=0"
+
+
+def deck(title, cells, codes, series, control, source_stepping=True):
     """A whole deck: corner header, the seed's cells, wire loads, circuit, slicers and control."""
+    options = [SOURCE_STEPPING] if source_stepping else []
     return "\n".join([title, ".include header.spice", f".include {cells}", ".include levels.spice",
-                      f".include {DECK}", *slicer_lines(codes, series), ".control", *control, ".endc", ".end", ""])
+                      f".include {DECK}", *options, *slicer_lines(codes, series), ".control", *control, ".endc",
+                      ".end", ""])
 
 
 # ----------------------------------------------------------------------
