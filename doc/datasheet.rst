@@ -543,14 +543,14 @@ keeps the codes on which adaptation converged.
 
 The lane's results are listed below. Every figure is from the schematic
 netlists at the corner of its column, from the sign-off run of the CI
-check of commit d646547 on a clean clone, with the re-sized CTLE and the
-steering DAC cells. The lane figures come from benches/lane.py lane at
-that corner, which runs the model stage first and then the whole
-transistor lane on the codes that the logic found on that corner's model.
-The lane compares 272 bits of PRBS7 after 32 bits of settling, which
-proves no low error rate, and no error rate is claimed. The dac and offset
-benches run mismatch seeds 1 to 4 in the sign-off. The dac bench holds
-only ss, ff and ff_hot.
+check of commit 45eafb4 on a clean clone, with the model stage's DAC trips
+read behind the lane's own CTLE, unless the row names another run. The
+lane figures come from benches/lane.py lane at that corner, which runs the
+model stage first and then the whole transistor lane on the codes that the
+logic found on that corner's model. The lane compares 272 bits of PRBS7
+after 32 bits of settling, which proves no low error rate, and no error
+rate is claimed. The dac and offset benches run mismatch seeds 1 to 4 in
+the sign-off. The dac bench holds only ss, ff and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -571,59 +571,59 @@ only ss, ff and ff_hot.
      - 0, at least 254
      - schematic, lane bench
    * - Inner eye at the CTLE output (mV)
-     - 237.8
-     - 267.1
+     - 241.2
+     - 268.8
      - 152.9
-     - 122.7
+     - 125.0
      - at least 30 at ss
      - schematic, lane bench
    * - Eye width (UI)
-     - 0.847
-     - 0.870
-     - 0.803
-     - 0.779
+     - 0.845
+     - 0.869
+     - 0.802
+     - 0.777
      - at least 0.45 at ss (stretch)
      - schematic, lane bench
    * - Energy, clock buffers included (pJ/bit)
-     - 0.220
-     - 0.168
-     - 0.301
-     - 0.315
+     - 0.223
+     - 0.171
+     - 0.306
+     - 0.318
      - at most 1.0 at tt
      - schematic, lane bench
    * - Training time, start to ready (word clocks)
-     - 4431
-     - 4402
-     - 4507
-     - 3919
+     - 4794
+     - 4873
+     - 4824
+     - 4142
      - below 50,000
      - model with the RTL, model bench
    * - h1, dLev found by the logic (codes)
-     - 1, 67
-     - 0, 66
-     - 10, 52
-     - 8, 35
+     - 1, 71
+     - −1, 67
+     - 12, 58
+     - 8, 37
      - 
      - model with the RTL, model bench
    * - Model inner eye at the logic's codes (mV)
-     - 219.6
-     - 252.8
-     - 143.4
-     - 113.5
+     - 222.4
+     - 252.1
+     - 147.0
+     - 116.7
      - 
      - model, lane bench
    * - Model eye against the lane (%)
-     - 7.6
-     - 5.4
-     - 6.3
-     - 7.4
+     - 7.8
+     - 6.2
+     - 3.8
+     - 6.7
      - at most 20
      - model and schematic, lane bench
    * - Sampling instant against the model's choice (ps)
-     - 0.52
-     - 0.63
-     - 0.40
      - 0.56
+     - 0.62
+     - 0.49
+     - 0.63
      - at most 3 (own row)
      - schematic, lane bench
    * - Mean pad offset over whole PRBS7 periods (mV)
@@ -634,47 +634,54 @@ only ss, ff and ff_hot.
      - at most 5 (own row)
      - schematic, lane bench
    * - Main cursor h0, first post-cursor h1 (mV)
-     - 144.1, 3.2
+     - 143.9, 4.0
      - 151.0, −2.9
-     - 114.0, 21.8
-     - 91.2, 21.5
+     - 113.4, 23.1
+     - 91.5, 20.6
      - 
      - schematic, model bench pulse response
    * - h1 / h0
-     - 0.022
+     - 0.028
      - −0.019
-     - 0.192
-     - 0.236
+     - 0.204
+     - 0.226
      - at least 0, −0.1 at ss (own rows)
      - schematic, model bench
    * - Residual ISI beyond h1 (mV)
-     - 52.0
+     - 51.4
      - 38.0
-     - 58.1
-     - 49.0
+     - 57.4
+     - 49.4
      - 
      - schematic, model bench
    * - Sign-sign loop's equilibrium (error codes)
-     - 0.93
-     - 0.40
-     - 0.81
-     - 0.66
+     - 0.80
+     - 0.44
+     - 0.60
+     - 0.67
      - 
      - model, model bench
    * - h1 at the logic's codes against the pulse's (data steps)
-     - 0.46
-     - 1.25
-     - 0.55
-     - 0.36
+     - 1.15
+     - 0.45
+     - 0.40
+     - 1.34
      - at most 2.5 (own row)
      - model, model bench
-   * - Data DAC step, error DAC reach (mV)
-     - 2.218, 311.5
-     - 2.288, 417.6
-     - 2.312, 311.5
-     - 2.570, 412.6
-     - reach at least 260 (own row)
-     - schematic, model and reach benches (DAC trip deck)
+   * - Data DAC step behind the CTLE, on the offset deck (mV)
+     - 1.867, 1.844
+     - 1.969, 1.977
+     - 1.867, 1.906
+     - 2.211, 2.258
+     - within 5 % (own row)
+     - schematic, model bench
+   * - Error DAC reach behind the CTLE (mV)
+     - 295.2
+     - 378.4
+     - 280.9
+     - 391.2
+     - at least 260 (own row)
+     - schematic, reach bench
    * - Clock path, bench clock to sampling instant (ps)
      - 25.0
      - 31.2
@@ -683,17 +690,17 @@ only ss, ff and ff_hot.
      - 
      - schematic, model bench (clock deck)
    * - Critical-loop slack at 10 mV overdrive (ps)
-     - 45.5
-     - 36.3
-     - 49.7
-     - 46.5
+     - 45.2
+     - 35.8
+     - 49.2
+     - 46.3
      - at least 0
      - schematic, loop bench
    * - Kick at the CTLE output, no data (mV)
-     - 1.13
-     - 0.99
-     - 0.78
-     - 0.79
+     - 2.15
+     - 1.66
+     - 2.49
+     - 1.45
      - 
      - schematic, loop bench
    * - Select errors, of four checks
@@ -704,33 +711,38 @@ only ss, ff and ff_hot.
      - 0 (own row)
      - schematic, select bench
    * - Raw, residual offset (mV)
-     - 34.75, 4.81
-     - 33.25, 3.68
-     - 36.75, 5.90
-     - 39.75, 4.03
+     - 38.25, 4.40
+     - 35.25, 4.23
+     - 41.75, 4.98
+     - 41.75, 4.60
      - residual at most 8
      - schematic, offset bench, seeds 1 to 4
    * - Threshold error at trim ± h1 (mV)
-     - 5.32
-     - 0.00
-     - 10.65
-     - 5.46
+     - 6.30
+     - 6.28
+     - 9.26
+     - 9.91
      - at most 8 (own row)
      - schematic, offset bench, seeds 1 to 4
    * - Data DAC reach; falling data, error carries
      - not held
-     - 131.3; 0, 2
-     - 124.2; 0, 2
-     - 156.3; 0, 1
+     - 131.7; 0, 1
+     - 125.0; 0, 0
+     - 155.6; 0, 0
      - at least 60; 0, 0 (own row) at ss, ff, ff_hot
      - schematic, dac bench on transient trips, seeds 1 to 4
    * - Lane CPU time (s a simulated bit)
-     - 2.90
-     - 2.81
-     - 3.48
-     - 2.97
+     - 2.32
+     - 2.28
+     - 3.42
+     - 2.40
      - 
      - lane bench
+
+The offset bench stopped at tt in that check, when source stepping found
+no operating point for seed 1's trim run; its tt figures come from signoff
+sim of the offset bench at tt on commit 2edb52f (schematic), which runs
+such a run once more with gmin stepping (Offset bench note, section 4).
 
 4.1.1 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -930,11 +942,10 @@ The locked corners pair slow devices with heat and fast devices with cold
 or heat at the high supply. make crossed runs the block benches, and the
 lane bench at ss cold, where the specification's ranges cross otherwise,
 and results/crossed_corners.txt records every row and figure, failures
-too. The findings of its last run, on the re-sized CTLE (commit 2df7f6d;
-ctle, select, loop and offset benches, seeds 1 to 4, and the lane bench at
-ss cold, schematic), are listed below. The dac bench, which holds no CTLE,
-was not run again; its crossings on the earlier CTLE sizes stay in
-results/crossed_corners_earlier_ctle.txt.
+too. The findings of its last run, on commit fca4a9f (ctle, select, loop,
+offset, reach and model benches, seeds 1 to 4, and the lane bench at ss
+cold, schematic), with the model stage's DAC trips behind the CTLE, are
+listed below. The dac bench, which holds no CTLE, was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -946,35 +957,41 @@ results/crossed_corners_earlier_ctle.txt.
    * - ss_cold
      - ss, 0.665 V, −20 °C, passives +20 %
      - peaking 12.56 dB (5.94 dB with both passives at −20 %); h1/h0
-       −0.116 (model stage); lane 0 errors of 272 bits, inner eye
-       365.5 mV, eye width 0.872 UI, energy 0.160 pJ/bit, model against
-       lane 10.6 %; no select error; loop slack 41.6 ps; residual offset
-       5.18 mV
+       −0.126 and h1 at the logic's codes 4.49 data steps from the
+       pulse's (model bench); error reach 242.15 mV (missed); lane 0
+       errors of 272 bits, inner eye 358.4 mV, eye width 0.87 UI,
+       energy 0.163 pJ/bit, model against lane 10.22 %; no select error;
+       loop slack 41.2 ps; residual offset 4.00 mV
    * - ff_hot_low
      - ff, 0.665 V, 105 °C, passives −20 %
-     - peaking 5.83 dB; no select error; loop slack 45.4 ps; residual
-       offset 4.44 mV; trim ± h1 error 6.90 mV
+     - peaking 5.83 dB; no select error; loop slack 45.3 ps; residual
+       offset 4.53 mV; trim ± h1 error 5.53 mV; error reach 362.65 mV;
+       model rows met
    * - ss_low_passives
      - ss, 0.665 V, 105 °C, passives −20 %
-     - peaking 5.28 dB; no select error; loop slack 38.3 ps; residual
-       offset 3.43 mV
+     - peaking 5.28 dB; no select error; loop slack 38.0 ps; residual
+       offset 4.67 mV; error reach 497.15 mV; model rows met
    * - ff_high_passives
      - ff, 0.735 V, −20 °C, passives +20 %
-     - peaking 14.16 dB; no select error; loop slack 48.6 ps; residual
-       offset 3.93 mV; trim ± h1 error 15.07 mV (missed)
+     - peaking 14.16 dB; no select error; loop slack 48.4 ps; residual
+       offset 7.73 mV; trim ± h1 error 12.16 mV (missed); error reach
+       199.4 mV (missed); the model bench stops, because its model asks
+       the error DAC for 200.9 mV, beyond its 199.1 mV
 
 No loop bench gives a wrong decision at any crossing, and the lane at ss
-cold runs clean now that its decks carry the block benches' 10 GΩ shunts.
-The fixed CTLE peaks by less than the 10 dB that the locked row holds at
-ss wherever the passives or the devices are fast (5.28 dB at ss with the
-passives at −20 %, 5.83 dB at ff and 105 °C with 0.665 V), and it
-over-equalises at ss cold (h1/h0 −0.116). At ff with the passives at
-+20 % the offset deck's data step falls to 1.40 mV, so the threshold at
-trim ± h1 lies 15.07 mV from the model's h1. At ss cold and with the
-passives at −20 % at ss the lane's h1 code is 0, so the trim ± h1 figure is
-0 by its definition. These stand in signoff/pending, as do the DAC step of
-1.857 mV and the error reach of 258.4 mV that the earlier run found at ss
-cold.
+cold runs clean. The fixed CTLE peaks by less than the 10 dB that the
+locked row holds at ss wherever the passives or the devices are fast
+(5.28 dB at ss with the passives at −20 %, 5.83 dB at ff and 105 °C with
+0.665 V), and it over-equalises at ss cold (h1/h0 −0.126). Behind the
+CTLE the error DAC's reach falls short of 260 mV at ss cold (242.15 mV)
+and at ff with the passives at +20 % (199.4 mV), where the units' current
+falls with the larger resistors while the CTLE's larger loads strengthen
+each slicer's own kick against its threshold. The shared bias follows a
+replica current rather than the slicer's gain, and the bias that would
+hold these is not built. The code table row misses at the crossings (by
+39 and 41 codes at ss cold and at ss with the passives at −20 %, by 2 at
+ff_hot_low), as it must, because the table holds the locked corners'
+codes. These stand in signoff/pending with their figures.
 
 The dac bench on transient trips was run at the four crossings on commit
 7e322ac (make crossed with BENCHES=dac, results/crossed_corners_dac.txt,
@@ -1133,7 +1150,10 @@ the fast corner), with no unconstrained endpoint and 0 routing violations,
 in 33.0 CPU minutes on 4 threads (make flow, commit 4690b6a). The flow's
 `make lvs` fails as installed and is left out.
 
-.. image:: logic_layout.png The layout fault (tests/faults/flow_input_delay.patch) drops the
+.. image:: logic_layout.png
+   :width: 600
+
+The layout fault (tests/faults/flow_input_delay.patch) drops the
 input stage's input delays, and the flow bench then counts 12
 unconstrained endpoints (flow_unconstrained, at most 0) with every other
 figure printed (patched copy of commit 6aa136e).
@@ -1173,24 +1193,25 @@ Three faults are planted, each a patch that the sign-off applies to a
 copy. The logic fault flips the sign of the h1 update, and the logic bench
 then fails 13 of its 20 cases (benches/logic.py cases on the patched copy).
 The first circuit fault draws every error DAC unit at half size, which
-takes the error reach below its 260 mV row at every corner: 138.1, 146.5,
-145.6 and 177.4 mV at tt, ss, ff and ff_hot (reach bench on the patched
-copy, steering DAC cells, schematic). The sign-off reads the row from the
-reach bench, which runs only the model stage's CTLE deck and its DAC trip
-deck at the full codes, so the fault does not rerun the whole model stage. The second swaps the even phase's select and its
+takes the error reach below its 260 mV row at every corner: 123.9, 138.9,
+122.9 and 157.4 mV at tt, ss, ff and ff_hot (reach bench on the patched
+copy behind the CTLE, CI check of commit 45eafb4, schematic). The
+sign-off reads the row from the reach bench, which runs only the model
+stage's error trip run at the full codes, so the fault does not rerun the
+whole model stage. The second swaps the even phase's select and its
 complement in the dfe level, and the select bench then reads 2 of its 4
 checks wrong at every corner.
 
 The sign-off's CPU time is listed below by bench, from the CI check of
-commit c3082ed on a clean clone (.ci/run prints it from the benches' own
-logs). The sign-off ran four benches at a time. The whole run took 173.2
-CPU minutes, under the 200 CPU minutes that a machine of 2 cores can run
-within CI's 120 minutes, and 3028 s on 8 cores, over the 45 minutes it may
-take there. On this machine's 8 virtual cores the same run takes nearly
-twice the CPU time above a load of about four (the dac bench took 328 to
-362 CPU s a corner at a load of 4 to 5 and 620 to 651 s at 5 to 8), and
-the check of commit 6276015 with every core at once took 204.9 CPU
-minutes without the flow.
+commit 45eafb4 on a clean clone (.ci/run prints it from the benches' own
+logs), beside the plan's share. The sign-off ran four benches at a time.
+The whole run took 262.2 CPU minutes and 4491 s on 8 cores, over the 190
+CPU minutes and 45 minutes that CI may take. The machine ran slower than
+for the earlier checks: the dac bench, unchanged since, took 33.2 CPU
+minutes against 21.0 in the check of commit 4f4d87a (141.7 CPU minutes,
+2429 s), so scaled by that ratio the run is about 166 CPU minutes and
+2840 s. The offset bench stopped at tt in that check (Offset bench note,
+section 4), so its figure is short of a whole run.
 
 .. list-table::
    :header-rows: 1
@@ -1200,32 +1221,32 @@ minutes without the flow.
      - CPU minutes
      - Share of the plan
    * - lane, model stage and transistor lane, four corners
-     - 64.4
-     - 72
-   * - model, four corners
-     - 22.4
-     - 20
-   * - dac, three corners
-     - 22.0
-     - 24
-   * - offset, four corners
-     - 21.4
-     - 20
-   * - loop, four corners
-     - 10.5
-     - 12
-   * - select, reach and ctle
-     - 7.4
+     - 84.3
+     - 54
+   * - model, four corners, trips behind the CTLE
+     - 40.7
      - 16
-   * - flow, to global routing
-     - 7.4
-     - 15, with its fault
-   * - the four faults (the flow's 5.9)
-     - 12.8
-     - 12, and the flow's
-   * - logic, reset, set-up, netlists and tests
-     - 4.3
+   * - dac, three corners
+     - 33.2
+     - 33
+   * - offset, four corners
+     - 34.3
+     - 21
+   * - loop, four corners
+     - 12.5
      - 9
+   * - select, reach and ctle
+     - 15.5
+     - 7
+   * - flow, to global routing
+     - 9.1
+     - 27, routed
+   * - the four faults (the flow's 8.8)
+     - 26.8
+     - 12
+   * - logic, reset, set-up, netlists and tests
+     - 5.0
+     - 5
 
 The project's own rows are listed below. They hold faults found in the
 design review (the design review document, sections 1, 2 and 4).
@@ -1272,6 +1293,11 @@ design review (the design review document, sections 1, 2 and 4).
      - the data slicers' h1 at the logic's codes against the pulse's h1,
        in data DAC steps (the sign-sign loop's dither of one code, rounding
        of half a step and the data DAC's INL of one step)
+   * - step_drive
+     - ≤ 5 %
+     - the model's data DAC step against the offset bench's deck on the
+       nominal cells, both behind the CTLE with each phase's pair at
+       codes ±16 (model bench)
    * - ctle_peaking_passives
      - ≥ 10.5 dB, stretch
      - CTLE peaking at ss with rscale and cscale each at 0.8 and 1.2
@@ -1286,14 +1312,13 @@ design review (the design review document, sections 1, 2 and 4).
 
 Every row of the specification that is not met yet, and every part that
 is not built yet, stands in signoff/pending with its reason and best
-figure, and the sign-off run and CI print it. Among them are the CI's wall
-time on 8 cores, the detailed route of the logic's flow, which the
-sign-off leaves to make flow, the loop slack at ss with every wire load
-doubled, the threshold error
-at trim ± h1 at ff, the error DAC's carry near full scale that falls in
-transient at ss, data DAC carries that only a search of every carry finds
-falling, the model's DAC trips read at four codes a slicer from an ideal
-source instead of behind the CTLE (whose cost the CI's budget does not
-hold) while the logic's data level lies above the error DAC's bend at tt
-and ss, the CTLE's boost trim and the crossed corners. The statistical eye
-is not built yet.
+figure, and the sign-off run and CI print it. Among them are the CI's CPU
+and wall time on this machine, the detailed route of the logic's flow,
+which the sign-off leaves to make flow, the loop slack at ss with every
+wire load doubled, the threshold error at trim ± h1 at ff and ff_hot, the
+error DAC's carry near full scale that falls in transient at ss, data DAC
+carries that only a search of every carry finds falling, the model's DAC
+read at two codes of each sign a slicer while the logic's data level lies
+above the error DAC's bend at tt and ss, the CTLE's boost trim and the ISI
+of its tail, and the crossed corners. The statistical eye is not built
+yet.

@@ -35,42 +35,49 @@ and Python scripts, and the model is the Python package `kiebitz`.
 ## Results
 
 Every figure below comes from the schematic netlists (no layout exists) and
-was made in the sign-off run of the CI check of commit 6276015, on a clean
+was made in the sign-off run of the CI check of commit 45eafb4, on a clean
 clone, by the bench named beside it at the corner of its column, unless
-the table names another run. The later commits changed the logic's RTL
-for timing, which moved the training time but none of the codes found. The lane
+the table names another run. The lane
 bench (`benches/lane.py lane`, as `make lane` runs it) first runs the model
 stage's block simulations and the logic's bring-up on that corner's model,
 and then runs the whole transistor lane on the codes that the logic found.
+The model stage reads its DAC trips behind the lane's own CTLE, each slicer
+through a series source of its own and with the lane's loads.
 It compares 272 bits of PRBS7 after 32 bits of settling; a run of that
 length proves no low error rate, and no error rate is claimed.
 
 | Figure | tt | ss | ff | ff_hot | Limit | Source, run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, bits compared | 0 of 272 | 0 of 272 | 0 of 272 | 0 of 272 | 0, at least 254 | schematic, lane bench |
-| Inner eye at the CTLE output (mV) | 235.2 | 264.2 | 149.6 | 121.0 | at least 30 at ss | schematic, lane bench |
-| Eye width (UI) | 0.845 | 0.869 | 0.801 | 0.777 | at least 0.45 at ss (stretch) | schematic, lane bench |
-| Energy, clock buffers included (pJ/bit) | 0.223 | 0.170 | 0.306 | 0.318 | at most 1.0 at tt | schematic, lane bench |
-| Training time, start to ready (word clocks) | 4635 | 4635 | 4670 | 4274 | below 50,000 | model with the RTL, `benches/logic.py train` on commit 54a1fc3 |
-| h1, dLev found by the logic (codes) | 1, 67 | 0, 65 | 10, 53 | 8, 34 |  | model with the RTL, `benches/logic.py train` on commit 54a1fc3 |
-| Model inner eye at the logic's codes (mV) | 219.7 | 252.7 | 143.8 | 113.6 |  | model, lane bench |
-| Model eye against the lane (%) | 6.6 | 4.3 | 3.9 | 6.2 | at most 20 | model and schematic, lane bench |
-| Sampling instant against the model's choice (ps) | 0.52 | 0.62 | 0.41 | 0.56 | at most 3 (own row) | schematic, lane bench |
+| Inner eye at the CTLE output (mV) | 241.2 | 268.8 | 152.9 | 125.0 | at least 30 at ss | schematic, lane bench |
+| Eye width (UI) | 0.845 | 0.869 | 0.802 | 0.777 | at least 0.45 at ss (stretch) | schematic, lane bench |
+| Energy, clock buffers included (pJ/bit) | 0.223 | 0.171 | 0.306 | 0.318 | at most 1.0 at tt | schematic, lane bench |
+| Training time, start to ready (word clocks) | 4794 | 4873 | 4824 | 4142 | below 50,000 | model with the RTL, model bench |
+| h1, dLev found by the logic (codes) | 1, 71 | −1, 67 | 12, 58 | 8, 37 |  | model with the RTL, model bench |
+| Model inner eye at the logic's codes (mV) | 222.4 | 252.1 | 147.0 | 116.7 |  | model, lane bench |
+| Model eye against the lane (%) | 7.8 | 6.2 | 3.8 | 6.7 | at most 20 | model and schematic, lane bench |
+| Sampling instant against the model's choice (ps) | 0.56 | 0.62 | 0.49 | 0.63 | at most 3 (own row) | schematic, lane bench |
 | Mean pad offset over whole PRBS7 periods (mV) | 1.62 | 1.77 | 1.43 | 1.43 | at most 5 (own row) | schematic, lane bench |
-| Main cursor h0, first post-cursor h1 (mV) | 144.1, 3.2 | 151.0, −2.9 | 114.1, 21.9 | 91.2, 21.5 |  | schematic, model bench pulse response |
-| h1 / h0 | 0.023 | −0.019 | 0.192 | 0.236 | at least 0, −0.1 at ss (own rows) | schematic, model bench |
-| Residual ISI beyond h1 (mV) | 51.9 | 38.0 | 57.9 | 49.0 |  | schematic, model bench |
-| Sign-sign loop's equilibrium (error codes) | 0.92 | 0.44 | 0.83 | 0.65 |  | model, model bench |
-| h1 at the logic's codes against the pulse's (data steps) | 0.46 | 1.25 | 0.52 | 0.37 | at most 2.5 (own row) | model, model bench |
-| Data DAC step, error DAC reach (mV) | 2.218, 314.1 | 2.288, 391.5 | 2.312, 305.2 | 2.570, 412.6 | reach at least 260 (own row) | schematic, model and reach benches (DAC trip deck) |
+| Main cursor h0, first post-cursor h1 (mV) | 143.9, 4.0 | 151.0, −2.9 | 113.4, 23.1 | 91.5, 20.6 |  | schematic, model bench pulse response |
+| h1 / h0 | 0.028 | −0.019 | 0.204 | 0.226 | at least 0, −0.1 at ss (own rows) | schematic, model bench |
+| Residual ISI beyond h1 (mV) | 51.4 | 38.0 | 57.4 | 49.4 |  | schematic, model bench |
+| Sign-sign loop's equilibrium (error codes) | 0.80 | 0.44 | 0.60 | 0.67 |  | model, model bench |
+| h1 at the logic's codes against the pulse's (data steps) | 1.15 | 0.45 | 0.40 | 1.34 | at most 2.5 (own row) | model, model bench |
+| Data DAC step behind the CTLE, on the offset deck (mV) | 1.867, 1.844 | 1.969, 1.977 | 1.867, 1.906 | 2.211, 2.258 | within 5 % (own row) | schematic, model bench |
+| Error DAC reach behind the CTLE (mV) | 295.2 | 378.4 | 280.9 | 391.2 | at least 260 (own row) | schematic, reach bench |
 | Clock path, bench clock to sampling instant (ps) | 25.0 | 31.2 | 20.3 | 22.7 |  | schematic, model bench (clock deck) |
-| Critical-loop slack at 10 mV overdrive (ps) | 45.2 | 36.2 | 49.7 | 46.3 | at least 0 | schematic, loop bench |
-| Kick at the CTLE output, no data (mV) | 2.05 | 1.79 | 2.22 | 1.37 |  | schematic, loop bench |
+| Critical-loop slack at 10 mV overdrive (ps) | 45.2 | 35.8 | 49.2 | 46.3 | at least 0 | schematic, loop bench |
+| Kick at the CTLE output, no data (mV) | 2.15 | 1.66 | 2.49 | 1.45 |  | schematic, loop bench |
 | Select errors, of four checks | 0 | 0 | 0 | 0 | 0 (own row) | schematic, select bench |
-| Raw, residual offset (mV) | 35.25, 4.82 | 33.25, 3.68 | 36.75, 5.90 | 40.25, 4.55 | residual at most 8 | schematic, offset bench, seeds 1 to 4 |
-| Threshold error at trim ± h1 (mV) | 5.34 | 0.00 | 10.72 | 5.42 | at most 8 (own row) | schematic, offset bench, seeds 1 to 4 |
-| Data DAC reach; falling data, error carries | not held | 131.3; 0, 1 | 124.9; 0, 0 | 156.3; 0, 0 | at least 60; 0, 0 (own row) at ss, ff, ff_hot | schematic, dac bench on transient trips, seeds 1 to 4 |
-| Lane CPU time (s a simulated bit) | 2.23 | 2.16 | 2.99 | 2.19 |  | lane bench, CI check of commit c3082ed (four benches at a time) |
+| Raw, residual offset (mV) | 38.25, 4.40 | 35.25, 4.23 | 41.75, 4.98 | 41.75, 4.60 | residual at most 8 | schematic, offset bench, seeds 1 to 4 |
+| Threshold error at trim ± h1 (mV) | 6.30 | 6.28 | 9.26 | 9.91 | at most 8 (own row) | schematic, offset bench, seeds 1 to 4 |
+| Data DAC reach; falling data, error carries | not held | 131.7; 0, 1 | 125.0; 0, 0 | 155.6; 0, 0 | at least 60; 0, 0 (own row) at ss, ff, ff_hot | schematic, dac bench on transient trips, seeds 1 to 4 |
+| Lane CPU time (s a simulated bit) | 2.32 | 2.28 | 3.42 | 2.40 |  | lane bench, on a machine about 1.6 times slower than for the check of commit 4f4d87a |
+
+The offset bench stopped at tt in that check, when source stepping found no
+operating point for seed 1's trim run; its tt figures come from
+`signoff sim` of the offset bench at tt on commit 2edb52f (schematic), which runs
+such a run once more with gmin stepping (Offset bench note, section 4).
 
 The CTLE leaves the first post-cursor to the DFE. It peaks by 11.04 dB at
 ss, and by 5.28 dB at ss with both passives at −20 %, the worst of the four
@@ -80,7 +87,7 @@ searches of each seed's own slicers at code 0, both ends and the carries
 that DC currents rank weakest. The error DAC's output switches are now
 transmission gates, which removed the falls at its low carries that the
 PMOS switches' thresholds made. One carry near full scale still falls at
-ss (seed 1, −112 to −111, by 2.79 mV), which misses the own row
+ss (seed 1, −112 to −111, by 2.72 mV), which misses the own row
 err_nonmonotonic_steps after three recorded attempts and is listed as
 pending.
 
@@ -92,12 +99,14 @@ ending in its force flag, the error DAC's reach, a late far end and the
 code-change delay. The reset bench finds no unknown output after reset.
 
 Every row or part not met or not built yet stands in `signoff/pending`
-with its reason and best figure: the threshold error at trim ± h1 at ff,
-the error DAC carries that fall in transient, the model's DAC trips read
-from an ideal source instead of behind the CTLE (whose cost the CI's
-budget does not hold), the mismatch benches running 4 of their 20 seeds, the CTLE's boost trim,
-the crossed corners, the detailed route of the logic's flow, which the
-sign-off leaves to `make flow` for its cost, and the statistical eye.
+with its reason and best figure: the threshold error at trim ± h1 at ff
+and ff_hot, where the data DAC's carry into its lowest 16-unit segment sets
+the worst case, the error DAC carries that fall in transient, the model's
+DAC read at two codes of each sign a slicer, the mismatch benches running
+4 of their 20 seeds, the CTLE's boost trim and its tail, the crossed
+corners, the detailed route of the logic's flow, which the sign-off leaves
+to `make flow` for its cost, the CI's time on this machine and the
+statistical eye.
 
 ![PRBS7 eye at the CTLE output, tt, transistor lane](doc/eye_tt.png)
 

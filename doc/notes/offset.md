@@ -133,6 +133,8 @@ The row is still missed at ff after the third attempt, so it stays pending with 
 
 **The clock's edges were faster than the lane's.** The deck's clock had 10 ps edges, which its comment called clk_buf-like, and its data step on nominal cells read 1.758 mV at tt and 1.797 mV at ff (scratch runs, schematic). The model stage's trips behind the CTLE give 1.867 mV at both corners (Lane integration, section 2.1), 6.2 % and 3.9 % above, beyond the 5 % of the own row step_drive at tt. At the slicers the clock's 20 to 80 % rise is 6.1 ps with 10 ps edges behind 20 Ω, 9.1 ps with 15 ps edges and 8.8 ps from clk_buf's ck0, whose fall takes 7.7 ps (scratch transients, tt, schematic). A faster edge gives a smaller step. The model stage's data run read ±16 at 29.125 / −28.125 mV with 10 ps edges, and at 29.875 / −29.875 mV with 15 ps edges and with clk_buf itself driving the clock (scratch runs, tt, schematic). The clock now has 15 ps edges, and its first rising crossing lies at 37.5 ps. The deck's data step on nominal cells then reads 1.844, 1.977, 1.906 and 2.258 mV at tt, ss, ff and ff_hot (model bench, `make cases` on commit fca4a9f, schematic). Every figure of this bench in the sign-off changes with the clock, and the next CI check gives them at every corner. At ff, `signoff sim` of the offset bench on the working tree that became commit fca4a9f (seeds 1 to 4, schematic) gave a residual of 4.98 mV and a trim ± h1 error of 9.23 mV (at most 8, against 10.65 mV in the CI check of commit d646547), with the seeds' mean data step at trim ± h1 of 2.03 mV against the model's 1.867 mV.
 
+**Source stepping failed on one trim run.** In the CI check of commit 45eafb4 the trim run of seed 1 at tt found no operating point: source stepping failed, and the transient's own operating point then stopped with a time step too small at node ck, so the bench printed nothing at tt. The same deck converged with ngspice's own order of methods (direct Newton, then dynamic gmin stepping) and gave trips within 4.4 mV of zero, as a trim run should (scratch copy of the failed run, schematic). The deck with the 10 ps clock failed the same way, so the edge did not cause it; the trims that the new clock gave led to a point that source stepping cannot reach. A run whose log shows that source stepping failed is now run once more without it, under the run's name with _gmin added, and the bench prints a line saying so. A second failure still stops the bench.
+
 **The first DAC cells fail both rows.** At tt the walk of even_up reached code +63 at seed 6 (raw −50.25 mV) and code −63 at seed 9 (raw 34.25 mV) without its decision turning, so the DAC's reach on those instances falls short of their offsets. Outside the time-outs the largest residual at tt is 10.88 mV at seed 8's odd_lo, whose step from code 11 to 12 exceeds 10.9 mV. Nine codes from the trim at ss, a third of the thresholds miss ±h1 times the mean step by more than 8 mV. These are the effects of findings L1 and L2 of the design review (binary units in weak inversion, one bias mirror per DAC).
 
 **A code change can turn the next decision.** The first version of this bench walked each code one step a cycle and read every decision in the first cycle after the change. At tt on seed 1 (the cells of section 3, schematic, scratch decks built from the bench's own functions and not committed), that walk of even_up turned at code −8. Held at −8 or at −9 from its own operating point, the same slicer decides 0 on each of 12 cycles, and its turn lies between −9 and −10. Switched from −7 to −8, a carry over four bits, it decided 1 in the first cycle and 0 in every later one. A schedule of jumps of 1 to 6 codes onto and off the turn codes of all five slicers of that seed gave the settled decision from the first cycle on, so the glitch belongs to the carry and to a threshold within about a millivolt of zero. The table run holds each code for one cycle before reading it. On seeds 1 and 2 at tt its tables equal those read without the extra cycle.
