@@ -543,7 +543,7 @@ keeps the codes on which adaptation converged.
 
 The lane's results are listed below. Every figure is from the schematic
 netlists at the corner of its column, from the sign-off run of the CI
-check of commit 45eafb4 on a clean clone, with the model stage's DAC trips
+check of commit f8a144c on a clean clone, with the model stage's DAC trips
 read behind the lane's own CTLE, unless the row names another run. The
 lane figures come from benches/lane.py lane at that corner, which runs the
 model stage first and then the whole transistor lane on the codes that the
@@ -732,17 +732,12 @@ the sign-off. The dac bench holds only ss, ff and ff_hot.
      - at least 60; 0, 0 (own row) at ss, ff, ff_hot
      - schematic, dac bench on transient trips, seeds 1 to 4
    * - Lane CPU time (s a simulated bit)
-     - 2.32
-     - 2.28
-     - 3.42
-     - 2.40
+     - 2.60
+     - 2.48
+     - 3.17
+     - 2.45
      - 
      - lane bench
-
-The offset bench stopped at tt in that check, when source stepping found
-no operating point for seed 1's trim run; its tt figures come from signoff
-sim of the offset bench at tt on commit 2edb52f (schematic), which runs
-such a run once more with gmin stepping (Offset bench note, section 4).
 
 4.1.1 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1195,7 +1190,7 @@ then fails 13 of its 20 cases (benches/logic.py cases on the patched copy).
 The first circuit fault draws every error DAC unit at half size, which
 takes the error reach below its 260 mV row at every corner: 123.9, 138.9,
 122.9 and 157.4 mV at tt, ss, ff and ff_hot (reach bench on the patched
-copy behind the CTLE, CI check of commit 45eafb4, schematic). The
+copy behind the CTLE, CI check of commit f8a144c, schematic). The
 sign-off reads the row from the reach bench, which runs only the model
 stage's error trip run at the full codes, so the fault does not rerun the
 whole model stage. The second swaps the even phase's select and its
@@ -1203,15 +1198,16 @@ complement in the dfe level, and the select bench then reads 2 of its 4
 checks wrong at every corner.
 
 The sign-off's CPU time is listed below by bench, from the CI check of
-commit 45eafb4 on a clean clone (.ci/run prints it from the benches' own
+commit f8a144c on a clean clone (.ci/run prints it from the benches' own
 logs), beside the plan's share. The sign-off ran four benches at a time.
-The whole run took 262.2 CPU minutes and 4491 s on 8 cores, over the 190
-CPU minutes and 45 minutes that CI may take. The machine ran slower than
-for the earlier checks: the dac bench, unchanged since, took 33.2 CPU
-minutes against 21.0 in the check of commit 4f4d87a (141.7 CPU minutes,
-2429 s), so scaled by that ratio the run is about 166 CPU minutes and
-2840 s. The offset bench stopped at tt in that check (Offset bench note,
-section 4), so its figure is short of a whole run.
+The whole run took 239.3 CPU minutes and 4071 s on 8 cores, over the 190
+CPU minutes and 45 minutes that CI may take. The model stage's trips
+behind the CTLE take about 120 to 180 CPU s a stage more than the earlier
+deck from an ideal source, and the stage runs in the lane and model
+benches, while the reach bench and the error DAC fault run its error run.
+The same benches took 239.3 and 262.2 CPU minutes in the checks of
+commits f8a144c and 45eafb4, and the unchanged dac bench 20.8 and 33.2, so
+a run's CPU time moves with the machine's state by up to about a half.
 
 .. list-table::
    :header-rows: 1
@@ -1221,28 +1217,28 @@ section 4), so its figure is short of a whole run.
      - CPU minutes
      - Share of the plan
    * - lane, model stage and transistor lane, four corners
-     - 84.3
+     - 91.1
      - 54
    * - model, four corners, trips behind the CTLE
-     - 40.7
+     - 33.8
      - 16
    * - dac, three corners
-     - 33.2
+     - 20.8
      - 33
    * - offset, four corners
-     - 34.3
+     - 24.1
      - 21
    * - loop, four corners
-     - 12.5
+     - 9.8
      - 9
    * - select, reach and ctle
-     - 15.5
+     - 17.6
      - 7
    * - flow, to global routing
      - 9.1
      - 27, routed
-   * - the four faults (the flow's 8.8)
-     - 26.8
+   * - the four faults (the flow's 8.9)
+     - 27.0
      - 12
    * - logic, reset, set-up, netlists and tests
      - 5.0

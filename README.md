@@ -35,7 +35,7 @@ and Python scripts, and the model is the Python package `kiebitz`.
 ## Results
 
 Every figure below comes from the schematic netlists (no layout exists) and
-was made in the sign-off run of the CI check of commit 45eafb4, on a clean
+was made in the sign-off run of the CI check of commit f8a144c, on a clean
 clone, by the bench named beside it at the corner of its column, unless
 the table names another run. The lane
 bench (`benches/lane.py lane`, as `make lane` runs it) first runs the model
@@ -72,12 +72,7 @@ length proves no low error rate, and no error rate is claimed.
 | Raw, residual offset (mV) | 38.25, 4.40 | 35.25, 4.23 | 41.75, 4.98 | 41.75, 4.60 | residual at most 8 | schematic, offset bench, seeds 1 to 4 |
 | Threshold error at trim ± h1 (mV) | 6.30 | 6.28 | 9.26 | 9.91 | at most 8 (own row) | schematic, offset bench, seeds 1 to 4 |
 | Data DAC reach; falling data, error carries | not held | 131.7; 0, 1 | 125.0; 0, 0 | 155.6; 0, 0 | at least 60; 0, 0 (own row) at ss, ff, ff_hot | schematic, dac bench on transient trips, seeds 1 to 4 |
-| Lane CPU time (s a simulated bit) | 2.32 | 2.28 | 3.42 | 2.40 |  | lane bench, on a machine about 1.6 times slower than for the check of commit 4f4d87a |
-
-The offset bench stopped at tt in that check, when source stepping found no
-operating point for seed 1's trim run; its tt figures come from
-`signoff sim` of the offset bench at tt on commit 2edb52f (schematic), which runs
-such a run once more with gmin stepping (Offset bench note, section 4).
+| Lane CPU time (s a simulated bit) | 2.60 | 2.48 | 3.17 | 2.45 |  | lane bench |
 
 The CTLE leaves the first post-cursor to the DFE. It peaks by 11.04 dB at
 ss, and by 5.28 dB at ss with both passives at −20 %, the worst of the four

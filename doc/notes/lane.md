@@ -238,7 +238,7 @@ Scaled by the side-by-side ratios, the iteration count and the time points, the 
 
 The 60 settling bits were kept then, because the pulse response at tt still carried 0.11 mV 32 UI after the sampling instant and fell by only about 6 % a UI. They were later cut to 32 against a comparison of the whole lane (section 10.1).
 
-`lane.py reach` runs the error run alone at codes ±127 (section 2.1) and prints err_reach_mv as the model stage reads it. It took 134.3, 161.2, 158.5 and 184.2 CPU s at tt, ss, ff and ff_hot in the sign-off run of the CI check of commit 45eafb4, on a machine that ran the unchanged dac bench at 1.6 times its CPU time of the check of commit 4f4d87a (schematic). With the CTLE run and the earlier trip deck at ±63 and ±127 it took 42 to 51 CPU s a corner (sign-off run of a clean clone of commit 08fbc25, schematic).
+`lane.py reach` runs the error run alone at codes ±127 (section 2.1) and prints err_reach_mv as the model stage reads it. It took 179.8, 194.7, 187.8 and 196.0 CPU s at tt, ss, ff and ff_hot in the sign-off run of the CI check of commit f8a144c (schematic). With the CTLE run and the earlier trip deck at ±63 and ±127 it took 42 to 51 CPU s a corner (sign-off run of a clean clone of commit 08fbc25, schematic).
 
 ### 10.1 The CI budget
 
@@ -276,7 +276,7 @@ The runs behind the CTLE cost the figures below (schematic, `make cases` on comm
 | Error run (clocks, CPU s) | 28, 118.1 | 42, 152.5 | 32, 132.9 | 42, 166.3 |
 | Offset deck, model bench only (CPU s) | 12.7 | 7.0 | 11.7 | 15.9 |
 
-The stage therefore costs about 120 to 180 CPU s more a corner than with the earlier deck. In the sign-off run of the CI check of commit 45eafb4 the model bench took 521.5, 669.0, 607.3 and 642.0 CPU s at tt, ss, ff and ff_hot, on a machine that ran the unchanged dac bench at 1.6 times its CPU time of the check of commit 4f4d87a, where the model bench had taken 13.3 CPU minutes over the four corners. Nine error codes of each sign would add about 110 clocks or 500 CPU s a model stage, about 65 CPU minutes over the CI's eight model stages (the model and lane benches at four corners), and five data codes of each sign two more data runs, about 120 CPU s a stage. The stage keeps four codes a slicer, and model_dac_codes stays pending. Behind the CTLE the error DAC rises by 1.94 mV a code up to 64 and by 2.72 mV a code from 64 to 127 at tt, and the logic's data-level code lies above 64 at tt and ss (71 and 67), where the model draws a straight line between the trips at 64 and 127.
+The stage therefore costs about 120 to 180 CPU s more a corner than with the earlier deck. In the sign-off run of the CI check of commit f8a144c the model bench took 382.6, 559.1, 514.4 and 573.4 CPU s at tt, ss, ff and ff_hot, 33.8 CPU minutes in all, against 13.3 over the four corners in the check of commit 4f4d87a. The same run took 521.5 to 669.0 CPU s a corner in the check of commit 45eafb4, where the unchanged dac bench also took 1.6 times as long, so these costs move with the machine's state. Nine error codes of each sign would add about 110 clocks or 500 CPU s a model stage, about 65 CPU minutes over the CI's eight model stages (the model and lane benches at four corners), and five data codes of each sign two more data runs, about 120 CPU s a stage. The stage keeps four codes a slicer, and model_dac_codes stays pending. Behind the CTLE the error DAC rises by 1.94 mV a code up to 64 and by 2.72 mV a code from 64 to 127 at tt, and the logic's data-level code lies above 64 at tt and ss (71 and 67), where the model draws a straight line between the trips at 64 and 127.
 
 ## 11 Design failures
 
